@@ -1,0 +1,33 @@
+# lemclk: benches, tests and sign-off
+PYTHON ?= python3
+CORNER ?= tt_25c
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all loop blocks check test signoff review settle-full clean
+
+all: loop
+
+loop:
+	$(PYTHON) -m lemclk.bench loop --corner $(CORNER)
+
+blocks:
+	$(PYTHON) -m lemclk.bench blocks --corner $(CORNER)
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/lemclk.toml
+
+# design-review runs, every corner, results recorded in doc/design_review.rst
+review:
+	$(PYTHON) -m lemclk.review
+
+# the whole loop on transistors from a VCTRL offset, timed
+settle-full:
+	$(PYTHON) -m lemclk.bench settle-full --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+* lemclk closed loop, started in lock at 4.0 GHz
+.param vctrl0=0.3
+.param b0=0
+.param b1=0
+.param b2=0
+.param b3=1
+.param t0=0
+.param t1=0
+.param t2=0
+.param t3=0
+.param t4=1
+.param m0=0
+.param m1=1
+.param tref=4n
+.param tfirst=0.5n
+.param tstart=0.56n
+.param trstb=4.3n
+.param tinj=4.8n
+.param tstop=44n
+.param tmax=3p
+
+* supply ramped from zero, so that every latch powers up as it would on silicon
+Vdd vdd 0 PWL(0 0 100p {vdd})
+
+* reference through a source impedance, 20 ps edges
+Vref ref_src 0 PULSE(0 {vdd} {tfirst} 20p 20p {tref/2-20p} {tref})
+Rref ref_src ref_in 200
+
+* static controls through 1 kOhm
+Vm0 m0_src 0 {m0*vdd}
+Rm0 m0_src m0 1k
+Vm1 m1_src 0 {m1*vdd}
+Rm1 m1_src m1 1k
+Vb0 b0_src 0 {b0*vdd}
+Rb0 b0_src b0 1k
+Vb1 b1_src 0 {b1*vdd}
+Rb1 b1_src b1 1k
+Vb2 b2_src 0 {b2*vdd}
+Rb2 b2_src b2 1k
+Vb3 b3_src 0 {b3*vdd}
+Rb3 b3_src b3 1k
+Vt0 t0_src 0 {t0*vdd}
+Rt0 t0_src t0 1k
+Vt1 t1_src 0 {t1*vdd}
+Rt1 t1_src t1 1k
+Vt2 t2_src 0 {t2*vdd}
+Rt2 t2_src t2 1k
+Vt3 t3_src 0 {t3*vdd}
+Rt3 t3_src t3 1k
+Vt4 t4_src 0 {t4*vdd}
+Rt4 t4_src t4 1k
+Vtrack track_src 0 {vdd}
+Rtrack track_src track_en 1k
+
+* start-up sequence: START through the first reference edge, divider reset aligned to
+* the injection window, injection enabled while the PFD is idle after the second edge.
+* The filter starts charged to the wanted VCTRL.
+Vstart start_src 0 PWL(0 {vdd} {tstart} {vdd} {tstart+20p} 0)
+Rstart start_src start 1k
+Vrstb rstb_src 0 PWL(0 0 {trstb} 0 {trstb+20p} {vdd})
+Rrstb rstb_src rstb 1k
+Vinj inj_src 0 PWL(0 0 {tinj} 0 {tinj+20p} {vdd})
+Rinj inj_src inj_en 1k
+
+Xcore ref_in m0 m1 b0 b1 b2 b3 t0 t1 t2 t3 t4 start track_en inj_en rstb
++ clk_out dqs_out div_out js0 js1 js2 js3 js4 js5 js6 js7 samp_q vdd 0 lemclk_core
+
+* output loads
+Cclk clk_out 0 20f
+Cdqs dqs_out 0 20f
+
+.ic v(xcore.vctrl)={vctrl0} v(xcore.xfilter.vz)={vctrl0}
+.options method=trap
+.tran {tmax} {tstop} 0 {tmax} uic
+
+.control
+run
+wrdata waves.txt v(ref_in) v(xcore.reft) v(xcore.fbt) v(xcore.s1p) v(xcore.s1r) v(xcore.s4n) v(clk_out) v(dqs_out) v(xcore.vctrl) i(vdd) v(samp_q) v(xcore.sel) v(xcore.up) v(xcore.dn)
+rusage tranpoints
+quit
+.endc
+.end

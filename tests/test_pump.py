@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from lemclk import measure, pump
+
+FILTER = ".subckt loop_filter VCTRL INJ_EN VDD VSS\n.param r1=6k c1=36p c2=2.5p\n.ends loop_filter\n"
+PUMP = ".subckt charge_pump UP UPB DN DNB INJ_EN VCTRL VDD VSS\n.param icp_off=10u icp_on=500u vfit=0.51\n.ends charge_pump\n"
+
+
+def write_cells(folder, filter_text=FILTER, pump_text=PUMP):
+    (folder / "loop_filter.sp").write_text(filter_text)
+    (folder / "charge_pump.sp").write_text(pump_text)
+    return folder
+
+
+def test_filter_values_reads_params(tmp_path):
+    values = pump.filter_values(write_cells(tmp_path))
+    assert values == pytest.approx({"R1": 6e3, "C1": 36e-12, "C2": 2.5e-12, "Icp_off": 10e-6, "Icp_on": 500e-6})
+
+
+def test_filter_values_of_project_cells():
+    values = pump.filter_values()
+    assert set(values) == {"R1", "C1", "C2", "Icp_off", "Icp_on"}
+    assert all(value > 0 for value in values.values())
+
+
+def test_filter_values_garbled_param_fails(tmp_path):
+    write_cells(tmp_path, filter_text=FILTER.replace("c1=36p", "c1=36p5"))
+    with pytest.raises(ValueError):
+        pump.filter_values(tmp_path)
+
+
+def test_filter_values_missing_param_fails(tmp_path):
+    write_cells(tmp_path, pump_text=PUMP.replace("icp_on=500u ", ""))
+    with pytest.raises(ValueError, match="icp_on"):
+        pump.filter_values(tmp_path)
+
+
+@pytest.mark.parametrize("text, value", [("6k", 6e3), ("2.5p", 2.5e-12), ("1meg", 1e6), ("10u", 1e-5), ("3e-3", 3e-3)])
+def test_number_suffixes(text, value):
+    assert pump.number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "pF", "1.2.3", "{r1*2}"])
+def test_number_garbled_fails(text):
+    with pytest.raises(ValueError):
+        pump.number(text)
+
+
+def test_matched_range_known_span():
+    sweep = np.linspace(0.0, 0.6, 13)
+    up = np.full(sweep.size, 10e-6)
+    down = up.copy()
+    down[:3] = 8e-6    # 0.00 to 0.10 V off by 22 %
+    down[-2:] = 9e-6   # 0.55 and 0.60 V off by 10.5 %
+    assert pump.matched_range(sweep, up, down) == pytest.approx((0.15, 0.5))
+    assert pump.matched_range(sweep, up, down, limit_pct=15) == pytest.approx((0.15, 0.6))
+
+
+def test_matched_range_centre_outside():
+    sweep = np.linspace(0.0, 0.6, 7)
+    up = np.full(7, 10e-6)
+    down = np.full(7, 8e-6)
+    assert pump.matched_range(sweep, up, down) is None
+
+
+@pytest.mark.parametrize("sweep, up, down", [
+    ([0.1, 0.2, 0.3], [1e-5, 1e-5], [1e-5, 1e-5, 1e-5]),
+    ([0.1, 0.3, 0.2], [1e-5] * 3, [1e-5] * 3),
+    ([0.1, 0.2, 0.3], [1e-5, np.nan, 1e-5], [1e-5] * 3),
+    ([0.1, 0.2, 0.3], [1e-5] * 3, [-1e-5] * 3),
+])
+def test_matched_range_garbled_fails(sweep, up, down):
+    with pytest.raises(measure.MeasureError):
+        pump.matched_range(sweep, up, down)
+
+
+def test_pfd_transfer_fit(monkeypatch):
+    icp, null = 460e-6, 2e-12
+
+    def cycle(setup, folder, inj_en, offset_ps, vctrl):
+        charge = -icp * (offset_ps * 1e-12 - null)
+        return {"charge": charge, "first_charge": charge + 1e-15, "cpu_s": 1.0}
+
+    monkeypatch.setattr(pump, "pfd_cycle", cycle)
+    result = pump.pfd_transfer(None, None, True, (-10, 0, 10), 0.3)
+    assert result["icp"] == pytest.approx(icp)
+    assert result["zero_offset"] == pytest.approx(null)
+    assert result["null_ps"] == pytest.approx(2.0)
+    assert result["first_null_ps"] == pytest.approx(2.0 + 1e-15 / icp * 1e12)
+    assert result["cpu_s"] == 3.0

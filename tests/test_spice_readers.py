@@ -1,0 +1,122 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lemclk import spice
+from lemclk.spice import SimulationError
+
+# ngspice-45 logs of a small RC deck with passing and failing .meas lines
+CASES = Path(__file__).parent / "cases"
+
+
+def write_waves(path, rows):
+    path.write_text("".join(" " + "  ".join(f"{value:.8e}" for value in row) + " \n" for row in rows))
+    return path
+
+
+def two_vectors(times):
+    return [[t, np.sin(t), t, np.cos(t)] for t in times]
+
+
+# wrdata files
+
+def test_read_wrdata_returns_time_and_one_column_per_vector(tmp_path):
+    times = np.linspace(0, 1e-9, 11)
+    path = write_waves(tmp_path / "waves.txt", two_vectors(times))
+    time_axis, columns = spice.read_wrdata(path)
+    assert time_axis == pytest.approx(times)
+    assert columns.shape == (11, 2)
+    assert columns[:, 0] == pytest.approx(np.sin(times), abs=1e-8)
+    assert columns[:, 1] == pytest.approx(np.cos(times), abs=1e-8)
+    assert spice.last_time(path) == pytest.approx(1e-9)
+
+
+def test_read_wrdata_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError, match="missing waveform file"):
+        spice.read_wrdata(tmp_path / "waves.txt")
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_read_wrdata_fails_on_an_empty_file(tmp_path):
+    (tmp_path / "waves.txt").write_text("")
+    with pytest.raises(SimulationError, match="empty waveform file"):
+        spice.read_wrdata(tmp_path / "waves.txt")
+
+
+def test_read_wrdata_fails_on_a_single_row(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", two_vectors([0.0]))
+    with pytest.raises(SimulationError, match="empty waveform file"):
+        spice.read_wrdata(path)
+
+
+def test_read_wrdata_fails_on_text(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", two_vectors([0.0, 1e-12, 2e-12]))
+    path.write_text(path.read_text() + " 3.0e-12 0.1 3.0e-12 timestep too small\n")
+    with pytest.raises(SimulationError, match="garbled waveform file"):
+        spice.read_wrdata(path)
+
+
+def test_read_wrdata_fails_on_a_truncated_last_row(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", two_vectors([0.0, 1e-12, 2e-12]))
+    path.write_text(path.read_text() + " 3.0e-12 0.1 3.0e-12\n")
+    with pytest.raises(SimulationError, match="garbled waveform file"):
+        spice.read_wrdata(path)
+
+
+def test_read_wrdata_fails_on_an_odd_column_count(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", [row[:3] for row in two_vectors([0.0, 1e-12, 2e-12])])
+    with pytest.raises(SimulationError, match="odd column count 3"):
+        spice.read_wrdata(path)
+
+
+def test_read_wrdata_fails_when_time_runs_backwards(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", two_vectors([0.0, 2e-12, 1e-12, 3e-12]))
+    with pytest.raises(SimulationError, match="backwards"):
+        spice.read_wrdata(path)
+
+
+def test_read_wrdata_fails_on_nan(tmp_path):
+    rows = two_vectors([0.0, 1e-12, 2e-12])
+    rows[1][1] = np.nan
+    path = write_waves(tmp_path / "waves.txt", rows)
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path)
+
+
+# ngspice log values
+
+def test_parse_values_reads_plain_values_and_drops_failed_measurements():
+    values = spice.parse_values((CASES / "ngspice_meas.log").read_text())
+    assert values["tcross"] == pytest.approx(1.11842e-09)
+    assert "tmissing" not in values
+    assert "tnever" not in values
+
+
+def test_parse_values_reads_measurements_with_trailing_fields():
+    values = spice.parse_values((CASES / "ngspice_meas.log").read_text())
+    assert values["tdelay"] == pytest.approx(8.415967e-12)
+    assert values["vavg"] == pytest.approx(3.500875e-01)
+    assert values["vmax"] == pytest.approx(7.0e-01)
+
+
+def test_parse_values_drops_a_name_whose_later_measurement_failed():
+    values = spice.parse_values((CASES / "ngspice_meas_repeat.log").read_text())
+    assert "tedge" not in values
+
+
+def test_parse_values_of_an_empty_or_garbled_log_is_empty():
+    assert spice.parse_values("") == {}
+    assert spice.parse_values("tcross = 1.2e-9x\nvout = \n= 3.0\n") == {}
+
+
+def test_result_lookup_fails_on_a_missing_value(tmp_path):
+    result = spice.Result({"tcross": 1e-9}, "", 0.0, 0, 0, tmp_path)
+    assert result["tcross"] == 1e-9
+    with pytest.raises(SimulationError, match="no value 'tdelay'"):
+        result["tdelay"]
+
+
+def test_count_steps_reads_transient_timepoints():
+    assert spice.count_steps((CASES / "ngspice_meas.log").read_text()) == 3044
+    assert spice.count_steps("") == 0
