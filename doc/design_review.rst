@@ -30,13 +30,20 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - high
      - The PFD's REF input passes a second select_logic (START high, CK = REF) and a trim_delay
        at code 16.
-     - ``benches/select_trim.sp`` through ``make review``. RESULT_R2
+     - ``benches/select_trim.sp`` through ``make review`` (schematic). The first cut failed:
+       with CK = REF the replica path was 12.3 ps faster and no code changed the sign. With
+       both gates fed from a ring stage on VDDR, FB minus the REF path at codes 0, 16 and 31 is
+       -13.7, 0.0 and +12.6 ps at tt_25c, -14.5, 0.0 and +13.3 ps at ss_125c, and -13.7, 0.0
+       and +12.7 ps at ff_m40c. The design now reshapes REF with a ring stage inside the ring
+       level (see ``doc/failures.md``).
    * - R3
      - One pump current and filter cannot hold both loop modes in 1 to 6 MHz with 55 degrees.
      - high
      - INJ_EN shorts R1 through a kit transistor pair and switches a 49-unit pump leg in.
      - ``tests/test_model.py`` reproduces the 60 kHz case (62.9 kHz, model). The blocks bench
-       prints both modes' bandwidth and margin at every corner. RESULT_R3
+       prints both modes' bandwidth and margin for N = 10, 12 and 16 at every corner (model, from
+       the measured gain, pump and filter); the values are in the README's table. The R1 bypass
+       leaves 20 to 40 ohm in the C1 branch, which the injection-on model carries.
    * - R4
      - The sampler compared REF with the ring edge at the mux inputs, leaving about 7 ps after a
        "successful" calibration.
@@ -48,7 +55,12 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - The pseudo-differential ring has a stable common-mode state, so it may never start.
      - high
      - START holds SEL on REF and REFB, so stage 1 drives the ring differentially from reset.
-     - ``benches/ring_start.sp`` through ``make review``. RESULT_R5
+     - ``benches/ring_start.sp`` through ``make review`` (schematic, band 8, VCTRL 0.3 V, START
+       released at 10 ns). At tt_25c the ring made 185 crossings in 50 ns from a VDD ramp with
+       no initial conditions and 188 from the latched common-mode pattern, 157 of each after
+       START. The first cut, before the REF reshaper, gave 128 (ss_125c) and 286 (ff_m40c)
+       from the ramp. The latched case at ss_125c and ff_m40c and the reshaped ring at those
+       corners were not run.
    * - R6
      - LOCK waited for alternating sampler decisions, which never come in a noiseless run.
      - high
@@ -65,14 +77,17 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - medium
      - Ring cycles counted from the Johnson state, a neighbour-band check, 50 % band overlap by
        design.
-     - Band overlap is printed by the blocks bench at every corner. The logic bench sweep is
-       planned and not built yet. RESULT_R8
+     - Band overlap is printed by the blocks bench at every corner: 157 % at tt_25c, 60 % at
+       ss_125c and 255 % at ff_m40c (schematic). The logic bench sweep is planned and not built
+       yet.
    * - R9
      - A 120-cycle transistor settling run costs 35 to 140 CPU minutes a corner.
      - high
      - The loop bench uses the two-run form at every corner. Every run prints its transistors,
        time steps and CPU seconds.
-     - ``make loop`` and the loop bench in CI. RESULT_R9
+     - ``make loop`` and the loop bench in CI. A 60-cycle settling run with every block on
+       transistors would take about 60 CPU minutes at tt_25c (804 transistors, about 15 s of CPU
+       a reference cycle on 3 ps steps, from transistor run A), so it is not run.
    * - R10
      - The ISF and mismatch runs were budgeted at a fraction of their cost.
      - medium
@@ -82,8 +97,11 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - A VDD-threshold inverter on a VDDR node skews the duty cycle to about 44.7 %.
      - medium
      - out_buf converts the complementary pair at its crossing before the inverter chain.
-     - Ring and buffers at both ends of the VCTRL range in the 4 GHz band, ``make review``.
-       RESULT_R11
+     - Ring and buffers at both ends of the VCTRL range in the 4 GHz band, ``make review``. On
+       the ring before its last changes (schematic) the duty cycle was 50.50 and 50.54 % at
+       VCTRL 0.1 and 0.5 V at tt_25c, 50.03 and 50.33 % at ss_125c and 50.40 and 50.48 % at
+       ff_m40c. The blocks bench gives 50.49, 50.18 and 50.44 % at 4.0 GHz on the final ring.
+       The two ends were not rerun on the final ring.
    * - C1
      - Injection cannot be switched off, so a band search with INJ_EN low sees REF edges forced
        into the ring whenever the SEL window opens.

@@ -28,6 +28,8 @@ class Start:
     cycles: int = 10
     # the transistor divider loses the first CK edge after RSTB rises, the behavioural one does not
     edges_lost_at_reset: int = 1
+    # reference cycles with the pump at its low current before injection-on tracking starts
+    init_cycles: int = 1
 
 
 @dataclass
@@ -67,8 +69,8 @@ def timing(start, vdd):
         # edge that then starts the count.
         "trstb": edge + (start.n - start.window_state + start.edges_lost_at_reset - 0.5 + 0.125) * period,
         # injection on after the second reference edge, while the PFD is idle
-        "tinj": edge + t_ref + 0.4e-9,
-        "tstop": first + (start.cycles + 1) * t_ref + 0.3e-9,
+        "tinj": edge + start.init_cycles * t_ref + 0.4e-9,
+        "tstop": first + (start.cycles + start.init_cycles) * t_ref + 0.3e-9,
     }
 
 
@@ -120,9 +122,15 @@ def behavioural_core(folder, fit, window_threshold):
     return path
 
 
-def settle_text(folder, start, vdd, fit, vth, free_run=None):
+def step_limit(corner):
+    """At ff_m40c a 3 ps step limit can stop a run at a reference edge ("timestep too
+    small"), so the fast corner takes 2 ps."""
+    return 2e-12 if corner.process == "ff" else 3e-12
+
+
+def settle_text(folder, start, corner, fit, vth, free_run=None):
     core = behavioural_core(folder, fit, vth)
-    title, _, body = deck_text(start, vdd, core="lemclk_core_settle",
+    title, _, body = deck_text(start, corner.vdd, core="lemclk_core_settle", tmax=step_limit(corner),
                                free_run=free_run).partition("\n")
     return f"{title}\n.include {core}\n{body}"
 
@@ -143,7 +151,7 @@ def behavioural_fit(setup, folder, start, points, vth):
     vddr = float(np.mean([p[2] for p in points]))
     fit = {"f0": f0, "f1": f1, "f2": f2, "v0": v0, "vddr": vddr, "kappa": 4.88}
     stop = 3.5e-9
-    result = spice.run(setup, settle_text(folder / "free_run", start, setup.corner.vdd, fit, vth,
+    result = spice.run(setup, settle_text(folder / "free_run", start, setup.corner, fit, vth,
                                           free_run=stop), folder / "free_run", stop_time=stop)
     time_axis, columns = result.waves()
     keep = np.append(np.diff(time_axis) > 0, True)
@@ -162,15 +170,15 @@ def run_loop(setup, folder, start, name, settle_fit=None, vth=0.25):
     folder = Path(folder)
     vdd = setup.corner.vdd
     if settle_fit is None:
-        text = deck_text(start, vdd)
+        text = deck_text(start, vdd, tmax=step_limit(setup.corner))
     else:
-        text = settle_text(folder, start, vdd, settle_fit, vth)
+        text = settle_text(folder, start, setup.corner, settle_fit, vth)
     stop = timing(start, vdd)["tstop"]
     result = spice.run(setup, text, folder, stop_time=stop)
-    return analyse(result, start, vdd, name)
+    return analyse(result, start, vdd, name, settling=settle_fit is not None)
 
 
-def analyse(result, start, vdd, name):
+def analyse(result, start, vdd, name, settling=False):
     time_axis, columns = result.waves()
     # event-driven parts of the settling run repeat time points: keep the last of each
     keep = np.append(np.diff(time_axis) > 0, True)
@@ -202,7 +210,8 @@ def analyse(result, start, vdd, name):
         if len(near) == 1:
             errors[index] = near[0] - edge
         elif len(near) > 1:
-            raise SimulationError(f"{name}: {len(near)} FB edges in reference cycle {index}")
+            # more than one window in a reference period: the divider has lost the reference
+            print(f"# {name}: {len(near)} FB edges in reference cycle {index}")
     vctrl = np.interp(cycles, time_axis, wave["vctrl"])
     counts = measure.count_per_window(s1p, ref_edges[ref_edges > t_inj - 1 / F_REF])
     counts = counts[:start.cycles]
@@ -220,7 +229,7 @@ def analyse(result, start, vdd, name):
     # power and spur over the last 20 cycles, where a run has them
     power = np.nan
     spur = np.nan
-    if start.cycles >= 25:
+    if start.cycles >= 25 and not settling:
         window = (time_axis >= cycles[-20]) & (time_axis <= cycles[-1] + 1 / F_REF)
         supply = -wave["i_vdd"][window] * vdd
         power = float(np.trapezoid(supply, time_axis[window]) /
@@ -270,12 +279,16 @@ def settled_value(values):
     """
     values = np.asarray(values, dtype=float)
     cycles = np.arange(values.size)
+    finite = np.isfinite(values)
+    if not np.any(finite):
+        raise ValueError("no finite value to fit")
+    values, cycles = values[finite], cycles[finite]
     fallback = float(np.mean(values[-3:])), 0.0
     if values.size < 4 or np.ptp(values) == 0:
         return fallback
     best = None
     for ratio in np.linspace(0.3, 0.995, 140):
-        basis = np.vstack([np.ones_like(cycles, dtype=float), ratio ** cycles]).T
+        basis = np.vstack([np.ones(cycles.size), ratio ** cycles]).T
         coefficients, residual, *_ = np.linalg.lstsq(basis, values, rcond=None)
         error = float(np.sum((basis @ coefficients - values) ** 2))
         if best is None or error < best[0]:

@@ -16,11 +16,16 @@ def _run_tune(args):
     setup, folder, band, vctrl, stop = args
     text = spice.deck("ring_tune", band=band, vctrl=f"{vctrl:.6g}", tstop=f"{stop:.4g}")
     result = spice.run(setup, text, Path(folder) / f"b{band}_v{vctrl:.4f}", stop_time=stop)
+    return tuning_row(result, band, vctrl, setup.corner.vdd)
+
+
+def tuning_row(result, band, vctrl, vdd):
+    """Frequency, power, VDDR and edge figures of one ring_tune run."""
     rises = [result.values.get(f"t{k}") for k in range(1, 7)]
     last = max((k for k in range(2, 7) if rises[k - 1] is not None), default=None)
     # too slow for two cycles in the window (or stopped) gives nan, which the figures skip
     freq = float("nan") if rises[0] is None or last is None else (last - 1) / (rises[last - 1] - rises[0])
-    power = -result["iring"] * setup.corner.vdd
+    power = -result["iring"] * vdd
     row = {"band": band, "vctrl": vctrl, "freq": freq, "power_w": power,
            "vddr": result.values.get("vddr"), "swing": result.values.get("swing"),
            "cpu_s": result.cpu_s}

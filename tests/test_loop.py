@@ -84,17 +84,24 @@ def trim_curve(step=0.9e-12):
 
 @pytest.mark.parametrize("static_ps, code", [(4.5, 11), (-4.5, 21), (0.2, 16)])
 def test_calibrate_moves_the_code_against_the_offset(static_ps, code):
-    # d + e stays fixed as the ring phase moves: here e settles at 2 ps
     errors = 2e-12 + 10e-12 * 0.8 ** np.arange(10)
-    offsets = static_ps * 1e-12 + 2e-12 - errors
+    offsets = np.full(10, static_ps * 1e-12)
+    offsets[:4] = np.nan
     vctrl = 0.3 + 1e-3 * 0.8 ** np.arange(10)
     chosen, vctrl_b, static = bench.calibrate(trajectory(errors, vctrl, offsets=offsets),
                                               trim_curve(), 1e8)
-    assert static == pytest.approx(static_ps * 1e-12, abs=0.05e-12)
+    assert static == pytest.approx(static_ps * 1e-12)
     assert chosen == code
     # more trim delay needs a faster ring, which is a lower VCTRL
     shift = (chosen - 16) * 0.9e-12
-    assert vctrl_b == pytest.approx(0.3 - shift * 1e8, abs=2e-5)
+    assert vctrl_b == pytest.approx(vctrl[-1] - shift * 1e8)
+
+
+def test_calibrate_without_any_offset_keeps_code_16():
+    offsets = np.full(10, np.nan)
+    chosen, _, static = bench.calibrate(trajectory(np.zeros(10), np.full(10, 0.3), offsets=offsets),
+                                        trim_curve(), 1e8)
+    assert chosen == 16 and static == 0.0
 
 
 # deck text

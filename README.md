@@ -30,7 +30,23 @@ The reference is reshaped by a ring stage on the ring supply before it reaches t
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from `signoff run signoff/lemclk.toml` on this commit's schematics (kind models, no layout). Model figures are computed from the measured gain, pump current and filter at each corner. Rows that are not met, or not built yet, are listed in `signoff/pending` with their reason.
+
+| Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
+|---|---|---|---|---|---|---|
+| Lowest frequency, band 15 (GHz) | at most 2.4 | 1.23 | 0.84 | 1.91 | schematic, blocks | met |
+| Highest frequency, band 0 (GHz) | at least 4.2 | 6.65 | 4.75 | 8.94 | schematic, blocks | met |
+| Band overlap (% of a step) | at least 20 | 157 | 60 | 255 | schematic, blocks | met |
+| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.49 | 50.18 | 50.44 | schematic, blocks | met |
+| Strobe spacing error, no mismatch (ps) | at most 5 | 0.17 | 0.05 | 0.10 | schematic, blocks | met |
+| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.57/3.50/3.29 | 2.07/2.06/1.89 | 4.46/4.48/4.23 | model, blocks | met |
+| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.14/3.07/2.86 | 1.24/1.24/1.12 | 6.33/6.36/5.96 | model, blocks | not met at ff_m40c |
+| Phase margin, off/on, worst of N (deg) | at least 55 | 60.9/88.8 | 61.4/89.9 | 61.4/86.6 | model, blocks | met |
+LOOP_ROWS
+| Jitter, 10 kHz to 125 MHz | at most 3.5 ps | | | | model | not built |
+| Strobe spacing over mismatch | at most 5 ps | | | | schematic | not built |
+| Lock and relock time | at most 3 µs | | | | model | not built |
+| Logic bench, reset test, flow slack and routing | | | | | logic | not built |
 
 ## Getting started
 

@@ -28,6 +28,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Idle big switches leaked at ss_125c.** The idle 98-fin leg leaked about 1 µA through its switch whenever UP was high. The big-leg switches are gated by INJ_EN and are rvt, which leaves +8.6 ps of pump null with injection off at ss_125c.
 - **Switch edges kicked the bias.** Edges coupled through the large sources' gate capacitance into the bias nodes and moved the injection-on null to -22 ps. 0.1 pF on each bias node holds them.
 - **Bench ran into ff_m40c convergence trouble.** Nodes between stacked off devices have almost no DC path at -40 °C. The pump bench uses rshunt = 1e10 and starts the PFD idle.
+- **Pump bias slow to start.** In the closed loop the pump added about -29 fC (net UP) every reference cycle on top of the charge for the phase error, about -60 ps of PFD error, while the pump bench showed a null of -1.6 ps. VBP powered up at VDD through its capacitor, the 2 µA replica amplifier took about 80 ns to pull it down, and the pass device could not pass a bias that close to VDD, so the 49-unit DN source stayed off. Parking the big-leg gates also dumped charge on VBP when INJ_EN rose. The big-leg gates now sit on VBN and VBP, and each bias capacitor is split between the rails at the bias point's share of VDD, so the bias starts within 3 mV. The pump bench now follows the loop deck's power-up and measures the charge into the real filter, which catches the old fault (-117 ps).
 - **R1 bypass too weak.** With 16-fin switches the bypass left about 480 Ω in the C1 branch. Each pump pulse then landed on C2 alone and relaxed over 1.2 ns, which raised the injection-on loop gain about five times and bent the ring period along each reference cycle (247 to 251.5 ps at tt_25c). The switches are now 256-fin lvt, 26 to 38 Ω over VCTRL 0.2 to 0.45 V, and the model carries that resistance in the injection-on loop.
 
 ## Sampler and output buffer
@@ -41,3 +42,6 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **First injection window one ring cycle early.** The transistor divider loses the first CK edge after RSTB rises, so the window state came one cycle before the reference edge and the PFD saw a 3.4 ns lead, which drove VCTRL to the rail. RSTB now rises half a period before the edge that enters the window state, and the behavioural divider holds its reset for one more edge to match.
 - **Behavioural ring 10 % slow in the loop.** The behavioural ring's tuning was fitted on its own, but in the loop it carries the transistor loads of the select gate, sampler, buffers and wires. It is now run free in the settling deck itself, with those loads, and its speed scaled to the transistor ring's frequency at the start VCTRL.
 - **Step limit.** A 5 ps maximum step stops the loop deck at the first reference edge ("timestep too small"). 3 ps runs through and agrees with 2 ps within 0.5 ps on the PFD error, at two thirds of the CPU.
+- **Settling run calibration biased by an idle PFD.** The behavioural ring's free run has no reference edge, and the PFD can power up with DN set, so the pump drives VCTRL up by about 7 mV during the measured window and the scaled speed is about 1 % off. A correction to the window's mean VCTRL moved the tt_25c ring 1.2 % and the settling run then ran away, because the loop's capture range is narrow (next entry). The correction was taken out again, and the calibration is listed as open.
+- **Run A outside the injection window at ss_125c (open).** Run A starts from the VCTRL that puts the ring bench on 4.0 GHz. In the loop the ring carries more load and the paths add their own skew, so the first PFD error is 55 ps (REF_R early) at ss_125c. The SEL window opens only about 60 ps before the replaced edge there, because the SEL driver is slow on 310 fins of mux gates, so REF_R arrives before SEL opens, the injection follows SEL instead of REF_R, and the error runs away to a cycle slip (55 to 271 ps in nine cycles). Starting run A from the settling run's final VCTRL was tried, but it ties run A to the calibration above. The window margin is listed in `signoff/pending`.
+- **Two FB edges ended a whole bench.** A lost window in one transistor run raised an error that stopped every figure of the loop bench. Such a cycle is now reported and counted as a failed lock of that run only.
