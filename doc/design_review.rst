@@ -50,7 +50,11 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - high
      - A replica ring_inject with SEL tied to the ring path gives S1R. The sampler compares the
        real stage-1 output S1P with it.
-     - Transistor run A prints the injected-minus-free-running edge per cycle. RESULT_R4
+     - Transistor run A prints the injected-minus-free-running edge per cycle (schematic). At
+       tt_25c and code 16 it moved from -8.8 to -0.7 ps over run A's ten cycles, since the loop
+       had not settled. The check after trimming to the sampler's null is not met yet: the
+       sampler's decision is overwritten outside the window (C2), and run B does not settle
+       (C4).
    * - R5
      - The pseudo-differential ring has a stable common-mode state, so it may never start.
      - high
@@ -85,9 +89,11 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - high
      - The loop bench uses the two-run form at every corner. Every run prints its transistors,
        time steps and CPU seconds.
-     - ``make loop`` and the loop bench in CI. A 60-cycle settling run with every block on
-       transistors would take about 60 CPU minutes at tt_25c (804 transistors, about 15 s of CPU
-       a reference cycle on 3 ps steps, from transistor run A), so it is not run.
+     - ``make loop`` and the loop bench in CI. In the CI run at tt_25c the settling run (206
+       transistors, 57588 steps) took 342 CPU s, run A (804 transistors, 15114 steps) 531 CPU s
+       and run B (35305 steps) 1038 CPU s. At about 48 CPU s a reference cycle, a 40-cycle
+       settling run on transistors would take about 33 CPU minutes at tt_25c, over the 30
+       minutes that would let it stand in. ``make settle-full`` runs it and was not run.
    * - R10
      - The ISF and mismatch runs were budgeted at a fraction of their cost.
      - medium
@@ -122,14 +128,17 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - high
      - Each replica output carries a cap_bank on the same BAND and a ring_stage input, as stage 1
        does (``circuits/ring.sp``).
-     - Transistor run A prints the edge offset at code 16. RESULT_C3
+     - In the ring bench the free-running S1P leads S1R by 0.14 to 0.55 ps at tt_25c over every
+       band and VCTRL (schematic). The check in all three modes at every corner was not run.
    * - C4
      - Run B started at zero offset and ended before a real offset could develop, so a wrong code
        could pass the spur row.
      - high
      - Run B starts at the VCTRL where the pump's net charge is zero at its code, and prints the
        drift of the edge offset over its last 20 cycles.
-     - Loop bench, ``run_b_offset_drift_ps``. RESULT_C4
+     - Loop bench, ``run_b_offset_drift_ps``. The spur is given only when the offset moves by
+       at most 0.3 ps over the last 20 cycles. In this first loop run B has not settled, so no
+       spur is given and the row is pending.
    * - C5
      - The Gray count and the Johnson state do not change together, so a count can be off by N.
      - high

@@ -63,7 +63,12 @@ def lock_transients(loop_folder):
             cycles = 40 if run == "settle" else 10
             start = loop.Start(0, 16, vctrl0, cycles=cycles,
                                edges_lost_at_reset=0 if run == "settle" else 1)
-            trajectory = loop.analyse(read_result(folder), start, spice.corners()[corner].vdd, run)
+            try:
+                trajectory = loop.analyse(read_result(folder), start, spice.corners()[corner].vdd, run,
+                                          settling=run == "settle")
+            except (spice.SimulationError, ValueError) as error:
+                print(f"{corner} {run}: not plotted: {error}")
+                continue
             label = f"{corner}, {'settling run' if run == 'settle' else 'transistor run A'}"
             axes[0].plot(trajectory.errors * 1e12, style, color=colour, marker=".", label=label)
             axes[1].plot((trajectory.vctrl - trajectory.vctrl[-1]) * 1e3, style, color=colour, marker=".")

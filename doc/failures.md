@@ -45,3 +45,4 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Settling run calibration biased by an idle PFD.** The behavioural ring's free run has no reference edge, and the PFD can power up with DN set, so the pump drives VCTRL up by about 7 mV during the measured window and the scaled speed is about 1 % off. A correction to the window's mean VCTRL moved the tt_25c ring 1.2 % and the settling run then ran away, because the loop's capture range is narrow (next entry). The correction was taken out again, and the calibration is listed as open.
 - **Run A outside the injection window at ss_125c (open).** Run A starts from the VCTRL that puts the ring bench on 4.0 GHz. In the loop the ring carries more load and the paths add their own skew, so the first PFD error is 55 ps (REF_R early) at ss_125c. The SEL window opens only about 60 ps before the replaced edge there, because the SEL driver is slow on 310 fins of mux gates, so REF_R arrives before SEL opens, the injection follows SEL instead of REF_R, and the error runs away to a cycle slip (55 to 271 ps in nine cycles). Starting run A from the settling run's final VCTRL was tried, but it ties run A to the calibration above. The window margin is listed in `signoff/pending`.
 - **Two FB edges ended a whole bench.** A lost window in one transistor run raised an error that stopped every figure of the loop bench. Such a cycle is now reported and counted as a failed lock of that run only.
+- **Lock check misreads a converging run (open).** At ff_m40c the settling run converges from -57 to -2.5 ps with the right count, but the check takes the final value from a first-order fit, which lies 0.5 ps beyond the last cycles, and the last corrections then look like the wrong sign. The check should judge the sign against the error's own last value once the run has settled.
