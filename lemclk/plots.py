@@ -10,7 +10,6 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 from lemclk import loop, ring, spice
 from lemclk.spice import ROOT

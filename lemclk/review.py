@@ -4,7 +4,6 @@ import argparse
 import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 from lemclk import divsel, ring, sampbuf, spice
 from lemclk.spice import ROOT

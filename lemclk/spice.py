@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
