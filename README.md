@@ -30,7 +30,7 @@ The reference is reshaped by a ring stage on the ring supply before it reaches t
 
 ## Results
 
-Every figure comes from the CI run (`signoff run signoff/lemclk.toml`) of commit 1099767 on the schematics (kind models, no layout); later commits changed only documents. Model figures are computed from the measured gain, pump current and filter at each corner. Rows that are not met, or not built yet, are listed in `signoff/pending` with their reason.
+Every figure comes from the CI run (`signoff run signoff/lemclk.toml`) of commit 1099767 on the schematics (kind models, no layout); later commits changed only documents, the plot script, pending reasons and unused imports. Model figures are computed from the measured gain, pump current and filter at each corner. Rows that are not met, or not built yet, are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
