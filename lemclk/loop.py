@@ -28,8 +28,6 @@ class Start:
     cycles: int = 10
     # the transistor divider loses the first CK edge after RSTB rises, the behavioural one does not
     edges_lost_at_reset: int = 1
-    # reference cycles with the pump at its low current before injection-on tracking starts
-    init_cycles: int = 1
 
 
 @dataclass
@@ -69,8 +67,8 @@ def timing(start, vdd):
         # edge that then starts the count.
         "trstb": edge + (start.n - start.window_state + start.edges_lost_at_reset - 0.5 + 0.125) * period,
         # injection on after the second reference edge, while the PFD is idle
-        "tinj": edge + start.init_cycles * t_ref + 0.4e-9,
-        "tstop": first + (start.cycles + start.init_cycles) * t_ref + 0.3e-9,
+        "tinj": edge + t_ref + 0.4e-9,
+        "tstop": first + (start.cycles + 1) * t_ref + 0.3e-9,
     }
 
 
