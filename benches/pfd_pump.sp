@@ -28,7 +28,7 @@ Xtfb fbs fb 0 0 0 0 vddt vddt 0 trim_delay
 
 * PFD and pump into the real filter, through a probe that gives the pump's charge
 Xpfd ref fb up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb inj_en vcp vdd 0 charge_pump
+Xcp up upb dn dnb inj_en 0 0 vcp vdd 0 charge_pump
 Vprobe vcp vctrl 0
 Xfilter vctrl inj_en vdd 0 loop_filter
 Xbias track_en vctrl vdd 0 header_bias
@@ -51,8 +51,8 @@ Nmuln ulo vdds 0 0 nmos_rvt l=20n nfin=2
 Vsweep vs 0 {vctrl}
 Vmup vs vcup 0
 Vmdn vs vcdn 0
-Xup uhi ulo ulo uhi injs vcup vdds 0 charge_pump
-Xdn ulo uhi uhi ulo injs vcdn vdds 0 charge_pump
+Xup uhi ulo ulo uhi injs 0 0 vcup vdds 0 charge_pump
+Xdn ulo uhi uhi ulo injs 0 0 vcdn vdds 0 charge_pump
 
 * the pump's stacked off devices leave nodes with almost no DC path at ff_m40c, so a 10 Gohm shunt
 * on every node lets the operating points converge (3 pA at 0.3 V, far below the pump currents)

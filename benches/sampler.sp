@@ -30,7 +30,8 @@ xdd ad d vddr 0 bench_inv
 cck ck 0 {cnode*cscale}
 cd d 0 {cnode*cscale}
 
-xs ck d q vdd 0 bb_sampler
+Ren vdd en 200
+xs ck d en 0 0 0 0 q vdd 0 bb_sampler
 * next stage, a flip-flop input (estimate)
 cq q 0 {1e-15*cscale}
 

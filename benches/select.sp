@@ -32,7 +32,8 @@ Rstart 0 start 200
 xdiv s1p mode0 mode1 rstb js0 js1 js2 js3 js4 js5 js6 js7 div_out vdd 0 divider
 * select_logic on its own supply branch for its current
 Vdds vdds vdd 0
-xsel s4n js0 js1 js2 js3 js4 js5 js6 js7 start sel selb fb vdds 0 select_logic
+Rinj vdd inj_en 200
+xsel s4n js0 js1 js2 js3 js4 js5 js6 js7 start inj_en sel selb win fb vdds 0 select_logic
 
 * loads: injection mux switches about 1.5 fF each, trim_delay input 0.5 fF, synchronisers 0.3 fF a bit
 Csel sel 0 1.5f

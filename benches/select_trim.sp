@@ -45,12 +45,12 @@ Vb3 b3x 0 {t3*vdd}
 Rc3 b3x c3 200
 Vb4 b4x 0 {t4*vdd}
 Rc4 b4x c4 200
-xsel ckfb js0 low low low low low low low low sel selb fb vdd 0 select_logic
+xsel ckfb js0 low low low low low low low low high sel selb win fb vdd 0 select_logic
 xtrim fb fbd c0 c1 c2 c3 c4 vdd 0 trim_delay
 
 * replica path: START high, trim at code 16
 Rhigh vdd high 200
-xselr ckref low low low low low low low low high selr selbr fbr vdd 0 select_logic
+xselr ckref low low low low low low low low high high selr selbr winr fbr vdd 0 select_logic
 xtrimr fbr refd low low low low high vdd 0 trim_delay
 
 * mux switch loads on SEL and SELB, PFD inputs, estimated

@@ -1,5 +1,5 @@
 * bang-bang phase sampler: matched input inverters, StrongARM arbiter clocked by the first edge, NAND SR latch
-.subckt bb_sampler CK D Q VDD VSS
+.subckt bb_sampler CK D EN OFS0 OFS1 OFS2 OFS3 Q VDD VSS
 Nmci1 ck1 CK VSS VSS nmos_slvt l=20n nfin=3       $ input inverters, low-Vt NMOS puts the trip point inside the VDDR swing
 Nmcp1 ck1 CK VDD VDD pmos_rvt l=20n nfin=1
 Nmdi1 d1 D VSS VSS nmos_slvt l=20n nfin=3         $ same on D

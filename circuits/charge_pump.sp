@@ -1,5 +1,5 @@
 * Charge pump: replica-biased up sink and down source, a 49-unit leg added by INJ_EN
-.subckt charge_pump UP UPB DN DNB INJ_EN VCTRL VDD VSS
+.subckt charge_pump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS
 .param icp_off=10u icp_on=500u vfit=0.51
 
 * bias diode at the replica current, icp_on/25

@@ -1,5 +1,6 @@
 * lemclk core: the whole analog loop, instances and wire loads only
-.subckt lemclk_core REF_IN MODE0 MODE1 B0 B1 B2 B3 T0 T1 T2 T3 T4 START TRACK_EN INJ_EN RSTB
+.subckt lemclk_core REF_IN MODE0 MODE1 B0 B1 B2 B3 T0 T1 T2 T3 T4 OFS0 OFS1 OFS2 OFS3 ICP0 ICP1
++ START TRACK_EN INJ_EN RSTB
 + CLK_OUT DQS_OUT DIV_OUT JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 SAMP_Q VDD VSS
 
 * reference
@@ -10,21 +11,21 @@ Xring REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S2P S2N S3P S3N S4P S4N RE
 
 * divider and select window
 Xdivider S1P MODE0 MODE1 RSTB JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 DIV_OUT VDD VSS divider
-Xselect S4N JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 START SEL SELB FB VDD VSS select_logic
+Xselect S4N JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 START INJ_EN SEL SELB WIN FB VDD VSS select_logic
 
 * FB path and its replica on the reference side
 Xtrim FB FBT T0 T1 T2 T3 T4 VDD VSS trim_delay
-Xselect_replica REF_R VSS VSS VSS VSS VSS VSS VSS VSS VDD SEL_REPLICA SELB_REPLICA REF_GATED VDD VSS select_logic
+Xselect_replica REF_R VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD SEL_REPLICA SELB_REPLICA WIN_REPLICA REF_GATED VDD VSS select_logic
 Xtrim_replica REF_GATED REFT VSS VSS VSS VSS VDD VDD VSS trim_delay
 
 * tracking loop
 Xpfd REFT FBT UP UPB DN DNB VDD VSS pfd
-Xpump UP UPB DN DNB INJ_EN VCTRL VDD VSS charge_pump
+Xpump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS charge_pump
 Xfilter VCTRL INJ_EN VDD VSS loop_filter
 Xbias TRACK_EN VCTRL VDD VSS header_bias
 
 * offset sampler
-Xsampler S1P S1R SAMP_Q VDD VSS bb_sampler
+Xsampler S1P S1R WIN OFS0 OFS1 OFS2 OFS3 SAMP_Q VDD VSS bb_sampler
 
 * clock and strobe, with dummy buffers so every ring stage sees the same load
 Xclk S2P S2N CLK_OUT VDD VSS out_buf
@@ -38,6 +39,8 @@ Cw_refb REFB VSS {cwire}
 Cw_ref_r REF_R VSS {cwire}
 Cw_sel SEL VSS {cwire}
 Cw_selb SELB VSS {cwire}
+Cw_win WIN VSS {cwire}
+Cw_win_replica WIN_REPLICA VSS {cwire}
 Cw_vctrl VCTRL VSS {cwire}
 Cw_s1p S1P VSS {cwire}
 Cw_s1n S1N VSS {cwire}

@@ -1,5 +1,5 @@
 * SEL window decode, latches and FB gate for the injection mux
-.subckt select_logic CK JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 START SEL SELB FB VDD VSS
+.subckt select_logic CK JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 START INJ_EN SEL SELB WIN FB VDD VSS
 
 * ring clock to full swing
 * The input NMOS is LVT and the PMOS RVT, which puts the trip point near 0.25 V for a VDDR-swing clock.
@@ -64,7 +64,14 @@ Nmp23 FB lat1b fb_pu VDD pmos_rvt l=20n nfin=3
 Nmn22 FB ckb VSS VSS nmos_rvt l=20n nfin=1
 Nmn23 FB lat1b VSS VSS nmos_rvt l=20n nfin=1
 
+* WIN, the sampler's window
+Nmwp1 winb SEL VDD VDD pmos_rvt l=20n nfin=1
+Nmwn1 winb SEL VSS VSS nmos_rvt l=20n nfin=1
+Nmwp2 WIN winb VDD VDD pmos_rvt l=20n nfin=1
+Nmwn2 WIN winb VSS VSS nmos_rvt l=20n nfin=1
+
 * wire loads
+Cw_winb winb VSS {cwire}
 Cw_ckb ckb VSS {cwire}
 Cw_ckf ckf VSS {cwire}
 Cw_js1b js1b VSS {cwire}

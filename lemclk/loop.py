@@ -22,6 +22,8 @@ class Start:
     band: int
     trim: int
     vctrl: float
+    ofs: int = 8
+    icp: int = 0
     n: int = 16
     window_state: int = 1
     f_out: float = 4e9
@@ -80,6 +82,10 @@ def deck_text(start, vdd, core="lemclk_core", tmax=3e-12, free_run=None):
         params[f"b{index}"] = bit
     for index, bit in enumerate(bits(start.trim, 5)):
         params[f"t{index}"] = bit
+    for index, bit in enumerate(bits(start.ofs, 4)):
+        params[f"o{index}"] = bit
+    for index, bit in enumerate(bits(start.icp, 2)):
+        params[f"c{index}"] = bit
     params["m0"], params["m1"] = MODE_BITS[start.n]
     times = timing(start, vdd)
     if free_run:

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lemclk import bench, loop, spice
+from lemclk import loop, loop_bench, spice
 from lemclk.spice import SimulationError
 
 
@@ -88,7 +88,7 @@ def test_calibrate_moves_the_code_against_the_offset(static_ps, code):
     offsets = np.full(10, static_ps * 1e-12)
     offsets[:4] = np.nan
     vctrl = 0.3 + 1e-3 * 0.8 ** np.arange(10)
-    chosen, vctrl_b, static = bench.calibrate(trajectory(errors, vctrl, offsets=offsets),
+    chosen, vctrl_b, static = loop_bench.calibrate(trajectory(errors, vctrl, offsets=offsets),
                                               trim_curve(), 1e8)
     assert static == pytest.approx(static_ps * 1e-12)
     assert chosen == code
@@ -99,7 +99,7 @@ def test_calibrate_moves_the_code_against_the_offset(static_ps, code):
 
 def test_calibrate_without_any_offset_keeps_code_16():
     offsets = np.full(10, np.nan)
-    chosen, _, static = bench.calibrate(trajectory(np.zeros(10), np.full(10, 0.3), offsets=offsets),
+    chosen, _, static = loop_bench.calibrate(trajectory(np.zeros(10), np.full(10, 0.3), offsets=offsets),
                                         trim_curve(), 1e8)
     assert chosen == 16 and static == 0.0
 

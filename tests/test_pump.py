@@ -4,7 +4,7 @@ import pytest
 from lemclk import measure, pump
 
 FILTER = ".subckt loop_filter VCTRL INJ_EN VDD VSS\n.param r1=6k c1=36p c2=2.5p\n.ends loop_filter\n"
-PUMP = ".subckt charge_pump UP UPB DN DNB INJ_EN VCTRL VDD VSS\n.param icp_off=10u icp_on=500u vfit=0.51\n.ends charge_pump\n"
+PUMP = ".subckt charge_pump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS\n.param icp_off=10u icp_on=500u vfit=0.51\n.ends charge_pump\n"
 
 
 def write_cells(folder, filter_text=FILTER, pump_text=PUMP):
