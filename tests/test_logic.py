@@ -1,0 +1,122 @@
+import copy
+
+import pytest
+
+from lemclk import logic
+
+CASES = {c["name"]: c for c in logic.bench_cases()}
+
+
+@pytest.fixture(scope="module")
+def short_run(tmp_path_factory):
+    names = ["lock_n16", "cal_fail_late", "r8_point_02", "r7_5mhz_null_29"]
+    cases = [CASES[name] for name in names]
+    results = logic.simulate(cases, tmp_path_factory.mktemp("logic"))
+    return {c["name"]: logic.evaluate(c, results.get(c["name"]), results) for c in cases}, results
+
+
+def test_lock_from_reset(short_run):
+    verdicts, _ = short_run
+    verdict = verdicts["lock_n16"]
+    assert not verdict.failures, verdict.failures
+    assert 1.0 < verdict.figures["lock_us"] < 3.0
+
+
+def test_failing_calibration_never_locks(short_run):
+    verdicts, _ = short_run
+    assert not verdicts["cal_fail_late"].failures, verdicts["cal_fail_late"].failures
+
+
+def test_r8_band_boundary(short_run):
+    verdicts, _ = short_run
+    assert not verdicts["r8_point_02"].failures, verdicts["r8_point_02"].failures
+
+
+def test_r7_null_on_a_code(short_run):
+    verdicts, _ = short_run
+    assert not verdicts["r7_5mhz_null_29"].failures, verdicts["r7_5mhz_null_29"].failures
+
+
+# the checks themselves
+
+def test_checks_catch_a_lock_that_never_comes(short_run):
+    _, results = short_run
+    result = copy.deepcopy(results["lock_n16"])
+    result["marks"].pop("lock")
+    result["trace"]["lock"] = [0] * len(result["trace"]["lock"])
+    assert logic.evaluate(CASES["lock_n16"], result).failures
+
+
+def test_checks_catch_a_wrong_count_and_offset(short_run):
+    _, results = short_run
+    result = copy.deepcopy(results["lock_n16"])
+    result["plant"]["edges"][-5] = 17
+    result["plant"]["residual_s"][-1] = 2.5e-12
+    labels = {label for label, _, _ in logic.evaluate(CASES["lock_n16"], result).failures}
+    assert labels == {"right count with injection", "offset within one trim step"}
+
+
+def test_checks_catch_status_and_unknowns(short_run):
+    _, results = short_run
+    result = copy.deepcopy(results["lock_n16"])
+    result["reads"]["status"] = 0b01011
+    result["trace"]["unknown"][-3] = 1
+    labels = {label for label, _, _ in logic.evaluate(CASES["lock_n16"], result).failures}
+    assert {"no cal_failed", "no unknown outputs after reset", "no loss_of_lock", "cal_done"} <= labels
+    result["reads"]["status"] = None
+    assert "STATUS read" in {label for label, _, _ in logic.evaluate(CASES["lock_n16"], result).failures}
+
+
+def test_cal_fail_check_catches_a_lock(short_run):
+    _, results = short_run
+    result = copy.deepcopy(results["cal_fail_late"])
+    result["trace"]["lock"][-10] = 1
+    result["reads"]["status"] = 0b00100
+    labels = {label for label, _, _ in logic.evaluate(CASES["cal_fail_late"], result).failures}
+    assert labels == {"LOCK never asserts", "cal_failed set"}
+
+
+def test_search_direction_check_both_ways():
+    trace = {"band": [8, 8, 4, 6, 5], "lock": [0] * 5, "unknown": [0] * 5}
+    for ratio, wanted_fail in ((0.97, False), (1.03, True)):
+        record = dict(CASES["r1_ratio_0.97"], expect={"n": 16, "ratio": ratio})
+        result = {"trace": trace, "marks": {"reset_release": 0}, "reads": {},
+                  "plant": {"div_rise_s": [0.0], "edges": [16], "injected": [1], "residual_s": [0.0],
+                            "vctrl": [0.3]}}
+        labels = {label for label, _, _ in logic.evaluate(record, result).failures}
+        assert ("search steps the right way" in labels) == wanted_fail
+
+
+def test_missing_or_crashed_results_fail():
+    assert logic.evaluate(CASES["lock_n16"], None).failures
+    assert logic.evaluate(CASES["lock_n16"], {"name": "lock_n16", "error": "Traceback\nValueError: x"}).failures
+    assert logic.evaluate(dict(CASES["lock_n16"], kind="nokind"), {"trace": {}, "marks": {}, "reads": {},
+                                                                   "plant": {}}).failures
+
+
+def test_missing_rtl_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "RTL", tmp_path)
+    with pytest.raises(logic.LogicBenchError):
+        logic.simulate([CASES["lock_n16"]], tmp_path / "run")
+
+
+def test_compile_error_fails(tmp_path, monkeypatch):
+    (tmp_path / "lemclk_ctrl.sv").write_text("module lemclk_ctrl(input logic clk_ref; endmodule\n")
+    monkeypatch.setattr(logic, "RTL", tmp_path)
+    with pytest.raises(logic.LogicBenchError):
+        logic.simulate([CASES["lock_n16"]], tmp_path / "run")
+
+
+def test_main_exits_non_zero_without_rtl(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic, "RTL", tmp_path)
+    assert logic.main(["--folder", str(tmp_path / "run"), "--only", "lock_n16"]) == 1
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_icp_table_writes():
+    writes = logic.icp_table_writes({16: 3, 10: [0, 1, 2, 3] * 4})
+    assert (0x28, 0xFF) in writes and (0x20, 0b11100100) in writes
+    with pytest.raises(ValueError):
+        logic.icp_table_writes({16: 4})
+    with pytest.raises(ValueError):
+        logic.icp_table_writes({16: [1] * 15})
