@@ -6,6 +6,7 @@ FB path against the replica REF path, ring_stage, select_logic and trim_delay
 .param t4=1
 .param vddr=0.45
 .param tedge=500p
+.param tlead=350p
 .param width=119p
 .param tstop=0.9e-9
 .param tstep=0.5e-12
@@ -15,11 +16,12 @@ Vdd vdd 0 {vdd}
 Vddr vddr 0 {vddr}
 
 * common differential edge, VDDR swing, 20 ps edges through 200 ohm
-* The first edge waits for the trim nodes to settle from the start-up kick. The pulse is
-* half a ring period wide at 4.2 GHz, as FB is.
-Vinp inp_s 0 PULSE(0 {vddr} {tedge} 20p 20p {width} 2n)
+* The measured edge waits for the trim nodes to settle from the start-up kick. One edge
+* goes ahead of it, so that the window flip-flops hold the state that lets FB pass. The
+* pulse is half a ring period wide at 4.2 GHz, as FB is.
+Vinp inp_s 0 PULSE(0 {vddr} {tedge-tlead} 20p 20p {width} {tlead})
 Rinp inp_s inp 200
-Vinn inn_s 0 PULSE({vddr} 0 {tedge} 20p 20p {width} 2n)
+Vinn inn_s 0 PULSE({vddr} 0 {tedge-tlead} 20p 20p {width} {tlead})
 Rinn inn_s inn 200
 
 * ring-level reshaping, one ring_stage each, ring-node loads at band 8
@@ -32,8 +34,7 @@ xrref inp inn ckref ckrefn vddr 0 ring_stage
 xcref ckref blo blo blo bhi 0 cap_bank
 xcrefn ckrefn blo blo blo bhi 0 cap_bank
 
-* FB path: START low, state 10..0 held on the JS pins so the latched decode keeps SEL high
-Rjs0 vdd js0 200
+* FB path: START low, state 0..0 held on the JS pins so that every CK edge is a window
 Rlow 0 low 200
 Vb0 b0x 0 {t0*vdd}
 Rc0 b0x c0 200
@@ -45,7 +46,7 @@ Vb3 b3x 0 {t3*vdd}
 Rc3 b3x c3 200
 Vb4 b4x 0 {t4*vdd}
 Rc4 b4x c4 200
-xsel ckfb js0 low low low low low low low low high sel selb win fb vdd 0 select_logic
+xsel ckfb low low low low low low low low low high sel selb win fb vdd 0 select_logic
 xtrim fb fbd c0 c1 c2 c3 c4 vdd 0 trim_delay
 
 * replica path: START high, trim at code 16
@@ -53,11 +54,9 @@ Rhigh vdd high 200
 xselr ckref low low low low low low low low high high selr selbr winr fbr vdd 0 select_logic
 xtrimr fbr refd low low low low high vdd 0 trim_delay
 
-* mux switch loads on SEL and SELB, PFD inputs, estimated
-Csel sel 0 1.5f
-Cselb selb 0 1.5f
-Cselr selr 0 1.5f
-Cselbr selbr 0 1.5f
+* mux gates on the FB path's SEL and SELB, about 15 fF each; the replica's carry only wire
+Csel sel 0 15f
+Cselb selb 0 15f
 Cfbd fbd 0 1f
 Crefd refd 0 1f
 

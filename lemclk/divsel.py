@@ -116,53 +116,188 @@ def divider_check(setup, folder, freq=4.2e9, fast_freqs=(8e9, 7e9, 6e9)):
 
 # SEL window
 
-def window_margins(time_axis, ck, sel, selb, vdd, level=CK_LEVEL):
-    """Margins of the first whole SEL window against the ring edges on CK (S4N).
+# least spare between the window and the ring's opposite edges, and the reference lead
+# that must still set the injected edge, as a fraction of the ring period
+EDGE_SPARE_PS = 25.0
+CAPTURE_LEAD = 1 / 8
+CAPTURE_TOLERANCE_PS = 2.0
 
-    t0 is the first CK rise after SEL opens. SEL must open after CK falls and before t0, and
-    close after t0 and before CK falls again. Skew is SELB's fall after SEL's rise.
+# bands of the select bench's ring-stage drivers, which give a stage delay near T/8
+SELECT_BANDS = {"tt_25c": {4.2e9: 3, 2.4e9: 11}, "ss_125c": {4.2e9: 1, 2.4e9: 6},
+                "ff_m40c": {4.2e9: 5, 2.4e9: 15}}
+
+
+def _first_after(times, t, what):
+    later = times[times > t]
+    if later.size == 0:
+        raise MeasureError(f"no {what} after {t / PS:.1f} ps")
+    return float(later[0])
+
+
+def _last_before(times, t, what):
+    earlier = times[times < t]
+    if earlier.size == 0:
+        raise MeasureError(f"no {what} before {t / PS:.1f} ps")
+    return float(earlier[-1])
+
+
+def window_margins(time_axis, ck, sel, selb, s1p, ref_r, vdd, win=None):
+    """Margins of the SEL window that holds the REF_R rise, against the ring edges on CK (S4N).
+
+    t0 is CK's rise inside the window, which stage 1 would pass as S1P's rise; the replaced
+    (free-running) edge is t0 plus stage 1's delay, taken from the next ring cycle. The window
+    opens at the earlier of SEL's rise and SELB's fall for the margin against CK's previous
+    fall, and at the later one for its lead over the replaced edge. The close is read the same
+    way. The capture error is how much later the injected S1P edge comes than REF_R plus
+    stage 1's delay, which is near zero while REF_R and not SEL's rise sets it.
     """
+    level = measure.mid_level(ck)
     ck_rise = measure.crossings(time_axis, ck, level, "rise")
     ck_fall = measure.crossings(time_axis, ck, level, "fall")
-    opens = measure.crossings(time_axis, sel, vdd / 2, "rise")
-    closes = measure.crossings(time_axis, sel, vdd / 2, "fall")
+    s1p_rise = measure.crossings(time_axis, s1p, level, "rise")
+    ref_rise = measure.crossings(time_axis, ref_r, measure.mid_level(ref_r), "rise")
+    sel_rise = measure.crossings(time_axis, sel, vdd / 2, "rise")
+    sel_fall = measure.crossings(time_axis, sel, vdd / 2, "fall")
     selb_fall = measure.crossings(time_axis, selb, vdd / 2, "fall")
     selb_rise = measure.crossings(time_axis, selb, vdd / 2, "rise")
-    whole = [t for t in opens if np.any(closes > t) and np.any(ck_rise > t) and np.any(ck_fall < t)]
-    if not whole:
-        raise MeasureError("no whole SEL window between ring edges")
-    opened = whole[0]
-    closed = closes[closes > opened][0]
-    t0 = ck_rise[ck_rise > opened][0]
-    falls_after = ck_fall[ck_fall > t0]
-    if falls_after.size == 0 or not np.any(selb_fall > opened - 50 * PS) or not np.any(selb_rise > closed - 50 * PS):
-        raise MeasureError("the run ends inside the SEL window")
-    return {
-        "open_after_ck_fall_ps": (opened - ck_fall[ck_fall < opened][-1]) / PS,
-        "open_before_t0_ps": (t0 - opened) / PS,
-        "close_after_t0_ps": (closed - t0) / PS,
-        "close_before_ck_fall_ps": (falls_after[0] - closed) / PS,
-        "selb_open_skew_ps": (selb_fall[selb_fall > opened - 50 * PS][0] - opened) / PS,
-        "selb_close_skew_ps": (selb_rise[selb_rise > closed - 50 * PS][0] - closed) / PS,
-        "windows": len(opens),
+    if ref_rise.size != 1:
+        raise MeasureError(f"the run needs exactly one REF_R rise, got {ref_rise.size}")
+    ref = float(ref_rise[0])
+
+    # the window around the REF_R edge
+    opened_sel = _last_before(sel_rise, ref, "SEL rise before the REF_R edge")
+    opened_selb = _last_before(selb_fall, ref, "SELB fall before the REF_R edge")
+    closed_sel = _first_after(sel_fall, opened_sel, "SEL fall")
+    closed_selb = _first_after(selb_rise, opened_selb, "SELB rise")
+    if abs(opened_sel - opened_selb) > 50 * PS or abs(closed_sel - closed_selb) > 50 * PS:
+        raise MeasureError("SEL and SELB do not switch together")
+    open_first, open_last = min(opened_sel, opened_selb), max(opened_sel, opened_selb)
+    close_first, close_last = min(closed_sel, closed_selb), max(closed_sel, closed_selb)
+    if not open_last < ref < close_first:
+        raise MeasureError("the REF_R edge is not inside the SEL window")
+
+    t0 = _first_after(ck_rise, open_first, "CK rise in the window")
+    if t0 > close_first:
+        raise MeasureError("the SEL window holds no ring edge")
+    previous = _last_before(ck_fall, open_first, "CK fall before the window")
+    following = _first_after(ck_fall, t0, "CK fall after the window")
+    if following < close_last:
+        raise MeasureError("the SEL window outlasts the next opposite ring edge")
+    free_ck = _first_after(ck_rise, following, "free-running CK rise after the window")
+    stage_delay = _first_after(s1p_rise, free_ck, "free-running S1P rise") - free_ck
+    replaced = t0 + stage_delay
+    injected = _first_after(s1p_rise, open_first, "injected S1P rise")
+    report = {
+        "open_after_opposite_ps": (open_first - previous) / PS,
+        "open_before_replaced_ps": (replaced - open_last) / PS,
+        "close_after_replaced_ps": (close_first - replaced) / PS,
+        "close_before_opposite_ps": (following - close_last) / PS,
+        "selb_open_skew_ps": (opened_selb - opened_sel) / PS,
+        "selb_close_skew_ps": (closed_selb - closed_sel) / PS,
+        "ref_lead_ps": (t0 - ref) / PS,
+        "capture_error_ps": (injected - ref - stage_delay) / PS,
+        "stage_delay_ps": stage_delay / PS,
+        "period_ps": (following - previous) / PS,
+        "open_s": open_first,
+        "close_s": close_last,
+        "t0_s": t0,
     }
+    if win is not None:
+        win_open = _last_before(measure.crossings(time_axis, win, vdd / 2, "rise"), ref, "WIN rise")
+        win_close = _first_after(measure.crossings(time_axis, win, vdd / 2, "fall"), win_open, "WIN fall")
+        report["win_open_after_opposite_ps"] = (win_open - previous) / PS
+        report["win_close_before_opposite_ps"] = (following - win_close) / PS
+    return report
 
 
-def select_window(setup, folder, freqs=(4.2e9, 2.4e9)):
+def window_verdict(margins):
+    """Whether a window meets the edge spare on both sides and REF_R T/8 early still sets the edge."""
+    period = margins["period_ps"]
+    lead_ok = abs(margins["ref_lead_ps"] - CAPTURE_LEAD * period) < 2.0
+    return (margins["open_after_opposite_ps"] >= EDGE_SPARE_PS
+            and margins["close_before_opposite_ps"] >= EDGE_SPARE_PS
+            and lead_ok and abs(margins["capture_error_ps"]) <= CAPTURE_TOLERANCE_PS)
+
+
+def cycle_charge(time_axis, current, start, period):
+    """Charge drawn over one period from start, in C."""
+    inside = (time_axis >= start) & (time_axis <= start + period)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points for one cycle's charge")
+    return float(np.trapezoid(current[inside], time_axis[inside]))
+
+
+# divide by 10, two clocks before the state 0..0 that precedes the window
+LAST_STATE = "00011000"
+
+
+def divider_state(state, vdd="{vdd}"):
+    """.ic lines that start the divider (instance xdiv) in the given JS0-first state."""
+    if len(state) != 8 or set(state) - {"0", "1"}:
+        raise MeasureError(f"a divider state is 8 characters of 0 and 1, got {state!r}")
+    lines = []
+    for index, bit in enumerate(map(int, state)):
+        high, low = (vdd, "0") if bit else ("0", vdd)
+        lines.append(f".ic v(js{index})={high} v(xdiv.c{index})={low} v(xdiv.a{index})={high} "
+                     f"v(xdiv.b{index})={low}")
+    return "\n".join(lines)
+
+
+def select_window(setup, folder, freqs=(4.2e9, 2.4e9), n=16):
+    """Window margins with the real mux load at each frequency, and the cell's power.
+
+    The divider starts two states before 0..0 in divide by 10, so the window holds the fourth
+    CK rise, and the REF_R edge sits T/8 ahead of it.
+    At the first frequency INJ_EN falls in the middle of that window, which must stay whole.
+    Power is the mean over N cycles of one window cycle and N - 1 plain cycles.
+    """
     folder = Path(folder)
     vdd = setup.corner.vdd
     report = {"cpu_s": 0.0}
-    for freq in freqs:
-        stop = 0.4e-9 + 14 / freq
-        result = spice.run(setup, spice.deck("select", freq=freq, tstop=stop), folder / f"sel_{freq:.2g}",
-                           stop_time=stop)
+    for index, freq in enumerate(freqs):
+        period = 1 / freq
+        last_window = 3 * period
+        tinj = last_window - period / 4 + 60 * PS if index == 0 else 1.0
+        stop = 4.6 * period + 60 * PS
+        text = spice.deck("select", freq=freq, band=SELECT_BANDS[setup.corner.name][freq], rst0=1,
+                          tref=f"{last_window - CAPTURE_LEAD * period:.6e}", tinj=f"{tinj:.6e}",
+                          tstop=f"{stop:.6e}")
+        text = text.replace(".options method=trap", divider_state(LAST_STATE) + "\n.options method=trap")
+        result = spice.run(setup, text, folder / f"sel_{freq:.2g}", stop_time=stop)
         report["cpu_s"] += result.cpu_s
         time_axis, columns = result.waves()
         tag = f"{freq / 1e9:.1f}ghz"
-        margins = window_margins(time_axis, columns[:, 0], columns[:, 2], columns[:, 3], vdd)
-        report.update({f"{tag}_{key}": value for key, value in margins.items()})
-        report[f"{tag}_select_power_uw"] = -result["idd_sel"] * vdd * 1e6
+        margins = window_margins(time_axis, columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 3],
+                                 columns[:, 4], vdd, win=columns[:, 5])
+        if index == 0:
+            inj_fall = measure.crossings(time_axis, columns[:, 7], vdd / 2, "fall")
+            if inj_fall.size != 1:
+                raise MeasureError("INJ_EN did not fall once")
+            margins["inj_en_fall_in_window"] = bool(margins["open_s"] < inj_fall[0] < margins["close_s"])
+        report.update({f"{tag}_{key}": value for key, value in margins.items() if not key.endswith("_s")})
+        report[f"{tag}_ok"] = window_verdict(margins)
+
+        # power: window cycle about the replaced edge, and a plain cycle after it
+        current = -columns[:, 8]
+        t0 = margins["t0_s"]
+        window_charge = cycle_charge(time_axis, current, t0 - period / 2, period)
+        plain_charge = cycle_charge(time_axis, current, t0 + period / 2, period)
+        report[f"{tag}_select_power_uw"] = (window_charge + (n - 1) * plain_charge) / n * freq * vdd * 1e6
     return report
+
+
+def select_figures(report, freqs=("4.2ghz", "2.4ghz")):
+    """Worst margins over the frequencies, under the names the blocks bench prints."""
+    def worst(key, pick=min):
+        return pick(report[f"{tag}_{key}"] for tag in freqs)
+    return {
+        "sel_open_margin_ps": worst("open_after_opposite_ps"),
+        "sel_close_margin_ps": worst("close_before_opposite_ps"),
+        "sel_lead_ps": worst("open_before_replaced_ps"),
+        "sel_close_after_edge_ps": worst("close_after_replaced_ps"),
+        "sel_capture_error_ps": worst("capture_error_ps", pick=lambda v: max(v, key=abs)),
+        "sel_window_ok": int(all(report[f"{tag}_ok"] for tag in freqs)),
+    }
 
 
 # trim curve
@@ -225,3 +360,306 @@ def r2_offsets(setup, folder, codes=(0, 16, 31)):
     report["gate_offset_ps"] = gates
     report["cpu_s"] = cpu
     return report
+
+
+# ring, divider and select_logic on transistors (C1 and R19)
+
+# bands that put the ring near N times the reference at VCTRL 0.3 V, from the tuning law
+# f = F(VCTRL) / (1 + 0.18 band) scaled by each corner's band 0; each run measures the ring's
+# own period, so these need only be close
+RING_BANDS = {"tt_25c": {16: 2, 12: 5, 10: 7}, "ss_125c": {16: 0, 12: 2, 10: 3},
+              "ff_m40c": {16: 5, 12: 8, 10: 11}}
+RING_VCTRL = 0.3
+# the injection-off run's reference is this much slower than N ring periods
+C1_SLOW = 1.25
+HALF_PERIOD_TOLERANCE_PS = 2.0
+FIRST_EDGE = 0.3e-9
+KICK_WIDTH = 1e-9
+# REF source edge to the S1P rise it sets while START is high, a first guess for the release
+REF_LAG_GUESS = 0.09e-9
+# divider reset released this many ring periods after the START edge's S1P rise, between the
+# next S1P rise and the CK rise after it
+RELEASE_AT = 1.35
+# RSTB must clear the divider's clock edge before it and the window flip-flops' CK edge after it
+# by these margins (the decode settles about 70 ps after the state)
+RELEASE_AFTER_CLOCK_PS = 25.0
+RELEASE_BEFORE_CK_PS = 80.0
+# The injected S1P edge is aimed this far ahead of the free-running one, about where a
+# calibrated loop holds it. The REF_R path through the mux is faster than the S4N path by
+# about this fraction of stage 1's delay, because REF_R is reshaped from a full-swing edge
+# (tt_25c, N = 16: 5.7 of 25.7 ps); each run reports where its injected edges really fell.
+INJECT_LEAD_PS = 2.0
+REF_PATH_SKEW = 0.22
+INJECTIONS = 3
+
+
+def _ring_crossings(time_axis, wave, direction):
+    return measure.crossings(time_axis, wave, measure.mid_level(wave), direction)
+
+
+def free_period(rises, ref_edges, period_guess):
+    """Median S1P period over cycles at least one period away from every reference edge."""
+    rises = np.asarray(rises, dtype=float)
+    gaps = np.diff(rises)
+    starts = rises[:-1]
+    far = np.array([np.all(np.abs(start - ref_edges) > period_guess)
+                    and np.all(np.abs(start + gap - ref_edges) > period_guess)
+                    for start, gap in zip(starts, gaps)], dtype=bool)
+    if np.count_nonzero(far) < 3:
+        raise MeasureError("fewer than three free-running ring cycles")
+    return float(np.median(gaps[far]))
+
+
+def c1_check(time_axis, s1p, ref_r, sel, win, fb, vdd, n, released=None):
+    """Injection-off figures: ring cycles in the reference period after the START edge
+    against the free-running ring, and SEL over that period. WIN and FB pulses are counted
+    from the divider's release (released) to the period's end, since the reset state gives one
+    window of its own."""
+    rises = _ring_crossings(time_axis, s1p, "rise")
+    ref = _ring_crossings(time_axis, ref_r, "rise")
+    if ref.size < 2:
+        raise MeasureError("an injection-off run needs two reference edges")
+    start, end = float(ref[0]), float(ref[1])
+    period = free_period(rises[rises > start], ref, (end - start) / (C1_SLOW * n) / 2)
+    count = int(np.count_nonzero((rises > start + period / 2) & (rises <= end + period / 2)))
+    expected = (end - start) / period
+    after = time_axis > start + 2 * period
+
+    def pulses(wave):
+        rising = measure.crossings(time_axis, wave, vdd / 2, "rise")
+        return int(np.count_nonzero((rising > max(start + period, released or 0.0)) & (rising <= end)))
+    report = {
+        "count": count,
+        "free_running_count": expected,
+        "ratio_to_n": expected / n,
+        "free_period_ps": period / PS,
+        "sel_max_v": float(np.max(sel[after])),
+        "win_pulses": pulses(win),
+        "fb_pulses": pulses(fb),
+    }
+    if abs(expected - n) < 2:
+        raise MeasureError(f"the free-running ring makes {expected:.1f} cycles a reference period, "
+                           f"too close to N = {n} to tell injection from none")
+    windows = int(np.floor((count - 1) / n))
+    report["ok"] = (abs(count - expected) <= 1 and count != n and report["sel_max_v"] < vdd / 2
+                    and report["win_pulses"] >= windows and report["fb_pulses"] >= windows
+                    and report["win_pulses"] == report["fb_pulses"])
+    return report
+
+
+def release_time(time_axis, s1p, s4n, rstb, vdd, source_time):
+    """RSTB source time that puts the release 40 % of the way from the S1P rise before the
+    present release to the CK rise after that S1P rise, from a run whose release missed."""
+    released = measure.crossings(time_axis, rstb, vdd / 2, "rise")
+    if released.size != 1:
+        raise MeasureError(f"RSTB must rise once, it rose {released.size} times")
+    clock = _last_before(_ring_crossings(time_axis, s1p, "rise"), released[0], "S1P rise before the release")
+    ck = _first_after(_ring_crossings(time_axis, s4n, "rise"), clock, "CK rise after the S1P rise")
+    return source_time + clock + 0.4 * (ck - clock) - float(released[0])
+
+
+def release_check(time_axis, s1p, s4n, win, rstb, vdd):
+    """Where the divider's reset is released against the ring edges, and the first window after it.
+
+    Returns the RSTB rise's distance after the last S1P rise (the divider's clock) and before
+    the next CK (S4N) rise, and the CK rise that the first window after the release replaces.
+    A release too near either edge would make the window land a cycle apart from run to run.
+    """
+    released = measure.crossings(time_axis, rstb, vdd / 2, "rise")
+    if released.size != 1:
+        raise MeasureError(f"RSTB must rise once, it rose {released.size} times")
+    release = float(released[0])
+    clock = _last_before(_ring_crossings(time_axis, s1p, "rise"), release, "S1P rise before the release")
+    ck = _ring_crossings(time_axis, s4n, "rise")
+    next_ck = _first_after(ck, release, "CK rise after the release")
+    window = _first_after(measure.crossings(time_axis, win, vdd / 2, "rise"), release, "WIN rise after the release")
+    report = {"after_clock_ps": (release - clock) / PS, "before_ck_ps": (next_ck - release) / PS,
+              "release_s": release, "window_ck_s": _first_after(ck, window, "CK rise in the first window")}
+    if report["after_clock_ps"] < RELEASE_AFTER_CLOCK_PS or report["before_ck_ps"] < RELEASE_BEFORE_CK_PS:
+        raise MeasureError(f"RSTB rises {report['after_clock_ps']:.0f} ps after S1P and "
+                           f"{report['before_ck_ps']:.0f} ps before CK, too close to a ring edge")
+    return report
+
+
+def free_delay(time_axis, s1p, s4n, ref_r, period):
+    """Median S4N rise to S1P rise delay over cycles away from every reference edge."""
+    rises = _ring_crossings(time_axis, s1p, "rise")
+    ck = _ring_crossings(time_axis, s4n, "rise")
+    ref = np.concatenate([_ring_crossings(time_axis, ref_r, "rise"), _ring_crossings(time_axis, ref_r, "fall")])
+    delays = [rise - ck[ck < rise][-1] for rise in rises
+              if np.any(ck < rise) and np.all(np.abs(rise - ref) > 1.5 * period)]
+    if len(delays) < 3:
+        raise MeasureError("fewer than three free-running stage delays")
+    return float(np.median(delays))
+
+
+def reference_shift(time_axis, s1p, ref_r, period, after):
+    """Net shift of the free-running S1P phase across each REF_R edge later than after, in s.
+
+    The shaper that makes REF_R sits on VDDR, so each reference edge slows the ring a little
+    even with injection off. The shift is the span of S1P rises from one period before the
+    edge to one after it, less the whole periods in it. Returns the shifts at the rising and
+    the falling edges.
+    """
+    rises = _ring_crossings(time_axis, s1p, "rise")
+    shifts = {}
+    for direction in ("rise", "fall"):
+        values = []
+        for edge in _ring_crossings(time_axis, ref_r, direction):
+            before, later = rises[rises < edge - period], rises[rises > edge + period]
+            if edge < after or before.size == 0 or later.size == 0:
+                continue
+            span = later[0] - before[-1]
+            values.append(span - round(span / period) * period)
+        if not values:
+            raise MeasureError(f"no free-running REF_R {direction} edge to measure its shift")
+        shifts[direction] = float(np.median(values))
+    return shifts["rise"], shifts["fall"]
+
+
+def r19_check(time_axis, s1p, s4n, ref_r, sel, period, vdd, injections=INJECTIONS):
+    """Half period of S1P after each injected edge against the free-running half period.
+
+    The first reference edge is the START edge, so injection is judged on the next ones, each
+    of which must lie inside a SEL window. The phase error is the injected edge against the
+    free-running one (the replaced CK rise plus stage 1's delay), the capture error its delay
+    after REF_R against that stage delay, and the opposite-edge error the extra delay of stage 1
+    from the next S4N fall to the S1P fall, which is where a window that closes late shows.
+    """
+    rises = _ring_crossings(time_axis, s1p, "rise")
+    falls = _ring_crossings(time_axis, s1p, "fall")
+    ck = _ring_crossings(time_axis, s4n, "rise")
+    ck_fall = _ring_crossings(time_axis, s4n, "fall")
+    ref = _ring_crossings(time_axis, ref_r, "rise")
+    sel_rise = measure.crossings(time_axis, sel, vdd / 2, "rise")
+    sel_fall = measure.crossings(time_axis, sel, vdd / 2, "fall")
+    if ref.size < injections + 1:
+        raise MeasureError(f"an injection run needs {injections} reference edges after the START edge, "
+                           f"got {max(ref.size - 1, 0)}")
+    later = ref[1:injections + 1]
+
+    # free-running half period and stage delay, away from every reference edge
+    free_half, free_delay, free_opposite = [], [], []
+    for rise in rises[rises > ref[0] + 2 * period]:
+        if np.all(np.abs(rise - ref) > 1.5 * period) and np.any(falls > rise):
+            fall = falls[falls > rise][0]
+            free_half.append(fall - rise)
+            before = ck[ck < rise]
+            if before.size:
+                free_delay.append(rise - before[-1])
+            opposite = ck_fall[ck_fall < fall]
+            if opposite.size:
+                free_opposite.append(fall - opposite[-1])
+    if len(free_half) < 3 or len(free_opposite) < 3:
+        raise MeasureError("fewer than three free-running half periods")
+    half, delay = float(np.median(free_half)), float(np.median(free_delay))
+    opposite_delay = float(np.median(free_opposite))
+
+    errors, captures, leads, phases, opposites = [], [], [], [], []
+    for edge in later:
+        opened = sel_rise[sel_rise < edge]
+        if opened.size == 0 or not np.any(sel_fall > opened[-1]) or sel_fall[sel_fall > opened[-1]][0] < edge:
+            raise MeasureError(f"the reference edge at {edge / PS:.0f} ps is outside a SEL window")
+        injected = rises[(rises > edge) & (rises < edge + period / 2)]
+        if injected.size == 0 or not np.any(falls > injected[0]):
+            raise MeasureError(f"no S1P edge after the reference edge at {edge / PS:.0f} ps")
+        fall = falls[falls > injected[0]][0]
+        replaced = _first_after(ck, edge - period / 4, "CK rise at the reference edge")
+        errors.append((fall - injected[0] - half) / PS)
+        captures.append((injected[0] - edge - delay) / PS)
+        leads.append((replaced - edge) / PS)
+        phases.append((injected[0] - replaced - delay) / PS)
+        opposites.append((fall - _last_before(ck_fall, fall, "S4N fall before the S1P fall") - opposite_delay) / PS)
+    windows = int(np.count_nonzero(sel_rise > ref[0] + 2 * period))
+    return {"half_period_error_ps": errors, "phase_error_ps": phases, "capture_error_ps": captures,
+            "ref_lead_ps": leads, "opposite_edge_error_ps": opposites,
+            "free_half_period_ps": half / PS, "stage_delay_ps": delay / PS, "sel_windows": windows,
+            "ok": bool(all(abs(e) <= HALF_PERIOD_TOLERANCE_PS for e in errors) and windows == injections)}
+
+
+def _ring_deck(setup, n, inj, ttrain, tref, stop, step, release):
+    mode0, mode1 = {10: (0, 0), 12: (1, 0), 16: (0, 1)}[n]
+    guess = 1 / (n * F_REF)
+    params = {"m0": mode0, "m1": mode1, "band": RING_BANDS[setup.corner.name][n], "vctrl": RING_VCTRL,
+              "inj": inj, "tfirst": f"{FIRST_EDGE:.6e}", "tkick": f"{KICK_WIDTH:.6e}",
+              "ttrain": f"{ttrain:.6e}", "tref": f"{tref:.6e}", "tstart": f"{FIRST_EDGE + 60 * PS:.6e}",
+              "trstb": f"{release:.6e}", "tinj": f"{release + 2 * guess:.6e}",
+              "tstop": f"{stop:.6e}", "tmax": f"{step:.6e}"}
+    return spice.deck("select_ring", **params)
+
+
+def ring_select(setup, folder, modes=(16, 12, 10), step=1e-12):
+    """C1 and R19 in each mode.
+
+    The injection-off run (C1) has its reference C1_SLOW times N ring periods. It also gives
+    the ring's period, the CK rise that the first window after the divider's release replaces,
+    and the REF source to REF_R delay, which place the injection run's reference train: REF_R
+    INJECT_LEAD_PS ahead of that CK rise and every N periods less the lead after it. Both runs
+    share everything up to that window, so the ring's phase there is the same.
+    """
+    folder = Path(folder)
+    vdd = setup.corner.vdd
+    report = {"cpu_s": 0.0}
+    for n in modes:
+        guess = 1 / (n * F_REF)
+        ref_off = C1_SLOW * n * guess
+        ttrain = FIRST_EDGE + ref_off
+        stop = ttrain + 3 * guess + 0.1e-9
+        trstb = FIRST_EDGE + REF_LAG_GUESS + RELEASE_AT * guess
+        report[f"n{n}_c1_cpu_s"], report[f"n{n}_c1_steps"], report[f"n{n}_c1_runs"] = 0.0, 0, 0
+
+        # a release that lands near a ring edge is moved from what the run showed, once
+        for attempt in range(2):
+            result = spice.run(setup, _ring_deck(setup, n, 0, ttrain, ref_off, stop, step, trstb),
+                               folder / f"c1_n{n}", stop_time=stop)
+            report["cpu_s"] += result.cpu_s
+            report[f"n{n}_c1_cpu_s"] += result.cpu_s
+            report[f"n{n}_c1_steps"] += result.steps
+            report[f"n{n}_c1_runs"] += 1
+            t, c = result.waves()
+            try:
+                release = release_check(t, c[:, 0], c[:, 2], c[:, 6], c[:, 8], vdd)
+                break
+            except MeasureError:
+                if attempt:
+                    raise
+                trstb = release_time(t, c[:, 0], c[:, 2], c[:, 8], vdd, trstb)
+        c1 = c1_check(t, c[:, 0], c[:, 3], c[:, 4], c[:, 6], c[:, 7], vdd, n, released=release["release_s"])
+        report.update({f"n{n}_c1_{key}": value for key, value in c1.items()})
+        report.update({f"n{n}_release_{key}": value for key, value in release.items() if not key.endswith("_s")})
+        ref_lag = _ring_crossings(t, c[:, 3], "rise")[1] - ttrain
+        period = c1["free_period_ps"] * PS
+        delay = free_delay(t, c[:, 0], c[:, 2], c[:, 3], period)
+        shift_rise, shift_fall = reference_shift(t, c[:, 0], c[:, 3], period, FIRST_EDGE + 3 * period)
+        report[f"n{n}_c1_ref_rise_shift_ps"], report[f"n{n}_c1_ref_fall_shift_ps"] = shift_rise / PS, shift_fall / PS
+
+        # REF_R aimed so that the injected edge leads the free-running one by INJECT_LEAD_PS, and
+        # spaced by N periods plus the ring's own slip across one rising and one falling REF_R edge
+        ref_on = n * period + shift_rise + shift_fall
+        first = release["window_ck_s"] + REF_PATH_SKEW * delay - INJECT_LEAD_PS * PS - ref_lag
+        stop = release["window_ck_s"] + (INJECTIONS - 1) * ref_on + 0.75 * period + 60 * PS
+        result = spice.run(setup, _ring_deck(setup, n, 1, first, ref_on, stop, step, trstb),
+                           folder / f"r19_n{n}", stop_time=stop)
+        report["cpu_s"] += result.cpu_s
+        report[f"n{n}_r19_cpu_s"], report[f"n{n}_r19_steps"] = result.cpu_s, result.steps
+        t, c = result.waves()
+        r19 = r19_check(t, c[:, 0], c[:, 2], c[:, 3], c[:, 4], period, vdd)
+
+        # INJ_EN rises only after the release and well ahead of the first window
+        inj_rise = measure.crossings(t, c[:, 9], vdd / 2, "rise")
+        rstb_rise = measure.crossings(t, c[:, 8], vdd / 2, "rise")
+        r19["inj_en_in_order"] = bool(inj_rise.size == 1 and rstb_rise.size == 1
+                                      and rstb_rise[0] < inj_rise[0] < release["window_ck_s"] - 2 * period)
+        r19["ok"] = r19["ok"] and r19["inj_en_in_order"]
+        report.update({f"n{n}_r19_{key}": value for key, value in r19.items()})
+    return report
+
+
+def select_bench(setup, folder):
+    """The select bench's figures for the blocks bench: worst window margins over 4.2 and
+    2.4 GHz, the cell's power at 4.2 GHz and N = 16, and the bench's CPU."""
+    report = select_window(setup, folder)
+    figures = select_figures(report)
+    figures["select_power_uw"] = report["4.2ghz_select_power_uw"]
+    figures["select_cpu_s"] = report["cpu_s"]
+    return figures, report

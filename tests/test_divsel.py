@@ -97,30 +97,345 @@ def test_trim_analysis_rejects_garbled_curves(delays):
 
 # SEL window
 
-def window_waves(open_at, close_at, skew, period=238 * PS):
-    t = np.arange(0, 1200) * PS
-    ck = np.where((t % period) >= period / 2, 0.5, 0.0)
-    sel = np.where((t >= open_at) & (t < close_at), VDD, 0.0)
-    selb = np.where((t >= open_at + skew) & (t < close_at + skew), 0.0, VDD)
-    return t, ck, sel, selb
+def square(t, rises, falls, high):
+    """A wave that is high from each rise to the next fall."""
+    wave = np.zeros_like(t)
+    for rise in rises:
+        later = [f for f in falls if f > rise]
+        wave[(t >= rise) & (t < (later[0] if later else t[-1] + 1))] = high
+    return wave
+
+
+def window_waves(open_at=400 * PS, close_at=560 * PS, skew=3 * PS, ref_at=470 * PS, delay=30 * PS,
+                 period=240 * PS, injected_late=0.0):
+    """CK (S4N) rising at 0, 240, 480, ... ps; SEL open from open_at to close_at; S1P follows
+    CK by delay, except in the window where it follows REF_R by delay plus injected_late."""
+    t = np.arange(0, 2600) * 0.5 * PS
+    ck_rises = np.arange(0, 1300 * PS, period)
+    ck = square(t, ck_rises, ck_rises + period / 2, 0.5)
+    sel = square(t, [open_at], [close_at], VDD)
+    selb = VDD - square(t, [open_at + skew], [close_at + skew], VDD)
+    s1p_rises = [r + delay for r in ck_rises if not open_at < r < close_at] + [ref_at + delay + injected_late]
+    s1p = square(t, sorted(s1p_rises), ck_rises + period / 2 + delay, 0.5)
+    ref = square(t, [ref_at], [], 0.5)
+    win = square(t, [open_at + 2 * PS], [close_at + 2 * PS], VDD)
+    return t, ck, sel, selb, s1p, ref, win
 
 
 def test_window_margins_against_the_ring_edges():
-    # CK rises at 119, 357, 595 ps and falls at 238, 476, 714 ps
-    t, ck, sel, selb = window_waves(open_at=500 * PS, close_at=640 * PS, skew=3 * PS)
-    report = divsel.window_margins(t, ck, sel, selb, VDD)
-    assert report["open_after_ck_fall_ps"] == pytest.approx(24, abs=1.0)
-    assert report["open_before_t0_ps"] == pytest.approx(95, abs=1.0)
-    assert report["close_after_t0_ps"] == pytest.approx(45, abs=1.0)
-    assert report["close_before_ck_fall_ps"] == pytest.approx(74, abs=1.0)
+    # CK falls at 360 and 600 ps and rises at 480; the replaced edge is 510 ps
+    t, ck, sel, selb, s1p, ref, win = window_waves()
+    report = divsel.window_margins(t, ck, sel, selb, s1p, ref, VDD, win=win)
+    assert report["open_after_opposite_ps"] == pytest.approx(40, abs=1.0)
+    assert report["open_before_replaced_ps"] == pytest.approx(107, abs=1.0)
+    assert report["close_after_replaced_ps"] == pytest.approx(50, abs=1.0)
+    assert report["close_before_opposite_ps"] == pytest.approx(37, abs=1.0)
     assert report["selb_open_skew_ps"] == pytest.approx(3, abs=1.0)
-    assert report["selb_close_skew_ps"] == pytest.approx(3, abs=1.0)
+    assert report["ref_lead_ps"] == pytest.approx(10, abs=1.0)
+    assert report["capture_error_ps"] == pytest.approx(0, abs=1.0)
+    assert report["stage_delay_ps"] == pytest.approx(30, abs=1.0)
+    assert report["win_open_after_opposite_ps"] == pytest.approx(42, abs=1.0)
 
 
-def test_window_margins_need_a_whole_window():
-    t, ck, sel, selb = window_waves(open_at=1150 * PS, close_at=1300 * PS, skew=3 * PS)
+def test_window_margins_use_the_earlier_line_against_the_opposite_edge():
+    # SELB now switches first, so it sets the opening margin and SEL the lead
+    t, ck, sel, selb, s1p, ref, win = window_waves(skew=-6 * PS)
+    report = divsel.window_margins(t, ck, sel, selb, s1p, ref, VDD)
+    assert report["open_after_opposite_ps"] == pytest.approx(34, abs=1.0)
+    assert report["open_before_replaced_ps"] == pytest.approx(110, abs=1.0)
+    assert report["close_before_opposite_ps"] == pytest.approx(40, abs=1.0)
+
+
+def test_window_margins_see_an_edge_set_by_sel():
+    t, ck, sel, selb, s1p, ref, win = window_waves(injected_late=12 * PS)
+    report = divsel.window_margins(t, ck, sel, selb, s1p, ref, VDD)
+    assert report["capture_error_ps"] == pytest.approx(12, abs=1.0)
+
+
+def test_window_margins_fail_on_a_window_past_the_opposite_edge():
+    t, ck, sel, selb, s1p, ref, win = window_waves(close_at=620 * PS)
     with pytest.raises(MeasureError):
-        divsel.window_margins(t, ck, sel, selb, VDD)
+        divsel.window_margins(t, ck, sel, selb, s1p, ref, VDD)
+
+
+@pytest.mark.parametrize("case", ["no_ref", "ref_outside", "truncated", "garbled"])
+def test_window_margins_reject_bad_runs(case):
+    t, ck, sel, selb, s1p, ref, win = window_waves()
+    if case == "no_ref":
+        ref = np.zeros_like(t)
+    elif case == "ref_outside":
+        t, ck, sel, selb, s1p, ref, win = window_waves(ref_at=300 * PS)
+    elif case == "truncated":
+        keep = t < 590 * PS
+        t, ck, sel, selb, s1p, ref = (x[keep] for x in (t, ck, sel, selb, s1p, ref))
+    else:
+        sel = sel.copy()
+        sel[5] = np.nan
+    with pytest.raises(MeasureError):
+        divsel.window_margins(t, ck, sel, selb, s1p, ref, VDD)
+
+
+def verdict_input(**changes):
+    margins = {"open_after_opposite_ps": 30.0, "close_before_opposite_ps": 40.0, "ref_lead_ps": 30.0,
+               "period_ps": 240.0, "capture_error_ps": 0.3}
+    margins.update(changes)
+    return margins
+
+
+def test_window_verdict():
+    assert divsel.window_verdict(verdict_input())
+    assert not divsel.window_verdict(verdict_input(open_after_opposite_ps=24.0))
+    assert not divsel.window_verdict(verdict_input(close_before_opposite_ps=12.0))
+    assert not divsel.window_verdict(verdict_input(capture_error_ps=-2.5))
+    assert not divsel.window_verdict(verdict_input(ref_lead_ps=15.0))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_select_figures_pick_the_worst_frequency(order):
+    values = [{"open_after_opposite_ps": 27.0, "close_before_opposite_ps": 70.0, "open_before_replaced_ps": 110.0,
+               "close_after_replaced_ps": 20.0, "capture_error_ps": -0.4, "ok": True},
+              {"open_after_opposite_ps": 45.0, "close_before_opposite_ps": 39.0, "open_before_replaced_ps": 96.0,
+               "close_after_replaced_ps": 4.0, "capture_error_ps": 0.2, "ok": False}]
+    tags = ("4.2ghz", "2.4ghz")
+    report = {f"{tags[k]}_{key}": value for k, index in enumerate(order) for key, value in values[index].items()}
+    figures = divsel.select_figures(report)
+    assert figures["sel_open_margin_ps"] == 27.0
+    assert figures["sel_close_margin_ps"] == 39.0
+    assert figures["sel_lead_ps"] == 96.0
+    assert figures["sel_close_after_edge_ps"] == 4.0
+    assert figures["sel_capture_error_ps"] == -0.4
+    assert figures["sel_window_ok"] == 0
+
+
+def test_cycle_charge_of_a_known_current():
+    t = np.arange(0, 1001) * PS
+    current = np.full_like(t, 2e-6)
+    assert divsel.cycle_charge(t, current, 100 * PS, 500 * PS) == pytest.approx(1e-15, rel=1e-3)
+    with pytest.raises(MeasureError):
+        divsel.cycle_charge(t, current, 2000 * PS, 500 * PS)
+
+
+# C1 and R19
+
+def ring_waves(period=250 * PS, n=16, ref_period=None, sel_leak=False, windows=True, stop=5.6e-9):
+    ref_period = ref_period or 1.25 * n * period
+    t = np.arange(0, int(stop / PS)) * PS
+    rises = np.arange(0.31e-9, stop, period)
+    s1p = square(t, rises, rises + period / 2, 0.5)
+    ref_edges = [0.3e-9 + k * ref_period for k in range(int((stop - 0.3e-9) / ref_period) + 1)]
+    ref = square(t, ref_edges, [e + ref_period / 2 for e in ref_edges], 0.5)
+    window_starts = rises[n::n] - period / 2 if windows else []
+    win = square(t, window_starts, [w + period / 2 for w in window_starts], VDD)
+    fb = square(t, [w + period / 2 for w in window_starts], [w + period for w in window_starts], VDD)
+    sel = square(t, window_starts, [w + period / 2 for w in window_starts], VDD) if sel_leak else np.zeros_like(t)
+    return t, s1p, ref, sel, win, fb
+
+
+def test_c1_check_counts_the_free_running_ring():
+    t, s1p, ref, sel, win, fb = ring_waves()
+    report = divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16)
+    assert report["count"] == 20
+    assert report["free_running_count"] == pytest.approx(20, abs=0.1)
+    assert report["free_period_ps"] == pytest.approx(250, abs=0.5)
+    assert report["win_pulses"] == report["fb_pulses"] == 1
+    assert report["ok"]
+
+
+def test_c1_check_counts_a_faster_ring():
+    t, s1p, ref, sel, win, fb = ring_waves(period=200 * PS, ref_period=5e-9)
+    report = divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16)
+    assert report["count"] == 25
+    assert report["ratio_to_n"] == pytest.approx(25 / 16, abs=0.01)
+    assert report["ok"]
+
+
+def test_c1_check_fails_on_a_sel_leak_and_on_missing_windows():
+    t, s1p, ref, sel, win, fb = ring_waves(sel_leak=True)
+    assert not divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16)["ok"]
+    t, s1p, ref, sel, win, fb = ring_waves(windows=False)
+    assert not divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16)["ok"]
+
+
+def test_c1_check_needs_a_ring_away_from_n():
+    t, s1p, ref, sel, win, fb = ring_waves(ref_period=16.5 * 250 * PS)
+    with pytest.raises(MeasureError):
+        divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16)
+
+
+def test_c1_check_needs_two_reference_edges():
+    t, s1p, ref, sel, win, fb = ring_waves(stop=4e-9)
+    with pytest.raises(MeasureError):
+        divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16)
+
+
+def injected_waves(late_close=0.0, period=250 * PS, n=16, delay=30 * PS, cycles=3, lead=6 * PS,
+                   windows=True, sel_late=0.0):
+    """S1P rising delay after each S4N rise. REF_R leads every Nth CK rise after the START edge by
+    lead, inside a SEL window from the CK fall before it to just after it, and sets that S1P rise,
+    whose fall comes late_close later than half a period."""
+    stop = 0.3e-9 + cycles * n * period + period
+    t = np.arange(0, int(stop / PS)) * PS
+    ck_rises = np.arange(0.3e-9, stop, period)
+    replaced = [ck_rises[0]] + [ck_rises[k * n] for k in range(1, cycles + 1)]
+    ref_edges = [replaced[0]] + [r - lead for r in replaced[1:]]
+    ref = square(t, ref_edges, [e + n * period / 2 for e in ref_edges], 0.5)
+    opens = [r - period / 2 + 40 * PS + sel_late for r in replaced[1:]] if windows else []
+    sel = square(t, opens, [r + 40 * PS for r in replaced[1:]], VDD)
+    rises = ck_rises + delay
+    falls = rises + period / 2
+    ck_falls = ck_rises + period / 2
+    for edge in ref_edges[1:]:
+        index = np.argmin(np.abs(rises - edge - delay))
+        rises[index] = edge + delay
+        ck_falls[index] = edge + period / 2
+        falls[index] = edge + delay + period / 2 + late_close
+    s1p = square(t, rises, falls, 0.5)
+    s4n = square(t, ck_rises, ck_falls, 0.5)
+    return t, s1p, s4n, ref, sel, period
+
+
+def test_r19_check_passes_a_clean_half_period():
+    t, s1p, s4n, ref, sel, period = injected_waves()
+    report = divsel.r19_check(t, s1p, s4n, ref, sel, period, VDD)
+    assert report["free_half_period_ps"] == pytest.approx(125, abs=0.5)
+    assert report["stage_delay_ps"] == pytest.approx(30, abs=0.5)
+    assert report["ref_lead_ps"] == pytest.approx([6, 6, 6], abs=0.5)
+    assert len(report["half_period_error_ps"]) == 3
+    assert max(abs(e) for e in report["half_period_error_ps"]) < 0.5
+    assert max(abs(c) for c in report["capture_error_ps"]) < 0.5
+    assert report["sel_windows"] == 3
+    assert report["ok"]
+
+
+@pytest.mark.parametrize("late", [5 * PS, -5 * PS])
+def test_r19_check_sees_a_held_opposite_edge(late):
+    t, s1p, s4n, ref, sel, period = injected_waves(late_close=late)
+    report = divsel.r19_check(t, s1p, s4n, ref, sel, period, VDD)
+    assert report["half_period_error_ps"][0] == pytest.approx(late / PS, abs=0.5)
+    assert not report["ok"]
+
+
+def test_r19_check_tells_the_phase_error_from_the_capture_error():
+    t, s1p, s4n, ref, sel, period = injected_waves(lead=6 * PS)
+    report = divsel.r19_check(t, s1p, s4n, ref, sel, period, VDD)
+    assert report["phase_error_ps"] == pytest.approx([-6, -6, -6], abs=0.5)
+    assert report["capture_error_ps"] == pytest.approx([0, 0, 0], abs=0.5)
+    assert report["opposite_edge_error_ps"] == pytest.approx([0, 0, 0], abs=0.5)
+    # the ring's own edge, not set by REF_R
+    free = injected_waves(lead=0.0)[1]
+    report = divsel.r19_check(t, free, s4n, ref, sel, period, VDD)
+    assert report["phase_error_ps"] == pytest.approx([0, 0, 0], abs=0.5)
+    assert report["capture_error_ps"] == pytest.approx([6, 6, 6], abs=0.5)
+
+
+def test_r19_check_puts_a_late_fall_on_stage_one():
+    t, s1p, s4n, ref, sel, period = injected_waves(late_close=4 * PS)
+    report = divsel.r19_check(t, s1p, s4n, ref, sel, period, VDD)
+    assert report["opposite_edge_error_ps"] == pytest.approx([4, 4, 4], abs=0.5)
+    assert report["half_period_error_ps"] == pytest.approx([4, 4, 4], abs=0.5)
+
+
+def slipping_waves(period=250 * PS, slip_rise=4 * PS, slip_fall=-3 * PS, stop=6e-9):
+    """S1P and S4N whose phase moves by slip_rise at 2.0 ns and by slip_fall at 4.0 ns, the
+    REF_R rise and fall; S1P follows S4N by 30 ps."""
+    t = np.arange(0, int(stop / PS)) * PS
+    ck = np.arange(0.3e-9, stop, period)
+    ck = ck + np.where(ck > 2.0e-9, slip_rise, 0) + np.where(ck > 4.0e-9, slip_fall, 0)
+    s4n = square(t, ck, ck + period / 2, 0.5)
+    s1p = square(t, ck + 30 * PS, ck + 30 * PS + period / 2, 0.5)
+    ref = square(t, [0.2e-9, 2.0e-9], [1.0e-9, 4.0e-9], 0.5)
+    return t, s1p, s4n, ref, period
+
+
+def test_reference_shift_and_free_delay_of_a_known_slip():
+    t, s1p, s4n, ref, period = slipping_waves()
+    assert divsel.reference_shift(t, s1p, ref, period, 1.5e-9) == pytest.approx((4 * PS, -3 * PS), abs=0.3 * PS)
+    assert divsel.free_delay(t, s1p, s4n, ref, period) == pytest.approx(30 * PS, abs=0.3 * PS)
+
+
+def test_reference_shift_needs_both_edges():
+    t, s1p, s4n, ref, period = slipping_waves()
+    with pytest.raises(MeasureError):
+        divsel.reference_shift(t, s1p, ref, period, 3e-9)
+
+
+def test_r19_check_sees_an_extra_window():
+    t, s1p, s4n, ref, sel, period = injected_waves()
+    extra = 0.3e-9 + 8.5 * period
+    sel = np.maximum(sel, square(t, [extra], [extra + 100 * PS], VDD))
+    report = divsel.r19_check(t, s1p, s4n, ref, sel, period, VDD)
+    assert report["sel_windows"] == 4
+    assert not report["ok"]
+
+
+def test_r19_check_needs_a_window_at_each_reference_edge():
+    t, s1p, s4n, ref, sel, period = injected_waves(windows=False)
+    with pytest.raises(MeasureError):
+        divsel.r19_check(t, s1p, s4n, ref, sel, period, VDD)
+    t, s1p, s4n, ref, sel, period = injected_waves(sel_late=period / 2)
+    with pytest.raises(MeasureError):
+        divsel.r19_check(t, s1p, s4n, ref, sel, period, VDD)
+
+
+@pytest.mark.parametrize("cycles", [0, 2])
+def test_r19_check_needs_three_injected_edges(cycles):
+    t, s1p, s4n, ref, sel, period = injected_waves(cycles=cycles)
+    with pytest.raises(MeasureError):
+        divsel.r19_check(t, s1p, s4n, ref, sel, period, VDD)
+
+
+def release_waves(release, period=250 * PS, delay=30 * PS, first_window=18, stop=6e-9):
+    t = np.arange(0, int(stop / PS)) * PS
+    ck_rises = np.arange(0.36e-9, stop, period)
+    s4n = square(t, ck_rises, ck_rises + period / 2, 0.5)
+    s1p = square(t, ck_rises + delay, ck_rises + delay + period / 2, 0.5)
+    reset_window = ck_rises[1] - period / 2 + 40 * PS
+    starts = [reset_window] + ([ck_rises[first_window] - period / 2 + 40 * PS] if first_window else [])
+    win = square(t, starts, [s + period / 2 for s in starts], VDD)
+    rstb = square(t, [release], [], VDD)
+    return t, s1p, s4n, win, rstb
+
+
+def test_release_check_finds_the_first_window_after_the_release():
+    t, s1p, s4n, win, rstb = release_waves(0.36e-9 + 1.4 * 250 * PS)
+    report = divsel.release_check(t, s1p, s4n, win, rstb, VDD)
+    assert report["after_clock_ps"] == pytest.approx(70, abs=1)
+    assert report["before_ck_ps"] == pytest.approx(150, abs=1)
+    assert report["window_ck_s"] == pytest.approx(0.36e-9 + 18 * 250 * PS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("release", [0.36e-9 + 1.13 * 250 * PS, 0.36e-9 + 1.8 * 250 * PS])
+def test_release_check_rejects_a_release_near_a_ring_edge(release):
+    t, s1p, s4n, win, rstb = release_waves(release)
+    with pytest.raises(MeasureError):
+        divsel.release_check(t, s1p, s4n, win, rstb, VDD)
+
+
+def test_release_time_moves_a_late_release_into_place():
+    # release 10 ps before CK, with the RSTB crossing 12 ps after its source edge
+    late = 0.36e-9 + 1.96 * 250 * PS
+    t, s1p, s4n, win, rstb = release_waves(late)
+    source = divsel.release_time(t, s1p, s4n, rstb, VDD, late - 12 * PS)
+    assert source == pytest.approx(0.36e-9 + 250 * PS + 30 * PS + 0.4 * 220 * PS - 12 * PS, abs=1 * PS)
+
+
+def test_c1_check_counts_pulses_from_the_release():
+    t, s1p, ref, sel, win, fb = ring_waves()
+    reset = 0.5e-9
+    win = np.maximum(win, square(t, [reset], [reset + 100 * PS], VDD))
+    fb = np.maximum(fb, square(t, [reset + 120 * PS], [reset + 220 * PS], VDD))
+    assert not divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16)["ok"]
+    assert divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16, released=0.7e-9)["fb_pulses"] == 1
+    assert divsel.c1_check(t, s1p, ref, sel, win, fb, VDD, 16, released=0.7e-9)["ok"]
+
+
+def test_release_check_needs_a_release_and_a_window():
+    t, s1p, s4n, win, rstb = release_waves(0.36e-9 + 1.4 * 250 * PS)
+    with pytest.raises(MeasureError):
+        divsel.release_check(t, s1p, s4n, win, np.zeros_like(t), VDD)
+    t, s1p, s4n, win, rstb = release_waves(0.36e-9 + 1.4 * 250 * PS, first_window=None)
+    with pytest.raises(MeasureError):
+        divsel.release_check(t, s1p, s4n, win, rstb, VDD)
 
 
 # R2 offset
