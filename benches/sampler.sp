@@ -1,57 +1,73 @@
 bb_sampler testbench
-* D leads CK by dt (ps), so Q must be high for dt above the offset
+* CK lags D by lag inside each window, so Q must end high when lag is above the null.
+* lemclk.sampbuf rewrites the stimulus lines (vck, vd, ven, vofs0 .. vofs3) with the edges of a
+* run; the defaults here give two windows a reference period apart at code 8.
 .param vddr=0.5
-.param dt=0
-.param freq=4e9
-.param period={1/freq}
-.param tedge=20e-12
-.param cnode=2e-15
-.param tfirst=150e-12
+.param lag=2p
+.param tstop=8.4n
+.param tstep=1p
+.param pfrom=0.2n
+.param pto=4.2n
 
-* INVx1-sized driver on VDDR
+* ring-node driver on VDDR, slvt as the ring stages are
 .subckt bench_inv A Y VHI VSS
-Nn Y A VSS VSS nmos_rvt l=20n nfin=3
-Np Y A VHI VHI pmos_rvt l=20n nfin=3
+Nn Y A VSS VSS nmos_slvt l=20n nfin=3
+Np Y A VHI VHI pmos_slvt l=20n nfin=3
 .ends bench_inv
 
+* logic output, one fin as the WIN and OFS drivers have
+.subckt bench_logic A Y VHI VSS
+Nn Y A VSS VSS nmos_rvt l=20n nfin=1
+Np Y A VHI VHI pmos_rvt l=20n nfin=1
+.ends bench_logic
+
 vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
 vddr vddr 0 {vddr}
 
-* 4 GHz VDDR-swing pulses through 200 ohm. The drivers invert, so a falling
-* pulse edge makes a rising input edge.
-vck gck 0 pulse({vddr} 0 {tfirst} {tedge} {tedge} {period/2-tedge} {period})
-vd gd 0 pulse({vddr} 0 {tfirst-dt*1e-12} {tedge} {tedge} {period/2-tedge} {period})
+* stimulus, all inverted by the drivers below
+vck gck 0 pulse({vddr} 0 300p 20p 20p 105p 250p)
+vd gd 0 pulse({vddr} 0 {300p-lag} 20p 20p 105p 250p)
+ven gen 0 pulse({vdd} 0 250p 20p 20p 90p 4n)
+vofs0 gofs0 0 {vdd}
+vofs1 gofs1 0 {vdd}
+vofs2 gofs2 0 {vdd}
+vofs3 gofs3 0 0
+
+* VDDR-swing ring nodes through 200 ohm, with the rest of the node's load (estimate)
 rck gck ack {200*rscale}
 rd gd ad {200*rscale}
 xdck ack ck vddr 0 bench_inv
 xdd ad d vddr 0 bench_inv
+cck ck 0 {2e-15*cscale}
+cd d 0 {2e-15*cscale}
 
-* rest of the ring-node load (estimate)
-cck ck 0 {cnode*cscale}
-cd d 0 {cnode*cscale}
+* WIN and OFS from one-fin logic outputs, with their wires
+ren gen aen {200*rscale}
+xden aen en vdrv 0 bench_logic
+xdo0 gofs0 ofs0 vdrv 0 bench_logic
+xdo1 gofs1 ofs1 vdrv 0 bench_logic
+xdo2 gofs2 ofs2 vdrv 0 bench_logic
+xdo3 gofs3 ofs3 vdrv 0 bench_logic
+cen en 0 {cwire}
+co0 ofs0 0 {cwire}
+co1 ofs1 0 {cwire}
+co2 ofs2 0 {cwire}
+co3 ofs3 0 {cwire}
 
-Ren vdd en 200
-xs ck d en 0 0 0 0 q vdd 0 bb_sampler
-* next stage, a flip-flop input (estimate)
+xs ck d en ofs0 ofs1 ofs2 ofs3 q vdd 0 bb_sampler
+* flip-flop input on REF (estimate)
 cq q 0 {1e-15*cscale}
 
-.options method=trap
-.tran 0.5p 0.9n 0 1p
+* rshunt gives the inner nodes of the gate-only trim loads a DC path; without it the
+* operating point fails on a singular matrix.
+.options method=trap rshunt=1e10
+.tran {tstep} {tstop} 0 {tstep}
+.meas tran idd avg i(vdd) from={pfrom} to={pto}
 
 .control
 run
-let vhalf = 0.5*v(vdd)[0]
-let vrhalf = 0.5*v(vddr)[0]
-meas tran ck_rise when v(ck)=$&vrhalf rise=3
-meas tran d_rise when v(d)=$&vrhalf rise=3
-meas tran q_late find v(q) at=0.63n
-meas tran q_end find v(q) at=0.88n
-meas tran idd avg i(vdd) from=0.4n to=0.9n
-let skew_ps = 1e12*(ck_rise - d_rise)
-let decision = q_end/v(vdd)[0]
-let power_uw = -1e6*idd*v(vdd)[0]
-print skew_ps decision power_uw
-wrdata waves.txt v(ck) v(d) v(q)
+wrdata waves.txt v(ck) v(d) v(en) v(q) v(xs.op) v(xs.on) v(ofs0) v(ofs3)
 rusage tranpoints
 quit
 .endc

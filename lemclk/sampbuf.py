@@ -1,6 +1,7 @@
 """Sampler and output buffer measurements: duty cycle, strobe spacing, input capacitance, sampler offset."""
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -103,53 +104,390 @@ def input_capacitance(setup, folder, vddr):
 
 # Sampler bench
 
-def sampler_decision(setup, folder, dt_ps, vddr=0.5):
-    """Q after two CK edges with D leading CK by dt_ps: True when Q is high."""
-    deck = spice.deck("sampler", dt=f"{dt_ps:.4f}", vddr=vddr)
-    if "bb_sampler_mc1" in Path(setup.netlist).read_text():
-        deck = re.sub(r" bb_sampler$", " bb_sampler_mc1", deck, flags=re.MULTILINE)
-    result = spice.run(setup, deck, Path(folder) / f"sampler_{vddr:.3f}_{dt_ps:+.4f}", stop_time=0.9e-9)
-    late, end = result["q_late"], result["q_end"]
-    vdd = setup.corner.vdd
-    if (late > vdd / 2) != (end > vdd / 2) or min(abs(late - vdd / 2), abs(end - vdd / 2)) < 0.3 * vdd:
-        raise spice.SimulationError(f"sampler at dt={dt_ps} ps gave no clean decision (Q {late:.3f}, {end:.3f} V)")
-    return end > vdd / 2, result.cpu_s
+PS = 1e-12
+OFS_CENTRE = 8
+STIMULUS_LINES = ("vck", "vd", "ven", "vofs0", "vofs1", "vofs2", "vofs3")
 
 
-def sampler_offset(setup, folder, vddr=0.5, low=-2.0, high=2.0, tolerance=0.05):
-    """Lead of D over CK (ps) at which Q switches, by bisection.
+@dataclass(frozen=True)
+class SamplerWindow:
+    """One window of a sampler run: CK's lag behind D at the sources (s) and the OFS code."""
+    lag: float
+    code: int
 
-    Q must be low at low and high at high. Near the switching point the latch may not resolve
-    in time, so an unclean decision counts as the midpoint.
+
+@dataclass(frozen=True)
+class SamplerTiming:
+    """Edges of a sampler run. Times are midpoints of source edges, ahead of the bench drivers."""
+    freq: float = 4e9              # ring clock on CK and D
+    spacing: int = 2               # ring periods from one window to the next
+    first: int = 2                 # ring periods ahead of the first window
+    open_lead: float = 100e-12     # EN rise ahead of the window's CK edge
+    close_after: float = 70e-12    # EN fall after the window's CK edge
+    lag_outside: float = 15e-12    # edges outside a window lead the other way by this
+    edge: float = 20e-12
+    start: float = 0.3e-9
+
+    @property
+    def period(self):
+        return 1 / self.freq
+
+    def edge_time(self, index):
+        """Source edge that makes CK rise in ring period index."""
+        return self.start + index * self.period
+
+    def window_index(self, window):
+        return self.first + window * self.spacing
+
+    def stop_time(self, count):
+        return self.edge_time(self.window_index(count - 1)) + self.spacing * self.period
+
+
+def _sign(value):
+    return -1.0 if value < 0 else 1.0
+
+
+def sampler_edges(windows, timing):
+    """Per ring period: CK source edge time, D's lead on it and the window it belongs to (or None).
+
+    Edges outside a window lead the opposite way to the last window's lag, so a sampler that is
+    not gated would flip Q after every window.
     """
-    if sampler_decision(setup, folder, low, vddr)[0] or not sampler_decision(setup, folder, high, vddr)[0]:
-        raise spice.SimulationError(f"sampler offset outside {low} .. {high} ps")
-    while high - low > tolerance:
-        middle = 0.5 * (low + high)
-        try:
-            is_high = sampler_decision(setup, folder, middle, vddr)[0]
-        except spice.SimulationError:
-            return middle
-        if is_high:
-            high = middle
+    if not windows:
+        raise measure.MeasureError("a sampler run needs at least one window")
+    if timing.spacing < 2 or timing.first < 1:
+        raise measure.MeasureError("windows need two ring periods apart and one before the first")
+    if not (0 < timing.edge < timing.open_lead + timing.close_after and timing.open_lead < timing.period / 2
+            and timing.close_after < timing.period / 2 - timing.edge):
+        raise measure.MeasureError("the window must open after CK falls and close before it falls again")
+    for window in windows:
+        if abs(window.lag) > timing.period / 8 or abs(timing.lag_outside) > timing.period / 8:
+            raise measure.MeasureError(f"lag {window.lag / PS:.2f} ps beyond an eighth of the ring period")
+        if window.code not in range(16):
+            raise measure.MeasureError(f"OFS code {window.code} outside 0 .. 15")
+    inside = {timing.window_index(w): w for w in range(len(windows))}
+    rows, last = [], windows[0].lag
+    for index in range(timing.window_index(len(windows) - 1) + 1):
+        window = inside.get(index)
+        if window is not None:
+            last = windows[window].lag
+            lag = last
         else:
-            low = middle
-    return 0.5 * (low + high)
+            lag = -_sign(last) * timing.lag_outside
+        rows.append((timing.edge_time(index), lag, window))
+    return rows
+
+
+def _pwl(name, node, points):
+    pairs = [f"{time:.6e} {value:.6g}" for time, value in points]
+    body = "\n".join("+ " + " ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4))
+    return f"{name} {node} 0 pwl(\n{body} )"
+
+
+def _clock_points(times, period, edge, high, low):
+    """Source levels for a train of pulses that start at the given times (inverted at the driver)."""
+    points = [(0.0, high)]
+    for time in times:
+        points += [(time - edge / 2, high), (time + edge / 2, low),
+                   (time + period / 2 - edge / 2, low), (time + period / 2 + edge / 2, high)]
+    return points
+
+
+def sampler_stimulus(windows, timing, vdd, vddr):
+    """Source lines vck, vd, ven and vofs0 .. vofs3 of benches/sampler.sp for a run."""
+    rows = sampler_edges(windows, timing)
+    edge, period = timing.edge, timing.period
+    ck = [time for time, _, _ in rows]
+    d = [time - lag for time, lag, _ in rows]
+    en = [(0.0, vdd)]
+    bits = [[(0.0, vdd * (1 - ((windows[0].code >> bit) & 1)))] for bit in range(4)]
+    for time, _, window in rows:
+        if window is None:
+            continue
+        opened, closed = time - timing.open_lead, time + timing.close_after
+        en += [(opened - edge / 2, vdd), (opened + edge / 2, 0.0),
+               (closed - edge / 2, 0.0), (closed + edge / 2, vdd)]
+        if window:
+            change = time - timing.spacing * period / 2
+            for bit, points in enumerate(bits):
+                level = vdd * (1 - ((windows[window].code >> bit) & 1))
+                if level != points[-1][1]:
+                    points += [(change - edge / 2, points[-1][1]), (change + edge / 2, level)]
+    lines = [_pwl("vck", "gck", _clock_points(ck, period, edge, vddr, 0.0)),
+             _pwl("vd", "gd", _clock_points(d, period, edge, vddr, 0.0)),
+             _pwl("ven", "gen", en)]
+    lines += [_pwl(f"vofs{bit}", f"gofs{bit}", points) for bit, points in enumerate(bits)]
+    return lines
+
+
+def sampler_deck(windows, timing, vdd, vddr, cell="bb_sampler", power_window=None, tstep=2e-12):
+    """benches/sampler.sp with the run's stimulus, stop time and cell filled in."""
+    stop = timing.stop_time(len(windows))
+    start, end = power_window if power_window else (0.0, stop)
+    deck = spice.deck("sampler", vddr=vddr, tstop=f"{stop:.6e}", tstep=f"{tstep:.3e}",
+                      pfrom=f"{start:.6e}", pto=f"{end:.6e}")
+    for name, line in zip(STIMULUS_LINES, sampler_stimulus(windows, timing, vdd, vddr)):
+        deck, count = re.subn(rf"^{name} .*$", lambda _: line, deck, flags=re.MULTILINE)
+        if count != 1:
+            raise spice.SimulationError(f"benches/sampler.sp has {count} '{name}' source lines")
+    deck, count = re.subn(r"^(xs .*) bb_sampler$", rf"\g<1> {cell}", deck, flags=re.MULTILINE)
+    if count != 1:
+        raise spice.SimulationError(f"benches/sampler.sp has {count} sampler instances")
+    return deck, stop
+
+
+def _edge_near(edges, centre, period, name):
+    """The one edge from a quarter period ahead of centre to half a period after it (driver delay)."""
+    near = edges[(edges > centre - period / 4) & (edges < centre + period / 2)]
+    if near.size != 1:
+        raise measure.MeasureError(f"{near.size} {name} edges near {centre / PS:.1f} ps")
+    return float(near[0])
+
+
+def sampler_windows(time_axis, columns, timing, count, vdd, vddr):
+    """What each window of a run decided, and whether Q held between windows.
+
+    columns are CK, D, EN, Q and the arbiter's op and on, as benches/sampler.sp writes them.
+    lag_ps is CK's lag behind D at the sampler's pins. A window is resolved when, between its
+    first edge and CK's fall, the arbiter's op and on split by more than 0.6 VDD (decided when
+    they split at all, as a metastable arbiter does). The decision is Q just before the next
+    window opens (or at the end of the run), and it is held when Q crossed half VDD at most once
+    from the window's first edge until then, and only if it changed.
+    """
+    time_axis = np.asarray(time_axis, dtype=float)
+    columns = np.asarray(columns, dtype=float)
+    if columns.ndim != 2 or columns.shape[0] != time_axis.size or columns.shape[1] < 6:
+        raise measure.MeasureError(f"sampler waves need CK, D, EN, Q, op and on, got shape {columns.shape}")
+    ck, d, en, q, op, on = (columns[:, k] for k in range(6))
+    period = timing.period
+    ck_rise = measure.crossings(time_axis, ck, vddr / 2, "rise")
+    d_rise = measure.crossings(time_axis, d, vddr / 2, "rise")
+    en_rise = measure.crossings(time_axis, en, vdd / 2, "rise")
+    en_fall = measure.crossings(time_axis, en, vdd / 2, "fall")
+    if time_axis[-1] < timing.stop_time(count) * (1 - 1e-6):
+        raise measure.MeasureError("the waves end before the last window is read")
+
+    def at(wave, time):
+        return float(np.interp(time, time_axis, wave))
+
+    rows = []
+    for window in range(count):
+        centre = timing.edge_time(timing.window_index(window))
+        ck_edge = _edge_near(ck_rise, centre, period, "CK")
+        d_edge = _edge_near(d_rise, centre, period, "D")
+        first, last = min(ck_edge, d_edge), max(ck_edge, d_edge)
+        opens = en_rise[(en_rise > centre - period / 2) & (en_rise < first)]
+        if opens.size != 1:
+            raise measure.MeasureError(f"window {window}: {opens.size} EN rises ahead of its edges")
+        closes = en_fall[en_fall > opens[0]]
+        if closes.size == 0 or closes[0] > centre + period / 2:
+            raise measure.MeasureError(f"window {window}: EN does not close before CK falls")
+        armed = (time_axis >= first - 5 * PS) & (time_axis <= centre + period / 2)
+        split = op[armed] - on[armed]
+        widest = float(split[np.argmax(np.abs(split))])
+        later = en_rise[en_rise > centre + period / 2]
+        until = later[0] - 5 * PS if later.size else time_axis[-1]
+        q_read = at(q, until)
+        decision = q_read > vdd / 2
+        q_at_edge = at(q, first - 2 * PS) > vdd / 2
+        span = (time_axis >= first - 2 * PS) & (time_axis <= until)
+        moves = np.count_nonzero(np.diff(q[span] > vdd / 2))
+        rows.append({
+            "lag_ps": (ck_edge - d_edge) / PS,
+            "en_lead_ps": (first - opens[0]) / PS,
+            "en_close_ps": (closes[0] - last) / PS,
+            "decision": bool(decision),
+            "resolved": bool(abs(widest) > 0.6 * vdd),
+            "decided": bool(abs(widest) > 0.1 * vdd),
+            "latch_agrees": bool((widest < 0) == decision),
+            "clean": bool(abs(q_read - vdd / 2) > 0.3 * vdd),
+            "q_before": bool(at(q, opens[0] - 5 * PS) > vdd / 2),
+            "q_at_edge": bool(q_at_edge),
+            "held": bool(moves == int(decision != q_at_edge)),
+        })
+    return rows
+
+
+def sampler_run(setup, folder, windows, timing=SamplerTiming(), vddr=0.5, cell="bb_sampler",
+                power_window=None):
+    """One run of benches/sampler.sp: a row a window (see sampler_windows) and the ngspice result."""
+    deck, stop = sampler_deck(windows, timing, setup.corner.vdd, vddr, cell, power_window)
+    result = spice.run(setup, deck, folder, stop_time=stop)
+    time_axis, columns = result.waves()
+    try:
+        rows = sampler_windows(time_axis, columns, timing, len(windows), setup.corner.vdd, vddr)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"{Path(folder).name}: {error}") from error
+    for row, window in zip(rows, windows):
+        row["code"] = window.code
+        row["source_lag_ps"] = window.lag / PS
+    return rows, result
+
+
+def _faults(rows):
+    """Windows whose Q moved between windows or before the window's edge, or disagrees with the arbiter."""
+    faults = []
+    for index, row in enumerate(rows):
+        if not row["held"] or not row["clean"]:
+            faults.append(f"window {index}: Q not held after the window")
+        if index and (row["q_before"] != rows[index - 1]["decision"] or row["q_at_edge"] != row["q_before"]):
+            faults.append(f"window {index}: Q changed outside the window")
+        if row["resolved"] and not row["latch_agrees"]:
+            faults.append(f"window {index}: Q disagrees with the arbiter")
+    return faults
+
+
+def bracket_update(low, high, decisions):
+    """New (low, high) bracket of the null from decisions {source lag: Q}, lags in s.
+
+    low must have given Q low and high Q high. A Q high below a Q low is not monotonic and fails.
+    """
+    lags = sorted(decisions)
+    values = [decisions[lag] for lag in lags]
+    if any(values[k] and not values[k + 1] for k in range(len(values) - 1)):
+        raise measure.MeasureError("sampler decisions are not monotonic in lag")
+    below = [lag for lag in lags if not decisions[lag] and lag >= low]
+    above = [lag for lag in lags if decisions[lag] and lag <= high]
+    return (max(below) if below else low), (min(above) if above else high)
+
+
+def sampler_nulls(setup, folder, codes, vddr=0.5, timing=SamplerTiming(), span=12e-12, points=1,
+                  tolerance=0.1e-12, cell="bb_sampler"):
+    """CK lag (ps) at which Q switches, for each OFS code, by a search that runs the codes side by side.
+
+    Each run holds points lags a code, interleaved over the codes, so the bracket shrinks by
+    points + 1 a run. The first run also checks both ends of +-span. A window that does not
+    resolve marks the null at its own lag. Returns ({code: null_ps}, info) with the runs' CPU,
+    steps, devices and any hold faults.
+    """
+    codes = sorted(set(codes))
+    state = {code: {"low": -span, "high": span, "seen": {}, "pins": {}, "null": None} for code in codes}
+    info = {"cpu_s": 0.0, "steps": 0, "devices": 0, "runs": 0, "windows": 0, "faults": []}
+    run = 0
+    while True:
+        lags = {}
+        for code, item in state.items():
+            if item["null"] is not None or item["high"] - item["low"] <= tolerance:
+                continue
+            inner = list(np.linspace(item["low"], item["high"], points + 2)[1:-1])
+            lags[code] = ([item["low"], item["high"]] if run == 0 else []) + inner
+        if not lags:
+            break
+        windows = [SamplerWindow(float(lag), code) for rank in range(max(map(len, lags.values())))
+                   for code, values in lags.items() if rank < len(values) for lag in [values[rank]]]
+        rows, result = sampler_run(setup, Path(folder) / f"search{run}", windows, timing, vddr, cell)
+        info["cpu_s"] += result.cpu_s
+        info["steps"] += result.steps
+        info["devices"] = result.devices
+        info["runs"] += 1
+        info["windows"] += len(windows)
+        info["faults"] += [f"run {run} {fault}" for fault in _faults(rows)]
+        for code in lags:
+            item = state[code]
+            mine = [(window, row) for window, row in zip(windows, rows) if window.code == code]
+            for window, row in mine:
+                if not row["decided"]:
+                    raise spice.SimulationError(f"OFS code {code}: no decision at {window.lag / PS:+.3f} ps")
+                if not row["resolved"]:
+                    item["null"] = row["lag_ps"]
+                item["seen"][window.lag] = row["decision"]
+                item["pins"][window.lag] = row["lag_ps"]
+            if run == 0 and (item["seen"][-span] or not item["seen"][span]):
+                raise spice.SimulationError(f"null of OFS code {code} outside +-{span / PS:.0f} ps")
+            try:
+                item["low"], item["high"] = bracket_update(item["low"], item["high"], item["seen"])
+            except measure.MeasureError as error:
+                raise spice.SimulationError(f"OFS code {code}: {error}") from error
+        run += 1
+    nulls = {}
+    for code, item in state.items():
+        if item["null"] is None:
+            item["null"] = 0.5 * (item["pins"][item["low"]] + item["pins"][item["high"]])
+        nulls[code] = float(item["null"])
+    return nulls, info
+
+
+def ofs_figures(nulls):
+    """Range, step and monotonicity of the null against the OFS code, from {code: null_ps}.
+
+    Codes 0, 8 and 15 must be present. The mean step is over the whole range.
+    """
+    missing = {0, OFS_CENTRE, 15} - set(nulls)
+    if missing:
+        raise measure.MeasureError(f"OFS nulls lack codes {sorted(missing)}")
+    codes = sorted(nulls)
+    values = np.array([nulls[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("OFS nulls hold NaN or infinite values")
+    steps = np.diff(values) / np.diff(codes)
+    return {"ofs_null_min_ps": float(values.min()), "ofs_null_max_ps": float(values.max()),
+            "ofs_null_code8_ps": float(nulls[OFS_CENTRE]),
+            "ofs_step_mean_ps": float((nulls[15] - nulls[0]) / 15),
+            "ofs_step_min_ps": float(steps.min()), "ofs_step_max_ps": float(steps.max()),
+            "ofs_monotonic": 1.0 if np.all(steps > 0) else 0.0}
+
+
+def sampler_hold(setup, folder, vddr=0.5, freq=4e9, ratio=16, lag=3e-12, cell="bb_sampler"):
+    """Four windows a reference period apart at code 8, with CK lagging by +lag, -lag, +lag, -lag.
+
+    Edges between windows lead the other way, so Q must follow the windows (1, 0, 1, 0) and hold.
+    The power is the supply's average over one reference period, window included.
+    """
+    timing = SamplerTiming(freq=freq, spacing=ratio)
+    windows = [SamplerWindow(sign * lag, OFS_CENTRE) for sign in (1, -1, 1, -1)]
+    start = timing.edge_time(timing.window_index(1)) - timing.period
+    rows, result = sampler_run(setup, folder, windows, timing, vddr, cell,
+                               power_window=(start, start + ratio * timing.period))
+    expected = [window.lag > 0 for window in windows]
+    faults = _faults(rows)
+    faults += [f"window {k}: Q {int(row['decision'])} for CK lag {row['lag_ps']:+.2f} ps"
+               for k, row in enumerate(rows) if row["decision"] != expected[k] or not row["resolved"]]
+    return {"rows": rows, "faults": faults, "held": not faults,
+            "power_uw": -1e6 * result["idd"] * setup.corner.vdd,
+            "en_lead_ps": min(row["en_lead_ps"] for row in rows),
+            "en_close_ps": min(row["en_close_ps"] for row in rows),
+            "cpu_s": result.cpu_s, "steps": result.steps, "devices": result.devices}
+
+
+def sampler_figures(setup, folder, codes=(0, 4, 8, 12, 15), vddr=0.5):
+    """Figures for the blocks bench: the OFS null table, its range and step, the hold run and power.
+
+    Every value is a number except "faults", the list of hold faults of every run (empty when
+    sampler_hold_ok is 1).
+    """
+    folder = Path(folder)
+    nulls, info = sampler_nulls(setup, folder / "ofs", codes, vddr)
+    hold = sampler_hold(setup, folder / "hold", vddr)
+    figures = ofs_figures(nulls)
+    figures.update({f"ofs_null_code{code}_ps": value for code, value in nulls.items()})
+    figures["sampler_hold_ok"] = 1.0 if hold["held"] and not info["faults"] else 0.0
+    figures["sampler_power_uw"] = hold["power_uw"]
+    figures["sampler_cpu_s"] = info["cpu_s"] + hold["cpu_s"]
+    figures["faults"] = info["faults"] + hold["faults"]
+    return figures
 
 
 def sampler_offset_mismatch(setup, folder, seeds, vddr=0.5):
-    """Sampler offset (ps) for each seed, with delvtrand at vt_sigma on every device."""
-    offsets = {}
+    """OFS against the sampler's own mismatch, delvtrand at vt_sigma on every device, a seed each.
+
+    With injection off S1P and S1R are one edge, so calibration settles on the code whose null
+    is nearest zero lag. That code is estimated from the nulls at codes 0, 8 and 15 and then
+    measured with its two neighbours. Returns {seed: {"nulls": {code: ps}, "code", "residual_ps",
+    "in_range"}}, where in_range says that zero lag lies between the nulls of codes 0 and 15.
+    """
+    table, folder = {}, Path(folder).resolve()
     for seed in seeds:
         drawn = mismatch_setup(setup, folder, "bb_sampler", 1, seed)
-        offsets[seed] = sampler_offset(drawn, Path(folder) / f"seed{seed}", vddr, low=-6.0, high=6.0)
-    return offsets
-
-
-def sampler_resolution(setup, folder, offset_ps, step_ps=1.0, vddr=0.5):
-    """Decisions at offset minus and plus step_ps: (low side, high side); (False, True) is resolved."""
-    return (sampler_decision(setup, folder, offset_ps - step_ps, vddr)[0],
-            sampler_decision(setup, folder, offset_ps + step_ps, vddr)[0])
+        cell = "bb_sampler_mc1"
+        nulls, _ = sampler_nulls(drawn, folder / f"seed{seed}", (0, OFS_CENTRE, 15), vddr, cell=cell)
+        step = (nulls[15] - nulls[0]) / 15
+        guess = int(np.clip(round(OFS_CENTRE - nulls[OFS_CENTRE] / step), 1, 14))
+        near, _ = sampler_nulls(drawn, folder / f"seed{seed}_near", (guess - 1, guess, guess + 1), vddr, cell=cell)
+        nulls.update(near)
+        best = min(nulls, key=lambda code: abs(nulls[code]))
+        table[seed] = {"nulls": dict(sorted(nulls.items())), "code": best, "residual_ps": nulls[best],
+                       "in_range": nulls[0] < 0 < nulls[15]}
+    return table
 
 
 # Ring with buffers
@@ -244,14 +582,18 @@ def ring_duty_strobe_ends(setup, folder, band, vctrls=None):
     return {vctrl: ring_duty_strobe(setup, folder, band, vctrl) for vctrl in vctrls}
 
 
-def duty_strobe_4ghz(setup, folder, table):
-    """R11 run: the 4 GHz band of a tuning table from lemclk.ring, at VCTRL for 4.0 GHz and at both ends."""
+def duty_strobe_4ghz(setup, folder, table, middle=True):
+    """R11 run: the 4 GHz band of a tuning table from lemclk.ring, at both ends of the VCTRL range.
+
+    With middle, where the table holds two points of that band within 31 mV around 4.0 GHz
+    (the gain points of ring.operating_point), the VCTRL between them for 4.0 GHz is run as well.
+    """
     from lemclk import ring
     band = ring.band_for(table, 4.0e9)
     if band is None:
         raise spice.SimulationError("no band of the tuning table holds 4.0 GHz")
-    vctrl = ring.vctrl_for(setup, Path(folder) / "vctrl", band, 4.0e9, tol=2e-3,
-                           low=min(ring.VCTRLS), high=max(ring.VCTRLS))
     runs = ring_duty_strobe_ends(setup, folder, band)
-    runs[vctrl] = ring_duty_strobe(setup, folder, band, vctrl)
+    vctrl = ring.vctrl_between(table, band, 4.0e9, width=0.031) if middle else None
+    if vctrl is not None:
+        runs[vctrl] = ring_duty_strobe(setup, folder, band, vctrl)
     return band, runs
