@@ -10,6 +10,8 @@ pfd and charge pump testbench: charge per cycle into the loop filter against REF
 .param tmax=2p
 .param tedge=20p
 .param static=1
+.param icp0=1
+.param icp1=0
 
 * supply ramped from zero and injection enabled after the second REF edge, as in the loop deck,
 * so that the pump bias settles here exactly as it does there
@@ -18,6 +20,10 @@ Vinj inj_src 0 PWL(0 0 {tinj} 0 {tinj+20p} {inj*vdd})
 Rinj inj_src inj_en 1k
 Vtrack track_src 0 PWL(0 0 100p {vdd})
 Rtrack track_src track_en 1k
+Vicp0 icp0_src 0 PWL(0 0 100p {icp0*vdd})
+Ricp0 icp0_src icp0 1k
+Vicp1 icp1_src 0 PWL(0 0 100p {icp1*vdd})
+Ricp1 icp1_src icp1 1k
 
 * REF as the 2 ns pulse and FB as the narrow pulse of the select gate, each through a trim delay at code 16
 Vdt vddt 0 PWL(0 0 100p {vdd})
@@ -28,7 +34,7 @@ Xtfb fbs fb 0 0 0 0 vddt vddt 0 trim_delay
 
 * PFD and pump into the real filter, through a probe that gives the pump's charge
 Xpfd ref fb up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb inj_en 0 0 vcp vdd 0 charge_pump
+Xcp up upb dn dnb inj_en icp0 icp1 vcp vdd 0 charge_pump
 Vprobe vcp vctrl 0
 Xfilter vctrl inj_en vdd 0 loop_filter
 Xbias track_en vctrl vdd 0 header_bias
@@ -44,6 +50,8 @@ Cring vddr 0 {1p*cscale}
 * forced up-only and down-only pumps on their own supply, for the static sweep (static=0 turns them off)
 Vdds vdds 0 {static*vdd}
 Vinjs injs 0 {inj*static*vdd}
+Vicps0 icps0 0 {icp0*static*vdd}
+Vicps1 icps1 0 {icp1*static*vdd}
 Nmuhp uhi 0 vdds vdds pmos_rvt l=20n nfin=2
 Nmuhn uhi 0 0 0 nmos_rvt l=20n nfin=2
 Nmulp ulo vdds vdds vdds pmos_rvt l=20n nfin=2
@@ -51,8 +59,8 @@ Nmuln ulo vdds 0 0 nmos_rvt l=20n nfin=2
 Vsweep vs 0 {vctrl}
 Vmup vs vcup 0
 Vmdn vs vcdn 0
-Xup uhi ulo ulo uhi injs 0 0 vcup vdds 0 charge_pump
-Xdn ulo uhi uhi ulo injs 0 0 vcdn vdds 0 charge_pump
+Xup uhi ulo ulo uhi injs icps0 icps1 vcup vdds 0 charge_pump
+Xdn ulo uhi uhi ulo injs icps0 icps1 vcdn vdds 0 charge_pump
 
 * the pump's stacked off devices leave nodes with almost no DC path at ff_m40c, so a 10 Gohm shunt
 * on every node lets the operating points converge (3 pA at 0.3 V, far below the pump currents)

@@ -22,13 +22,20 @@ def refbuf_skew(setup, folder):
     }
 
 
-def pump_currents(setup, folder, inj_en, vctrls):
+def code_bits(code):
+    """ICP0 and ICP1 of an ICP code 0..3."""
+    if int(code) != code or not 0 <= code <= 3:
+        raise ValueError(f"ICP code must be an integer 0 to 3, got {code!r}")
+    return {"icp0": int(code) & 1, "icp1": int(code) >> 1}
+
+
+def pump_currents(setup, folder, inj_en, vctrls, code=1):
     """Static up-only and down-only currents at each VCTRL, from the DC sweep of the pfd_pump bench.
 
     Currents are positive magnitudes in A. Mismatch is (up - down) over their mean, in %.
     """
-    text = spice.deck("pfd_pump", inj=int(bool(inj_en)), tstop="20p")
-    folder = Path(folder) / f"static_inj{int(bool(inj_en))}"
+    text = spice.deck("pfd_pump", inj=int(bool(inj_en)), tstop="20p", **code_bits(code))
+    folder = Path(folder) / f"static_inj{int(bool(inj_en))}_icp{code}"
     result = spice.run(setup, text, folder, stop_time=20e-12)
     sweep, columns = spice.read_wrdata(folder / "static.txt")
     up, down = columns[:, 0], -columns[:, 1]
@@ -68,7 +75,7 @@ def matched_range(sweep, up, down, limit_pct=5.0, centre=0.3):
 STOP = 16.3e-9  # tstop of the pfd_pump deck: four reference periods after its first REF edge, less 200 ps
 
 
-def pfd_cycle(setup, folder, inj_en, offset_ps, vctrl):
+def pfd_cycle(setup, folder, inj_en, offset_ps, vctrl, code=1):
     """Net charge into the loop filter over one reference cycle, positive when DN outweighs UP.
 
     The pump drives the real filter from a supply ramp, with INJ_EN raised after the second
@@ -76,8 +83,9 @@ def pfd_cycle(setup, folder, inj_en, offset_ps, vctrl):
     first_charge that first cycle, both from a probe in series with the pump. dv is the VCTRL
     change over the measured cycle; with injection off it also holds C2 settling into C1 through R1.
     """
-    text = spice.deck("pfd_pump", inj=int(bool(inj_en)), offset=f"{offset_ps}p", vctrl=vctrl, static=0)
-    name = f"cycle_inj{int(bool(inj_en))}_{offset_ps:+g}ps_{vctrl:g}v"
+    text = spice.deck("pfd_pump", inj=int(bool(inj_en)), offset=f"{offset_ps}p", vctrl=vctrl, static=0,
+                      **code_bits(code))
+    name = f"cycle_inj{int(bool(inj_en))}_icp{code}_{offset_ps:+g}ps_{vctrl:g}v"
     result = spice.run(setup, text, Path(folder) / name, stop_time=STOP)
     m = result.values
     return {"charge": result["q_cycle"], "first_charge": result["q_first"],
@@ -85,7 +93,7 @@ def pfd_cycle(setup, folder, inj_en, offset_ps, vctrl):
             "up_width": m.get("up_width"), "dn_width": m.get("dn_width"), "cpu_s": result.cpu_s}
 
 
-def pfd_transfer(setup, folder, inj_en, offsets_ps, vctrl):
+def pfd_transfer(setup, folder, inj_en, offsets_ps, vctrl, code=1):
     """Net charge per cycle against REF-to-FB offset (positive offset: REF leads).
 
     The gain is the slope of the charge against offset (A, negative because UP pulls VCTRL
@@ -93,7 +101,7 @@ def pfd_transfer(setup, folder, inj_en, offsets_ps, vctrl):
     zero (s, positive when REF leads FB). null_ps is the same offset in ps, and first_null_ps
     the one of the first cycle after INJ_EN rises.
     """
-    cycles = [pfd_cycle(setup, folder, inj_en, offset, vctrl) for offset in offsets_ps]
+    cycles = [pfd_cycle(setup, folder, inj_en, offset, vctrl, code) for offset in offsets_ps]
     offsets = np.array(offsets_ps, dtype=float) * 1e-12
     charge = np.array([c["charge"] for c in cycles])
     gain, intercept = np.polyfit(offsets, charge, 1)

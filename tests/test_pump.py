@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from lemclk import measure, pump
+from lemclk import measure, pump, spice
 
 FILTER = ".subckt loop_filter VCTRL INJ_EN VDD VSS\n.param r1=6k c1=36p c2=2.5p\n.ends loop_filter\n"
-PUMP = ".subckt charge_pump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS\n.param icp_off=10u icp_on=500u vfit=0.51\n.ends charge_pump\n"
+PUMP = ".subckt charge_pump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS\n.param icp_off=10u icp_on=500u\n.ends charge_pump\n"
 
 
 def write_cells(folder, filter_text=FILTER, pump_text=PUMP):
@@ -31,7 +31,7 @@ def test_filter_values_garbled_param_fails(tmp_path):
 
 
 def test_filter_values_missing_param_fails(tmp_path):
-    write_cells(tmp_path, pump_text=PUMP.replace("icp_on=500u ", ""))
+    write_cells(tmp_path, pump_text=PUMP.replace(" icp_on=500u", ""))
     with pytest.raises(ValueError, match="icp_on"):
         pump.filter_values(tmp_path)
 
@@ -77,15 +77,53 @@ def test_matched_range_garbled_fails(sweep, up, down):
 
 def test_pfd_transfer_fit(monkeypatch):
     icp, null = 460e-6, 2e-12
+    seen = set()
 
-    def cycle(setup, folder, inj_en, offset_ps, vctrl):
+    def cycle(setup, folder, inj_en, offset_ps, vctrl, code):
+        seen.add(code)
         charge = -icp * (offset_ps * 1e-12 - null)
         return {"charge": charge, "first_charge": charge + 1e-15, "cpu_s": 1.0}
 
     monkeypatch.setattr(pump, "pfd_cycle", cycle)
-    result = pump.pfd_transfer(None, None, True, (-10, 0, 10), 0.3)
+    result = pump.pfd_transfer(None, None, True, (-10, 0, 10), 0.3, code=2)
     assert result["icp"] == pytest.approx(icp)
     assert result["zero_offset"] == pytest.approx(null)
     assert result["null_ps"] == pytest.approx(2.0)
     assert result["first_null_ps"] == pytest.approx(2.0 + 1e-15 / icp * 1e12)
     assert result["cpu_s"] == 3.0
+    assert seen == {2}
+
+
+def test_pfd_transfer_two_points_sign(monkeypatch):
+    # REF leading by 5 ps at the null; the fit must give +5 ps and not -5 ps
+    def cycle(setup, folder, inj_en, offset_ps, vctrl, code):
+        return {"charge": -10e-6 * (offset_ps - 5) * 1e-12, "first_charge": -10e-6 * offset_ps * 1e-12, "cpu_s": 0.5}
+
+    monkeypatch.setattr(pump, "pfd_cycle", cycle)
+    result = pump.pfd_transfer(None, None, False, (-10, 10), 0.3)
+    assert result["null_ps"] == pytest.approx(5.0)
+    assert result["gain_a"] == pytest.approx(-10e-6)
+
+
+@pytest.mark.parametrize("code, bits", [(0, (0, 0)), (1, (1, 0)), (2, (0, 1)), (3, (1, 1))])
+def test_code_bits(code, bits):
+    assert pump.code_bits(code) == {"icp0": bits[0], "icp1": bits[1]}
+
+
+@pytest.mark.parametrize("code", [-1, 4, 1.5, "2"])
+def test_code_bits_bad_code_fails(code):
+    with pytest.raises((ValueError, TypeError)):
+        pump.code_bits(code)
+
+
+def test_pump_deck_takes_the_code():
+    text = spice.deck("pfd_pump", **pump.code_bits(3))
+    assert ".param icp0=1" in text and ".param icp1=1" in text
+    assert "Xcp up upb dn dnb inj_en icp0 icp1 vcp vdd 0 charge_pump" in text
+
+
+def test_pump_cell_has_the_icp_ports():
+    text = (spice.CIRCUITS / "charge_pump.sp").read_text()
+    assert ".subckt charge_pump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS" in text
+    body = text.split(".subckt", 1)[1]
+    assert " ICP0 " in body.split("\n", 1)[1] and " ICP1 " in body.split("\n", 1)[1]
