@@ -5,6 +5,7 @@ FB path against the replica REF path, ring_stage, select_logic and trim_delay
 .param t3=0
 .param t4=1
 .param vddr=0.45
+.param dref=0.02
 .param tedge=500p
 .param tlead=350p
 .param width=119p
@@ -14,6 +15,8 @@ FB path against the replica REF path, ring_stage, select_logic and trim_delay
 * supplies
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vddr}
+* the REF shaper's filtered supply sits about 20 mV under VDDR in the ring
+Vddref vddref 0 {vddr-dref}
 
 * common differential edge, VDDR swing, 20 ps edges through 200 ohm
 * The measured edge waits for the trim nodes to settle from the start-up kick. One edge
@@ -30,7 +33,7 @@ Rband_lo 0 blo 200
 xrfb inp inn ckfb ckfbn vddr 0 ring_stage
 xcfb ckfb blo blo blo bhi 0 cap_bank
 xcfbn ckfbn blo blo blo bhi 0 cap_bank
-xrref inp inn ckref ckrefn vddr 0 ring_stage
+xrref inp inn ckref ckrefn vddref 0 ring_stage
 xcref ckref blo blo blo bhi 0 cap_bank
 xcrefn ckrefn blo blo blo bhi 0 cap_bank
 
@@ -49,10 +52,10 @@ Rc4 b4x c4 200
 xsel ckfb low low low low low low low low low high sel selb win fb vdd 0 select_logic
 xtrim fb fbd c0 c1 c2 c3 c4 vdd 0 trim_delay
 
-* replica path: START high, trim at code 16
+* replica path: START high, trim fixed at code 8
 Rhigh vdd high 200
 xselr ckref low low low low low low low low high high selr selbr winr fbr vdd 0 select_logic
-xtrimr fbr refd low low low low high vdd 0 trim_delay
+xtrimr fbr refd low low low high low vdd 0 trim_delay
 
 * mux gates on the FB path's SEL and SELB, about 15 fF each; the replica's carry only wire
 Csel sel 0 15f

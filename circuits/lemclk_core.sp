@@ -16,7 +16,9 @@ Xselect S4N JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 START INJ_EN SEL SELB WIN FB VDD VSS
 * FB path and its replica on the reference side
 Xtrim FB FBT T0 T1 T2 T3 T4 VDD VSS trim_delay
 Xselect_replica REF_R VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD SEL_REPLICA SELB_REPLICA WIN_REPLICA REF_GATED VDD VSS select_logic
-Xtrim_replica REF_GATED REFT VSS VSS VSS VSS VDD VDD VSS trim_delay
+* The replica trim sits at code 8, not 16, because REF_R swings about 20 mV under VDDR and makes
+* the replica gate about 7 ps slower than the FB gate. That puts the TRIM null back near code 16.
+Xtrim_replica REF_GATED REFT VSS VSS VSS VDD VSS VDD VSS trim_delay
 
 * tracking loop
 Xpfd REFT FBT UP UPB DN DNB VDD VSS pfd

@@ -5,7 +5,10 @@ Xheader VCTRL VDDR VDD header
 * reference reshaped by a ring stage on VDDR
 * The mux and the FB gate then compare two edges of the same kind (swing, slew and load),
 * so neither the injected edge nor the PFD's REF path carries a VDD-against-VDDR skew.
-Xshaper REF REFB REF_R REFB_R VDDR VSS ring_stage
+* The shaper runs on VDDREF, filtered from VDDR, so its edge charge comes from a local
+* capacitor and VDDR supplies it as a steady current instead of a step at every REF_R edge.
+Xref_supply VDDR VDDREF VDD VSS ref_supply
+Xshaper REF REFB REF_R REFB_R VDDREF VSS ring_stage
 Xbank_refp REF_R B0 B1 B2 B3 VSS cap_bank
 Xbank_refn REFB_R B0 B1 B2 B3 VSS cap_bank
 
@@ -44,6 +47,7 @@ Xbank_rp S1R B0 B1 B2 B3 VSS cap_bank
 Xbank_rn S1RN B0 B1 B2 B3 VSS cap_bank
 
 Cw_VDDR VDDR VSS {cwire}
+Cw_VDDREF VDDREF VSS {cwire}
 Cw_REF_R REF_R VSS {cwire}
 Cw_REFB_R REFB_R VSS {cwire}
 Cw_S1RN S1RN VSS {cwire}

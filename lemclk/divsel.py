@@ -365,10 +365,10 @@ def r2_offsets(setup, folder, codes=(0, 16, 31)):
 # ring, divider and select_logic on transistors (C1 and R19)
 
 # bands that put the ring near N times the reference at VCTRL 0.3 V, from the tuning law
-# f = F(VCTRL) / (1 + 0.18 band) scaled by each corner's band 0; each run measures the ring's
-# own period, so these need only be close
+# f = F(VCTRL) / (1 + 0.18 band) fitted to each corner's first runs; each run measures the
+# ring's own period, so these need only be close
 RING_BANDS = {"tt_25c": {16: 2, 12: 5, 10: 7}, "ss_125c": {16: 0, 12: 2, 10: 3},
-              "ff_m40c": {16: 5, 12: 8, 10: 11}}
+              "ff_m40c": {16: 6, 12: 10, 10: 14}}
 RING_VCTRL = 0.3
 # the injection-off run's reference is this much slower than N ring periods
 C1_SLOW = 1.25
@@ -391,6 +391,8 @@ RELEASE_BEFORE_CK_PS = 80.0
 INJECT_LEAD_PS = 2.0
 REF_PATH_SKEW = 0.22
 INJECTIONS = 3
+# a 1 ps limit gave the same half periods within 0.1 ps at tt_25c, N = 16, at 1.7 times the CPU
+STEP_LIMIT = 2e-12
 
 
 def _ring_crossings(time_axis, wave, direction):
@@ -577,6 +579,35 @@ def r19_check(time_axis, s1p, s4n, ref_r, sel, period, vdd, injections=INJECTION
             "ok": bool(all(abs(e) <= HALF_PERIOD_TOLERANCE_PS for e in errors) and windows == injections)}
 
 
+def crossing_half_periods(time_axis, positive, negative, ref_r, period, injections=INJECTIONS):
+    """Half period of a complementary pair at its crossing after each injected edge, against the
+    free-running one, in ps.
+
+    out_buf switches at the crossing, so this is the half period that the outputs carry. It
+    leaves out the injected edge's own skew between the two rails, which the single-ended S1P
+    half period of r19_check holds. The pair's first rising crossing within half a period after
+    each reference edge but the START edge is taken as the injected one.
+    """
+    difference = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    rises = measure.crossings(time_axis, difference, 0.0, "rise")
+    falls = measure.crossings(time_axis, difference, 0.0, "fall")
+    ref = _ring_crossings(time_axis, ref_r, "rise")
+    if ref.size < injections + 1:
+        raise MeasureError(f"{injections} reference edges after the START edge needed, got {max(ref.size - 1, 0)}")
+    free = [falls[falls > rise][0] - rise for rise in rises[rises > ref[0] + 2 * period]
+            if np.all(np.abs(rise - ref) > 1.5 * period) and np.any(falls > rise)]
+    if len(free) < 3:
+        raise MeasureError("fewer than three free-running half periods at the crossing")
+    half = float(np.median(free))
+    errors = []
+    for edge in ref[1:injections + 1]:
+        injected = rises[(rises > edge) & (rises < edge + period / 2)]
+        if injected.size == 0 or not np.any(falls > injected[0]):
+            raise MeasureError(f"no crossing after the reference edge at {edge / PS:.0f} ps")
+        errors.append(float((falls[falls > injected[0]][0] - injected[0] - half) / PS))
+    return {"error_ps": errors, "free_half_period_ps": half / PS}
+
+
 def _ring_deck(setup, n, inj, ttrain, tref, stop, step, release):
     mode0, mode1 = {10: (0, 0), 12: (1, 0), 16: (0, 1)}[n]
     guess = 1 / (n * F_REF)
@@ -588,14 +619,15 @@ def _ring_deck(setup, n, inj, ttrain, tref, stop, step, release):
     return spice.deck("select_ring", **params)
 
 
-def ring_select(setup, folder, modes=(16, 12, 10), step=1e-12):
+def ring_select(setup, folder, modes=(16, 12, 10), step=STEP_LIMIT):
     """C1 and R19 in each mode.
 
-    The injection-off run (C1) has its reference C1_SLOW times N ring periods. It also gives
-    the ring's period, the CK rise that the first window after the divider's release replaces,
-    and the REF source to REF_R delay, which place the injection run's reference train: REF_R
-    INJECT_LEAD_PS ahead of that CK rise and every N periods less the lead after it. Both runs
-    share everything up to that window, so the ring's phase there is the same.
+    The injection-off run (C1) has its reference C1_SLOW times N nominal ring periods. It also
+    gives the ring's period and stage delay, the CK rise that the first window after the
+    divider's release replaces, the REF source to REF_R delay and the ring's slip at each REF_R
+    edge. These place the injection run's reference train: the injected edge aimed
+    INJECT_LEAD_PS ahead of the free-running one at that window, then N periods plus the slip
+    apart. Both runs are the same deck up to that window, so the ring's phase there is the same.
     """
     folder = Path(folder)
     vdd = setup.corner.vdd
@@ -630,7 +662,7 @@ def ring_select(setup, folder, modes=(16, 12, 10), step=1e-12):
         ref_lag = _ring_crossings(t, c[:, 3], "rise")[1] - ttrain
         period = c1["free_period_ps"] * PS
         delay = free_delay(t, c[:, 0], c[:, 2], c[:, 3], period)
-        shift_rise, shift_fall = reference_shift(t, c[:, 0], c[:, 3], period, FIRST_EDGE + 3 * period)
+        shift_rise, shift_fall = reference_shift(t, c[:, 0], c[:, 3], period, FIRST_EDGE + 2 * period)
         report[f"n{n}_c1_ref_rise_shift_ps"], report[f"n{n}_c1_ref_fall_shift_ps"] = shift_rise / PS, shift_fall / PS
 
         # REF_R aimed so that the injected edge leads the free-running one by INJECT_LEAD_PS, and
@@ -644,6 +676,9 @@ def ring_select(setup, folder, modes=(16, 12, 10), step=1e-12):
         report[f"n{n}_r19_cpu_s"], report[f"n{n}_r19_steps"] = result.cpu_s, result.steps
         t, c = result.waves()
         r19 = r19_check(t, c[:, 0], c[:, 2], c[:, 3], c[:, 4], period, vdd)
+        for stage, (positive, negative) in (("s1", (0, 1)), ("s2", (10, 11))):
+            crossing = crossing_half_periods(t, c[:, positive], c[:, negative], c[:, 3], period)
+            r19[f"{stage}_crossing_error_ps"] = crossing["error_ps"]
 
         # INJ_EN rises only after the release and well ahead of the first window
         inj_rise = measure.crossings(t, c[:, 9], vdd / 2, "rise")

@@ -17,7 +17,7 @@ LIMITS = ROOT / "signoff" / "lemclk.limits.toml"
 LEAF_CELLS = [
     "refbuf", "ring_inject", "ring_stage", "cap_bank", "header", "header_bias",
     "divider", "select_logic", "trim_delay", "pfd", "charge_pump", "loop_filter",
-    "bb_sampler", "out_buf",
+    "bb_sampler", "out_buf", "ref_supply",
 ]
 LEVELS = ["ring", "lemclk_core"]
 

@@ -450,3 +450,64 @@ def test_r2_summary_rejects_garbled_offsets():
         divsel.r2_summary({})
     with pytest.raises(MeasureError):
         divsel.r2_summary({0: float("nan"), 31: 1.0})
+
+
+def trapezoid(t, rises, falls, high=0.5, edge=20 * PS):
+    """Mid-level crossings at rises and falls, linear edges of the given length."""
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high), (fall - edge / 2, high), (fall + edge / 2, 0.0)]
+    points.append((t[-1] + 1e-9, 0.0))
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def crossing_waves(skew_free=-10 * PS, skew_injected=8 * PS, late=0.0, period=250 * PS, n=16, cycles=3):
+    """A complementary pair whose negative rail switches skew after the positive one, except at
+    the injected edges (one every n periods after 0.3 ns), where the negative rail's fall is
+    skew_injected after the positive rise and both rails' next edges come late."""
+    stop = 0.3e-9 + (cycles + 1) * n * period
+    t = np.arange(0, int(stop / PS)) * PS
+    rises = np.arange(0.3e-9, stop - period, period) + 30 * PS
+    injected = [rises[k * n] for k in range(1, cycles + 1)]
+    pos_falls = rises + period / 2
+    neg_falls = rises + skew_free
+    neg_rises = pos_falls + skew_free
+    for edge in injected:
+        k = int(np.argmin(np.abs(rises - edge)))
+        neg_falls[k] = rises[k] + skew_injected
+        pos_falls[k] += late
+        neg_rises[k] += late
+    positive = trapezoid(t, rises, pos_falls)
+    negative = 0.5 - trapezoid(t, neg_falls, neg_rises)
+    ref_edges = [0.3e-9] + [edge - 30 * PS for edge in injected]
+    ref = trapezoid(t, ref_edges, [e + n * period / 2 for e in ref_edges])
+    return t, positive, negative, ref, period
+
+
+def test_crossing_half_periods_leaves_out_the_rail_skew():
+    t, positive, negative, ref, period = crossing_waves()
+    report = divsel.crossing_half_periods(t, positive, negative, ref, period)
+    assert report["free_half_period_ps"] == pytest.approx(125, abs=0.3)
+    # the crossing moves 9 ps later with the injected edge's skew, its fall stays
+    assert report["error_ps"] == pytest.approx([-9, -9, -9], abs=0.3)
+
+
+@pytest.mark.parametrize("late", [4 * PS, -3 * PS])
+def test_crossing_half_periods_sees_a_late_fall(late):
+    t, positive, negative, ref, period = crossing_waves(skew_injected=-10 * PS, late=late)
+    report = divsel.crossing_half_periods(t, positive, negative, ref, period)
+    assert report["error_ps"] == pytest.approx([late / PS] * 3, abs=0.3)
+
+
+def test_crossing_half_periods_rejects_swapped_rails():
+    t, positive, negative, ref, period = crossing_waves(skew_injected=-10 * PS, late=4 * PS)
+    with pytest.raises(MeasureError):
+        divsel.crossing_half_periods(t, negative, positive, ref, period)
+
+
+@pytest.mark.parametrize("cycles", [0, 2])
+def test_crossing_half_periods_needs_three_injected_edges(cycles):
+    t, positive, negative, ref, period = crossing_waves(cycles=cycles)
+    with pytest.raises(MeasureError):
+        divsel.crossing_half_periods(t, positive, negative, ref, period)
