@@ -6,7 +6,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from lemclk import model, pump, ring, sampbuf, spice
+from lemclk import divsel, icp, logic, model, pump, ring, sampbuf, spice
 from lemclk.spice import ROOT, SimulationError
 
 F_REF = 250e6
@@ -62,29 +62,32 @@ def ring_at(setup, folder, f_out=4.0e9):
     return band, vctrl, kv, points
 
 
-def loop_params(setup, folder, kv, n, vctrl):
-    """Model records of both loop modes from the measured pump, filter and gain.
+def loop_params(setup, folder, kv, n, vctrl, code=0, bypass_ohm=None):
+    """Model records of both loop modes from the measured pump at ICP code, filter and gain.
 
     With injection on, the R1 bypass still leaves its own resistance in the C1 branch,
-    so the injection-on record carries that resistance in place of R1.
+    so the injection-on record carries that resistance in place of R1. The loop bench
+    should pass code=icp.table_code(n, band) for the band it found. bypass_ohm reuses a
+    bypass resistance already measured at this VCTRL.
     """
     folder = Path(folder)
     values = pump.filter_values()
     rscale = setup.corner.params.get("rscale", 1.0)
     cscale = setup.corner.params.get("cscale", 1.0)
-    transfer_on = pump.pfd_transfer(setup, folder / "pump_on", True, (-10, 0, 10), vctrl)
-    transfer_off = pump.pfd_transfer(setup, folder / "pump_off", False, (-10, 0, 10), vctrl)
-    switch = pump.switch_resistance(setup, folder, vctrl)
+    transfer_on = pump.pfd_transfer(setup, folder / "pump_on", True, (-10, 10), vctrl, code)
+    transfer_off = pump.pfd_transfer(setup, folder / "pump_off", False, (-10, 10), vctrl, code)
+    switch = pump.switch_resistance(setup, folder, vctrl) if bypass_ohm is None else bypass_ohm
     common = dict(Kv_hz_per_v=abs(kv), n=n, f_ref=F_REF, icp_off=transfer_off["icp"],
                   icp_on=transfer_on["icp"], c1=values["C1"] * cscale, c2=values["C2"] * cscale)
     off = model.LoopParams(r1=values["R1"] * rscale, **common)
     on = model.LoopParams(r1=switch, r1_switched=False, **common)
     for label, transfer in (("injection on", transfer_on), ("injection off", transfer_off)):
-        log_run(f"pump transfer, {label}", transfer["cpu_s"])
-        say(f"icp_{label.split()[-1]}_ua", transfer["icp"] * 1e6, f"schematic, pump gain, {label}")
+        log_run(f"pump transfer at ICP code {code}, {label}", transfer["cpu_s"])
+        say(f"icp_{label.split()[-1]}_ua", transfer["icp"] * 1e6, f"schematic, pump gain at ICP code {code}, {label}")
         say(f"pump_null_{label.split()[-1]}_ps", transfer["zero_offset"] * 1e12,
-            f"schematic, REF lead at zero net charge, {label}")
-    say("bypass_ohm", switch, "schematic, R1 bypass resistance at the lock VCTRL")
+            f"schematic, REF lead at zero net charge, ICP code {code}, {label}")
+    if bypass_ohm is None:
+        say("bypass_ohm", switch, "schematic, R1 bypass resistance at the lock VCTRL")
     return off, on, transfer_on
 
 
@@ -107,30 +110,66 @@ def blocks(setup, folder):
     folder = Path(folder)
     table, figures, gains = ring_figures(setup, folder)
     band, vctrl = buffer_figures(setup, folder, table)
-    model_figures(setup, folder, gains, band, vctrl)
+    bands = {n: figures[f"band_{f_out / 1e9:g}".replace(".", "p")] for n, f_out in MODES.items()}
+    loops, codes, null_s = model_figures(setup, folder, gains, band, vctrl, bands)
+    lock_figures(folder, loops, codes, null_s, table)
+    select_figures(setup, folder)
+    sampler_figures(setup, folder)
     say("blocks_cpu_s", children_cpu(), "CPU of the whole blocks bench")
 
 
+def sampler_figures(setup, folder):
+    """The sampler's null against OFS and its hold between windows."""
+    figures = sampbuf.sampler_figures(setup, folder / "sampler")
+    for fault in figures.pop("faults"):
+        print(f"# sampler: {fault}")
+    log_run("sampler, OFS codes 0 4 8 12 15 and hold", figures["sampler_cpu_s"])
+    for name, value in figures.items():
+        say(name, float(value), "schematic, bb_sampler bench, VDDR 0.5 V, 4 GHz edges")
+
+
+def select_figures(setup, folder):
+    """SEL window margins against the ring's opposite edges at 2.4 and 4.2 GHz, worst of both."""
+    figures, report = divsel.select_bench(setup, folder / "select")
+    log_run("select window, 2.4 and 4.2 GHz", report["cpu_s"])
+    for name, value in figures.items():
+        say(name, float(value), "schematic, divider and select_logic on ring_stage clocks, ring_inject load")
+
+
 def ring_figures(setup, folder):
-    """Range and band overlap from the tuning sweep, and the ring gain at each mode's operating point."""
+    """Range and band overlap from the tuning sweep, and the ring gain at each mode's operating point.
+
+    The table returned holds the sweep, every run at the operating points, and one row per band
+    at VMID marked estimated.
+    """
     table = ring.tuning(setup, folder / "tuning", processes=workers())
-    log_run("ring tuning, 16 bands x 3 VCTRL", sum(row["cpu_s"] for row in table))
+    log_run("ring tuning, 16 bands x 2 VCTRL", sum(row["cpu_s"] for row in table),
+            sum(row["steps"] for row in table), table[0]["devices"])
     figures = ring.figures(table, vmid=VMID)
     for name in ("fmin_ghz", "fmax_ghz", "band_overlap_pct"):
-        say(name, figures[name], "schematic, ring tuning sweep of every band, VCTRL 0.1 to 0.5 V")
+        say(name, figures[name], "schematic, ring tuning sweep of every band, VCTRL 0.1 and 0.5 V")
 
-    gains = {}
+    # one run inside the range gives the shape of every band's curve for the first VCTRL estimate
+    fast, slow = (next(row["freq"] for row in table if row["band"] == 8 and row["vctrl"] == vctrl)
+                  for vctrl in (min(ring.VCTRLS), max(ring.VCTRLS)))
+    gains, runs = {}, [ring.short_run(setup, folder / "tuning", 8, VMID, 1 / fast, 1, 1 / slow)]
     for n, f_out in MODES.items():
         key = f"{f_out / 1e9:g}".replace(".", "p")
-        band, vctrl = figures.get(f"band_{key}"), figures.get(f"vctrl_{key}")
-        if band is None:
+        if figures.get(f"band_{key}") is None:
             raise SimulationError(f"no band of the tuning table holds {f_out / 1e9:g} GHz")
-        low = ring.point(setup, folder / "gain", band, vctrl - 0.015)
-        high = ring.point(setup, folder / "gain", band, vctrl + 0.015)
-        gains[n] = (high["freq"] - low["freq"]) / 0.03
+        point = ring.operating_point(setup, folder / "tuning", table + runs, f_out, VMID,
+                                     band=figures[f"band_{key}"])
+        runs += point["rows"]
+        gains[n] = point["kv"]
+        log_run(f"ring at {f_out / 1e9:g} GHz, {len(point['rows'])} runs",
+                sum(row["cpu_s"] for row in point["rows"]), sum(row["steps"] for row in point["rows"]),
+                point["rows"][0]["devices"])
         say(f"kv_ghz_per_v_{key}", gains[n] / 1e9,
-            f"schematic, ring gain at {f_out / 1e9:g} GHz, band {band}, VCTRL {vctrl:.3f} V +-15 mV")
-    return table, figures, gains
+            f"schematic, ring gain at {f_out / 1e9:g} GHz, band {point['band']}, "
+            f"VCTRL {point['vctrl']:.4f} V, parabola over +-15 mV")
+    # The sweep has no VMID point, so each band's frequency there is estimated from its ends and
+    # the common curve shape (0.11 % at most against measured points at tt_25c and ss_125c).
+    return table + runs + ring.vmid_rows(table + runs, VMID), figures, gains
 
 
 def buffer_figures(setup, folder, table):
@@ -138,7 +177,10 @@ def buffer_figures(setup, folder, table):
     band = ring.band_for(table, 4.0e9)
     if band is None:
         raise SimulationError("no band of the tuning table holds 4.0 GHz")
-    vctrl = ring.vctrl_for(setup, folder / "vctrl", band, 4.0e9)
+    vctrl = ring.vctrl_between(table, band, 4.0e9, width=0.031)
+    if vctrl is None:
+        point = ring.operating_point(setup, folder / "tuning", table, 4.0e9, VMID, band=band)
+        vctrl = point["vctrl"]
     buffered = sampbuf.ring_duty_strobe(setup, folder / "buffer", band, vctrl)
     log_run("ring and buffers at 4.0 GHz", buffered["cpu_s"], buffered["steps"], buffered["devices"])
     say("duty_pct", buffered["duty_pct"],
@@ -147,12 +189,57 @@ def buffer_figures(setup, folder, table):
     return band, vctrl
 
 
-def model_figures(setup, folder, gains, band, vctrl):
-    """Both loop modes' bandwidth and phase margin for every N, from the measured gain and pump."""
-    params_off, params_on, _ = loop_params(setup, folder / "pump", gains[16], 16, vctrl)
-    for n, f_out in MODES.items():
-        print_model(replace(params_off, Kv_hz_per_v=abs(gains[n]), n=n),
-                    replace(params_on, Kv_hz_per_v=abs(gains[n]), n=n), f"N = {n}")
+def model_figures(setup, folder, gains, band, vctrl, bands=None):
+    """Both loop modes' bandwidth and phase margin for every N, from the measured gain and the
+    pump measured at the ICP code that the committed table gives for the band found.
+
+    bands maps N to the band found at this corner. Without it the bands come from the
+    committed tuning figures of the table generator for this corner.
+    """
+    folder = Path(folder)
+    if bands is None:
+        figures = icp.load_figures()
+        if setup.corner.name not in figures["corners"]:
+            raise SimulationError(f"no committed ICP figures for corner {setup.corner.name}")
+        rows = figures["corners"][setup.corner.name]["bands"]
+        bands = {n: icp.found_band(rows, n * F_REF) for n in MODES}
+        note = "band from the committed tuning figures of this corner"
+    else:
+        note = "band found at this corner"
+    codes = {n: icp.table_code(n, bands[n]) for n in MODES}
+    for n in MODES:
+        say(f"icp_code_n{n}", codes[n], f"committed ICP table, N = {n}, band {bands[n]} ({note})")
+
+    # one pump transfer per code in use
+    records, bypass = {}, None
+    for code in sorted(set(codes.values())):
+        records[code] = loop_params(setup, folder / "pump" / f"icp{code}", gains[16], 16, vctrl, code, bypass)
+        bypass = records[code][1].r1
+    loops = {}
+    for n in MODES:
+        params_off, params_on, _ = records[codes[n]]
+        loops[n] = (replace(params_off, Kv_hz_per_v=abs(gains[n]), n=n),
+                    replace(params_on, Kv_hz_per_v=abs(gains[n]), n=n))
+        print_model(*loops[n], f"N = {n}, band {bands[n]}, ICP code {codes[n]}")
+    null_s = {n: records[codes[n]][2]["zero_offset"] for n in MODES}
+    return loops, codes, null_s
+
+
+def lock_figures(folder, loops, codes, null_s, table):
+    """Lock from reset and the worst relock over every mode change, from the RTL around the model.
+
+    The static offset of each mode is the pump's injection-on null at its code: REF leading FB
+    at zero charge leaves the injected edge that much ahead of the free-running one.
+    """
+    reference = codes[16]
+    if len(set(codes.values())) != 1:
+        print(f"# lock times: ICP codes differ by mode {codes}, every loop is taken at code {reference}")
+    offsets = {"static_offset_s": {n: -null_s[n] for n in MODES}, "trim_step_s": logic.TRIM_STEP}
+    lock_us, relock_us = logic.lock_times(loops, offsets, icp_codes=codes, table=table,
+                                          icp_reference_code=reference, folder=Path(folder) / "lock_times")
+    source = "model, lemclk_ctrl in Icarus around the plant with this corner's ring table, gain, pump and filter"
+    say("lock_us", lock_us, f"{source}, worst mode from reset, trim step {logic.TRIM_STEP * 1e12:.2f} ps")
+    say("relock_us", relock_us, f"{source}, worst of every mode change")
 
 
 def children_cpu():
