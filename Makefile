@@ -21,9 +21,9 @@ test:
 signoff:
 	signoff run signoff/lemclk.toml
 
-# design-review runs, every corner, results recorded in doc/design_review.rst
+# design-review runs (R2, R5, R11, C3), every corner, one ngspice at a time; CASES="r5 c3" picks some
 review:
-	$(PYTHON) -m lemclk.review
+	$(PYTHON) -m lemclk.review $(if $(CASES),--cases $(CASES))
 
 # the whole loop on transistors from a VCTRL offset, timed
 settle-full:

@@ -4,6 +4,7 @@ ring tuning point
 .param tstop=3n
 .param tkick=0.2n
 .param tmeas=0.8n
+.param tmax=2p
 
 * supplies ramp from 0, so the operating point is trivial, the ring on its own source for power
 Vring vdd_ring 0 PULSE(0 {vdd} 0 50p 50p 1 2)
@@ -51,7 +52,7 @@ Cs4n s4n 0 0.3f
 Cref_r ref_r 0 0.3f
 
 .options method=trap
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 {tmax}
 
 .meas tran t1 when v(s2p)=v(s2n) rise=1 td=tmeas
 .meas tran t2 when v(s2p)=v(s2n) rise=2 td=tmeas
