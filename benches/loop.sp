@@ -9,6 +9,11 @@
 .param t2=0
 .param t3=0
 .param t4=1
+.param u0=0
+.param u1=0
+.param u2=0
+.param u3=0
+.param u4=1
 .param o0=0
 .param o1=0
 .param o2=0
@@ -18,21 +23,25 @@
 .param m0=0
 .param m1=1
 .param tref=4n
-.param tfirst=0.5n
-.param tstart=0.56n
-.param trstb=4.3n
-.param tinj=4.8n
+.param tfirst=0.7n
+.param tarm=0.3n
+.param tstart=0.84n
+.param trstb=0.2n
+.param tinj=1.51n
 .param tstop=44n
+.param tstep=100n
 .param tmax=3p
 
 * supply ramped from zero, so that every latch powers up as it would on silicon
 Vdd vdd 0 PWL(0 0 100p {vdd})
 
 * reference through a source impedance, 20 ps edges
-Vref ref_src 0 PULSE(0 {vdd} {tfirst} 20p 20p {tref/2-20p} {tref})
+Vref ref_clk 0 PULSE(0 {vdd} {tfirst} 20p 20p {tref/2-20p} {tref})
+* one earlier pulse under START arms the replica select gate, as a running reference would
+Varm ref_src ref_clk PULSE(0 {vdd} {tarm} 20p 20p 100p 1)
 Rref ref_src ref_in 200
 
-* static controls through 1 kOhm
+* static controls through 1 kOhm, TRIM stepping from t to u at tstep
 Vm0 m0_src 0 {m0*vdd}
 Rm0 m0_src m0 1k
 Vm1 m1_src 0 {m1*vdd}
@@ -45,15 +54,15 @@ Vb2 b2_src 0 {b2*vdd}
 Rb2 b2_src b2 1k
 Vb3 b3_src 0 {b3*vdd}
 Rb3 b3_src b3 1k
-Vt0 t0_src 0 {t0*vdd}
+Vt0 t0_src 0 PWL(0 {t0*vdd} {tstep} {t0*vdd} {tstep+20p} {u0*vdd})
 Rt0 t0_src t0 1k
-Vt1 t1_src 0 {t1*vdd}
+Vt1 t1_src 0 PWL(0 {t1*vdd} {tstep} {t1*vdd} {tstep+20p} {u1*vdd})
 Rt1 t1_src t1 1k
-Vt2 t2_src 0 {t2*vdd}
+Vt2 t2_src 0 PWL(0 {t2*vdd} {tstep} {t2*vdd} {tstep+20p} {u2*vdd})
 Rt2 t2_src t2 1k
-Vt3 t3_src 0 {t3*vdd}
+Vt3 t3_src 0 PWL(0 {t3*vdd} {tstep} {t3*vdd} {tstep+20p} {u3*vdd})
 Rt3 t3_src t3 1k
-Vt4 t4_src 0 {t4*vdd}
+Vt4 t4_src 0 PWL(0 {t4*vdd} {tstep} {t4*vdd} {tstep+20p} {u4*vdd})
 Rt4 t4_src t4 1k
 Vo0 o0_src 0 {o0*vdd}
 Ro0 o0_src o0 1k
@@ -70,8 +79,8 @@ Rc1 c1_src c1 1k
 Vtrack track_src 0 {vdd}
 Rtrack track_src track_en 1k
 
-* start-up sequence: START through the first reference edge, divider reset aligned to
-* the injection window, injection enabled while the PFD is idle after the second edge.
+* start-up sequence: the divider released under START before the arming pulse, START
+* through the first reference edge, injection enabled while the PFD is idle after it.
 * The filter starts charged to the wanted VCTRL.
 Vstart start_src 0 PWL(0 {vdd} {tstart} {vdd} {tstart+20p} 0)
 Rstart start_src start 1k
@@ -88,7 +97,8 @@ Cclk clk_out 0 20f
 Cdqs dqs_out 0 20f
 
 .ic v(xcore.vctrl)={vctrl0} v(xcore.xfilter.vz)={vctrl0}
-.options method=trap
+* a 1 Tohm shunt on every node, against nodes left with no DC path between stacked off devices
+.options method=trap rshunt=1e12
 .tran {tmax} {tstop} 0 {tmax} uic
 
 .control

@@ -20,10 +20,14 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - DIV_OUT counted by a two-flop synchroniser on REF sees only the difference frequency, so
        the band search always picks the fastest band and LOCK never asserts.
      - high
-     - A 4-bit Gray counter on DIV_OUT and the Johnson state JS[7:0], both synchronised into REF.
-       The divider brings its eight state bits out (``circuits/divider.sp``).
-     - Planned: logic bench around the model with DIV_OUT at 0.6, 0.97, 1.0, 1.03 and 1.4 times the
-       reference. Not built yet (``logic_sequencer`` in pending).
+     - Two 4-bit Gray counters on DIV_OUT and the Johnson state JS[7:0], all synchronised into REF
+       (``rtl/lemclk_ring_count.sv``). Ring cycles over a 32-cycle window are N times the change
+       in DIV_OUT periods plus the change in Johnson position, to ±1, against 32·N. The divider
+       brings its eight state bits out (``circuits/divider.sp``).
+     - ``python3 -m lemclk.logic`` (RTL in Icarus around the Python plant, model), ring at band 8 and VMID set to 0.6, 0.97, 1.0, 1.03 and 1.4 times 4.0 GHz. The
+       search steps to faster bands below 1 and slower bands above it, and LOCK asserts in every
+       case after 2.58 to 2.71 µs with the rising DIV_OUT edge 3.5 ps after or 2 ps before REF.
+       Met.
    * - R2
      - FB reached the PFD through the select gate and trim, REF came straight, so the free-running
        edge settled 20 to 40 ps early and calibration ran to code 0.
@@ -35,7 +39,15 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        both gates fed from a ring stage on VDDR, FB minus the REF path at codes 0, 16 and 31 is
        -13.7, 0.0 and +12.6 ps at tt_25c, -14.5, 0.0 and +13.3 ps at ss_125c, and -13.7, 0.0
        and +12.7 ps at ff_m40c. The design now reshapes REF with a ring stage inside the ring
-       level (see ``doc/failures.md``).
+       level (see ``doc/failures.md``). Rerun with the flip-flop select_logic of R12 and R19
+       (``divsel.r2_offsets``, schematic): -13.7, 0.0 and +12.7 ps at tt_25c, -14.5, 0.0 and
+       +13.3 ps at ss_125c, -13.7, 0.0 and +12.7 ps at ff_m40c, gate paths within 0.01 ps.
+       Once the REF shaper moved to its filtered supply (R19), REF_R swings about 20 mV under
+       VDDR and the replica gate became 3.2 to 3.8 ps slower, which put code 16 at -8.2 ps
+       (tt_25c) and the null near code 25. The replica trim now sits at code 8, and the bench
+       holds the shaper 20 mV under VDDR: -15.0, -1.3 and +11.4 ps at tt_25c, -16.4, -1.9 and
+       +11.4 ps at ss_125c, -13.5, +0.3 and +13.0 ps at ff_m40c (``divsel.r2_offsets``,
+       schematic).
    * - R3
      - One pump current and filter cannot hold both loop modes in 1 to 6 MHz with 55 degrees.
      - high
@@ -59,31 +71,57 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - The pseudo-differential ring has a stable common-mode state, so it may never start.
      - high
      - START holds SEL on REF and REFB, so stage 1 drives the ring differentially from reset.
-     - ``benches/ring_start.sp`` through ``make review`` (schematic, band 8, VCTRL 0.3 V, START
-       released at 10 ns). At tt_25c the ring made 185 crossings in 50 ns from a VDD ramp with
-       no initial conditions and 188 from the latched common-mode pattern, 157 of each after
-       START. The first cut, before the REF reshaper, gave 128 (ss_125c) and 286 (ff_m40c)
-       from the ramp. The latched case at ss_125c and ff_m40c and the reshaped ring at those
-       corners were not run.
+     - ``benches/ring_start.sp`` through ``make review`` case r5 (schematic, ring level with the
+       REF reshaper on VDDR, band 8, VCTRL 0.3 V, 250 MHz REF, START released at 10 ns). S2P/S2N
+       crossings in 50 ns, and in the last 35 ns where the ring runs on its own:
+
+       ======== ================== ==================
+       corner   VDD ramp           latched pattern
+       ======== ================== ==================
+       tt_25c   185, 157 free      188, 157 free
+       ss_125c  127, 107 free      130, 107 free
+       ff_m40c  287, 246 free      289, 246 free
+       ======== ================== ==================
+
+       The ring starts from both states at every corner. Each 50 ns run costs 240 to 340 CPU s
+       (25168 time steps). The tt_25c pair is the earlier record of this row, made on the ring
+       with the reshaper, and was not rerun. Met at ss_125c and ff_m40c.
    * - R6
      - LOCK waited for alternating sampler decisions, which never come in a noiseless run.
      - high
-     - LOCK on the right count with calibration done, loss of lock on a count error or a
-       two-code drift.
-     - Planned: logic bench cases with a frozen residual and a three-step drift. Not built yet.
+     - LOCK at the end of a 32-cycle window within ±2 of 32·N once calibration is done. It falls
+       on a window outside ±2 or when the background vote has moved TRIM two codes beyond the
+       pair of codes about the null where it froze (``rtl/lemclk_lock_det.sv``). Sampler
+       decisions never set or drop it.
+     - ``python3 -m lemclk.logic`` (RTL in Icarus around the Python plant, model). A noiseless residual of +0.6 step, frozen with OFS held at 8, holds LOCK for
+       1000 cycles with TRIM within one code. A three-code drift of the static offset over 400
+       cycles drops LOCK 1.6 µs after it starts and sets loss_of_lock. Met. The seeded 100 µs run
+       with 1.8 ps rms was not run.
    * - R7
      - Calibration stepped faster than the tracking loop moves the edge the sampler sees.
      - high
-     - Successive approximation with three injection-on time constants of wait per step.
-     - Planned: logic bench around the model with tracking at 1, 2 and 3 MHz. Not built yet.
+     - Successive approximation on TRIM with 48 cycles of wait and a vote of 8 per step. Both
+       neighbours of the null are voted on by the search, and the one nearer an even split is
+       kept. A background vote of 64 moves TRIM one code when 48 agree
+       (``rtl/lemclk_trim_cal.sv``). Failure is reported when all 8 decisions are one-sided at
+       code 0 or 31.
+     - ``python3 -m lemclk.logic`` (RTL in Icarus around the Python plant, model), injection-on loop at 1, 2.5 and 5 MHz with the null at TRIM 17.5, 24.4 and 29,
+       noiseless, OFS held at 8. At 2.5 MHz LOCK comes at 2.58 µs, 0.57 step from the null, and
+       at 5 MHz at 2.58 µs, 0.001 step from it, both holding 300 cycles. At 1 MHz LOCK comes at
+       2.38 µs but drops 257 cycles later, because the 40-cycle settling and 48-cycle waits are
+       about 1.2 time constants there (open, below the 2.5 MHz that the ICP table must hold). No
+       false cal_failed in any case.
    * - R8
      - A 32-cycle count resolves 3 %, so the search can pick a band that cannot reach the target.
      - medium
      - Ring cycles counted from the Johnson state, a neighbour-band check, 50 % band overlap by
        design.
      - Band overlap is printed by the blocks bench at every corner: 157 % at tt_25c, 60 % at
-       ss_125c and 255 % at ff_m40c (schematic). The logic bench sweep is planned and not built
-       yet.
+       ss_125c and 255 % at ff_m40c (schematic). ``python3 -m lemclk.logic`` (RTL in Icarus around the Python plant, model), bands narrowed to the 20 % least
+       overlap, the target swept over ±1.5 % about the midpoint of bands 8 and 9 in 0.1 % steps
+       (31 points): every point locks with VCTRL inside 0.13 to 0.46 V. At two points the first
+       start-up is abandoned and searched again, so LOCK takes 3.77 µs (open). The model lock at
+       the worst target at each corner was not run.
    * - R9
      - A 120-cycle transistor settling run costs 35 to 140 CPU minutes a corner.
      - high
@@ -103,33 +141,102 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - A VDD-threshold inverter on a VDDR node skews the duty cycle to about 44.7 %.
      - medium
      - out_buf converts the complementary pair at its crossing before the inverter chain.
-     - Ring and buffers at both ends of the VCTRL range in the 4 GHz band, ``make review``. On
-       the ring before its last changes (schematic) the duty cycle was 50.50 and 50.54 % at
-       VCTRL 0.1 and 0.5 V at tt_25c, 50.03 and 50.33 % at ss_125c and 50.40 and 50.48 % at
-       ff_m40c. The blocks bench gives 50.49, 50.18 and 50.44 % at 4.0 GHz on the final ring.
-       The two ends were not rerun on the final ring.
+     - ``make review`` case r11 (schematic, ring level with the REF reshaper on VDDR): ring and
+       four out_buf at VCTRL 0.1 and 0.5 V in the band that holds 4.0 GHz nearest its centre.
+       The CLK duty cycle is
+       50.54 % at 5.07 GHz and 50.54 % at 3.39 GHz at tt_25c (band 2), 50.01 % at 4.75 GHz and
+       50.31 % at 3.60 GHz at ss_125c (band 0), and 50.49 % at 4.85 GHz and 50.53 % at 3.03 GHz
+       at ff_m40c (band 7). At 4.0 GHz the same run gives 50.49, 50.18 and 50.44 %. Met.
    * - C1
      - Injection cannot be switched off, so a band search with INJ_EN low sees REF edges forced
        into the ring whenever the SEL window opens.
      - high
-     - Planned: INJ_EN into select_logic, holding SEL on the ring while it is low. The first
-       loop always runs with injection on, so no run depends on it yet.
-     - Still open, in pending as ``select_injection_off``.
+     - INJ_EN enters the decode of select_logic ahead of the window flip-flop. While it is low
+       SEL stays low, and WIN and FB still pulse once every N cycles.
+     - ``benches/select_ring.sp`` through ``divsel.ring_select`` (ring level, refbuf, divider
+       and select_logic on transistors, schematic, 2 ps step limit, ``make review`` case
+       ``c1r19``). Injection is off and the reference period is 1.25 times N nominal ring
+       periods, in a band that puts the ring near N times 250 MHz at VCTRL 0.3 V. The count per
+       reference period must be the free-running ring's and not N, SEL must stay low, and WIN
+       and FB must pulse once after the divider's release. Met in every mode at every corner,
+       rerun with the REF shaper on VDDREF (R19). Ring cycles counted against the free-running
+       count, N = 16/12/10: 20/20.20, 15/14.52, 12/12.22 at tt_25c, 20/20.44, 15/14.57,
+       13/12.69 at ss_125c and 20/20.23, 16/15.54, 13/12.63 at ff_m40c (ring 21 to 30 % fast).
+       SEL stayed below 10 mV, and WIN and FB pulsed once each.
+   * - R12
+     - SEL opened only 51 to 60 ps before the replaced edge at ss_125c, so a REF_R edge that
+       leads by more is overtaken by SEL's own rise and injection-on runs away.
+     - high
+     - The window state is registered on CK one period early, so the window is CK's low half
+       delayed by a tapered driver chain (four stages to SELB, five to SEL, 40-fin output
+       devices). A REF_R edge T/8 ahead of the free-running edge now sets the injected edge.
+     - ``benches/select.sp`` through ``divsel.select_window`` (divider, select_logic, stage 1
+       with its ring load, REF_R T/8 early, schematic). The window opens 92.9/203.9 ps (ss_125c),
+       105.4/219.6 ps (tt_25c) and 111.7/221.2 ps (ff_m40c) ahead of the replaced edge at
+       4.2/2.4 GHz, and the injected edge follows REF_R within 0.5 ps everywhere. The transistor
+       run at ss_125c with injection switched on at a 40 ps error was not run.
+   * - R19
+     - The window closed 25 ps before the next edge of the same polarity, so the opposite edge
+       at T/2 waited for it, and a REF-clocked INJ_EN could cut a window short.
+     - critical
+     - The window lies between the ring's opposite edges. The opening margin after the
+       previous opposite edge is 48.1/54.0 ps (ss_125c), 37.6/41.8 ps (tt_25c) and 29.5/31.4 ps
+       (ff_m40c) at 4.2/2.4 GHz, the closing margin before the next one 36.0/112.3,
+       51.3/127.3 and 63.2/142.2 ps (``benches/select.sp``, schematic). INJ_EN is sampled with
+       the window state, so a fall in the middle of a window leaves it whole (checked at 4.2 GHz).
+       The REF shaper and its cap banks run on VDDREF, 1 kohm from VDDR with 40 pF
+       (``circuits/ref_supply.sp``), so REF_R edges no longer draw their charge from VDDR.
+     - ``benches/select_ring.sp`` through ``divsel.ring_select`` after each C1 run (schematic,
+       same bands, ``make review`` case ``c1r19``): three reference cycles with injection on, the
+       S1P half period after each injected edge within 2 ps of the ring's own. INJ_EN rises after
+       the divider's release, and REF_R is aimed 2 ps ahead of the free-running edge at the first
+       window after it. With the shaper on VDDREF the ring's slip at a REF_R edge with injection
+       off is within 0.16 ps in every mode and corner (3.5 to 8.1 ps on VDDR). Not met as
+       written: the S1P half period after the injected edge is still long by 5.3/7.6/9.4 ps
+       (N = 16/12/10) at tt_25c, 5.9/7.8/9.2 ps at ss_125c and 5.0/7.0/9.0 ps at ff_m40c, worst
+       of three edges. The window is not the cause (stage 1's opposite-edge delay moves by at
+       most 1.4 ps), and neither is the rest of the ring: the half period of the S1P and S1N
+       crossing after the injected edge is within 1.4/1.9/1.5 ps (N = 16/12/10, worst corner)
+       of the free-running one, and at the S2 crossing, which drives CLK, within 0.8/1.2/1.9
+       ps. The S1P figure holds the injected edge's own skew between its rails, which grows
+       as REF_R falls under VDDR (design failures, Divider, select logic and trim). The
+       injected edges fell between 11.8 ps early and 18.4 ps late (the first edge at ff_m40c,
+       N = 10), since the aim still assumes REF_R at VDDR. Open.
    * - C2
      - The sampler runs every ring cycle, so decisions outside the SEL window overwrite the one
        that matters.
      - high
-     - Planned: gate the sampler's clock and data with matched SEL gates and hold Q until the
-       next window.
-     - Still open, in pending as ``sampler_window``.
+     - CK and D pass identical NAND gates armed by WIN. An arm latch opens them when WIN rises
+       and closes them once WIN is low and the arbiter has decided, so only the first edge pair
+       of the window is decided, even if WIN closes before it. An SR latch behind buffers holds
+       Q until the next window's decision (``circuits/bb_sampler.sp``).
+     - ``benches/sampler.sp`` through ``sampbuf.sampler_hold`` (schematic, 4 GHz VDDR-swing
+       edges through 200 ohm, WIN from a one-fin driver once per 4 ns): four windows with CK
+       lagging +3, -3, +3, -3 ps and the edges between windows leading 15 ps the other way.
+       Q is 1, 0, 1, 0 and moves only at the window's edge at tt_25c, ss_125c and ff_m40c; the
+       null searches below check the same in every window. WIN opening from 15 to 120 ps ahead
+       of the edges, or closing 40 ps before them, still gives the right decision at 4.2 GHz
+       (and at 2.4 GHz at ss_125c). Supply power 1.23, 1.12 and 1.48 µW. Met.
    * - C3
      - The replica's outputs lacked the bank and stage-2 load of stage 1, so S1R led S1P by up to
        35 ps.
      - high
      - Each replica output carries a cap_bank on the same BAND and a ring_stage input, as stage 1
        does (``circuits/ring.sp``).
-     - In the ring bench the free-running S1P leads S1R by 0.14 to 0.55 ps at tt_25c over every
-       band and VCTRL (schematic). The check in all three modes at every corner was not run.
+     - ``make review`` case c3 (schematic, ``benches/ring_tune.sp``, ring level with the REF
+       reshaper on VDDR): each mode's band and VCTRL as the blocks bench finds them, SEL low
+       from 0.2 ns so the ring runs free (injection off), S1P rise minus the nearest S1R rise
+       at mid-swing, averaged from 0.8 to 3 ns. The table gives S1P minus S1R and the band.
+
+       ======== ============= ============= =============
+       corner   2.5 GHz (ps)  3.0 GHz (ps)  4.0 GHz (ps)
+       ======== ============= ============= =============
+       tt_25c   -0.39 (b7)    -0.36 (b5)    -0.31 (b2)
+       ss_125c  -0.16 (b3)    -0.13 (b2)    -0.04 (b0)
+       ff_m40c  -0.51 (b15)   -0.49 (b11)   -0.43 (b7)
+       ======== ============= ============= =============
+
+       S1P leads S1R by 0.04 to 0.51 ps in every mode and corner, within one trim step.
    * - C4
      - Run B started at zero offset and ended before a real offset could develop, so a wrong code
        could pass the spur row.
@@ -142,5 +249,134 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
    * - C5
      - The Gray count and the Johnson state do not change together, so a count can be off by N.
      - high
-     - Planned: a second Gray counter on the other DIV_OUT edge, chosen by the sampled state.
-     - Not built yet, in pending under ``logic_sequencer``.
+     - A second Gray counter on the falling DIV_OUT edge. The sampled Johnson position chooses the
+       counter whose edge is at least one ring cycle away, and the offset between the counters is
+       learnt whenever both are safe (``rtl/lemclk_ring_count.sv``).
+     - ``python3 -m lemclk.logic`` (RTL in Icarus around the Python plant, model), with an 80 ps DIV_OUT-to-counter delay and the divider's outputs swept over a
+       REF period in eight steps: every point locks on the same band as the reference case, in
+       2.58 µs. Met. An earlier plant took DIV_OUT from the top Johnson bit instead of JS0, and
+       the windows then read ±16 off. ``tests/test_ring_count.py`` (Icarus, RTL): with DIV_OUT
+       200 ps behind JS, every window is within ±1 of the ring's own count at 0.6 to 1.4 times
+       N·REF in all three modes, and the rising counter alone is 16 off.
+   * - R13
+     - One pump setting spreads the injection-on bandwidth from 1.16 MHz (ss_125c) to 6.1 to
+       6.4 MHz (ff_m40c), because Kv, the pump current and the passives all move with the
+       corner. At 1.16 MHz calibration steps are too slow for a 3 µs lock.
+     - high
+     - ICP[1:0] scales the pump's bias current in steps of about √2 (``circuits/charge_pump.sp``),
+       and lemclk_ctrl takes the code from a table by mode and band
+       (``rtl/lemclk_icp_table.svh``, generated by ``lemclk/icp.py`` from the loop model, the
+       measured gain near VMID of the bands the search visits and the measured pump transfer of
+       every code at the three corners, kept in ``tests/cases/icp_figures.json``).
+     - Model with the pump transfer and ring gain from schematic runs (``python3 -m lemclk.icp
+       measure``), codes from the committed table. tt_25c, code 1: off 3.54 to 3.64 MHz at
+       60.8 to 60.9°, on 3.18 to 3.27 MHz. ff_m40c, code 0: off 3.38 to 3.56 MHz at 60.4 to
+       60.7°, on 4.71 to 5.00 MHz. ss_125c, code 3: off 3.70 to 3.95 MHz at 56.0 to 57.0°, on
+       2.64 (N = 10), 2.49 (N = 12) and 2.44 MHz (N = 16). Every loop is inside 1 to 6 MHz with
+       15 % to spare and at 55° or more, but at ss_125c the injection-on loop misses the
+       2.5 MHz floor for N = 12 and 16, so the row is not met there. The blocks bench prints
+       the codes and both modes for N = 10, 12 and 16 (``model_figures``); its tt_25c part
+       repeats the table's figures. Unit tests in ``tests/test_icp.py``. The crossing of
+       passives against transistors was not run.
+   * - R22
+     - A relock whose stored TRIM fails its verify repeats the whole search, 751 cycles (3.0 µs).
+     - medium
+     - BAND, OFS and TRIM stored per mode with the side of the null. The relock checks the band in
+       one window and walks at most three bands from it. The TRIM verify walks at most three codes
+       and only then searches in full (``rtl/lemclk_seq.sv``, ``rtl/lemclk_trim_cal.sv``). A
+       relock with TRIM three codes off takes 481 cycles by design (1.9 µs).
+     - ``python3 -m lemclk.logic`` (RTL in Icarus around the Python plant, model), ss-like loops (2.0 MHz off, 1.2 MHz on at ICP code 1, table written to code 3).
+       The relock back into N = 16 finds the stored TRIM off, walks to the new code (stored TRIM
+       moves by three) and locks 2.35 µs after the mode write, 0.24 step from the null. Met. At
+       tt_25c the six mode changes relock in at most 2.41 µs.
+   * - R14
+     - Transistor run A began 4.8 ns after a 100 ps VDD ramp, from a VCTRL offset computed with
+       the unloaded ring's gain, so its first error was 37 ps where 10 were asked and the model
+       missed it by 30.5 %.
+     - high
+     - Runs B and A are one run that starts at the equilibrium for its code (R15), prints VDDR,
+       the pump biases and the supply current of every cycle, checks that SEL leads REF_R and
+       that S1P keeps its delay after REF_R, and then steps TRIM six codes (against the sign of
+       the static offset) for 15 cycles. model_error_pct compares that response with
+       ``model.step_response`` given the same first-cycle step (R20).
+     - Runs B and A at tt_25c (schematic, 1014 transistors), started at the loop bench's
+       equilibrium for TRIM 28 and rerun alone after ``circuits/ring.sp`` changed under the
+       bench. SEL led REF_R by at least 96 ps and S1P's delay after REF_R moved 0.18 ps over
+       cycles 2 to 21. VDDR moved 0.03 mV over run B's last 20 cycles, the pump biases VBP and
+       VBN 1.9 and 1.8 mV (they settle by cycle 8). After TRIM 28 to 22 the count stayed 16 and
+       every correction pulled the right way, and the model (g = 0.079 a cycle) differs from
+       the response by 23.8 % over 15 cycles, against 20 %. Not met at tt_25c; ss_125c and
+       ff_m40c not run.
+   * - R15
+     - Run B started from run A's last VCTRL, which had not settled, so its edge offset drifted
+       0.6 to 3.8 ps over the last 20 cycles and no spur was given.
+     - high
+     - The equilibrium comes from a secant on the VCTRL drift of two five-cycle transistor runs
+       at code 16, 3 ps either side of the ring bench's VCTRL, then Newton steps on that slope
+       at the calibrated code (at most two more five-cycle runs). The spur is printed only when
+       the edge offset moves at most 0.3 ps over run B's last 20 cycles.
+     - Loop bench at tt_25c (schematic, 1014 transistors). The pair, 3 ps either side of the ring
+       bench's VCTRL and 24 ps a reference period off the loop's equilibrium, drifted -265 and
+       -351 uV a cycle and put the equilibrium at 0.304145 V with a static offset of -9.86 ps, so
+       the stand-in calibration chose TRIM 28. The first Newton run at code 28 still drifted
+       +39.6 uV a cycle (the trim curve of the trim bench misses the in-loop step) and moved the
+       start by +482 uV, the second drifted +0.9 uV a cycle and moved it by +11 uV, to
+       0.302945 V. Run B from there (rerun alone on the changed ring, see R14) moved its edge
+       offset 0.25 ps over its last 20 cycles, so the spur is given: -35.5 dBc at TRIM 28 with
+       a mean offset of -2.65 ps, and 1.57 mW (tt_25c). ss_125c and ff_m40c not run.
+   * - R16
+     - The behavioural ring was calibrated in a free run with the PFD possibly powered up with
+       DN set, about 1 % off, and the ss_125c settling run was still moving at cycle 40.
+     - medium
+     - The calibration is a run of the settling deck with injection off, taking the ring's
+       frequency in the middle of each reference period with UP and DN checked low, against the
+       transistor loop's own tuning line. The settling run lasts as many cycles as the measured
+       loop gain needs to bring 20 ps within 1 ps, plus ten (30 to 100), and starts 20 ps fast.
+     - Loop bench at tt_25c: the calibration run kept UP and DN low in the middle of every
+       reference period and matched the behavioural ring to the loop's tuning line
+       (-6.03 GHz/V, 4.0 GHz at 0.3047 V). A check run at tt_25c started 20 ps fast and was at
+       -9.5 ps after 8 cycles. The bench's settling run stopped at 44.7 ns with "timestep too
+       small" at a trim bit node; rerun with the same fit and a 2 ps step limit (the retry the
+       bench now makes) it went from -21.9 to -1.78 ps in 45 cycles, a settled lock by the
+       check, with a final error of -1.95 ps against a pump null of +0.44 ps, 2.39 ps apart and
+       still moving about 0.08 ps a cycle. Not met at tt_25c; ss_125c and ff_m40c not run.
+   * - R17
+     - The loop bench took 40 to 54 CPU minutes a corner with run B waiting for run A, and the
+       transistor deck 1.1 million device-steps (25 to 41 CPU s) a reference cycle.
+     - high
+     - Runs go through a pool of ``LEMCLK_LOOP_JOBS`` workers (2 by default), one ngspice
+       thread each: the secant pair, pump, trim curve and settling chain side by side, then the
+       refine runs and runs B and A as one run. One preamble reference period instead of two,
+       a six-run ring search instead of 18, five-cycle secant runs.
+     - Device-steps a reference cycle are unchanged at the 3 ps limit: 1355 steps a cycle, 1.2
+       million device-steps on the 880-transistor core of the start of this work and 1.37 million
+       on today's 1014-transistor core, 37 to 69 CPU s a cycle on the loaded machine. Larger
+       limits, looser tolerances, KLU and device bypass gave no usable saving (``doc/failures.md``).
+       Loop bench at tt_25c with one worker: ring search 98 CPU s, secant pair 370 and 367 s,
+       refine runs 278 and 296 s, pump 133 s, and 1807 CPU s up to runs B and A, which a change
+       of ``circuits/ring.sp`` in the middle of the bench stopped. Runs B and A cost about 37
+       cycles, so the bench is about 50 to 60 CPU minutes a corner on this load, over the 40
+       minutes asked; the chain with two workers is the ring search, the pair, one or two refine
+       runs and runs B and A, about 45 CPU minutes. Not met.
+   * - R18
+     - The lock check judged the last corrections against a fitted final value 0.5 ps beyond
+       the last cycles at ff_m40c and called a converging run a wrong sign.
+     - medium
+     - ``loop.lock_verdict`` judges each correction against the error's own settled value (the
+       mean of its last five cycles, or the equilibrium before a TRIM step), calls a run settled
+       only when those cycles have stopped moving, and fails a diverging run.
+     - ``tests/test_loop.py``: runs converging from +20 and -57 ps, a fast-then-slow run whose
+       first-order fit lies beyond its last cycles, a slow run (right sign, not settled), a slow
+       run that has settled, two diverging runs, run A after a step. All pass. The loop bench
+       uses it for the settling run and for run A.
+   * - R20
+     - A reference phase step is undone by injection within one cycle, so a model with twice
+       the loop gain still agreed within 20 %.
+     - high
+     - The model is compared on run A's TRIM step over 15 cycles, with the rms error scaled by
+       the rms of the measured response (``model_error_pct(..., relative_to="rms")``); scaled by
+       the peak, a model at half the gain stays near 20 % over the cycles a run can afford.
+     - ``tests/test_model.py``: on loops at 2.5, 3 and 6 MHz the model with the gain times 2 or
+       0.5 differs from the nominal by more than 20 % on a TRIM step, and times 1.2 or 0.8 by
+       less than 15 %; the peak scale over 10 cycles misses half the gain at 2.5 MHz. Met (model).
+       The transistor side is run A's figure (R14).

@@ -13,23 +13,34 @@ BEHAVIOURAL = ROOT / "behavioural"
 F_REF = 250e6
 MODE_BITS = {10: (0, 0), 12: (1, 0), 16: (0, 1)}
 WAVES = ["ref_in", "reft", "fbt", "s1p", "s1r", "s4n", "clk_out", "dqs_out", "vctrl", "i_vdd",
-         "samp_q", "sel", "up", "dn"]
+         "samp_q", "sel", "up", "dn", "ref_r"]
+VECTORS = {"ref_in": "v(ref_in)", "clk_out": "v(clk_out)", "dqs_out": "v(dqs_out)", "i_vdd": "i(vdd)",
+           "samp_q": "v(samp_q)", "vddr": "v(xcore.xring.vddr)"}
+# pump bias nodes printed for the bias drift, where the pump has them
+BIAS_NODES = ("vbp", "vbn")
+# the sampler's decision is read this long after each reference edge
+DECISION_DELAY = 0.5e-9
 
 
 @dataclass
 class Start:
-    """Where a closed-loop run starts: band, trim, VCTRL and the divider's window state."""
+    """Where a closed-loop run starts: band, trim, VCTRL, OFS and ICP codes and the mode.
+
+    The first reference edge is held on the ring by START. Injection comes on before edge
+    free_cycles + 1, which is the first analysed cycle. With trim_after set, TRIM changes to
+    that code half a reference period before analysed cycle step_cycle.
+    """
     band: int
     trim: int
     vctrl: float
     ofs: int = 8
     icp: int = 0
     n: int = 16
-    window_state: int = 1
     f_out: float = 4e9
     cycles: int = 10
-    # the transistor divider loses the first CK edge after RSTB rises, the behavioural one does not
-    edges_lost_at_reset: int = 1
+    free_cycles: int = 0
+    trim_after: int = None
+    step_cycle: int = 0
 
 
 @dataclass
@@ -55,46 +66,128 @@ def bits(value, width):
 
 def timing(start, vdd):
     """Times of the start-up sequence, from the first reference edge."""
-    period = 1 / start.f_out
     t_ref = 1 / F_REF
-    first = 0.5e-9
+    first = 0.7e-9
     edge = first + 10e-12
-    return {
+    last = first + (start.free_cycles + start.cycles) * t_ref
+    times = {
         "tref": t_ref,
+        "tarm": 0.3e-9,
         "tfirst": first,
-        # START falls once the first injected edge has passed stage 1
-        "tstart": edge + 50e-12,
-        # The divider must enter the window state on S1P edge N-1, so that the window holds
-        # the ring edge at the next reference edge. RSTB rises half a period before the
-        # edge that then starts the count.
-        "trstb": edge + (start.n - start.window_state + start.edges_lost_at_reset - 0.5 + 0.125) * period,
-        # injection on after the second reference edge, while the PFD is idle
-        "tinj": edge + t_ref + 0.4e-9,
-        "tstop": first + (start.cycles + 1) * t_ref + 0.3e-9,
+        # START falls once the first injected edge has passed stage 1 and before the ring's
+        # own next edge reaches it; at 50 ps it fell while REF_R rose and bent the first period
+        "tstart": edge + 130e-12,
+        # RSTB rises under START before the arming pulse, whose ring edge is then the
+        # divider's first count, so that the window holds the ring edge at the reference
+        # edge after the first. A divider still held in reset after START has fallen
+        # would open a window at once.
+        "trstb": 0.2e-9,
+        # injection on while the PFD is idle, after the first edge's pulses
+        "tinj": edge + 0.8e-9 + start.free_cycles * t_ref,
+        "tstop": last + DECISION_DELAY + 0.1e-9,
+        "tstep": 2 * (last + t_ref),
     }
+    if start.trim_after is not None:
+        if not 1 <= start.step_cycle < start.cycles:
+            raise ValueError(f"step_cycle {start.step_cycle} lies outside the run's {start.cycles} cycles")
+        # mid-period, where neither FB nor the PFD is busy
+        times["tstep"] = first + (start.free_cycles + 1 + start.step_cycle - 0.5) * t_ref
+    return times
 
 
-def deck_text(start, vdd, core="lemclk_core", tmax=3e-12, free_run=None):
-    """The loop deck for a start; free_run=stop time gives the ring running on its own,
-    with no reference edge and the divider held in reset, so the PFD stays idle."""
+def start_from_deck(folder, f_out=4e9):
+    """The Start that wrote a run folder's deck, read back from its .param lines."""
+    deck = Path(folder) / "deck.sp"
+    if not deck.is_file():
+        raise SimulationError(f"missing deck {deck}")
+    values = {key.lower(): float(value) for key, value in
+              re.findall(r"^\.param\s+(\w+)=(\S+)\s*$", deck.read_text(), flags=re.MULTILINE)}
+
+    def code(prefix, width):
+        return sum(int(values[f"{prefix}{k}"]) << k for k in range(width))
+
+    n = {bits_: n for n, bits_ in MODE_BITS.items()}[(int(values["m0"]), int(values["m1"]))]
+    t_ref = values["tref"]
+    edge = values["tfirst"] + 10e-12
+    free = round((values["tinj"] - edge - 0.8e-9) / t_ref)
+    cycles = round((values["tstop"] - DECISION_DELAY - 0.1e-9 - values["tfirst"]) / t_ref) - free
+    start = Start(code("b", 4), code("t", 5), values["vctrl0"], ofs=code("o", 4), icp=code("c", 2), n=n,
+                  f_out=f_out, cycles=cycles, free_cycles=free)
+    if values["tstep"] < values["tstop"]:
+        start.trim_after = code("u", 5)
+        start.step_cycle = round((values["tstep"] - values["tfirst"]) / t_ref + 0.5) - free - 1
+    return start
+
+
+def bias_nodes(netlist_text):
+    """Pump bias nodes of BIAS_NODES that the charge_pump subcircuit has."""
+    match = re.search(r"^\.subckt\s+charge_pump\b(.*?)^\.ends", netlist_text,
+                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        return []
+    words = set(re.findall(r"\w+", match.group(1).lower()))
+    return [node for node in BIAS_NODES if node in words]
+
+
+def wave_names(behavioural=False, biases=()):
+    names = list(WAVES)
+    if not behavioural:
+        names.append("vddr")
+        names += list(biases)
+    return names
+
+
+def vector(name):
+    if name in VECTORS:
+        return VECTORS[name]
+    if name in BIAS_NODES:
+        return f"v(xcore.xpump.{name})"
+    return f"v(xcore.{name})"
+
+
+def deck_text(start, vdd, core="lemclk_core", tmax=3e-12, waves=None):
+    """The loop deck for a start."""
     params = {"vctrl0": f"{start.vctrl:.6f}", "tmax": tmax}
+    after = start.trim if start.trim_after is None else start.trim_after
     for index, bit in enumerate(bits(start.band, 4)):
         params[f"b{index}"] = bit
-    for index, bit in enumerate(bits(start.trim, 5)):
+    for index, (bit, bit_after) in enumerate(zip(bits(start.trim, 5), bits(after, 5))):
         params[f"t{index}"] = bit
+        params[f"u{index}"] = bit_after
     for index, bit in enumerate(bits(start.ofs, 4)):
         params[f"o{index}"] = bit
     for index, bit in enumerate(bits(start.icp, 2)):
         params[f"c{index}"] = bit
     params["m0"], params["m1"] = MODE_BITS[start.n]
     times = timing(start, vdd)
-    if free_run:
-        times.update(tfirst=2 * free_run, trstb=2 * free_run, tinj=2 * free_run, tstop=free_run)
     params.update({key: f"{value:.6e}" for key, value in times.items()})
     text = spice.deck("loop", **params)
     if core != "lemclk_core":
         text = re.sub(r"\blemclk_core\s*$", core, text, count=1, flags=re.MULTILINE)
+    names = wave_names(core != "lemclk_core") if waves is None else waves
+    line = "wrdata waves.txt " + " ".join(vector(name) for name in names)
+    text, count = re.subn(r"^wrdata waves\.txt .*$", line, text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("benches/loop.sp has no 'wrdata waves.txt' line")
     return text
+
+
+def names_in_deck(folder):
+    """Wave names of the wrdata line of a run folder's deck, in order."""
+    deck = Path(folder) / "deck.sp"
+    if not deck.is_file():
+        raise SimulationError(f"missing deck {deck}")
+    match = re.search(r"^wrdata waves\.txt (.*)$", deck.read_text(), flags=re.MULTILINE)
+    if not match:
+        raise SimulationError(f"{deck} has no wrdata line")
+    names = []
+    for item in match.group(1).split():
+        inner = re.fullmatch(r"([vi])\((.*)\)", item)
+        if not inner:
+            raise SimulationError(f"{deck}: unexpected vector {item!r}")
+        node = inner.group(2).split(".")[-1]
+        names.append(f"i_{node}" if inner.group(1) == "i" else node)
+    return names
 
 
 def behavioural_core(folder, fit, window_threshold):
@@ -132,54 +225,83 @@ def step_limit(corner):
     return 2e-12 if corner.process == "ff" else 3e-12
 
 
-def settle_text(folder, start, corner, fit, vth, free_run=None):
+def settle_text(folder, start, corner, fit, vth, tmax=None):
     core = behavioural_core(folder, fit, vth)
-    title, _, body = deck_text(start, corner.vdd, core="lemclk_core_settle", tmax=step_limit(corner),
-                               free_run=free_run).partition("\n")
+    title, _, body = deck_text(start, corner.vdd, core="lemclk_core_settle",
+                               tmax=tmax or step_limit(corner)).partition("\n")
     return f"{title}\n.include {core}\n{body}"
 
 
-def behavioural_fit(setup, folder, start, points, vth):
-    """Tuning of the behavioural ring from transistor ring points, scaled in place.
+CALIBRATION_CYCLES = 4
 
-    points holds (vctrl, frequency, vddr) of the transistor ring in the run's band. A
-    quadratic through them gives f(VCTRL). The behavioural ring is then run free in the
-    settling deck, with every transistor load that it carries there, and its speed scaled
-    so that it gives the transistor ring's frequency at the start VCTRL.
+
+def behavioural_fit(setup, folder, start, points, vth, line):
+    """Tuning of the behavioural ring, fitted to the transistor ring and scaled in place.
+
+    points holds (vctrl, frequency, vddr) of the transistor ring bench in the run's band;
+    a quadratic through them gives the curvature. line, the (slope, offset) of the
+    transistor core's tuning line in the loop, gives the value and slope at the start
+    VCTRL, so that the fit carries the loads of the loop. A short run of the settling deck
+    with injection off then gives the behavioural ring's own frequency in the middle of each
+    reference period, where the PFD is idle, and its speed is scaled to the line there.
+    Injection stays off so that a ring far off in speed cannot upset the window.
     """
     folder = Path(folder)
     vctrls = np.array([p[0] for p in points])
     freqs = np.array([p[1] for p in points])
     v0 = float(start.vctrl)
-    f2, f1, f0 = np.polyfit(vctrls - v0, freqs, 2)
-    vddr = float(np.mean([p[2] for p in points]))
-    fit = {"f0": f0, "f1": f1, "f2": f2, "v0": v0, "vddr": vddr, "kappa": 4.88}
-    stop = 3.5e-9
-    result = spice.run(setup, settle_text(folder / "free_run", start, setup.corner, fit, vth,
-                                          free_run=stop), folder / "free_run", stop_time=stop)
-    time_axis, columns = result.waves()
-    keep = np.append(np.diff(time_axis) > 0, True)
-    edges = measure.crossings(time_axis[keep], columns[keep, WAVES.index("s1p")], vddr / 2, "rise")
-    edges = edges[edges > 1.5e-9]
-    if len(edges) < 4:
-        raise SimulationError(f"behavioural ring gave {len(edges)} edges in its free run")
-    measured = measure.frequency(edges)
-    fit["kappa"] *= f0 / measured
-    fit["calibration_cpu_s"] = result.cpu_s
+    f2 = float(np.polyfit(vctrls - v0, freqs, 2)[0])
+    slope, offset = line
+    fit = {"f0": offset + slope * v0, "f1": slope, "f2": f2, "v0": v0,
+           "vddr": float(np.mean([p[2] for p in points])), "kappa": 4.88}
+    calibration = Start(**{**start.__dict__, "cycles": 1, "free_cycles": CALIBRATION_CYCLES,
+                           "trim_after": None})
+    run = run_loop(setup, folder / "calibration", calibration, "behavioural calibration", fit, vth)
+    freqs = run.extra["ring_freq_before"][1:]
+    keep = np.asarray(run.extra["pfd_idle_before"][1:], dtype=bool) & np.isfinite(freqs)
+    if not np.any(keep):
+        raise SimulationError("behavioural calibration: no cycle with an idle PFD and a free-running stretch")
+    vctrl = run.extra["ring_vctrl_before"][1:][keep]
+    wanted = offset + slope * vctrl
+    fit["kappa"] *= float(np.mean(wanted / freqs[keep]))
+    fit["calibration_cpu_s"] = run.cpu_s
+    fit["calibration_cycles"] = int(keep.sum())
     return fit
 
 
 def run_loop(setup, folder, start, name, settle_fit=None, vth=0.25):
-    """One closed-loop run; settle_fit switches to the behavioural ring and divider."""
+    """One closed-loop run; settle_fit switches to the behavioural ring and divider.
+
+    A run that stops with "timestep too small" is run once more with two thirds of the step
+    limit. The trim delay's loads, with source and drain on one node, now and then leave an
+    internal node singular at one time point (about one run in three of the settling deck
+    at tt_25c), and a different time grid steps past it.
+    """
     folder = Path(folder)
     vdd = setup.corner.vdd
-    if settle_fit is None:
-        text = deck_text(start, vdd, tmax=step_limit(setup.corner))
-    else:
-        text = settle_text(folder, start, setup.corner, settle_fit, vth)
     stop = timing(start, vdd)["tstop"]
-    result = spice.run(setup, text, folder, stop_time=stop)
+    tmax = step_limit(setup.corner)
+    for attempt in range(2):
+        run_folder = folder if attempt == 0 else folder / "retry"
+        if settle_fit is None:
+            biases = bias_nodes(Path(setup.netlist).read_text())
+            text = deck_text(start, vdd, tmax=tmax, waves=wave_names(biases=biases))
+        else:
+            text = settle_text(run_folder, start, setup.corner, settle_fit, vth, tmax=tmax)
+        try:
+            result = spice.run(setup, text, run_folder, stop_time=stop)
+            break
+        except SimulationError as error:
+            if attempt or "timestep too small" not in str(error).lower():
+                raise
+            print(f"# {name}: {error}; run again with a {tmax * 2 / 3 * 1e12:.1f} ps step limit")
+            tmax *= 2 / 3
     return analyse(result, start, vdd, name, settling=settle_fit is not None)
+
+
+def per_cycle_mean(time_axis, values, edges, period):
+    return np.array([float(np.mean(values[(time_axis >= edge) & (time_axis < edge + period)]))
+                     for edge in edges])
 
 
 def analyse(result, start, vdd, name, settling=False):
@@ -187,11 +309,15 @@ def analyse(result, start, vdd, name, settling=False):
     # event-driven parts of the settling run repeat time points: keep the last of each
     keep = np.append(np.diff(time_axis) > 0, True)
     time_axis, columns = time_axis[keep], columns[keep]
-    if columns.shape[1] != len(WAVES):
-        raise SimulationError(f"{name}: expected {len(WAVES)} waves, found {columns.shape[1]}")
-    wave = dict(zip(WAVES, columns.T))
+    names = names_in_deck(result.folder)
+    if columns.shape[1] != len(names):
+        raise SimulationError(f"{name}: expected {len(names)} waves, found {columns.shape[1]}")
+    wave = dict(zip(names, columns.T))
+    t_ref = 1 / F_REF
     half = vdd / 2
+    times = timing(start, vdd)
     ref_edges = measure.crossings(time_axis, wave["ref_in"], half, "rise")
+    ref_edges = ref_edges[ref_edges > times["tfirst"]]
     reft = measure.crossings(time_axis, wave["reft"], half, "rise")
     fbt = measure.crossings(time_axis, wave["fbt"], half, "rise")
     swing = np.percentile(wave["s1p"][time_axis > ref_edges[0]], [2, 98])
@@ -199,8 +325,8 @@ def analyse(result, start, vdd, name, settling=False):
     s1p = measure.crossings(time_axis, wave["s1p"], ring_mid, "rise")
     s1r = measure.crossings(time_axis, wave["s1r"], ring_mid, "rise")
 
-    # closed-loop cycles start at the third reference edge, once injection is on
-    t_inj = timing(start, vdd)["tinj"]
+    # closed-loop cycles start at the first reference edge with injection on
+    t_inj = times["tinj"]
     cycles = ref_edges[ref_edges > t_inj]
     if len(cycles) < start.cycles:
         raise SimulationError(f"{name}: {len(cycles)} reference edges after injection on, "
@@ -210,18 +336,21 @@ def analyse(result, start, vdd, name, settling=False):
     pfd_ref = np.array([reft[np.argmin(abs(reft - edge))] for edge in cycles])
     errors = np.full(len(pfd_ref), np.nan)
     for index, edge in enumerate(pfd_ref):
-        near = fbt[np.abs(fbt - edge) < 0.5 / F_REF]
+        near = fbt[np.abs(fbt - edge) < 0.5 * t_ref]
         if len(near) == 1:
             errors[index] = near[0] - edge
         elif len(near) > 1:
             # more than one window in a reference period: the divider has lost the reference
             print(f"# {name}: {len(near)} FB edges in reference cycle {index}")
     vctrl = np.interp(cycles, time_axis, wave["vctrl"])
-    counts = measure.count_per_window(s1p, ref_edges[ref_edges > t_inj - 1 / F_REF])
+    counts = measure.count_per_window(s1p, ref_edges[ref_edges > t_inj - t_ref])
     counts = counts[:start.cycles]
 
-    # injected edge against the replica's free-running edge, in each injection cycle
-    offsets = []
+    # injected edge against the replica's free-running edge, in each injection cycle, and
+    # SEL's lead on the REF_R edge that it lets in
+    offsets, leads, delays = [], [], []
+    sel = measure.crossings(time_axis, wave["sel"], half, "rise")
+    ref_r = measure.crossings(time_axis, wave["ref_r"], ring_mid, "rise")
     for edge in cycles:
         injected = s1p[(s1p > edge) & (s1p < edge + 1 / start.f_out)]
         free = s1r[np.abs(s1r - injected[0]) < 0.5 / start.f_out] if len(injected) else s1r[:0]
@@ -229,50 +358,123 @@ def analyse(result, start, vdd, name, settling=False):
             offsets.append(injected[0] - free[np.argmin(abs(free - injected[0]))])
         else:
             offsets.append(np.nan)
+        reshaped = ref_r[(ref_r > edge) & (ref_r < edge + 1 / start.f_out)]
+        opened = sel[(sel > edge - 0.5 * t_ref) & (sel < injected[0])] if len(injected) else sel[:0]
+        if len(injected) and len(reshaped) and len(opened):
+            leads.append(reshaped[0] - opened[-1])
+            delays.append(injected[0] - reshaped[0])
+        else:
+            leads.append(np.nan)
+            delays.append(np.nan)
 
-    # power and spur over the last 20 cycles, where a run has them
+    # the run B part: the last 20 cycles before a TRIM step, or of the run
+    end = start.step_cycle if start.trim_after is not None else start.cycles
+    extra = {"b_cycles": (max(0, end - 20), end)}
     power = np.nan
     spur = np.nan
-    if start.cycles >= 25 and not settling:
-        window = (time_axis >= cycles[-20]) & (time_axis <= cycles[-1] + 1 / F_REF)
+    if end >= 21 and not settling:
+        first, stop = cycles[end - 20], cycles[end - 20] + 20 * t_ref
+        window = (time_axis >= first) & (time_axis <= min(stop, time_axis[-1]))
         supply = -wave["i_vdd"][window] * vdd
         power = float(np.trapezoid(supply, time_axis[window]) /
                       (time_axis[window][-1] - time_axis[window][0]))
         clk = measure.crossings(time_axis, wave["clk_out"], half, "rise")
-        last = clk[(clk >= cycles[-20]) & (clk < cycles[-20] + 20 / F_REF)]
+        last = clk[(clk >= first) & (clk < stop)]
         try:
             spur = measure.spur_dbc(last, F_REF)
         except measure.MeasureError as error:
             # an output off the reference harmonic has no reference spur to give
             print(f"# {name}: no spur: {error}")
 
-    # sampler decision held from the window before each reference edge
-    decisions = (np.interp(cycles - 50e-12, time_axis, wave["samp_q"]) > half).astype(int)
+    # sampler decision of each cycle, held after its injected edge
+    decisions = (np.interp(cycles + DECISION_DELAY, time_axis, wave["samp_q"]) > half).astype(int)
+    extra["decisions"] = decisions
+    extra["sel_lead"] = np.array(leads)
+    extra["inject_delay"] = np.array(delays)
+    extra.update(free_running(time_axis, wave, s1p, cycles, vdd, start.f_out))
+    # the reference periods before injection comes on, from the first edge
+    before = free_running(time_axis, wave, s1p, ref_edges[:start.free_cycles + 2], vdd, start.f_out)
+    extra.update({f"{key}_before": value for key, value in before.items()})
+    extra["supply_ua"] = -per_cycle_mean(time_axis, wave["i_vdd"], cycles[:-1], t_ref) * 1e6
+    for node in ["vddr", *BIAS_NODES]:
+        if node in wave:
+            extra[node] = per_cycle_mean(time_axis, wave[node], cycles[:-1], t_ref)
 
     return Trajectory(name, cycles, errors, vctrl, counts, np.array(offsets), power, spur,
-                      result.cpu_s, result.steps, result.devices, {"decisions": decisions})
+                      result.cpu_s, result.steps, result.devices, extra)
 
 
-def lock_verdict(trajectory, n, tolerance=1.5e-12, settled_needed=True, least_error=0.5e-12):
-    """Right count every cycle, each VCTRL step pulls against the error that caused it and,
-    where settling is asked for, the error has stopped moving over its last cycles.
+def free_running(time_axis, wave, s1p, cycles, vdd, f_out):
+    """The ring's own frequency in each cycle, between the injected edge and the next
+    reference edge, with the mean VCTRL there and whether the PFD was idle throughout.
 
-    Cycles whose error from the final value is under least_error carry no sign to judge.
-    A cycle with no FB edge fails the verdict.
+    With injection on the pump acts only just after each reference edge, so the middle of
+    the cycle shows the ring running free at a steady VCTRL, with every load of the loop.
     """
-    errors = trajectory.errors
-    if not np.all(np.isfinite(errors)):
+    period = 1 / f_out
+    freqs, vctrls, idle = [], [], []
+    for edge in cycles[:-1]:
+        span = s1p[(s1p > edge + 2 * period) & (s1p < edge + 1 / F_REF - period)]
+        if len(span) < 4:
+            freqs.append(np.nan)
+            vctrls.append(np.nan)
+            idle.append(False)
+            continue
+        inside = (time_axis >= span[0]) & (time_axis <= span[-1])
+        freqs.append(measure.frequency(span))
+        vctrls.append(float(np.mean(wave["vctrl"][inside])))
+        idle.append(bool(np.max(wave["up"][inside]) < vdd / 2 and np.max(wave["dn"][inside]) < vdd / 2))
+    return {"ring_freq": np.array(freqs), "ring_vctrl": np.array(vctrls), "pfd_idle": np.array(idle)}
+
+
+def tuning_line(runs, first=1):
+    """VCTRL for f_out, the slope (Hz/V) and the frequency at a VCTRL, from the free-running
+    stretches of closed-loop runs (cycles with an idle PFD, from first on)."""
+    vctrls, freqs = [], []
+    for run in runs:
+        keep = np.asarray(run.extra["pfd_idle"][first:], dtype=bool)
+        vctrls += list(np.asarray(run.extra["ring_vctrl"][first:])[keep])
+        freqs += list(np.asarray(run.extra["ring_freq"][first:])[keep])
+    vctrls, freqs = np.array(vctrls), np.array(freqs)
+    good = np.isfinite(vctrls) & np.isfinite(freqs)
+    if good.sum() < 2 or np.ptp(vctrls[good]) < 50e-6:
+        raise SimulationError("too few free-running stretches, or too little VCTRL spread, for a tuning line")
+    slope, offset = np.polyfit(vctrls[good], freqs[good], 1)
+    if not slope < 0:
+        raise SimulationError(f"the free-running ring does not slow as VCTRL rises ({slope / 1e9:.3g} GHz/V)")
+    return slope, offset
+
+
+def lock_verdict(trajectory, n, tolerance=1.5e-12, settled_needed=True, least_error=0.5e-12, last=5,
+                 reference=None, first=0):
+    """Right count every cycle, each VCTRL step pulls towards the settled error, and the
+    error settles, judged on the cycles from first on.
+
+    The settled error is reference where it is known (the equilibrium before a TRIM step),
+    otherwise the error's own value over its last cycles, never a fitted final value.
+    Settled means the last cycles lie within tolerance of one another and have stopped
+    moving: their first-to-last change is under a quarter of the tolerance. The sign test
+    also fails a run whose last cycles move more than its first, which is diverging, and
+    cycles within least_error of the settled error carry no sign to judge. A cycle with no
+    FB edge fails the verdict.
+    """
+    errors = np.asarray(trajectory.errors[first:], dtype=float)
+    counts = trajectory.counts[first:]
+    if errors.size < last + 1 or not np.all(np.isfinite(errors)):
         return measure.LockCheck(False, False, False, False)
-    final, _ = settled_value(errors)
-    steps = np.diff(trajectory.vctrl)
-    pairs = [(error, step) for error, step in zip(errors[:-1] - final, steps) if abs(error) >= least_error]
+    tail = errors[-last:]
+    own = float(np.mean(tail))
+    settled = bool(np.ptp(tail) <= tolerance and abs(tail[-1] - tail[0]) <= tolerance / 4)
+    centre = own if reference is None else float(reference)
+    steps = np.diff(trajectory.vctrl[first:])
+    pairs = [(error, step) for error, step in zip(errors[:-1] - centre, steps) if abs(error) >= least_error]
     if not pairs:
         pairs = [(1.0, -1.0)]
-    verdict = measure.lock_check(trajectory.counts, n, errors - final, tolerance, pairs)
-    if settled_needed:
-        return verdict
-    locked = verdict.right_count and verdict.correction_sign_ok
-    return measure.LockCheck(verdict.right_count, verdict.settled, verdict.correction_sign_ok, locked)
+    verdict = measure.lock_check(counts, n, errors, tolerance, pairs)
+    converging = abs(tail[-1] - tail[0]) < abs(errors[last - 1] - errors[0]) or np.ptp(errors) <= tolerance
+    sign_ok = verdict.correction_sign_ok and bool(converging)
+    locked = verdict.right_count and sign_ok and (settled or not settled_needed)
+    return measure.LockCheck(verdict.right_count, settled, sign_ok, locked)
 
 
 def settled_value(values):

@@ -1,121 +1,559 @@
 """The loop bench: band and VCTRL at 4.0 GHz, the settling run and the transistor runs."""
 
+import contextlib
+import io
+import math
+import os
+import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from lemclk import divsel, loop, model
-from lemclk.bench import (F_REF, children_cpu, log_run, loop_params, print_model,
-                          ring_at, say)
+from lemclk import divsel, icp, logic, loop, model, ring
+from lemclk.bench import (F_REF, VMID, children_cpu, log_run, loop_params, print_model, say)
+from lemclk.spice import SimulationError
 
+N = 16
 DRIFT_LIMIT_PS = 0.3
+
+# transistor runs, in reference cycles after injection comes on
+BIAS_CYCLES = 2          # left to the biases before anything is measured
+SHORT_CYCLES = 5         # secant runs: BIAS_CYCLES, then the VCTRL drift
+B_CYCLES = 22            # run B: spur, power and drift over the last 20
+STEP_CYCLES = 15         # run A: the response to the TRIM step
+STEP_CODES = 6
+SECANT_PS = 3.0          # the secant's two starts, this far either side of the ring bench's guess
+REFINE_RUNS = 2          # Newton steps at the calibrated code, the second only when the first moved far
+EQUILIBRIUM_V = 40e-6    # half the VCTRL error that keeps run B's offset drift under 0.3 ps
+
+# settling run
+# The start is a fast ring (FB early). The behavioural ring's first period after START is
+# about 15 ps long, and a slow start added to it put REF_R so far ahead at the first window
+# that stage 1's low half was cut to 57 ps and the window never closed.
+SETTLE_START_PS = -20.0
+SETTLE_MIN_CYCLES = 30
+SETTLE_MAX_CYCLES = 100
+
+# the sampler's null at OFS code 8, and the margin inside which a decision is not judged
+SAMPLER_NULL_PS = 0.0
+DECISION_MARGIN_PS = 1.5
+
+
+def jobs():
+    return max(1, int(os.environ.get("LEMCLK_LOOP_JOBS", 2)))
+
+
+def quiet(function, *args, **kwargs):
+    """Call function with its printed lines kept, so that a worker's figures are printed
+    by the bench in order rather than interleaved."""
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        result = function(*args, **kwargs)
+    return result, buffer.getvalue()
+
+
+def icp_code(band):
+    """ICP code of the committed table for the band, or the reset code 1 of ICP_OVR (which the
+    placeholder table also holds) while the table is not generated."""
+    try:
+        return icp.table_code(N, band), "committed ICP table"
+    except ValueError as error:
+        print(f"# ICP table not usable ({error}), so the loop runs at the reset code 1")
+        return 1, "reset ICP code"
+
+
+# ring and first guess
+
+def ring_search(setup, folder, f_out):
+    """Band at VMID like the start-up sequencer, and f(VCTRL) of the ring bench in that band.
+
+    Four binary steps on the band code and a neighbour check at VMID, then two more points
+    in the band found. The quadratic through the three gives the VCTRL for f_out, which
+    is only a first guess: the loop's own loads move it.
+    """
+    folder = Path(folder)
+    rows = {}
+
+    def row(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in rows:
+            rows[key] = ring.point(setup, folder / "search", band, vctrl)
+        return rows[key]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if row(band + bit, VMID)["freq"] >= f_out:
+            band += bit
+    neighbours = [b for b in (band, band + 1) if 0 <= b <= 15]
+    band = min(neighbours, key=lambda b: abs(row(b, VMID)["freq"] - f_out))
+    points = [(v, row(band, v)["freq"], row(band, v)["vddr"]) for v in (VMID - 0.06, VMID, VMID + 0.06)]
+    if not all(np.isfinite(p[1]) for p in points):
+        raise SimulationError(f"band {band}: the ring bench gave no frequency at every fit point")
+    curve = np.polyfit([p[0] for p in points], [p[1] for p in points], 2)
+    roots = [r.real for r in np.roots(curve - np.array([0, 0, f_out])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if 0.0 < r < 0.7]
+    if not roots:
+        raise SimulationError(f"band {band}: no VCTRL gives {f_out / 1e9:g} GHz on the ring bench")
+    vctrl = min(roots, key=lambda r: abs(r - VMID))
+    cpu = sum(r["cpu_s"] for r in rows.values())
+    return {"band": band, "vctrl": float(vctrl), "points": points, "cpu_s": cpu, "runs": len(rows),
+            "steps": sum(r["steps"] for r in rows.values()), "devices": next(iter(rows.values()))["devices"]}
+
+
+# equilibrium by secant
+
+def short_run(setup, folder, start, name):
+    """A short transistor run and its figures once the biases have settled: the VCTRL drift
+    per cycle (zero at the equilibrium), the PFD error and the edge offset."""
+    run = loop.run_loop(setup, folder, start, name)
+    cycles = np.arange(start.cycles)[BIAS_CYCLES:]
+    if not np.all(np.isfinite(run.errors[BIAS_CYCLES:])):
+        raise SimulationError(f"{name}: a cycle without an FB edge")
+    drift = float(np.polyfit(cycles, run.vctrl[BIAS_CYCLES:], 1)[0])
+    return {"vctrl0": start.vctrl, "drift": drift, "error": float(np.mean(run.errors[BIAS_CYCLES:])),
+            "offset": float(np.nanmean(run.offsets[BIAS_CYCLES:])), "run": run}
+
+
+def secant(first, second):
+    """Equilibrium VCTRL where the drift is zero, the drift's slope, and the error and edge
+    offset interpolated there."""
+    slope = (second["drift"] - first["drift"]) / (second["vctrl0"] - first["vctrl0"])
+    if not slope < 0:
+        raise SimulationError(f"VCTRL drift does not fall as the start VCTRL rises (slope {slope:.3g} per V)")
+    vctrl = first["vctrl0"] - first["drift"] / slope
+    share = (vctrl - first["vctrl0"]) / (second["vctrl0"] - first["vctrl0"])
+    return {"vctrl": vctrl, "slope": slope,
+            "error": first["error"] + share * (second["error"] - first["error"]),
+            "offset": first["offset"] + share * (second["offset"] - first["offset"])}
+
+
+def trim_code(static, trim):
+    """TRIM code for a static offset (s), from the trim curve.
+
+    The bench takes its code from the logic's calibration on the model and prints this one
+    beside it as a check. More trim delays FB, and the loop then
+    moves the free-running edge earlier by the same delay, so the code is the one whose
+    delay above code 16 cancels the offset best.
+    """
+    shift = trim_shift(trim)
+    return int(np.argmin(np.abs(static + shift)))
+
+
+def trim_shift(trim):
+    delays = np.array(trim["delay_ps"]) * 1e-12
+    if delays.size != 32 or not np.all(np.isfinite(delays)):
+        raise SimulationError("the trim curve must hold 32 finite delays")
+    return delays - delays[16]
+
+
+def step_target(code, static):
+    """TRIM code after run A's step: six codes, against the sign of the static offset so
+    that the sampler sees both signs of offset over the runs, inside the code range."""
+    direction = 1 if static < 0 else -1
+    if not 0 <= code + direction * STEP_CODES <= 31:
+        direction = -direction
+    return code + direction * STEP_CODES
+
+
+# settling run
+
+SETTLE_RESIDUAL_S = 0.3e-12
+
+
+def settle_cycles(g, start_error):
+    """Cycles for an injection-on loop of gain g a cycle to bring start_error within
+    SETTLE_RESIDUAL_S, plus the cycles that the lock check judges.
+
+    A 1 ps target left the tt_25c settling run 2.4 ps from the pump's null and still moving
+    by 0.08 ps a cycle."""
+    if not 0 < g < 1:
+        return SETTLE_MAX_CYCLES
+    if abs(start_error) <= SETTLE_RESIDUAL_S:
+        needed = 0
+    else:
+        needed = math.log(SETTLE_RESIDUAL_S / abs(start_error)) / math.log(1 - g)
+    return int(np.clip(math.ceil(needed) + 10, SETTLE_MIN_CYCLES, SETTLE_MAX_CYCLES))
+
+
+def settling_run(setup, folder, start, points, vth, line):
+    fit = loop.behavioural_fit(setup, Path(folder) / "fit", start, points, vth, line)
+    run = loop.run_loop(setup, Path(folder) / "settle", start, "settling run", fit, vth)
+    return fit, run
+
+
+# model against run A
+
+def model_error(params_on, measured):
+    """The model's response to the same TRIM step against run A's, each about the error
+    settled before the step; the step is run A's first cycle after it."""
+    predicted, _ = model.step_response(params_on, "on", len(measured), error0=float(measured[0]))
+    return model.model_error_pct(predicted, measured, relative_to="rms")
+
+
+def decisions_check(runs):
+    """Sampler decisions against the edge offset of every cycle that carries one.
+
+    A decision of 1 must come with an injected edge later than the free-running one by more
+    than the sampler's null. Cycles within DECISION_MARGIN_PS of the null are not judged.
+    Returns (wrong, judged late, judged early)."""
+    wrong = late = early = 0
+    for run, first in runs:
+        offsets = run.offsets[first:] * 1e12 - SAMPLER_NULL_PS
+        decisions = run.extra["decisions"][first:]
+        for offset, decision in zip(offsets, decisions):
+            if not np.isfinite(offset) or abs(offset) < DECISION_MARGIN_PS:
+                continue
+            late += offset > 0
+            early += offset < 0
+            wrong += int(decision) != int(offset > 0)
+    return wrong, late, early
+
+
+def print_cycles(run, first, stop, reference=None):
+    """Per-cycle lines of a transistor run: error, VCTRL, offset, decision, supply and biases."""
+    names = [name for name in ("vddr", *loop.BIAS_NODES) if name in run.extra]
+    header = "cycle error_ps vctrl_mv offset_ps q supply_ua " + " ".join(f"{n}_mv" for n in names)
+    print(f"# {run.name}: {header}")
+    for k in range(first, stop):
+        row = [f"{k:2d}", f"{run.errors[k] * 1e12:8.3f}", f"{run.vctrl[k] * 1e3:9.4f}",
+               f"{run.offsets[k] * 1e12:8.3f}", f"{run.extra['decisions'][k]:d}"]
+        if k < len(run.extra["supply_ua"]):
+            row.append(f"{run.extra['supply_ua'][k]:8.2f}")
+            row += [f"{run.extra[n][k] * 1e3:9.4f}" for n in names]
+        print("#   " + " ".join(row))
+
+
+def injection_check(run, first, stop):
+    """SEL's lead on REF_R at each injected edge and the injected edge's delay after REF_R;
+    injection follows REF_R when SEL leads in every cycle and the delay stays put."""
+    leads = run.extra.get("sel_lead")
+    delays = run.extra.get("inject_delay")
+    if leads is None or delays is None:
+        raise SimulationError(f"{run.name}: no SEL and REF_R edges to check injection against")
+    leads, delays = leads[first:stop], delays[first:stop]
+    follows = bool(np.all(np.isfinite(leads)) and np.all(leads > 0) and np.ptp(delays) < 1e-12)
+    return follows, float(np.min(leads)), float(np.ptp(delays))
+
+
+# the bench
+
+def secant_pair(setup, folder, pool, band, code, centre, volts_per_second, label):
+    starts = [loop.Start(band, 16, centre + sign * SECANT_PS * 1e-12 * volts_per_second, icp=code, n=N,
+                         cycles=SHORT_CYCLES) for sign in (-1, 1)]
+    return [pool.submit(short_run, setup, Path(folder) / f"{label}{index}", start, f"secant run {label}{index}")
+            for index, start in enumerate(starts)]
 
 
 def loop_bench(setup, folder):
     folder = Path(folder)
-    n = 16
-    f_out = n * F_REF
-    band, vctrl_lock, kv, points = ring_at(setup, folder / "ring4g", f_out)
-    say("band", band, "schematic, band search at VMID")
-    say("kv_ghz_per_v", kv / 1e9, "schematic, ring gain at 4.0 GHz")
-    say("vctrl_lock_v", vctrl_lock, "schematic, VCTRL of the transistor ring at 4.0 GHz, to 0.2 mV")
-    params_off, params_on, transfer_on = loop_params(setup, folder / "pump", kv, n, vctrl_lock)
-    print_model(params_off, params_on)
+    f_out = N * F_REF
+    with ProcessPoolExecutor(max_workers=jobs()) as pool:
+        search = ring_search(setup, folder / "ring4g", f_out)
+        band = search["band"]
+        log_run(f"ring bench, band search and fit, {search['runs']} runs", search["cpu_s"], search["steps"],
+                search["devices"])
+        say("band", band, "schematic, ring bench, band search at VMID")
+        code, source = icp_code(band)
+        say("icp_code", code, f"{source}, N = {N}, band {band}")
+        bench_slope = float(np.polyval(np.polyder(np.polyfit([p[0] for p in search["points"]],
+                                                             [p[1] for p in search["points"]], 2)),
+                                       search["vctrl"]))
+        say("kv_bench_ghz_per_v", bench_slope / 1e9, "schematic, ring bench at its 4.0 GHz VCTRL")
 
-    # VCTRL offsets for the runs, from the wanted first-cycle error e = N*dv*Kv/f^2
-    volts_per_second = f_out ** 2 / (n * abs(kv))
-    fit_start = loop.Start(band, 16, vctrl_lock, n=n, edges_lost_at_reset=0)
-    vth = float(np.mean([p[2] for p in points])) / 2
-    fit = loop.behavioural_fit(setup, folder / "fit", fit_start, points, vth)
-    log_run("behavioural ring calibration", fit["calibration_cpu_s"])
-    settle_start = loop.Start(band, 16, vctrl_lock + 30e-12 * volts_per_second, n=n, cycles=40,
-                              edges_lost_at_reset=0)
+        # the secant's pair at code 16 about the ring bench's VCTRL, then the pump and trim curve
+        guess_vps = f_out ** 2 / (N * abs(bench_slope))
+        pair = secant_pair(setup, folder, pool, band, code, search["vctrl"], guess_vps, "a")
+        pump_job = pool.submit(quiet, loop_params, setup, folder / "pump", abs(bench_slope), N, search["vctrl"],
+                               code)
+        trim_job = pool.submit(quiet, divsel.trim_curve, setup, folder / "trim")
+        rows = [job.result() for job in pair]
 
-    run_a_start = loop.Start(band, 16, vctrl_lock + 10e-12 * volts_per_second, n=n, cycles=10)
+        # the loop's own tuning line, from the free-running stretches of the pair
+        slope, offset = loop.tuning_line([row["run"] for row in rows])
+        volts_per_second = f_out ** 2 / (N * abs(slope))
+        equilibrium = secant(*rows)
 
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(loop.run_loop, setup, folder / "settle", settle_start, "settling run",
-                                 fit, vth)
-        trim_job = pool.submit(divsel.trim_curve, setup, folder / "trim")
-        run_a = loop.run_loop(setup, folder / "run_a", run_a_start, "transistor run A")
-        code, vctrl_b, static = calibrate(run_a, trim_job.result(), volts_per_second)
-        run_b = loop.run_loop(setup, folder / "run_b", loop.Start(band, code, vctrl_b, n=n, cycles=25),
-                              "transistor run B")
-        settle = settle_job.result()
+        # settling run, behavioural ring and divider, from a phase error of SETTLE_START_PS
+        vth = float(np.mean([p[2] for p in search["points"]])) / 2
+        settle_vctrl = equilibrium["vctrl"] + SETTLE_START_PS * 1e-12 * volts_per_second
+        settle_start = loop.Start(band, 16, settle_vctrl, icp=code, n=N,
+                                  cycles=settle_cycles(-equilibrium["slope"], SETTLE_START_PS * 1e-12))
 
-    for run in (settle, run_a, run_b):
-        log_run(run.name, run.cpu_s, run.steps, run.devices)
-    say("static_offset_ps", static * 1e12, "transistor run A at code 16, injected minus free-running edge, last 3 cycles")
-    say("trim_code", code, "model calibration from run A's static offset and the trim curve")
+        trim, trim_text = trim_job.result()
+        static = equilibrium["offset"]
+        shift = trim_shift(trim)
 
-    settle_verdict = loop.lock_verdict(settle, n)
-    run_a_verdict = loop.lock_verdict(run_a, n, settled_needed=False)
-    say("settle_locked", int(settle_verdict.locked), "settling run, behavioural ring and divider")
-    say("settle_final_error_ps", float(settle.errors[-1]) * 1e12, "settling run, PFD error of the last cycle")
-    say("run_a_right_count", int(run_a_verdict.right_count), "transistor run A, 10 cycles from a VCTRL offset")
-    say("run_a_correction_sign", int(run_a_verdict.correction_sign_ok), "transistor run A")
-    locked = settle_verdict.locked and run_a_verdict.right_count and run_a_verdict.correction_sign_ok
-    say("locked", int(locked), "settling run and transistor run A together")
-
-    for run in (run_a, settle):
+        # TRIM from the control logic's calibration on the model, with this corner's loop and offset
+        (params_off, params_on, transfer_on), pump_text = pump_job.result()
+        trim_step = float(np.mean(np.diff(shift)))
+        calibrated = True
         try:
-            say("model_error_pct", model_error(params_on, run),
-                f"model against {run.name}, PFD error per cycle about its settled value")
-        except ValueError as error:
-            print(f"# model_error_pct not given for {run.name}: {error}")
+            code_b = logic.calibrated_trim(replace(params_on, Kv_hz_per_v=abs(slope)), static, trim_step,
+                                           params_off=replace(params_off, Kv_hz_per_v=abs(slope)),
+                                           icp_reference_code=code, folder=folder / "calibration")
+        except logic.LogicBenchError as error:
+            # Run B still gives power and lock at the trim curve's code, but no spur: the spur
+            # row stands only at the code that the logic reaches.
+            calibrated = False
+            code_b = trim_code(static, trim)
+            print(f"# calibration on the model failed ({error}); runs B and A use the trim curve's code "
+                  f"{code_b} and no spur is given")
+        print(f"# calibration: lemclk_ctrl in Icarus around the plant, static offset {static * 1e12:+.2f} ps, "
+              f"trim step {trim_step * 1e12:.3f} ps, code {code_b}; the trim curve alone gives "
+              f"code {trim_code(static, trim)}")
 
-    # The spur stands only if run B started where its offset has settled.
-    drift = float(np.ptp(run_b.offsets[-20:])) * 1e12
-    say("run_b_offset_drift_ps", drift, "transistor run B, injected minus free-running edge, last 20 cycles")
-    if np.isfinite(drift) and drift <= DRIFT_LIMIT_PS:
-        say("spur_dbc", run_b.spur_dbc, f"transistor run B at code {code}, CLK_OUT edges, last 20 reference cycles")
-    else:
-        print(f"# spur_dbc not given: run B's edge offset moved {drift:.2f} ps over its last 20 cycles, "
-              f"more than {DRIFT_LIMIT_PS} ps, so it had not settled")
-    say("power_mw", run_b.power_w * 1e3, "transistor run B, VDD supply over the last 20 reference cycles")
-    say("run_b_offset_ps", float(np.mean(run_b.offsets[-20:])) * 1e12, "transistor run B, mean of the last 20 cycles")
+        # Newton steps at the code, on the drift slope of the pair
+        vctrl_b = equilibrium["vctrl"] - shift[code_b] * volts_per_second
+        settle_job = None
+        for index in range(REFINE_RUNS):
+            start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=SHORT_CYCLES)
+            job = pool.submit(short_run, setup, folder / f"refine{index}", start, f"refine run {index}")
+            if settle_job is None:
+                settle_job = pool.submit(settling_run, setup, folder / "settle", settle_start, search["points"],
+                                         vth, (slope, offset))
+            row = job.result()
+            rows.append(row)
+            correction = -row["drift"] / equilibrium["slope"]
+            vctrl_b += correction
+            print(f"# refine run {index} at code {code_b}: drift {row['drift'] * 1e6:+.2f} uV a cycle, "
+                  f"VCTRL moved {correction * 1e6:+.1f} uV")
+            if abs(correction) < EQUILIBRIUM_V:
+                break
+        slope, offset = loop.tuning_line([row["run"] for row in rows])
+        kv = abs(slope)
+        volts_per_second = f_out ** 2 / (N * kv)
+        vctrl_free = (f_out - offset) / slope
+
+        step_to = step_target(code_b, static)
+        main_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES + STEP_CYCLES,
+                                trim_after=step_to, step_cycle=B_CYCLES)
+        main_job = pool.submit(loop.run_loop, setup, folder / "run_ab", main_start, "transistor runs B and A")
+        params_off = replace(params_off, Kv_hz_per_v=kv)
+        params_on = replace(params_on, Kv_hz_per_v=kv)
+        main = outcome(main_job)
+        settled = outcome(settle_job)
+
+    print(pump_text, end="")
+    print_model(params_off, params_on)
+    print(trim_text, end="")
+    for row in rows:
+        log_run(row["run"].name, row["run"].cpu_s, row["run"].steps, row["run"].devices)
+    if settled is not None:
+        fit, settle = settled
+        log_run(f"behavioural ring calibration, {loop.CALIBRATION_CYCLES} cycles injection off",
+                fit["calibration_cpu_s"])
+        log_run(settle.name, settle.cpu_s, settle.steps, settle.devices)
+    if main is not None:
+        log_run(main.name, main.cpu_s, main.steps, main.devices)
+    for row in rows:
+        print(f"# {row['run'].name}: start {row['vctrl0']:.6f} V, drift {row['drift'] * 1e6:+.2f} uV a cycle, "
+              f"error {row['error'] * 1e12:+.2f} ps, offset {row['offset'] * 1e12:+.2f} ps")
+    say("kv_ghz_per_v", slope / 1e9, "schematic, transistor loop, free-running stretches of the secant runs")
+    say("vctrl_free_v", vctrl_free, "schematic, VCTRL of the transistor ring at 4.0 GHz in the loop")
+    say("vctrl_equilibrium_v", equilibrium["vctrl"], "schematic, secant on short transistor runs at code 16")
+    say("error_equilibrium_ps", equilibrium["error"] * 1e12, "schematic, PFD error at that equilibrium")
+    say("static_offset_ps", static * 1e12,
+        "schematic, injected minus free-running edge at the equilibrium, code 16, secant runs")
+    say("trim_code", code_b, "model, lemclk_ctrl's TRIM calibration on the plant from this corner's offset")
+    say("vctrl_start_b_v", vctrl_b, "equilibrium at code 16 moved by the trim delay of the code, then refined")
+
+    settle_locked = settled is not None and report_settle(*settled, settle_start, transfer_on)
+    main_locked = main is not None and report_main(main, code_b, step_to, params_on, calibrated)
+    say("locked", int(settle_locked and main_locked), "settling run and transistor runs B and A together")
+
+    # sampler decisions over every transistor cycle after the biases settle
+    runs = [(row["run"], BIAS_CYCLES) for row in rows] + ([(main, BIAS_CYCLES)] if main is not None else [])
+    wrong, late, early = decisions_check(runs)
+    say("sampler_wrong_decisions", wrong,
+        f"transistor runs, SAMP_Q against the edge offset beyond {DECISION_MARGIN_PS} ps "
+        f"({late} cycles late, {early} early)")
     say("loop_cpu_s", children_cpu(), "CPU of the whole loop bench")
 
 
-def calibrate(run_a, trim, volts_per_second, last=3):
-    """TRIM code that nulls the static offset, and the VCTRL where run B starts.
-
-    The static offset is the injected-minus-free-running edge over run A's last cycles.
-    More trim delays FB, and the loop then moves the free-running edge earlier by the same
-    delay, so the chosen code is the one whose delay above code 16 cancels the offset best.
-    Run B starts from run A's last VCTRL, moved by the VCTRL that makes the ring faster by
-    that delay a reference period, which is where the pump settles at the new code.
-    """
-    offsets = run_a.offsets[-last:]
-    static = float(np.nanmean(offsets)) if np.any(np.isfinite(offsets)) else 0.0
-    delays = np.array(trim["delay_ps"]) * 1e-12
-    shift = delays - delays[16]
-    code = int(np.argmin(np.abs(static + shift)))
-    vctrl_b = float(run_a.vctrl[-1]) - shift[code] * volts_per_second
-    return code, vctrl_b, static
+def outcome(job):
+    """A run's result, or None with the reason printed: its figures are then not given and
+    the lock fails."""
+    try:
+        return job.result()
+    except SimulationError as error:
+        print(f"# run failed: {error}")
+        return None
 
 
-def model_error(params_on, run):
-    """Model and transistor responses from the same first-cycle error, compared about their
-    settled values. The static error of the pump is a separate figure, so it is taken out."""
-    settled, _ = loop.settled_value(run.errors)
-    measured = run.errors - settled
-    f_out = params_on.f_out
-    dv0 = measured[0] * f_out ** 2 / (params_on.n * params_on.Kv_hz_per_v)
-    predicted, _ = model.step_response(params_on, "on", len(measured), dv0=dv0)
-    return model.model_error_pct(predicted, measured)
+def report_settle(fit, settle, settle_start, transfer_on):
+    settle_verdict = loop.lock_verdict(settle, N, first=1)
+    null_on = transfer_on["zero_offset"]
+    settle_final = float(np.mean(settle.errors[-5:]))
+    print(f"# settling run: {settle_start.cycles} cycles from {SETTLE_START_PS:g} ps; behavioural ring "
+          f"calibrated on {fit['calibration_cycles']} cycles with the PFD idle")
+    print("# settling run errors (ps): " + " ".join(f"{e * 1e12:.2f}" for e in settle.errors))
+    say("settle_locked", int(settle_verdict.locked), "settling run, behavioural ring and divider")
+    say("settle_final_error_ps", settle_final * 1e12, "settling run, PFD error over its last 5 cycles")
+    say("settle_null_distance_ps", (settle_final - null_on) * 1e12,
+        "settling run final error less the pump's injection-on null")
+    return settle_verdict.locked
+
+
+def report_main(main, code_b, step_to, params_on, calibrated=True):
+    # run B: equilibrium, then spur and power over its last 20 cycles
+    print_cycles(main, 0, B_CYCLES)
+    b_first = B_CYCLES - 20
+    try:
+        follows, lead, spread = injection_check(main, BIAS_CYCLES, B_CYCLES)
+        say("injection_follows_ref", int(follows),
+            "transistor run B, SEL leads REF_R and S1P keeps its delay after REF_R")
+        say("sel_lead_ps", lead * 1e12, "transistor run B, least lead of SEL's rise on the REF_R edge")
+        say("inject_delay_spread_ps", spread * 1e12, "transistor run B, spread of S1P after REF_R")
+    except SimulationError as error:
+        print(f"# injection check not made: {error}")
+    say("vddr_drift_mv", float(np.ptp(main.extra["vddr"][b_first:B_CYCLES])) * 1e3,
+        "transistor run B, VDDR cycle mean over the last 20 cycles before the step")
+    for node in loop.BIAS_NODES:
+        if node in main.extra:
+            say(f"{node}_drift_mv", float(np.ptp(main.extra[node][b_first:B_CYCLES])) * 1e3,
+                f"transistor run B, pump bias {node.upper()} over the last 20 cycles before the step")
+    vctrl_drift = float(main.vctrl[B_CYCLES - 1] - main.vctrl[b_first])
+    say("vctrl_drift_uv", vctrl_drift * 1e6, "transistor run B, VCTRL over the last 20 cycles before the step")
+    drift = float(np.ptp(main.offsets[b_first:B_CYCLES])) * 1e12
+    say("run_b_offset_drift_ps", drift, "transistor run B, injected minus free-running edge, last 20 cycles")
+    say("run_b_offset_ps", float(np.mean(main.offsets[b_first:B_CYCLES])) * 1e12,
+        "transistor run B, mean of the last 20 cycles")
+    if calibrated and np.isfinite(drift) and drift <= DRIFT_LIMIT_PS and np.isfinite(main.spur_dbc):
+        say("spur_dbc", main.spur_dbc, f"transistor run B at code {code_b}, CLK_OUT edges, last 20 reference cycles")
+    else:
+        print(f"# spur_dbc not given: run B's edge offset moved {drift:.2f} ps over its last 20 cycles "
+              f"(limit {DRIFT_LIMIT_PS} ps), CLK_OUT gave no spur, or the calibration on the model failed")
+    say("power_mw", main.power_w * 1e3, "transistor run B, VDD supply over the last 20 reference cycles")
+
+    # run A: the TRIM step
+    before = float(np.mean(main.errors[B_CYCLES - 5:B_CYCLES]))
+    measured = main.errors[B_CYCLES:] - before
+    print(f"# transistor run A: TRIM {code_b} to {step_to} before cycle {B_CYCLES}")
+    print_cycles(main, B_CYCLES, B_CYCLES + STEP_CYCLES)
+    a_verdict = loop.lock_verdict(main, N, settled_needed=False, reference=before, first=B_CYCLES)
+    counts_right = bool(np.all(np.array(main.counts) == N))
+    say("run_a_right_count", int(counts_right), "transistor runs B and A, every cycle")
+    say("run_a_correction_sign", int(a_verdict.correction_sign_ok), "transistor run A, after the TRIM step")
+    try:
+        say("model_error_pct", model_error(params_on, measured),
+            f"model (injection on, loop Kv, measured pump) against transistor run A's TRIM step, "
+            f"{STEP_CYCLES} cycles")
+    except ValueError as error:
+        print(f"# model_error_pct not given: {error}")
+    say("model_gain", model.injection_gain(params_on), "model, injection-on gain g per reference cycle")
+    return counts_right and a_verdict.correction_sign_ok
 
 
 def settle_full(setup, folder):
     """The settling run with every block on transistors, timed (make settle-full)."""
     folder = Path(folder)
-    n = 16
-    band, vctrl_lock, kv, _ = ring_at(setup, folder / "ring4g", n * F_REF)
-    volts_per_second = (n * F_REF) ** 2 / (n * abs(kv))
-    start = loop.Start(band, 16, vctrl_lock + 30e-12 * volts_per_second, n=n, cycles=40)
+    search = ring_search(setup, folder / "ring4g", N * F_REF)
+    band = search["band"]
+    code, _ = icp_code(band)
+    kv = abs(np.polyfit([p[0] for p in search["points"]], [p[1] for p in search["points"]], 1)[0])
+    volts_per_second = (N * F_REF) ** 2 / (N * kv)
+    start = loop.Start(band, 16, search["vctrl"] + SETTLE_START_PS * 1e-12 * volts_per_second, icp=code, n=N,
+                       cycles=40)
     run = loop.run_loop(setup, folder / "settle_full", start, "transistor settling run")
     log_run(run.name, run.cpu_s, run.steps, run.devices)
-    verdict = loop.lock_verdict(run, n)
+    verdict = loop.lock_verdict(run, N, first=1)
     say("settle_full_locked", int(verdict.locked), "transistor settling run, 40 reference cycles")
     say("settle_full_cpu_s", run.cpu_s, "transistor settling run")
+
+
+# capture at a phase error (R12, loop side)
+
+def bench_figures(path):
+    """name = value figures of a loop bench's printed output."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and not name.startswith("#"):
+            figures[name.strip()] = float(value)
+    missing = {"band", "icp_code", "vctrl_equilibrium_v", "kv_ghz_per_v", "error_equilibrium_ps"} - set(figures)
+    if missing:
+        raise SimulationError(f"{path} lacks {', '.join(sorted(missing))}")
+    return figures
+
+
+def capture(setup, folder, figures, error_ps=30.0, cycles=14):
+    """A transistor run that switches injection on at a phase error of error_ps, from a VCTRL
+    above the equilibrium that the loop bench found at this corner. It must keep the right
+    count, pull the right way and bring the error at least half way back to the equilibrium."""
+    f_out = N * F_REF
+    volts_per_second = f_out ** 2 / (N * abs(figures["kv_ghz_per_v"]) * 1e9)
+    start = loop.Start(int(figures["band"]), 16, figures["vctrl_equilibrium_v"] + error_ps * 1e-12 * volts_per_second,
+                       icp=int(figures["icp_code"]), n=N, cycles=cycles)
+    run = loop.run_loop(setup, Path(folder) / "capture", start, f"capture from {error_ps:g} ps")
+    log_run(run.name, run.cpu_s, run.steps, run.devices)
+    capture_verdict(run, figures["error_equilibrium_ps"] * 1e-12, cycles)
+    return run
+
+
+def capture_verdict(run, reference, cycles):
+    """Count, sign and the error's return to the equilibrium, from its largest distance on
+    (the first cycle after START is short, so the error peaks a cycle or two later)."""
+    print_cycles(run, 0, cycles)
+    verdict = loop.lock_verdict(run, N, settled_needed=False, reference=reference)
+    distance = np.abs(run.errors - reference)
+    halved = bool(np.all(np.isfinite(distance)) and distance[-1] < 0.5 * np.max(distance))
+    follows, lead, spread = injection_check(run, int(np.argmax(distance)), cycles)
+    say("capture_peak_error_ps", float(run.errors[np.argmax(distance)]) * 1e12,
+        "capture run, largest PFD error after injection came on")
+    say("capture_sel_lead_ps", lead * 1e12, "capture run, least lead of SEL on REF_R from that cycle on")
+    say("capture_injection_follows_ref", int(follows), "capture run, SEL leads REF_R and S1P keeps its delay")
+    say("capture_first_error_ps", float(run.errors[0]) * 1e12, "capture run, PFD error of the first injected cycle")
+    say("capture_right_count", int(verdict.right_count), "capture run, every cycle")
+    say("capture_correction_sign", int(verdict.correction_sign_ok), "capture run, against the equilibrium error")
+    say("capture_error_halved", int(halved), f"capture run, distance from the equilibrium error after {cycles} cycles")
+    say("capture_locked", int(verdict.right_count and verdict.correction_sign_ok and halved), "capture run")
+
+
+def equilibrium_figures(setup, folder):
+    """Band, ICP code, loop gain and equilibrium at code 16, as the loop bench finds them."""
+    f_out = N * F_REF
+    search = ring_search(setup, Path(folder) / "ring4g", f_out)
+    code, _ = icp_code(search["band"])
+    slope = float(np.polyval(np.polyder(np.polyfit([p[0] for p in search["points"]],
+                                                   [p[1] for p in search["points"]], 2)), search["vctrl"]))
+    with ProcessPoolExecutor(max_workers=jobs()) as pool:
+        rows = [job.result() for job in secant_pair(setup, folder, pool, search["band"], code, search["vctrl"],
+                                                    f_out ** 2 / (N * abs(slope)), "a")]
+    equilibrium = secant(*rows)
+    line, _ = loop.tuning_line([row["run"] for row in rows])
+    for row in rows:
+        log_run(row["run"].name, row["run"].cpu_s, row["run"].steps, row["run"].devices)
+    figures = {"band": search["band"], "icp_code": code, "vctrl_equilibrium_v": equilibrium["vctrl"],
+               "kv_ghz_per_v": line / 1e9, "error_equilibrium_ps": equilibrium["error"] * 1e12}
+    for name, value in figures.items():
+        say(name, value, "schematic, secant pair at code 16")
+    return figures
+
+
+def main(argv=None):
+    import argparse
+    from lemclk import spice
+    parser = argparse.ArgumentParser(description="Loop runs outside the signoff bench")
+    parser.add_argument("run", choices=["capture"])
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--bench-output", help="printed output of the loop bench at this corner; "
+                        "without it the equilibrium is found here")
+    parser.add_argument("--error-ps", type=float, default=30.0)
+    parser.add_argument("--cycles", type=int, default=14)
+    args = parser.parse_args(argv)
+    folder = spice.ROOT / "build" / "loop" / f"{args.run}_{args.corner}"
+    setup = spice.Setup.local(args.corner, folder)
+    try:
+        figures = (bench_figures(args.bench_output) if args.bench_output
+                   else equilibrium_figures(setup, folder))
+        capture(setup, folder, figures, args.error_ps, args.cycles)
+    except (SimulationError, ValueError) as error:
+        print(f"# {args.run} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

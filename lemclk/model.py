@@ -369,13 +369,18 @@ def step_response(params, mode, cycles, error0=0.0, dv0=0.0):
     return errors, vctrl
 
 
-def model_error_pct(model_errors, measured_errors):
+def model_error_pct(model_errors, measured_errors, relative_to="peak"):
     """Disagreement between model and measured step responses, in percent.
 
     Defined as 100 * rms(model - measured) / max|measured| over the cycles
     that both cover, which must be the same cycles (equal lengths, one value
-    a cycle, no NaN).
+    a cycle, no NaN). With relative_to="rms" the scale is rms(measured)
+    instead. That is the form used on a TRIM step: a first-order decay that
+    is twice as fast or half as fast then differs by well over 20 %, where
+    the peak scale leaves it near 20 % over the cycles a run can afford.
     """
+    if relative_to not in ("peak", "rms"):
+        raise ValueError(f"relative_to must be 'peak' or 'rms', got {relative_to!r}")
     model_errors = np.asarray(model_errors, dtype=float)
     measured_errors = np.asarray(measured_errors, dtype=float)
     if model_errors.ndim != 1 or measured_errors.ndim != 1:
@@ -387,7 +392,25 @@ def model_error_pct(model_errors, measured_errors):
                          f"{measured_errors.size} measured cycles")
     if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(measured_errors))):
         raise ValueError("model and measured errors must be finite")
-    scale = np.max(np.abs(measured_errors))
+    if relative_to == "peak":
+        scale = np.max(np.abs(measured_errors))
+    else:
+        scale = math.sqrt(np.mean(measured_errors ** 2))
     if scale == 0:
         raise ValueError("measured errors are all zero, so there is no response to compare")
     return 100 * math.sqrt(np.mean((model_errors - measured_errors) ** 2)) / scale
+
+
+# Filter state for other models
+
+class LoopFilter(_Filter):
+    """The loop filter of one mode as a state that another model steps.
+
+    vm is the charge-weighted mean of C1 and C2 and d is VCTRL - V(C1), both as
+    deviations from the lock point. vctrl(t) and area(t) look t seconds ahead,
+    charge(q) adds a pump pulse and advance(t) moves the state on.
+    """
+
+    def __init__(self, params, mode, vm=0.0, d=0.0):
+        super().__init__(params, params.r1_in_circuit(mode), vm)
+        self.d = d

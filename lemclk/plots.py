@@ -53,29 +53,25 @@ def tuning_curves(blocks_folder):
 def lock_transients(loop_folder):
     figure, axes = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True)
     for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
-        for run, style in (("settle", "-"), ("run_a", "--")):
+        for run, style, label in (("settle/settle", "-", "settling run"),
+                                  ("run_ab", "--", "transistor runs B and A")):
             folder = loop_folder / corner / run
             if not (folder / "waves.txt").is_file():
                 continue
-            deck = (folder / "deck.sp").read_text()
-            vctrl0 = float(re.search(r"\.param vctrl0=(\S+)", deck).group(1))
-            cycles = 40 if run == "settle" else 10
-            start = loop.Start(0, 16, vctrl0, cycles=cycles,
-                               edges_lost_at_reset=0 if run == "settle" else 1)
             try:
+                start = loop.start_from_deck(folder)
                 trajectory = loop.analyse(read_result(folder), start, spice.corners()[corner].vdd, run,
-                                          settling=run == "settle")
-            except (spice.SimulationError, ValueError) as error:
+                                          settling=run.startswith("settle"))
+            except (spice.SimulationError, ValueError, KeyError) as error:
                 print(f"{corner} {run}: not plotted: {error}")
                 continue
-            label = f"{corner}, {'settling run' if run == 'settle' else 'transistor run A'}"
-            axes[0].plot(trajectory.errors * 1e12, style, color=colour, marker=".", label=label)
+            axes[0].plot(trajectory.errors * 1e12, style, color=colour, marker=".", label=f"{corner}, {label}")
             axes[1].plot((trajectory.vctrl - trajectory.vctrl[-1]) * 1e3, style, color=colour, marker=".")
     axes[0].set_ylabel("FB - REF at the PFD (ps)")
     axes[1].set_ylabel("VCTRL - final (mV)")
     axes[1].set_xlabel("reference cycle after injection on")
     axes[0].legend(fontsize=7)
-    figure.suptitle("Lock from a VCTRL offset, injection on, loop bench (schematic)")
+    figure.suptitle("Settling from a VCTRL offset, and run B then run A's TRIM step, loop bench (schematic)")
     figure.tight_layout()
     figure.savefig(DOC / "lock_transient.png", dpi=90)
 

@@ -1,9 +1,11 @@
 """Closed-loop analysis without ngspice: settling fits, lock verdicts, calibration and deck text."""
 
+import math
+
 import numpy as np
 import pytest
 
-from lemclk import loop, loop_bench, spice
+from lemclk import loop, loop_bench, model, spice
 from lemclk.spice import SimulationError
 
 
@@ -41,67 +43,184 @@ def test_settled_value_of_a_short_sequence_is_the_mean_of_its_tail():
 
 # lock verdict
 
-def settling_run(sign=1.0, count=16):
-    errors = 20e-12 * 0.8 ** np.arange(12)
-    # a positive error (FB late) must pull VCTRL down
-    vctrl = 0.3 - sign * np.cumsum(np.r_[0.0, errors[:-1]]) * 1e8
-    return trajectory(errors, vctrl, [count] * 12)
+def loop_run(errors, settled, gain=1e8, count=16, sign=1.0):
+    """A run whose VCTRL steps answer each error about the settled one (FB late pulls VCTRL down)."""
+    errors = np.asarray(errors, dtype=float)
+    vctrl = 0.3 - sign * np.cumsum(np.r_[0.0, errors[:-1] - settled]) * gain
+    return trajectory(errors, vctrl, [count] * errors.size)
 
 
-def test_lock_verdict_passes_a_settling_run():
-    verdict = loop.lock_verdict(settling_run(), 16)
-    assert verdict.locked and verdict.right_count and verdict.correction_sign_ok
+def converging(start, settled, ratio, cycles):
+    return settled + (start - settled) * ratio ** np.arange(cycles)
+
+
+@pytest.mark.parametrize("start", [20e-12, -57e-12])
+def test_lock_verdict_passes_runs_converging_from_either_side(start):
+    run = loop_run(converging(start, -1.5e-12, 0.8, 40), -1.5e-12)
+    verdict = loop.lock_verdict(run, 16)
+    assert verdict.locked and verdict.right_count and verdict.settled and verdict.correction_sign_ok
+
+
+def test_lock_verdict_judges_against_the_settled_error_not_a_fit():
+    # fast at first, then slow: a first-order fit puts the final value beyond the last
+    # cycles, and the last corrections then looked like the wrong sign
+    errors = np.r_[converging(-57e-12, -4e-12, 0.6, 12), converging(-4e-12, -2.5e-12, 0.7, 16)[1:]]
+    run = loop_run(errors, -2.5e-12)
+    fitted, _ = loop.settled_value(errors)
+    assert abs(fitted - errors[-1]) > 0.2e-12
+    verdict = loop.lock_verdict(run, 16)
+    assert verdict.correction_sign_ok and verdict.locked
+
+
+def test_lock_verdict_slow_run_has_the_right_sign_but_has_not_settled():
+    run = loop_run(converging(20e-12, 0.0, 0.97, 40), 0.0)
+    verdict = loop.lock_verdict(run, 16)
+    assert verdict.correction_sign_ok and verdict.right_count
+    assert not verdict.settled and not verdict.locked
+    assert loop.lock_verdict(run, 16, settled_needed=False).locked
+
+
+def test_lock_verdict_passes_a_slow_run_once_it_has_settled():
+    run = loop_run(converging(20e-12, 0.0, 0.93, 120), 0.0)
+    assert loop.lock_verdict(run, 16).locked
+
+
+@pytest.mark.parametrize("errors, sign", [
+    (1e-12 * 1.2 ** np.arange(30), -1.0),           # pushed the wrong way
+    (1e-12 * (-1.3) ** np.arange(30), 1.0),         # right sign, too much gain
+])
+def test_lock_verdict_fails_a_diverging_run(errors, sign):
+    run = loop_run(errors, 0.0, sign=sign)
+    verdict = loop.lock_verdict(run, 16)
+    assert not verdict.locked and not verdict.settled
+    assert not verdict.correction_sign_ok
+    assert not loop.lock_verdict(run, 16, settled_needed=False).locked
 
 
 def test_lock_verdict_fails_a_wrong_correction_sign():
-    verdict = loop.lock_verdict(settling_run(sign=-1.0), 16)
+    run = loop_run(converging(20e-12, 0.0, 0.8, 40), 0.0, sign=-1.0)
+    verdict = loop.lock_verdict(run, 16)
     assert not verdict.correction_sign_ok and not verdict.locked
 
 
 def test_lock_verdict_fails_a_wrong_count():
-    verdict = loop.lock_verdict(settling_run(count=15), 16)
+    run = loop_run(converging(20e-12, 0.0, 0.8, 40), 0.0, count=15)
+    verdict = loop.lock_verdict(run, 16)
     assert not verdict.right_count and not verdict.locked
 
 
 def test_lock_verdict_fails_a_missing_fb_edge():
-    run = settling_run()
+    run = loop_run(converging(20e-12, 0.0, 0.8, 40), 0.0)
     run.errors[5] = np.nan
     assert not loop.lock_verdict(run, 16).locked
 
 
-def test_lock_verdict_without_settling_judges_count_and_sign_only():
-    errors = 20e-12 * 0.95 ** np.arange(10)
-    vctrl = 0.3 - np.cumsum(np.r_[0.0, errors[:-1]]) * 1e8
-    verdict = loop.lock_verdict(trajectory(errors, vctrl), 16, settled_needed=False)
-    assert verdict.locked
+def test_lock_verdict_after_a_step_judges_against_the_error_before_it():
+    # run A: settled at -1 ps, then a 5 ps TRIM step that the loop has only half removed
+    before = -1e-12
+    errors = np.r_[np.full(22, before), converging(before + 5e-12, before, 0.93, 15)]
+    run = loop_run(errors, before)
+    verdict = loop.lock_verdict(run, 16, settled_needed=False, reference=before, first=22)
+    assert verdict.correction_sign_ok and verdict.locked
+    # against its own last cycles, the tail of the same run reads as pulling the wrong way
+    assert not loop.lock_verdict(run, 16, settled_needed=False, first=22, least_error=0.1e-12).correction_sign_ok
 
 
-# calibration
+# calibration, equilibrium and the sampler
 
 def trim_curve(step=0.9e-12):
     return {"delay_ps": list(np.arange(32) * step * 1e12 + 50.0)}
 
 
 @pytest.mark.parametrize("static_ps, code", [(4.5, 11), (-4.5, 21), (0.2, 16)])
-def test_calibrate_moves_the_code_against_the_offset(static_ps, code):
-    errors = 2e-12 + 10e-12 * 0.8 ** np.arange(10)
-    offsets = np.full(10, static_ps * 1e-12)
-    offsets[:4] = np.nan
-    vctrl = 0.3 + 1e-3 * 0.8 ** np.arange(10)
-    chosen, vctrl_b, static = loop_bench.calibrate(trajectory(errors, vctrl, offsets=offsets),
-                                              trim_curve(), 1e8)
-    assert static == pytest.approx(static_ps * 1e-12)
-    assert chosen == code
-    # more trim delay needs a faster ring, which is a lower VCTRL
-    shift = (chosen - 16) * 0.9e-12
-    assert vctrl_b == pytest.approx(vctrl[-1] - shift * 1e8)
+def test_trim_code_moves_against_the_offset(static_ps, code):
+    assert loop_bench.trim_code(static_ps * 1e-12, trim_curve()) == code
 
 
-def test_calibrate_without_any_offset_keeps_code_16():
-    offsets = np.full(10, np.nan)
-    chosen, _, static = loop_bench.calibrate(trajectory(np.zeros(10), np.full(10, 0.3), offsets=offsets),
-                                        trim_curve(), 1e8)
-    assert chosen == 16 and static == 0.0
+def test_trim_code_fails_on_a_short_curve():
+    with pytest.raises(SimulationError):
+        loop_bench.trim_code(1e-12, {"delay_ps": [50.0] * 31})
+
+
+@pytest.mark.parametrize("code, static, after", [(16, -3e-12, 22), (16, 3e-12, 10), (28, -3e-12, 22),
+                                                 (2, 3e-12, 8)])
+def test_step_target_goes_against_the_offset_inside_the_range(code, static, after):
+    assert loop_bench.step_target(code, static) == after
+
+
+def test_secant_finds_zero_drift():
+    # drift = -0.07 * (v - 0.3123), error and offset linear in v
+    def row(v):
+        return {"vctrl0": v, "drift": -0.07 * (v - 0.3123), "error": 2e-12 + (v - 0.3123) * 6e-9,
+                "offset": -3e-12 - (v - 0.3123) * 6e-9}
+    found = loop_bench.secant(row(0.3110), row(0.3140))
+    assert found["vctrl"] == pytest.approx(0.3123, abs=1e-9)
+    assert found["slope"] == pytest.approx(-0.07)
+    assert found["error"] == pytest.approx(2e-12) and found["offset"] == pytest.approx(-3e-12)
+
+
+def test_secant_fails_when_the_drift_rises_with_vctrl():
+    first = {"vctrl0": 0.31, "drift": -1e-6, "error": 0.0, "offset": 0.0}
+    second = {"vctrl0": 0.32, "drift": 1e-6 - 2e-6 * -1, "error": 0.0, "offset": 0.0}
+    with pytest.raises(SimulationError):
+        loop_bench.secant(first, second)
+
+
+def test_tuning_line_from_idle_stretches():
+    run = trajectory(np.zeros(6), np.full(6, 0.3))
+    run.extra.update(ring_vctrl=np.array([0.30, 0.301, 0.302, 0.303, 0.304]),
+                     ring_freq=4.06e9 - 6e9 * (np.array([0.30, 0.301, 0.302, 0.303, 0.304]) - 0.30),
+                     pfd_idle=np.array([True, True, True, False, True]))
+    run.extra["ring_freq"][3] = 1e9
+    slope, offset = loop.tuning_line([run])
+    assert slope == pytest.approx(-6e9)
+    assert offset + slope * 0.31 == pytest.approx(4.0e9)
+    run.extra["pfd_idle"][:] = False
+    with pytest.raises(SimulationError):
+        loop.tuning_line([run])
+
+
+def test_decisions_check_counts_wrong_decisions_of_both_signs():
+    offsets = np.array([-4, -3, -0.5, 0.5, 3, 4, np.nan]) * 1e-12
+    run = trajectory(np.zeros(7), np.full(7, 0.3), offsets=offsets)
+    run.extra["decisions"] = np.array([0, 0, 1, 0, 1, 1, 1])
+    assert loop_bench.decisions_check([(run, 0)]) == (0, 2, 2)
+    run.extra["decisions"] = np.array([1, 0, 1, 0, 0, 1, 1])
+    assert loop_bench.decisions_check([(run, 0)]) == (2, 2, 2)
+    assert loop_bench.decisions_check([(run, 2)]) == (1, 2, 0)
+
+
+def test_settle_cycles_follow_the_loop_gain():
+    g = 0.075
+    expected = math.ceil(math.log(0.3 / 20) / math.log(1 - g)) + 10
+    assert loop_bench.settle_cycles(g, 20e-12) == expected
+    assert loop_bench.settle_cycles(0.005, 20e-12) == loop_bench.SETTLE_MAX_CYCLES
+    assert loop_bench.settle_cycles(-0.1, 20e-12) == loop_bench.SETTLE_MAX_CYCLES
+    assert loop_bench.settle_cycles(0.5, 20e-12) == loop_bench.SETTLE_MIN_CYCLES
+
+
+def test_model_error_of_the_model_itself_is_zero_and_a_slow_loop_fails():
+    params = model.size_loop(kv=6e9, n=16, f_ref=250e6, target_on_mhz=3.0)
+    measured, _ = model.step_response(params, "on", loop_bench.STEP_CYCLES, error0=5e-12)
+    assert loop_bench.model_error(params, measured) == pytest.approx(0.0, abs=1e-9)
+    slow, _ = model.step_response(params.scaled(0.5), "on", loop_bench.STEP_CYCLES, error0=5e-12)
+    assert loop_bench.model_error(params, slow) > 20
+
+
+def test_injection_check_needs_sel_ahead_of_ref_r():
+    run = trajectory(np.zeros(6), np.full(6, 0.3))
+    run.extra["sel_lead"] = np.full(6, 40e-12)
+    run.extra["inject_delay"] = np.full(6, 30e-12)
+    assert loop_bench.injection_check(run, 0, 6)[0]
+    run.extra["inject_delay"][3] = 32e-12
+    assert not loop_bench.injection_check(run, 0, 6)[0]
+    run.extra["inject_delay"][3] = 30e-12
+    run.extra["sel_lead"][4] = -5e-12
+    follows, lead, _ = loop_bench.injection_check(run, 0, 6)
+    assert not follows and lead == pytest.approx(-5e-12)
+    del run.extra["sel_lead"]
+    with pytest.raises(SimulationError):
+        loop_bench.injection_check(run, 0, 6)
 
 
 # deck text
@@ -114,10 +233,49 @@ def test_deck_sets_the_band_trim_and_mode_bits():
         assert line in text
 
 
-def test_free_run_deck_has_no_reference_edge_before_its_stop():
-    text = loop.deck_text(loop.Start(band=5, trim=16, vctrl=0.31), 0.7, free_run=3.5e-9)
-    assert ".param tstop=3.500000e-09" in text
-    assert ".param tfirst=7.000000e-09" in text
+def test_trim_step_sits_mid_period_before_its_cycle():
+    start = loop.Start(band=5, trim=16, vctrl=0.31, cycles=37, trim_after=22, step_cycle=22)
+    times = loop.timing(start, 0.7)
+    # analysed cycle k is reference edge k + 1, at 0.7 ns + (k + 1) * 4 ns
+    assert times["tstep"] == pytest.approx(0.7e-9 + 22.5 * 4e-9)
+    assert times["tfirst"] + 0.5e-9 < times["tinj"] < times["tfirst"] + 4e-9
+    assert times["tstop"] > 0.7e-9 + 37 * 4e-9 + loop.DECISION_DELAY
+    assert times["tarm"] < times["tfirst"] + 0.1e-9 < times["tstart"] < times["tfirst"] + 0.2e-9
+    text = loop.deck_text(start, 0.7)
+    for line in (".param t4=1", ".param t0=0", ".param u4=1", ".param u2=1", ".param u1=1", ".param u0=0"):
+        assert line in text
+    with pytest.raises(ValueError):
+        loop.timing(loop.Start(band=5, trim=16, vctrl=0.31, cycles=10, trim_after=20, step_cycle=10), 0.7)
+
+
+def test_deck_without_a_step_keeps_its_code():
+    text = loop.deck_text(loop.Start(band=5, trim=18, vctrl=0.31), 0.7)
+    assert ".param u1=1" in text and ".param u4=1" in text and ".param u0=0" in text
+
+
+def test_wave_names_round_trip_through_the_deck(tmp_path):
+    names = loop.wave_names(biases=["vbp"])
+    text = loop.deck_text(loop.Start(band=5, trim=16, vctrl=0.31), 0.7, waves=names)
+    assert "v(xcore.xring.vddr)" in text and "v(xcore.xpump.vbp)" in text and "i(vdd)" in text
+    (tmp_path / "deck.sp").write_text(text)
+    assert loop.names_in_deck(tmp_path) == names
+    behavioural = loop.deck_text(loop.Start(band=5, trim=16, vctrl=0.31), 0.7, core="lemclk_core_settle")
+    (tmp_path / "deck.sp").write_text(behavioural)
+    assert "vddr" not in loop.names_in_deck(tmp_path)
+
+
+def test_names_in_deck_fails_without_a_deck_or_its_line(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.names_in_deck(tmp_path)
+    (tmp_path / "deck.sp").write_text("* title\n.end\n")
+    with pytest.raises(SimulationError):
+        loop.names_in_deck(tmp_path)
+
+
+def test_bias_nodes_come_from_the_pump_subcircuit():
+    netlist = ".subckt charge_pump UP VCTRL VDD VSS\nC1 VBP VDD 1p\n.ends charge_pump\n.subckt other VBN\n.ends other\n"
+    assert loop.bias_nodes(netlist) == ["vbp"]
+    assert loop.bias_nodes(".subckt pfd A B\n.ends pfd\n") == []
 
 
 def test_behavioural_core_swaps_ring_and_divider(tmp_path):
@@ -140,10 +298,9 @@ def test_behavioural_core_fails_without_its_ring_line(tmp_path, monkeypatch):
                                                  "vddr": 0.45, "kappa": 4.9}, 0.22)
 
 
-def test_start_up_release_follows_the_window_state():
-    early = loop.timing(loop.Start(band=0, trim=16, vctrl=0.3, window_state=1), 0.7)
-    late = loop.timing(loop.Start(band=0, trim=16, vctrl=0.3, window_state=2), 0.7)
-    assert early["trstb"] - late["trstb"] == pytest.approx(0.25e-9)
+def test_divider_is_released_under_start_before_the_arming_pulse():
+    times = loop.timing(loop.Start(band=0, trim=16, vctrl=0.3), 0.7)
+    assert 0.1e-9 < times["trstb"] < times["tarm"] < times["tfirst"] < times["tstart"]
 
 
 def test_deck_with_an_unknown_parameter_fails():
@@ -151,8 +308,54 @@ def test_deck_with_an_unknown_parameter_fails():
         spice.deck("loop", nonexistent=1)
 
 
-def test_behavioural_divider_releases_reset_one_period_later():
-    period = 1 / 4e9
-    transistor = loop.timing(loop.Start(band=0, trim=16, vctrl=0.3), 0.7)
-    behavioural = loop.timing(loop.Start(band=0, trim=16, vctrl=0.3, edges_lost_at_reset=0), 0.7)
-    assert transistor["trstb"] - behavioural["trstb"] == pytest.approx(period)
+def test_bench_figures_read_back_and_fail_when_missing(tmp_path):
+    text = ("# schematic\nband = 2\nicp_code = 1\nvctrl_equilibrium_v = 0.3123\nkv_ghz_per_v = -5.9\n"
+            "# error\nerror_equilibrium_ps = -1.25\n")
+    (tmp_path / "out.txt").write_text(text)
+    figures = loop_bench.bench_figures(tmp_path / "out.txt")
+    assert figures["vctrl_equilibrium_v"] == pytest.approx(0.3123) and figures["band"] == 2
+    (tmp_path / "short.txt").write_text(text.replace("icp_code = 1\n", ""))
+    with pytest.raises(SimulationError):
+        loop_bench.bench_figures(tmp_path / "short.txt")
+
+
+def test_run_loop_retries_once_with_a_smaller_step(tmp_path, monkeypatch):
+    setup = spice.Setup(spice.corners()["tt_25c"], tmp_path / "h", tmp_path / "n")
+    (tmp_path / "n").write_text("")
+    calls = []
+
+    def fake_run(setup_, text, folder, stop_time=None):
+        calls.append((folder, re_tmax(text)))
+        if len(calls) == 1:
+            raise SimulationError("x: ngspice said 'Timestep too small': trouble with node t0")
+        return "result"
+
+    def re_tmax(text):
+        import re
+        return float(re.search(r"^\.param tmax=(\S+)$", text, flags=re.MULTILINE).group(1))
+
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    monkeypatch.setattr(loop, "analyse", lambda result, *args, **kwargs: result)
+    assert loop.run_loop(setup, tmp_path / "run", loop.Start(2, 16, 0.3), "test") == "result"
+    assert calls[1][0] == tmp_path / "run" / "retry"
+    assert calls[1][1] == pytest.approx(calls[0][1] * 2 / 3)
+
+    calls.clear()
+    monkeypatch.setattr(loop.spice, "run", lambda *a, **k: (_ for _ in ()).throw(SimulationError("exit 1")))
+    with pytest.raises(SimulationError):
+        loop.run_loop(setup, tmp_path / "run2", loop.Start(2, 16, 0.3), "test")
+
+
+def test_capture_verdict_measures_from_the_peak(capsys):
+    # the first cycle after START is short, so the error peaks at cycle 2 and then falls
+    errors = np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, 0.91, 12)]
+    run = loop_run(errors, -0.6e-12)
+    run.extra.update(sel_lead=np.full(14, 50e-12), inject_delay=np.full(14, 19.4e-12),
+                     decisions=np.zeros(14, dtype=int), supply_ua=np.zeros(13))
+    loop_bench.capture_verdict(run, -0.6e-12, 14)
+    printed = capsys.readouterr().out
+    assert "capture_locked = 1" in printed and "capture_peak_error_ps = 34" in printed
+    slow = loop_run(np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, 0.99, 12)], -0.6e-12)
+    slow.extra.update(run.extra)
+    loop_bench.capture_verdict(slow, -0.6e-12, 14)
+    assert "capture_locked = 0" in capsys.readouterr().out

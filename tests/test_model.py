@@ -281,3 +281,41 @@ def test_bad_mode_and_frequencies(known_loop):
         model.open_loop_off(known_loop, [])
     with pytest.raises(ValueError):
         model.open_loop_on(known_loop, [-1e6])
+
+
+# TRIM step against the nominal loop
+
+def bypassed(target_on_mhz):
+    # the R1 bypass leaves about 30 ohm in the C1 branch, as on the transistors
+    return replace(model.size_loop(kv=6e9, n=16, f_ref=F_REF, target_on_mhz=target_on_mhz),
+                   r1=30.0, r1_switched=False)
+
+
+@pytest.mark.parametrize("target_on_mhz", [2.5, 3.0, 6.0])
+def test_trim_step_error_exposes_twice_and_half_the_loop_gain(target_on_mhz):
+    from lemclk.loop_bench import STEP_CYCLES
+    nominal = bypassed(target_on_mhz)
+    measured, _ = model.step_response(nominal, "on", STEP_CYCLES, error0=5.4e-12)
+    for gain in (2.0, 0.5):
+        scaled, _ = model.step_response(nominal.scaled(gain), "on", STEP_CYCLES, error0=5.4e-12)
+        assert model.model_error_pct(scaled, measured, relative_to="rms") > 20
+    # a model within 20 % of the loop gain stays inside the limit
+    for gain in (1.2, 0.8):
+        near, _ = model.step_response(nominal.scaled(gain), "on", STEP_CYCLES, error0=5.4e-12)
+        assert model.model_error_pct(near, measured, relative_to="rms") < 15
+
+
+def test_peak_scale_misses_half_the_loop_gain_on_a_short_trim_step():
+    nominal = bypassed(2.5)
+    measured, _ = model.step_response(nominal, "on", 10, error0=5.4e-12)
+    half, _ = model.step_response(nominal.scaled(0.5), "on", 10, error0=5.4e-12)
+    assert model.model_error_pct(half, measured) < 20
+
+
+def test_model_error_pct_rms_scale_known_value():
+    measured = np.array([1.0, -2.0, 4.0, 0.0])
+    modelled = measured + np.array([0.4, -0.4, 0.4, -0.4])
+    assert model.model_error_pct(modelled, measured, relative_to="rms") == pytest.approx(
+        100 * 0.4 / math.sqrt(21 / 4))
+    with pytest.raises(ValueError):
+        model.model_error_pct(modelled, measured, relative_to="mean")

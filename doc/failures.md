@@ -11,12 +11,21 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Too little overlap at ss_125c.** The fastest band pair overlapped by 16 %. 10 fF of fixed capacitance per bank brought it to 60 %.
 - **header_bias too slow.** A 16k/12k divider took 330 ns to pull the loop filter to VMID. It is now 1.6k/1.1k with a footer that turns it off while TRACK_EN is high.
 - **Tuning bench would not start.** The operating point of the ring with its kit-inverter drivers did not converge. The bench supplies now ramp from zero, so the start is all zeros.
+- **Ring gain taken away from the operating point.** The blocks bench read each mode's VCTRL off straight lines between tuning points at 0.1, 0.3 and 0.5 V and took the gain there. The curves bend, so for 4.0 GHz that VCTRL was 6 mV (tt_25c) and 13 mV (ss_125c) above the one that gives 4.0 GHz, and the gain came out 1.9 % and 3.7 % low. The gain is now the slope of a parabola through three runs 15 mV apart, at the VCTRL where the parabola meets the mode's frequency.
+- **Coarse step in the short tuning runs.** With the step limit at 8 ps for slow bands, ngspice stopped with "timestep too small" at the VCTRL node, and at 5.3 ps it did so in band 15 at tt_25c. The short runs now keep to 100 steps a cycle and at most 4 ps, which moves the frequency by 0.04 % at 2.5 GHz. At ff_m40c even 3.6 ps failed at times, so a run that fails is repeated at 2 ps and later runs of that corner stay below three quarters of the failed step.
 
 ## Divider, select logic and trim
 
 - **Self-correction did not correct.** The usual fix on bit 1 left 6- and 8-stage counters with cycles that never return, as an exhaustive search of all 256 states showed. Bit 0 now takes NOT MAJ(Q0b, Q3, Qlast), which returns every state within 5, 9 and 13 clocks for divide by 10, 12 and 16.
 - **Majority gate fight.** An extra parallel device made pull-up and pull-down conduct together, and the ss_125c run skipped a state. The device was removed.
 - **SEL window closed late.** SEL closed 118 ps after t0 at tt_25c, after IN_P had already fallen, because the close went through the divider's clock-to-output and the decode. A second latch, transparent while CK is high, now closes it three gates after CK rises (41 ps at tt_25c, 52 ps at ss_125c).
+- **SEL too slow on 310 fins (R12).** A 4-fin stacked gate drove the mux directly, so SEL opened about 90 ps after CK fell at ss_125c and a REF_R edge leading by more than about 50 ps was overtaken by SEL's own rise. The window is now CK's low half delayed by a tapered chain, 43 to 54 ps at ss_125c.
+- **Window state decoded too late.** The divider's state bits settle about 60 to 70 ps after S1P at every corner, so the state 10..0 reached the window gate only as CK fell at 4.2 GHz, ss_125c, and stayed up into the next CK-low half, which opened a second window. The state 0..0 is now decoded a cycle earlier and registered on CK.
+- **A held reset state opened a window every cycle.** With the registered decode, the state 0..0 held by RSTB gave a window and an FB pulse on every ring cycle, which upsets the PFD at start-up and held the ring on REF_R for 2 ns in one run. A second flip-flop blocks the window when the state was already 0..0 a cycle earlier, and START overrides it for the replica.
+- **Window close before the free-running edge at 2.4 GHz (open).** The close is a fixed delay after CK rises, so in slow bands at ff_m40c it comes only 7 ps after the free-running S1P edge (select bench, 2.4 GHz), which leaves little room for a late REF_R.
+- **Select ring bench missed its windows.** The first injection run of the ring level raised INJ_EN while the divider was held in reset, and its RSTB timing still followed the old decode, so the reference edges fell outside the windows and the run gave no result. The bench now releases RSTB between an S1P rise and the next CK rise, raises INJ_EN after the release, reads the first window after the release from the injection-off run and starts a separate reference train there, N ring periods apart.
+- **REF_R edges slowed the ring (R19).** The shaper that makes REF_R sat on VDDR with a cap bank on each output, so every REF_R edge drew a stage's charge from VDDR at once. With injection off the ring slipped 3.5 to 8.1 ps at each REF_R edge, more in slow bands, and the falling edge half a reference period later did the same, which makes a pattern at the reference rate. A larger decoupling capacitor did not help, because the header must still replace the same charge (2 pF in place of 500 fF took the slip at tt_25c, N = 16 only from 4.3 to 3.9 ps). A shaper on its own header copy no longer moved the ring, but with almost no load that header rose towards VDD. The shaper now runs on VDDREF (`circuits/ref_supply.sp`), fed from VDDR through 1 kΩ and held by 40 pF, so each edge's charge comes from the local capacitor and VDDR supplies 17 to 29 µA as a steady current, which the loop takes as a fixed frequency offset. The capacitance is split between VDD and VSS at VDDREF's share of VDD, so VDDREF comes up with the supply ramp rather than 40 ns later. The slip is now within 0.16 ps at every corner and mode, and VDDREF sits 17 to 23 mV under VDDR with under 2.5 mV of ripple (select ring bench). The REF path through the replica select gate is then slower, and the trim null moves from code 16 to codes 24 to 26 (R2, with the select trim bench's REF path shaper 20 mV under VDDR).
+- **Injected edge skewed between its rails (R19, open).** With the slip gone, the S1P half period after the injected edge is still 4.8 to 9.4 ps long, while the half period of the S1P and S1N crossing is within 1.9 ps of the free-running one at S1 and at S2, which drives CLK. In a free-running cycle S1N falls 10 to 13 ps before S1P rises, but the mux drives the injected edge's two rails almost together, so the injected S1P rise comes early against its own crossing. out_buf switches at the crossing and does not see it, but the sampler compares S1P alone with S1R, so calibration would set the injected crossing late by about that difference, a step once a reference period. The difference grows as REF_R's high level falls under VDDR, about 0.1 ps a mV (at tt_25c, N = 16: 3.2 ps with REF_R at VDDR, 5.9 ps 17 mV under it, 7.5 ps 34 mV under it). The fix belongs to stage 1 and the shaper, whose injected edge must carry a free-running edge's skew between its rails.
 - **Uneven trim steps.** Steps ran from 0.41 to 1.28 ps because the MOS loads hung on floating switched nodes. The loads are now PMOS gates whose source and drain sit on their own trim bit, in exact 2/4/8/16/32 fin ratios, and the step is 0.84 to 0.93 ps at every corner.
 - **Trim step spread over corners.** The resistor alone spread the step 1.5 to 1 between ss and ff. Resizing the output inverter moved its trip point so that the load stays inverted for a shorter part of the edge at ss, which brings the ratio to 1.07.
 - **REF path 12 ps faster than FB (R2).** The replica select gate saw REF at full VDD swing and the FB gate a VDDR ring node, and the CK input stage is 12.3 ps faster for the VDD edge. No trim code changed the sign. The reference is now reshaped by a ring_stage on VDDR inside the ring level (REF_R), which drives both stage-1 mux inputs and the replica select gate, so both gates and both mux paths see the same kind of edge. The gate paths then match within 0.05 ps.
@@ -30,19 +39,42 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Bench ran into ff_m40c convergence trouble.** Nodes between stacked off devices have almost no DC path at -40 °C. The pump bench uses rshunt = 1e10 and starts the PFD idle.
 - **Pump bias slow to start.** In the closed loop the pump added about -29 fC (net UP) every reference cycle on top of the charge for the phase error, about -60 ps of PFD error, while the pump bench showed a null of -1.6 ps. VBP powered up at VDD through its capacitor, the 2 µA replica amplifier took about 80 ns to pull it down, and the pass device could not pass a bias that close to VDD, so the 49-unit DN source stayed off. Parking the big-leg gates also dumped charge on VBP when INJ_EN rose. The big-leg gates now sit on VBN and VBP, and each bias capacitor is split between the rails at the bias point's share of VDD, so the bias starts within 3 mV. The pump bench now follows the loop deck's power-up and measures the charge into the real filter, which catches the old fault (-117 ps).
 - **R1 bypass too weak.** With 16-fin switches the bypass left about 480 Ω in the C1 branch. Each pump pulse then landed on C2 alone and relaxed over 1.2 ns, which raised the injection-on loop gain about five times and bent the ring period along each reference cycle (247 to 251.5 ps at tt_25c). The switches are now 256-fin lvt, 26 to 38 Ω over VCTRL 0.2 to 0.45 V, and the model carries that resistance in the injection-on loop.
+- **One pump setting for every corner (R13).** With one pump current the injection-on bandwidth ran from 1.2 MHz at ss_125c to 6.4 MHz at ff_m40c. The pump now takes a 2-bit ICP code that switches three more resistors in parallel with the bias resistor, thermometer decoded, so each step could be set on its own. The bias diode is a copy of the unit leg with its switch held on, so every leg and the replica follow the bias at any code. The injection-on transfer gain at ss_125c is 336, 412, 526 and 739 µA for codes 0 to 3. Code 3 has a step of about 1.5 rather than 1.41, because ss_125c needs it for the 2.5 MHz floor.
+- **Up and down split near the rails.** The first pump's currents differed by 17 % (injection off) and 19 % (on) at VCTRL 0.1 V at ss_125c, because the replica amplifier's 100 nm inputs sat at unequal drain voltages and left VR 8 to 22 mV under VCTRL. The inputs are now 200 nm with 200 nm lvt loads, and VR follows within 3 mV from 0.15 to 0.45 V. Slvt loads of the same length leaked enough to lose VBP at 0.1 V. The worst split over 0.1 to 0.5 V at ff_m40c is now 1.0 to 4.3 % at every code, but at ss_125c it is still 6 to 9.5 % at codes 0 to 2 with injection on (open).
+- **Code 3 out of headroom at ss_125c (open).** Code 3 carries about 2.2 times the first pump's current. The switches were doubled for it, but at ss_125c the source still leaves the amplifier's range near VCTRL 0.5 V, and up and down split by 22 % (injection off) and 26 % (on) there. At tt_25c code 3 splits by 6.8 and 9.7 %. At VCTRL 0.3 V they agree within 4 % everywhere.
+- **Pump bias slow again.** With 1-fin 200 nm inputs the replica amplifier carried too little current to move VBP to the operating point of the end codes within the 12 ns that the bench and the loop deck allow after the supply ramp. At ss_125c the code-3 null was -13.2 ps and its transfer gain 13 % under the static current. Inputs of 10 fins with 80-fin loads keep the same ratio and bring the code-3 null to -0.7 ps and its gain within 5 % of the static current (739 against 777 µA). Code 0 at ss_125c still reads 19 % over its static current in the bench.
+- **Idle big-leg leakage (open).** The doubled rvt switches of the idle 49-unit leg leak twice as much, and at ss_125c the injection-off null is 35, 27, 19 and 10 ps at codes 0 to 3 (8.6 ps with the first pump). The table uses code 3 at ss_125c, but injection is enabled from that offset, which takes part of the window's lead (R12).
 
 ## Sampler and output buffer
 
 - **Buffer duty skew.** One mirror comparator into an inverter chain gave 44.6 to 48.6 % at tt_25c and 47.0 % at ss_125c with VDDR = 0.4 V, because the mirror makes one output edge slow. Two comparators with swapped inputs drive an inverter pair tied by a weak cross-coupled pair, so the output follows the crossing, and a wider driver PMOS centres the duty into 20 fF (50.0 to 51.7 %).
-- **Sampler load asymmetry.** With CK's node driving both the input device and the latch tail, the offset moved from -0.08 to +0.77 ps over VDDR. The latch clock is now a NAND of both conditioned inputs, in two stacks of swapped order, so both nodes carry the same load (offset within 0.55 ps).
+- **Sampler load asymmetry.** With CK's node driving both the input device and the latch tail, the offset moved from -0.08 to +0.77 ps over VDDR. The latch clock is now a NAND of both conditioned inputs, in two stacks of swapped order, so both nodes carry the same load (offset within 0.55 ps). The windowed sampler below clocks the latch from its arm instead.
+- **Sampler decided every ring cycle (C2).** The first sampler ran on every edge, so the decision of the injected cycle was overwritten long before REF sampled it. Matched NAND gates on CK and D now pass only the window's edge pair.
+- **Window too short for the gated sampler.** With the gates simply opened by WIN, WIN had to stay high about 15 ps past the later input's mid-swing at tt_25c, and when it closed 10 ps after, no decision was made at all. A window that closes a fixed delay after the ring edge, as SEL first did, can end right at the replaced edge in the slow modes. An arm latch now opens the gates with WIN and closes them only once WIN is low and the arbiter has decided, so the decision holds even when WIN closes 50 ps before the edges.
+- **Trim loads on the code lines.** PMOS gate loads with source and drain on the OFS lines, as in the trim delay, drew their channel charge from the code lines. With one-fin drivers the lines bounced by 0.16 V and the code 8 null moved to +0.68 ps (-0.02 ps with ideal lines). The loads then hung behind switches, and a switched-off load floated with the charge of the last window, so the code 8 null moved between +0.33 and +1.99 ps with the codes of the windows before it. Each load now has its own inverter, which holds it at VDD or VSS, and the D side has the same loads with tied inverters. The code 8 null is -0.02 ps whatever the drivers and the order.
+- **Sampler mismatch larger than planned (open).** With 15 mV on one device at a time, three devices of each side move the null by 0.6 to 0.8 ps (the ring-edge input NMOS, the pull-up that drives the trim loads, the input pair), which gives about 1.8 ps sigma for the sampler alone (1.6 ps over five seeds at tt_25c) against the 0.9 ps planned. The model draws the same sigma for every device whatever its size, so wider devices do not help in simulation. OFS covers it, but together with the stage 1 against replica mismatch the worst of 30 seeds may pass the OFS range at ff_m40c (-5.4 to +4.9 ps). The mismatch bench must show it.
 
 ## Closing the loop
 
 - **Loop deck would not start at its operating point.** With every block in, the transient's first point failed to converge ("timestep too small", node ref_in). The loop deck now ramps VDD from zero with uic, with only the filter capacitors preset to the wanted VCTRL, so every latch powers up as it would on silicon and START and RSTB bring the ring and divider to a known state.
 - **First injection window one ring cycle early.** The transistor divider loses the first CK edge after RSTB rises, so the window state came one cycle before the reference edge and the PFD saw a 3.4 ns lead, which drove VCTRL to the rail. RSTB now rises half a period before the edge that enters the window state, and the behavioural divider holds its reset for one more edge to match.
-- **Behavioural ring 10 % slow in the loop.** The behavioural ring's tuning was fitted on its own, but in the loop it carries the transistor loads of the select gate, sampler, buffers and wires. It is now run free in the settling deck itself, with those loads, and its speed scaled to the transistor ring's frequency at the start VCTRL.
+- **PFD held DN for the first reference period.** With the registered window decode of the select logic, an FB edge passed just after START fell, while the replica select gate passes REF only from its second edge, so DN stayed on until the next reference edge. With INJ_EN raised in that period the big leg drove VCTRL up 75 mV, and with it low the R1 drop slowed the ring by about 10 %. The loop deck now gives one arming REF pulse under START, so the replica passes the first edge and the PFD is reset there, and RSTB rises under START before that pulse, so that the divider counts from it and no window opens while it is held in reset. START falls 130 ps after the reference edge instead of 50 ps, once the injected edge is through stage 1.
+- **Behavioural ring 10 % slow in the loop.** The behavioural ring's tuning was fitted on its own, but in the loop it carries the transistor loads of the select gate, sampler, buffers and wires. It is now scaled in the settling deck itself, with those loads, to the transistor ring's own tuning line in the loop, which the secant runs give from the middle of each reference period.
 - **Step limit.** A 5 ps maximum step stops the loop deck at the first reference edge ("timestep too small"). 3 ps runs through and agrees with 2 ps within 0.5 ps on the PFD error, at two thirds of the CPU.
-- **Settling run calibration biased by an idle PFD.** The behavioural ring's free run has no reference edge, and the PFD can power up with DN set, so the pump drives VCTRL up by about 7 mV during the measured window and the scaled speed is about 1 % off. A correction to the window's mean VCTRL moved the tt_25c ring 1.2 % and the settling run then ran away, because the loop's capture range is narrow (next entry). The correction was taken out again, and the calibration is listed as open.
-- **Run A outside the injection window at ss_125c (open).** Run A starts from the VCTRL that puts the ring bench on 4.0 GHz. In the loop the ring carries more load and the paths add their own skew, so the first PFD error is 55 ps (REF_R early) at ss_125c. The SEL window opens only about 60 ps before the replaced edge there, because the SEL driver is slow on 310 fins of mux gates, so REF_R arrives before SEL opens, the injection follows SEL instead of REF_R, and the error runs away to a cycle slip (55 to 271 ps in nine cycles). Starting run A from the settling run's final VCTRL was tried, but it ties run A to the calibration above. The window margin is listed in `signoff/pending`.
+- **Cheaper steps tried (R17).** The transistor deck takes about 1360 steps a reference cycle at the 3 ps limit, 1.1 million device-steps, with 4.1 Newton iterations a step. A 4 or 5 ps limit still stops with "timestep too small" (node ref_in) within 2 ns, with Sparse or KLU, trapezoidal or Gear, and with 2 fF on the reference input. reltol = 2e-3 and device bypass gave no saving, and KLU about 5 % but a singular matrix at a trim load's internal node in the behavioural deck, so the deck keeps Sparse 1.3, trapezoidal and 3 ps. The saving comes from the runs instead: one reference cycle of preamble, a six-run ring search, five-cycle secant runs, and runs B and A as one run.
+- **Settling run calibration biased by an idle PFD (R16).** The behavioural ring's free run had no reference edge, and the PFD could power up with DN set, so the pump drove VCTRL up by about 7 mV during the measured window and the scaled speed was about 1 % off. With the new select logic the divider's reset also passes an FB edge, so a free run cannot keep the PFD idle at all. The calibration is now a short run of the settling deck with injection off: the PFD acts only at the reference edges, and the ring's frequency is taken in the middle of each reference period, where UP and DN are checked low, against the mean VCTRL there.
+- **Settling run stuck at its first window.** Started 20 ps slow, the behavioural ring met its first window with REF_R about 90 ps ahead, because its first period after START is about 15 ps long. Stage 1's low half was then cut to 57 ps, too short to reach S4N through the three behavioural stages, so CK never rose and the window never closed. The settling run now starts 20 ps fast.
+- **Run A outside the injection window at ss_125c (R14).** Run A started from the VCTRL that puts the ring bench on 4.0 GHz. In the loop the ring carries more load and the paths add their own skew, so the first PFD error was 55 ps (REF_R early) at ss_125c, beyond the window's opening margin then, and the error ran away to a cycle slip (55 to 271 ps in nine cycles). At tt_25c the ring bench's VCTRL is still about 4 mV (24 ps a reference period) from the loop's equilibrium. Runs A and B are now one run that starts at the equilibrium for its code, found by a secant on the VCTRL drift of two short runs at code 16 and Newton steps at the code, and the select logic opens the window well ahead (R12).
+- **Equilibrium missed by the trim curve.** At tt_25c the trim bench's delay for code 28 against code 16 put run B's start about 480 uV (2.9 ps a reference period) off the equilibrium at that code, because the trim step in the loop is larger than on the trim bench. The bench now takes Newton steps on the secant's drift slope with short runs at the chosen code until the start moves less than 40 uV (two runs at tt_25c).
+- **Pump biases still moving after injection comes on.** VBP and VBN start 10 to 26 mV from their settled values and take about eight reference cycles to settle (tt_25c and ss_125c), so the secant runs, which measure the VCTRL drift from the third cycle, see part of the bias transient (open).
+- **Settling deck stopped at a trim load.** The behavioural settling run at tt_25c stopped at 44.7 ns with "timestep too small" at a trim bit node, and two shorter runs with a singular matrix at a trim load's internal drain node (the loads have source and drain on one node). A run that stops this way is now repeated once with two thirds of the step limit.
 - **Two FB edges ended a whole bench.** A lost window in one transistor run raised an error that stopped every figure of the loop bench. Such a cycle is now reported and counted as a failed lock of that run only.
-- **Lock check misreads a converging run (open).** At ff_m40c the settling run converges from -57 to -2.5 ps with the right count, but the check takes the final value from a first-order fit, which lies 0.5 ps beyond the last cycles, and the last corrections then look like the wrong sign. The check should judge the sign against the error's own last value once the run has settled.
+- **Lock check misread a converging run (R18).** At ff_m40c the settling run converged from -57 to -2.5 ps with the right count, but the check took the final value from a first-order fit, which lay 0.5 ps beyond the last cycles, and the last corrections then looked like the wrong sign. The check now judges each correction against the error's own settled value, the mean of its last five cycles (or the equilibrium before a TRIM step), calls a run settled only when those cycles also stopped moving, and fails a run whose last cycles move more than its first.
+
+## Control logic (logic bench)
+
+- **Count windows off by N (plant).** Around the boundary of two bands, some 32-cycle count windows right after a band change read 16 ring cycles too many or too few (543 against 527 at band 8, 505 against 489 at band 9). The band search then keeps the band whose range only just reaches the target, with VCTRL at 0.08 to 0.10 V, and at one point LOCK never comes. The plant took DIV_OUT from the top active Johnson bit, while the divider drives DIV_OUT from bit 0's slave node like JS0. The RTL picks the Gray counter from where JS0 changes, so with the plant's bit a counter could be read just after its own edge. In Icarus the same counter gives ±1 with DIV_OUT = JS0 and 16 to 32 off with the top bit (`tests/test_ring_count.py`). The plant now takes bit 0 and injects the edge that leaves position 0, and the R8 sweep no longer ends on a band that cannot reach the target.
+- **False loss of lock with the null on a code.** With the injection-on loop at 5 MHz and no noise, the null exactly at TRIM 29 gives a decision at 29 that depends on the side it was reached from, because the loop's tail is still 1.5 fs when the vote starts. The search froze at 28, and the background vote then walked to 30 and dropped LOCK with no drift. The drift is now measured from the pair of codes about the null (`rtl/lemclk_trim_cal.sv`), so TRIM may move one code beyond the pair without a loss of lock. On the logic bench the case now holds LOCK 300 cycles, 0.001 step from the null.
+- **Relock calibrates while the loop still pulls in.** In a relock at the slow corner with the stored TRIM three codes off, the band check walked one band and TRIM was verified while the ring still ran 15 to 18 cycles a reference period, so every decision saw the replica offset. LOCK came after 3.30 µs, 8.7 steps from the null. The band check had counted only 4 cycles after TRACK_EN fell, with VCTRL still on its way to VMID, and a right 32-cycle sum does not show that the loop has settled. The relock now waits 30 cycles before the band check, INJ_EN needs a window in which every REF cycle held N ±1 ring cycles, and a wrong window with injection on sends the sequencer back to a relock. On the logic bench the relock now takes 2.35 µs and ends 0.24 step from the null.
+- **Start-up restarts near a band boundary.** In two points of the R8 sweep (bands narrowed to 20 % overlap, target 1.3 and 1.2 % below the midpoint of bands 8 and 9) the first start-up ends on band 9 and the sequencer then starts a full search again, so LOCK comes after 3.77 µs. INJ_EN had risen with the PFD error still 0.52 ns, because the last injection-off window summed 514, inside the ±2 then allowed, while the phase was still falling 20 ps a cycle. Injection did not capture, the injection-on window was wrong, and with no stored codes the relock was a full search. INJ_EN now needs a window within ±1 (the ring moved less than one cycle against REF), and a wrong injection-on window reruns the injection-off settling on the same codes twice before it relocks. Not yet rerun on the logic bench.
+- **Calibration at 1 MHz (open, outside the design range).** With the injection-on loop at 1 MHz, the 40-cycle settling and the 48-cycle waits are about 1.2 time constants, and LOCK drops 257 cycles after it asserted as the background vote walks on. The ICP table must hold the injection-on loop at 2.5 MHz or more.
