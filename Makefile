@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks check test signoff review settle-full clean
+.PHONY: all loop blocks logic check test signoff review capture settle-full clean
 
 all: loop
 
@@ -13,6 +13,9 @@ loop:
 blocks:
 	$(PYTHON) -m lemclk.bench blocks --corner $(CORNER)
 
+logic:
+	$(PYTHON) -m lemclk.logic
+
 check: test signoff
 
 test:
@@ -21,9 +24,13 @@ test:
 signoff:
 	signoff run signoff/lemclk.toml
 
-# design-review runs (R2, R5, R11, C3), every corner, one ngspice at a time; CASES="r5 c3" picks some
+# design-review runs (R2, R5, R11, C3, C1 and R19), every corner, one ngspice at a time; CASES="r5 c3" picks some
 review:
 	$(PYTHON) -m lemclk.review $(if $(CASES),--cases $(CASES))
+
+# transistor loop at ss_125c with injection switched on at a 30 ps error (R12)
+capture:
+	$(PYTHON) -m lemclk.loop_bench capture --corner ss_125c
 
 # the whole loop on transistors from a VCTRL offset, timed
 settle-full:

@@ -174,7 +174,10 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        with its ring load, REF_R T/8 early, schematic). The window opens 92.9/203.9 ps (ss_125c),
        105.4/219.6 ps (tt_25c) and 111.7/221.2 ps (ff_m40c) ahead of the replaced edge at
        4.2/2.4 GHz, and the injected edge follows REF_R within 0.5 ps everywhere. The transistor
-       run at ss_125c with injection switched on at a 40 ps error was not run.
+       loop at ss_125c with injection switched on at a 30 ps error (``make capture``, schematic)
+       keeps the right count and correction sign, SEL leads REF_R by at least 47 ps, and the
+       error falls from its 34 ps peak to 12.6 ps in 11 cycles. It had not settled when the run
+       ended, so lock is not shown there yet (``capture_ss`` in pending).
    * - R19
      - The window closed 25 ps before the next edge of the same polarity, so the opposite edge
        at T/2 waited for it, and a REF-clocked INJ_EN could cut a window short.
@@ -217,6 +220,21 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        null searches below check the same in every window. WIN opening from 15 to 120 ps ahead
        of the edges, or closing 40 ps before them, still gives the right decision at 4.2 GHz
        (and at 2.4 GHz at ss_125c). Supply power 1.23, 1.12 and 1.48 µW. Met.
+   * - R21
+     - Calibration nulls the injected edge against the replica, not against stage 1's own
+       free-running edge, so stage 1 against replica mismatch and the sampler's offset leave
+       about 2.2 ps sigma, about 5 ps on the worst of 30 seeds.
+     - medium-high
+     - OFS trims the sampler's balance by about +-6 ps in 16 codes, and lemclk_ctrl sets it by
+       successive approximation with injection off, when S1P and S1R are the same ring edge.
+       The sampler's enable is WIN, which does not depend on INJ_EN.
+     - The OFS sweep is in the blocks bench at every corner (schematic, CI run): the null runs
+       monotonically from -6.4 to +5.8 ps (tt_25c), -8.0 to +7.3 ps (ss_125c) and -5.4 to +4.9 ps
+       (ff_m40c). On five fixed seeds at tt_25c (sampler alone, delvtrand at vt_sigma) the null
+       at code 8 was -0.80, +0.97, -2.07, -2.22 and +1.39 ps, and OFS codes 9, 7, 11, 11 and 7
+       brought each within 0.37 ps. The sampler alone comes to about 1.6 ps sigma against the
+       0.9 ps planned, so the range may not cover the worst seed at ff_m40c. The 30-seed
+       mismatch bench with stage 1 and the replica is not built (``mismatch_bench`` in pending).
    * - C3
      - The replica's outputs lacked the bank and stage-2 load of stage 1, so S1R led S1P by up to
        35 ps.

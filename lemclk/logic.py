@@ -589,7 +589,10 @@ def calibrated_trim(params_on, static_offset_s, trim_step_s, params_off=None, ta
     kwargs.update(plant_kwargs)
     spec = plant_spec({16: (params_off, params_on)}, _table(table), static_offset_s=static_offset_s,
                       trim_step_s=trim_step_s, icp_reference_code=icp_reference_code, **kwargs)
-    script = startup_ops(ctrl=CAL_EN | OFS_OVR) + lock_ops(then=4) + [read("trim"), read("status")]
+    # The plant's own band search may end on a band whose table code differs from the one the
+    # pump was measured at, so the table is written with that code for every band of N = 16.
+    script = (startup_ops(ctrl=CAL_EN | OFS_OVR, icp_codes={16: icp_reference_code}) + lock_ops(then=4)
+              + [read("trim"), read("status")])
     record = case("calibrated_trim", "lock", spec, script, n=16)
     result = simulate([record], _folder(folder, "calibrated_trim_"))["calibrated_trim"]
     if result.get("error"):

@@ -269,20 +269,25 @@ def behavioural_fit(setup, folder, start, points, vth, line):
     return fit
 
 
+RUN_ATTEMPTS = 3
+
+
 def run_loop(setup, folder, start, name, settle_fit=None, vth=0.25):
     """One closed-loop run; settle_fit switches to the behavioural ring and divider.
 
-    A run that stops with "timestep too small" is run once more with two thirds of the step
-    limit. The trim delay's loads, with source and drain on one node, now and then leave an
-    internal node singular at one time point (about one run in three of the settling deck
-    at tt_25c), and a different time grid steps past it.
+    A run that stops with "timestep too small" is run again with two thirds of the step
+    limit, at most twice. The trim delay's loads, with source and drain on one node, now and
+    then leave an internal node singular at one time point (about one run in three of the
+    settling deck at tt_25c), and a different time grid steps past it. In the CI run of the
+    60-cycle settling deck at tt_25c the 2 ps retry stopped too, at the behavioural divider's
+    output bridge.
     """
     folder = Path(folder)
     vdd = setup.corner.vdd
     stop = timing(start, vdd)["tstop"]
     tmax = step_limit(setup.corner)
-    for attempt in range(2):
-        run_folder = folder if attempt == 0 else folder / "retry"
+    for attempt in range(RUN_ATTEMPTS):
+        run_folder = folder if attempt == 0 else folder / f"retry{attempt}"
         if settle_fit is None:
             biases = bias_nodes(Path(setup.netlist).read_text())
             text = deck_text(start, vdd, tmax=tmax, waves=wave_names(biases=biases))
@@ -292,7 +297,7 @@ def run_loop(setup, folder, start, name, settle_fit=None, vth=0.25):
             result = spice.run(setup, text, run_folder, stop_time=stop)
             break
         except SimulationError as error:
-            if attempt or "timestep too small" not in str(error).lower():
+            if attempt == RUN_ATTEMPTS - 1 or "timestep too small" not in str(error).lower():
                 raise
             print(f"# {name}: {error}; run again with a {tmax * 2 / 3 * 1e12:.1f} ps step limit")
             tmax *= 2 / 3

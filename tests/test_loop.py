@@ -319,7 +319,7 @@ def test_bench_figures_read_back_and_fail_when_missing(tmp_path):
         loop_bench.bench_figures(tmp_path / "short.txt")
 
 
-def test_run_loop_retries_once_with_a_smaller_step(tmp_path, monkeypatch):
+def test_run_loop_retries_with_a_smaller_step(tmp_path, monkeypatch):
     setup = spice.Setup(spice.corners()["tt_25c"], tmp_path / "h", tmp_path / "n")
     (tmp_path / "n").write_text("")
     calls = []
@@ -337,8 +337,28 @@ def test_run_loop_retries_once_with_a_smaller_step(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.spice, "run", fake_run)
     monkeypatch.setattr(loop, "analyse", lambda result, *args, **kwargs: result)
     assert loop.run_loop(setup, tmp_path / "run", loop.Start(2, 16, 0.3), "test") == "result"
-    assert calls[1][0] == tmp_path / "run" / "retry"
+    assert calls[1][0] == tmp_path / "run" / "retry1"
     assert calls[1][1] == pytest.approx(calls[0][1] * 2 / 3)
+
+    # two stops, then a run at four ninths of the limit; three stops fail
+    calls.clear()
+
+    def stops(count):
+        def fake(setup_, text, folder, stop_time=None):
+            calls.append((folder, re_tmax(text)))
+            if len(calls) <= count:
+                raise SimulationError("x: ngspice said 'Timestep too small'")
+            return "result"
+        return fake
+
+    monkeypatch.setattr(loop.spice, "run", stops(2))
+    assert loop.run_loop(setup, tmp_path / "run3", loop.Start(2, 16, 0.3), "test") == "result"
+    assert calls[2][0] == tmp_path / "run3" / "retry2"
+    assert calls[2][1] == pytest.approx(calls[0][1] * 4 / 9)
+    calls.clear()
+    monkeypatch.setattr(loop.spice, "run", stops(3))
+    with pytest.raises(SimulationError):
+        loop.run_loop(setup, tmp_path / "run4", loop.Start(2, 16, 0.3), "test")
 
     calls.clear()
     monkeypatch.setattr(loop.spice, "run", lambda *a, **k: (_ for _ in ()).throw(SimulationError("exit 1")))

@@ -24,7 +24,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **A held reset state opened a window every cycle.** With the registered decode, the state 0..0 held by RSTB gave a window and an FB pulse on every ring cycle, which upsets the PFD at start-up and held the ring on REF_R for 2 ns in one run. A second flip-flop blocks the window when the state was already 0..0 a cycle earlier, and START overrides it for the replica.
 - **Window close before the free-running edge at 2.4 GHz (open).** The close is a fixed delay after CK rises, so in slow bands at ff_m40c it comes only 7 ps after the free-running S1P edge (select bench, 2.4 GHz), which leaves little room for a late REF_R.
 - **Select ring bench missed its windows.** The first injection run of the ring level raised INJ_EN while the divider was held in reset, and its RSTB timing still followed the old decode, so the reference edges fell outside the windows and the run gave no result. The bench now releases RSTB between an S1P rise and the next CK rise, raises INJ_EN after the release, reads the first window after the release from the injection-off run and starts a separate reference train there, N ring periods apart.
-- **REF_R edges slowed the ring (R19).** The shaper that makes REF_R sat on VDDR with a cap bank on each output, so every REF_R edge drew a stage's charge from VDDR at once. With injection off the ring slipped 3.5 to 8.1 ps at each REF_R edge, more in slow bands, and the falling edge half a reference period later did the same, which makes a pattern at the reference rate. A larger decoupling capacitor did not help, because the header must still replace the same charge (2 pF in place of 500 fF took the slip at tt_25c, N = 16 only from 4.3 to 3.9 ps). A shaper on its own header copy no longer moved the ring, but with almost no load that header rose towards VDD. The shaper now runs on VDDREF (`circuits/ref_supply.sp`), fed from VDDR through 1 kΩ and held by 40 pF, so each edge's charge comes from the local capacitor and VDDR supplies 17 to 29 µA as a steady current, which the loop takes as a fixed frequency offset. The capacitance is split between VDD and VSS at VDDREF's share of VDD, so VDDREF comes up with the supply ramp rather than 40 ns later. The slip is now within 0.16 ps at every corner and mode, and VDDREF sits 17 to 23 mV under VDDR with under 2.5 mV of ripple (select ring bench). The REF path through the replica select gate is then slower, and the trim null moves from code 16 to codes 24 to 26 (R2, with the select trim bench's REF path shaper 20 mV under VDDR).
+- **REF_R edges slowed the ring (R19).** The shaper that makes REF_R sat on VDDR with a cap bank on each output, so every REF_R edge drew a stage's charge from VDDR at once. With injection off the ring slipped 3.5 to 8.1 ps at each REF_R edge, more in slow bands, and the falling edge half a reference period later did the same, which makes a pattern at the reference rate. A larger decoupling capacitor did not help, because the header must still replace the same charge (2 pF in place of 500 fF took the slip at tt_25c, N = 16 only from 4.3 to 3.9 ps). A shaper on its own header copy no longer moved the ring, but with almost no load that header rose towards VDD. The shaper now runs on VDDREF (`circuits/ref_supply.sp`), fed from VDDR through 1 kΩ and held by 40 pF, so each edge's charge comes from the local capacitor and VDDR supplies 17 to 29 µA as a steady current, which the loop takes as a fixed frequency offset. The capacitance is split between VDD and VSS at VDDREF's share of VDD, so VDDREF comes up with the supply ramp rather than 40 ns later. The slip is now within 0.16 ps at every corner and mode, and VDDREF sits 17 to 23 mV under VDDR with under 2.5 mV of ripple (select ring bench). The REF path through the replica select gate is then slower, and the trim null moves from code 16 to codes 24 to 26 (R2, with the select trim bench's REF path shaper 20 mV under VDDR). The replica trim delay in the PFD's REF path is therefore fixed at code 8 instead of 16, which puts FB minus the REF path at code 16 back to -1.3, -1.9 and +0.3 ps at tt_25c, ss_125c and ff_m40c.
 - **Injected edge skewed between its rails (R19, open).** With the slip gone, the S1P half period after the injected edge is still 4.8 to 9.4 ps long, while the half period of the S1P and S1N crossing is within 1.9 ps of the free-running one at S1 and at S2, which drives CLK. In a free-running cycle S1N falls 10 to 13 ps before S1P rises, but the mux drives the injected edge's two rails almost together, so the injected S1P rise comes early against its own crossing. out_buf switches at the crossing and does not see it, but the sampler compares S1P alone with S1R, so calibration would set the injected crossing late by about that difference, a step once a reference period. The difference grows as REF_R's high level falls under VDDR, about 0.1 ps a mV (at tt_25c, N = 16: 3.2 ps with REF_R at VDDR, 5.9 ps 17 mV under it, 7.5 ps 34 mV under it). The fix belongs to stage 1 and the shaper, whose injected edge must carry a free-running edge's skew between its rails.
 - **Uneven trim steps.** Steps ran from 0.41 to 1.28 ps because the MOS loads hung on floating switched nodes. The loads are now PMOS gates whose source and drain sit on their own trim bit, in exact 2/4/8/16/32 fin ratios, and the step is 0.84 to 0.93 ps at every corner.
 - **Trim step spread over corners.** The resistor alone spread the step 1.5 to 1 between ss and ff. Resizing the output inverter moved its trip point so that the load stays inverted for a shorter part of the edge at ss, which brings the ratio to 1.07.
@@ -76,5 +76,5 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Count windows off by N (plant).** Around the boundary of two bands, some 32-cycle count windows right after a band change read 16 ring cycles too many or too few (543 against 527 at band 8, 505 against 489 at band 9). The band search then keeps the band whose range only just reaches the target, with VCTRL at 0.08 to 0.10 V, and at one point LOCK never comes. The plant took DIV_OUT from the top active Johnson bit, while the divider drives DIV_OUT from bit 0's slave node like JS0. The RTL picks the Gray counter from where JS0 changes, so with the plant's bit a counter could be read just after its own edge. In Icarus the same counter gives ±1 with DIV_OUT = JS0 and 16 to 32 off with the top bit (`tests/test_ring_count.py`). The plant now takes bit 0 and injects the edge that leaves position 0, and the R8 sweep no longer ends on a band that cannot reach the target.
 - **False loss of lock with the null on a code.** With the injection-on loop at 5 MHz and no noise, the null exactly at TRIM 29 gives a decision at 29 that depends on the side it was reached from, because the loop's tail is still 1.5 fs when the vote starts. The search froze at 28, and the background vote then walked to 30 and dropped LOCK with no drift. The drift is now measured from the pair of codes about the null (`rtl/lemclk_trim_cal.sv`), so TRIM may move one code beyond the pair without a loss of lock. On the logic bench the case now holds LOCK 300 cycles, 0.001 step from the null.
 - **Relock calibrates while the loop still pulls in.** In a relock at the slow corner with the stored TRIM three codes off, the band check walked one band and TRIM was verified while the ring still ran 15 to 18 cycles a reference period, so every decision saw the replica offset. LOCK came after 3.30 µs, 8.7 steps from the null. The band check had counted only 4 cycles after TRACK_EN fell, with VCTRL still on its way to VMID, and a right 32-cycle sum does not show that the loop has settled. The relock now waits 30 cycles before the band check, INJ_EN needs a window in which every REF cycle held N ±1 ring cycles, and a wrong window with injection on sends the sequencer back to a relock. On the logic bench the relock now takes 2.35 µs and ends 0.24 step from the null.
-- **Start-up restarts near a band boundary.** In two points of the R8 sweep (bands narrowed to 20 % overlap, target 1.3 and 1.2 % below the midpoint of bands 8 and 9) the first start-up ends on band 9 and the sequencer then starts a full search again, so LOCK comes after 3.77 µs. INJ_EN had risen with the PFD error still 0.52 ns, because the last injection-off window summed 514, inside the ±2 then allowed, while the phase was still falling 20 ps a cycle. Injection did not capture, the injection-on window was wrong, and with no stored codes the relock was a full search. INJ_EN now needs a window within ±1 (the ring moved less than one cycle against REF), and a wrong injection-on window reruns the injection-off settling on the same codes twice before it relocks. Not yet rerun on the logic bench.
+- **Start-up restarts near a band boundary.** In two points of the R8 sweep (bands narrowed to 20 % overlap, target 1.3 and 1.2 % below the midpoint of bands 8 and 9) the first start-up ends on band 9 and the sequencer then starts a full search again, so LOCK comes after 3.77 µs. INJ_EN had risen with the PFD error still 0.52 ns, because the last injection-off window summed 514, inside the ±2 then allowed, while the phase was still falling 20 ps a cycle. Injection did not capture, the injection-on window was wrong, and with no stored codes the relock was a full search. INJ_EN now needs a window within ±1 (the ring moved less than one cycle against REF), and a wrong injection-on window reruns the injection-off settling on the same codes twice before it relocks. On the logic bench every point of the sweep now locks, in 2.85 µs at points 02 and 03.
 - **Calibration at 1 MHz (open, outside the design range).** With the injection-on loop at 1 MHz, the 40-cycle settling and the 48-cycle waits are about 1.2 time constants, and LOCK drops 257 cycles after it asserted as the background vote walks on. The ICP table must hold the injection-on loop at 2.5 MHz or more.
