@@ -225,6 +225,12 @@ def step_limit(corner):
     return 2e-12 if corner.process == "ff" else 3e-12
 
 
+# The behavioural decks stopped with "timestep too small" at 3 and 2 ps limits at tt_25c, and at
+# 2 ps at ff_m40c, in the CI run of the reworked loop bench, and ran through at 1.33 ps, so they
+# start there. Signoff voids a bench whose output shows an ngspice error, even a retried one.
+BEHAVIOURAL_STEP = 4e-12 / 3
+
+
 def settle_text(folder, start, corner, fit, vth, tmax=None):
     core = behavioural_core(folder, fit, vth)
     title, _, body = deck_text(start, corner.vdd, core="lemclk_core_settle",
@@ -285,7 +291,7 @@ def run_loop(setup, folder, start, name, settle_fit=None, vth=0.25):
     folder = Path(folder)
     vdd = setup.corner.vdd
     stop = timing(start, vdd)["tstop"]
-    tmax = step_limit(setup.corner)
+    tmax = step_limit(setup.corner) if settle_fit is None else BEHAVIOURAL_STEP
     for attempt in range(RUN_ATTEMPTS):
         run_folder = folder if attempt == 0 else folder / f"retry{attempt}"
         if settle_fit is None:

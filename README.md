@@ -1,58 +1,70 @@
 # lemclk
 
-lemclk is a multiplying DLL on the ASAP7 predictive kit that makes the LPDDR write clock (CLK_OUT) and its 90° strobe (DQS_OUT) at 2.5, 3.0 and 4.0 GHz from a 250 MHz reference, at 0.7 V ±5 % from -40 to 125 °C. A four-stage pseudo-differential ring, starved by a PMOS header and banded by switched capacitors, runs N = 10, 12 or 16 cycles, and the mux in its first stage then replaces the ring's Nth edge with the reference edge. A charge-pump loop keeps N ring periods equal to one reference period, and a 5-bit trim in the FB path nulls the static offset between the injected and the free-running edge, which sets the reference spur.
+lemclk is a multiplying DLL on the ASAP7 predictive kit that makes the LPDDR write clock (CLK_OUT) and its 90° strobe (DQS_OUT) at 2.5, 3.0 and 4.0 GHz from a 250 MHz reference, at 0.7 V ±5 % from -40 to 125 °C. A four-stage pseudo-differential ring, starved by a PMOS header and banded by switched capacitors, runs N = 10, 12 or 16 cycles, and the mux in its first stage then replaces the ring's Nth edge with the reference edge. A charge-pump loop keeps N ring periods equal to one reference period. A windowed bang-bang sampler compares the injected edge with a replica's free-running edge, and the control logic steps a 5-bit trim in the FB path until that static offset is gone, which sets the reference spur.
 
-This is the first closed loop: every analog block is hand-written transistors, and the loop locks at the typical corner. The control logic, the noise model and the mismatch bench come later and are listed in `signoff/pending`.
+Every analog block is hand-written transistors. The control logic, lemclk_ctrl, is synthesisable SystemVerilog that starts the ring, searches the band with injection off, trims the sampler (OFS), turns injection on, calibrates TRIM and watches lock (`doc/control_logic.md`). Its own bench closes its loops around the Python model of the loop in Icarus.
 
 ## Block diagram
 
 ```
-REF_IN - refbuf - REF/REFB - ring_stage on VDDR (reshaper) - REF_R/REFB_R --------------+
-                                                                                         |
-        SEL/SELB +--------------------------------------------+                         |
-   +------------>| ring_inject (stage 1, mux REF_R or ring)    |- S1P (injected) --+     |
-   |             | ring_stage x3 (stages 2 to 4)               |                   |     |
-   |             | ring_inject replica, SEL on the ring path   |- S1R (free) ---+  |     |
-   |             | cap_bank on every node <- BAND[3:0]          |                v  v     |
-   |             | header <- VCTRL                              |            bb_sampler -> SAMP_Q
+REF_IN - refbuf - REF/REFB - ring_stage on VDDREF (reshaper) - REF_R/REFB_R -------------+
+                                     VDDREF = VDDR through ref_supply (1 kOhm, 40 pF)     |
+        SEL/SELB +--------------------------------------------+                          |
+   +------------>| ring_inject (stage 1, mux REF_R or ring)    |- S1P (injected) ---+     |
+   |             | ring_stage x3 (stages 2 to 4)               |                    |     |
+   |             | ring_inject replica, SEL on the ring path   |- S1R (free) ---+   |     |
+   |             | cap_bank on every node <- BAND[3:0]          |                v   v     |
+   |             | header <- VCTRL                              |  WIN, OFS -> bb_sampler -> SAMP_Q
    |             +--------------+------------------+------------+
    |                 S2P/S2N    |                  | S4P/S4N
    |                 out_buf -> CLK_OUT            out_buf -> DQS_OUT
    |
 select_logic <- divider (Johnson /10 /12 /16, clocked by S1P) <- MODE[1:0]; JS[7:0], DIV_OUT out
-   | START holds SEL on REF_R
-   | FB - trim_delay(TRIM) -> pfd <- trim_delay(16) <- select_logic replica <- REF_R
+   | START holds SEL on REF_R; INJ_EN low holds SEL on the ring, FB and WIN still pass
+   | FB - trim_delay(TRIM) -> pfd <- trim_delay(8) <- select_logic replica <- REF_R
    |                          | UP/DN
-   |       charge_pump(INJ_EN) -> loop_filter(INJ_EN) -> VCTRL <- header_bias <- TRACK_EN
+   |       charge_pump(INJ_EN, ICP) -> loop_filter(INJ_EN) -> VCTRL <- header_bias <- TRACK_EN
+
+lemclk_ctrl (REF clock; two Gray counters on DIV_OUT): DIV_OUT, JS, SAMP_Q, registers in;
+BAND, TRIM, OFS, ICP, MODE, START, TRACK_EN, INJ_EN, RSTB, LOCK out
 ```
 
-The reference is reshaped by a ring stage on the ring supply before it reaches the mux and the replica FB gate. The mux then chooses between two edges of the same kind, and the PFD's two paths see the same kind of edge at their gates (see `doc/failures.md`).
+The reference is reshaped by a ring stage before it reaches the mux and the replica FB gate, so both see the same kind of edge. That stage now runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. VDDREF sits about 20 mV under VDDR, which makes the replica gate about 3.5 ps slower, so the replica trim in the PFD's REF path is fixed at code 8 rather than 16 (see `doc/failures.md`).
+
+The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 93 to 112 ps ahead of the replaced edge at 4.2 GHz and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim of about ±6 ps.
 
 ## Results
 
-Every figure comes from the CI run (`signoff run signoff/lemclk.toml`) of commit 1099767 on the schematics (kind models, no layout); later commits changed only documents, the plot script, pending reasons and unused imports. Model figures are computed from the measured gain, pump current and filter at each corner. Rows that are not met, or not built yet, are listed in `signoff/pending` with their reason.
+Every figure below comes from the CI run (`signoff run signoff/lemclk.toml` in `.ci/run`, on a clean clone with an empty HOME) of commit f5152d1, on the schematics (kind models, no layout). That run ended SIGNOFF FAIL: at tt_25c the behavioural settling run stopped twice with "timestep too small", the bench printed that ngspice error before its retried figures, and signoff voids a run whose output shows one, so lock_typical and power (met in the first loop) had no value. Three commits followed it: the behavioural decks now start at a 1.33 ps step with up to two retries, the calibration on the model runs at the ICP code that the pump was measured at (in this run the plant's own band search at ss_125c picked a table code two steps lower and the calibration froze at code 15 where the trim curve puts the null at 25), and documents. The whole CI was not rerun after them. Model figures are computed from the gain, pump current and filter measured at each corner, and lock times from lemclk_ctrl running in Icarus around that model. Rows that are not met, or not built yet, are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 15 (GHz) | at most 2.4 | 1.23 | 0.84 | 1.91 | schematic, blocks | met |
-| Highest frequency, band 0 (GHz) | at least 4.2 | 6.65 | 4.75 | 8.94 | schematic, blocks | met |
-| Band overlap (% of a step) | at least 20 | 157 | 60 | 255 | schematic, blocks | met |
-| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.49 | 50.18 | 50.44 | schematic, blocks | met |
-| Strobe spacing error, no mismatch (ps) | at most 5 | 0.17 | 0.05 | 0.10 | schematic, blocks | met |
-| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.57/3.50/3.29 | 2.07/2.06/1.89 | 4.46/4.48/4.23 | model, blocks | met |
-| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.14/3.07/2.86 | 1.24/1.24/1.12 | 6.33/6.36/5.96 | model, blocks | not met at ff_m40c |
-| Phase margin, off/on, worst of N (deg) | at least 55 | 60.9/88.8 | 61.4/89.9 | 61.4/86.6 | model, blocks | met |
-| Lock on transistors, tt_25c | 1 | 1 | | | schematic, loop (settling run and run A) | met |
-| Lock on transistors, every corner | 1 | 1 | 0 | 0 | schematic, loop | not met at ss_125c (run A runs away) and ff_m40c (settling run converges, the sign check misreads it) |
-| Model against transistors (%) | at most 20 | 30.5 (run A), 19.6 (settling run) | 25.9 (settling run; run A lost lock) | 11.7 (run A), 3.0 (settling run) | model and schematic, loop | not met |
-| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | not given | not given | not given | schematic, loop run B | not met (run B does not settle) |
-| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.58 | 1.20 | 2.30 | schematic, loop run B | met at tt_25c, stretch met |
+| Lowest frequency, band 15 (GHz) | at most 2.4 | 1.23 | 0.85 | 1.92 | schematic, blocks | met |
+| Highest frequency, band 0 (GHz) | at least 4.2 | 6.60 | 4.72 | 8.89 | schematic, blocks | met |
+| Band overlap (% of a step) | at least 20 | 148 | 54 | 245 | schematic, blocks | met |
+| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.48 | 50.14 | 50.44 | schematic, blocks | met |
+| Strobe spacing error, no mismatch (ps) | at most 5 | 0.11 | 0.03 | 0.01 | schematic, blocks | met |
+| ICP code, N = 10/12/16 | | 1/1/1 | 3/3/3 | 0/0/0 | committed table, band found | |
+| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.58/3.52/3.38 | 3.77/3.69/3.49 | 3.34/3.32/3.11 | model, blocks | met |
+| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.22/3.15/3.02 | 2.49/2.43/2.27 | 4.65/4.61/4.29 | model, blocks | met |
+| Phase margin, off/on, worst of N (deg) | at least 55 | 60.9/88.8 | 56.7/89.8 | 59.7/87.5 | model, blocks | met |
+| Lock from reset, worst mode (µs) | at most 3 | 2.38 | 2.73 | 2.71 | model, blocks (RTL around the model) | met |
+| Relock after a mode change, worst (µs) | at most 3 | 2.62 | 2.54 | 2.54 | model, blocks (RTL around the model) | met |
+| Lock on transistors, tt_25c | 1 | 0 | | | schematic, loop | not met in this run: the settling run stopped with "timestep too small", and signoff voided the bench's figures at tt_25c |
+| Lock on transistors, every corner | 1 | 0 | 1 | 0 | schematic, loop (settling run, runs B and A) | not met at ff_m40c (runs B and A missed the right count in a cycle) |
+| Model against transistors, TRIM step (%) | at most 20 | 3.7 | 6.4 | 8.0 | model and schematic, loop run A | met at ss_125c and ff_m40c, voided at tt_25c |
+| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | not given | not given | not given | schematic, loop run B | not met: run B's offset drifts 0.98, 0.46 and 0.59 ps over its last 20 cycles, more than the 0.3 ps that the bench allows |
+| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.57 | 1.21 | 2.29 | schematic, loop run B | 1.57 mW at tt_25c, voided with the bench's other figures there |
+| Logic bench: cases, failures, unknown outputs after reset | at least 6, 0, 0 | 56, 0, 0 | | | model, logic (Icarus) | met |
 | Jitter, 10 kHz to 125 MHz | at most 3.5 ps | | | | model | not built |
 | Strobe spacing over mismatch | at most 5 ps | | | | schematic | not built |
-| Lock and relock time | at most 3 µs | | | | model | not built |
-| Logic bench, reset test, flow slack and routing | | | | | logic | not built |
+| Logic flow: slack and routing | | | | | layout | not built |
 
-The plots in `doc/` are generated by `python3 -m lemclk.plots BUILD` from the run folders of a sign-off run: `tuning_curves.png` (ring tuning of every band at each corner, blocks bench) and `lock_transient.png` (PFD error and VCTRL per reference cycle of the settling run and transistor run A, loop bench). Both are schematic results of the same CI run.
+The logic bench also counts three failed checks of one case as listed misses: with the injection-on loop at 1 MHz, outside the range that the ICP table holds, LOCK drops 257 cycles after it asserts (`lemclk/logic.py`, `LISTED_MISSES`).
+
+Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, blocks bench): the SEL window opens 37.6, 48.1 and 29.5 ps after the previous opposite ring edge and 105, 93 and 112 ps ahead of the replaced edge, and closes 51.3, 36.0 and 63.2 ps before the next opposite edge (worst of 2.4 and 4.2 GHz); the sampler's null moves monotonically from -6.4 to +5.8, -8.0 to +7.3 and -5.4 to +4.9 ps over the OFS codes, with -0.05 ps at code 8; the pump gives 504, 747 and 467 µA with injection on at the codes in use.
+
+The plots in `doc/` are generated by `python3 -m lemclk.plots BUILD` from the run folders of a sign-off run: `tuning_curves.png` (ring tuning of every band at each corner, blocks bench) and `lock_transient.png` (PFD error and VCTRL per reference cycle of the settling run and the transistor runs, loop bench). Both PNGs are still those of the first loop's CI run (commit 1099767); they were not regenerated from this run.
 
 ![Ring tuning](doc/tuning_curves.png)
 
@@ -60,14 +72,14 @@ The plots in `doc/` are generated by `python3 -m lemclk.plots BUILD` from the ru
 
 ## Getting started
 
-On a machine with ngspice, the ASAP7 kit under `PDK_ROOT` and `signoff`:
+On a machine with ngspice, the ASAP7 kit under `PDK_ROOT`, Icarus Verilog, Yosys and `signoff`:
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib
+python3 -m pip install numpy scipy pytest matplotlib cocotb
 make all check
 ```
 
-`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` does both steps with an empty HOME.
+`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review` and `make capture` run the other benches and the design-review cases outside CI.
 
 ## Tools
 
@@ -76,20 +88,23 @@ make all check
 | ngspice 45 with OSDI | every simulation, with the kit's BSIM-CMG model |
 | ASAP7 under `PDK_ROOT` | device models (`models/ngspice/7nm_*.pm`, `models/osdi/bsimcmg.osdi`) |
 | signoff | the project's sign-off. Its last line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
+| Icarus Verilog 13 and cocotb 2.1 | the logic bench around the Python model and the reset test |
+| Yosys | a generic synthesis of lemclk_ctrl in the tests (no latch, one driver a net) |
 | Python 3.11, numpy, scipy, pytest, matplotlib | benches, measurements, the loop model and their tests |
 
 ## Benches
 
-`signoff/lemclk.toml` (kind models) includes the locked `signoff/lemclk.limits.toml` and runs two command benches at tt_25c, ss_125c and ff_m40c, both from `lemclk/bench.py`.
+`signoff/lemclk.toml` (kind models) includes the locked `signoff/lemclk.limits.toml` and runs three command benches: blocks and loop at tt_25c, ss_125c and ff_m40c, both from `lemclk/bench.py`, and logic once.
 
 | Bench | Runs | Figures |
 |---|---|---|
-| blocks | ring tuning over 16 bands and three VCTRL points, ring and buffers at 4.0 GHz, pump transfer in both modes, the model | fmin_ghz, fmax_ghz, band_overlap_pct, duty_pct, strobe_error_ps, bandwidth_mhz and phase_margin_deg for both modes |
-| loop | band search and VCTRL at 4.0 GHz on the transistor ring, pump transfer, the settling run (behavioural ring and divider, every other block transistors), transistor run A (10 reference cycles from a VCTRL offset), transistor run B (25 cycles at the calibrated trim) | locked, model_error_pct, spur_dbc, power_mw |
+| blocks | ring tuning over 16 bands at VCTRL 0.1 and 0.5 V, the ring gain at each mode, ring and buffers at 4.0 GHz, pump transfer at the ICP code in use, the model, the SEL window bench, the sampler's OFS sweep, lemclk_ctrl around the model for lock and relock | fmin_ghz, fmax_ghz, band_overlap_pct, duty_pct, strobe_error_ps, bandwidth_mhz and phase_margin_deg for both modes and every N, lock_us, relock_us |
+| loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (22 cycles at the calibrated code, then a six-code TRIM step and 15 cycles) | locked, model_error_pct, spur_dbc, power_mw |
+| logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 56 cases, and the reset test | cases, failures, unknown_outputs |
 
-A transistor settling run of 60 cycles would cost about an hour of CPU a corner, so the loop bench uses the two-run form at every corner. Every run prints its transistors, time steps and CPU seconds. The CPU times recorded in the CI run of this commit are 22 to 23 CPU minutes for blocks (budget 15, over because of the 48-point tuning sweep) and 41 CPU minutes for loop at tt_25c, 40 at ss_125c and 54 at ff_m40c (budget 25, over because run B alone takes 17 to 25). The whole of `.ci/run` took 52 minutes on 8 cores against an aim of 30.
+CPU in the CI run of commit f5152d1 (8 cores, 81 minutes from the start of the tests to the verdict): blocks 848, 781 and 968 CPU s at tt_25c, ss_125c and ff_m40c (ring sweep 363 to 432 s of it); loop 4193, 5075 and 7079 CPU s, with transistor runs B and A alone 2134, 2033 and 2882 s (1014 transistors, about 1360 time steps a reference cycle at tt_25c); logic 127 CPU s. That is about 320 CPU minutes, over the 200 that CI may take, and the loop bench's longest serial chain (secant pair, Newton steps, runs B and A) is about 50 CPU minutes against 30. Both are listed in `signoff/pending` (`cpu_budget`).
 
-`make review` runs the design-review cases R2, R5 and R11 at every corner outside CI; `doc/design_review.rst` holds their results.
+`make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results.
 
 ## Files
 
@@ -98,7 +113,8 @@ A transistor settling run of 60 cycles would cost about an hour of CPU a corner,
 | `circuits/` | one subcircuit a file, and the levels `ring.sp` and `lemclk_core.sp` |
 | `behavioural/` | behavioural ring and divider of the settling run |
 | `benches/` | ngspice decks |
-| `lemclk/` | bench script, measurements, loop model |
-| `tests/` | pytest tests; `tests/cases/` holds inputs the project wrote |
-| `doc/` | design review table, design failures |
+| `rtl/` | lemclk_ctrl and its modules, the generated ICP table, the synthesis script |
+| `lemclk/` | bench scripts, measurements, loop model, plant model, logic bench runner |
+| `tests/` | pytest tests, the Icarus and cocotb benches in `tests/logic/`, planted RTL faults in `tests/faults/`; `tests/cases/` holds inputs the project wrote |
+| `doc/` | control logic, design review table, design failures, plots |
 | `signoff/` | configuration, locked limits, pending list |
