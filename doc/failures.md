@@ -68,7 +68,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Equilibrium missed by the trim curve.** At tt_25c the trim bench's delay for code 28 against code 16 put run B's start about 480 uV (2.9 ps a reference period) off the equilibrium at that code, because the trim step in the loop is larger than on the trim bench. The bench now takes Newton steps on the secant's drift slope with short runs at the chosen code until the start moves less than 40 uV (two runs at tt_25c).
 - **Pump biases still moving after injection comes on.** VBP and VBN start 10 to 26 mV from their settled values and take about eight reference cycles to settle (tt_25c and ss_125c), so the secant runs, which measure the VCTRL drift from the third cycle, see part of the bias transient (open).
 - **Settling deck stopped at a trim load.** The behavioural settling run at tt_25c stopped at 44.7 ns with "timestep too small" at a trim bit node, and two shorter runs with a singular matrix at a trim load's internal drain node (the loads have source and drain on one node). A run that stops this way is now repeated once with two thirds of the step limit.
-- **Retried runs voided the bench (CI run of commit f5152d1).** At tt_25c the 60-cycle behavioural settling run stopped at 36.7 ns (3 ps limit, singular trim-load drain node) and its 2 ps retry at 16.7 ns (the behavioural divider's output bridge). The bench printed each ngspice error before its retry, and signoff voids a run whose output shows one, so every loop figure at tt_25c was lost, lock_typical and power among them. ff_m40c's calibration and settling runs went through only on a 1.33 ps retry. The behavioural decks now start at 1.33 ps, which passed both stopping points in a rerun of the tt_25c deck, and keep up to two retries.
+- **Retried runs voided the bench (CI run of commit f5152d1).** At tt_25c the 60-cycle behavioural settling run stopped at 36.7 ns (3 ps limit, singular trim-load drain node) and its 2 ps retry at 16.7 ns (the behavioural divider's output bridge). The bench printed each ngspice error before its retry, and signoff voids a run whose output shows one, so every loop figure at tt_25c was lost, lock_typical and power among them. ff_m40c's calibration and settling runs went through only on a 1.33 ps retry. The behavioural decks now start at 1.33 ps, at which a rerun of the same tt_25c settling deck ran through all 60 cycles, and keep up to two retries.
 - **Calibration on the model at the wrong pump code.** At ss_125c the plant's own band search, on the tt_25c ring table, ended on a band whose table code is 1, while the pump had been measured at code 3, so the plant's injection-on loop ran at about half the bandwidth and lemclk_ctrl froze TRIM at 15 where the trim curve puts the null at 25. The calibration now writes the measured code into the ICP table for every band of N = 16 before it starts, and gives 24 on the same figures.
 - **Two FB edges ended a whole bench.** A lost window in one transistor run raised an error that stopped every figure of the loop bench. Such a cycle is now reported and counted as a failed lock of that run only.
 - **Lock check misread a converging run (R18).** At ff_m40c the settling run converged from -57 to -2.5 ps with the right count, but the check took the final value from a first-order fit, which lay 0.5 ps beyond the last cycles, and the last corrections then looked like the wrong sign. The check now judges each correction against the error's own settled value, the mean of its last five cycles (or the equilibrium before a TRIM step), calls a run settled only when those cycles also stopped moving, and fails a run whose last cycles move more than its first.
