@@ -189,26 +189,14 @@ def buffer_figures(setup, folder, table):
     return band, vctrl
 
 
-def model_figures(setup, folder, gains, band, vctrl, bands=None):
+def model_figures(setup, folder, gains, band, vctrl, bands):
     """Both loop modes' bandwidth and phase margin for every N, from the measured gain and the
-    pump measured at the ICP code that the committed table gives for the band found.
-
-    bands maps N to the band found at this corner. Without it the bands come from the
-    committed tuning figures of the table generator for this corner.
-    """
+    pump measured at the ICP code that the committed table gives for the band found (bands
+    maps N to it)."""
     folder = Path(folder)
-    if bands is None:
-        figures = icp.load_figures()
-        if setup.corner.name not in figures["corners"]:
-            raise SimulationError(f"no committed ICP figures for corner {setup.corner.name}")
-        rows = figures["corners"][setup.corner.name]["bands"]
-        bands = {n: icp.found_band(rows, n * F_REF) for n in MODES}
-        note = "band from the committed tuning figures of this corner"
-    else:
-        note = "band found at this corner"
     codes = {n: icp.table_code(n, bands[n]) for n in MODES}
     for n in MODES:
-        say(f"icp_code_n{n}", codes[n], f"committed ICP table, N = {n}, band {bands[n]} ({note})")
+        say(f"icp_code_n{n}", codes[n], f"committed ICP table, N = {n}, band {bands[n]} found at this corner")
 
     # one pump transfer per code in use
     records, bypass = {}, None
