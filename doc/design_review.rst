@@ -95,8 +95,11 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        decisions never set or drop it.
      - ``python3 -m lemclk.logic`` (RTL in Icarus around the Python plant, model). A noiseless residual of +0.6 step, frozen with OFS held at 8, holds LOCK for
        1000 cycles with TRIM within one code. A three-code drift of the static offset over 400
-       cycles drops LOCK 1.6 µs after it starts and sets loss_of_lock. Met. The seeded 100 µs run
-       with 1.8 ps rms was not run.
+       cycles drops LOCK 1.6 µs after it starts and sets loss_of_lock. A seeded case with 1.8 ps
+       rms on every decision and a null half way between two codes of a 4 ps trim step (a 2 ps
+       residual either side) holds LOCK for 25000 cycles (100 µs) while the background vote moves
+       TRIM between codes 12 and 13 (case ``r6_noise_seeded``, seed 6, 44 CPU s with the other
+       two R6 cases). Met.
    * - R7
      - Calibration stepped faster than the tracking loop moves the edge the sampler sees.
      - high

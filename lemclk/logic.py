@@ -165,6 +165,8 @@ TRIM_STEP = 0.9e-12
 BENCH_OFFSETS = dict(static_offset_s={10: 2.5e-12, 12: -1.8e-12, 16: 3.4e-12}, trim_step_s=TRIM_STEP,
                      replica_offset_s=1.1e-12, sampler_null_s=-0.4e-12, divider_delay_s=20e-12)
 MODE_SEQUENCE = (0, 1, 2, 1, 0, 2)
+R6_NOISE_STEP = 4e-12
+R6_NOISE_HOLD = 25000   # 100 us
 
 
 def null_at(code, step=TRIM_STEP):
@@ -207,6 +209,14 @@ def bench_cases(r8_points=None, c5_points=8):
                          {"op": "plant", "drift": 0.0, "mark": "drift_end"},
                          {"op": "run", "cycles": 1500, "until": "unlock", "mark": "unlock", "then": 4}]
                       + final_reads(), n=16))
+
+    # R6 with noise: 1.8 ps rms on every decision and a 2 ps residual either side of the
+    # null, which a 4 ps trim step leaves, held for 100 us
+    noisy = dict(frozen, static_offset_s=null_at(12.5, R6_NOISE_STEP), trim_step_s=R6_NOISE_STEP,
+                 noise_rms_s=1.8e-12, seed=6)
+    cases.append(case("r6_noise_seeded", "hold", plant_spec(loops, **noisy),
+                      startup_ops(ctrl=CAL_EN | OFS_OVR) + lock_ops(then=R6_NOISE_HOLD) + final_reads(),
+                      n=16, hold=R6_NOISE_HOLD))
 
     # R7: tracking bandwidth and the null's position
     for on_mhz, code in ((1.0, 17.5), (2.5, 24.4), (5.0, 29.0)):

@@ -61,7 +61,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **PFD held DN for the first reference period.** With the registered window decode of the select logic, an FB edge passed just after START fell, while the replica select gate passes REF only from its second edge, so DN stayed on until the next reference edge. With INJ_EN raised in that period the big leg drove VCTRL up 75 mV, and with it low the R1 drop slowed the ring by about 10 %. The loop deck now gives one arming REF pulse under START, so the replica passes the first edge and the PFD is reset there, and RSTB rises under START before that pulse, so that the divider counts from it and no window opens while it is held in reset. START falls 130 ps after the reference edge instead of 50 ps, once the injected edge is through stage 1.
 - **Behavioural ring 10 % slow in the loop.** The behavioural ring's tuning was fitted on its own, but in the loop it carries the transistor loads of the select gate, sampler, buffers and wires. It is now scaled in the settling deck itself, with those loads, to the transistor ring's own tuning line in the loop, which the secant runs give from the middle of each reference period.
 - **Step limit.** A 5 ps maximum step stops the loop deck at the first reference edge ("timestep too small"). 3 ps runs through and agrees with 2 ps within 0.5 ps on the PFD error, at two thirds of the CPU.
-- **Cheaper steps tried (R17).** The transistor deck takes about 1360 steps a reference cycle at the 3 ps limit, 1.1 million device-steps, with 4.1 Newton iterations a step. A 4 or 5 ps limit still stops with "timestep too small" (node ref_in) within 2 ns, with Sparse or KLU, trapezoidal or Gear, and with 2 fF on the reference input. reltol = 2e-3 and device bypass gave no saving, and KLU about 5 % but a singular matrix at a trim load's internal node in the behavioural deck, so the deck keeps Sparse 1.3, trapezoidal and 3 ps. The saving comes from the runs instead: one reference cycle of preamble, a six-run ring search, five-cycle secant runs, and runs B and A as one run.
+- **Cheaper steps tried (R17).** The transistor deck takes about 1360 steps a reference cycle at the 3 ps limit, 1.1 million device-steps, with 4.1 Newton iterations a step. A 4 or 5 ps limit still stops with "timestep too small" (node ref_in) within 2 ns, with Sparse or KLU, trapezoidal or Gear, and with 2 fF on the reference input. reltol = 2e-3 and device bypass gave no saving, and KLU about 5 % but a singular matrix at a trim load's internal node in the behavioural deck, so the deck keeps Sparse 1.3, trapezoidal and 3 ps. The saving comes from the runs instead: one reference cycle of preamble, a six-run ring search, five-cycle secant runs, and runs B and A as one run. Tried again later on the loop deck of the reworked bench, 5-cycle runs: 10 fF on REF_IN, a 1 ns supply ramp, no arming pulse, no rshunt, a 0.1 ps print step, delmin = 1e-16, and Gear at 5 and 6 ps at tt_25c, and 2.5 and 3 ps at ff_m40c. Every one stopped with "timestep too small" at ref_in between 0.1 and 1.8 ns, so tt_25c and ss_125c stay at 3 ps and ff_m40c at 2 ps.
 - **Settling run calibration biased by an idle PFD (R16).** The behavioural ring's free run had no reference edge, and the PFD could power up with DN set, so the pump drove VCTRL up by about 7 mV during the measured window and the scaled speed was about 1 % off. With the new select logic the divider's reset also passes an FB edge, so a free run cannot keep the PFD idle at all. The calibration is now a short run of the settling deck with injection off: the PFD acts only at the reference edges, and the ring's frequency is taken in the middle of each reference period, where UP and DN are checked low, against the mean VCTRL there.
 - **Settling run stuck at its first window.** Started 20 ps slow, the behavioural ring met its first window with REF_R about 90 ps ahead, because its first period after START is about 15 ps long. Stage 1's low half was then cut to 57 ps, too short to reach S4N through the three behavioural stages, so CK never rose and the window never closed. The settling run now starts 20 ps fast.
 - **Run A outside the injection window at ss_125c (R14).** Run A started from the VCTRL that puts the ring bench on 4.0 GHz. In the loop the ring carries more load and the paths add their own skew, so the first PFD error was 55 ps (REF_R early) at ss_125c, beyond the window's opening margin then, and the error ran away to a cycle slip (55 to 271 ps in nine cycles). At tt_25c the ring bench's VCTRL is still about 4 mV (24 ps a reference period) from the loop's equilibrium. Runs A and B are now one run that starts at the equilibrium for its code, found by a secant on the VCTRL drift of two short runs at code 16 and Newton steps at the code, and the select logic opens the window well ahead (R12).
@@ -71,6 +71,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Retried runs voided the bench (CI run of commit f5152d1).** At tt_25c the 60-cycle behavioural settling run stopped at 36.7 ns (3 ps limit, singular trim-load drain node) and its 2 ps retry at 16.7 ns (the behavioural divider's output bridge). The bench printed each ngspice error before its retry, and signoff voids a run whose output shows one, so every loop figure at tt_25c was lost, lock_typical and power among them. ff_m40c's calibration and settling runs went through only on a 1.33 ps retry. The behavioural decks now start at 1.33 ps, at which a rerun of the same tt_25c settling deck ran through all 60 cycles, and keep up to two retries.
 - **Calibration on the model at the wrong pump code.** At ss_125c the plant's own band search, on the tt_25c ring table, ended on a band whose table code is 1, while the pump had been measured at code 3, so the plant's injection-on loop ran at about half the bandwidth and lemclk_ctrl froze TRIM at 15 where the trim curve puts the null at 25. The calibration now writes the measured code into the ICP table for every band of N = 16 before it starts, and gives 24 on the same figures.
 - **Two FB edges ended a whole bench.** A lost window in one transistor run raised an error that stopped every figure of the loop bench. Such a cycle is now reported and counted as a failed lock of that run only.
+- **S1P stalled at its mid level in the first injected cycle (ff_m40c).** In the CI run of commit f5152d1 the combined run B and A counted 18 S1P rises in its second cycle. The run starts from START with a -15 ps error, REF_R arrived 24 ps after the ring's own edge, and SEL closed while the injected edge was half way up, so S1P sat at 0.24 V for 18 ps and crossed the mid level three times. The divider and CLK_OUT saw one edge (FB and the error stayed right). This is the bench's start-up, before the biases settle, so the transistor runs now judge the count from their third cycle on, as every other figure of those runs. A late REF_R at the window's close is still a capture case (capture_ss).
 - **Lock check misread a converging run (R18).** At ff_m40c the settling run converged from -57 to -2.5 ps with the right count, but the check took the final value from a first-order fit, which lay 0.5 ps beyond the last cycles, and the last corrections then looked like the wrong sign. The check now judges each correction against the error's own settled value, the mean of its last five cycles (or the equilibrium before a TRIM step), calls a run settled only when those cycles also stopped moving, and fails a run whose last cycles move more than its first.
 
 ## Control logic (logic bench)
