@@ -2,11 +2,14 @@
 .subckt charge_pump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS
 * icp_off and icp_on are the currents of ICP code 1 at tt_25c; the codes step by about sqrt(2)
 .param icp_off=10u icp_on=500u
-.param rcode0=59k rcode1=105k rcode2=61k rcode3=22k
+.param rcode0=19.667k rcode1=35k rcode2=20.333k rcode3=7.3333k
+.param rlow0=16.857k rlow1=30k rzero0=29.5k
 
-* bias diode, a copy of the unit leg with its switch held on, so every leg mirrors it at any current
-Nmbias VBN VBN NBS VSS nmos_slvt l=20n nfin=2
-Nmbsw NBS VDD VSS VSS nmos_lvt l=20n nfin=2
+* bias diode, three copies of the unit leg with their switches held on, so every leg mirrors it
+* at any current. Three units of current cut VBN's time constant on its 0.6 pF threefold, to
+* 1.0 to 2.1 ns at codes 2 and 3.
+Nmbias VBN VBN NBS VSS nmos_slvt l=20n nfin=6
+Nmbsw NBS VDD VSS VSS nmos_lvt l=20n nfin=6
 
 * ICP code, thermometer decoded onto the bias resistors
 * Each code adds one branch, so that every step can be set on its own. A higher code raises the
@@ -23,16 +26,35 @@ Nmandn1 T3B ICP0 ANDM VSS nmos_rvt l=20n nfin=1
 Nmandn2 ANDM ICP1 VSS VSS nmos_rvt l=20n nfin=1
 
 Rbias0 VDD VBN {rcode0*rscale}
-Nmsw1 RB1 T1B VDD VDD pmos_lvt l=20n nfin=2  $ a few kohm, small against its resistor
+Nmsw1 RB1 T1B VDD VDD pmos_lvt l=20n nfin=6  $ three unit switches, each a few kohm against its resistor
 Rbias1 RB1 VBN {rcode1*rscale}
-Nmsw2 RB2 ICP1B VDD VDD pmos_lvt l=20n nfin=2
+Nmsw2 RB2 ICP1B VDD VDD pmos_lvt l=20n nfin=6
 Rbias2 RB2 VBN {rcode2*rscale}
-Nmsw3 RB3 T3B VDD VDD pmos_lvt l=20n nfin=2
+Nmsw3 RB3 T3B VDD VDD pmos_lvt l=20n nfin=6
 Rbias3 RB3 VBN {rcode3*rscale}
 
-* Each bias cap is split between the rails near the bias point's share of VDD, so that VBN and
-* VBP start close to it on a fast supply ramp. With Cbp on VDD alone, VBP started at the rail
-* and the amplifier's 2 uA took about 80 ns to pull it down.
+* more copies of the bias network for the low codes
+* Codes 0 and 1 run the least current, so VBN would still take about 3 ns a time constant at
+* ss_125c. Each copy holds its own node at VBN and joins it through a pass switch, which then
+* carries no DC current. At the other codes its diode switch is open and it draws nothing.
+* codes 0 and 1, 3.5 units
+Nmbiasl VBL VBL NBL VSS nmos_slvt l=20n nfin=7
+Nmbswl NBL ICP1B VSS VSS nmos_lvt l=20n nfin=7
+Rbiasl0 VDD VBL {rlow0*rscale}
+Nmswl1 RL1 T1B VDD VDD pmos_lvt l=20n nfin=7
+Rbiasl1 RL1 VBL {rlow1*rscale}
+Nmpassl VBL ICP1B VBN VSS nmos_lvt l=20n nfin=16  $ well under the copy's 1/gm; 4 slvt fins left codes 0 and 1 15 % slower
+* code 0, 2 units
+Nmbiasz VBZ VBZ NBZ VSS nmos_slvt l=20n nfin=4
+Nmbswz NBZ T1B VSS VSS nmos_lvt l=20n nfin=4
+Rbiasz0 VDD VBZ {rzero0*rscale}
+Nmpassz VBZ T1B VBN VSS nmos_lvt l=20n nfin=16
+
+* Each bias cap is split between the rails, so that VBN and VBP start near their bias points on
+* a fast supply ramp. VBN starts at half of VDD, within 0.11 of VDD of every code's bias point.
+* VBP starts at a third of VDD, under every code's bias point, because the amplifier pulls VBP up
+* fast but down only with the input current that VCTRL sets (with Cbp on VDD alone, VBP started
+* at the rail and took about 80 ns to come down).
 Cbn VBN VSS {0.3p*cscale}  $ holds VBN against sink drain kicks
 Cbnd VBN VDD {0.3p*cscale}
 
@@ -52,8 +74,8 @@ Nmampr NAMP VR VSS VSS nmos_slvt l=200n nfin=10
 Nmampc VBP VCTRL VSS VSS nmos_slvt l=200n nfin=10
 Nmldd NAMP NAMP VDD VDD pmos_lvt l=200n nfin=80
 Nmldo VBP NAMP VDD VDD pmos_lvt l=200n nfin=80
-Cbp VBP VDD {0.27p*cscale}  $ dominant pole of the replica loop, with Cbps
-Cbps VBP VSS {0.33p*cscale}
+Cbp VBP VDD {0.21p*cscale}  $ dominant pole of the replica loop, with Cbps
+Cbps VBP VSS {0.39p*cscale}
 
 * unit legs, switched at the rail so that an idle big leg keeps its switch charge off VCTRL
 Nmupsw NSK UP VSS VSS nmos_lvt l=20n nfin=2
@@ -93,6 +115,11 @@ Cw_T3B T3B VSS {cwire}
 Cw_RB1 RB1 VSS {cwire}
 Cw_RB2 RB2 VSS {cwire}
 Cw_RB3 RB3 VSS {cwire}
+Cw_VBL VBL VSS {cwire}
+Cw_NBL NBL VSS {cwire}
+Cw_RL1 RL1 VSS {cwire}
+Cw_VBZ VBZ VSS {cwire}
+Cw_NBZ NBZ VSS {cwire}
 Cw_NRS NRS VSS {cwire}
 Cw_VR VR VSS {cwire}
 Cw_PRS PRS VSS {cwire}

@@ -44,6 +44,8 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Code 3 out of headroom at ss_125c (open).** Code 3 carries about 2.2 times the first pump's current. The switches were doubled for it, but at ss_125c the source still leaves the amplifier's range near VCTRL 0.5 V, and up and down split by 22 % (injection off) and 26 % (on) there. At tt_25c code 3 splits by 6.8 and 9.7 %. At VCTRL 0.3 V they agree within 4 % everywhere.
 - **Pump bias slow again.** With 1-fin 200 nm inputs the replica amplifier carried too little current to move VBP to the operating point of the end codes within the 12 ns that the bench and the loop deck allow after the supply ramp. At ss_125c the code-3 null was -13.2 ps and its transfer gain 13 % under the static current. Inputs of 10 fins with 80-fin loads keep the same ratio and bring the code-3 null to -0.7 ps and its gain within 5 % of the static current (739 against 777 µA). Code 0 at ss_125c still reads 19 % over its static current in the bench.
 - **Idle big-leg leakage (open).** The doubled rvt switches of the idle 49-unit leg leak twice as much, and at ss_125c the injection-off null is 35, 27, 19 and 10 ps at codes 0 to 3 (8.6 ps with the first pump). The table uses code 3 at ss_125c, but injection is enabled from that offset, which takes part of the window's lead (R12).
+- **Pump bias settling for 10 to 55 ns after the supply ramp.** VBN came from one 2-fin diode carrying the code's current (6 to 34 µA) against its 0.6 pF, a time constant of 4.5 ns at code 1, tt_25c, and about 9 ns at code 0, ss_125c, and VBP follows VBN through the replica. From its start at half of VDD, VBN took 25 ns to come within 0.2 mV at code 1, tt_25c, and 54 ns at code 0, ss_125c (pump start bench), so the pump's null drifted through the first 10 to 25 reference cycles of every transistor run. It also biased the pump bench, which measures 8 to 16 ns after the ramp: at code 0, ss_125c the transfer gain read 20 % over the static current. The bias network now has three unit copies at every code, 3.5 more at codes 0 and 1, and 2 more at code 0, so VBN stays where it was (within 0.2 mV) with the same capacitance, and the drain kicks on it are unchanged. Each extra copy holds its own node at VBN and joins it through a pass switch that carries no DC current. VBP's capacitors now start it at a third of VDD, under every code's bias point, because the amplifier pulls VBP down slowly. Both nodes now settle within 0.2 mV in 2.5 to 7.8 ns at every code and corner except code 3 at ss_125c (below), and the bias draws 15 to 56 µW more. The transfer gains now come within 1.1 % of the static currents at tt_25c and ss_125c and within 3.3 % at ff_m40c, where they were up to 20 % over (at code 0, ss_125c, 5.81 µA against 5.82 µA static, and the old pump measured 40 ns later gives 5.84 µA).
+- **Code 3 bias slow at ss_125c (open).** At code 3, ss_125c, VBN still needs 9.5 ns and VBP 12.3 ns to settle within 0.2 mV. VBN starts 73 mV below its bias point there, its time constant is still 1.6 ns, and VBP moves about five times as much as VBN. About five units at code 3 would fix it, at about 50 µW more at ff_m40c.
 
 ## Sampler and output buffer
 
