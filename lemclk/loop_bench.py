@@ -21,12 +21,16 @@ DRIFT_LIMIT_PS = 0.3
 # transistor runs, in reference cycles after injection comes on
 BIAS_CYCLES = 2          # left to the biases before anything is measured
 SHORT_CYCLES = 5         # secant runs: BIAS_CYCLES, then the VCTRL drift
-B_CYCLES = 22            # run B: spur, power and drift over the last 20
-STEP_CYCLES = 15         # run A: the response to the TRIM step
+WINDOW_CYCLES = 20       # run B: spur, power and drift over its last 20 cycles
+B_SETTLE_CYCLES = 5      # run B: left to the start-up before the window
+B_CYCLES = B_SETTLE_CYCLES + WINDOW_CYCLES
+A_SETTLE_CYCLES = 5      # run A: cycles before the TRIM step
+STEP_CYCLES = 15         # run A: the TRIM step; at 12 a loop gain halved stays under 20 % of model error
 STEP_CODES = 6
 SECANT_PS = 3.0          # the secant's two starts, this far either side of the ring bench's guess
 REFINE_RUNS = 2          # Newton steps at the calibrated code, the second only when the first moved far
-EQUILIBRIUM_V = 40e-6    # half the VCTRL error that keeps run B's offset drift under 0.3 ps
+EQUILIBRIUM_V = 40e-6    # start error of run B that leaves 0.1 ps of drift in its window
+NEWTON_ERROR = 0.1       # a Newton step's own error, as a share of the step (5 % at tt_25c)
 
 # settling run
 # The start is a fast ring (FB early). The behavioural ring's first period after START is
@@ -42,7 +46,7 @@ DECISION_MARGIN_PS = 1.5
 
 
 def jobs():
-    return max(1, int(os.environ.get("LEMCLK_LOOP_JOBS", 2)))
+    return max(1, int(os.environ.get("LEMCLK_LOOP_JOBS", 3)))
 
 
 def quiet(function, *args, **kwargs):
@@ -305,8 +309,10 @@ def loop_bench(setup, folder):
               f"code {trim_code(static, trim)}")
 
         # Newton steps at the code, on the drift slope of the pair
+        # Run A starts after the first Newton step, run B after the last.
         vctrl_b = equilibrium["vctrl"] - shift[code_b] * volts_per_second
-        settle_job = None
+        step_to = step_target(code_b, static)
+        settle_job = a_job = None
         for index in range(REFINE_RUNS):
             start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=SHORT_CYCLES)
             job = pool.submit(short_run, setup, folder / f"refine{index}", start, f"refine run {index}")
@@ -319,20 +325,23 @@ def loop_bench(setup, folder):
             vctrl_b += correction
             print(f"# refine run {index} at code {code_b}: drift {row['drift'] * 1e6:+.2f} uV a cycle, "
                   f"VCTRL moved {correction * 1e6:+.1f} uV")
-            if abs(correction) < EQUILIBRIUM_V:
+            if a_job is None:
+                run_a_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=A_SETTLE_CYCLES + STEP_CYCLES,
+                                         trim_after=step_to, step_cycle=A_SETTLE_CYCLES)
+                a_job = pool.submit(loop.run_loop, setup, folder / "run_a", run_a_start, "transistor run A")
+            if NEWTON_ERROR * abs(correction) < EQUILIBRIUM_V:
                 break
         slope, offset = loop.tuning_line([row["run"] for row in rows])
         kv = abs(slope)
         volts_per_second = f_out ** 2 / (N * kv)
         vctrl_free = (f_out - offset) / slope
 
-        step_to = step_target(code_b, static)
-        main_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES + STEP_CYCLES,
-                                trim_after=step_to, step_cycle=B_CYCLES)
-        main_job = pool.submit(loop.run_loop, setup, folder / "run_ab", main_start, "transistor runs B and A")
+        run_b_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES)
+        b_job = pool.submit(loop.run_loop, setup, folder / "run_b", run_b_start, "transistor run B")
         params_off = replace(params_off, Kv_hz_per_v=kv)
         params_on = replace(params_on, Kv_hz_per_v=kv)
-        main = outcome(main_job)
+        run_a = outcome(a_job)
+        run_b = outcome(b_job)
         settled = outcome(settle_job)
 
     print(pump_text, end="")
@@ -345,8 +354,9 @@ def loop_bench(setup, folder):
         log_run(f"behavioural ring calibration, {loop.CALIBRATION_CYCLES} cycles injection off",
                 fit["calibration_cpu_s"])
         log_run(settle.name, settle.cpu_s, settle.steps, settle.devices)
-    if main is not None:
-        log_run(main.name, main.cpu_s, main.steps, main.devices)
+    for run in (run_a, run_b):
+        if run is not None:
+            log_run(run.name, run.cpu_s, run.steps, run.devices)
     for row in rows:
         print(f"# {row['run'].name}: start {row['vctrl0']:.6f} V, drift {row['drift'] * 1e6:+.2f} uV a cycle, "
               f"error {row['error'] * 1e12:+.2f} ps, offset {row['offset'] * 1e12:+.2f} ps")
@@ -357,14 +367,18 @@ def loop_bench(setup, folder):
     say("static_offset_ps", static * 1e12,
         "schematic, injected minus free-running edge at the equilibrium, code 16, secant runs")
     say("trim_code", code_b, "model, lemclk_ctrl's TRIM calibration on the plant from this corner's offset")
+    say("vctrl_start_a_v", run_a_start.vctrl, "equilibrium at code 16 moved by the trim delay of the code, "
+        "after one Newton step")
     say("vctrl_start_b_v", vctrl_b, "equilibrium at code 16 moved by the trim delay of the code, then refined")
 
     settle_locked = settled is not None and report_settle(*settled, settle_start, transfer_on)
-    main_locked = main is not None and report_main(main, code_b, step_to, params_on, calibrated)
-    say("locked", int(settle_locked and main_locked), "settling run and transistor runs B and A together")
+    b_locked = run_b is not None and report_b(run_b, code_b, calibrated)
+    a_locked = run_a is not None and report_a(run_a, code_b, step_to, params_on)
+    say("locked", int(settle_locked and b_locked and a_locked), "settling run and transistor runs B and A together")
 
     # sampler decisions over every transistor cycle after the biases settle
-    runs = [(row["run"], BIAS_CYCLES) for row in rows] + ([(main, BIAS_CYCLES)] if main is not None else [])
+    runs = [(row["run"], BIAS_CYCLES) for row in rows] + [(run, BIAS_CYCLES) for run in (run_a, run_b)
+                                                            if run is not None]
     wrong, late, early = decisions_check(runs)
     say("sampler_wrong_decisions", wrong,
         f"transistor runs, SAMP_Q against the edge offset beyond {DECISION_MARGIN_PS} ps "
@@ -396,46 +410,59 @@ def report_settle(fit, settle, settle_start, transfer_on):
     return settle_verdict.locked
 
 
-def report_main(main, code_b, step_to, params_on, calibrated=True):
-    # run B: equilibrium, then spur and power over its last 20 cycles
-    print_cycles(main, 0, B_CYCLES)
-    b_first = B_CYCLES - 20
+def right_count(run, label):
+    """Every cycle from BIAS_CYCLES on counts N ring edges. The first cycles carry the start-up
+    from START, where at ff_m40c S1P once stalled at its mid level and crossed it three times."""
+    right = bool(np.all(np.array(run.counts[BIAS_CYCLES:]) == N))
+    say(f"{label}_right_count", int(right), f"transistor {label.replace('_', ' ')}, every cycle from {BIAS_CYCLES} on")
+    return right
+
+
+def report_b(run_b, code_b, calibrated=True):
+    """Run B: at the calibrated code from its equilibrium; spur, power and drift over its window."""
+    print_cycles(run_b, 0, B_CYCLES)
+    b_first = B_CYCLES - WINDOW_CYCLES
     try:
-        follows, lead, spread = injection_check(main, BIAS_CYCLES, B_CYCLES)
+        follows, lead, spread = injection_check(run_b, BIAS_CYCLES, B_CYCLES)
         say("injection_follows_ref", int(follows),
             "transistor run B, SEL leads REF_R and S1P keeps its delay after REF_R")
         say("sel_lead_ps", lead * 1e12, "transistor run B, least lead of SEL's rise on the REF_R edge")
         say("inject_delay_spread_ps", spread * 1e12, "transistor run B, spread of S1P after REF_R")
     except SimulationError as error:
         print(f"# injection check not made: {error}")
-    say("vddr_drift_mv", float(np.ptp(main.extra["vddr"][b_first:B_CYCLES])) * 1e3,
-        "transistor run B, VDDR cycle mean over the last 20 cycles before the step")
+    say("vddr_drift_mv", float(np.ptp(run_b.extra["vddr"][b_first:B_CYCLES])) * 1e3,
+        f"transistor run B, VDDR cycle mean over its last {WINDOW_CYCLES} cycles")
     for node in loop.BIAS_NODES:
-        if node in main.extra:
-            say(f"{node}_drift_mv", float(np.ptp(main.extra[node][b_first:B_CYCLES])) * 1e3,
-                f"transistor run B, pump bias {node.upper()} over the last 20 cycles before the step")
-    vctrl_drift = float(main.vctrl[B_CYCLES - 1] - main.vctrl[b_first])
-    say("vctrl_drift_uv", vctrl_drift * 1e6, "transistor run B, VCTRL over the last 20 cycles before the step")
-    drift = float(np.ptp(main.offsets[b_first:B_CYCLES])) * 1e12
-    say("run_b_offset_drift_ps", drift, "transistor run B, injected minus free-running edge, last 20 cycles")
-    say("run_b_offset_ps", float(np.mean(main.offsets[b_first:B_CYCLES])) * 1e12,
-        "transistor run B, mean of the last 20 cycles")
-    if calibrated and np.isfinite(drift) and drift <= DRIFT_LIMIT_PS and np.isfinite(main.spur_dbc):
-        say("spur_dbc", main.spur_dbc, f"transistor run B at code {code_b}, CLK_OUT edges, last 20 reference cycles")
+        if node in run_b.extra:
+            say(f"{node}_drift_mv", float(np.ptp(run_b.extra[node][b_first:B_CYCLES])) * 1e3,
+                f"transistor run B, pump bias {node.upper()} over its last {WINDOW_CYCLES} cycles")
+    vctrl_drift = float(run_b.vctrl[B_CYCLES - 1] - run_b.vctrl[b_first])
+    say("vctrl_drift_uv", vctrl_drift * 1e6, f"transistor run B, VCTRL over its last {WINDOW_CYCLES} cycles")
+    drift = float(np.ptp(run_b.offsets[b_first:B_CYCLES])) * 1e12
+    say("run_b_offset_drift_ps", drift,
+        f"transistor run B, injected minus free-running edge, last {WINDOW_CYCLES} cycles")
+    say("run_b_offset_ps", float(np.mean(run_b.offsets[b_first:B_CYCLES])) * 1e12,
+        f"transistor run B, mean of the last {WINDOW_CYCLES} cycles")
+    if calibrated and np.isfinite(drift) and drift <= DRIFT_LIMIT_PS and np.isfinite(run_b.spur_dbc):
+        say("spur_dbc", run_b.spur_dbc,
+            f"transistor run B at code {code_b}, CLK_OUT edges, last {WINDOW_CYCLES} reference cycles")
     else:
-        print(f"# spur_dbc not given: run B's edge offset moved {drift:.2f} ps over its last 20 cycles "
-              f"(limit {DRIFT_LIMIT_PS} ps), CLK_OUT gave no spur, or the calibration on the model failed")
-    say("power_mw", main.power_w * 1e3, "transistor run B, VDD supply over the last 20 reference cycles")
+        print(f"# spur_dbc not given: run B's edge offset moved {drift:.2f} ps over its last {WINDOW_CYCLES} "
+              f"cycles (limit {DRIFT_LIMIT_PS} ps), CLK_OUT gave no spur, or the calibration on the model failed")
+    say("power_mw", run_b.power_w * 1e3,
+        f"transistor run B, VDD supply over the last {WINDOW_CYCLES} reference cycles")
+    return right_count(run_b, "run_b")
 
-    # run A: the TRIM step
-    before = float(np.mean(main.errors[B_CYCLES - 5:B_CYCLES]))
-    measured = main.errors[B_CYCLES:] - before
-    print(f"# transistor run A: TRIM {code_b} to {step_to} before cycle {B_CYCLES}")
-    print_cycles(main, B_CYCLES, B_CYCLES + STEP_CYCLES)
-    a_verdict = loop.lock_verdict(main, N, settled_needed=False, reference=before, first=B_CYCLES)
-    counts_right = bool(np.all(np.array(main.counts) == N))
-    say("run_a_right_count", int(counts_right), "transistor runs B and A, every cycle")
-    say("run_a_correction_sign", int(a_verdict.correction_sign_ok), "transistor run A, after the TRIM step")
+
+def report_a(run_a, code_b, step_to, params_on):
+    """Run A: the TRIM step from the equilibrium, against the model."""
+    before = float(np.mean(run_a.errors[A_SETTLE_CYCLES - 3:A_SETTLE_CYCLES]))
+    measured = run_a.errors[A_SETTLE_CYCLES:] - before
+    print(f"# transistor run A: TRIM {code_b} to {step_to} before cycle {A_SETTLE_CYCLES}")
+    print_cycles(run_a, 0, A_SETTLE_CYCLES + STEP_CYCLES)
+    verdict = loop.lock_verdict(run_a, N, settled_needed=False, reference=before, first=A_SETTLE_CYCLES)
+    counts_right = right_count(run_a, "run_a")
+    say("run_a_correction_sign", int(verdict.correction_sign_ok), "transistor run A, after the TRIM step")
     try:
         say("model_error_pct", model_error(params_on, measured),
             f"model (injection on, loop Kv, measured pump) against transistor run A's TRIM step, "
@@ -443,7 +470,7 @@ def report_main(main, code_b, step_to, params_on, calibrated=True):
     except ValueError as error:
         print(f"# model_error_pct not given: {error}")
     say("model_gain", model.injection_gain(params_on), "model, injection-on gain g per reference cycle")
-    return counts_right and a_verdict.correction_sign_ok
+    return counts_right and verdict.correction_sign_ok
 
 
 def settle_full(setup, folder):
