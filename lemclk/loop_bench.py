@@ -22,9 +22,8 @@ DRIFT_LIMIT_PS = 0.3
 BIAS_CYCLES = 2          # left to the biases before anything is measured
 SHORT_CYCLES = 5         # secant runs: BIAS_CYCLES, then the VCTRL drift
 WINDOW_CYCLES = 20       # run B: spur, power and drift over its last 20 cycles
-B_SETTLE_CYCLES = 5      # run B: left to the start-up before the window
+B_SETTLE_CYCLES = 8      # run B: left to the start-up before the window
 B_CYCLES = B_SETTLE_CYCLES + WINDOW_CYCLES
-A_SETTLE_CYCLES = 5      # run A: cycles before the TRIM step
 STEP_CYCLES = 15         # run A: the TRIM step; at 12 a loop gain halved stays under 20 % of model error
 STEP_CODES = 6
 SECANT_PS = 3.0          # the secant's two starts, this far either side of the ring bench's guess
@@ -309,10 +308,9 @@ def loop_bench(setup, folder):
               f"code {trim_code(static, trim)}")
 
         # Newton steps at the code, on the drift slope of the pair
-        # Run A starts after the first Newton step, run B after the last.
         vctrl_b = equilibrium["vctrl"] - shift[code_b] * volts_per_second
         step_to = step_target(code_b, static)
-        settle_job = a_job = None
+        settle_job = None
         for index in range(REFINE_RUNS):
             start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=SHORT_CYCLES)
             job = pool.submit(short_run, setup, folder / f"refine{index}", start, f"refine run {index}")
@@ -325,10 +323,6 @@ def loop_bench(setup, folder):
             vctrl_b += correction
             print(f"# refine run {index} at code {code_b}: drift {row['drift'] * 1e6:+.2f} uV a cycle, "
                   f"VCTRL moved {correction * 1e6:+.1f} uV")
-            if a_job is None:
-                run_a_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=A_SETTLE_CYCLES + STEP_CYCLES,
-                                         trim_after=step_to, step_cycle=A_SETTLE_CYCLES)
-                a_job = pool.submit(loop.run_loop, setup, folder / "run_a", run_a_start, "transistor run A")
             if NEWTON_ERROR * abs(correction) < EQUILIBRIUM_V:
                 break
         slope, offset = loop.tuning_line([row["run"] for row in rows])
@@ -336,12 +330,15 @@ def loop_bench(setup, folder):
         volts_per_second = f_out ** 2 / (N * kv)
         vctrl_free = (f_out - offset) / slope
 
-        run_b_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES)
-        b_job = pool.submit(loop.run_loop, setup, folder / "run_b", run_b_start, "transistor run B")
+        # Runs B and A are one run: B's window at the calibrated code, then the TRIM step.
+        # Run A on its own, stepped five cycles after its start, gave 32 % of model error at
+        # tt_25c, because VDDR and the error still settle over the first 15 cycles.
+        main_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES + STEP_CYCLES,
+                                trim_after=step_to, step_cycle=B_CYCLES)
+        main_job = pool.submit(loop.run_loop, setup, folder / "run_ab", main_start, "transistor runs B and A")
         params_off = replace(params_off, Kv_hz_per_v=kv)
         params_on = replace(params_on, Kv_hz_per_v=kv)
-        run_a = outcome(a_job)
-        run_b = outcome(b_job)
+        main = outcome(main_job)
         settled = outcome(settle_job)
 
     print(pump_text, end="")
@@ -354,9 +351,8 @@ def loop_bench(setup, folder):
         log_run(f"behavioural ring calibration, {loop.CALIBRATION_CYCLES} cycles injection off",
                 fit["calibration_cpu_s"])
         log_run(settle.name, settle.cpu_s, settle.steps, settle.devices)
-    for run in (run_a, run_b):
-        if run is not None:
-            log_run(run.name, run.cpu_s, run.steps, run.devices)
+    if main is not None:
+        log_run(main.name, main.cpu_s, main.steps, main.devices)
     for row in rows:
         print(f"# {row['run'].name}: start {row['vctrl0']:.6f} V, drift {row['drift'] * 1e6:+.2f} uV a cycle, "
               f"error {row['error'] * 1e12:+.2f} ps, offset {row['offset'] * 1e12:+.2f} ps")
@@ -367,18 +363,15 @@ def loop_bench(setup, folder):
     say("static_offset_ps", static * 1e12,
         "schematic, injected minus free-running edge at the equilibrium, code 16, secant runs")
     say("trim_code", code_b, "model, lemclk_ctrl's TRIM calibration on the plant from this corner's offset")
-    say("vctrl_start_a_v", run_a_start.vctrl, "equilibrium at code 16 moved by the trim delay of the code, "
-        "after one Newton step")
     say("vctrl_start_b_v", vctrl_b, "equilibrium at code 16 moved by the trim delay of the code, then refined")
 
     settle_locked = settled is not None and report_settle(*settled, settle_start, transfer_on)
-    b_locked = run_b is not None and report_b(run_b, code_b, calibrated)
-    a_locked = run_a is not None and report_a(run_a, code_b, step_to, params_on)
+    b_locked = main is not None and report_b(main, code_b, calibrated)
+    a_locked = main is not None and report_a(main, code_b, step_to, params_on)
     say("locked", int(settle_locked and b_locked and a_locked), "settling run and transistor runs B and A together")
 
     # sampler decisions over every transistor cycle after the biases settle
-    runs = [(row["run"], BIAS_CYCLES) for row in rows] + [(run, BIAS_CYCLES) for run in (run_a, run_b)
-                                                            if run is not None]
+    runs = [(row["run"], BIAS_CYCLES) for row in rows] + ([(main, BIAS_CYCLES)] if main is not None else [])
     wrong, late, early = decisions_check(runs)
     say("sampler_wrong_decisions", wrong,
         f"transistor runs, SAMP_Q against the edge offset beyond {DECISION_MARGIN_PS} ps "
@@ -410,16 +403,17 @@ def report_settle(fit, settle, settle_start, transfer_on):
     return settle_verdict.locked
 
 
-def right_count(run, label):
+def right_count(run):
     """Every cycle from BIAS_CYCLES on counts N ring edges. The first cycles carry the start-up
     from START, where at ff_m40c S1P once stalled at its mid level and crossed it three times."""
     right = bool(np.all(np.array(run.counts[BIAS_CYCLES:]) == N))
-    say(f"{label}_right_count", int(right), f"transistor {label.replace('_', ' ')}, every cycle from {BIAS_CYCLES} on")
+    say("run_ab_right_count", int(right), f"transistor runs B and A, every cycle from {BIAS_CYCLES} on")
     return right
 
 
 def report_b(run_b, code_b, calibrated=True):
-    """Run B: at the calibrated code from its equilibrium; spur, power and drift over its window."""
+    """Run B: at the calibrated code from its equilibrium; spur, power and drift over its window.
+    Counts are judged over runs B and A together."""
     print_cycles(run_b, 0, B_CYCLES)
     b_first = B_CYCLES - WINDOW_CYCLES
     try:
@@ -451,17 +445,17 @@ def report_b(run_b, code_b, calibrated=True):
               f"cycles (limit {DRIFT_LIMIT_PS} ps), CLK_OUT gave no spur, or the calibration on the model failed")
     say("power_mw", run_b.power_w * 1e3,
         f"transistor run B, VDD supply over the last {WINDOW_CYCLES} reference cycles")
-    return right_count(run_b, "run_b")
+    return right_count(run_b)
 
 
 def report_a(run_a, code_b, step_to, params_on):
-    """Run A: the TRIM step from the equilibrium, against the model."""
-    before = float(np.mean(run_a.errors[A_SETTLE_CYCLES - 3:A_SETTLE_CYCLES]))
-    measured = run_a.errors[A_SETTLE_CYCLES:] - before
-    print(f"# transistor run A: TRIM {code_b} to {step_to} before cycle {A_SETTLE_CYCLES}")
-    print_cycles(run_a, 0, A_SETTLE_CYCLES + STEP_CYCLES)
-    verdict = loop.lock_verdict(run_a, N, settled_needed=False, reference=before, first=A_SETTLE_CYCLES)
-    counts_right = right_count(run_a, "run_a")
+    """Run A: the TRIM step after run B's window, against the model."""
+    before = float(np.mean(run_a.errors[B_CYCLES - 5:B_CYCLES]))
+    measured = run_a.errors[B_CYCLES:] - before
+    print(f"# transistor run A: TRIM {code_b} to {step_to} before cycle {B_CYCLES}")
+    print_cycles(run_a, B_CYCLES, B_CYCLES + STEP_CYCLES)
+    verdict = loop.lock_verdict(run_a, N, settled_needed=False, reference=before, first=B_CYCLES)
+    counts_right = verdict.right_count
     say("run_a_correction_sign", int(verdict.correction_sign_ok), "transistor run A, after the TRIM step")
     try:
         say("model_error_pct", model_error(params_on, measured),

@@ -54,7 +54,7 @@ def lock_transients(loop_folder):
     figure, axes = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True)
     for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
         for run, style, label in (("settle/settle", "-", "settling run"),
-                                  ("run_b", "--", "transistor run B"), ("run_a", ":", "transistor run A")):
+                                  ("run_ab", "--", "transistor runs B and A")):
             folder = loop_folder / corner / run
             if not (folder / "waves.txt").is_file():
                 continue
@@ -71,7 +71,7 @@ def lock_transients(loop_folder):
     axes[1].set_ylabel("VCTRL - final (mV)")
     axes[1].set_xlabel("reference cycle after injection on")
     axes[0].legend(fontsize=7)
-    figure.suptitle("Settling from a VCTRL offset, run B, and run A's TRIM step, loop bench (schematic)")
+    figure.suptitle("Settling from a VCTRL offset, and run B then run A's TRIM step, loop bench (schematic)")
     figure.tight_layout()
     figure.savefig(DOC / "lock_transient.png", dpi=90)
 

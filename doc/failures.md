@@ -73,6 +73,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Retried runs voided the bench (CI run of commit f5152d1).** At tt_25c the 60-cycle behavioural settling run stopped at 36.7 ns (3 ps limit, singular trim-load drain node) and its 2 ps retry at 16.7 ns (the behavioural divider's output bridge). The bench printed each ngspice error before its retry, and signoff voids a run whose output shows one, so every loop figure at tt_25c was lost, lock_typical and power among them. ff_m40c's calibration and settling runs went through only on a 1.33 ps retry. The behavioural decks now start at 1.33 ps, at which a rerun of the same tt_25c settling deck ran through all 60 cycles, and keep up to two retries.
 - **Calibration on the model at the wrong pump code.** At ss_125c the plant's own band search, on the tt_25c ring table, ended on a band whose table code is 1, while the pump had been measured at code 3, so the plant's injection-on loop ran at about half the bandwidth and lemclk_ctrl froze TRIM at 15 where the trim curve puts the null at 25. The calibration now writes the measured code into the ICP table for every band of N = 16 before it starts, and gives 24 on the same figures.
 - **Two FB edges ended a whole bench.** A lost window in one transistor run raised an error that stopped every figure of the loop bench. Such a cycle is now reported and counted as a failed lock of that run only.
+- **Run A on its own missed the model (R14, R20).** To shorten the loop bench's serial chain, run A was split from run B and stepped TRIM five cycles after its start, in parallel with run B. At tt_25c it gave 31.6 % of model error with the old pump and 32.7 % with the fast-settling pump, against 3.7 % when the step follows run B's 22 cycles. The response itself is the same, but the error it starts from still drifts by about 0.1 ps a cycle for some 15 cycles, while VDDR settles after the supply ramp (0.05 mV, worth about 0.45 ps a reference cycle), so the reference taken before the step is about 0.9 ps off. Runs B and A are one run again: 8 cycles of start-up, B's 20-cycle window, then the step and 15 cycles.
 - **S1P stalled at its mid level in the first injected cycle (ff_m40c).** In the CI run of commit f5152d1 the combined run B and A counted 18 S1P rises in its second cycle. The run starts from START with a -15 ps error, REF_R arrived 24 ps after the ring's own edge, and SEL closed while the injected edge was half way up, so S1P sat at 0.24 V for 18 ps and crossed the mid level three times. The divider and CLK_OUT saw one edge (FB and the error stayed right). This is the bench's start-up, before the biases settle, so the transistor runs now judge the count from their third cycle on, as every other figure of those runs. A late REF_R at the window's close is still a capture case (capture_ss).
 - **Lock check misread a converging run (R18).** At ff_m40c the settling run converged from -57 to -2.5 ps with the right count, but the check took the final value from a first-order fit, which lay 0.5 ps beyond the last cycles, and the last corrections then looked like the wrong sign. The check now judges each correction against the error's own settled value, the mean of its last five cycles (or the equilibrium before a TRIM step), calls a run settled only when those cycles also stopped moving, and fails a run whose last cycles move more than its first.
 
