@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-Every figure below comes from the CI run (`signoff run signoff/lemclk.toml` in `.ci/run`, on a clean clone with an empty HOME) of commit f5152d1, on the schematics (kind models, no layout). That run ended SIGNOFF FAIL: at tt_25c the behavioural settling run stopped twice with "timestep too small", the bench printed that ngspice error before its retried figures, and signoff voids a run whose output shows one, so lock_typical and power (met in the first loop) had no value. Three commits followed it: the behavioural decks now start at a 1.33 ps step with up to two retries, the calibration on the model runs at the ICP code that the pump was measured at (in this run the plant's own band search at ss_125c picked a table code two steps lower and the calibration froze at code 15 where the trim curve puts the null at 25), and documents. The whole CI was not rerun after them. Model figures are computed from the gain, pump current and filter measured at each corner, and lock times from lemclk_ctrl running in Icarus around that model. Rows that are not met, or not built yet, are listed in `signoff/pending` with their reason.
+The CI run (`.ci/run` on a clean clone with an empty HOME) of commit b7343c7 ended SIGNOFF OPEN after 76 minutes on 8 cores: 462 tests passed, every row met except those in `signoff/pending`. Figures are from that run, on the schematics (kind models, no layout). Model figures use the gain, pump current and filter measured at each corner; lock times come from lemclk_ctrl in Icarus around that model.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
@@ -45,26 +45,23 @@ Every figure below comes from the CI run (`signoff run signoff/lemclk.toml` in `
 | Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.48 | 50.14 | 50.44 | schematic, blocks | met |
 | Strobe spacing error, no mismatch (ps) | at most 5 | 0.11 | 0.03 | 0.01 | schematic, blocks | met |
 | ICP code, N = 10/12/16 | | 1/1/1 | 3/3/3 | 0/0/0 | committed table, band found | |
-| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.58/3.52/3.38 | 3.77/3.69/3.49 | 3.34/3.32/3.11 | model, blocks | met |
-| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.22/3.15/3.02 | 2.49/2.43/2.27 | 4.65/4.61/4.29 | model, blocks | met |
-| Phase margin, off/on, worst of N (deg) | at least 55 | 60.9/88.8 | 56.7/89.8 | 59.7/87.5 | model, blocks | met |
-| Lock from reset, worst mode (µs) | at most 3 | 2.38 | 2.73 | 2.71 | model, blocks (RTL around the model) | met |
-| Relock after a mode change, worst (µs) | at most 3 | 2.62 | 2.54 | 2.54 | model, blocks (RTL around the model) | met |
-| Lock on transistors, tt_25c | 1 | 0 | | | schematic, loop | not met in this run: the settling run stopped with "timestep too small", and signoff voided the bench's figures at tt_25c |
-| Lock on transistors, every corner | 1 | 0 | 1 | 0 | schematic, loop (settling run, runs B and A) | not met at ff_m40c (runs B and A missed the right count in a cycle) |
-| Model against transistors, TRIM step (%) | at most 20 | 3.7 | 6.4 | 8.0 | model and schematic, loop run A | met at ss_125c and ff_m40c, voided at tt_25c |
-| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | not given | not given | not given | schematic, loop run B | not met: run B's offset drifts 0.98, 0.46 and 0.59 ps over its last 20 cycles, more than the 0.3 ps that the bench allows |
-| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.57 | 1.21 | 2.29 | schematic, loop run B | 1.57 mW at tt_25c, voided with the bench's other figures there |
-| Logic bench: cases, failures, unknown outputs after reset | at least 6, 0, 0 | 56, 0, 0 | | | model, logic (Icarus) | met |
+| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.50/3.43/3.30 | 3.86/3.78/3.57 | 3.28/3.26/3.06 | model, blocks | met |
+| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.14/3.07/2.94 | 2.56/2.50/2.33 | 4.56/4.53/4.21 | model, blocks | met |
+| Phase margin, off/on, worst of N (deg) | at least 55 | 61.0/88.8 | 56.4/89.8 | 59.6/87.6 | model, blocks | met |
+| Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.54 | 2.71 | model, blocks (RTL around the model) | met |
+| Relock after a mode change, worst (µs) | at most 3 | 2.62 | 2.48 | 2.54 | model, blocks (RTL around the model) | met |
+| Lock on transistors | 1 | 1 | 1 | 1 | schematic, loop (settling run, runs B and A) | met |
+| Model against transistors, TRIM step (%) | at most 20 | 5.96 | 5.96 | 9.22 | model and schematic, loop run A | met |
+| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -32.2 | -31.5 | -31.1 | schematic, loop run B | not met (R19, see `signoff/pending`) |
+| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.61 | 1.24 | 2.34 | schematic, loop run B | met |
+| Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 57, 0, 0 | | | model, logic (Icarus) | met |
 | Jitter, 10 kHz to 125 MHz | at most 3.5 ps | | | | model | not built |
 | Strobe spacing over mismatch | at most 5 ps | | | | schematic | not built |
 | Logic flow: slack and routing | | | | | layout | not built |
 
-The logic bench also counts three failed checks of one case as listed misses: with the injection-on loop at 1 MHz, outside the range that the ICP table holds, LOCK drops 257 cycles after it asserts (`lemclk/logic.py`, `LISTED_MISSES`).
+The logic bench counts three failed checks of one case as listed misses: with the injection-on loop at 1 MHz, outside the range that the ICP table holds, LOCK drops after it asserts (`lemclk/logic.py`, `LISTED_MISSES`).
 
-Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, blocks bench): the SEL window opens 37.6, 48.1 and 29.5 ps after the previous opposite ring edge and 105, 93 and 112 ps ahead of the replaced edge, and closes 51.3, 36.0 and 63.2 ps before the next opposite edge (worst of 2.4 and 4.2 GHz); the sampler's null moves monotonically from -6.4 to +5.8, -8.0 to +7.3 and -5.4 to +4.9 ps over the OFS codes, with -0.05 ps at code 8; the pump gives 504, 747 and 467 µA with injection on at the codes in use.
-
-The plots in `doc/` are generated by `python3 -m lemclk.plots BUILD` from the run folders of a sign-off run: `tuning_curves.png` (ring tuning of every band at each corner, blocks bench) and `lock_transient.png` (PFD error and VCTRL per reference cycle of the settling run and the transistor runs, loop bench). Both PNGs are still those of the first loop's CI run (commit 1099767); they were not regenerated from this run.
+The spur is set by the injected edge: CLK_OUT's injected period is about 6 ps longer than the ring's own, because the sampler nulls S1P alone while the injected edge drives both rails of stage 1 together (R19 in `doc/design_review.rst`). The plots in `doc/` are generated by `python3 -m lemclk.plots BUILD` from the run folders of a sign-off run; both PNGs are still those of the first loop's CI run (commit 1099767) and were not regenerated.
 
 ![Ring tuning](doc/tuning_curves.png)
 
@@ -99,10 +96,10 @@ make all check
 | Bench | Runs | Figures |
 |---|---|---|
 | blocks | ring tuning over 16 bands at VCTRL 0.1 and 0.5 V, the ring gain at each mode, ring and buffers at 4.0 GHz, pump transfer at the ICP code in use, the model, the SEL window bench, the sampler's OFS sweep, lemclk_ctrl around the model for lock and relock | fmin_ghz, fmax_ghz, band_overlap_pct, duty_pct, strobe_error_ps, bandwidth_mhz and phase_margin_deg for both modes and every N, lock_us, relock_us |
-| loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (22 cycles at the calibrated code, then a six-code TRIM step and 15 cycles) | locked, model_error_pct, spur_dbc, power_mw |
-| logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 56 cases, and the reset test | cases, failures, unknown_outputs |
+| loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (28 cycles at the calibrated code, its last 20 the spur window, then a six-code TRIM step and 15 cycles) | locked, model_error_pct, spur_dbc, power_mw |
+| logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 57 cases, and the reset test | cases, failures, unknown_outputs |
 
-CPU in the CI run of commit f5152d1 (8 cores, 81 minutes from the start of the tests to the verdict): blocks 848, 781 and 968 CPU s at tt_25c, ss_125c and ff_m40c (ring sweep 363 to 432 s of it); loop 4193, 5075 and 7079 CPU s, with transistor runs B and A alone 2134, 2033 and 2882 s (1014 transistors, about 1360 time steps a reference cycle at tt_25c); logic 127 CPU s. That is about 320 CPU minutes, over the 200 that CI may take, and the loop bench's longest serial chain (secant pair, Newton steps, runs B and A) is about 50 CPU minutes against 30. Both are listed in `signoff/pending` (`cpu_budget`).
+CPU in the CI run of commit b7343c7 (8 cores, 76 minutes): blocks 820, 767 and 917 CPU s at tt_25c, ss_125c and ff_m40c; loop 5698, 6145 and 6354 CPU s, of which runs B and A (1021 transistors, 43 cycles) took 2339, 2178 and 3117 s and the behavioural settling run 1979, 2359 and 1531 s; logic 181 CPU s. That is about 350 CPU minutes against the 200 that CI may take, and the loop bench's longest serial chain is about 50 CPU minutes against 30. Both are listed in `signoff/pending` (`cpu_budget`).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results.
 
