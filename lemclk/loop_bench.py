@@ -499,10 +499,13 @@ def bench_figures(path):
     return figures
 
 
-def capture(setup, folder, figures, error_ps=30.0, cycles=14):
+CAPTURE_CYCLES = 56       # from 34 ps at 2.3 MHz (6 % a cycle) to a settled tail
+
+
+def capture(setup, folder, figures, error_ps=30.0, cycles=CAPTURE_CYCLES):
     """A transistor run that switches injection on at a phase error of error_ps, from a VCTRL
     above the equilibrium that the loop bench found at this corner. It must keep the right
-    count, pull the right way and bring the error at least half way back to the equilibrium."""
+    count, pull the right way and settle as the lock check asks."""
     f_out = N * F_REF
     volts_per_second = f_out ** 2 / (N * abs(figures["kv_ghz_per_v"]) * 1e9)
     start = loop.Start(int(figures["band"]), 16, figures["vctrl_equilibrium_v"] + error_ps * 1e-12 * volts_per_second,
@@ -517,7 +520,7 @@ def capture_verdict(run, reference, cycles):
     """Count, sign and the error's return to the equilibrium, from its largest distance on
     (the first cycle after START is short, so the error peaks a cycle or two later)."""
     print_cycles(run, 0, cycles)
-    verdict = loop.lock_verdict(run, N, settled_needed=False, reference=reference)
+    verdict = loop.lock_verdict(run, N, reference=reference)
     distance = np.abs(run.errors - reference)
     halved = bool(np.all(np.isfinite(distance)) and distance[-1] < 0.5 * np.max(distance))
     follows, lead, spread = injection_check(run, int(np.argmax(distance)), cycles)
@@ -529,7 +532,9 @@ def capture_verdict(run, reference, cycles):
     say("capture_right_count", int(verdict.right_count), "capture run, every cycle")
     say("capture_correction_sign", int(verdict.correction_sign_ok), "capture run, against the equilibrium error")
     say("capture_error_halved", int(halved), f"capture run, distance from the equilibrium error after {cycles} cycles")
-    say("capture_locked", int(verdict.right_count and verdict.correction_sign_ok and halved), "capture run")
+    say("capture_settled", int(verdict.settled), "capture run, last five cycles within 1.5 ps and still")
+    say("capture_final_error_ps", float(np.mean(run.errors[-5:])) * 1e12, "capture run, mean of the last five cycles")
+    say("capture_locked", int(verdict.locked and halved), "capture run, count, sign and settled")
 
 
 def equilibrium_figures(setup, folder):
@@ -562,7 +567,7 @@ def main(argv=None):
     parser.add_argument("--bench-output", help="printed output of the loop bench at this corner; "
                         "without it the equilibrium is found here")
     parser.add_argument("--error-ps", type=float, default=30.0)
-    parser.add_argument("--cycles", type=int, default=14)
+    parser.add_argument("--cycles", type=int, default=CAPTURE_CYCLES)
     args = parser.parse_args(argv)
     folder = spice.ROOT / "build" / "loop" / f"{args.run}_{args.corner}"
     setup = spice.Setup.local(args.corner, folder)

@@ -1,9 +1,12 @@
 """ngspice runs for the lemclk benches."""
 
+import fcntl
 import os
 import re
 import subprocess
+import time
 import tomllib
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -143,7 +146,43 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
 
 
-def run(setup, deck, folder, stop_time=None, timeout_s=3600):
+SLOTS_FOLDER = ROOT / "build" / "ngspice_slots"
+
+
+def slot_count():
+    return max(1, int(os.environ.get("LEMCLK_NGSPICE_SLOTS", os.cpu_count() or 2)))
+
+
+@contextmanager
+def ngspice_slot(folder=None, slots=None):
+    """Hold one of the machine's ngspice slots while a run lasts.
+
+    In CI the benches' corners run side by side, each bench with its own pool, so without a
+    shared limit about twice as many ngspice processes as cores ran, and each reference cycle
+    cost 1.8 times the CPU of a run on a quieter machine. The slots are lock files shared by
+    every process of the checkout.
+    """
+    folder = Path(SLOTS_FOLDER if folder is None else folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = slot_count() if slots is None else slots
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.2)
+
+
+def run(setup, deck, folder, stop_time=None):
     """Write deck (text that starts with a title line) into folder, run it and check it finished.
 
     The deck's own lines follow the title; the corner header, cells and levels are included
@@ -154,13 +193,15 @@ def run(setup, deck, folder, stop_time=None, timeout_s=3600):
     spiceinit(folder)
     title, _, body = deck.partition("\n")
     (folder / "deck.sp").write_text(f"{title}\n{setup.preamble()}{body}")
-    started = os.times()
-    try:
+    with ngspice_slot():
+        started = os.times()
+        # No wall-clock limit: a run's length is set by its stop time and step limit. The same
+        # commit that locked at ff_m40c on this machine gave no figures of runs B and A there in
+        # CI (3117 CPU s here); a 3600 s wall-clock limit on a loaded machine was the one part
+        # of the bench that depended on time.
         proc = subprocess.run(["ngspice", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=timeout_s)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{folder.name}: ngspice ran past {timeout_s} s") from error
-    finished = os.times()
+                              stdin=subprocess.DEVNULL)
+        finished = os.times()
     cpu_s = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
     log = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(log)

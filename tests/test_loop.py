@@ -368,14 +368,23 @@ def test_run_loop_retries_with_a_smaller_step(tmp_path, monkeypatch):
 
 def test_capture_verdict_measures_from_the_peak(capsys):
     # the first cycle after START is short, so the error peaks at cycle 2 and then falls
-    errors = np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, 0.91, 12)]
+    errors = np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, 0.91, 54)]
     run = loop_run(errors, -0.6e-12)
-    run.extra.update(sel_lead=np.full(14, 50e-12), inject_delay=np.full(14, 19.4e-12),
-                     decisions=np.zeros(14, dtype=int), supply_ua=np.zeros(13))
-    loop_bench.capture_verdict(run, -0.6e-12, 14)
+    run.extra.update(sel_lead=np.full(56, 50e-12), inject_delay=np.full(56, 19.4e-12),
+                     decisions=np.zeros(56, dtype=int), supply_ua=np.zeros(55))
+    loop_bench.capture_verdict(run, -0.6e-12, 56)
     printed = capsys.readouterr().out
     assert "capture_locked = 1" in printed and "capture_peak_error_ps = 34" in printed
-    slow = loop_run(np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, 0.99, 12)], -0.6e-12)
-    slow.extra.update(run.extra)
-    loop_bench.capture_verdict(slow, -0.6e-12, 14)
-    assert "capture_locked = 0" in capsys.readouterr().out
+    assert "capture_settled = 1" in printed
+
+
+def test_capture_verdict_fails_a_run_still_moving(capsys):
+    # halved and pulling the right way, but 5 ps out and moving 0.9 ps over the last cycles
+    errors = np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, 0.96, 54)]
+    run = loop_run(errors, -0.6e-12)
+    run.extra.update(sel_lead=np.full(56, 50e-12), inject_delay=np.full(56, 19.4e-12),
+                     decisions=np.zeros(56, dtype=int), supply_ua=np.zeros(55))
+    loop_bench.capture_verdict(run, -0.6e-12, 56)
+    printed = capsys.readouterr().out
+    assert "capture_error_halved = 1" in printed
+    assert "capture_settled = 0" in printed and "capture_locked = 0" in printed

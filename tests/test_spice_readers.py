@@ -120,3 +120,36 @@ def test_result_lookup_fails_on_a_missing_value(tmp_path):
 def test_count_steps_reads_transient_timepoints():
     assert spice.count_steps((CASES / "ngspice_meas.log").read_text()) == 3044
     assert spice.count_steps("") == 0
+
+
+def slot_holder(folder, slots, held, release):
+    with spice.ngspice_slot(folder, slots) as index:
+        held.put(index)
+        release.wait()
+
+
+def test_ngspice_slots_hold_back_a_run_beyond_the_count(tmp_path):
+    import multiprocessing
+    context = multiprocessing.get_context("fork")
+    held, release = context.Queue(), context.Event()
+    holders = [context.Process(target=slot_holder, args=(tmp_path, 2, held, release)) for _ in range(3)]
+    for holder in holders:
+        holder.start()
+    first = sorted([held.get(timeout=20), held.get(timeout=20)])
+    assert first == [0, 1]
+    # the third waits while both slots are held
+    import queue
+    with pytest.raises(queue.Empty):
+        held.get(timeout=1.0)
+    release.set()
+    assert held.get(timeout=20) in (0, 1)
+    for holder in holders:
+        holder.join(20)
+        assert holder.exitcode == 0
+
+
+def test_ngspice_slots_follow_the_environment(monkeypatch):
+    monkeypatch.setenv("LEMCLK_NGSPICE_SLOTS", "3")
+    assert spice.slot_count() == 3
+    monkeypatch.setenv("LEMCLK_NGSPICE_SLOTS", "0")
+    assert spice.slot_count() == 1

@@ -76,6 +76,9 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Run A on its own missed the model (R14, R20).** To shorten the loop bench's serial chain, run A was split from run B and stepped TRIM five cycles after its start, in parallel with run B. At tt_25c it gave 31.6 % of model error with the old pump and 32.7 % with the fast-settling pump, against 3.7 % when the step follows run B's 22 cycles. The response itself is the same, but the error it starts from still drifts by about 0.1 ps a cycle for some 15 cycles, while VDDR settles after the supply ramp (0.05 mV, worth about 0.45 ps a reference cycle), so the reference taken before the step is about 0.9 ps off. Runs B and A are one run again: 8 cycles of start-up, B's 20-cycle window, then the step and 15 cycles.
 - **S1P stalled at its mid level in the first injected cycle (ff_m40c).** In the CI run of commit f5152d1 the combined run B and A counted 18 S1P rises in its second cycle. The run starts from START with a -15 ps error, REF_R arrived 24 ps after the ring's own edge, and SEL closed while the injected edge was half way up, so S1P sat at 0.24 V for 18 ps and crossed the mid level three times. The divider and CLK_OUT saw one edge (FB and the error stayed right). This is the bench's start-up, before the biases settle, so the transistor runs now judge the count from their third cycle on, as every other figure of those runs. A late REF_R at the window's close is still a capture case (capture_ss).
 - **Lock check misread a converging run (R18).** At ff_m40c the settling run converged from -57 to -2.5 ps with the right count, but the check took the final value from a first-order fit, which lay 0.5 ps beyond the last cycles, and the last corrections then looked like the wrong sign. The check now judges each correction against the error's own settled value, the mean of its last five cycles (or the equilibrium before a TRIM step), calls a run settled only when those cycles also stopped moving, and fails a run whose last cycles move more than its first.
+- **Runs B and A lost at ff_m40c in CI (commit 5e66492).** The loop bench at ff_m40c printed every figure but those of runs B and A, so lock, model agreement and spur had no value there, while the same design had locked at ff_m40c in the CI run of b7343c7 on this machine. That run took 3117 CPU s, and each ngspice run had a 3600 s wall-clock limit, so on a busier machine it could be cut off. The CI log was not kept, so the cause is inferred. The wall-clock limit is gone; a run now ends at its stop time or on an ngspice error.
+- **CPU inflated by oversubscription (R17).** In the CI run of b7343c7 the benches' corners ran side by side (76 minutes of wall time for about 350 CPU minutes), each bench with its own pool, so up to about 16 ngspice processes shared 8 cores. Runs B and A at tt_25c cost 1312 CPU s (22.5 ms a time step) in a loop bench run with 4 to 7 processes on the machine, against 2339 s in the CI run of b7343c7, and the whole loop bench 2850 against 5698 CPU s. Every ngspice run now takes one of a fixed number of slots (the core count, or LEMCLK_NGSPICE_SLOTS), lock files shared by all the benches of a checkout.
+- **Cheaper behavioural settling run (R17), not found.** The settling deck (383 transistors, 62 cycles at tt_25c) runs at a 1.33 ps limit, 190759 steps and 917 CPU s. Trapezoidal at 3 and 2 ps stopped with "timestep too small" (timestep 3.75e-24) at 24.7 and 16.7 ns, and so did the deck at 3 ps with the transistor divider in place of the XSPICE one (28.7 ns), with 1 ps digital delays and 25 ps bridge edges, with itl4 = 100, with 10 fF on every control input, and with the control inputs driven without their 1 kOhm; the node named moved (m0, SEL, the bridge's branch) but the stop did not. Gear ran through at 3 and 2 ps (571 and 656 CPU s), but its PFD error wanders by 1 to 2 ps from cycle to cycle where the trapezoidal run settles smoothly, so the lock check and the settled error cannot be read from it. The deck stays trapezoidal at 1.33 ps.
 
 ## Control logic (logic bench)
 
