@@ -608,6 +608,46 @@ def crossing_half_periods(time_axis, positive, negative, ref_r, period, injectio
     return {"error_ps": errors, "free_half_period_ps": half / PS}
 
 
+def injected_skew(time_axis, positive, negative, ref_r, period, injections=INJECTIONS):
+    """Rail skew of a stage after each injected edge against the free-running one, in ps.
+
+    The skew is the positive rail's rise less the negative rail's nearest fall, both at the
+    positive rail's settled mid level, so it is positive when the negative rail falls first
+    (as S1N does in free run). The positive rail's first rise within half a period after each
+    reference edge but the START edge is taken as the injected one.
+    """
+    ref = _ring_crossings(time_axis, ref_r, "rise")
+    if ref.size < injections + 1:
+        raise MeasureError(f"{injections} reference edges after the START edge needed, got {max(ref.size - 1, 0)}")
+
+    # mid level of the settled swing, clear of the start-up overshoot
+    positive = np.asarray(positive, dtype=float)
+    level = measure.mid_level(positive[np.asarray(time_axis) > ref[0] + 2 * period])
+    rises = measure.crossings(time_axis, positive, level, "rise")
+    falls = measure.crossings(time_axis, negative, level, "fall")
+    if falls.size == 0:
+        raise MeasureError("the negative rail never falls")
+
+    def skew(rise):
+        fall = falls[np.argmin(np.abs(falls - rise))]
+        if abs(rise - fall) > period / 4:
+            raise MeasureError(f"no negative-rail fall within a quarter period of the rise at {rise / PS:.0f} ps")
+        return rise - fall
+
+    free = [skew(rise) for rise in rises[rises > ref[0] + 2 * period] if np.all(np.abs(rise - ref) > 1.5 * period)]
+    if len(free) < 3:
+        raise MeasureError("fewer than three free-running skews")
+    free_skew = float(np.median(free))
+    injected = []
+    for edge in ref[1:injections + 1]:
+        later = rises[(rises > edge) & (rises < edge + period / 2)]
+        if later.size == 0:
+            raise MeasureError(f"no positive-rail rise after the reference edge at {edge / PS:.0f} ps")
+        injected.append(skew(later[0]))
+    return {"injected_ps": [float(value / PS) for value in injected], "free_ps": free_skew / PS,
+            "error_ps": [float((value - free_skew) / PS) for value in injected]}
+
+
 def _ring_deck(setup, n, inj, ttrain, tref, stop, step, release):
     mode0, mode1 = {10: (0, 0), 12: (1, 0), 16: (0, 1)}[n]
     guess = 1 / (n * F_REF)
@@ -679,6 +719,9 @@ def ring_select(setup, folder, modes=(16, 12, 10), step=STEP_LIMIT):
         for stage, (positive, negative) in (("s1", (0, 1)), ("s2", (10, 11))):
             crossing = crossing_half_periods(t, c[:, positive], c[:, negative], c[:, 3], period)
             r19[f"{stage}_crossing_error_ps"] = crossing["error_ps"]
+        skew = injected_skew(t, c[:, 0], c[:, 1], c[:, 3], period)
+        r19["s1_skew_error_ps"], r19["s1_free_skew_ps"] = skew["error_ps"], skew["free_ps"]
+        r19["s1_injected_skew_ps"] = skew["injected_ps"]
 
         # INJ_EN rises only after the release and well ahead of the first window
         inj_rise = measure.crossings(t, c[:, 9], vdd / 2, "rise")

@@ -511,3 +511,28 @@ def test_crossing_half_periods_needs_three_injected_edges(cycles):
     t, positive, negative, ref, period = crossing_waves(cycles=cycles)
     with pytest.raises(MeasureError):
         divsel.crossing_half_periods(t, positive, negative, ref, period)
+
+
+@pytest.mark.parametrize("skew_injected", [4 * PS, 16 * PS])
+def test_injected_skew_against_the_free_running_one(skew_injected):
+    # S1N falls 10 ps ahead of S1P's rise in free run
+    t, positive, negative, ref, period = crossing_waves(skew_free=-10 * PS, skew_injected=-skew_injected)
+    report = divsel.injected_skew(t, positive, negative, ref, period)
+    assert report["free_ps"] == pytest.approx(10, abs=0.3)
+    assert report["injected_ps"] == pytest.approx([skew_injected / PS] * 3, abs=0.3)
+    assert report["error_ps"] == pytest.approx([skew_injected / PS - 10] * 3, abs=0.3)
+
+
+def test_injected_skew_of_a_negative_rail_that_falls_late():
+    t, positive, negative, ref, period = crossing_waves(skew_free=5 * PS, skew_injected=-3 * PS)
+    report = divsel.injected_skew(t, positive, negative, ref, period)
+    assert report["free_ps"] == pytest.approx(-5, abs=0.3)
+    assert report["error_ps"] == pytest.approx([8, 8, 8], abs=0.3)
+
+
+def test_injected_skew_needs_paired_rails():
+    t, positive, negative, ref, period = crossing_waves()
+    with pytest.raises(MeasureError):
+        divsel.injected_skew(t, positive, np.full_like(t, 0.5), ref, period)
+    with pytest.raises(MeasureError):
+        divsel.injected_skew(t, positive, negative, ref, period, injections=4)
