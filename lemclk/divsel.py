@@ -601,11 +601,19 @@ def crossing_half_periods(time_axis, positive, negative, ref_r, period, injectio
     half = float(np.median(free))
     errors = []
     for edge in ref[1:injections + 1]:
-        injected = rises[(rises > edge) & (rises < edge + period / 2)]
-        if injected.size == 0 or not np.any(falls > injected[0]):
+        injected = injected_rise(rises, edge, period, "crossing")
+        if not np.any(falls > injected):
             raise MeasureError(f"no crossing after the reference edge at {edge / PS:.0f} ps")
-        errors.append(float((falls[falls > injected[0]][0] - injected[0] - half) / PS))
+        errors.append(float((falls[falls > injected][0] - injected - half) / PS))
     return {"error_ps": errors, "free_half_period_ps": half / PS}
+
+
+def injected_rise(rises, edge, period, what):
+    """The first rise within half a period after a reference edge."""
+    later = rises[(rises > edge) & (rises < edge + period / 2)]
+    if later.size == 0:
+        raise MeasureError(f"no {what} after the reference edge at {edge / PS:.0f} ps")
+    return later[0]
 
 
 def injected_skew(time_axis, positive, negative, ref_r, period, injections=INJECTIONS):
@@ -638,12 +646,7 @@ def injected_skew(time_axis, positive, negative, ref_r, period, injections=INJEC
     if len(free) < 3:
         raise MeasureError("fewer than three free-running skews")
     free_skew = float(np.median(free))
-    injected = []
-    for edge in ref[1:injections + 1]:
-        later = rises[(rises > edge) & (rises < edge + period / 2)]
-        if later.size == 0:
-            raise MeasureError(f"no positive-rail rise after the reference edge at {edge / PS:.0f} ps")
-        injected.append(skew(later[0]))
+    injected = [skew(injected_rise(rises, edge, period, "positive-rail rise")) for edge in ref[1:injections + 1]]
     return {"injected_ps": [float(value / PS) for value in injected], "free_ps": free_skew / PS,
             "error_ps": [float((value - free_skew) / PS) for value in injected]}
 

@@ -366,25 +366,24 @@ def test_run_loop_retries_with_a_smaller_step(tmp_path, monkeypatch):
         loop.run_loop(setup, tmp_path / "run2", loop.Start(2, 16, 0.3), "test")
 
 
-def test_capture_verdict_measures_from_the_peak(capsys):
+def capture_printout(ratio, capsys):
     # the first cycle after START is short, so the error peaks at cycle 2 and then falls
-    errors = np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, 0.91, 54)]
+    errors = np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, ratio, 54)]
     run = loop_run(errors, -0.6e-12)
     run.extra.update(sel_lead=np.full(56, 50e-12), inject_delay=np.full(56, 19.4e-12),
                      decisions=np.zeros(56, dtype=int), supply_ua=np.zeros(55))
     loop_bench.capture_verdict(run, -0.6e-12, 56)
-    printed = capsys.readouterr().out
+    return capsys.readouterr().out
+
+
+def test_capture_verdict_measures_from_the_peak(capsys):
+    printed = capture_printout(0.91, capsys)
     assert "capture_locked = 1" in printed and "capture_peak_error_ps = 34" in printed
     assert "capture_settled = 1" in printed
 
 
 def test_capture_verdict_fails_a_run_still_moving(capsys):
     # halved and pulling the right way, but 5 ps out and moving 0.9 ps over the last cycles
-    errors = np.r_[14e-12, 32e-12, converging(34e-12, -0.6e-12, 0.96, 54)]
-    run = loop_run(errors, -0.6e-12)
-    run.extra.update(sel_lead=np.full(56, 50e-12), inject_delay=np.full(56, 19.4e-12),
-                     decisions=np.zeros(56, dtype=int), supply_ua=np.zeros(55))
-    loop_bench.capture_verdict(run, -0.6e-12, 56)
-    printed = capsys.readouterr().out
+    printed = capture_printout(0.96, capsys)
     assert "capture_error_halved = 1" in printed
     assert "capture_settled = 0" in printed and "capture_locked = 0" in printed
