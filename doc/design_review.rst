@@ -177,10 +177,12 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        with its ring load, REF_R T/8 early, schematic). The window opens 92.9/203.9 ps (ss_125c),
        105.4/219.6 ps (tt_25c) and 111.7/221.2 ps (ff_m40c) ahead of the replaced edge at
        4.2/2.4 GHz, and the injected edge follows REF_R within 0.5 ps everywhere. The transistor
-       loop at ss_125c with injection switched on at a 30 ps error (``make capture``, schematic)
-       keeps the right count and correction sign, SEL leads REF_R by at least 47 ps, and the
-       error falls from its 34 ps peak to 12.6 ps in 11 cycles. It had not settled when the run
-       ended, so lock is not shown there yet (``capture_ss`` in pending).
+       loop at ss_125c with injection switched on at a 30 ps error (``make capture``, schematic,
+       56 cycles, 1021 transistors, 1793 CPU s, run on commit 2392e92) locks: the right count
+       in every cycle, the right correction sign, SEL ahead of REF_R by at least 50.9 ps, and
+       the error falls from its 33.4 ps peak to a settled 0.12 ps (mean of the last five
+       cycles, still closing on it by 0.04 ps a cycle), against -0.48 ps at the secant's
+       equilibrium. An earlier 14-cycle run had stopped at 12.6 ps.
    * - R19
      - The window closed 25 ps before the next edge of the same polarity, so the opposite edge
        at T/2 waited for it, and a REF-clocked INJ_EN could cut a window short.
