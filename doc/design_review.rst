@@ -210,9 +210,10 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        as REF_R falls under VDDR (design failures, Divider, select logic and trim). The
        injected edges fell between 11.8 ps early and 18.4 ps late (the first edge at ff_m40c,
        N = 10), since the aim still assumes REF_R at VDDR. The case now also prints stage 1's
-       rail skew after each injected edge against free run: S1P rises 11.2, 14.6 and 17.9 ps
-       late against S1N's fall at tt_25c (N = 16/12/10), because the shaper drops REFB_R about
-       20 ps ahead of REF_R. A second banked shaper stage matched the skew within 1.2 ps at
+       rail skew after each injected edge against free run (``make review`` on commit 2e5c4c7):
+       S1N falls 11.2/14.6/17.9 ps (N = 16/12/10) late against S1P's rise at tt_25c,
+       13.0/16.4/18.4 ps at ss_125c and 10.1/13.1/14.7 ps at ff_m40c, because the shaper drops
+       REFB_R about 20 ps ahead of REF_R. A second banked shaper stage matched the skew within 1.2 ps at
        every corner and mode in scratch runs, but left the S1P half period long by 2.7 to
        4.8 ps at ff_m40c (N = 12 and 10) and 3.2 ps at tt_25c (N = 10), where SEL and SELB
        cross 12 ps apart at the window's close, and moved R2's null by 9 to 17 ps, so it was
