@@ -542,8 +542,8 @@ def r19_check(time_axis, s1p, s4n, ref_r, sel, period, vdd, injections=INJECTION
 
     # free-running half period and stage delay, away from every reference edge
     free_half, free_delay, free_opposite = [], [], []
-    for rise in rises[rises > ref[0] + 2 * period]:
-        if np.all(np.abs(rise - ref) > 1.5 * period) and np.any(falls > rise):
+    for rise in free_rises(rises, ref, period):
+        if np.any(falls > rise):
             fall = falls[falls > rise][0]
             free_half.append(fall - rise)
             before = ck[ck < rise]
@@ -594,8 +594,7 @@ def crossing_half_periods(time_axis, positive, negative, ref_r, period, injectio
     ref = _ring_crossings(time_axis, ref_r, "rise")
     if ref.size < injections + 1:
         raise MeasureError(f"{injections} reference edges after the START edge needed, got {max(ref.size - 1, 0)}")
-    free = [falls[falls > rise][0] - rise for rise in rises[rises > ref[0] + 2 * period]
-            if np.all(np.abs(rise - ref) > 1.5 * period) and np.any(falls > rise)]
+    free = [falls[falls > rise][0] - rise for rise in free_rises(rises, ref, period) if np.any(falls > rise)]
     if len(free) < 3:
         raise MeasureError("fewer than three free-running half periods at the crossing")
     half = float(np.median(free))
@@ -606,6 +605,12 @@ def crossing_half_periods(time_axis, positive, negative, ref_r, period, injectio
             raise MeasureError(f"no crossing after the reference edge at {edge / PS:.0f} ps")
         errors.append(float((falls[falls > injected][0] - injected - half) / PS))
     return {"error_ps": errors, "free_half_period_ps": half / PS}
+
+
+def free_rises(rises, ref, period):
+    """Rises after the first reference edge's settling and away from every reference edge."""
+    later = rises[rises > ref[0] + 2 * period]
+    return [rise for rise in later if np.all(np.abs(rise - ref) > 1.5 * period)]
 
 
 def injected_rise(rises, edge, period, what):
@@ -642,7 +647,7 @@ def injected_skew(time_axis, positive, negative, ref_r, period, injections=INJEC
             raise MeasureError(f"no negative-rail fall within a quarter period of the rise at {rise / PS:.0f} ps")
         return rise - fall
 
-    free = [skew(rise) for rise in rises[rises > ref[0] + 2 * period] if np.all(np.abs(rise - ref) > 1.5 * period)]
+    free = [skew(rise) for rise in free_rises(rises, ref, period)]
     if len(free) < 3:
         raise MeasureError("fewer than three free-running skews")
     free_skew = float(np.median(free))

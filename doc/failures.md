@@ -26,7 +26,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Select ring bench missed its windows.** The first injection run of the ring level raised INJ_EN while the divider was held in reset, and its RSTB timing still followed the old decode, so the reference edges fell outside the windows and the run gave no result. The bench now releases RSTB between an S1P rise and the next CK rise, raises INJ_EN after the release, reads the first window after the release from the injection-off run and starts a separate reference train there, N ring periods apart.
 - **REF_R edges slowed the ring (R19).** The shaper that makes REF_R sat on VDDR with a cap bank on each output, so every REF_R edge drew a stage's charge from VDDR at once. With injection off the ring slipped 3.5 to 8.1 ps at each REF_R edge, more in slow bands, and the falling edge half a reference period later did the same, which makes a pattern at the reference rate. A larger decoupling capacitor did not help, because the header must still replace the same charge (2 pF in place of 500 fF took the slip at tt_25c, N = 16 only from 4.3 to 3.9 ps). A shaper on its own header copy no longer moved the ring, but with almost no load that header rose towards VDD. The shaper now runs on VDDREF (`circuits/ref_supply.sp`), fed from VDDR through 1 kΩ and held by 40 pF, so each edge's charge comes from the local capacitor and VDDR supplies 17 to 29 µA as a steady current, which the loop takes as a fixed frequency offset. The capacitance is split between VDD and VSS at VDDREF's share of VDD, so VDDREF comes up with the supply ramp rather than 40 ns later. The slip is now within 0.16 ps at every corner and mode, and VDDREF sits 17 to 23 mV under VDDR with under 2.5 mV of ripple (select ring bench). The REF path through the replica select gate is then slower, and the trim null moves from code 16 to codes 24 to 26 (R2, with the select trim bench's REF path shaper 20 mV under VDDR). The replica trim delay in the PFD's REF path is therefore fixed at code 8 instead of 16, which puts FB minus the REF path at code 16 back to -1.3, -1.9 and +0.3 ps at tt_25c, ss_125c and ff_m40c.
 - **Injected edge skewed between its rails (R19, open).** With the slip gone, the S1P half period after the injected edge is still 4.8 to 9.4 ps long, while the half period of the S1P and S1N crossing is within 1.9 ps of the free-running one at S1 and at S2, which drives CLK. At the ring's mid level S1N falls within 3 ps of S1P's rise in free run, but after an injected edge S1P rises 8 to 19 ps before S1N falls, so the injected S1P rise comes early against its own crossing (c1r19 case). out_buf switches at the crossing and does not see it, but the sampler compares S1P alone with S1R, so calibration would set the injected crossing late by about that difference, a step once a reference period. The difference grows as REF_R's high level falls under VDDR, about 0.1 ps a mV (at tt_25c, N = 16: 3.2 ps with REF_R at VDDR, 5.9 ps 17 mV under it, 7.5 ps 34 mV under it). The fix belongs to stage 1 and the shaper, whose injected edge must carry a free-running edge's skew between its rails. The loop shows it: in the CI run of commit b7343c7 the spur is -32.2, -31.5 and -31.1 dBc at tt_25c, ss_125c and ff_m40c, and in a design run at tt_25c CLK_OUT's injected period was 6.3 ps longer than the ring's own while the sampler saw S1P within 0.3 ps of S1R. A two-stage shaper was tried next (below).
-- **Injected edge with the wrong rail skew (R19, open).** The cause is the shaper. In free run stage 1 sees S4P fall a little before S4N rises, while the shaper, fed from the full-swing REF and REFB, drops REFB_R about 20 ps ahead of REF_R, so after an injected edge S1N falls 10 to 18 ps later against S1P's rise than in free run (the new skew figure of the c1r19 case, every corner and mode). The sampler lines up S1P with S1R, so the crossing that stage 2 and CLK_OUT follow lands late by 5.4, 7.3 and 9.4 ps at tt_25c (N = 16, 12, 10), which is the 6.3 ps long injected period seen in the loop and most of the spur. A second banked ring_stage on VDDREF after the first brings the rail skew within 1.2 ps of free run at every corner and mode, and the S2 crossing within 1 ps, with two small capacitors on the middle nodes (10 fF to VDD, 5 fF to VSS) against a false REF_R edge during the supply ramp and the filter at 500 Ω and 80 pF to hold the slip at a REF_R edge to 0.24 ps. S1P's half period after the injected edge was then within 2 ps in six of the nine cases but long by 3.15 ps (tt_25c, N = 10), 2.67 and 4.79 ps (ff_m40c, N = 12 and 10). There SELB rises about 12 ps before SEL falls at the window's close, and S1P stalls at 0.32 V with no pull-up; the fix belongs in select_logic. The same change moved the REF path against the FB path by 9 to 17 ps (R2's null from code 16 to about 27 at tt_25c and past 31 at ss_125c) and cut the select bench's REF_R lead at 2.4 GHz under T/8, so it was not taken into the core (scratch runs of `divsel.ring_select` and the select and select trim benches, schematic; the loop was not run with it). The skew figure stays in the c1r19 case.
+- **Injected edge with the wrong rail skew (R19, open).** The cause is the shaper. In free run stage 1 sees S4P fall a little before S4N rises, while the shaper, fed from the full-swing REF and REFB, drops REFB_R about 20 ps ahead of REF_R, so after an injected edge S1N falls 10 to 18 ps later against S1P's rise than in free run (the new skew figure of the c1r19 case, every corner and mode). The sampler lines up S1P with S1R, so the crossing that stage 2 and CLK_OUT follow lands late by 5.4, 7.3 and 9.4 ps at tt_25c (N = 16, 12, 10), which is the 6.3 ps long injected period seen in the loop and most of the spur. A second banked ring_stage on VDDREF after the first brings the rail skew within 1.2 ps of free run at every corner and mode, and the S2 crossing within 1 ps, with two small capacitors on the middle nodes (10 fF to VDD, 5 fF to VSS) against a false REF_R edge during the supply ramp and the filter at 500 Ω and 80 pF to hold the slip at a REF_R edge to 0.24 ps. S1P's half period after the injected edge was then within 2 ps in six of the nine cases but long by 3.15 ps (tt_25c, N = 10), 2.67 and 4.79 ps (ff_m40c, N = 12 and 10). There SELB rises about 12 ps before SEL falls at the window's close, and S1P stalls at 0.32 V with no pull-up; the fix belongs in select_logic. The same change moved the REF path against the FB path by 9 to 17 ps (R2's null from code 16 to about 27 at tt_25c and past 31 at ss_125c) and cut the select bench's REF_R lead at 2.4 GHz under T/8, so it was not taken into the core (scratch runs of `divsel.ring_select` and the select and select trim benches, schematic; the loop was not run with it). On the way, two plain banked stages pulled REF_R to its mid level during the supply ramp and the bench counted a false edge (hence the two capacitors), light middle nodes without banks let the skew drift 2 to 3 ps across bands, 500 Ω with 40 pF tripled the slip, and a third stage overshot the skew in a scratch deck of stage 1 alone. The skew figure stays in the c1r19 case.
 - **Uneven trim steps.** Steps ran from 0.41 to 1.28 ps because the MOS loads hung on floating switched nodes. The loads are now PMOS gates whose source and drain sit on their own trim bit, in exact 2/4/8/16/32 fin ratios, and the step is 0.84 to 0.93 ps at every corner.
 - **Trim step spread over corners.** The resistor alone spread the step 1.5 to 1 between ss and ff. Resizing the output inverter moved its trip point so that the load stays inverted for a shorter part of the edge at ss, which brings the ratio to 1.07.
 - **REF path 12 ps faster than FB (R2).** The replica select gate saw REF at full VDD swing and the FB gate a VDDR ring node, and the CK input stage is 12.3 ps faster for the VDD edge. No trim code changed the sign. The reference is now reshaped by a ring_stage on VDDR inside the ring level (REF_R), which drives both stage-1 mux inputs and the replica select gate, so both gates and both mux paths see the same kind of edge. The gate paths then match within 0.05 ps.
