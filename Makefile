@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks logic check test signoff review capture settle-full clean
+.PHONY: all loop blocks logic check test signoff review capture settle-full crossings wire-loads clean
 
 all: loop
 
@@ -35,6 +35,13 @@ capture:
 # the whole loop on transistors from a VCTRL offset, timed
 settle-full:
 	$(PYTHON) -m lemclk.bench settle-full --corner $(CORNER)
+
+crossings:
+	$(PYTHON) -m lemclk.crossings
+
+# blocks and loop at tt_25c with cwire doubled, against nominal; BASELINE=DIR reuses nominal bench logs
+wire-loads:
+	$(PYTHON) -m lemclk.wire_loads $(if $(BASELINE),--baseline $(BASELINE))
 
 clean:
 	rm -rf build

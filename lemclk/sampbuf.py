@@ -42,6 +42,93 @@ def mismatch_setup(setup, folder, cell, copies, seed):
     return spice.Setup(setup.corner, setup.header, netlist, list(setup.levels))
 
 
+def subckt_library(text):
+    """Subcircuits of a netlist text by lower-case name, as (subckt line, body lines).
+
+    Comments after $ are dropped and continuation lines joined.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    library, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            library[current] = (line, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            library[current][1].append(line)
+    return library
+
+
+def mismatched_tree(library, cell, name, rng, sigma):
+    """Cell renamed to name, with delvtrand drawn at sigma on every device and its own renamed
+    copy of every subcircuit it instantiates, down to the leaves (text of every copy).
+
+    Draws are taken depth first in netlist order, so a seed always gives the same copies.
+    A copy of instance X1 in name is called name_x1.
+    """
+    if cell.lower() not in library:
+        raise spice.SimulationError(f"no subcircuit {cell} in the netlist")
+    header, body = library[cell.lower()]
+    words = header.split()
+    lines = [" ".join([words[0], name] + words[2:])]
+    children = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "n":
+            if any(word.lower().startswith("delvtrand") for word in words):
+                raise spice.SimulationError(f"{cell}: {words[0]} already carries delvtrand")
+            line = f"{line} delvtrand={rng.normal(0.0, sigma):.6e}"
+        elif kind == "m":
+            raise spice.SimulationError(f"{cell}: {words[0]} is no BSIM-CMG device and takes no delvtrand")
+        elif kind == "x":
+            position = max(index for index, word in enumerate(words) if "=" not in word)
+            if position < 1:
+                raise spice.SimulationError(f"{cell}: instance {words[0]} names no subcircuit")
+            copy = f"{name}_{words[0].lower()}"
+            children.append(mismatched_tree(library, words[position], copy, rng, sigma))
+            words[position] = copy
+            line = " ".join(words)
+        lines.append(line)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n" + "".join(children)
+
+
+def mismatch_tree_setup(setup, folder, cells, seed, sigma=None, tag="mc"):
+    """A setup whose netlist adds per-instance mismatched copies of the given cells.
+
+    cells maps each copy's name to the cell it copies, in the order the draws are taken; one
+    generator seeded with seed serves them all. The cells may come from the netlist or the
+    level files (the ring). sigma defaults to the corner's vt_sigma.
+    """
+    rng = np.random.default_rng(seed)
+    if sigma is None:
+        if "vt_sigma" not in setup.corner.params:
+            raise spice.SimulationError(f"corner {setup.corner.name} has no vt_sigma parameter")
+        sigma = float(setup.corner.params["vt_sigma"])
+    text = Path(setup.netlist).read_text()
+    levels = "".join((spice.CIRCUITS / f"{level}.sp").read_text() + "\n" for level in setup.levels
+                     if (spice.CIRCUITS / f"{level}.sp").exists())
+    library = subckt_library(text + "\n" + levels)
+    extra = "".join(mismatched_tree(library, cell, name, rng, sigma) for name, cell in cells.items())
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"cells_{tag}_seed{seed}.spice"
+    netlist.write_text(text + "\n" + extra)
+    return spice.Setup(setup.corner, setup.header, netlist, list(setup.levels))
+
+
 # Buffer bench
 
 def buffer_run(setup, folder, vddr, freq=4e9, seed=None):
