@@ -239,10 +239,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["blocks", "loop", "settle-full"])
     parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="set a corner parameter for a run with --corner (cwire=0.3e-15)")
     args = parser.parse_args(argv)
+    overrides = {}
+    for item in args.param:
+        name, equals, value = item.partition("=")
+        try:
+            overrides[name.strip()] = float(value)
+        except ValueError:
+            parser.error(f"--param takes NAME=VALUE with a number, not {item!r}")
+        if not (equals and name.strip()):
+            parser.error(f"--param takes NAME=VALUE, not {item!r}")
+    if overrides and not args.corner:
+        parser.error("--param needs --corner")
+    if overrides:
+        known = spice.corners()[args.corner].params
+        unknown = sorted(set(overrides) - set(known))
+        if unknown:
+            parser.error(f"no corner parameter {', '.join(unknown)} (the corner has {', '.join(known)})")
     if args.corner:
-        folder = ROOT / "build" / "bench" / args.bench / args.corner
-        setup = spice.Setup.local(args.corner, folder)
+        run_name = args.corner + "".join(f"_{name}{value:g}" for name, value in overrides.items())
+        folder = ROOT / "build" / "bench" / args.bench / run_name
+        setup = spice.Setup.local(args.corner, folder, overrides=overrides)
     else:
         setup = spice.Setup.from_env()
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
