@@ -6,7 +6,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from lemclk import divsel, icp, logic, model, pump, ring, sampbuf, spice
+from lemclk import divsel, icp, isf, jitter, logic, model, pump, ring, sampbuf, spice
 from lemclk.spice import ROOT, SimulationError
 
 F_REF = 250e6
@@ -26,6 +26,10 @@ def log_run(label, cpu_s, steps=0, devices=0):
 
 def workers():
     return int(os.environ.get("LEMCLK_JOBS", max(1, (os.cpu_count() or 2) // 4)))
+
+
+def workers_isf():
+    return max(2, workers())
 
 
 # ring, pump and model
@@ -111,8 +115,9 @@ def blocks(setup, folder):
     table, figures, gains = ring_figures(setup, folder)
     band, vctrl = buffer_figures(setup, folder, table)
     bands = {n: figures[f"band_{f_out / 1e9:g}".replace(".", "p")] for n, f_out in MODES.items()}
-    loops, codes, null_s = model_figures(setup, folder, gains, band, vctrl, bands)
+    loops, codes, null_s, transfers = model_figures(setup, folder, gains, band, vctrl, bands)
     lock_figures(folder, loops, codes, null_s, table)
+    noise_figures(setup, folder, band, vctrl, loops[16][1], codes[16], transfers[16])
     select_figures(setup, folder)
     sampler_figures(setup, folder)
     say("blocks_cpu_s", children_cpu(), "CPU of the whole blocks bench")
@@ -210,7 +215,33 @@ def model_figures(setup, folder, gains, band, vctrl, bands):
                     replace(params_on, Kv_hz_per_v=abs(gains[n]), n=n))
         print_model(*loops[n], f"N = {n}, band {bands[n]}, ICP code {codes[n]}")
     null_s = {n: records[codes[n]][2]["zero_offset"] for n in MODES}
-    return loops, codes, null_s
+    transfers = {n: records[codes[n]][2] for n in MODES}
+    return loops, codes, null_s, transfers
+
+
+def noise_figures(setup, folder, band, vctrl, loop_on, code, transfer_on):
+    """The ring's ISF from charge kicks, then the jitter estimate at 4.0 GHz with injection on.
+
+    The ring and buffers run at the band and VCTRL that buffer_figures used, and the loop at
+    N = 16 with the pump measured at its ICP code.
+    """
+    folder = Path(folder)
+    kicked = isf.measure(setup, folder / "isf", band, vctrl, processes=workers_isf())
+    log_run(f"ring ISF, {len(kicked['runs'])} runs (probe, reference and a kicked run a node)", kicked["cpu_s"],
+            kicked["steps"], kicked["runs"][0]["devices"])
+    source = f"schematic, ring alone, band {band}, VCTRL {vctrl:.4f} V, {kicked['freq_hz'] / 1e9:.3f} GHz"
+    for name, value in isf.figures(kicked).items():
+        say(f"isf_{name}", float(value), source)
+        source = ""
+    result = jitter.corner(setup, folder / "noise", band, vctrl, loop_on, code, isf=kicked,
+                           pump_on_s=jitter.pump_on_time(transfer_on))
+    log_run("noise at the cycle's bias points (ring, edge paths, tracking path)",
+            sum(result["cpu_s"].values()))
+    run = (f"{setup.corner.name}, band {band}, VCTRL {vctrl:.4f} V, ICP code {code}, injection on, "
+           f"kit default noise parameters")
+    print("\n".join(jitter.lines(result, run)), flush=True)
+    say("ring_1f3_corner_khz", result["coefficients"]["corner_hz"] / 1e3,
+        "model, phase noise 1/f^3 corner of the ring from its ISF and device noise")
 
 
 def lock_figures(folder, loops, codes, null_s, table):

@@ -20,10 +20,10 @@ CORNER = "tt_25c"
 F_OUT = 4.0e9
 
 # ring operating point
-# Band 2 is the band that the loop bench's sequencer search finds for 4.0 GHz at tt_25c.
-BAND = 2
-VCTRL_START = (0.30, 0.32)
-VDDR_START = 0.443
+# band, first two VCTRL and VDDR start for 4.0 GHz, as the loop bench's search finds them
+OPERATING = {"tt_25c": (2, (0.30, 0.32), 0.443),
+             "ss_125c": (0, (0.315, 0.335), 0.443),
+             "ff_m40c": (7, (0.26, 0.275), 0.443)}
 OPERATING_TOLERANCE = 0.001
 SEED_TOLERANCE = 0.01
 PROBE_STOP = 1.0e-9
@@ -59,13 +59,13 @@ def _replace_once(text, pattern, replacement, what):
 
 # Ring and buffers
 
-def ring_deck(vctrl, stop, vddr_start, mismatched):
-    """The ring and buffer deck at BAND and vctrl, VDDR started at vddr_start.
+def ring_deck(band, vctrl, stop, vddr_start, mismatched):
+    """The ring and buffer deck at band and vctrl, VDDR started at vddr_start.
 
     VDDR is started near its running level because from VDD it takes tens of nanoseconds
     to settle, and the period still moves by 0.3 % over the last nanosecond of a 6 ns run.
     """
-    deck = sampbuf.RING_DECK.format(band=BAND, vctrl=f"{vctrl:.5f}", tstop=f"{stop:.4g}")
+    deck = sampbuf.RING_DECK.format(band=band, vctrl=f"{vctrl:.5f}", tstop=f"{stop:.4g}")
     deck = _replace_once(deck, r"^wrdata waves\.txt .*$", WAVES, "wrdata")
     deck = _replace_once(deck, r"^(\.options method=trap)$", rf".ic v(xring.vddr)={vddr_start:.4f}\n\1",
                          ".options")
@@ -119,7 +119,7 @@ def ring_figures(time_axis, columns, vdd, cycles=MEASURE_CYCLES):
 
 
 def ring_run(setup, folder, vctrl, stop, vddr_start, mismatched):
-    deck = ring_deck(vctrl, stop, vddr_start, mismatched)
+    deck = ring_deck(operating(setup)[0], vctrl, stop, vddr_start, mismatched)
     result = spice.run(setup, deck, folder, stop_time=stop)
     time_axis, columns = result.waves()
     cycles = MEASURE_CYCLES if stop >= RING_STOP else 1
@@ -131,24 +131,31 @@ def ring_run(setup, folder, vctrl, stop, vddr_start, mismatched):
     return figures
 
 
+def operating(setup):
+    if setup.corner.name not in OPERATING:
+        raise SimulationError(f"no 4.0 GHz band is set for corner {setup.corner.name}")
+    return OPERATING[setup.corner.name]
+
+
 def operating_point(setup, folder):
-    """VCTRL that puts the ring without mismatch on F_OUT in BAND (secant), and the gain there."""
-    points, vddr = [], VDDR_START
+    """VCTRL that puts the ring without mismatch on F_OUT in its band (secant), and the gain there."""
+    band, starts, vddr = operating(setup)
+    points = []
     for index in range(8):
         if index < 2:
-            vctrl = VCTRL_START[index]
+            vctrl = starts[index]
         else:
             (v0, f0), (v1, f1) = [(row["vctrl"], row["freq"]) for row in points[-2:]]
             vctrl = v1 + (F_OUT - f1) * (v1 - v0) / (f1 - f0)
         if not 0.1 <= vctrl <= 0.5:
-            raise SimulationError(f"band {BAND}: VCTRL {vctrl:.4f} V for {F_OUT / 1e9:g} GHz is outside 0.1 to 0.5 V")
+            raise SimulationError(f"band {band}: VCTRL {vctrl:.4f} V for {F_OUT / 1e9:g} GHz is outside 0.1 to 0.5 V")
         row = ring_run(setup, Path(folder) / f"point{index}", vctrl, RING_STOP, vddr, False)
         points.append(row)
         vddr = row["vddr"]
         if abs(row["freq"] / F_OUT - 1) <= OPERATING_TOLERANCE:
             (v0, f0), (v1, f1) = [(row["vctrl"], row["freq"]) for row in points[-2:]]
-            return {"vctrl": vctrl, "kv": (f1 - f0) / (v1 - v0), "vddr": vddr, "runs": points}
-    raise SimulationError(f"band {BAND}: no VCTRL within {OPERATING_TOLERANCE:.1%} of {F_OUT / 1e9:g} GHz")
+            return {"band": band, "vctrl": vctrl, "kv": (f1 - f0) / (v1 - v0), "vddr": vddr, "runs": points}
+    raise SimulationError(f"band {band}: no VCTRL within {OPERATING_TOLERANCE:.1%} of {F_OUT / 1e9:g} GHz")
 
 
 def tuned_ring(setup, folder, point, mismatched):
@@ -395,7 +402,7 @@ def mismatch_bench(setup, folder, seeds=SEEDS):
     for index, row in enumerate(point["runs"]):
         print(f"# run operating point {index}: {row['devices']} transistors, {row['steps']} time steps, "
               f"{row['cpu_s']:.1f} CPU s, VCTRL {row['vctrl']:.4f} V, {row['freq'] / 1e9:.4f} GHz")
-    print(f"# band {BAND}, VCTRL {point['vctrl']:.4f} V for {F_OUT / 1e9:g} GHz without mismatch, "
+    print(f"# band {point['band']}, VCTRL {point['vctrl']:.4f} V for {F_OUT / 1e9:g} GHz without mismatch, "
           f"gain {point['kv'] / 1e9:.2f} GHz/V, VDDR {point['vddr']:.4f} V", flush=True)
 
     jobs = [(setup, folder, point, seed) for seed in (None, *seeds)]
@@ -404,8 +411,16 @@ def mismatch_bench(setup, folder, seeds=SEEDS):
     for row in rows:
         print_seed(row)
 
-    figures = summary(rows)
     nominal = rows[0]
+    if not seeds:
+        say("strobe_error_nominal_ps", nominal["ring"]["strobe_ps"],
+            "schematic, ring and out_buf without mismatch, signed")
+        say("duty_nominal_pct", nominal["ring"]["duty_pct"], "schematic, CLK without mismatch")
+        say("s1p_s1r_nominal_before_ps", nominal["sampler"]["before_ps"],
+            "schematic, ring offset less the bb_sampler's null without mismatch, OFS at code 8, signed")
+        say("mismatch_cpu_s", children_cpu(), "CPU of the whole mismatch bench")
+        return
+    figures = summary(rows)
     source = f"schematic, ring and out_buf at {F_OUT / 1e9:g} GHz, delvtrand on every device, {figures['seeds']} seeds"
     say("strobe_error_ps", figures["strobe_error_ps"], f"{source}, worst seed {figures['strobe_worst_seed']}, untrimmed")
     say("strobe_error_mean_ps", figures["strobe_error_mean_ps"], "signed, DQS late against a quarter period when positive")
@@ -440,12 +455,15 @@ def main(argv=None):
     else:
         setup = spice.Setup.from_env()
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    seeds = SEEDS[:args.seeds]
     if setup.corner.name != CORNER:
-        print(f"# mismatch run is held at the typical corner ({CORNER}); nothing runs at {setup.corner.name}")
-        return 0
+        # the seeds run at the typical corner only, so elsewhere the run without mismatch stands alone
+        print(f"# mismatch seeds are held at the typical corner ({CORNER}); at {setup.corner.name} "
+              f"only the run without mismatch is made")
+        seeds = ()
     print(f"# mismatch bench at {setup.corner.name}, vt_sigma {setup.corner.params.get('vt_sigma')} V")
     try:
-        mismatch_bench(setup, folder, SEEDS[:args.seeds])
+        mismatch_bench(setup, folder, seeds)
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"# mismatch failed: {error}", file=sys.stderr)
         return 1

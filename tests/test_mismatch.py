@@ -96,7 +96,7 @@ def test_the_copies_take_vt_sigma_from_the_corner(tmp_path):
 
 
 def test_the_mismatched_deck_uses_every_copy():
-    deck = mismatch.ring_deck(0.3, 2e-9, 0.44, True)
+    deck = mismatch.ring_deck(2, 0.3, 2e-9, 0.44, True)
     assert "xring" in deck and any(line.endswith(" ring_mc") for line in deck.splitlines())
     for buffer in mismatch.BUFFERS:
         assert any(line.startswith(buffer + " ") and line.endswith(f"out_buf_mc_{buffer}")
@@ -279,11 +279,12 @@ def test_a_bad_ring_run_fails(monkeypatch, tmp_path, case):
         mismatch.ring_run(setup, tmp_path / "run", 0.3, 2e-9, 0.44, True)
 
 
-def test_held_corners_run_nothing(monkeypatch, capsys):
+def test_held_corners_run_no_seeds(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_125c")
     monkeypatch.setattr(spice.Setup, "from_env", classmethod(lambda cls: spice.Setup(
         spice.corners()["ss_125c"], None, None, [])))
-    monkeypatch.setattr(mismatch, "mismatch_bench", lambda *args: pytest.fail("ran at ss_125c"))
+    calls = []
+    monkeypatch.setattr(mismatch, "mismatch_bench", lambda setup, folder, seeds: calls.append(seeds))
     assert mismatch.main([]) == 0
-    output = capsys.readouterr().out
-    assert "held at the typical corner" in output and " = " not in output
+    assert calls == [()]
+    assert "held at the typical corner" in capsys.readouterr().out

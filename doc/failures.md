@@ -88,3 +88,9 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Relock calibrates while the loop still pulls in.** In a relock at the slow corner with the stored TRIM three codes off, the band check walked one band and TRIM was verified while the ring still ran 15 to 18 cycles a reference period, so every decision saw the replica offset. LOCK came after 3.30 µs, 8.7 steps from the null. The band check had counted only 4 cycles after TRACK_EN fell, with VCTRL still on its way to VMID, and a right 32-cycle sum does not show that the loop has settled. The relock now waits 30 cycles before the band check, INJ_EN needs a window in which every REF cycle held N ±1 ring cycles, and a wrong window with injection on sends the sequencer back to a relock. On the logic bench the relock now takes 2.35 µs and ends 0.24 step from the null.
 - **Start-up restarts near a band boundary.** In two points of the R8 sweep (bands narrowed to 20 % overlap, target 1.3 and 1.2 % below the midpoint of bands 8 and 9) the first start-up ends on band 9 and the sequencer then starts a full search again, so LOCK comes after 3.77 µs. INJ_EN had risen with the PFD error still 0.52 ns, because the last injection-off window summed 514, inside the ±2 then allowed, while the phase was still falling 20 ps a cycle. Injection did not capture, the injection-on window was wrong, and with no stored codes the relock was a full search. INJ_EN now needs a window within ±1 (the ring moved less than one cycle against REF), and a wrong injection-on window reruns the injection-off settling on the same codes twice before it relocks. On the logic bench every point of the sweep now locks, in 2.85 µs at points 02 and 03.
 - **Calibration at 1 MHz (open, outside the design range).** With the injection-on loop at 1 MHz, the 40-cycle settling and the 48-cycle waits are about 1.2 time constants, and LOCK drops 257 cycles after it asserted as the background vote walks on. The ICP table must hold the injection-on loop at 2.5 MHz or more.
+
+## Ring sizing from its ISF
+
+- **Wider pull-up stacks, 90 fins (not taken).** Every 75-fin PMOS of ring_stage and ring_inject went to 90 fins, dummies included. At ss_125c c0/Γrms fell from 0.191 to 0.164 and the 1/f³ corner from 12.6 to 8.4 kHz, with range, overlap, duty, strobe and ring power within their rows. At ff_m40c the faster ring takes band 7, and the ring and buffer bench (`sampbuf.ring_duty_strobe`) stops at its initial time point with "timestep too small" on VCTRL, at the VCTRL found and 0.5 mV above it, so the duty and strobe rows cannot be shown there. The committed ring runs the same deck at band 7 and that VCTRL. The bench's operating point would need mending before this sizing can be judged.
+- **Wider pull-up stacks, 100 fins (not taken).** The same change at 100 fins made the 20 to 80 % rise and fall equal within 1 ps at tt_25c and ss_125c, and c0/Γrms fell to 0.167 and 0.147 there (1/f³ corner 8.2 and 6.5 kHz), but c0 stays at 0.036 to 0.038, so equal slopes do not remove it. Ring power at 4.0 GHz rose by 19 % at tt_25c, where the ring moved to band 3. At ff_m40c the ring takes band 8, and the ring and buffer bench stops at its initial time point as with 90 fins, so that corner has no duty, strobe or ISF figure.
+- **Narrower pull-down, 34-fin input NMOS (not taken).** Screened at tt_25c only, at the committed band and VCTRL: c0/Γrms 0.169 against 0.209, with the ring 3.3 % slower (3.870 GHz). The 90-fin pull-up gave 0.139 at the same point without losing speed, so this one was not carried on.
