@@ -13,6 +13,9 @@ WAVE_COLUMNS = RING_NODES + ("vddr", "vddref", "ref_in", "rb_x", "rb_xt", "rb_xb
 
 # .noise is read at one frequency: thermal is the device total less its flicker term there
 NOISE_FREQ = 1e6
+# an op that holds a node with more than this current did not converge
+MAX_CURRENT = 0.1
+MAX_MENDED = 2
 
 # REF rises again at 2.5 ns in noise_waves, with the ring running free
 EDGE_WINDOW = (2.49e-9, 2.61e-9)
@@ -107,7 +110,7 @@ NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 LINE = re.compile(rf"^\s*([\w.#]+)\s*=\s*{NUMBER}\s*$")
 
 
-def frozen_run(setup, folder, name, body, frozen, points, outputs, devices, freq=NOISE_FREQ):
+def frozen_run(setup, folder, name, body, frozen, points, outputs, devices, freq=NOISE_FREQ, cyclic=False):
     """.noise at every bias point with the frozen nodes held by DC sources.
 
     points is a list of {node: volts} (every frozen node in each), outputs the nodes whose
@@ -134,7 +137,37 @@ def frozen_run(setup, folder, name, body, frozen, points, outputs, devices, freq
     deck = (f"{name}\n.options sparse\nvac acin 0 dc 0 ac 1\nrac acin 0 1k\n{sources}{body}"
             ".control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n")
     result = spice.run(setup, deck, Path(folder) / name)
-    return parse_frozen(result.log, len(points), frozen, outputs, devices, freq), result
+    rows = parse_frozen(result.log, len(points), frozen, outputs, devices, freq)
+    return mend_points(rows, name, cyclic), result
+
+
+def mend_points(rows, name, cyclic=False, limit=MAX_MENDED):
+    """Bias points whose operating point did not converge, replaced by their neighbours' mean.
+
+    ngspice's op can end on a non-physical solution (about 1e17 A into a held node was seen
+    at one of 40 edge points with cwire doubled), and its .noise then gives densities many
+    decades too large. Such a point is rebuilt from the points on either side and named in the
+    output; more than limit of them, two side by side, or one at the end of a window that
+    does not wrap round (cyclic False), fail the run.
+    """
+    bad = [index for index, row in enumerate(rows)
+           if not all(np.isfinite(value) and abs(value) <= MAX_CURRENT for value in row["current"].values())]
+    if not bad:
+        return rows
+    ends = not cyclic and (bad[0] == 0 or bad[-1] == len(rows) - 1)
+    if len(bad) > limit or len(rows) < 3 or ends or any(b - a == 1 for a, b in zip(bad, bad[1:])) \
+            or (cyclic and bad[0] == 0 and bad[-1] == len(rows) - 1):
+        raise NoiseError(f"{name}: the operating point did not converge at bias points {bad}")
+    mended = list(rows)
+    for index in bad:
+        before, after = rows[index - 1], rows[(index + 1) % len(rows)]
+        mended[index] = {
+            "current": {node: (before["current"][node] + after["current"][node]) / 2 for node in before["current"]},
+            "noise": {node: {device: tuple((x + y) / 2 for x, y in zip(before["noise"][node][device],
+                                                                       after["noise"][node][device]))
+                             for device in before["noise"][node]} for node in before["noise"]}}
+        print(f"# {name}: bias point {index} did not converge, taken as the mean of its neighbours", flush=True)
+    return mended
 
 
 def parse_frozen(log, count, frozen, outputs, devices, freq=NOISE_FREQ):
@@ -219,7 +252,7 @@ def ring_densities(setup, folder, waves, points=32):
                for node in RING_NODES}
     frozen = RING_NODES + ("vddr",)
     body = RING_BODY.replace("{vdd}", f"{setup.corner.vdd}")
-    rows, result = frozen_run(setup, folder, "ring_noise", body, frozen, bias, RING_NODES, devices)
+    rows, result = frozen_run(setup, folder, "ring_noise", body, frozen, bias, RING_NODES, devices, cyclic=True)
     densities = {}
     for node in RING_NODES:
         densities[node] = {}

@@ -99,3 +99,28 @@ def test_ring_waves_must_hold_every_node():
     waves["vddr"] = np.zeros(63)
     with pytest.raises(noise.NoiseError, match="vddr"):
         noise.ring_densities(None, "unused", waves)
+
+
+def _rows(currents, white):
+    return [{"current": {"a": c}, "noise": {"a": {"m1": (w, 2 * w)}}} for c, w in zip(currents, white)]
+
+
+def test_unconverged_point_takes_neighbours_mean(capsys):
+    rows = noise.mend_points(_rows([1e-5, 1.4e17, 3e-5, 2e-5], [1.0, 7.8e27, 3.0, 2.0]), "edge")
+    assert rows[1]["noise"]["a"]["m1"] == (2.0, 4.0)
+    assert rows[1]["current"]["a"] == 2e-5
+    assert "bias point 1" in capsys.readouterr().out
+
+
+def test_unconverged_points_that_cannot_be_mended_fail():
+    with pytest.raises(noise.NoiseError):
+        noise.mend_points(_rows([1e-5, 1e17, 1e17, 2e-5], [1, 1, 1, 1]), "edge")
+    with pytest.raises(noise.NoiseError):
+        noise.mend_points(_rows([1e17, 1e-5, 2e-5, 2e-5], [1, 1, 1, 1]), "edge")
+    with pytest.raises(noise.NoiseError):
+        noise.mend_points(_rows([1e-5, float("nan"), 2e-5, 1e17], [1, 1, 1, 1]), "edge", limit=1)
+
+
+def test_cyclic_window_mends_its_first_point():
+    rows = noise.mend_points(_rows([1e17, 1e-5, 2e-5, 3e-5], [9.0, 1.0, 2.0, 5.0]), "ring", cyclic=True)
+    assert rows[0]["noise"]["a"]["m1"] == (3.0, 6.0)
