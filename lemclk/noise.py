@@ -13,9 +13,11 @@ WAVE_COLUMNS = RING_NODES + ("vddr", "vddref", "ref_in", "rb_x", "rb_xt", "rb_xb
 
 # .noise is read at one frequency: thermal is the device total less its flicker term there
 NOISE_FREQ = 1e6
-# an op that holds a node with more than this current did not converge
+# an op that holds a node with more than this current did not converge, and a device density
+# over this (A^2/Hz at NOISE_FREQ, about 1000 times 4kT*gm of the widest device) is not physical
 MAX_CURRENT = 0.1
-MAX_MENDED = 2
+MAX_DENSITY = 1e-18
+MAX_MENDED = 4
 
 # REF rises again at 2.5 ns in noise_waves, with the ring running free
 EDGE_WINDOW = (2.49e-9, 2.61e-9)
@@ -141,32 +143,39 @@ def frozen_run(setup, folder, name, body, frozen, points, outputs, devices, freq
     return mend_points(rows, name, cyclic), result
 
 
-def mend_points(rows, name, cyclic=False, limit=MAX_MENDED):
-    """Bias points whose operating point did not converge, replaced by their neighbours' mean.
+def sound(row, freq=NOISE_FREQ):
+    currents = row["current"].values()
+    densities = [white + flicker / freq for devices in row["noise"].values() for white, flicker in devices.values()]
+    return (all(np.isfinite(value) and abs(value) <= MAX_CURRENT for value in currents)
+            and all(np.isfinite(value) and value <= MAX_DENSITY for value in densities))
 
-    ngspice's op can end on a non-physical solution (about 1e17 A into a held node was seen
-    at one of 40 edge points with cwire doubled), and its .noise then gives densities many
-    decades too large. Such a point is rebuilt from the points on either side and named in the
-    output; more than limit of them, two side by side, or one at the end of a window that
-    does not wrap round (cyclic False), fail the run.
+
+def mend_points(rows, name, cyclic=False, limit=MAX_MENDED):
+    """Bias points with a non-physical operating point or density, replaced by their neighbours' mean.
+
+    ngspice's op can end on a non-physical solution (about 1e17 A into a held node), and .noise
+    can give one device a density many decades too large at a sound operating point (382 V/rtHz
+    out of one refbuf device at one of 40 edge points with cwire doubled). Such a point is rebuilt from the points on either side and named in the
+    output; at the end of a window that does not wrap round (cyclic False) the one neighbour
+    serves. More than limit of them, or two side by side, fail the run.
     """
-    bad = [index for index, row in enumerate(rows)
-           if not all(np.isfinite(value) and abs(value) <= MAX_CURRENT for value in row["current"].values())]
+    bad = [index for index, row in enumerate(rows) if not sound(row)]
     if not bad:
         return rows
-    ends = not cyclic and (bad[0] == 0 or bad[-1] == len(rows) - 1)
-    if len(bad) > limit or len(rows) < 3 or ends or any(b - a == 1 for a, b in zip(bad, bad[1:])) \
+    if len(bad) > limit or len(rows) < 3 or any(b - a == 1 for a, b in zip(bad, bad[1:])) \
             or (cyclic and bad[0] == 0 and bad[-1] == len(rows) - 1):
-        raise NoiseError(f"{name}: the operating point did not converge at bias points {bad}")
+        raise NoiseError(f"{name}: non-physical operating point or density at bias points {bad}")
     mended = list(rows)
     for index in bad:
-        before, after = rows[index - 1], rows[(index + 1) % len(rows)]
+        before = rows[index - 1] if cyclic or index > 0 else rows[index + 1]
+        after = rows[(index + 1) % len(rows)] if cyclic or index < len(rows) - 1 else rows[index - 1]
         mended[index] = {
             "current": {node: (before["current"][node] + after["current"][node]) / 2 for node in before["current"]},
             "noise": {node: {device: tuple((x + y) / 2 for x, y in zip(before["noise"][node][device],
                                                                        after["noise"][node][device]))
                              for device in before["noise"][node]} for node in before["noise"]}}
-        print(f"# {name}: bias point {index} did not converge, taken as the mean of its neighbours", flush=True)
+        print(f"# {name}: bias point {index} has a non-physical operating point or density, "
+              f"taken as the mean of its neighbours", flush=True)
     return mended
 
 

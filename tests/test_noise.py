@@ -106,8 +106,8 @@ def _rows(currents, white):
 
 
 def test_unconverged_point_takes_neighbours_mean(capsys):
-    rows = noise.mend_points(_rows([1e-5, 1.4e17, 3e-5, 2e-5], [1.0, 7.8e27, 3.0, 2.0]), "edge")
-    assert rows[1]["noise"]["a"]["m1"] == (2.0, 4.0)
+    rows = noise.mend_points(_rows([1e-5, 1.4e17, 3e-5, 2e-5], [1e-24, 7.8e3, 3e-24, 2e-24]), "edge")
+    assert rows[1]["noise"]["a"]["m1"] == pytest.approx((2e-24, 4e-24))
     assert rows[1]["current"]["a"] == 2e-5
     assert "bias point 1" in capsys.readouterr().out
 
@@ -116,11 +116,22 @@ def test_unconverged_points_that_cannot_be_mended_fail():
     with pytest.raises(noise.NoiseError):
         noise.mend_points(_rows([1e-5, 1e17, 1e17, 2e-5], [1, 1, 1, 1]), "edge")
     with pytest.raises(noise.NoiseError):
-        noise.mend_points(_rows([1e17, 1e-5, 2e-5, 2e-5], [1, 1, 1, 1]), "edge")
-    with pytest.raises(noise.NoiseError):
-        noise.mend_points(_rows([1e-5, float("nan"), 2e-5, 1e17], [1, 1, 1, 1]), "edge", limit=1)
+        noise.mend_points(_rows([1e-5, float("nan"), 2e-5, 1e17], [1e-24] * 4), "edge", limit=1)
 
 
 def test_cyclic_window_mends_its_first_point():
-    rows = noise.mend_points(_rows([1e17, 1e-5, 2e-5, 3e-5], [9.0, 1.0, 2.0, 5.0]), "ring", cyclic=True)
-    assert rows[0]["noise"]["a"]["m1"] == (3.0, 6.0)
+    rows = noise.mend_points(_rows([1e17, 1e-5, 2e-5, 3e-5], [9e-24, 1e-24, 2e-24, 5e-24]), "ring", cyclic=True)
+    assert rows[0]["noise"]["a"]["m1"] == pytest.approx((3e-24, 6e-24))
+
+
+def test_nonphysical_density_at_a_sound_operating_point_is_mended(capsys):
+    rows = noise.mend_points(_rows([1e-5, 2e-5, 3e-5, 2e-5], [1e-24, 1.46e5, 3e-24, 2e-24]), "edge")
+    assert rows[1]["noise"]["a"]["m1"] == pytest.approx((2e-24, 4e-24))
+    assert "bias point 1" in capsys.readouterr().out
+
+
+def test_window_end_takes_its_one_neighbour():
+    rows = noise.mend_points(_rows([1e-5, 2e-5, 3e-5, 1e17], [1e-24, 2e-24, 3e-24, 9e-24]), "edge")
+    assert rows[3]["noise"]["a"]["m1"] == pytest.approx((3e-24, 6e-24))
+    rows = noise.mend_points(_rows([1e17, 2e-5, 3e-5, 4e-5], [9e-24, 2e-24, 3e-24, 4e-24]), "edge")
+    assert rows[0]["current"]["a"] == pytest.approx(2e-5)

@@ -94,3 +94,12 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Wider pull-up stacks, 90 fins (not taken).** Every 75-fin PMOS of ring_stage and ring_inject went to 90 fins, dummies included. At ss_125c c0/Γrms fell from 0.191 to 0.164 and the 1/f³ corner from 12.6 to 8.4 kHz, with range, overlap, duty, strobe and ring power within their rows. At ff_m40c the faster ring takes band 7, and the ring and buffer bench (`sampbuf.ring_duty_strobe`) stops at its initial time point with "timestep too small" on VCTRL, at the VCTRL found and 0.5 mV above it, so the duty and strobe rows cannot be shown there. The committed ring runs the same deck at band 7 and that VCTRL. The bench's operating point would need mending before this sizing can be judged.
 - **Wider pull-up stacks, 100 fins (not taken).** The same change at 100 fins made the 20 to 80 % rise and fall equal within 1 ps at tt_25c and ss_125c, and c0/Γrms fell to 0.167 and 0.147 there (1/f³ corner 8.2 and 6.5 kHz), but c0 stays at 0.036 to 0.038, so equal slopes do not remove it. Ring power at 4.0 GHz rose by 19 % at tt_25c, where the ring moved to band 3. At ff_m40c the ring takes band 8, and the ring and buffer bench stops at its initial time point as with 90 fins, so that corner has no duty, strobe or ISF figure.
 - **Narrower pull-down, 34-fin input NMOS (not taken).** Screened at tt_25c only, at the committed band and VCTRL: c0/Γrms 0.169 against 0.209, with the ring 3.3 % slower (3.870 GHz). The 90-fin pull-up gave 0.139 at the same point without losing speed, so this one was not carried on.
+
+## Mismatch
+
+- **Strobe spacing over 30 seeds (open).** The mismatch bench at tt_25c gives 8.81 ps on seed 28 against 5 ps. A probe of seed 28 put 6.56 ps of it in the two out_buf (DQS's buffer 33.5 ps against CLK's 40.1 ps) and -2.25 ps in ring stages 3 and 4. Three out_buf changes were tried in scratch runs of the whole 30-seed bench, with the input pair kept at two 3-fin lvt gates so that the ring's load stays as it is: slvt inverters and driver (7.57 ps), a 5 kohm resistor-loaded input pair ahead of the comparators (8.08 ps, new draws on new devices moved the worst seed), and the same with a 4-fin tail, 10 kohm loads, an slvt second pair and 2-fin mirrors (6.31 ps, buffer delay sigma per 15 mV device 1.46 against 2.28 ps, 30 µW more a buffer). The last one's ring and buffer deck finds no operating point at ff_m40c, so none was taken in. With every out_buf draw at zero the ring alone gives 5.29 ps on seed 2, so the ring's stages 2 to 4 must share the fix.
+- **OFS step at the MSB carry (open, R21).** After OFS plus one trim step seed 6 leaves 1.63 ps against 1.5 ps, because its mismatched step from OFS code 7 to 8 is 1.77 ps, twice the mean. A 15 mV offset on the 23-fin MSB load moves that step by about 0.35 ps. Each bit built from 3-fin unit loads gave 1.52 ps (seed 2), and its hold deck then stopped at the first time point at tt_25c. slvt trim loads with lvt pull-ups, which are about six times less sensitive per mV, gave 1.41 ps on 29 seeds, but the bench stopped on seed 17, whose decisions went high, low, high over 0.5 ps of lag at the 4 ps step limit. Unit loads in lvt gave no figure (the same first-time-point stop). None was taken in. Splitting a weight into more devices only helps under the bench's rule of one 15 mV draw a device whatever its size, which is another reason not to lean on it.
+
+## Noise runs
+
+- **An operating point that did not converge.** With cwire doubled, one of the 40 bias points across REF's edge ended its op with 1.4e17 A into the held REFB node, and its .noise gave a density 27 decades too large, so the blocks bench printed a jitter of 2.8e12 ps. Each bias point's held currents are now checked; a point over 0.1 A is rebuilt from its two neighbours and named in the bench output, and two such points side by side, or more than two, fail the run.
