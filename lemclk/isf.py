@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lemclk import spice
+from lemclk import sampbuf, spice
 from lemclk.spice import SimulationError
 
 NODES = ["s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"]
@@ -32,37 +32,14 @@ BANK_UNITS = (7.5e-15, 15e-15, 30e-15, 60e-15)
 DEVICE_ESTIMATE = 12e-15
 WAVE_POINTS = 256
 
-DECK = """ring impulse sensitivity
+DECK = ("""ring impulse sensitivity
 .param band={band}
 .param vctrl={vctrl}
 
 * supply ramps from 0, so the operating point is trivial
 vdd vdd 0 pulse(0 {{vdd}} 0 50p 50p 1 2)
 
-* band bits
-vb0 b0 0 {{vdd*(band-2*floor(band/2))}}
-vb1 b1 0 {{vdd*(floor(band/2)-2*floor(band/4))}}
-vb2 b2 0 {{vdd*(floor(band/4)-2*floor(band/8))}}
-vb3 b3 0 {{vdd*(floor(band/8)-2*floor(band/16))}}
-
-* VCTRL through the loop filter resistance (estimate)
-vctrl_src vctrl_src 0 {{vctrl}}
-rctrl vctrl_src vctrl {{2e3*rscale}}
-
-* one REF edge while SEL is high starts the ring, then it runs free
-vref_in ref_in 0 pulse(0 {{vdd}} 100p 20p 20p 10n 20n)
-Nref1p refb ref_in vdd vdd pmos_rvt l=20n nfin=3
-Nref1n refb ref_in 0 0 nmos_rvt l=20n nfin=2
-Nref2p ref refb vdd vdd pmos_rvt l=20n nfin=3
-Nref2n ref refb 0 0 nmos_rvt l=20n nfin=2
-vsel_in selb_in 0 pulse(0 {{vdd}} 200p 20p 20p 10n 20n)
-Nsel1p sel selb_in vdd vdd pmos_rvt l=20n nfin=3
-Nsel1n sel selb_in 0 0 nmos_rvt l=20n nfin=2
-Nsel2p selb sel vdd vdd pmos_rvt l=20n nfin=3
-Nsel2n selb sel 0 0 nmos_rvt l=20n nfin=2
-
-xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s2p s2n s3p s3n s4p s4n ref_r vdd 0 ring
-
+""" + sampbuf.RING_DRIVE + """
 * out_buf inputs (four per pair of ring nodes, estimate), sampler and divider on S1P,
 * sampler on S1R, select_logic on S4N (estimates)
 cbuf1p s1p 0 {{{cbuf}*cscale}}
@@ -87,7 +64,7 @@ rusage tranpoints
 quit
 .endc
 .end
-"""
+""")
 
 # Gate load of one out_buf input (two lvt PMOS of 3 fins); it brings the ring without
 # out_buf to the frequency of the ring_tune bench, which hangs the buffers on it.

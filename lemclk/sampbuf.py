@@ -579,12 +579,8 @@ def sampler_offset_mismatch(setup, folder, seeds, vddr=0.5):
 
 # Ring with buffers
 
-RING_DECK = """ring with output buffers
-.param band={band}
-.param vctrl={vctrl}
-vdd vdd 0 {{vdd}}
-
-* band bits
+# band bits, VCTRL and the REF and SEL kick that start a free-running ring; a format string
+RING_DRIVE = """* band bits
 vb0 b0 0 {{vdd*(band-2*floor(band/2))}}
 vb1 b1 0 {{vdd*(floor(band/2)-2*floor(band/4))}}
 vb2 b2 0 {{vdd*(floor(band/4)-2*floor(band/8))}}
@@ -607,7 +603,14 @@ Nsel2p selb sel vdd vdd pmos_rvt l=20n nfin=3
 Nsel2n selb sel 0 0 nmos_rvt l=20n nfin=2
 
 xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s2p s2n s3p s3n s4p s4n ref_r vdd 0 ring
+"""
 
+RING_DECK = ("""ring with output buffers
+.param band={band}
+.param vctrl={vctrl}
+vdd vdd 0 {{vdd}}
+
+""" + RING_DRIVE + """
 * clock and strobe, dummies on stages 1 and 3, each into 20 fF
 xclk s2p s2n clk vdd 0 out_buf
 xdqs s4p s4n dqs vdd 0 out_buf
@@ -632,7 +635,7 @@ rusage tranpoints
 quit
 .endc
 .end
-"""
+""")
 
 
 def ring_duty_strobe(setup, folder, band, vctrl, tstop=3e-9, skip_cycles=4):

@@ -26,7 +26,8 @@ Both runs are schematic with the kit's TT models, 0.7 V and 25 °C. The circuits
 
 | Group | Figure | Nominal | Doubled | Change |
 |---|---|---|---|---|
-| Injection mux and first stage | R2 path match, REF against FB at the select gate (ps) | not printed by this bench version | not printed by this bench version |  |
+| Injection mux and first stage | R2 path match, FB less REF at the select gate, TRIM code 16 (ps), `make review` case r2 run separately | -1.324 | -1.535 | -0.211 |
+| Injection mux and first stage | R2 path match, TRIM codes 0 and 31 (ps), same run | -15.01 / 11.35 | -15.34 / 11.27 | -0.33 / -0.08 |
 | Injection mux and first stage | Replica against stage 1, S1P minus S1R free-running (ps) | not printed by this bench version | not printed by this bench version |  |
 | Injection mux and first stage | Injected minus free-running edge at equilibrium, code 16 (ps) | -6.459 | -6.483 | -0.02474 |
 | Injection mux and first stage | Injected minus free-running edge, run B (ps) | -0.3353 | 1.981 | +2.316 |
@@ -100,7 +101,9 @@ Both runs are schematic with the kit's TT models, 0.7 V and 25 °C. The circuits
 | Power | Power at 4.0 GHz, run B (mW) | 1.612 | 1.661 | +0.04841 |
 | Power | Select logic power (uW) | 15.01 | 18.7 | +3.694 |
 | Power | Sampler power (uW) | 1.227 | 1.487 | +0.2593 |
-| Jitter | Jitter, 10 kHz to 125 MHz (ps) | not printed by this bench version | not printed by this bench version |  |
+| Jitter | Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps), model estimate, blocks bench of commit 37d4f46 and later | 0.334 | 0.334 | -0.001 |
+| Jitter | Ring c0/Γrms, mean of the eight nodes, same runs | 0.209 | 0.210 | +0.001 |
+| Jitter | Ring 1/f³ corner from the ISF and device noise (kHz), same runs | 176 | 181 | +5 |
 | Other figures | blocks.icp_code_n10 | 1 | 1 | +0 |
 | Other figures | blocks.icp_code_n12 | 1 | 1 | +0 |
 | Other figures | blocks.icp_code_n16 | 1 | 1 | +0 |
@@ -135,6 +138,10 @@ The doubled loop still locked: the settling run locked, runs B and A kept the co
 
 Across the rest of the loop the changes are small. The highest frequency fell 2.2 % (6.60 to 6.46 GHz), because band 0 carries the least bank capacitance and the wire load is the largest share of its node load. The lowest frequency moved 0.3 % and the band overlap rose from 148 % to 159 % of a step. To hold 4.0 GHz the loop ran at 12 mV less VCTRL (0.304 to 0.292 V) with 1 % more ring gain. Bandwidth moved by at most 1.7 % and phase margin by under 0.1°, lock from reset stayed at 2.52 µs and relock fell from 2.62 to 2.48 µs. Duty moved by 0.12 points and the strobe error by 0.002 ps. Power rose 3 % in the loop (1.61 to 1.66 mW), while the select logic drew 25 % more and the sampler 21 % more, as expected of blocks built from small gates, where wire is a large part of every node's load.
 
+## Later runs
+
+Three figures were added after the table above was made, from separate runs of the same circuits at tt_25c (schematic). The R2 path match comes from `divsel.r2_offsets`, the function behind `make review` case r2, run at cwire 0.15 and 0.3 fF (about 21 CPU s each): FB against REF at the select gate moved by 0.21 ps at the middle TRIM code, and the two gates' own offset from -3.75 to -3.98 ps, so the null stays where it was within a quarter of a trim step. The jitter estimate and the ISF figures come from the blocks bench once it printed them: the nominal run is `signoff sim signoff/lemclk.toml blocks --corner tt_25c` on commit fd9faf6, the doubled one `python3 -m lemclk.bench blocks --corner tt_25c --param cwire=3e-16` on commit 37d4f46 with the later noise-run mend (661 CPU s). The kicks see about 60 fF a node, so 0.15 fF more on each net leaves the ISF and the jitter where they were. One of the 40 bias points of the edge noise run had a non-physical density in the doubled run and was rebuilt from its neighbours (doc/failures.md).
+
 ## Not measured
 
-The R2 path match (REF against FB at the select gate) and the free-running S1P minus S1R offset are figures of `make review` (cases r2 and c3), not of the blocks or loop benches, so the study has no doubled figure for either. The spur at doubled cwire was not given, as above. Jitter (`blocks.jitter_ps`) is not printed by this bench version. The study covers tt_25c only, doubles every wire load at once rather than net by net, and includes no mismatch run.
+The free-running S1P minus S1R offset is a figure of `make review` case c3, which was not rerun at doubled cwire. The spur at doubled cwire was not given, as above. The study covers tt_25c only, doubles every wire load at once rather than net by net, and includes no mismatch run.
