@@ -138,8 +138,15 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
    * - R10
      - The ISF and mismatch runs were budgeted at a fraction of their cost.
      - medium
-     - ISF on the ring alone, mismatch on ring and out_buf only.
-     - Not built yet (``isf_script`` and ``mismatch_bench`` in pending).
+     - ISF on the ring alone, ten runs a corner (a probe that places the kicks, the kick-free
+       reference and one kicked run a node), in the blocks bench. Mismatch on the ring, the
+       output buffers and the sampler at tt_25c only, with a run without mismatch at the other
+       corners.
+     - CI run of commit ed780dd (schematic): the ISF took 259, 195 and 207 CPU s at tt_25c,
+       ss_125c and ff_m40c (305 transistors, about 46 000 steps over ten runs), the .noise runs
+       47, 39 and 44 CPU s, and the whole blocks bench 722, 624 and 723 CPU s against 428, 379
+       and 473 before. The 30-seed mismatch bench took 687 CPU s at tt_25c. Both run over the
+       plan's 10 minutes (``cpu_budget`` in pending).
    * - R11
      - A VDD-threshold inverter on a VDDR node skews the duty cycle to about 44.7 %.
      - medium
@@ -245,9 +252,13 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        monotonically from -6.4 to +5.8 ps (tt_25c), -8.0 to +7.3 ps (ss_125c) and -5.4 to +4.9 ps
        (ff_m40c). On five fixed seeds at tt_25c (sampler alone, delvtrand at vt_sigma) the null
        at code 8 was -0.80, +0.97, -2.07, -2.22 and +1.39 ps, and OFS codes 9, 7, 11, 11 and 7
-       brought each within 0.37 ps. The sampler alone comes to about 1.6 ps sigma against the
-       0.9 ps planned, so the range may not cover the worst seed at ff_m40c. The 30-seed
-       mismatch bench with stage 1 and the replica is not built (``mismatch_bench`` in pending).
+       brought each within 0.37 ps. The mismatch bench (CI run of commit ed780dd, schematic,
+       30 fixed seeds at tt_25c, delvtrand at vt_sigma on every device of the ring, out_buf and
+       bb_sampler) gives 2.39 ps sigma and 4.58 ps on the worst seed between S1P and S1R at the
+       sampler with OFS at code 8, and every seed lies inside the OFS range. After OFS plus one
+       trim step the worst seed leaves 1.63 ps against 1.5 (seed 6, whose offset falls in a
+       mismatched 1.77 ps step at the 7 to 8 carry). Not met; three sampler attempts are in
+       ``doc/failures.md`` and the row is ``s1p_s1r_offset`` in pending.
    * - C3
      - The replica's outputs lacked the bank and stage-2 load of stage 1, so S1R led S1P by up to
        35 ps.
