@@ -49,21 +49,27 @@ With injection off the ring runs in a charge-pump PLL, and `jitter.injection_off
 
 ## Running it
 
-`PYTHONPATH=. python3 -m lemclk.jitter --corner tt_25c --plot doc/phase_noise.png` finds the 4.0 GHz band and VCTRL (`bench.ring_at`), measures the pump with injection on and off and the R1 bypass, runs `isf.measure`, the noise decks and the model, and prints the figures. Without a kicked ISF it falls back to a projection stand-in (`noise.isf_standin`), and the run says so. The blocks bench can call `jitter.corner` with the ISF record, band, VCTRL, the injection-on LoopParams and the ICP code it has, and `jitter.pump_on_time` with its pump transfer, then print `jitter.lines`.
+`PYTHONPATH=. python3 -m lemclk.jitter --corner tt_25c --plot doc/phase_noise.png` finds the 4.0 GHz band and VCTRL (`bench.ring_at`), measures the pump with injection on and off and the R1 bypass, runs `isf.measure`, the noise decks and the model, and prints the figures. The blocks bench calls `jitter.corner` with its own ISF record, band, VCTRL, the injection-on LoopParams and the ICP code, and `jitter.pump_on_time` with its pump transfer, then prints `jitter.lines`. `jitter.corner` without an ISF record uses a projection stand-in (`noise.isf_standin`) and says so; no bench does that.
 
 ## Results
 
-Runs of `python3 -m lemclk.jitter` on the working tree at each corner, with the kicked ISF of `lemclk/isf.py` as it stood during these runs (that module was still being written in parallel). The figures are in ps rms from 10 kHz to 125 MHz at 4.0 GHz with injection on, and each one is a model estimate from schematic sensitivities and device noise.
+The blocks bench prints the estimate at every corner. The table is from the CI run of commit ed780dd (`.ci/run`, blocks bench), in ps rms from 10 kHz to 125 MHz at 4.0 GHz with injection on, and each figure is a model estimate from schematic sensitivities and device noise. The ring ran at band 2, 0 and 7 with VCTRL 0.3060, 0.3231 and 0.2668 V.
 
 | Source | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| ring thermal (reset at each injection) | 0.244 | 0.333 | 0.182 |
+| ring thermal (reset at each injection) | 0.244 | 0.333 | 0.166 |
 | ring flicker | 0.016 | 0.018 | 0.014 |
-| tracking path (header, R1 bypass, pump, header_bias) | 0.079 | 0.071 | 0.079 |
-| reference | 0.163 | 0.162 | 0.166 |
-| refbuf and REF shaper | 0.130 | 0.216 | 0.088 |
-| output buffer | 0.044 | 0.080 | 0.037 |
-| total, `blocks.jitter_ps` (limit 3.5, stretch 2.5) | 0.334 | 0.442 | 0.276 |
+| tracking path (header, R1 bypass, pump, header_bias) | 0.080 | 0.071 | 0.078 |
+| reference | 0.163 | 0.162 | 0.165 |
+| refbuf and REF shaper | 0.131 | 0.217 | 0.088 |
+| output buffer | 0.044 | 0.080 | 0.034 |
+| total, `blocks.jitter_ps` (limit 3.5, stretch 2.5) | 0.334 | 0.442 | 0.265 |
+| ring κ√T per period (fs) | 117.9 | 162.3 | 79.2 |
+| ring 1/f³ corner (kHz) | 176 | 113 | 291 |
+
+In that run one of the 40 edge bias points at tt_25c and two at ff_m40c had a non-physical density and were rebuilt from their neighbours (`doc/failures.md`).
+
+The run details below come from earlier standalone runs of `python3 -m lemclk.jitter` at each corner on the same circuits, with the kicked ISF. They found band 6 at ff_m40c, where the blocks bench takes band 7, so their ff_m40c figures differ a little from the table above.
 
 | Run detail | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
@@ -82,7 +88,7 @@ The ring's thermal noise leads at every corner, followed by the reference and th
 
 ![Phase noise by source](phase_noise.png)
 
-The figure shows the tt_25c run. Above 125 MHz the injected and held sources fold around multiples of 250 MHz, which is outside the integrated band.
+The figure shows the standalone tt_25c run. Above 125 MHz the injected and held sources fold around multiples of 250 MHz, which is outside the integrated band.
 
 ## What the model leaves out
 

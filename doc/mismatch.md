@@ -22,7 +22,7 @@ A run that fails, a seed without edges, a missing waveform column, or a null tha
 
 ## Results
 
-These are schematic figures from `signoff sim signoff/lemclk.toml mismatch --corner tt_25c`, run on commit bbdd318 with uncommitted changes (this bench). The "no mismatch" column is the same bench with every draw set to zero.
+These are schematic figures from `signoff sim signoff/lemclk.toml mismatch --corner tt_25c`, run on commit bbdd318 with this bench not yet committed; the CI run of commit ed780dd gave the same figures. The "no mismatch" column is the same bench with every draw set to zero.
 
 | Figure | Worst of 30 | Mean | Sigma | No mismatch | Limit | Status |
 |---|---|---|---|---|---|---|
