@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import shutil
 import sys
 import tomllib
@@ -53,19 +52,6 @@ def crossing(name, locked=None):
     params.update(rscale=recipe["scale"], cscale=recipe["scale"])
     return Corner(name, base.process, float(recipe.get("vdd", base.vdd)), float(recipe.get("temp", base.temp)),
                   params)
-
-
-def setup_for(corner, folder, cells=None, levels=None):
-    """Header and cell netlist of a corner that is not in the locked file, as Setup.local writes them."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corner.header())
-    netlist = folder / "cells.spice"
-    chosen = spice.LEAF_CELLS if cells is None else cells
-    netlist.write_text("".join((spice.CIRCUITS / f"{cell}.sp").read_text() + "\n" for cell in chosen
-                               if (spice.CIRCUITS / f"{cell}.sp").exists()))
-    return spice.Setup(corner, header, netlist, list(spice.LEVELS if levels is None else levels))
 
 
 def select_band(fmax, freq):
@@ -179,7 +165,7 @@ def run_crossing(name):
     corner = crossing(name)
     folder = FOLDER / name
     shutil.rmtree(folder, ignore_errors=True)
-    setup = setup_for(corner, folder / "setup")
+    setup = spice.Setup.for_corner(corner, folder / "setup")
     sheet = Sheet(name)
     lock = {}
 
@@ -314,7 +300,7 @@ def run_crossing(name):
         code = lock.get("code")
         if code is None:
             raise SimulationError("not run, no ICP code without the 4.0 GHz band")
-        start_setup = setup_for(corner, folder / "setup_pump_start", cells=pump_start.CELLS, levels=[])
+        start_setup = spice.Setup.for_corner(corner, folder / "setup_pump_start", cells=pump_start.CELLS, levels=[])
         figures = pump_start.bias_start(start_setup, folder / f"pump_start_icp{code}", code)
         for node in ("vbn", "vbp"):
             sheet.add("header_bias and pump bias", f"{node.upper()} settling to 0.2 mV",

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lemclk import sampbuf, spice
+from lemclk.measure import crossings
 from lemclk.spice import SimulationError
 
 NODES = ["s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"]
@@ -85,19 +86,11 @@ def check_waves(time, columns, stop, period=None, cycles=0):
         reached = time[-1] if time.size else 0.0
         raise SimulationError(f"ISF run stopped at {reached:.4g} s of {stop:.4g} s")
     if period is not None:
-        rises = crossings(time, columns[:, 0] - columns[:, 1], "rise")
+        rises = crossings(time, columns[:, 0] - columns[:, 1], 0.0, "rise")
         rises = rises[rises >= START]
         if len(rises) < cycles + 1:
             raise SimulationError(f"ISF run holds {max(len(rises) - 1, 0)} whole cycles of "
                                   f"S1P-S1N after {START:.3g} s, {cycles} needed")
-
-
-def crossings(time, wave, direction):
-    """Interpolated zero crossings of wave, 'rise' or 'fall'."""
-    above = wave >= 0
-    index = np.flatnonzero(~above[:-1] & above[1:]) if direction == "rise" else \
-        np.flatnonzero(above[:-1] & ~above[1:])
-    return time[index] - wave[index] * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
 
 
 def pair_edges(time, columns, start=START):
@@ -106,7 +99,7 @@ def pair_edges(time, columns, start=START):
     for index, _ in enumerate(PAIRS):
         diff = columns[:, 2 * index] - columns[:, 2 * index + 1]
         for direction in ("rise", "fall"):
-            found = crossings(time, diff, direction)
+            found = crossings(time, diff, 0.0, direction)
             edges[(index, direction)] = found[found >= start]
     return edges
 
@@ -262,7 +255,7 @@ def measure(setup, folder, band, vctrl, kicks=32, charge=None, processes=2, peri
     # short run for the period and the first S1P-S1N rise after start-up
     step = min(period / STEPS_PER_CYCLE, MAX_STEP)
     probe = _run((setup, folder, band, vctrl, "probe", [], 0.0, START + 4.5 * period, step))
-    rises = crossings(probe["time"], probe["columns"][:, 0] - probe["columns"][:, 1], "rise")
+    rises = crossings(probe["time"], probe["columns"][:, 0] - probe["columns"][:, 1], 0.0, "rise")
     rises = rises[rises >= START]
     if len(rises) < 3:
         raise SimulationError(f"probe run at band {band}, VCTRL {vctrl} V holds {len(rises)} rises "
@@ -281,7 +274,7 @@ def measure(setup, folder, band, vctrl, kicks=32, charge=None, processes=2, peri
     reference = _run((setup, folder, band, vctrl, "reference", kick_times, 0.0, stop, step))
     ref_time, ref_columns = reference["time"], reference["columns"]
     check_waves(ref_time, ref_columns, stop, period, kicks * CYCLES_PER_KICK + 1)
-    rises = crossings(ref_time, ref_columns[:, 0] - ref_columns[:, 1], "rise")
+    rises = crossings(ref_time, ref_columns[:, 0] - ref_columns[:, 1], 0.0, "rise")
     rises = rises[rises >= START]
     period = float(np.mean(np.diff(rises)))
     # kick 0 sits on a rise, which the reference may place a hair later

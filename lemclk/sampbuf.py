@@ -11,37 +11,6 @@ from lemclk import measure, spice
 
 # Mismatch copies
 
-def mismatched_copy(text, cell, name, rng, sigma):
-    """Subcircuit cell out of the netlist text, renamed, with delvtrand drawn at sigma on every device."""
-    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise spice.SimulationError(f"no subcircuit {cell} in the cell netlist")
-    lines = []
-    for line in match.group(0).splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            line = line.replace(words[1], name, 1)
-        elif words and words[0].lower() == ".ends":
-            line = f".ends {name}"
-        elif words and words[0][0] in "Nn":
-            line = f"{line.split('$')[0].rstrip()} delvtrand={rng.normal(0.0, sigma):.5f}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def mismatch_setup(setup, folder, cell, copies, seed):
-    """A setup whose netlist adds copies of cell named cell_mc1 .. with their own delvtrand draws."""
-    rng = np.random.default_rng(seed)
-    sigma = float(setup.corner.params.get("vt_sigma", 0.015))
-    text = Path(setup.netlist).read_text()
-    extra = "".join(mismatched_copy(text, cell, f"{cell}_mc{index + 1}", rng, sigma) for index in range(copies))
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"cells_{cell}_seed{seed}.spice"
-    netlist.write_text(text + "\n" + extra)
-    return spice.Setup(setup.corner, setup.header, netlist, list(setup.levels))
-
-
 def subckt_library(text):
     """Subcircuits of a netlist text by lower-case name, as (subckt line, body lines).
 
@@ -139,7 +108,7 @@ def buffer_run(setup, folder, vddr, freq=4e9, seed=None):
     deck = spice.deck("out_buf", vddr=vddr, freq=freq)
     name = f"out_buf_{vddr:.3f}"
     if seed is not None:
-        setup = mismatch_setup(setup, folder, "out_buf", 2, seed)
+        setup = mismatch_tree_setup(setup, folder, {"out_buf_mc1": "out_buf", "out_buf_mc2": "out_buf"}, seed)
         deck = re.sub(r"^(xb(\d) .*) out_buf$", r"\1 out_buf_mc\2", deck, flags=re.MULTILINE)
         name += f"_seed{seed}"
     result = spice.run(setup, deck, Path(folder) / name, stop_time=2.1e-9)
@@ -564,7 +533,7 @@ def sampler_offset_mismatch(setup, folder, seeds, vddr=0.5):
     """
     table, folder = {}, Path(folder).resolve()
     for seed in seeds:
-        drawn = mismatch_setup(setup, folder, "bb_sampler", 1, seed)
+        drawn = mismatch_tree_setup(setup, folder, {"bb_sampler_mc1": "bb_sampler"}, seed)
         cell = "bb_sampler_mc1"
         nulls, _ = sampler_nulls(drawn, folder / f"seed{seed}", (0, OFS_CENTRE, 15), vddr, cell=cell)
         step = (nulls[15] - nulls[0]) / 15

@@ -105,6 +105,11 @@ class Setup:
         corner = corners()[corner_name]
         if overrides:
             corner.params.update(overrides)
+        return cls.for_corner(corner, workdir, cells, levels)
+
+    @classmethod
+    def for_corner(cls, corner, workdir, cells=None, levels=None):
+        """As local, for a Corner that need not be one of the locked file's."""
         workdir = Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         header = workdir / "header.spice"

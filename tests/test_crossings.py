@@ -39,7 +39,7 @@ def test_a_name_that_is_not_a_crossing_fails(name):
 
 
 def test_setup_writes_the_crossing_header(tmp_path):
-    setup = crossings.setup_for(crossings.crossing("ff_125c_lv"), tmp_path, cells=["refbuf"], levels=[])
+    setup = spice.Setup.for_corner(crossings.crossing("ff_125c_lv"), tmp_path, cells=["refbuf"], levels=[])
     assert ".temp 125.0" in setup.header.read_text()
     assert ".subckt refbuf" in setup.netlist.read_text().lower()
     assert "ring.sp" not in setup.preamble()
