@@ -103,3 +103,19 @@ Each entry is a failure met while closing the first loop, with its cause and the
 ## Noise runs
 
 - **An operating point that did not converge.** With cwire doubled, one of the 40 bias points across REF's edge ended its op with 1.4e17 A into the held REFB node, and its .noise gave a density 27 decades too large, so the blocks bench printed a jitter of 2.8e12 ps. Each bias point's held currents are now checked; a point over 0.1 A is rebuilt from its two neighbours and named in the bench output, and two such points side by side, or more than two, fail the run.
+- **Pump noise deck at ff_m40c.** The pump copy with INJ_EN low, which gives the injection-off comparison, found no operating point at ff_m40c inside the shared tracking deck. It now has a deck of its own with a 1 Tohm shunt on every node; the figures at tt_25c were the same both ways.
+
+## ISF
+
+- **Reference run drifted against the kicked runs.** The first kick-free reference had no kick source, and ngspice's step cuts at the kick breakpoints made the kicked runs drift 0.0065 ps a kick against it even at zero charge, so c0 read about a fifth high. The reference now carries the same kick source at zero charge, which needs a short probe run to place the kicks first: ten runs a corner instead of nine.
+
+## Crossings and wire loads
+
+- **ICP code from the band at ss and -40 °C (open).** At the ss_m40c crossing the ring runs in band 0 like ss_125c and the table gives ICP code 3, but the cold ring's gain is two to three times higher, so the loop sits at 8.1 MHz with 40.6° injection off. At ff_rc_high the larger capacitors move 4.0 GHz into band 4 and code 1 leaves 54.3°. Code 0 meets both in scratch runs but puts the injection-on loop under 2.5 MHz. The mend is to choose the code from a gain measured during the band search, in lemclk_ctrl and lemclk/icp.py; not done (`crossing_loop_gain`).
+- **False S1P edge at ff_rc_high (open).** SEL rises while S1P is still falling through mid-level, the coupling bumps S1P by about 13 mV, and it crosses 0.25 V twice, so the select bench took the bump for an edge. The divider's clock and WIN could see the same bump in the loop. Delaying SEL's rise by about 10 ps (there are 118 ps of lead) would mend it in select_logic; not done (`crossing_select_edge`).
+- **Ring and buffer deck start (open).** The blocks bench's ring and buffer deck starts VDDR at VDD and stops at 3 ns, while VDDR is still settling, so its ring runs about 3.5 % fast against a run of the same deck started near VDDR's running level (period 248.7 against 258 ps at VCTRL 0.33 V, tt_25c, scratch runs of the mismatch bench's deck). Its operating point also fails at ff_rc_high and with the resized ring and out_buf at ff_m40c. A start from uic, or from VDDR's running level as the mismatch bench does, ran in scratch runs; not taken in, because it moves a CI figure that every corner already meets (`ring_deck_start`).
+- **Run B unsettled with doubled wire loads (open).** With cwire doubled at tt_25c the single Newton step before run B moved VCTRL by 177 µV, under the threshold for a second step, and run B's edge offset still moved 0.64 ps over its last 20 cycles, so no spur was given. The cause was not found (`wire_load_spur`).
+
+## Benches
+
+- **Mismatch bench at the other corners.** Printing nothing at ss_125c and ff_m40c was refused by `signoff sim` (the command never read its netlist). The bench now makes its run without mismatch there and prints those figures under their own names.
