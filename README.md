@@ -115,7 +115,7 @@ make all check
 | loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (28 cycles at the calibrated code, its last 20 the spur window, then a six-code TRIM step and 15 cycles) | locked, model_error_pct, spur_dbc, power_mw |
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 57 cases, and the reset test | cases, failures, unknown_outputs |
 
-CPU in the CI run of commit ed780dd (8 cores, 37 minutes, 200.7 CPU minutes of user and system time for the whole of `.ci/run`): blocks 722, 624 and 723 CPU s at tt_25c, ss_125c and ff_m40c, of which the ISF took 259, 195 and 207 s (ten runs of 305 transistors, about 46 000 steps in all) and the `.noise` runs 47, 39 and 44 s; loop 2807, 3053 and 3246 CPU s, of which runs B and A (1021 transistors, 43 cycles, 58368 steps, 87219 at ff_m40c's 2 ps limit) took 1128, 1035 and 1565 s and the behavioural settling run (383 transistors, 62 to 75 cycles at 1.33 ps) 940, 1153 and 726 s; mismatch 687 CPU s at tt_25c (about 130 ngspice runs of 381 and 85 transistors); logic 84 CPU s. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side: without the slots the CI run of b7343c7 ran about 16 ngspice processes on 8 cores and took 350 CPU minutes for fewer runs. The whole is 0.7 CPU minutes over the 200 that CI may take. The loop's serial chain (band search, pump, the slower secant run, the refine runs, then runs B and A) is 26, 27 and 36 CPU minutes against 30 (`cpu_budget` in `signoff/pending`).
+CPU in the CI run of commit ed780dd (8 cores, 37 minutes, 200.7 CPU minutes of user and system time for the whole of `.ci/run`): blocks 722, 624 and 723 CPU s at tt_25c, ss_125c and ff_m40c, of which the ISF took 259, 195 and 207 s (ten runs of 305 transistors, about 46 000 steps in all) and the `.noise` runs 47, 39 and 44 s; loop 2807, 3053 and 3246 CPU s, of which runs B and A (1021 transistors, 43 cycles, 58368 steps, 87219 at ff_m40c's 2 ps limit) took 1128, 1035 and 1565 s and the behavioural settling run (383 transistors, 62 to 75 cycles at 1.33 ps) 940, 1153 and 726 s; mismatch 687 CPU s at tt_25c (about 130 ngspice runs of 381 and 85 transistors); logic 84 CPU s. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side: without the slots the CI run of b7343c7 ran about 16 ngspice processes on 8 cores and took 350 CPU minutes for fewer runs. The whole is 0.7 CPU minutes over the 200 that CI may take. A second CI run, of commit 17734a0 after the reuse mends of 7670949, gave the same figures in 41 minutes and 207.1 CPU minutes (loop 2987, 3181 and 3430 CPU s, blocks 649, 599 and 747 s, mismatch 671 s), so the total moves by a few percent with the machine's load. The loop's serial chain (band search, pump, the slower secant run, the refine runs, then runs B and A) is 26, 27 and 36 CPU minutes against 30 (`cpu_budget` in `signoff/pending`).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results.
 
