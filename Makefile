@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks logic check test signoff review capture settle-full crossings wire-loads clean
+.PHONY: all loop blocks edges logic check test signoff review capture settle-full crossings wire-loads clean
 
 all: loop
 
@@ -12,6 +12,9 @@ loop:
 
 blocks:
 	$(PYTHON) -m lemclk.bench blocks --corner $(CORNER)
+
+edges:
+	$(PYTHON) -m lemclk.bench edges --corner $(CORNER)
 
 logic:
 	$(PYTHON) -m lemclk.logic

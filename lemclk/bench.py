@@ -1,4 +1,4 @@
-"""The blocks and loop benches: one script, run by signoff at each corner or by make."""
+"""The blocks, edges and loop benches: one script, run by signoff at each corner or by make."""
 
 import argparse
 import os
@@ -118,9 +118,15 @@ def blocks(setup, folder):
     loops, codes, null_s, transfers = model_figures(setup, folder, gains, band, vctrl, bands)
     lock_figures(folder, loops, codes, null_s, table)
     noise_figures(setup, folder, band, vctrl, loops[16][1], codes[16], transfers[16])
+    say("blocks_cpu_s", children_cpu(), "CPU of the whole blocks bench")
+
+
+def edges(setup, folder):
+    """The SEL window against the ring's edges, and the sampler's decision and offset trim."""
+    folder = Path(folder)
     select_figures(setup, folder)
     sampler_figures(setup, folder)
-    say("blocks_cpu_s", children_cpu(), "CPU of the whole blocks bench")
+    say("edges_cpu_s", children_cpu(), "CPU of the whole edges bench")
 
 
 def sampler_figures(setup, folder):
@@ -245,7 +251,8 @@ def noise_figures(setup, folder, band, vctrl, loop_on, code, transfer_on):
 
 
 def lock_figures(folder, loops, codes, null_s, table):
-    """Lock from reset and the worst relock over every mode change, from the RTL around the model.
+    """Lock from reset and the worst relock over every mode change, from the RTL around the model,
+    then the time of each phase of those sequences.
 
     The static offset of each mode is the pump's injection-on null at its code: REF leading FB
     at zero charge leaves the injected edge that much ahead of the free-running one.
@@ -254,11 +261,27 @@ def lock_figures(folder, loops, codes, null_s, table):
     if len(set(codes.values())) != 1:
         print(f"# lock times: ICP codes differ by mode {codes}, every loop is taken at code {reference}")
     offsets = {"static_offset_s": {n: -null_s[n] for n in MODES}, "trim_step_s": logic.TRIM_STEP}
-    lock_us, relock_us = logic.lock_times(loops, offsets, icp_codes=codes, table=table,
-                                          icp_reference_code=reference, folder=Path(folder) / "lock_times")
+    sequence = logic.lock_sequence(loops, offsets, icp_codes=codes, table=table,
+                                   icp_reference_code=reference, folder=Path(folder) / "lock_times")
     source = "model, lemclk_ctrl in Icarus around the plant with this corner's ring table, gain, pump and filter"
-    say("lock_us", lock_us, f"{source}, worst mode from reset, trim step {logic.TRIM_STEP * 1e12:.2f} ps")
-    say("relock_us", relock_us, f"{source}, worst of every mode change")
+    say("lock_us", sequence.lock_us, f"{source}, worst mode from reset, trim step {logic.TRIM_STEP * 1e12:.2f} ps")
+    say("relock_us", sequence.relock_us, f"{source}, worst of every mode change")
+
+    # phases, from the restart write for lock from reset and from the MODE write for a relock
+    print(f"# lock phases: {source}, read from lemclk_ctrl's outputs each REF cycle")
+    for phases in sequence.startup + sequence.relocks:
+        if phases.kind == "startup":
+            where = f"lock from reset at N = {phases.label[1:]}"
+        else:
+            where = "mode change from N = {} to N = {}".format(*phases.label.split("to"))
+        if phases.problems:
+            print(f"# model, {where}: no phase figures, events out of order: {'; '.join(phases.problems)}")
+            continue
+        for event, meaning in phases.events.items():
+            if phases.cycles[event] is None:
+                print(f"# model, {where}: {phases.figure(event)} missing, {meaning} never happened")
+            else:
+                say(phases.figure(event), phases.us(event), f"model, {where}, {meaning}")
 
 
 def children_cpu():
@@ -268,7 +291,7 @@ def children_cpu():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["blocks", "loop", "settle-full"])
+    parser.add_argument("bench", choices=["blocks", "edges", "loop", "settle-full"])
     parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="set a corner parameter for a run with --corner (cwire=0.3e-15)")
@@ -301,6 +324,8 @@ def main(argv=None):
     try:
         if args.bench == "blocks":
             blocks(setup, folder)
+        elif args.bench == "edges":
+            edges(setup, folder)
         elif args.bench == "loop":
             loop_bench.loop_bench(setup, folder)
         else:

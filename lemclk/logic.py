@@ -7,7 +7,7 @@ import os
 import sys
 import tempfile
 import time
-from dataclasses import asdict, replace
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 from lemclk import model, plant, pump
@@ -547,16 +547,140 @@ def _folder(folder, prefix):
     return Path(tempfile.mkdtemp(prefix=prefix, dir=base))
 
 
-def lock_times(params_by_mode, offsets, icp_codes=None, table=None, icp_reference_code=1, folder=None):
-    """Lock from reset (worst of the three modes) and the worst relock over every mode change, in us.
+# phases of the sequence, from the output trace
 
-    params_by_mode maps N (10, 12, 16) to the (injection off, injection on) LoopParams measured at
-    ICP code icp_reference_code. offsets holds Plant keywords such as static_offset_s (a float or
-    a dict by N), trim_step_s, replica_offset_s and sampler_null_s. icp_codes, when given, is
-    written to ICP_TABLE before a restart ({N: code} or {N: [16 codes]}). table is a RingTable or
-    the rows of ring.tuning at the corner (the tt_25c table of tests/cases when None). A lock
-    that never comes gives inf. Raises LogicBenchError when the simulation cannot run.
+STARTUP_EVENTS = {
+    "start": "START falls",
+    "divider": "RSTB rises, the divider reset ends",
+    "track": "TRACK_EN rises, the band search ends",
+    "ofs": "OFS takes the code it holds at LOCK",
+    "inject": "INJ_EN rises",
+    "trim": "TRIM takes the code it holds at LOCK",
+    "lock": "LOCK rises",
+}
+RELOCK_EVENTS = {
+    "track": "TRACK_EN rises, the band check ends",
+    "inject": "INJ_EN rises",
+    "lock": "LOCK rises",
+}
+
+
+@dataclass
+class Phases:
+    """REF cycles from a sequence's origin to each of its events; None for an event that never came."""
+
+    kind: str
+    label: str
+    cycles: dict
+    problems: list = field(default_factory=list)
+
+    @property
+    def events(self):
+        return STARTUP_EVENTS if self.kind == "startup" else RELOCK_EVENTS
+
+    def figure(self, event):
+        return f"{self.kind}_{event}_us_{self.label}"
+
+    def us(self, event):
+        cycles = self.cycles[event]
+        return None if cycles is None else cycles * T_REF_US
+
+
+def relock_labels():
+    """The mode changes of the lock-time runs, from N = 16 through MODE_SEQUENCE, as "16to10"."""
+    modes = [MODE_CODE[16], *MODE_SEQUENCE]
+    return [f"{plant.MODE_N[before]}to{plant.MODE_N[after]}" for before, after in zip(modes, modes[1:])]
+
+
+def phase_figure_names():
+    """Every phase figure that lock_figures prints, startup first."""
+    names = [f"startup_{event}_us_n{n}" for n in MODE_CODE for event in STARTUP_EVENTS]
+    return names + [f"relock_{event}_us_{label}" for label in relock_labels() for event in RELOCK_EVENTS]
+
+
+def _edge(values, begin, end, kind, last=True):
+    """The last (or first) sample in (begin, end] where the trace rises, falls or changes."""
+    end = min(end, len(values) - 1)
+    indices = range(end, begin, -1) if last else range(begin + 1, end + 1)
+    for k in indices:
+        before, now = values[k - 1], values[k]
+        if before is None or now is None or before == now:
+            continue
+        if kind == "change" or (kind == "rise") == (now > before):
+            return k
+    return None
+
+
+def order_problems(cycles, events):
+    """Events that came no later than the latest of those before them in the sequence."""
+    problems, latest = [], None
+    for event in events:
+        if cycles.get(event) is None:
+            continue
+        if latest is not None and cycles[event] <= cycles[latest]:
+            problems.append(f"{event} ({cycles[event]:g}) is not after {latest} ({cycles[latest]:g})")
+        else:
+            latest = event
+    return problems
+
+
+def startup_phases(trace, origin, label):
+    """Lock from reset, counted from origin (reset release, or the restart write).
+
+    Each event is the last edge of its output before LOCK's first rise, so a band search or
+    an injection-off settling that had to be repeated is timed by its last run.
     """
+    end = len(trace["lock"]) - 1
+    lock = _edge(trace["lock"], origin, end, "rise", last=False)
+    stop = end if lock is None else lock
+    found = {"start": _edge(trace["start"], origin, stop, "fall"),
+             "divider": _edge(trace["rstb"], origin, stop, "rise"),
+             "track": _edge(trace["track_en"], origin, stop, "rise"),
+             "ofs": _edge(trace["ofs"], origin, stop, "change"),
+             "inject": _edge(trace["inj_en"], origin, stop, "rise"),
+             "trim": _edge(trace["trim"], origin, stop, "change"),
+             "lock": lock}
+    cycles = {event: None if k is None else k - origin for event, k in found.items()}
+    return Phases("startup", label, cycles, order_problems(cycles, STARTUP_EVENTS))
+
+
+def relock_phases(trace, change, end, label):
+    """A mode change, counted from the mode write up to end (the next write or the trace's end)."""
+    lock = _edge(trace["lock"], change, end, "rise", last=False)
+    stop = end if lock is None else lock
+    found = {"track": _edge(trace["track_en"], change, stop, "rise"),
+             "inject": _edge(trace["inj_en"], change, stop, "rise"),
+             "lock": lock}
+    cycles = {event: None if k is None else k - change for event, k in found.items()}
+    return Phases("relock", label, cycles, order_problems(cycles, RELOCK_EVENTS))
+
+
+def sequence_phases(result, n, modes=()):
+    """Phases of one lock-time case: its lock from reset in mode N, then each write of modes."""
+    trace, marks = result["trace"], result["marks"]
+    startup = startup_phases(trace, marks.get("start", marks.get("reset_release", 0)), f"n{n}")
+    changes = sorted((int(k[len("change"):]), v) for k, v in marks.items()
+                     if k.startswith("change") and k[len("change"):].isdigit())
+    relocks = []
+    before = n
+    for index, (number, change) in enumerate(changes):
+        after = plant.MODE_N[modes[number]]
+        end = changes[index + 1][1] if index + 1 < len(changes) else len(trace["lock"]) - 1
+        relocks.append(relock_phases(trace, change, end, f"{before}to{after}"))
+        before = after
+    return startup, relocks
+
+
+@dataclass
+class LockSequence:
+    lock_us: float
+    relock_us: float
+    startup: list
+    relocks: list
+    results: dict
+
+
+def lock_time_cases(params_by_mode, offsets, icp_codes=None, table=None, icp_reference_code=1):
     loops = {int(n): tuple(pair) for n, pair in params_by_mode.items()}
     if set(loops) != set(MODE_CODE):
         raise ValueError("params_by_mode must give N = 10, 12 and 16")
@@ -568,8 +692,15 @@ def lock_times(params_by_mode, offsets, icp_codes=None, table=None, icp_referenc
             script += mode_change_ops(MODE_SEQUENCE, hold=20)
         cases.append(case(f"lock_times_n{n}", "modes" if n == 16 else "lock", spec, script, n=n,
                           sequence=list(MODE_SEQUENCE) if n == 16 else [mode]))
+    return cases
+
+
+def lock_sequence(params_by_mode, offsets, icp_codes=None, table=None, icp_reference_code=1, folder=None):
+    """lock_times' simulation with the phases of every lock and relock; the arguments are lock_times'."""
+    cases = lock_time_cases(params_by_mode, offsets, icp_codes, table, icp_reference_code)
     results = simulate(cases, _folder(folder, "lock_times_"))
     lock_cycles, relock_cycles = [], []
+    startup, relocks = [], []
     for record in cases:
         result = results[record["name"]]
         if result.get("error"):
@@ -580,7 +711,24 @@ def lock_times(params_by_mode, offsets, icp_codes=None, table=None, icp_referenc
         for label in [k[len("change"):] for k in marks if k.startswith("change")]:
             relock = marks.get(f"relock{label}")
             relock_cycles.append(math.inf if relock is None else relock - marks[f"change{label}"])
-    return max(lock_cycles) * T_REF_US, max(relock_cycles) * T_REF_US
+        first, changes = sequence_phases(result, record["expect"]["n"], MODE_SEQUENCE)
+        startup.append(first)
+        relocks += changes
+    return LockSequence(max(lock_cycles) * T_REF_US, max(relock_cycles) * T_REF_US, startup, relocks, results)
+
+
+def lock_times(params_by_mode, offsets, icp_codes=None, table=None, icp_reference_code=1, folder=None):
+    """Lock from reset (worst of the three modes) and the worst relock over every mode change, in us.
+
+    params_by_mode maps N (10, 12, 16) to the (injection off, injection on) LoopParams measured at
+    ICP code icp_reference_code. offsets holds Plant keywords such as static_offset_s (a float or
+    a dict by N), trim_step_s, replica_offset_s and sampler_null_s. icp_codes, when given, is
+    written to ICP_TABLE before a restart ({N: code} or {N: [16 codes]}). table is a RingTable or
+    the rows of ring.tuning at the corner (the tt_25c table of tests/cases when None). A lock
+    that never comes gives inf. Raises LogicBenchError when the simulation cannot run.
+    """
+    sequence = lock_sequence(params_by_mode, offsets, icp_codes, table, icp_reference_code, folder)
+    return sequence.lock_us, sequence.relock_us
 
 
 def calibrated_trim(params_on, static_offset_s, trim_step_s, params_off=None, table=None,

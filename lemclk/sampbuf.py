@@ -407,6 +407,14 @@ def bracket_update(low, high, decisions):
     return (max(below) if below else low), (min(above) if above else high)
 
 
+class ReversedDecision(spice.SimulationError):
+    """The sampler decides every window the wrong way round, so it has no null to find."""
+
+    def __init__(self, message, info):
+        super().__init__(message)
+        self.info = info
+
+
 def sampler_nulls(setup, folder, codes, vddr=0.5, timing=SamplerTiming(), span=12e-12, points=1,
                   tolerance=0.1e-12, cell="bb_sampler"):
     """CK lag (ps) at which Q switches, for each OFS code, by a search that runs the codes side by side.
@@ -448,6 +456,9 @@ def sampler_nulls(setup, folder, codes, vddr=0.5, timing=SamplerTiming(), span=1
                     item["null"] = row["lag_ps"]
                 item["seen"][window.lag] = row["decision"]
                 item["pins"][window.lag] = row["lag_ps"]
+            if run == 0 and item["seen"][-span] and not item["seen"][span]:
+                raise ReversedDecision(f"OFS code {code}: Q is high with CK leading by {span / PS:.0f} ps "
+                                       f"and low with CK lagging by as much", info)
             if run == 0 and (item["seen"][-span] or not item["seen"][span]):
                 raise spice.SimulationError(f"null of OFS code {code} outside +-{span / PS:.0f} ps")
             try:
@@ -512,10 +523,16 @@ def sampler_figures(setup, folder, codes=(0, 4, 8, 12, 15), vddr=0.5):
     sampler_hold_ok is 1).
     """
     folder = Path(folder)
-    nulls, info = sampler_nulls(setup, folder / "ofs", codes, vddr)
     hold = sampler_hold(setup, folder / "hold", vddr)
-    figures = ofs_figures(nulls)
-    figures.update({f"ofs_null_code{code}_ps": value for code, value in nulls.items()})
+    figures = {}
+    try:
+        nulls, info = sampler_nulls(setup, folder / "ofs", codes, vddr)
+    except ReversedDecision as error:
+        # a measured result, not a failed run: the hold run's figures stand and the null's are absent
+        nulls, info = {}, dict(error.info, faults=error.info["faults"] + [f"reversed decision, no null: {error}"])
+    if nulls:
+        figures.update(ofs_figures(nulls))
+        figures.update({f"ofs_null_code{code}_ps": value for code, value in nulls.items()})
     figures["sampler_hold_ok"] = 1.0 if hold["held"] and not info["faults"] else 0.0
     figures["sampler_power_uw"] = hold["power_uw"]
     figures["sampler_cpu_s"] = info["cpu_s"] + hold["cpu_s"]

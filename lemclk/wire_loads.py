@@ -15,7 +15,7 @@ from lemclk import spice
 from lemclk.spice import ROOT
 
 CORNER = "tt_25c"
-BENCHES = ("blocks", "loop")
+BENCHES = ("blocks", "edges", "loop")
 FOLDER = ROOT / "build" / "wire_loads"
 NOT_PRINTED = "not printed by this bench version"
 
@@ -172,7 +172,7 @@ def fresh_run(label, cwire, folder):
 
 
 def baseline_run(folder, cwire):
-    """Nominal logs already made, at DIR/blocks/command.log and DIR/loop/command.log.
+    """Nominal logs already made, at DIR/BENCH/command.log for blocks, edges and loop.
 
     DIR/source.txt, when present, says which run they came from.
     """
@@ -200,27 +200,27 @@ ROWS = [
         ("S1P delay spread after REF_R, run B (ps)", "loop.inject_delay_spread_ps"),
     ]),
     ("Select window", [
-        ("SEL opens after the previous opposite edge (ps)", "blocks.sel_open_margin_ps"),
-        ("SEL closes before the next opposite edge (ps)", "blocks.sel_close_margin_ps"),
-        ("SEL lead on the replaced edge, select bench (ps)", "blocks.sel_lead_ps"),
+        ("SEL opens after the previous opposite edge (ps)", "edges.sel_open_margin_ps"),
+        ("SEL closes before the next opposite edge (ps)", "edges.sel_close_margin_ps"),
+        ("SEL lead on the replaced edge, select bench (ps)", "edges.sel_lead_ps"),
         ("SEL lead on REF_R, run B (ps)", "loop.sel_lead_ps"),
-        ("SEL close after the replaced edge (ps)", "blocks.sel_close_after_edge_ps"),
-        ("Window capture error (ps)", "blocks.sel_capture_error_ps"),
-        ("Window check", "blocks.sel_window_ok"),
+        ("SEL close after the replaced edge (ps)", "edges.sel_close_after_edge_ps"),
+        ("Window capture error (ps)", "edges.sel_capture_error_ps"),
+        ("Window check", "edges.sel_window_ok"),
     ]),
     ("Sampler and OFS", [
-        ("Null at OFS 0 (ps)", "blocks.ofs_null_code0_ps"),
-        ("Null at OFS 4 (ps)", "blocks.ofs_null_code4_ps"),
-        ("Null at OFS 8 (ps)", "blocks.ofs_null_code8_ps"),
-        ("Null at OFS 12 (ps)", "blocks.ofs_null_code12_ps"),
-        ("Null at OFS 15 (ps)", "blocks.ofs_null_code15_ps"),
-        ("Least null (ps)", "blocks.ofs_null_min_ps"),
-        ("Greatest null (ps)", "blocks.ofs_null_max_ps"),
-        ("Mean OFS step (ps)", "blocks.ofs_step_mean_ps"),
-        ("Least OFS step (ps)", "blocks.ofs_step_min_ps"),
-        ("Greatest OFS step (ps)", "blocks.ofs_step_max_ps"),
-        ("OFS monotonic", "blocks.ofs_monotonic"),
-        ("Hold between windows", "blocks.sampler_hold_ok"),
+        ("Null at OFS 0 (ps)", "edges.ofs_null_code0_ps"),
+        ("Null at OFS 4 (ps)", "edges.ofs_null_code4_ps"),
+        ("Null at OFS 8 (ps)", "edges.ofs_null_code8_ps"),
+        ("Null at OFS 12 (ps)", "edges.ofs_null_code12_ps"),
+        ("Null at OFS 15 (ps)", "edges.ofs_null_code15_ps"),
+        ("Least null (ps)", "edges.ofs_null_min_ps"),
+        ("Greatest null (ps)", "edges.ofs_null_max_ps"),
+        ("Mean OFS step (ps)", "edges.ofs_step_mean_ps"),
+        ("Least OFS step (ps)", "edges.ofs_step_min_ps"),
+        ("Greatest OFS step (ps)", "edges.ofs_step_max_ps"),
+        ("OFS monotonic", "edges.ofs_monotonic"),
+        ("Hold between windows", "edges.sampler_hold_ok"),
         ("Wrong decisions in the transistor runs", "loop.sampler_wrong_decisions"),
     ]),
     ("Static offset", [
@@ -272,15 +272,15 @@ ROWS = [
     ]),
     ("Power", [
         ("Power at 4.0 GHz, run B (mW)", "loop.power_mw"),
-        ("Select logic power (uW)", "blocks.select_power_uw"),
-        ("Sampler power (uW)", "blocks.sampler_power_uw"),
+        ("Select logic power (uW)", "edges.select_power_uw"),
+        ("Sampler power (uW)", "edges.sampler_power_uw"),
     ]),
     ("Jitter", [
         ("Jitter, 10 kHz to 125 MHz (ps)", "blocks.jitter_ps"),
     ]),
 ]
 
-CPU_KEYS = ("blocks.blocks_cpu_s", "blocks.select_cpu_s", "blocks.sampler_cpu_s", "loop.loop_cpu_s")
+CPU_KEYS = ("blocks.blocks_cpu_s", "edges.edges_cpu_s", "edges.select_cpu_s", "edges.sampler_cpu_s", "loop.loop_cpu_s")
 
 
 def fmt(value):
@@ -337,7 +337,7 @@ def table_rows(nominal, doubled):
 
 def report(nominal, doubled):
     lines = [f"Wire-load study at {CORNER}, schematic. Every local net carries cwire.", "",
-             "| Run | cwire (fF) | Source | Blocks | Loop |", "|---|---|---|---|---|"]
+             "| Run | cwire (fF) | Source | Blocks | Edges | Loop |", "|---|---|---|---|---|---|"]
     for run in (nominal, doubled):
         states = []
         for bench in BENCHES:
@@ -357,7 +357,7 @@ def report(nominal, doubled):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--baseline", type=Path,
-                        help="folder with blocks/command.log and loop/command.log of a nominal run of the same "
+                        help="folder with blocks/, edges/ and loop/command.log of a nominal run of the same "
                              "circuits, reused instead of running the nominal benches again")
     parser.add_argument("--output", type=Path, default=FOLDER)
     args = parser.parse_args(argv)

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -218,6 +220,57 @@ def test_nulls_refuse_a_null_outside_the_span(monkeypatch):
     fake_sampler(monkeypatch, lambda code: 20e-12)
     with pytest.raises(spice.SimulationError, match="outside"):
         sampbuf.sampler_nulls(None, "unused", [8])
+
+
+def test_nulls_name_a_sampler_that_decides_the_wrong_way(monkeypatch):
+    def run(setup, folder, windows, *args, **kwargs):
+        rows = [{"lag_ps": w.lag / PS, "decision": w.lag < 0.5e-12, "resolved": True, "decided": True,
+                 "held": True, "clean": True, "q_before": False, "q_at_edge": False, "latch_agrees": True}
+                for w in windows]
+        return rows, FakeResult()
+    monkeypatch.setattr(sampbuf, "sampler_run", run)
+    with pytest.raises(sampbuf.ReversedDecision, match="CK leading"):
+        sampbuf.sampler_nulls(None, "unused", [8])
+
+
+class PoweredResult(FakeResult):
+    def __getitem__(self, name):
+        return {"idd": -20e-6}[name]
+
+
+def sampler_with_sense(monkeypatch, forward):
+    def run(setup, folder, windows, *args, **kwargs):
+        rows = [{"lag_ps": w.lag / PS, "decision": (w.lag > 0.5e-12) == forward, "resolved": True,
+                 "decided": True, "held": True, "clean": True, "q_before": False, "q_at_edge": False,
+                 "latch_agrees": True, "en_lead_ps": 30.0, "en_close_ps": 40.0} for w in windows]
+        for k in range(1, len(rows)):
+            rows[k]["q_before"] = rows[k]["q_at_edge"] = rows[k - 1]["decision"]
+        return rows, PoweredResult()
+    monkeypatch.setattr(sampbuf, "sampler_run", run)
+
+
+def test_sampler_figures_of_a_reversed_sampler_fail_hold_and_give_no_null(monkeypatch):
+    sampler_with_sense(monkeypatch, forward=False)
+    figures = sampbuf.sampler_figures(SimpleNamespace(corner=SimpleNamespace(vdd=0.7)), "unused")
+    assert figures["sampler_hold_ok"] == 0.0
+    assert not any(name.startswith("ofs_") for name in figures)
+    assert any("reversed decision" in fault for fault in figures["faults"])
+    assert figures["sampler_cpu_s"] == pytest.approx(2.0)
+
+
+def test_sampler_figures_of_a_forward_sampler_hold(monkeypatch):
+    sampler_with_sense(monkeypatch, forward=True)
+    figures = sampbuf.sampler_figures(SimpleNamespace(corner=SimpleNamespace(vdd=0.7)), "unused")
+    assert figures["sampler_hold_ok"] == 1.0 and figures["ofs_monotonic"] == 0.0
+    assert figures["ofs_null_code8_ps"] == pytest.approx(0.5, abs=0.1)
+    assert figures["sampler_power_uw"] == pytest.approx(14.0)
+
+
+def test_nulls_out_of_span_on_one_side_is_not_a_reversed_decision(monkeypatch):
+    fake_sampler(monkeypatch, lambda code: -20e-12)
+    with pytest.raises(spice.SimulationError, match="outside") as caught:
+        sampbuf.sampler_nulls(None, "unused", [8])
+    assert not isinstance(caught.value, sampbuf.ReversedDecision)
 
 
 def test_nulls_refuse_a_sampler_that_is_not_monotonic(monkeypatch):

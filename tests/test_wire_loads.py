@@ -19,10 +19,15 @@ bandwidth_mhz = 3.13647
 phase_margin_deg = 88.8368
 # model, N = 16, band 2, ICP code 1, injection off, from the measured Kv, pump and filter
 bandwidth_mhz = 3.30166
-# schematic, divider and select_logic on ring_stage clocks, ring_inject load
-sel_open_margin_ps = 37.5876
 # CPU of the whole blocks bench
 blocks_cpu_s = 427.95
+"""
+
+EDGES = """# edges bench at tt_25c
+# schematic, divider and select_logic on ring_stage clocks, ring_inject load
+sel_open_margin_ps = 37.5876
+# CPU of the whole edges bench
+edges_cpu_s = 61.5
 """
 
 LOOP = """# loop bench at tt_25c
@@ -39,9 +44,10 @@ loop_cpu_s = 3240.16
 """
 
 
-def run_of(label, blocks_text, loop_text=LOOP, cwire=0.15e-15):
+def run_of(label, blocks_text, loop_text=LOOP, cwire=0.15e-15, edges_text=EDGES):
     run = Run(label, cwire, "test")
     run.logs["blocks"] = parse_log(blocks_text, "blocks")
+    run.logs["edges"] = parse_log(edges_text, "edges")
     run.logs["loop"] = parse_log(loop_text, "loop")
     return run
 
@@ -59,7 +65,7 @@ def test_known_figures_and_modes_kept_apart():
     assert log.figures["blocks.bandwidth_mhz [N = 16, injection off]"] == pytest.approx(3.30166)
     assert log.figures["blocks.phase_margin_deg [N = 10, injection on]"] == pytest.approx(88.8368)
     assert log.cpu_s == pytest.approx(427.95)
-    assert len(log.figures) == 8
+    assert len(log.figures) == 7
 
 
 def test_same_name_in_both_benches_stays_apart():
@@ -71,7 +77,8 @@ def test_same_name_in_both_benches_stays_apart():
 
 def test_change_is_doubled_minus_nominal_in_both_orders():
     lower = run_of("nominal", BLOCKS)
-    higher = run_of("doubled", BLOCKS.replace("sel_open_margin_ps = 37.5876", "sel_open_margin_ps = 30.5876"))
+    higher = run_of("doubled", BLOCKS, edges_text=EDGES.replace("sel_open_margin_ps = 37.5876",
+                                                                "sel_open_margin_ps = 30.5876"))
     forward = rows_by_label(table_rows(lower, higher))
     backward = rows_by_label(table_rows(higher, lower))
     label = "SEL opens after the previous opposite edge (ps)"
@@ -119,7 +126,7 @@ def test_other_figures_are_kept():
     BLOCKS.replace("# model, N = 16, band 2", "# model, N = 10, band 2"),
     BLOCKS.replace("# blocks bench at tt_25c", "# blocks bench at ss_125c"),
     BLOCKS.replace("# CPU of the whole blocks bench\nblocks_cpu_s = 427.95\n", ""),
-    BLOCKS[:BLOCKS.index("sel_open_margin_ps")],
+    BLOCKS[:BLOCKS.index("# CPU of")],
     "",
 ])
 def test_garbled_or_truncated_log_fails(bad):
@@ -131,7 +138,7 @@ def test_truncated_log_of_a_run_is_kept_as_incomplete():
     log = parse_log(BLOCKS[:BLOCKS.index("# CPU of")], "blocks", require_complete=False)
     assert not log.complete and log.failed
     assert math.isnan(log.cpu_s)
-    assert log.figures["blocks.sel_open_margin_ps"] == pytest.approx(37.5876)
+    assert log.figures["blocks.bandwidth_mhz [N = 16, injection off]"] == pytest.approx(3.30166)
 
 
 def test_missing_baseline_fails(tmp_path):
@@ -140,7 +147,7 @@ def test_missing_baseline_fails(tmp_path):
 
 
 def test_baseline_names_its_source(tmp_path):
-    for name, text in (("blocks", BLOCKS), ("loop", LOOP)):
+    for name, text in (("blocks", BLOCKS), ("edges", EDGES), ("loop", LOOP)):
         (tmp_path / name).mkdir()
         (tmp_path / name / "command.log").write_text(text)
     (tmp_path / "source.txt").write_text("an earlier run\n")
