@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks edges logic check test signoff review capture settle-full crossings wire-loads clean
+.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture settle-full crossings wire-loads clean
 
 all: loop
 
@@ -18,6 +18,13 @@ edges:
 
 logic:
 	$(PYTHON) -m lemclk.logic
+
+# ORFS on asap7 in build/flow, then routed timing at both library corners
+flow:
+	$(PYTHON) -m lemclk.flow
+
+flow-png:
+	$(or $(PYTHON_EXE),/opt/eda/bin/python3) flow/layout_png.py build/flow --out doc/logic_layout.png
 
 check: test signoff
 

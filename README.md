@@ -29,7 +29,7 @@ lemclk_ctrl (REF clock; two Gray counters on DIV_OUT): DIV_OUT, JS, SAMP_Q, regi
 BAND, TRIM, OFS, ICP, MODE, START, TRACK_EN, INJ_EN, RSTB, LOCK out
 ```
 
-The reference is reshaped by a ring stage before it reaches the mux and the replica FB gate, so both see the same kind of edge. That stage now runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. VDDREF sits about 20 mV under VDDR, which makes the replica gate about 3.5 ps slower, so the replica trim in the PFD's REF path is fixed at code 8 rather than 16 (select ring and select trim benches, `make review` cases c1r19 and r2, schematic; `doc/design_review.rst`, `doc/failures.md`).
+The reference is reshaped by a ring stage before it reaches the mux and the replica FB gate, so both see the same kind of edge. That stage now runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. VDDREF sits about 20 mV under VDDR, which makes the replica gate about 7 ps slower, so the replica trim in the PFD's REF path is fixed at code 8 rather than 16 (select ring and select trim benches, `make review` cases c1r19 and r2, schematic; `doc/design_review.rst`, `doc/failures.md`).
 
 The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 93 to 112 ps ahead of the replaced edge at 4.2 GHz (blocks bench, CI run of commit 1322a63, schematic) and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim of about ±6 ps.
 
@@ -84,7 +84,7 @@ The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma f
 
 ## Getting started
 
-On a machine with ngspice, the ASAP7 kit under `PDK_ROOT`, Icarus Verilog, Yosys and `signoff`:
+On a machine with ngspice, the ASAP7 kit under `PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`:
 
 ```
 python3 -m pip install numpy scipy pytest matplotlib cocotb
@@ -102,22 +102,39 @@ make all check
 | signoff | the project's sign-off. Its last line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
 | Icarus Verilog 13 and cocotb 2.1 | the logic bench around the Python model and the reset test |
 | Yosys | a generic synthesis of lemclk_ctrl in the tests (no latch, one driver a net) |
+| OpenROAD-flow-scripts (`FLOW_HOME`), OpenROAD 26Q2, OpenSTA | the logic's stock flow on the asap7 platform and its timing at the slow and fast libraries |
+| KLayout (Python module under `PYTHON_EXE`) | the PNG of the routed logic (`doc/logic_layout.png`) |
 | Python 3.11, numpy, scipy, pytest, matplotlib | benches, measurements, the loop model and their tests |
 
 ## Benches
 
-`signoff/lemclk.toml` (kind models) includes the locked `signoff/lemclk.limits.toml` and runs four command benches: blocks and loop at tt_25c, ss_125c and ff_m40c, both from `lemclk/bench.py`, mismatch (its seeds at tt_25c, a run without mismatch at the other corners) and logic once.
+`signoff/lemclk.toml` (kind models) includes the locked `signoff/lemclk.limits.toml` and runs six command benches: blocks, edges and loop at tt_25c, ss_125c and ff_m40c, all from `lemclk/bench.py`, mismatch (its seeds at tt_25c, a run without mismatch at the other corners), and logic and flow once. The edges bench holds the project's own rows `select_window`, `sampler_decision` and `ofs_monotonic`, so that a slip in the select logic or the sampler is caught by a bench of about 45 CPU s a corner rather than by the blocks bench.
 
 | Bench | Runs | Figures |
 |---|---|---|
-| blocks | ring tuning over 16 bands at VCTRL 0.1 and 0.5 V, the ring gain at each mode, ring and buffers at 4.0 GHz, pump transfer at the ICP code in use, the model, the SEL window bench, the sampler's OFS sweep, lemclk_ctrl around the model for lock and relock, the ring's ISF (ten runs), `.noise` at the cycle's bias points and the jitter model | fmin_ghz, fmax_ghz, band_overlap_pct, duty_pct, strobe_error_ps, bandwidth_mhz and phase_margin_deg for both modes and every N, lock_us, relock_us, jitter_ps, isf_c0_over_gamma_rms |
+| blocks | ring tuning over 16 bands at VCTRL 0.1 and 0.5 V, the ring gain at each mode, ring and buffers at 4.0 GHz, pump transfer at the ICP code in use, the model, lemclk_ctrl around the model for lock and relock with the time of each step of the sequence, the ring's ISF (ten runs), `.noise` at the cycle's bias points and the jitter model | fmin_ghz, fmax_ghz, band_overlap_pct, duty_pct, strobe_error_ps, bandwidth_mhz and phase_margin_deg for both modes and every N, lock_us, relock_us, startup_*_us, relock_*_us, jitter_ps, isf_c0_over_gamma_rms |
+| edges | the SEL window bench (divider, select_logic and stage 1 with its ring load, REF_R T/8 early, 2.4 and 4.2 GHz) and the sampler's OFS sweep and hold run | sel_window_ok, sel_open_margin_ps, sel_close_margin_ps, sel_lead_ps, ofs_null_code*_ps, ofs_monotonic, sampler_hold_ok |
 | mismatch | ring, five out_buf and bb_sampler at 4.0 GHz over seeds 1 to 30 with delvtrand at vt_sigma on every device, each seed retuned to 4.0 GHz, the sampler's null at the OFS codes around each seed's offset | strobe_error_ps, duty_min_pct, duty_max_pct, s1p_s1r_offset_before_ps, s1p_s1r_offset_after_ps |
 | loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (28 cycles at the calibrated code, its last 20 the spur window, then a six-code TRIM step and 15 cycles) | locked, model_error_pct, spur_dbc, power_mw |
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 57 cases, and the reset test | cases, failures, unknown_outputs |
+| flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
 CPU in the CI run of commit ed780dd (8 cores, 37 minutes, 200.7 CPU minutes of user and system time for the whole of `.ci/run`): blocks 722, 624 and 723 CPU s at tt_25c, ss_125c and ff_m40c, of which the ISF took 259, 195 and 207 s (ten runs of 305 transistors, about 46 000 steps in all) and the `.noise` runs 47, 39 and 44 s; loop 2807, 3053 and 3246 CPU s, of which runs B and A (1021 transistors, 43 cycles, 58368 steps, 87219 at ff_m40c's 2 ps limit) took 1128, 1035 and 1565 s and the behavioural settling run (383 transistors, 62 to 75 cycles at 1.33 ps) 940, 1153 and 726 s; mismatch 687 CPU s at tt_25c (about 130 ngspice runs of 381 and 85 transistors); logic 84 CPU s. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side: without the slots the CI run of b7343c7 ran about 16 ngspice processes on 8 cores and took 350 CPU minutes for fewer runs. The whole is 0.7 CPU minutes over the 200 that CI may take. A second CI run, of commit 17734a0 after the reuse mends of 7670949, gave the same figures in 41 minutes and 207.1 CPU minutes (loop 2987, 3181 and 3430 CPU s, blocks 649, 599 and 747 s, mismatch 671 s), so the total moves by a few percent with the machine's load. The loop's serial chain (band search, pump, the slower secant run, the refine runs, then runs B and A) is 26, 27 and 36 CPU minutes against 30 (`cpu_budget` in `signoff/pending`).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project, reruns the row named, and counts as caught only if that row passes without the patch and fails with it. The figures below are from runs of the same bench on a patched copy outside signoff, on the design of commit e5824cd (the flow's on the flow files of 82f4c2c's working tree). The two faults whose benches are long run only in the release run, so CI checks two of the four.
+
+| Fault | Slip | Row that catches it | Run in | Patched copy |
+|---|---|---|---|---|
+| `filter_r1_halved` | loop filter R1 at 3 kΩ, half its value | `phase_margin` (blocks, model) | `signoff run --release` only, because the blocks bench takes about 11 CPU minutes a corner | injection-off margin 49.2 to 50.3° at tt_25c (55 asked), `signoff sim ... blocks --corner tt_25c`, 550 CPU s |
+| `sampler_inputs_swapped` | CK and D swapped at the sampler's gated inputs | `sampler_decision` (edges, schematic) | every CI run | sampler_hold_ok 0 at tt_25c, and no OFS null, since Q decides every window the wrong way (`signoff sim ... edges --corner tt_25c`) |
+| `flow_ref_period_mhz` | REF's period written as its frequency in MHz (250), so the SDC, which is in ps, asks for 250 ps | `logic_setup_slack` (flow, layout) | `signoff run --release` only, because the patched flow takes about 21 CPU minutes | setup slack -2.165 ns at the slow corner and -1.949 ns at the fast one, 1276 CPU s (`python3 -m lemclk.flow` on a patched copy) |
+| `trim_sar_sign` | the TRIM search keeps a trial bit when the vote says the code is too high | `logic_bench` (logic, RTL around the model) | every CI run | 90 failed checks of 57 cases (`python3 -m lemclk.logic`) |
+
+The RTL patches `band_two_drivers`, `count_rise_only`, `lock_without_reset` and `ofs_search_latch` in the same folder are applied by the project's own tests (`tests/test_rtl_synth.py`, `tests/test_ring_count.py`, `tests/test_logic_reset.py`), not by signoff.
 
 ## Files
 
@@ -128,6 +145,7 @@ CPU in the CI run of commit ed780dd (8 cores, 37 minutes, 200.7 CPU minutes of u
 | `benches/` | ngspice decks |
 | `rtl/` | lemclk_ctrl and its modules, the generated ICP table, the synthesis script |
 | `lemclk/` | bench scripts, measurements, loop model, plant model, logic bench runner |
-| `tests/` | pytest tests, the Icarus and cocotb benches in `tests/logic/`, planted RTL faults in `tests/faults/`; `tests/cases/` holds inputs the project wrote |
-| `doc/` | control logic, design review table, design failures, ISF, jitter model, mismatch bench, wire-load study, crossing runs, plots |
+| `flow/` | the OpenROAD flow's configuration, constraints and timing script for lemclk_ctrl |
+| `tests/` | pytest tests, the Icarus and cocotb benches in `tests/logic/`, planted faults in `tests/faults/`; `tests/cases/` holds inputs the project wrote |
+| `doc/` | integration (modes, registers, pins, start-up), datasheet, start-up timing, logic flow, control logic, design review table, design failures, ISF, jitter model, mismatch bench, wire-load study, crossing runs, plots |
 | `signoff/` | configuration, locked limits, pending list |
