@@ -418,7 +418,9 @@ def render(folder, run_name, config=CONFIG, pending_path=PENDING, command=None):
         lines.append("This run has no figure for the analog power (loop.power_mw).")
     if power_mw is not None:
         lines.append(f"The logic draws {number(power_mw)} mW by the flow's power report (flow.power_mw, layout, "
-                     "flow bench).")
+                     "flow bench), at the higher of its slow and fast corners and with OpenSTA's default "
+                     "activity rather than a simulated workload. The 12 mW row is judged on the transistors "
+                     "alone.")
     else:
         lines.append(f"The logic's power (flow.power_mw) is not given, because {power_missing}.")
     lines += ["", BUDGET.rstrip("\n"), ""]

@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The CI run (`.ci/run` on a clean clone with an empty HOME) of commit ed780dd ended SIGNOFF OPEN after 37 minutes on 8 cores: 594 tests passed, every row met except those in `signoff/pending`. Figures are from that run, on the schematics (kind models, no layout). Model figures use the gain, pump current and filter measured at each corner; lock times come from lemclk_ctrl in Icarus around that model.
+The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 6193052 ended SIGNOFF OPEN after 42 minutes on 8 cores: 653 tests passed, every row met except those in `signoff/pending`, and both faults that CI plants were caught. Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner; lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,13 @@ The CI run (`.ci/run` on a clean clone with an empty HOME) of commit ed780dd end
 | Ring 1/f³ corner (kHz) | | 176 | 113 | 291 | model, blocks | recorded |
 | Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 8.81 | | | schematic, mismatch | not met (see `signoff/pending`) |
 | S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.63 | | | schematic, mismatch | not met (see `signoff/pending`) |
-| Logic flow: slack and routing | | | | | layout | not built |
+| SEL window between the opposite edges, T/8 early REF_R captured (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
+| Sampler decides each way and holds (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
+| Sampler null monotonic over OFS (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
+| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.232 | | | layout, flow (routed, OpenRCX) | met |
+| Logic hold slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 0.021 | | | layout, flow | met |
+| Logic routing violations | 0 | 0 | | | layout, flow | met |
+| Logic power, slow/fast library (mW) | | 0.71/1.13 | | | layout, flow's power report, default activity | recorded |
 
 The logic bench counts three failed checks of one case as listed misses: with the injection-on loop at 1 MHz, outside the range that the ICP table holds, LOCK drops after it asserts (`lemclk/logic.py`, `LISTED_MISSES`).
 
@@ -81,6 +87,10 @@ The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma f
 ![ISF by node](doc/isf.png)
 
 ![Phase noise by source](doc/phase_noise.png)
+
+## Integration
+
+An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit 6193052.
 
 ## Getting started
 
@@ -119,7 +129,7 @@ make all check
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 57 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit ed780dd (8 cores, 37 minutes, 200.7 CPU minutes of user and system time for the whole of `.ci/run`): blocks 722, 624 and 723 CPU s at tt_25c, ss_125c and ff_m40c, of which the ISF took 259, 195 and 207 s (ten runs of 305 transistors, about 46 000 steps in all) and the `.noise` runs 47, 39 and 44 s; loop 2807, 3053 and 3246 CPU s, of which runs B and A (1021 transistors, 43 cycles, 58368 steps, 87219 at ff_m40c's 2 ps limit) took 1128, 1035 and 1565 s and the behavioural settling run (383 transistors, 62 to 75 cycles at 1.33 ps) 940, 1153 and 726 s; mismatch 687 CPU s at tt_25c (about 130 ngspice runs of 381 and 85 transistors); logic 84 CPU s. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side: without the slots the CI run of b7343c7 ran about 16 ngspice processes on 8 cores and took 350 CPU minutes for fewer runs. The whole is 0.7 CPU minutes over the 200 that CI may take. A second CI run, of commit 17734a0 after the reuse mends of 7670949, gave the same figures in 41 minutes and 207.1 CPU minutes (loop 2987, 3181 and 3430 CPU s, blocks 649, 599 and 747 s, mismatch 671 s), so the total moves by a few percent with the machine's load. The loop's serial chain (band search, pump, the slower secant run, the refine runs, then runs B and A) is 26, 27 and 36 CPU minutes against 30 (`cpu_budget` in `signoff/pending`).
+CPU in the CI run of commit 6193052 (8 cores, 42 minutes, 202.2 CPU minutes of user and system time for the whole of `.ci/run`): blocks 550, 510 and 618 CPU s at tt_25c, ss_125c and ff_m40c, of which the ISF took 201, 176 and 202 s (ten runs of 305 transistors, about 46 000 steps in all) and the `.noise` runs 41, 38 and 44 s; edges 45, 45 and 46 CPU s (the select bench 17 to 19 s, the sampler 27 to 28 s); loop 2640, 2881 and 3089 CPU s, of which runs B and A (1021 transistors, 43 cycles, 58368 steps, 87219 at ff_m40c's 2 ps limit) took 1111, 1056 and 1587 s and the behavioural settling run (383 transistors, 148 000 to 234 000 steps) 878, 1069 and 683 s; mismatch 605 CPU s at tt_25c (about 130 ngspice runs of 381 and 85 transistors); logic 69 CPU s; flow 761 CPU s (4726 cells, detailed routing about 500 s of it); and the two faults that CI plants (the sampler's at every corner and the logic's) 78 s of wall time. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side: without the slots the CI run of b7343c7 ran about 16 ngspice processes on 8 cores and took 350 CPU minutes for fewer runs. The whole is 2.2 CPU minutes over the 200 that CI may take, although the flow is new, because the loop ran faster than in the runs before (2807 to 3430 CPU s a corner in the CI runs of ed780dd and 17734a0, which took 200.7 and 207.1 CPU minutes), so the total moves by several percent with the machine's load. The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 33 (blocks at three corners). The loop's serial chain (band search, pump, the slower secant run, the refine runs, then runs B and A) was 26, 27 and 36 CPU minutes against 30 in the CI run of ed780dd (`cpu_budget` in `signoff/pending`).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results.
 
