@@ -119,3 +119,9 @@ Each entry is a failure met while closing the first loop, with its cause and the
 ## Benches
 
 - **Mismatch bench at the other corners.** Printing nothing at ss_125c and ff_m40c was refused by `signoff sim` (the command never read its netlist). The bench now makes its run without mismatch there and prints those figures under their own names.
+- **Sampler bench on a reversed sampler.** With the sampler's CK and D swapped (the planted fault `sampler_inputs_swapped`), the OFS null search found Q high at -12 ps and low at +12 ps and stopped the bench as a failed simulation, so the slip showed as a crash rather than as a failed row. The search now names that case (`sampbuf.ReversedDecision`), the hold run goes first, and the edges bench prints `sampler_hold_ok = 0` and no null figures.
+
+## Logic flow
+
+- **Logic power over its budget (open).** The flow's power report gives 0.71 mW at the slow library and 1.13 mW at the fast one, with OpenSTA's default activity, against the 0.3 mW that the plan's power budget gives the logic. lemclk_ctrl has 466 flops, 96 of them in the writable ICP table, and 4726 cells with ties and taps. The total with the 1.61 mW of the transistor blocks is still far under the 12 mW limit. Gating the clock of the register block and of the calibration outside their sequences would be the first mend; not done.
+- **Slow detailed routing.** The first pass of the detailed router leaves about 940 violations, mostly M2 end-of-line spacing next to cell pins, and the second pass reroutes nearly every region, so routing takes about 500 of the flow's 761 CPU s. Lower utilisation and density (30 % and 0.40, 45 % and 0.60) routed no faster, and the global router used under 30 % of M2 and M3. No stock setting that shortens it was found.
