@@ -6,7 +6,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from lemclk import divsel, icp, isf, jitter, logic, model, pump, ring, sampbuf, spice
+from lemclk import divsel, icp, isf, jitter, logic, model, plant, pump, ring, sampbuf, spice
 from lemclk.spice import ROOT, SimulationError
 
 F_REF = 250e6
@@ -261,8 +261,16 @@ def lock_figures(folder, loops, codes, null_s, table):
     if len(set(codes.values())) != 1:
         print(f"# lock times: ICP codes differ by mode {codes}, every loop is taken at code {reference}")
     offsets = {"static_offset_s": {n: -null_s[n] for n in MODES}, "trim_step_s": logic.TRIM_STEP}
-    sequence = logic.lock_sequence(loops, offsets, icp_codes=codes, table=table,
-                                   icp_reference_code=reference, folder=Path(folder) / "lock_times")
+    try:
+        sequence = logic.lock_sequence(loops, offsets, icp_codes=codes, table=table,
+                                       icp_reference_code=reference, folder=Path(folder) / "lock_times")
+    except logic.LogicBenchError as error:
+        # A loop that drives the plant's VCTRL out of its tuning has no lock time, which is a
+        # result of the model, so the rows fail as not measured while the other figures stand.
+        if plant.RING_STOPPED not in str(error):
+            raise
+        print(f"# model: no lock or relock time, the loop ran the plant out of its tuning ({error})")
+        return
     source = "model, lemclk_ctrl in Icarus around the plant with this corner's ring table, gain, pump and filter"
     say("lock_us", sequence.lock_us, f"{source}, worst mode from reset, trim step {logic.TRIM_STEP * 1e12:.2f} ps")
     say("relock_us", sequence.relock_us, f"{source}, worst of every mode change")

@@ -8,6 +8,8 @@ from pathlib import Path
 
 from lemclk import model
 
+RING_STOPPED = "ring stopped: VCTRL beyond the linear tuning of the plant"
+
 F_REF = 250e6
 VMID = 0.3
 VDD = 0.7
@@ -446,7 +448,7 @@ class Plant:
             error = rate * (dt - kappa * f.area(dt)) - target
             slope = rate * (1 - kappa * f.vctrl(dt))
             if slope <= 0:
-                raise RuntimeError("ring stopped: VCTRL beyond the linear tuning of the plant")
+                raise RuntimeError(RING_STOPPED)
             move = error / slope
             dt -= move
             if abs(move) < 1e-17:

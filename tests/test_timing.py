@@ -7,7 +7,7 @@ from pathlib import Path
 import matplotlib.image
 import pytest
 
-from lemclk import bench, logic, timing
+from lemclk import bench, logic, plant, timing
 
 CASES = Path(__file__).parent / "cases" / "timing"
 
@@ -127,6 +127,27 @@ def test_lock_figures_reports_a_missing_phase(monkeypatch):
     text = printed(monkeypatch, fake)
     assert "startup_trim_us_n16 =" not in text
     assert "startup_trim_us_n16 missing" in text and "startup_lock_us_n16 = 2.576" in text
+
+
+def failing_lock_sequence(monkeypatch, message):
+    def fail(*args, **kwargs):
+        raise logic.LogicBenchError(message)
+    monkeypatch.setattr(logic, "lock_sequence", fail)
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        bench.lock_figures(Path("unused"), {}, {10: 1, 12: 1, 16: 1}, {10: 0.0, 12: 0.0, 16: 0.0}, None)
+    return out.getvalue()
+
+
+def test_lock_figures_give_no_time_when_the_plant_ring_stops(monkeypatch):
+    text = failing_lock_sequence(monkeypatch, f"lock_times_n12: RuntimeError: {plant.RING_STOPPED}")
+    assert "lock_us =" not in text and "relock_us =" not in text and "_us_n16 =" not in text
+    assert "no lock or relock time" in text
+
+
+def test_lock_figures_stop_on_any_other_failure(monkeypatch):
+    with pytest.raises(logic.LogicBenchError, match="iverilog"):
+        failing_lock_sequence(monkeypatch, "lock_times_n12: iverilog: not found")
 
 
 def test_lock_figures_drops_a_sequence_out_of_order(monkeypatch):

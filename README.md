@@ -88,6 +88,16 @@ The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma f
 
 ![Phase noise by source](doc/phase_noise.png)
 
+## Release
+
+`signoff run signoff/lemclk.toml --release` was run once, on a clean clone of commit f92c1d4 with an empty HOME (58 minutes on 8 cores, 279 CPU minutes). Its last line was:
+
+```
+SIGNOFF FAIL lemclk (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The spec fails because a release allows no open item, and spur, strobe_spacing and s1p_s1r_offset are still open (the figures above). Of the four faults three were caught, `flow_ref_period_mhz` among them. `filter_r1_halved` was not: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning, the blocks bench stopped there, and signoff found no row that went from pass to fail. The bench now prints no lock or relock time in that case and keeps its other figures, so that the phase margin (49.2 to 50.3° at tt_25c on the patched copy) fails as it should; the release run was not repeated after that change.
+
 ## Integration
 
 An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit 6193052.
