@@ -88,6 +88,8 @@ The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma f
 
 ![Phase noise by source](doc/phase_noise.png)
 
+A second CI run, of commit 2eac098 (the blocks bench's mend for a lock-time run that leaves the plant's tuning, and the release section below), gave the same figures, 655 tests passed and SIGNOFF OPEN in 45 minutes and 213.7 CPU minutes (loop 2810 to 3328 CPU s a corner, blocks 522 to 638 s), with a scratch blocks run beside it for part of the time.
+
 ## Release
 
 `signoff run signoff/lemclk.toml --release` was run once, on a clean clone of commit f92c1d4 with an empty HOME (58 minutes on 8 cores, 279 CPU minutes). Its last line was:
@@ -96,7 +98,7 @@ The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma f
 SIGNOFF FAIL lemclk (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The spec fails because a release allows no open item, and spur, strobe_spacing and s1p_s1r_offset are still open (the figures above). Of the four faults three were caught, `flow_ref_period_mhz` among them. `filter_r1_halved` was not: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning, the blocks bench stopped there, and signoff found no row that went from pass to fail. The bench now prints no lock or relock time in that case and keeps its other figures, so that the phase margin (49.2 to 50.3° at tt_25c on the patched copy) fails as it should; the release run was not repeated after that change.
+The spec fails because a release allows no open item, and spur, strobe_spacing and s1p_s1r_offset are still open (the figures above). Of the four faults three were caught, `flow_ref_period_mhz` among them. `filter_r1_halved` was not: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning, the blocks bench stopped there, and signoff found no row that went from pass to fail. The bench now prints no lock or relock time in that case and keeps its other figures, so that the phase margin (49.2 to 50.3° at tt_25c on the patched copy) fails as it should; on an R1-halved copy the blocks bench at ff_m40c then finished with a 39.4° injection-off margin and no lock time (`signoff sim ... blocks --corner ff_m40c`). The release run was not repeated after that change (`fault_filter_r1_release` in `signoff/pending`).
 
 ## Integration
 
@@ -149,7 +151,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 | Fault | Slip | Row that catches it | Run in | Patched copy |
 |---|---|---|---|---|
-| `filter_r1_halved` | loop filter R1 at 3 kΩ, half its value | `phase_margin` (blocks, model) | `signoff run --release` only, because the blocks bench takes about 11 CPU minutes a corner | injection-off margin 49.2 to 50.3° at tt_25c (55 asked), `signoff sim ... blocks --corner tt_25c`, 550 CPU s |
+| `filter_r1_halved` | loop filter R1 at 3 kΩ, half its value | `phase_margin` (blocks, model) | `signoff run --release` only, because the blocks bench takes about 11 CPU minutes a corner | injection-off margin 49.2 to 50.3° at tt_25c and down to 39.4° at ff_m40c (55 asked), `signoff sim ... blocks` at each of those corners, 550 CPU s at tt_25c; the release run did not count it caught (see Release) |
 | `sampler_inputs_swapped` | CK and D swapped at the sampler's gated inputs | `sampler_decision` (edges, schematic) | every CI run | sampler_hold_ok 0 at tt_25c, and no OFS null, since Q decides every window the wrong way (`signoff sim ... edges --corner tt_25c`) |
 | `flow_ref_period_mhz` | REF's period written as its frequency in MHz (250), so the SDC, which is in ps, asks for 250 ps | `logic_setup_slack` (flow, layout) | `signoff run --release` only, because the patched flow takes about 21 CPU minutes | setup slack -2.165 ns at the slow corner and -1.949 ns at the fast one, 1276 CPU s (`python3 -m lemclk.flow` on a patched copy) |
 | `trim_sar_sign` | the TRIM search keeps a trial bit when the vote says the code is too high | `logic_bench` (logic, RTL around the model) | every CI run | 90 failed checks of 57 cases (`python3 -m lemclk.logic`) |
