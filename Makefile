@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture settle-full crossings wire-loads clean
+.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture settle-full crossings wire-loads mismatch-shares clean
 
 all: loop
 
@@ -52,6 +52,13 @@ crossings:
 # blocks and loop at tt_25c with cwire doubled, against nominal; BASELINE=DIR reuses nominal bench logs
 wire-loads:
 	$(PYTHON) -m lemclk.wire_loads $(if $(BASELINE),--baseline $(BASELINE))
+
+# strobe shares of the 30-seed mismatch run: ring draws only, buffer draws only, fingers merged
+mismatch-shares:
+	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws ring
+	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws buffers
+	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws ring --merged
+	$(PYTHON) -m lemclk.mismatch --corner tt_25c --merged
 
 clean:
 	rm -rf build

@@ -32,8 +32,8 @@ xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s2p s2n s3p s3n s4p s4n re
 * clock buffer on stage 2 and the other core buffers, each into 20 fF
 xclk s2p s2n clk vdd 0 out_buf
 xdqs s4p s4n dqs vdd 0 out_buf
-xdummy1 s1p s1n d1 vdd 0 out_buf
-xdummy3 s3p s3n d3 vdd 0 out_buf
+xdummy1 s1p s1n d1 vdd 0 out_buf_load
+xdummy3 s3p s3n d3 vdd 0 out_buf_load
 cclk clk 0 {20e-15*cscale}
 cdqs dqs 0 {20e-15*cscale}
 cd1 d1 0 {20e-15*cscale}
@@ -47,7 +47,7 @@ cs4n s4n 0 {0.3e-15*cscale}
 
 .control
 run
-wrdata waves.txt v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(xring.vddr) v(xring.vddref) v(ref_in) v(xrb.x) v(xrb.xt) v(xrb.xb) v(ref) v(refb) v(ref_r) v(xring.refb_r) v(xclk.xa) v(xclk.xb) v(xclk.ya) v(xclk.yb) v(clk)
+wrdata waves.txt v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(xring.vddr) v(xring.vddref) v(ref_in) v(xrb.x) v(xrb.xt) v(xrb.xb) v(ref) v(refb) v(ref_r) v(xring.refb_r) v(xclk.xp) v(xclk.xn) v(xclk.a) v(xclk.b) v(xclk.ya) v(xclk.yb) v(clk)
 rusage tranpoints
 quit
 .endc

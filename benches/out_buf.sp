@@ -54,14 +54,16 @@ let vhalf = 0.5*v(vdd)[0]
 let vrhalf = 0.5*v(vddr)[0]
 let vlo = 0.2*v(vddr)[0]
 let vhi = 0.8*v(vddr)[0]
-meas tran rise1 when v(out1)=$&vhalf rise=5
-meas tran fall1 when v(out1)=$&vhalf fall=5
-meas tran rise1b when v(out1)=$&vhalf rise=6
-meas tran rise2 when v(out2)=$&vhalf rise=5
-meas tran inrise when v(inp1)=v(inn1) rise=5
-meas tran infall when v(inp1)=v(inn1) fall=5
-meas tran inrise_b when v(inp1)=v(inn1) rise=6
-meas tran in_edge trig v(inp1) val=$&vlo rise=5 targ v(inp1) val=$&vhi rise=5
+* Edges are counted from 1.1 ns, after the coupled inputs have settled from the static
+* start, so an edge lost while the bias settles does not shift the count.
+meas tran rise1 when v(out1)=$&vhalf rise=1 td=1.1n
+meas tran fall1 when v(out1)=$&vhalf fall=1 td=1.1n
+meas tran rise1b when v(out1)=$&vhalf rise=2 td=1.1n
+meas tran rise2 when v(out2)=$&vhalf rise=1 td=1.1n
+meas tran inrise when v(inp1)=v(inn1) rise=1 td=1.1n
+meas tran infall when v(inp1)=v(inn1) fall=1 td=1.1n
+meas tran inrise_b when v(inp1)=v(inn1) rise=2 td=1.1n
+meas tran in_edge trig v(inp1) val=$&vlo rise=1 td=1.1n targ v(inp1) val=$&vhi rise=1 td=1.1n
 meas tran idd avg i(vdd) from=1.1n to=2.1n
 meas tran iddr avg i(vddr) from=1.1n to=2.1n
 let duty = 100*(fall1 - rise1)/(rise1b - rise1)

@@ -37,8 +37,8 @@ Xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s2p s2n s3p s3n s4p s4n re
 * loads the core hangs on the ring nodes
 Xclk s2p s2n clk vdd 0 out_buf
 Xdqs s4p s4n dqs vdd 0 out_buf
-Xdummy1 s1p s1n d1 vdd 0 out_buf
-Xdummy3 s3p s3n d3 vdd 0 out_buf
+Xdummy1 s1p s1n d1 vdd 0 out_buf_load
+Xdummy3 s3p s3n d3 vdd 0 out_buf_load
 Cclk clk 0 20f
 Cdqs dqs 0 20f
 Cd1 d1 0 1f

@@ -40,30 +40,35 @@ Nmdn3 din d1 VSS VSS nmos_rvt l=20n nfin=1          $ as on CK
 * same loads with their inverters tied to code 8. The code lines see only inverter gates, and
 * no load node floats: loads on the code lines themselves, or switched off and left floating,
 * moved the code 8 null by 0.7 and 2 ps.
-Nmtcp0 xc0 OFS0 VDD VDD pmos_rvt l=20n nfin=1       $ unit, pull-up sized with its load
-Nmtcn0 xc0 OFS0 VSS VSS nmos_rvt l=20n nfin=1       $ minimum, holds an idle load at VSS
-Nmtcp1 xc1 OFS1 VDD VDD pmos_rvt l=20n nfin=2       $ pull-ups scale with their loads
-Nmtcn1 xc1 OFS1 VSS VSS nmos_rvt l=20n nfin=1       $ as Nmtcn0
-Nmtcp2 xc2 OFS2 VDD VDD pmos_rvt l=20n nfin=4
-Nmtcn2 xc2 OFS2 VSS VSS nmos_rvt l=20n nfin=1
-Nmtcp3 xc3 OFS3 VDD VDD pmos_rvt l=20n nfin=8
-Nmtcn3 xc3 OFS3 VSS VSS nmos_rvt l=20n nfin=1
-Nmtcl0 xc0 ckin xc0 VDD pmos_rvt l=20n nfin=3       $ unit load
-Nmtcl1 xc1 ckin xc1 VDD pmos_rvt l=20n nfin=6       $ binary, 3 fins a unit
-Nmtcl2 xc2 ckin xc2 VDD pmos_rvt l=20n nfin=12
-Nmtcl3 xc3 ckin xc3 VDD pmos_rvt l=20n nfin=23      $ one fin short of 8 units evens the step at code 8
+* Every inverter, pull-down included, scales with its load, so each bit acts as that many
+* copies of the LSB and every carry steps as the LSB does. With one-fin pull-downs on every
+* bit the wide bits stepped more per fin, and the carries came out up to 0.2 ps wider.
+Nmtcp0 xc0 OFS0 VDD VDD pmos_rvt l=20n nfin=1       $ unit inverter
+Nmtcn0 xc0 OFS0 VSS VSS nmos_rvt l=20n nfin=1
+Nmtcp1 xc1 OFS1 VDD VDD pmos_rvt l=20n nfin=2       $ two units
+Nmtcn1 xc1 OFS1 VSS VSS nmos_rvt l=20n nfin=2
+Nmtcp2 xc2 OFS2 VDD VDD pmos_rvt l=20n nfin=4       $ four units
+Nmtcn2 xc2 OFS2 VSS VSS nmos_rvt l=20n nfin=4
+Nmtcp3 xc3 OFS3 VDD VDD pmos_rvt l=20n nfin=8       $ eight units
+Nmtcn3 xc3 OFS3 VSS VSS nmos_rvt l=20n nfin=8
+* slvt loads stay inverted until ckin is well past the arbiter's trip point, so a threshold
+* draw moves their charge about half as much as on rvt loads of the same fins.
+Nmtcl0 xc0 ckin xc0 VDD pmos_slvt l=20n nfin=3      $ unit load
+Nmtcl1 xc1 ckin xc1 VDD pmos_slvt l=20n nfin=6      $ binary, 3 fins a unit
+Nmtcl2 xc2 ckin xc2 VDD pmos_slvt l=20n nfin=12
+Nmtcl3 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=24
 Nmtdp0 xd0 VSS VDD VDD pmos_rvt l=20n nfin=1        $ D side tied to code 8, same devices as CK
 Nmtdn0 xd0 VSS VSS VSS nmos_rvt l=20n nfin=1
 Nmtdp1 xd1 VSS VDD VDD pmos_rvt l=20n nfin=2
-Nmtdn1 xd1 VSS VSS VSS nmos_rvt l=20n nfin=1
+Nmtdn1 xd1 VSS VSS VSS nmos_rvt l=20n nfin=2
 Nmtdp2 xd2 VSS VDD VDD pmos_rvt l=20n nfin=4
-Nmtdn2 xd2 VSS VSS VSS nmos_rvt l=20n nfin=1
+Nmtdn2 xd2 VSS VSS VSS nmos_rvt l=20n nfin=4
 Nmtdp3 xd3 VDD VDD VDD pmos_rvt l=20n nfin=8
-Nmtdn3 xd3 VDD VSS VSS nmos_rvt l=20n nfin=1
-Nmtdl0 xd0 din xd0 VDD pmos_rvt l=20n nfin=3        $ as on CK
-Nmtdl1 xd1 din xd1 VDD pmos_rvt l=20n nfin=6
-Nmtdl2 xd2 din xd2 VDD pmos_rvt l=20n nfin=12
-Nmtdl3 xd3 din xd3 VDD pmos_rvt l=20n nfin=23
+Nmtdn3 xd3 VDD VSS VSS nmos_rvt l=20n nfin=8
+Nmtdl0 xd0 din xd0 VDD pmos_slvt l=20n nfin=3       $ as on CK
+Nmtdl1 xd1 din xd1 VDD pmos_slvt l=20n nfin=6
+Nmtdl2 xd2 din xd2 VDD pmos_slvt l=20n nfin=12
+Nmtdl3 xd3 din xd3 VDD pmos_slvt l=20n nfin=24
 
 * StrongARM arbiter
 * The tail is on for the whole armed time, so the first input to rise pulls its side down and

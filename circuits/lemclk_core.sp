@@ -32,8 +32,8 @@ Xsampler S1P S1R WIN OFS0 OFS1 OFS2 OFS3 SAMP_Q VDD VSS bb_sampler
 * clock and strobe, with dummy buffers so every ring stage sees the same load
 Xclk S2P S2N CLK_OUT VDD VSS out_buf
 Xdqs S4P S4N DQS_OUT VDD VSS out_buf
-Xdummy1 S1P S1N DUMMY1 VDD VSS out_buf
-Xdummy3 S3P S3N DUMMY3 VDD VSS out_buf
+Xdummy1 S1P S1N DUMMY1 VDD VSS out_buf_load
+Xdummy3 S3P S3N DUMMY3 VDD VSS out_buf_load
 
 * wire loads
 Cw_ref REF VSS {cwire}

@@ -1,29 +1,65 @@
-* ring pair to full-swing clock: two swapped PMOS-input comparators, a latch-coupled pair of inverters, then the 20 fF driver
+* ring pair to full-swing clock: an AC-coupled inverter on each rail, a latch-coupled pair, the 20 fF driver
 .subckt out_buf IN_P IN_N OUT VDD VSS
-Nmt tail VSS VDD VDD pmos_rvt l=20n nfin=12       $ shared tail, always on, about 65 uA at tt
-Nma1 da IN_P tail VDD pmos_lvt l=20n nfin=3       $ comparator A, diode side
-Nma2 xa IN_N tail VDD pmos_lvt l=20n nfin=3       $ comparator A, output side
-Nmal1 da da VSS VSS nmos_rvt l=20n nfin=3         $ mirror A
-Nmal2 xa da VSS VSS nmos_rvt l=20n nfin=3
-Nmb1 db IN_N tail VDD pmos_lvt l=20n nfin=3       $ comparator B, inputs swapped so both inputs see one diode and one output gate
-Nmb2 xb IN_P tail VDD pmos_lvt l=20n nfin=3
-Nmbl1 db db VSS VSS nmos_rvt l=20n nfin=3
-Nmbl2 xb db VSS VSS nmos_rvt l=20n nfin=3
-Nmna ya xa VSS VSS nmos_rvt l=20n nfin=4          $ inverter pair on xa, xb
-Nmpa ya xa VDD VDD pmos_rvt l=20n nfin=4
-Nmnb yb xb VSS VSS nmos_rvt l=20n nfin=4
-Nmpb yb xb VDD VDD pmos_rvt l=20n nfin=4
-Nmnc ya yb VSS VSS nmos_rvt l=20n nfin=1          $ weak cross-coupled pair
-Nmpc ya yb VDD VDD pmos_rvt l=20n nfin=1          $ makes ya, yb switch together at the crossing of xa and xb,
-Nmnd yb ya VSS VSS nmos_rvt l=20n nfin=1          $ which is free of the mirror's slow edge
-Nmpd yb ya VDD VDD pmos_rvt l=20n nfin=1
-Nmno OUT ya VSS VSS nmos_rvt l=20n nfin=16        $ 20 fF driver, fanout about 4
-Nmpo OUT ya VDD VDD pmos_rvt l=20n nfin=18        $ a little stronger than the NMOS to centre the duty cycle between ss and ff
-Cw_tail tail VSS {cwire}
-Cw_da da VSS {cwire}
-Cw_xa xa VSS {cwire}
-Cw_db db VSS {cwire}
-Cw_xb xb VSS {cwire}
+* coupling and self-bias
+* Rf holds each inverter's input at its own trip point, so a threshold draw moves the edge
+* much less than in a DC-coupled gate, and the trip follows the rail's mean at every corner.
+* Rf is kept low so that the bias settles within about 0.5 ns of a start from rest. At
+* 350 kohm the CLK period still moved by 0.27 % after 0.8 ns at ss_125c, while a lower Rf
+* makes the edge lean more on the rail's slope (S2 and S4 differ, 1.4 ps of strobe at tt_25c).
+Ccp IN_P xp {0.6e-15*cscale}                     $ passes 0.67 of the rail's swing, ring frequency within 0.1 % of the comparator buffer's
+Ccn IN_N xn {0.6e-15*cscale}
+Rfp xp a {250e3*rscale}
+Rfn xn b {250e3*rscale}
+
+* self-biased inverters
+* The first stage, the second stage and the driver are drawn as fingers, each its own
+* device, because they set the buffer's share of the strobe's mismatch.
+Nn1a1 a xp VSS VSS nmos_slvt l=20n nfin=1        $ 3 fins in three fingers, slvt for overdrive at mid-rail
+Nn1a2 a xp VSS VSS nmos_slvt l=20n nfin=1
+Nn1a3 a xp VSS VSS nmos_slvt l=20n nfin=1
+Np1a1 a xp VDD VDD pmos_slvt l=20n nfin=1        $ as the NMOS, trip near VDD/2
+Np1a2 a xp VDD VDD pmos_slvt l=20n nfin=1
+Np1a3 a xp VDD VDD pmos_slvt l=20n nfin=1
+Nn1b1 b xn VSS VSS nmos_slvt l=20n nfin=1
+Nn1b2 b xn VSS VSS nmos_slvt l=20n nfin=1
+Nn1b3 b xn VSS VSS nmos_slvt l=20n nfin=1
+Np1b1 b xn VDD VDD pmos_slvt l=20n nfin=1
+Np1b2 b xn VDD VDD pmos_slvt l=20n nfin=1
+Np1b3 b xn VDD VDD pmos_slvt l=20n nfin=1
+
+* latch-coupled pair
+Nn2a1 ya a VSS VSS nmos_slvt l=20n nfin=1        $ 3 fins in three fingers, small load on the first stage
+Nn2a2 ya a VSS VSS nmos_slvt l=20n nfin=1
+Nn2a3 ya a VSS VSS nmos_slvt l=20n nfin=1
+Np2a1 ya a VDD VDD pmos_slvt l=20n nfin=1
+Np2a2 ya a VDD VDD pmos_slvt l=20n nfin=1
+Np2a3 ya a VDD VDD pmos_slvt l=20n nfin=1
+Nn2b1 yb b VSS VSS nmos_slvt l=20n nfin=1
+Nn2b2 yb b VSS VSS nmos_slvt l=20n nfin=1
+Nn2b3 yb b VSS VSS nmos_slvt l=20n nfin=1
+Np2b1 yb b VDD VDD pmos_slvt l=20n nfin=1
+Np2b2 yb b VDD VDD pmos_slvt l=20n nfin=1
+Np2b3 yb b VDD VDD pmos_slvt l=20n nfin=1
+
+* weak cross-coupled pair
+* It makes ya and yb switch together, and it holds them when the clock stops and both
+* first-stage outputs settle at their trip points.
+Nxn1 ya yb VSS VSS nmos_slvt l=20n nfin=1        $ 1 fin, a stronger pair adds its own draws to the edge
+Nxp1 ya yb VDD VDD pmos_slvt l=20n nfin=1
+Nxn2 yb ya VSS VSS nmos_slvt l=20n nfin=1
+Nxp2 yb ya VDD VDD pmos_slvt l=20n nfin=1
+
+* driver
+Nno1 OUT yb VSS VSS nmos_slvt l=20n nfin=8       $ 16 fins in two fingers, 20 fF at fanout about 6
+Nno2 OUT yb VSS VSS nmos_slvt l=20n nfin=8
+Npo1 OUT yb VDD VDD pmos_slvt l=20n nfin=6       $ 18 fins in three fingers, the rising edge carries the strobe
+Npo2 OUT yb VDD VDD pmos_slvt l=20n nfin=6
+Npo3 OUT yb VDD VDD pmos_slvt l=20n nfin=6
+
+Cw_xp xp VSS {cwire}
+Cw_xn xn VSS {cwire}
+Cw_a a VSS {cwire}
+Cw_b b VSS {cwire}
 Cw_ya ya VSS {cwire}
 Cw_yb yb VSS {cwire}
 .ends out_buf

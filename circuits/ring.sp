@@ -2,13 +2,13 @@
 .subckt ring REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S2P S2N S3P S3N S4P S4N REF_R VDD VSS
 Xheader VCTRL VDDR VDD header
 
-* reference reshaped by a ring stage on VDDR
+* reference reshaped by a ring stage on VDDR (ring_load, the same stage without fingers)
 * The mux and the FB gate then compare two edges of the same kind (swing, slew and load),
 * so neither the injected edge nor the PFD's REF path carries a VDD-against-VDDR skew.
 * The shaper runs on VDDREF, filtered from VDDR, so its edge charge comes from a local
 * capacitor and VDDR supplies it as a steady current instead of a step at every REF_R edge.
 Xref_supply VDDR VDDREF VDD VSS ref_supply
-Xshaper REF REFB REF_R REFB_R VDDREF VSS ring_stage
+Xshaper REF REFB REF_R REFB_R VDDREF VSS ring_load
 Xbank_refp REF_R B0 B1 B2 B3 VSS cap_bank
 Xbank_refn REFB_R B0 B1 B2 B3 VSS cap_bank
 
@@ -20,19 +20,19 @@ Xstage4 S3P S3N S4P S4N VDDR VSS ring_stage
 
 * replica of stage 1 on the ring path, loaded like stage 1
 * Its first load stage carries banks as stage 2 does, because a load stage's input
-* capacitance depends on how fast its output moves. The out_buf stands for the dummy
-* out_buf that the core hangs on S1P and S1N.
+* capacitance depends on how fast its output moves. The out_buf_load stands for the dummy
+* buffer that the core hangs on S1P and S1N.
 Xreplica S4N S4P REF_R REFB_R VSS VDD S1R S1RN VDDR VSS ring_inject
-Xreplica_load S1R S1RN D1P D1N VDDR VSS ring_stage
-Xreplica_balance S1R S1RN D2P D2N VDDR VSS ring_stage
-Xreplica_buf S1R S1RN D1OUT VDD VSS out_buf
+Xreplica_load S1R S1RN D1P D1N VDDR VSS ring_load
+Xreplica_balance S1R S1RN D2P D2N VDDR VSS ring_load
+Xreplica_buf S1R S1RN D1OUT VDD VSS out_buf_load
 Xbank_d1p D1P B0 B1 B2 B3 VSS cap_bank
 Xbank_d1n D1N B0 B1 B2 B3 VSS cap_bank
 
 * dummy inputs so that every node drives two stage inputs, as S4 does with the replica
-Xbalance1 S1P S1N D3P D3N VDDR VSS ring_stage
-Xbalance2 S2P S2N D4P D4N VDDR VSS ring_stage
-Xbalance3 S3P S3N D5P D5N VDDR VSS ring_stage
+Xbalance1 S1P S1N D3P D3N VDDR VSS ring_load
+Xbalance2 S2P S2N D4P D4N VDDR VSS ring_load
+Xbalance3 S3P S3N D5P D5N VDDR VSS ring_load
 
 * band capacitors
 Xbank1p S1P B0 B1 B2 B3 VSS cap_bank

@@ -6,106 +6,14 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from lemclk import divsel, icp, isf, jitter, logic, model, plant, pump, ring, sampbuf, spice
+from lemclk import divsel, icp, isf, jitter, logic, loop_bench, plant, ring, sampbuf, spice
+from lemclk.operating import MODES, VMID, loop_params, print_model
+from lemclk.report import children_cpu, log_run, say, workers
 from lemclk.spice import ROOT, SimulationError
-
-F_REF = 250e6
-MODES = {10: 2.5e9, 12: 3.0e9, 16: 4.0e9}
-
-
-def say(name, value, note=""):
-    """One figure line as signoff reads it, with its source after a hash on the line above."""
-    if note:
-        print(f"# {note}")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def log_run(label, cpu_s, steps=0, devices=0):
-    print(f"# run {label}: {devices} transistors, {steps} time steps, {cpu_s:.1f} CPU s", flush=True)
-
-
-def workers():
-    return int(os.environ.get("LEMCLK_JOBS", max(1, (os.cpu_count() or 2) // 4)))
 
 
 def workers_isf():
     return max(2, workers())
-
-
-# ring, pump and model
-
-VMID = 0.3
-
-
-def ring_at(setup, folder, f_out=4.0e9):
-    """Band, VCTRL and tuning points that put the transistor ring on f_out.
-
-    The band is searched at VMID like the start-up sequencer does: four binary steps on the
-    band code and a check of the neighbour, then VCTRL is found in that band to 0.2 mV.
-    """
-    folder = Path(folder)
-    probed = {}
-
-    def speed(band):
-        if band not in probed:
-            probed[band] = ring.frequency(setup, folder / "search", band, VMID)
-        return probed[band]
-
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if speed(band + bit) >= f_out:
-            band += bit
-    neighbours = [b for b in (band, band + 1) if 0 <= b <= 15]
-    band = min(neighbours, key=lambda b: abs(speed(b) - f_out))
-    vctrl = ring.vctrl_for(setup, folder / "vctrl", band, f_out)
-    points = []
-    for offset in (-0.02, 0.0, 0.02):
-        row = ring.point(setup, folder / "fit", band, vctrl + offset)
-        points.append((vctrl + offset, row["freq"], row["vddr"]))
-    kv = (points[2][1] - points[0][1]) / 0.04
-    return band, vctrl, kv, points
-
-
-def loop_params(setup, folder, kv, n, vctrl, code=0, bypass_ohm=None):
-    """Model records of both loop modes from the measured pump at ICP code, filter and gain.
-
-    With injection on, the R1 bypass still leaves its own resistance in the C1 branch,
-    so the injection-on record carries that resistance in place of R1. The loop bench
-    should pass code=icp.table_code(n, band) for the band it found. bypass_ohm reuses a
-    bypass resistance already measured at this VCTRL.
-    """
-    folder = Path(folder)
-    values = pump.filter_values()
-    rscale = setup.corner.params.get("rscale", 1.0)
-    cscale = setup.corner.params.get("cscale", 1.0)
-    transfer_on = pump.pfd_transfer(setup, folder / "pump_on", True, (-10, 10), vctrl, code)
-    transfer_off = pump.pfd_transfer(setup, folder / "pump_off", False, (-10, 10), vctrl, code)
-    switch = pump.switch_resistance(setup, folder, vctrl) if bypass_ohm is None else bypass_ohm
-    common = dict(Kv_hz_per_v=abs(kv), n=n, f_ref=F_REF, icp_off=transfer_off["icp"],
-                  icp_on=transfer_on["icp"], c1=values["C1"] * cscale, c2=values["C2"] * cscale)
-    off = model.LoopParams(r1=values["R1"] * rscale, **common)
-    on = model.LoopParams(r1=switch, r1_switched=False, **common)
-    for label, transfer in (("injection on", transfer_on), ("injection off", transfer_off)):
-        log_run(f"pump transfer at ICP code {code}, {label}", transfer["cpu_s"])
-        say(f"icp_{label.split()[-1]}_ua", transfer["icp"] * 1e6, f"schematic, pump gain at ICP code {code}, {label}")
-        say(f"pump_null_{label.split()[-1]}_ps", transfer["zero_offset"] * 1e12,
-            f"schematic, REF lead at zero net charge, ICP code {code}, {label}")
-    if bypass_ohm is None:
-        say("bypass_ohm", switch, "schematic, R1 bypass resistance at the lock VCTRL")
-    return off, on, transfer_on
-
-
-def print_model(params_off, params_on, label_mode="N = 16"):
-    """Both modes' bandwidth and margin; a loop the model cannot solve prints no figure,
-    so its rows fail as not measured rather than stopping the bench."""
-    for mode, params, label in (("off", params_off, "injection off"), ("on", params_on, "injection on")):
-        try:
-            bandwidth, margin = model.bandwidth_and_margin(params, mode)
-        except ValueError as error:
-            print(f"# model, {label_mode}, {label}: no bandwidth or margin: {error}")
-            continue
-        say("bandwidth_mhz", bandwidth, f"model, {label_mode}, {label}, from the measured Kv, pump and filter")
-        say("phase_margin_deg", margin, f"model, {label_mode}, {label}")
 
 
 # benches
@@ -193,9 +101,13 @@ def buffer_figures(setup, folder, table):
         point = ring.operating_point(setup, folder / "tuning", table, 4.0e9, VMID, band=band)
         vctrl = point["vctrl"]
     buffered = sampbuf.ring_duty_strobe(setup, folder / "buffer", band, vctrl)
-    log_run("ring and buffers at 4.0 GHz", buffered["cpu_s"], buffered["steps"], buffered["devices"])
+    for index, run in enumerate(buffered["run_log"]):
+        log_run(f"ring and buffers at 4.0 GHz, {index + 1} of {buffered['runs']}, VDDR started at "
+                f"{run['vddr_start']:.4f} V and ran at {run['vddr']:.4f} V"
+                f"{', settled' if run['settled'] else ''}", run["cpu_s"], run["steps"], run["devices"])
     say("duty_pct", buffered["duty_pct"],
-        f"schematic, ring and out_buf, band {band}, VCTRL {vctrl:.4f} V, {buffered['freq_ghz']:.3f} GHz")
+        f"schematic, ring and out_buf, band {band}, VCTRL {vctrl:.4f} V, {buffered['freq_ghz']:.3f} GHz, "
+        f"VDDR {buffered['vddr']:.4f} V moving {buffered['vddr_drift_mv']:+.3f} mV a cycle")
     say("strobe_error_ps", buffered["strobe_error_ps"], "schematic, ring and out_buf, no mismatch")
     return band, vctrl
 
@@ -292,11 +204,6 @@ def lock_figures(folder, loops, codes, null_s, table):
                 say(phases.figure(event), phases.us(event), f"model, {where}, {meaning}")
 
 
-def children_cpu():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["blocks", "edges", "loop", "settle-full"])
@@ -328,7 +235,6 @@ def main(argv=None):
         setup = spice.Setup.from_env()
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"# {args.bench} bench at {setup.corner.name}")
-    from lemclk import loop_bench
     try:
         if args.bench == "blocks":
             blocks(setup, folder)

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lemclk import bench, divsel, icp, measure, pump, pump_start, ring, sampbuf, spice
+from lemclk import divsel, icp, measure, operating, pump, pump_start, ring, sampbuf, spice
+from lemclk.report import children_cpu
 from lemclk.spice import ROOT, Corner, SimulationError
 
 FOLDER = ROOT / "build" / "crossings"
@@ -144,7 +145,7 @@ def _recorded_run(*args, **kwargs):
 
 def block(sheet, name, work):
     """Run one block's bench, keeping its CPU and runs; a failure is kept as a note, not raised."""
-    started, first = bench.children_cpu(), len(RECORDED)
+    started, first = children_cpu(), len(RECORDED)
     error = None
     try:
         work()
@@ -152,7 +153,7 @@ def block(sheet, name, work):
         error = f"{type(failure).__name__}: {failure}"
         sheet.notes.append(f"{name}: {error}")
     runs = RECORDED[first:]
-    sheet.blocks.append({"block": name, "cpu_s": round(bench.children_cpu() - started, 1), "runs": len(runs),
+    sheet.blocks.append({"block": name, "cpu_s": round(children_cpu() - started, 1), "runs": len(runs),
                          "steps": sum(run["steps"] for run in runs),
                          "devices": max((run["devices"] for run in runs), default=0), "error": error})
     sheet.runs += runs
@@ -183,7 +184,7 @@ def run_crossing(name):
         sheet.add("header and ref_supply", "VDDR at band 15, VCTRL 0.5 V", slow["vddr"], "V")
 
     def ring_lock():
-        band, vctrl, kv, points = bench.ring_at(setup, folder / "ring_lock", F_LOCK)
+        band, vctrl, kv, points = operating.ring_at(setup, folder / "ring_lock", F_LOCK)
         lock.update(band=band, vctrl=vctrl, kv=kv)
         sheet.add("ring", "4.0 GHz band", band)
         sheet.add("ring", "4.0 GHz VCTRL", vctrl, "V", ring.VCTRLS[0], ring.VCTRLS[-1], "VCTRL range in use")
@@ -204,6 +205,8 @@ def run_crossing(name):
         sheet.row("out_buf", "duty_pct", result["duty_pct"], "duty_cycle", "%")
         sheet.row("out_buf", "strobe_error_ps", result["strobe_error_ps"], "strobe_spacing_corners", "ps")
         sheet.add("out_buf", "frequency with buffers", result["freq_ghz"], "GHz")
+        sheet.add("out_buf", "VDDR with buffers", result["vddr"], "V")
+        sheet.add("out_buf", "runs until VDDR settled", result["runs"])
 
     block(sheet, "ring and out_buf", buffers)
 

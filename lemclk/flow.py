@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lemclk.report import say
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
@@ -173,12 +175,6 @@ def run_flow(work):
     if errors:
         raise FlowError(f"the timing run failed: {errors[0]}")
     return sta
-
-
-def say(name, value, note=""):
-    if note:
-        print(f"# {note}")
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lemclk import model, ring
+from lemclk import model, pump, ring, spice
 from lemclk.spice import ROOT
 
 F_REF = 250e6
@@ -48,8 +48,6 @@ def measure_corner(setup, folder, gains=None, vctrl=VMID, offsets_ps=(-10, 10)):
 
     gains reuses band_gains rows already measured at this corner.
     """
-    from lemclk import pump
-
     folder = Path(folder)
     rows = gains if gains is not None else searched_gains(setup, folder / "ring")
     figures = {"rscale": setup.corner.params.get("rscale", 1.0),
@@ -372,15 +370,12 @@ def generate(figures_path=FIGURES, table_path=TABLE):
 
 def measure(corner, figures_path=FIGURES, gains_path=None):
     """Measure one corner and merge it into the figures file."""
-    from lemclk import spice
-
     folder = ROOT / "build" / "icp" / corner
     setup = spice.Setup.local(corner, folder / "setup")
     gains = json.loads(Path(gains_path).read_text()) if gains_path else None
     result = measure_corner(setup, folder, gains)
     path = Path(figures_path)
     figures = json.loads(path.read_text()) if path.is_file() else {}
-    from lemclk import pump
     figures["filter"] = {key: value for key, value in pump.filter_values().items() if key in ("R1", "C1", "C2")}
     figures["vmid"], figures["gain_step"] = VMID, GAIN_STEP
     figures.setdefault("corners", {})[corner] = result

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from lemclk import model, noise
+from lemclk import icp, model, noise, operating, pump, spice
+from lemclk import isf as isf_module
+from lemclk.operating import F_REF
 
 K_BOLTZMANN = 1.380649e-23
-F_REF = 250e6
 N = 16
 BAND = (10e3, 125e6)
 
@@ -413,8 +414,6 @@ def corner(setup, folder, band, vctrl, loop, code, isf=None, pump_on_s=None, poi
 
     Without an ISF record the projection stand-in of lemclk.noise is used, and the result says so.
     """
-    from lemclk import pump
-
     folder = Path(folder)
     free = noise.settled_run(setup, folder, band, vctrl)
     waves = isf["waves"] if isf is not None else noise.ring_waves(free)
@@ -441,8 +440,6 @@ def corner(setup, folder, band, vctrl, loop, code, isf=None, pump_on_s=None, poi
 
 def loop_at(setup, folder, kv, vctrl, code):
     """Injection-on LoopParams from the pump measured at this corner, with the on-time of both legs."""
-    from lemclk import pump
-
     folder = Path(folder)
     values = pump.filter_values()
     cscale = setup.corner.params.get("cscale", 1.0)
@@ -467,8 +464,6 @@ def main(argv=None):
     import json
     import os
 
-    from lemclk import bench, icp, pump, spice
-
     parser = argparse.ArgumentParser(description="jitter model estimate at one corner")
     parser.add_argument("--corner", default="tt_25c")
     parser.add_argument("--plot", help="PNG of phase noise by source")
@@ -476,7 +471,7 @@ def main(argv=None):
     folder = spice.ROOT / "build" / "jitter" / args.corner
     setup = spice.Setup.local(args.corner, folder / "setup")
     start = os.times()
-    band, vctrl, kv, _ = bench.ring_at(setup, folder / "ring")
+    band, vctrl, kv, _ = operating.ring_at(setup, folder / "ring")
     code = icp.table_code(N, band)
     loop, pump_on_s, _ = loop_at(setup, folder, kv, vctrl, code)
     values = pump.filter_values()
@@ -484,7 +479,6 @@ def main(argv=None):
     loop_off = model.LoopParams(Kv_hz_per_v=abs(kv), n=N, f_ref=F_REF, icp_off=transfer_off["icp"],
                                 icp_on=transfer_off["icp"], r1=values["R1"] * setup.corner.params.get("rscale", 1.0),
                                 c1=loop.c1, c2=loop.c2)
-    from lemclk import isf as isf_module
     isf = isf_module.measure(setup, folder / "isf", band, vctrl, period=1 / (N * F_REF))
     result = corner(setup, folder, band, vctrl, loop, code, isf=isf, pump_on_s=pump_on_s)
     finish = os.times()

@@ -207,7 +207,7 @@ def behavioural_core(folder, fit, window_threshold):
     # The buffers and the sampler are outside the loop. They are left out of the settling
     # run to save CPU, and their outputs are tied off; the behavioural ring's speed is
     # scaled in place, so their input load on the ring nodes is not lost.
-    text, count_out = re.subn(r"^X(clk|dqs|dummy1|dummy3|sampler) .*\b(\w+) VDD VSS (out_buf|bb_sampler)[ \t]*$",
+    text, count_out = re.subn(r"^X(clk|dqs|dummy1|dummy3|sampler) .*\b(\w+) VDD VSS (out_buf|out_buf_load|bb_sampler)[ \t]*$",
                               r"R\1_tie \2 VSS 1e9", text, flags=re.MULTILINE)
     if count_out != 5:
         raise SimulationError(f"lemclk_core.sp has {count_out} of the 5 buffer and sampler lines")

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lemclk import divsel, icp, logic, loop, model, ring
-from lemclk.bench import (F_REF, VMID, children_cpu, log_run, loop_params, print_model, say)
+from lemclk import divsel, icp, logic, loop, model, ring, spice
+from lemclk.operating import F_REF, VMID, loop_params, print_model
+from lemclk.report import children_cpu, log_run, say
 from lemclk.spice import SimulationError
 
 N = 16
@@ -353,6 +354,10 @@ def loop_bench(setup, folder):
         log_run(settle.name, settle.cpu_s, settle.steps, settle.devices)
     if main is not None:
         log_run(main.name, main.cpu_s, main.steps, main.devices)
+        cycles = B_CYCLES + STEP_CYCLES
+        say("loop_deck_transistors", main.devices, "schematic, transistor loop deck of runs B and A")
+        say("loop_deck_steps_per_cycle", main.steps / cycles, f"time steps a reference cycle over its {cycles} cycles")
+        say("loop_deck_cpu_s_per_cycle", main.cpu_s / cycles)
     for row in rows:
         print(f"# {row['run'].name}: start {row['vctrl0']:.6f} V, drift {row['drift'] * 1e6:+.2f} uV a cycle, "
               f"error {row['error'] * 1e12:+.2f} ps, offset {row['offset'] * 1e12:+.2f} ps")
@@ -560,7 +565,6 @@ def equilibrium_figures(setup, folder):
 
 def main(argv=None):
     import argparse
-    from lemclk import spice
     parser = argparse.ArgumentParser(description="Loop runs outside the signoff bench")
     parser.add_argument("run", choices=["capture"])
     parser.add_argument("--corner", required=True)

@@ -21,10 +21,11 @@ F_OUT = 4.0e9
 
 # ring operating point
 # band, first two VCTRL and VDDR start for 4.0 GHz, as the loop bench's search finds them
-OPERATING = {"tt_25c": (2, (0.30, 0.32), 0.443),
-             "ss_125c": (0, (0.315, 0.335), 0.443),
-             "ff_m40c": (7, (0.26, 0.275), 0.443)}
+OPERATING = {"tt_25c": (2, (0.28, 0.30), 0.465),
+             "ss_125c": (0, (0.29, 0.31), 0.445),
+             "ff_m40c": (7, (0.22, 0.24), 0.51)}
 OPERATING_TOLERANCE = 0.001
+GAIN_SPAN = 0.02
 SEED_TOLERANCE = 0.01
 PROBE_STOP = 1.0e-9
 RING_STOP = 2.0e-9
@@ -42,10 +43,14 @@ SAMPLER_ROUNDS = 5
 CODES = tuple(range(16))
 
 
+# draws kept in a run; the others are taken and written as zero
+DRAWS = {"all": (), "ring": tuple(f"out_buf_mc_{buffer}" for buffer in BUFFERS), "buffers": ("ring_mc",)}
+
+
 def copies():
     """Names of the mismatched copies and the cells they copy, in the order of the draws."""
     names = {"ring_mc": "ring"}
-    names.update({f"out_buf_mc_{buffer}": "out_buf" for buffer in BUFFERS})
+    names.update({f"out_buf_mc_{buffer}": "out_buf_load" if "dummy" in buffer else "out_buf" for buffer in BUFFERS})
     names["bb_sampler_mc"] = "bb_sampler"
     return names
 
@@ -72,7 +77,7 @@ def ring_deck(band, vctrl, stop, vddr_start, mismatched):
     if mismatched:
         deck = _replace_once(deck, r"^(xring .*) ring$", r"\1 ring_mc", "xring")
         for buffer in BUFFERS:
-            deck = _replace_once(deck, rf"^({buffer} .*) out_buf$", rf"\1 out_buf_mc_{buffer}", buffer)
+            deck = _replace_once(deck, rf"^({buffer} .*) out_buf(_load)?$", rf"\1 out_buf_mc_{buffer}", buffer)
     return deck
 
 
@@ -153,8 +158,12 @@ def operating_point(setup, folder):
         points.append(row)
         vddr = row["vddr"]
         if abs(row["freq"] / F_OUT - 1) <= OPERATING_TOLERANCE:
-            (v0, f0), (v1, f1) = [(row["vctrl"], row["freq"]) for row in points[-2:]]
-            return {"band": band, "vctrl": vctrl, "kv": (f1 - f0) / (v1 - v0), "vddr": vddr, "runs": points}
+            # The gain comes from its own pair 20 mV apart, because the secant's last two
+            # points can lie a few mV apart, where the start's VDDR moves the frequency more.
+            sides = [ring_run(setup, Path(folder) / f"gain{k}", vctrl + offset, RING_STOP, vddr, False)
+                     for k, offset in enumerate((-GAIN_SPAN / 2, GAIN_SPAN / 2))]
+            kv = (sides[1]["freq"] - sides[0]["freq"]) / GAIN_SPAN
+            return {"band": band, "vctrl": vctrl, "kv": kv, "vddr": vddr, "runs": points + sides}
     raise SimulationError(f"band {band}: no VCTRL within {OPERATING_TOLERANCE:.1%} of {F_OUT / 1e9:g} GHz")
 
 
@@ -309,15 +318,22 @@ def sampler_offset(setup, folder, offset_ps, vddr):
 # Seeds
 
 def seed_run(args):
-    """Ring, buffers and sampler of one seed (None: without mismatch), with every run's cost."""
-    setup, folder, point, seed = args
+    """Ring, buffers and sampler of one seed (None: without mismatch), with every run's cost.
+
+    With draws other than "all" the sampler is not run, and its figures are None.
+    """
+    setup, folder, point, seed, draws, merged = args
     folder = Path(folder) / (f"seed{seed}" if seed is not None else "nominal")
     # the run without mismatch takes the same copies with every draw at zero
     if seed is None:
         setup = sampbuf.mismatch_tree_setup(setup, folder, copies(), 0, sigma=0.0)
     else:
-        setup = sampbuf.mismatch_tree_setup(setup, folder, copies(), seed)
+        setup = sampbuf.mismatch_tree_setup(setup, folder, copies(), seed, zeroed=DRAWS[draws], merged=merged)
     ring, ring_runs = tuned_ring(setup, folder, point, True)
+    if draws != "all":
+        log = [(f"ring {name}", row["devices"], row["steps"], row["cpu_s"])
+               for name, row in zip(["probe"] + [f"tuned {k}" for k in range(len(ring_runs) - 1)], ring_runs)]
+        return {"seed": seed, "ring": ring, "sampler": None, "log": log}
     sampler = sampler_offset(setup, folder / "sampler", ring["s1p_s1r_ps"], round(ring["vddr"], 4))
     log = [(f"ring {name}", row["devices"], row["steps"], row["cpu_s"])
            for name, row in zip(["probe"] + [f"tuned {k}" for k in range(len(ring_runs) - 1)], ring_runs)]
@@ -352,6 +368,7 @@ def summary(rows):
         "duty_min_pct": float(duty.min()),
         "duty_max_pct": float(duty.max()),
         "duty_error_pct": abs(duty_worst),
+        "duty_sigma_pct": float(duty.std(ddof=1)) if len(rows) > 1 else 0.0,
         "ring_s1p_s1r_mean_ps": float(ring_offset.mean()),
         "ring_s1p_s1r_sigma_ps": float(ring_offset.std(ddof=1)) if len(rows) > 1 else 0.0,
         "s1p_s1r_offset_before_ps": abs(before_worst),
@@ -385,18 +402,55 @@ def children_cpu():
 def print_seed(row):
     ring, sampler = row["ring"], row["sampler"]
     label = f"seed {row['seed']}" if row["seed"] is not None else "no mismatch"
-    nulls = " ".join(f"{code}:{value:+.2f}" for code, value in sorted(sampler["nulls"].items()))
-    print(f"# {label}: {ring['freq'] / 1e9:.4f} GHz at VCTRL {ring['vctrl']:.4f} V, duty {ring['duty_pct']:.2f} %, "
-          f"strobe {ring['strobe_ps']:+.2f} ps, S1P-S1R {ring['s1p_s1r_ps']:+.2f} ps, before OFS "
-          f"{sampler['before_ps']:+.2f} ps, OFS {sampler['code']} leaves {sampler['residual_ps']:+.2f} ps"
-          f"{'' if sampler['covered'] else ' (outside the OFS range)'}, nulls {nulls}")
+    line = (f"# {label}: {ring['freq'] / 1e9:.4f} GHz at VCTRL {ring['vctrl']:.4f} V, duty {ring['duty_pct']:.2f} %, "
+            f"strobe {ring['strobe_ps']:+.2f} ps, S1P-S1R {ring['s1p_s1r_ps']:+.2f} ps")
+    if sampler is not None:
+        nulls = " ".join(f"{code}:{value:+.2f}" for code, value in sorted(sampler["nulls"].items()))
+        line += (f", before OFS {sampler['before_ps']:+.2f} ps, OFS {sampler['code']} leaves "
+                 f"{sampler['residual_ps']:+.2f} ps{'' if sampler['covered'] else ' (outside the OFS range)'}, "
+                 f"nulls {nulls}")
+    print(line)
     for label_run, devices, steps, cpu_s in row["log"]:
         print(f"# run {label}, {label_run}: {devices} transistors, {steps} time steps, {cpu_s:.1f} CPU s")
-    for fault in sampler["faults"]:
+    for fault in (sampler or {}).get("faults", []):
         print(f"# {label} sampler: {fault}")
 
 
-def mismatch_bench(setup, folder, seeds=SEEDS):
+def strobe_summary(rows):
+    """Strobe and duty figures from the seeds' rows (seed not None), for runs without the sampler."""
+    rows = [row for row in rows if row["seed"] is not None]
+    if not rows:
+        raise measure.MeasureError("no seed to summarise")
+    strobe = np.array([row["ring"]["strobe_ps"] for row in rows])
+    duty = np.array([row["ring"]["duty_pct"] for row in rows])
+    strobe_worst, strobe_index = worst(strobe)
+    duty_worst, _ = worst(duty - 50.0)
+    return {"strobe_error_ps": abs(strobe_worst), "strobe_worst_seed": rows[strobe_index]["seed"],
+            "strobe_error_mean_ps": float(strobe.mean()),
+            "strobe_error_sigma_ps": float(strobe.std(ddof=1)) if len(rows) > 1 else 0.0,
+            "duty_min_pct": float(duty.min()), "duty_max_pct": float(duty.max()),
+            "duty_error_pct": abs(duty_worst),
+            "duty_sigma_pct": float(duty.std(ddof=1)) if len(rows) > 1 else 0.0, "seeds": len(rows)}
+
+
+def share_bench(rows, draws):
+    """Figures of a run with only the ring's or only the buffers' draws (names carry the share)."""
+    figures = strobe_summary(rows)
+    kept = {"ring": "the ring level's draws only (its replica's dummy buffer with them), the four output "
+                    "buffers' at zero",
+            "buffers": "the four output buffers' draws only (CLK, DQS and two dummies), the ring level's at zero"}[draws]
+    source = f"schematic, ring and out_buf at {F_OUT / 1e9:g} GHz, {kept}, {figures['seeds']} seeds"
+    say(f"strobe_{draws}_share_ps", figures["strobe_error_ps"],
+        f"{source}, worst seed {figures['strobe_worst_seed']}, untrimmed")
+    say(f"strobe_{draws}_share_sigma_ps", figures["strobe_error_sigma_ps"])
+    say(f"strobe_{draws}_share_mean_ps", figures["strobe_error_mean_ps"])
+    say(f"duty_{draws}_share_min_pct", figures["duty_min_pct"], f"{source}, CLK")
+    say(f"duty_{draws}_share_max_pct", figures["duty_max_pct"])
+    say(f"duty_{draws}_share_sigma_pct", figures["duty_sigma_pct"])
+    say("mismatch_cpu_s", children_cpu(), "CPU of the whole mismatch bench")
+
+
+def mismatch_bench(setup, folder, seeds=SEEDS, draws="all", merged=False):
     folder = Path(folder).resolve()
     point = operating_point(setup, folder / "operating_point")
     for index, row in enumerate(point["runs"]):
@@ -405,11 +459,16 @@ def mismatch_bench(setup, folder, seeds=SEEDS):
     print(f"# band {point['band']}, VCTRL {point['vctrl']:.4f} V for {F_OUT / 1e9:g} GHz without mismatch, "
           f"gain {point['kv'] / 1e9:.2f} GHz/V, VDDR {point['vddr']:.4f} V", flush=True)
 
-    jobs = [(setup, folder, point, seed) for seed in (None, *seeds)]
+    if merged:
+        print("# every group of parallel fingers is drawn as one device")
+    jobs = [(setup, folder, point, seed, draws, merged) for seed in (None, *seeds)]
     with ProcessPoolExecutor(max_workers=workers()) as pool:
         rows = list(pool.map(seed_run, jobs))
     for row in rows:
         print_seed(row)
+    if draws != "all":
+        share_bench(rows, draws)
+        return
 
     nominal = rows[0]
     if not seeds:
@@ -429,6 +488,7 @@ def mismatch_bench(setup, folder, seeds=SEEDS):
     say("duty_min_pct", figures["duty_min_pct"], f"{source}, CLK")
     say("duty_max_pct", figures["duty_max_pct"])
     say("duty_error_pct", figures["duty_error_pct"], "worst seed's duty cycle from 50 %")
+    say("duty_sigma_pct", figures["duty_sigma_pct"], "spread of the duty cycle over the seeds")
     say("ring_s1p_s1r_mean_ps", figures["ring_s1p_s1r_mean_ps"], "ring run, injection off, S1P rise less S1R rise")
     say("ring_s1p_s1r_sigma_ps", figures["ring_s1p_s1r_sigma_ps"])
     sampler_source = "schematic, ring offset less the mismatched bb_sampler's null (same seed), injection off"
@@ -448,9 +508,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for design runs")
+    parser.add_argument("--draws", choices=sorted(DRAWS), default="all",
+                        help="keep only the ring's or the buffers' draws (strobe and duty only, no sampler)")
+    parser.add_argument("--merged", action="store_true",
+                        help="draw each group of parallel fingers as one device")
     args = parser.parse_args(argv)
     if args.corner:
-        folder = ROOT / "build" / "mismatch" / args.corner
+        name = args.corner if args.draws == "all" else f"{args.corner}_{args.draws}"
+        folder = ROOT / "build" / "mismatch" / (f"{name}_merged" if args.merged else name)
         setup = spice.Setup.local(args.corner, folder)
     else:
         setup = spice.Setup.from_env()
@@ -463,7 +528,7 @@ def main(argv=None):
         seeds = ()
     print(f"# mismatch bench at {setup.corner.name}, vt_sigma {setup.corner.params.get('vt_sigma')} V")
     try:
-        mismatch_bench(setup, folder, seeds)
+        mismatch_bench(setup, folder, seeds, args.draws, args.merged)
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"# mismatch failed: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from lemclk import measure, pump, spice
 
 RING_NODES = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
 WAVE_COLUMNS = RING_NODES + ("vddr", "vddref", "ref_in", "rb_x", "rb_xt", "rb_xb", "ref", "refb",
-                             "ref_r", "refb_r", "ob_xa", "ob_xb", "ob_ya", "ob_yb", "clk")
+                             "ref_r", "refb_r", "ob_xp", "ob_xn", "ob_a", "ob_b", "ob_ya", "ob_yb", "clk")
 
 # .noise is read at one frequency: thermal is the device total less its flicker term there
 NOISE_FREQ = 1e6
@@ -26,7 +26,7 @@ EDGE_WINDOW = (2.49e-9, 2.61e-9)
 EDGE_GROUPS = {
     "refbuf": (("rb_x",), ("rb_xt", "rb_xb"), ("ref", "refb")),
     "shaper": (("ref_r", "refb_r"),),
-    "out_buf": (("ob_xa", "ob_xb"), ("ob_ya", "ob_yb"), ("clk",)),
+    "out_buf": (("ob_a", "ob_b"), ("ob_ya", "ob_yb"), ("clk",)),
 }
 
 
@@ -319,7 +319,7 @@ def edge_densities(setup, folder, run, window=EDGE_WINDOW, points=40):
     time, columns = run["time"], run["columns"]
     grid = np.linspace(window[0], window[1], points)
     frozen = ("ref_in", "rb_x", "rb_xt", "rb_xb", "ref", "refb", "ref_r", "refb_r", "vddref",
-              "s2p", "s2n", "ob_xa", "ob_xb", "ob_ya", "ob_yb", "clk")
+              "s2p", "s2n", "ob_xp", "ob_xn", "ob_a", "ob_b", "ob_ya", "ob_yb", "clk")
     bias = [{node: float(np.interp(t, time, columns[node])) for node in frozen} for t in grid]
     vdd = setup.corner.vdd
     body = (f"vdd vdd 0 dc {vdd}\n"
@@ -330,7 +330,9 @@ def edge_densities(setup, folder, run, window=EDGE_WINDOW, points=40):
     buffer_devices = flat_devices("out_buf", "ob")
     devices = {node: refbuf_devices for node in ("rb_x", "rb_xt", "rb_xb", "ref", "refb")}
     devices.update({node: subckt_devices("ring_stage", "xsh") for node in ("ref_r", "refb_r")})
-    devices.update({node: buffer_devices for node in ("ob_xa", "ob_xb", "ob_ya", "ob_yb", "clk")})
+    # The coupled inputs xp and xn are held with the rest; only the self-bias resistors, whose
+    # thermal noise (0.26 pA/rtHz at 250 kohm) is left out, and gates meet there.
+    devices.update({node: buffer_devices for node in ("ob_a", "ob_b", "ob_ya", "ob_yb", "clk")})
     outputs = tuple(devices)
     rows, result = frozen_run(setup, folder, "edge_noise", body, frozen, bias, outputs, devices)
     nodes = {}

@@ -8,6 +8,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 
 from lemclk import bench, divsel, ring, sampbuf, spice
+from lemclk.report import children_cpu
 from lemclk.spice import ROOT
 
 CASES = ("r2", "r5", "r11", "c3", "c1r19")
@@ -21,10 +22,10 @@ def sweep(setup, corner):
     """
     folder = FOLDER / "sweep" / corner
     print(f"# blocks ring figures at {corner}")
-    started = bench.children_cpu()
+    started = children_cpu()
     table, figures, gains = bench.ring_figures(setup, folder)
     bench.buffer_figures(setup, folder, table)
-    print(f"# ring sweep and buffer run at {corner}: {bench.children_cpu() - started:.1f} CPU s", flush=True)
+    print(f"# ring sweep and buffer run at {corner}: {children_cpu() - started:.1f} CPU s", flush=True)
     points = {}
     for freq in ring.TARGETS_GHZ:
         key = f"{freq:g}".replace(".", "p")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lemclk import measure, spice
+from lemclk import measure, ring, spice
 
 
 # Mismatch copies
@@ -39,12 +39,13 @@ def subckt_library(text):
     return library
 
 
-def mismatched_tree(library, cell, name, rng, sigma):
+def mismatched_tree(library, cell, name, rng, sigma, scale=1.0):
     """Cell renamed to name, with delvtrand drawn at sigma on every device and its own renamed
     copy of every subcircuit it instantiates, down to the leaves (text of every copy).
 
     Draws are taken depth first in netlist order, so a seed always gives the same copies.
-    A copy of instance X1 in name is called name_x1.
+    A copy of instance X1 in name is called name_x1. Every draw is multiplied by scale, so a
+    scale of 0 keeps the generator's sequence and writes zeros.
     """
     if cell.lower() not in library:
         raise spice.SimulationError(f"no subcircuit {cell} in the netlist")
@@ -58,7 +59,7 @@ def mismatched_tree(library, cell, name, rng, sigma):
         if kind == "n":
             if any(word.lower().startswith("delvtrand") for word in words):
                 raise spice.SimulationError(f"{cell}: {words[0]} already carries delvtrand")
-            line = f"{line} delvtrand={rng.normal(0.0, sigma):.6e}"
+            line = f"{line} delvtrand={scale * rng.normal(0.0, sigma):.6e}"
         elif kind == "m":
             raise spice.SimulationError(f"{cell}: {words[0]} is no BSIM-CMG device and takes no delvtrand")
         elif kind == "x":
@@ -66,7 +67,7 @@ def mismatched_tree(library, cell, name, rng, sigma):
             if position < 1:
                 raise spice.SimulationError(f"{cell}: instance {words[0]} names no subcircuit")
             copy = f"{name}_{words[0].lower()}"
-            children.append(mismatched_tree(library, words[position], copy, rng, sigma))
+            children.append(mismatched_tree(library, words[position], copy, rng, sigma, scale))
             words[position] = copy
             line = " ".join(words)
         lines.append(line)
@@ -74,12 +75,43 @@ def mismatched_tree(library, cell, name, rng, sigma):
     return "\n".join(lines) + "\n" + "".join(children)
 
 
-def mismatch_tree_setup(setup, folder, cells, seed, sigma=None, tag="mc"):
+def merged_fingers(library):
+    """The library with every group of parallel devices (same nets, model and parameters but
+    nfin) drawn as one device of their summed fins, named after the group's first device."""
+    merged = {}
+    for cell, (header, body) in library.items():
+        lines, groups = [], {}
+        for line in body:
+            words = line.split()
+            if words[0][0].lower() != "n":
+                lines.append(line)
+                continue
+            fins = [word for word in words[6:] if word.lower().startswith("nfin=")]
+            if len(words) < 6 or len(fins) != 1:
+                raise spice.SimulationError(f"{cell}: {words[0]} has no single nfin to merge on")
+            key = (tuple(word.lower() for word in words[1:6]),
+                   tuple(sorted(word.lower() for word in words[6:] if word not in fins)))
+            count = int(float(fins[0].split("=", 1)[1]))
+            if key in groups:
+                groups[key][1] += count
+                continue
+            groups[key] = [len(lines), count, words, fins[0]]
+            lines.append(None)
+        for index, count, words, fin in groups.values():
+            lines[index] = " ".join(f"nfin={count}" if word == fin else word for word in words)
+        merged[cell] = (header, lines)
+    return merged
+
+
+def mismatch_tree_setup(setup, folder, cells, seed, sigma=None, tag="mc", zeroed=(), merged=False):
     """A setup whose netlist adds per-instance mismatched copies of the given cells.
 
     cells maps each copy's name to the cell it copies, in the order the draws are taken; one
     generator seeded with seed serves them all. The cells may come from the netlist or the
-    level files (the ring). sigma defaults to the corner's vt_sigma.
+    level files (the ring). sigma defaults to the corner's vt_sigma. The copies named in
+    zeroed take their draws and write them as zero, so the other copies keep the draws
+    that they have in a run with every copy mismatched. With merged, each group of parallel
+    fingers is drawn as one device (merged_fingers), which takes fewer draws.
     """
     rng = np.random.default_rng(seed)
     if sigma is None:
@@ -90,7 +122,13 @@ def mismatch_tree_setup(setup, folder, cells, seed, sigma=None, tag="mc"):
     levels = "".join((spice.CIRCUITS / f"{level}.sp").read_text() + "\n" for level in setup.levels
                      if (spice.CIRCUITS / f"{level}.sp").exists())
     library = subckt_library(text + "\n" + levels)
-    extra = "".join(mismatched_tree(library, cell, name, rng, sigma) for name, cell in cells.items())
+    if merged:
+        library = merged_fingers(library)
+    unknown = set(zeroed) - set(cells)
+    if unknown:
+        raise spice.SimulationError(f"zeroed copies {sorted(unknown)} are not among the cells")
+    extra = "".join(mismatched_tree(library, cell, name, rng, sigma, 0.0 if name in zeroed else 1.0)
+                    for name, cell in cells.items())
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"cells_{tag}_seed{seed}.spice"
@@ -600,8 +638,8 @@ vdd vdd 0 {{vdd}}
 * clock and strobe, dummies on stages 1 and 3, each into 20 fF
 xclk s2p s2n clk vdd 0 out_buf
 xdqs s4p s4n dqs vdd 0 out_buf
-xdummy1 s1p s1n d1 vdd 0 out_buf
-xdummy3 s3p s3n d3 vdd 0 out_buf
+xdummy1 s1p s1n d1 vdd 0 out_buf_load
+xdummy3 s3p s3n d3 vdd 0 out_buf_load
 cclk clk 0 {{20e-15*cscale}}
 cdqs dqs 0 {{20e-15*cscale}}
 cd1 d1 0 {{20e-15*cscale}}
@@ -623,37 +661,170 @@ quit
 .end
 """)
 
+# ring and buffer runs
+# cycles that begin before RING_LEAD hold the start's transient and are not measured
+RING_LEAD = 0.8e-9
+RING_STOP = 2.2e-9
+RING_CYCLES = 4
+RING_RUNS = 4
+VDDR_STEP = 0.5e-3
+PERIOD_SPREAD = 1e-3
+VDDR_START_TOLERANCE = 1e-3
+# First VDDR start, a share of VDD and a slope against VCTRL about 0.3 V. It lay within 25 mV
+# of the settled level at the locked corners and the crossings.
+VDDR_SHARE = 0.66
+VDDR_SLOPE = -0.3
 
-def ring_duty_strobe(setup, folder, band, vctrl, tstop=3e-9, skip_cycles=4):
-    """Free-running ring with out_buf on (S2P,S2N) as CLK and (S4P,S4N) as DQS.
 
-    Returns duty_pct of CLK, strobe_error_ps = |DQS rise after CLK rise - T/4|, and the frequency.
+def vddr_estimate(vdd, vctrl):
+    """First VDDR start level of the ring and buffer deck, before a run corrects it."""
+    return VDDR_SHARE * vdd + VDDR_SLOPE * (vctrl - 0.3)
+
+
+def ring_start_deck(vdd, band, vctrl, stop, vddr):
+    """RING_DECK started from uic, with VDDR and VDDREF at vddr and the sources at their levels.
+
+    The deck's DC operating point failed at -40 C (ff_rc_high, and ff_m40c with 90-fin
+    pull-ups), so no operating point is solved. VDDREF sits behind 1 kOhm and 40 pF, and a
+    start from VDD left it settling for tens of ns, so it starts with VDDR. The BSIM-CMG
+    devices take no charge from the .ic values, so VCTRL jumps by about 0.5 V at the first
+    step and VDDR dips for two or three cycles, which RING_LEAD leaves out.
     """
-    deck = RING_DECK.format(band=band, vctrl=vctrl, tstop=f"{tstop:.4g}")
-    result = spice.run(setup, deck, Path(folder) / f"ring_buf_{band}_{vctrl:.4f}", stop_time=tstop)
-    time_axis, columns = result.waves()
-    vdd = setup.corner.vdd
-    clk_rise = measure.crossings(time_axis, columns[:, 0], vdd / 2, "rise")
-    clk_fall = measure.crossings(time_axis, columns[:, 0], vdd / 2, "fall")
+    if int(band) != band or not 0 <= band <= 15:
+        raise spice.SimulationError(f"band {band} outside 0 .. 15")
+    band = int(band)
+    deck = RING_DECK.format(band=band, vctrl=f"{vctrl:.5f}", tstop=f"{stop:.4g}")
+    bits = " ".join(f"v(b{bit})={vdd * ((band >> bit) & 1):.4f}" for bit in range(4))
+    start = (f".ic v(vdd)={vdd:.4f} v(xring.vddr)={vddr:.4f} v(xring.vddref)={vddr:.4f} "
+             f"v(vctrl_src)={vctrl:.5f} v(vctrl)={vctrl:.5f} {bits}")
+    deck, count = re.subn(r"^(\.options method=trap)$", lambda match: f"{start}\n{match.group(1)}", deck,
+                          flags=re.MULTILINE)
+    deck, found = re.subn(r"^(\.tran .*)$", r"\1 uic", deck, flags=re.MULTILINE)
+    if count != 1 or found != 1:
+        raise spice.SimulationError(f"RING_DECK has {count} '.options method=trap' and {found} '.tran' lines")
+    return deck
+
+
+def ring_cycles(time_axis, columns, vdd, lead=RING_LEAD):
+    """Whole CLK cycles of a ring and buffer run that begin after lead.
+
+    columns are CLK, DQS, S2P, S2N and VDDR, as RING_DECK writes them. Returns the CLK rises
+    that bound the cycles and VDDR's mean over each cycle (V). Fewer than two rises after
+    lead, or waves that are not five columns, fail.
+    """
+    time_axis = np.asarray(time_axis, dtype=float)
+    columns = np.asarray(columns, dtype=float)
+    if columns.ndim != 2 or columns.shape[1] != 5 or columns.shape[0] != time_axis.size:
+        raise measure.MeasureError(f"ring waves need CLK, DQS, S2P, S2N and VDDR, got shape {columns.shape}")
+    rises = measure.crossings(time_axis, columns[:, 0], vdd / 2, "rise")
+    rises = rises[rises >= lead]
+    if rises.size < 2:
+        raise measure.MeasureError(f"{rises.size} CLK rises after {lead * 1e9:.2f} ns, a whole cycle needs 2")
+    vddr = columns[:, 4]
+    levels = np.array([_mean_between(time_axis, vddr, start, end) for start, end in zip(rises[:-1], rises[1:])])
+    return {"rises": rises, "vddr": levels}
+
+
+def _mean_between(time_axis, wave, start, end):
+    """Time average of wave from start to end, interpolated at both ends."""
+    inside = (time_axis > start) & (time_axis < end)
+    times = np.concatenate(([start], time_axis[inside], [end]))
+    values = np.interp(times, time_axis, wave)
+    return float(np.trapezoid(values, times) / (end - start))
+
+
+def ring_settling(cycles, vddr_start, least=RING_CYCLES):
+    """Whether the cycles of ring_cycles are settled, with VDDR's level, last level and drift.
+
+    A run is settled when it has at least least cycles after RING_LEAD, VDDR's mean moves by
+    less than VDDR_STEP (0.5 mV) from each cycle to the next, the periods lie within
+    PERIOD_SPREAD (0.1 %) of their mean, and VDDR's level over the cycles lies within
+    VDDR_START_TOLERANCE (1 mV) of vddr_start, the level that VDDR and VDDREF were started
+    at. The last part catches VDDREF's 40 ns tail, which moves VDDR by far less than
+    VDDR_STEP a cycle. reasons lists every part that failed (empty when settled). drift_mv is
+    the mean change of VDDR's cycle mean a cycle, and step_mv the largest.
+    """
+    rises, levels = np.asarray(cycles["rises"], dtype=float), np.asarray(cycles["vddr"], dtype=float)
+    periods = np.diff(rises)
+    if levels.size != periods.size or periods.size < 1:
+        raise measure.MeasureError(f"{periods.size} periods and {levels.size} VDDR levels")
+    level = float(np.sum(levels * periods) / np.sum(periods))
+    steps = np.diff(levels)
+    spread = float((periods.max() - periods.min()) / periods.mean())
+    reasons = []
+    if periods.size < least:
+        reasons.append(f"{periods.size} whole cycles after the start, {least} needed")
+    if steps.size and np.max(np.abs(steps)) >= VDDR_STEP:
+        reasons.append(f"VDDR moved {1e3 * np.max(np.abs(steps)):.2f} mV in a cycle")
+    if spread > PERIOD_SPREAD:
+        reasons.append(f"periods spread by {100 * spread:.3f} %")
+    if abs(level - vddr_start) > VDDR_START_TOLERANCE:
+        reasons.append(f"VDDR settled at {level:.4f} V from a start at {vddr_start:.4f} V")
+    return {"settled": not reasons, "reasons": reasons, "vddr": level, "vddr_last": float(levels[-1]),
+            "drift_mv": 1e3 * float((levels[-1] - levels[0]) / steps.size) if steps.size else 0.0,
+            "step_mv": 1e3 * float(np.max(np.abs(steps))) if steps.size else 0.0,
+            "period": float(periods.mean()), "cycles": int(periods.size)}
+
+
+def ring_buffer_figures(time_axis, columns, vdd, rises):
+    """Frequency, CLK duty cycle and strobe error over the cycles between the given CLK rises.
+
+    strobe_error_ps is |mean of DQS rise after each CLK rise - T/4|.
+    """
+    time_axis = np.asarray(time_axis, dtype=float)
+    columns = np.asarray(columns, dtype=float)
+    falls = measure.crossings(time_axis, columns[:, 0], vdd / 2, "fall")
     dqs_rise = measure.crossings(time_axis, columns[:, 1], vdd / 2, "rise")
-    if len(clk_rise) < skip_cycles + 3:
-        raise spice.SimulationError(f"{result.folder.name}: ring gave only {len(clk_rise)} CLK edges")
-    steady = clk_rise[skip_cycles:]
-    falls = clk_fall[(clk_fall > steady[0]) & (clk_fall < steady[-1])]
-    period = 1 / measure.frequency(steady)
-    duty = measure.duty(steady, falls)
-    strobes = dqs_rise[dqs_rise > steady[0]]
-    strobe_error = measure.spacing_error(steady[:-1], strobes, period)
-    vddr = columns[time_axis > steady[0], 4].mean()
-    return {"freq_ghz": float(1e-9 / period), "duty_pct": float(duty),
-            "strobe_error_ps": float(strobe_error * 1e12), "vddr": float(vddr),
-            "cpu_s": result.cpu_s, "devices": result.devices, "steps": result.steps}
+    period = 1 / measure.frequency(rises)
+    duty = measure.duty(rises, falls[(falls > rises[0]) & (falls < rises[-1])])
+    strobe_error = measure.spacing_error(rises[:-1], dqs_rise[dqs_rise > rises[0]], period)
+    return {"freq_ghz": float(1e-9 / period), "duty_pct": float(duty), "strobe_error_ps": float(strobe_error * 1e12)}
+
+
+def ring_duty_strobe(setup, folder, band, vctrl, vddr_start=None, stop=RING_STOP):
+    """Free-running ring with out_buf on (S2P,S2N) as CLK and (S4P,S4N) as DQS, run until settled.
+
+    The first run starts VDDR at vddr_start (vddr_estimate when None). A run that has not
+    settled by the rule of ring_settling is repeated from VDDR's mean over its last cycle, and
+    one with too few cycles runs longer, up to RING_RUNS runs. Figures come from the measured
+    cycles of the settled run: duty_pct of CLK, strobe_error_ps, freq_ghz and VDDR's level,
+    with runs (the count), vddr_drift_mv (a cycle) and each run's start, level, devices, steps
+    and CPU in run_log. cpu_s and steps are totals over the runs.
+    """
+    vdd = setup.corner.vdd
+    start = vddr_estimate(vdd, vctrl) if vddr_start is None else float(vddr_start)
+    base = Path(folder) / f"ring_buf_{band}_{vctrl:.4f}"
+    log = []
+    for index in range(RING_RUNS):
+        deck = ring_start_deck(vdd, band, vctrl, stop, start)
+        result = spice.run(setup, deck, base / f"run{index + 1}", stop_time=stop)
+        time_axis, columns = result.waves()
+        try:
+            cycles = ring_cycles(time_axis, columns, vdd)
+            verdict = ring_settling(cycles, start)
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"{base.name} run {index + 1}: {error}") from error
+        log.append({"vddr_start": start, "vddr": verdict["vddr"], "drift_mv": verdict["drift_mv"],
+                    "settled": verdict["settled"], "stop": stop, "devices": result.devices,
+                    "steps": result.steps, "cpu_s": result.cpu_s})
+        if verdict["settled"]:
+            try:
+                figures = ring_buffer_figures(time_axis, columns, vdd, cycles["rises"])
+            except measure.MeasureError as error:
+                raise spice.SimulationError(f"{base.name} run {index + 1}: {error}") from error
+            figures.update(vddr=verdict["vddr"], vddr_drift_mv=verdict["drift_mv"], runs=len(log), run_log=log,
+                           cpu_s=sum(row["cpu_s"] for row in log), steps=sum(row["steps"] for row in log),
+                           devices=result.devices)
+            return figures
+        if verdict["cycles"] < RING_CYCLES:
+            stop = float(f"{RING_LEAD + (RING_CYCLES + 2) * verdict['period']:.3g}")
+        start = verdict["vddr_last"]
+    raise spice.SimulationError(f"{base.name}: not settled after {RING_RUNS} runs: {'; '.join(verdict['reasons'])}")
 
 
 def ring_duty_strobe_ends(setup, folder, band, vctrls=None):
     """The ring and buffer run at both ends of the VCTRL range in one band, keyed by VCTRL."""
     if vctrls is None:
-        from lemclk import ring
         vctrls = (min(ring.VCTRLS), max(ring.VCTRLS))
     return {vctrl: ring_duty_strobe(setup, folder, band, vctrl) for vctrl in vctrls}
 
@@ -664,7 +835,6 @@ def duty_strobe_4ghz(setup, folder, table, middle=True):
     With middle, where the table holds two points of that band within 31 mV around 4.0 GHz
     (the gain points of ring.operating_point), the VCTRL between them for 4.0 GHz is run as well.
     """
-    from lemclk import ring
     band = ring.band_for(table, 4.0e9)
     if band is None:
         raise spice.SimulationError("no band of the tuning table holds 4.0 GHz")

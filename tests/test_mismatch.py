@@ -59,6 +59,68 @@ def test_same_seed_same_draws_and_other_seed_other_draws():
     assert strip == [line.split(" delvtrand=")[0] for line in tree(8).splitlines()]
 
 
+def test_a_zeroed_copy_keeps_the_sequence_of_the_others():
+    library = sampbuf.subckt_library(LIBRARY_TEXT)
+
+    def both(scale_first):
+        rng = np.random.default_rng(3)
+        first = sampbuf.mismatched_tree(library, "inv", "first", rng, 0.015, scale_first)
+        second = sampbuf.mismatched_tree(library, "pair", "second", rng, 0.015)
+        return first, second
+
+    first_zero, second_after_zero = both(0.0)
+    first_drawn, second_after_drawn = both(1.0)
+    assert second_after_zero == second_after_drawn
+    assert all(float(line.split("delvtrand=")[1]) == 0.0 for line in devices(first_zero))
+    assert all(float(line.split("delvtrand=")[1]) != 0.0 for line in devices(first_drawn))
+
+
+def test_unknown_zeroed_copies_fail(tmp_path):
+    (tmp_path / "cells.spice").write_text(LIBRARY_TEXT)
+    corner = spice.Corner("tt_25c", "tt", 0.7, 25, {"vt_sigma": 0.015})
+    setup = spice.Setup(corner, tmp_path / "header.spice", tmp_path / "cells.spice", [])
+    with pytest.raises(SimulationError, match="zeroed"):
+        sampbuf.mismatch_tree_setup(setup, tmp_path, {"top_mc": "top"}, 1, zeroed=("other_mc",))
+
+
+FINGERS = """.subckt stage A Y VDD VSS
+Np1a Y A VDD VDD pmos_slvt l=20n nfin=25
+Np1b Y A VDD VDD pmos_slvt l=20n nfin=25
+Np1c Y A VDD VDD pmos_slvt l=20n nfin=25
+Nn1 Y A VSS VSS nmos_slvt l=20n nfin=12
+Nn2 Y A VSS VSS nmos_slvt l=40n nfin=12
+Nn3 Y B VSS VSS nmos_slvt l=20n nfin=12
+.ends stage
+"""
+
+
+def test_fingers_merge_into_one_device_of_their_summed_fins():
+    merged = sampbuf.merged_fingers(sampbuf.subckt_library(FINGERS))["stage"][1]
+    assert merged == ["Np1a Y A VDD VDD pmos_slvt l=20n nfin=75",
+                      "Nn1 Y A VSS VSS nmos_slvt l=20n nfin=12",
+                      "Nn2 Y A VSS VSS nmos_slvt l=40n nfin=12",
+                      "Nn3 Y B VSS VSS nmos_slvt l=20n nfin=12"]
+
+
+def test_a_device_without_nfin_can_not_be_merged():
+    with pytest.raises(SimulationError, match="nfin"):
+        sampbuf.merged_fingers(sampbuf.subckt_library(FINGERS.replace(" nfin=12\nNn2", "\nNn2")))
+
+
+def test_the_share_summary_picks_the_worst_seed_and_refuses_no_seeds():
+    rows = [{"seed": None, "ring": {"strobe_ps": 0.1, "duty_pct": 50.0}},
+            {"seed": 1, "ring": {"strobe_ps": -3.0, "duty_pct": 49.0}},
+            {"seed": 2, "ring": {"strobe_ps": 2.0, "duty_pct": 52.5}}]
+    for order in (rows, rows[:1] + rows[:0:-1]):
+        figures = mismatch.strobe_summary(order)
+        assert figures["strobe_error_ps"] == pytest.approx(3.0)
+        assert figures["strobe_worst_seed"] == 1
+        assert figures["duty_error_pct"] == pytest.approx(2.5)
+        assert figures["seeds"] == 2
+    with pytest.raises(measure.MeasureError):
+        mismatch.strobe_summary(rows[:1])
+
+
 def test_a_missing_cell_fails():
     with pytest.raises(SimulationError, match="no subcircuit inv"):
         tree(1, text=LIBRARY_TEXT.replace(".subckt inv A Y VDD VSS", "* gone").replace(".ends inv", ""))
@@ -70,8 +132,10 @@ def test_the_ring_copy_draws_on_every_device_of_every_instance():
     text = "".join((spice.CIRCUITS / f"{cell}.sp").read_text() + "\n" for cell in spice.LEAF_CELLS + ["ring"])
     library = sampbuf.subckt_library(text)
     copy = sampbuf.mismatched_tree(library, "ring", "ring_mc", np.random.default_rng(3), 0.015)
-    expected = {"ring_stage": 20, "ring_inject": 20, "cap_bank": 4, "header": 2, "out_buf": 19}
-    counts = {"ring_stage": 9, "ring_inject": 2, "cap_bank": 14, "header": 1, "out_buf": 1}
+    expected = {cell: sum(1 for line in library[cell][1] if line[:1].lower() == "n")
+                for cell in ("ring_stage", "ring_load", "ring_inject", "cap_bank", "header", "out_buf_load")}
+    assert expected["ring_stage"] > expected["ring_load"] and expected["cap_bank"] == 4
+    counts = {"ring_stage": 3, "ring_load": 6, "ring_inject": 2, "cap_bank": 14, "header": 1, "out_buf_load": 1}
     lines = devices(copy)
     assert len(lines) == sum(expected[cell] * counts[cell] for cell in counts)
     assert all("delvtrand=" in line for line in lines)
@@ -284,7 +348,8 @@ def test_held_corners_run_no_seeds(monkeypatch, capsys):
     monkeypatch.setattr(spice.Setup, "from_env", classmethod(lambda cls: spice.Setup(
         spice.corners()["ss_125c"], None, None, [])))
     calls = []
-    monkeypatch.setattr(mismatch, "mismatch_bench", lambda setup, folder, seeds: calls.append(seeds))
+    monkeypatch.setattr(mismatch, "mismatch_bench",
+                        lambda setup, folder, seeds, draws, merged: calls.append(seeds))
     assert mismatch.main([]) == 0
     assert calls == [()]
     assert "held at the typical corner" in capsys.readouterr().out

@@ -13,6 +13,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Tuning bench would not start.** The operating point of the ring with its kit-inverter drivers did not converge. The bench supplies now ramp from zero, so the start is all zeros.
 - **Ring gain taken away from the operating point.** The blocks bench read each mode's VCTRL off straight lines between tuning points at 0.1, 0.3 and 0.5 V and took the gain there. The curves bend, so for 4.0 GHz that VCTRL was 6 mV (tt_25c) and 13 mV (ss_125c) above the one that gives 4.0 GHz, and the gain came out 1.9 % and 3.7 % low. The gain is now the slope of a parabola through three runs 15 mV apart, at the VCTRL where the parabola meets the mode's frequency.
 - **Coarse step in the short tuning runs.** With the step limit at 8 ps for slow bands, ngspice stopped with "timestep too small" at the VCTRL node, and at 5.3 ps it did so in band 15 at tt_25c. The short runs now keep to 100 steps a cycle and at most 4 ps, which moves the frequency by 0.04 % at 2.5 GHz. At ff_m40c even 3.6 ps failed at times, so a run that fails is repeated at 2 ps and later runs of that corner stay below three quarters of the failed step.
+- **VDDR alone could not take the ring's share of the strobe (R24).** The plan raised VDDR at the 4.0 GHz point until the ring's share fell to 1.2 ps sigma. In the mismatch bench with every buffer draw at zero (30 seeds, tt_25c, schematic), the committed ring gave 1.99 ps sigma in band 2 (VDDR 0.451 V) and 1.81 ps in band 3 (VDDR 0.488 V, scratch run at the same 4.0 GHz). That slope puts 1.2 ps near a VDDR of 0.69 V, beyond the header's headroom at ss_125c (VDD 0.665 V), and every step of VDDR costs power and band range at ss_125c. A run that kicked one device at a time by 15 mV showed where the share sits: the input NMOS and the input and series PMOS of stages 3 and 4, which drive the rails whose crossing CLK and DQS follow, 0.18 to 0.74 ps each, and the cross-coupled pair 0.11 to 0.28 ps each, while the dummy mux devices, the balance and replica load stages, the banks and the header add under 0.05 ps. Those devices are now drawn as fingers, each its own device (three on the input and series devices, two on the cross-coupled pair), in ring_stage and on ring_inject's ring path. The load and balance stages and the REF shaper use ring_load, the same stage with one device a group, whose test (`tests/test_cells.py`) holds it equal to ring_stage with the fingers merged. The ring level, with its replica's dummy buffer, grew from 305 to 336 transistors. Figures are in `doc/mismatch.md`.
 
 ## Divider, select logic and trim
 
@@ -51,6 +52,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 ## Sampler and output buffer
 
 - **Buffer duty skew.** One mirror comparator into an inverter chain gave 44.6 to 48.6 % at tt_25c and 47.0 % at ss_125c with VDDR = 0.4 V, because the mirror makes one output edge slow. Two comparators with swapped inputs drive an inverter pair tied by a weak cross-coupled pair, so the output follows the crossing, and a wider driver PMOS centres the duty into 20 fF (50.0 to 51.7 %).
+- **Comparator buffer replaced by AC-coupled inverters (R24).** The two PMOS-input comparators with 3-fin pairs and mirrors gave three quarters of the strobe's worst seed. out_buf now couples each rail through 0.6 fF into an slvt inverter self-biased through 250 kohm, so each input rests at its own inverter's trip point, then a latch-coupled inverter pair and the driver. A threshold draw still moves the edge by about ΔVm over the input's slope plus 2·VDD/T, because the self-bias holds the inverter's mean output, not its trip, at the input's bias (one 15 mV draw moved the edges by 0.5 to 0.6 ps in a probe). Drawn as single devices, the two buffers gave 1.16 ps sigma over the 30 seeds with the ring's draws at zero, against the plan's 1.0 ps, so the first and second stages and the driver are drawn as fingers (0.59 ps sigma). Rf at 500 and 350 kohm kept the bias moving past the ring and buffer deck's settling rule at ss_125c (the period moved by 0.42 and 0.27 % after 0.8 ns), and 2 Mohm took about 3 ns. A lower Rf makes the edge follow the rail's slope more, and S4's edges are faster than S2's, so the strobe error without mismatch is 1.4 ps at tt_25c against 0.2 ps with the comparators. A larger cross-coupled pair, or one on the first stage's outputs, a larger second stage and driver, a four-stage chain, and a 1-fin first stage with 0.9 fF all did no better. With the clock stopped for 200 ns the latch holds OUT at a rail with no crossing at every corner, and from a 100 ns supply ramp OUT is clean before the ramp ends (scratch decks, schematic). The dummies on S1, S3 and S1R use out_buf_load, the same buffer with one device a group.
 - **Sampler load asymmetry.** With CK's node driving both the input device and the latch tail, the offset moved from -0.08 to +0.77 ps over VDDR. The latch clock is now a NAND of both conditioned inputs, in two stacks of swapped order, so both nodes carry the same load (offset within 0.55 ps). The windowed sampler below clocks the latch from its arm instead.
 - **Sampler decided every ring cycle (C2).** The first sampler ran on every edge, so the decision of the injected cycle was overwritten long before REF sampled it. Matched NAND gates on CK and D now pass only the window's edge pair.
 - **Window too short for the gated sampler.** With the gates simply opened by WIN, WIN had to stay high about 15 ps past the later input's mid-swing at tt_25c, and when it closed 10 ps after, no decision was made at all. A window that closes a fixed delay after the ring edge, as SEL first did, can end right at the replaced edge in the slow modes. An arm latch now opens the gates with WIN and closes them only once WIN is low and the arbiter has decided, so the decision holds even when WIN closes 50 ps before the edges.
@@ -113,13 +115,14 @@ Each entry is a failure met while closing the first loop, with its cause and the
 
 - **ICP code from the band at ss and -40 °C (open).** At the ss_m40c crossing the ring runs in band 0 like ss_125c and the table gives ICP code 3, but the cold ring's gain is two to three times higher, so the loop sits at 8.1 MHz with 40.6° injection off. At ff_rc_high the larger capacitors move 4.0 GHz into band 4 and code 1 leaves 54.3°. Code 0 meets both in scratch runs but puts the injection-on loop under 2.5 MHz. The mend is to choose the code from a gain measured during the band search, in lemclk_ctrl and lemclk/icp.py; not done (`crossing_loop_gain`).
 - **False S1P edge at ff_rc_high (open).** SEL rises while S1P is still falling through mid-level, the coupling bumps S1P by about 13 mV, and it crosses 0.25 V twice, so the select bench took the bump for an edge. The divider's clock and WIN could see the same bump in the loop. Delaying SEL's rise by about 10 ps (there are 118 ps of lead) would mend it in select_logic; not done (`crossing_select_edge`).
-- **Ring and buffer deck start (open).** The blocks bench's ring and buffer deck starts VDDR at VDD and stops at 3 ns, while VDDR is still settling, so its ring runs about 3.5 % fast against a run of the same deck started near VDDR's running level (period 248.7 against 258 ps at VCTRL 0.33 V, tt_25c, scratch runs of the mismatch bench's deck). Its operating point also fails at ff_rc_high and with the resized ring and out_buf at ff_m40c. A start from uic, or from VDDR's running level as the mismatch bench does, ran in scratch runs; not taken in, because it moves a CI figure that every corner already meets (`ring_deck_start`).
+- **Ring and buffer deck start.** The blocks bench's ring and buffer deck started from a DC operating point with VDDR at VDD and stopped at 3 ns. The slow part was VDDREF, which sits behind 1 kohm and 40 pF in ref_supply and started at VDD, so at 3 ns VDDR was still about 10 mV above its settled level and the ring ran 2.2 to 5.9 % fast. With 90-fin pull-ups the operating point also failed at ff_m40c ("timestep too small" at the first time point, on VCTRL). `sampbuf.ring_duty_strobe` now starts from `uic`, with VDDR and VDDREF at an estimated level and every source at its own, and runs again from the last VDDR level until one run has settled, for at most four runs. A run has settled when it has at least four CLK cycles after 0.8 ns, VDDR's mean over each cycle moves by under 0.5 mV a cycle, the periods lie within 0.1 % and VDDR's level is within 1 mV of its start. The BSIM-CMG devices take no charge from the initial conditions, so VCTRL jumps at the first step and VDDR dips for two or three cycles, which the 0.8 ns lead leaves out. In scratch runs on the working tree of commit 9813ca0 (schematic) it settled in one to three runs at tt_25c, ss_125c and ff_m40c, at the four crossings and on the 90-fin ring at ff_m40c. At 4.0 GHz the duty cycle stayed within 0.03 % of the old deck's, and the strobe error went from 0.09, 0.08 and 0.31 ps to 0.17, 0.28 and 0.35 ps, because the old deck's strobe error drifted through zero while VDDR settled.
 - **Run B unsettled with doubled wire loads (open).** With cwire doubled at tt_25c the single Newton step before run B moved VCTRL by 177 µV, under the threshold for a second step, and run B's edge offset still moved 0.64 ps over its last 20 cycles, so no spur was given. The cause was not found (`wire_load_spur`).
 
 ## Benches
 
 - **Mismatch bench at the other corners.** Printing nothing at ss_125c and ff_m40c was refused by `signoff sim` (the command never read its netlist). The bench now makes its run without mismatch there and prints those figures under their own names.
 - **Sampler bench on a reversed sampler.** With the sampler's CK and D swapped (the planted fault `sampler_inputs_swapped`), the OFS null search found Q high at -12 ps and low at +12 ps and stopped the bench as a failed simulation, so the slip showed as a crash rather than as a failed row. The search now names that case (`sampbuf.ReversedDecision`), the hold run goes first, and the edges bench prints `sampler_hold_ok = 0` and no null figures.
+- **Mismatch bench's gain from two close secant points.** With the fingered ring the secant's last two points at tt_25c lay 1.8 mV apart, where the start's VDDR moves the frequency about as much as the step does, so the gain read -3.59 GHz/V against about -5.7 GHz/V, and seed 3 could not be put within 1 % of 4.0 GHz in three steps (scratch run, schematic). The gain now comes from its own pair of runs 20 mV apart about the point found.
 
 ## Logic flow
 
