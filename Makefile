@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture settle-full crossings wire-loads mismatch-shares clean
+.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture settle-full crossings wire-loads mismatch-shares outbuf-events clean
 
 all: loop
 
@@ -53,12 +53,20 @@ crossings:
 wire-loads:
 	$(PYTHON) -m lemclk.wire_loads $(if $(BASELINE),--baseline $(BASELINE))
 
-# strobe shares of the 30-seed mismatch run: ring draws only, buffer draws only, fingers merged
+# strobe shares of the 30-seed mismatch run (ring draws only, buffer draws only, the ring's
+# fingers merged) and the whole run with every group of fingers drawn as one device, logs in build/mismatch
 mismatch-shares:
-	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws ring
-	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws buffers
-	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws ring --merged
-	$(PYTHON) -m lemclk.mismatch --corner tt_25c --merged
+	mkdir -p build/mismatch
+	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws ring > build/mismatch/tt_25c_ring.log
+	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws buffers > build/mismatch/tt_25c_buffers.log
+	$(PYTHON) -m lemclk.mismatch --corner tt_25c --draws ring --merged > build/mismatch/tt_25c_ring_merged.log
+	$(PYTHON) -m lemclk.mismatch --corner tt_25c --merged > build/mismatch/tt_25c_merged.log
+
+# out_buf from power-up, through the 2.5 to 4.0 GHz step and after a stop, the three corners in turn
+outbuf-events:
+	$(PYTHON) -m lemclk.outbuf_events --corner tt_25c
+	$(PYTHON) -m lemclk.outbuf_events --corner ss_125c
+	$(PYTHON) -m lemclk.outbuf_events --corner ff_m40c
 
 clean:
 	rm -rf build

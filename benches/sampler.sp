@@ -62,6 +62,9 @@ cq q 0 {1e-15*cscale}
 * rshunt gives the inner nodes of the gate-only trim loads a DC path; without it the
 * operating point fails on a singular matrix.
 .options method=trap rshunt=1e10
+* The drivers hold CK, D and EN low at the start. Without the hint the operating point at
+* ff_m40c failed on the CK node for the sampler with CK and D swapped.
+.nodeset v(ck)=0 v(d)=0 v(en)=0
 .tran {tstep} {tstop} 0 {tstep}
 .meas tran idd avg i(vdd) from={pfrom} to={pto}
 

@@ -258,7 +258,11 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        sampler with OFS at code 8, and every seed lies inside the OFS range. After OFS plus one
        trim step the worst seed leaves 1.63 ps against 1.5 (seed 6, whose offset falls in a
        mismatched 1.77 ps step at the 7 to 8 carry). Not met; three sampler attempts are in
-       ``doc/failures.md`` and the row is ``s1p_s1r_offset`` in pending.
+       ``doc/failures.md`` and the row is ``s1p_s1r_offset`` in pending. Rerun in the CI run of
+       52cb350, with the fingered ring and OFS loads whose carries step evenly without
+       mismatch (R30): the ring offset S1P - S1R is 1.25 ps sigma (1.94 before), the offset at
+       the sampler with OFS at code 8 2.22 ps sigma and 5.85 ps on the worst seed, and after
+       OFS plus one trim step the worst seed leaves 1.54 ps. Not met (a fourth attempt).
    * - C3
      - The replica's outputs lacked the bank and stage-2 load of stage 1, so S1R led S1P by up to
        35 ps.
@@ -422,3 +426,103 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        0.5 differs from the nominal by more than 20 % on a TRIM step, and times 1.2 or 0.8 by
        less than 15 %; the peak scale over 10 cycles misses half the gain at 2.5 MHz. Met (model).
        The transistor side is run A's figure (R14).
+   * - R23
+     - The REF shaper is one ring_stage driven by full-swing REF and REFB, so REFB_R falls about
+       20 ps ahead of REF_R. After an injected edge S1N then falls 10 to 18 ps late against S1P's
+       rise in every corner and mode, while the sampler lines up S1P alone, so the crossing that
+       stage 2 and CLK follow lands 5.4 to 9.4 ps late and the spur is -32.2, -31.5 and
+       -31.1 dBc.
+     - high
+     - The shaper's last stage driven at VDDR-level swings, the replica trim re-centred with it,
+       SEL and SELB crossing within 3 ps at the window's close, and the sampler on the buffered
+       crossings of stage 1 and its replica. Not built yet.
+     - Planned: ``make review`` case c1r19 with the injected edge's rail skew within 2 ps of
+       free run and S1P's half period after it T/2 within 2 ps (R19), every corner and mode; the
+       spur at every corner with its sources from run B. Open (``spur``, ``select_half_period``).
+   * - R24
+     - Strobe spacing over 30 seeds was 8.81 ps (sigma 2.73) against 5. Three quarters of the
+       worst seed came from the two out_buf comparators, and the ring alone gave 5.29 ps,
+       because its devices have little overdrive at the 4.0 GHz point.
+     - high
+     - out_buf is an AC-coupled slvt inverter on each rail, self-biased through 250 kohm so that
+       its input rests at its own trip point, then a latch-coupled inverter pair and the driver
+       (``circuits/out_buf.sp``). The ring was not starved more lightly by VDDR alone, because
+       the ring's share fell only from 1.99 to 1.81 ps sigma between VDDR 0.451 and 0.488 V,
+       which puts 1.2 ps near 0.69 V (``doc/failures.md``). Instead the devices that set the
+       edges in stages 1 to 4 and in the buffers are drawn as fingers, each its own device, and
+       the load and balance stages, the REF shaper and the dummy buffers use ring_load and
+       out_buf_load, the same cells with one device a group (``tests/test_cells.py``). The input
+       NMOS went from 40 to 36 fins to match the slopes, which also raised VDDR at the 4.0 GHz
+       point by about 3 %.
+     - Mismatch bench at tt_25c, 30 fixed seeds, on the circuits of commit 52cb350 (schematic,
+       ``make mismatch-shares`` and the bench itself). Ring draws only: 0.80 ps sigma, 2.68 ps on
+       the worst seed (1.2 asked). Buffer draws only (CLK, DQS and the two dummies): 0.79 ps
+       sigma, 3.34 ps on the worst seed (1.0 asked), duty cycle 49.25 to 50.69 %. Every draw:
+       3.47 ps on the worst seed (sigma 1.16 ps, mean +1.24 ps) in the CI run of commit 52cb350. With every group of fingers drawn as one device the same run gives 5.81 ps
+       (sigma 2.06 ps), and the ring alone 1.48 ps sigma, which the datasheet states beside the
+       row. Without mismatch the blocks bench gives duty 50.05, 49.74 and 50.19 %, strobe 1.39, 0.76 and 2.11 ps,
+       range, overlap and power as in the README (CI run of 52cb350). Met.
+   * - R25
+     - The ICP code comes from mode and band, but at the ss and -40 °C crossing the ring runs
+       in band 0 as at ss_125c with two to three times its gain, so the injection-off loop sits
+       at 8.1 MHz and 40.6°, and at ff with passives at +20 % the margin is 54.3°.
+     - high
+     - ICP from a gain that lemclk_ctrl measures in the band found, or a header whose gain does
+       not move with temperature. Not built yet.
+     - Planned: ``make crossings`` rerun, and logic bench cases with the ring's gain at 0.5, 1,
+       2 and 3 times at one band, each ending with both modes in 1 to 6 MHz with 15 % to spare
+       and 55°. Open (``crossing_loop_gain``).
+   * - R26
+     - With the sampler on buffered crossings and EN on the raw WIN, the gates would open while
+       both buffered inputs are still high from the opposite edge, so the arbiter would decide
+       its own race and TRIM would run to an end or freeze at random.
+     - critical (plan text)
+     - EN reaches the input gates through a copy of the same buffer with the same load. Not
+       built yet; today the sampler compares S1P and S1R, with EN from WIN.
+     - Planned: the capture case and the OFS sweep at 2.4 and 4.2 GHz at every corner with the
+       buffered inputs, and SAMP_Q's sign for TRIM a few codes either side of the null in a
+       transistor loop run. Open.
+   * - R27
+     - The PFD has no enable, so with TRACK_EN low FB still passes and the pump pushes 3.5 to
+       8 mV into the VCTRL that header_bias holds, with opposite signs either side of the
+       target. A 40 mV gain step would read 18 to 40 % low.
+     - high
+     - pfd gains EN and is held reset while TRACK_EN is low. Not built yet.
+     - Planned: the pump and PFD bench with TRACK_EN low shows no UP or DN pulse, and the logic
+       bench's plant models the pump's push before and after. Open.
+   * - R28
+     - Two short windows in 40 cycles cannot resolve the ring's gain (±36 % against the ±19 %
+       between ICP codes at ss_125c, N = 10), the tap settles on (Rb + R1)·C1 and not on the
+       divider's time, and indexing by gain·N puts N = 10 and 16 2.5 times apart.
+     - high
+     - A 100 mV tap, one 32-cycle window plus the search's last window at VMID, the step
+       settled before the count, gain over N, paid for by shorter coarse search windows. Not
+       built yet.
+     - Planned: logic bench lock from reset at every corner and over the R8 sweep under 3 µs
+       with the gain measurement, and the gain read within 10 % in the plant with R1·C1's tail.
+       Open.
+   * - R29
+     - ICP is chosen once and held, so a cold start held into a hot lock falls under 1 MHz, and
+       a hot start held into the cold runs 8.1 MHz and 40.6° in every relock.
+     - high
+     - The gain is measured again in every relock, the datasheet gives the temperature drift
+       allowed in lock, and a register bit requests a relock. Not built yet.
+     - Planned: logic bench relock after the plant's gain moves 2.8 times at one band, and a
+       model table of bandwidth against temperature drift from each start. Open.
+   * - R30
+     - With the sampler on buffered crossings, OFS must also cancel the two buffers' mismatch:
+       at 1.0 ps for the pair the offset's sigma would be about 2.6 ps and the worst seed about
+       5 ps, against OFS's reach of +4.9 to +5.8 and -5.4 to -6.4 ps.
+     - medium
+     - Each OFS bit's inverter now scales its pull-down with its load, so each bit acts as that
+       many copies of the LSB, and the loads are slvt, whose charge moves about half as much
+       with a threshold draw as rvt's (``circuits/bb_sampler.sp``). Without mismatch the carries
+       step 0.94, 0.85 and 0.94 ps against a mean step of 0.90 ps at the bench's VDDR, and the
+       reach from code 8 is +5.7 to +7.6 and -6.2 to -8.4 ps over the corners (edges bench at
+       VDDR 0.5 V). The fifth bit was not built.
+     - Mismatch bench (schematic, 30 fixed seeds at tt_25c, sampler inputs S1P and S1R as today,
+       without the buffers in the path): every seed lies inside the OFS range, the worst offset
+       before OFS is 5.85 ps against a reach of +6.4 ps at tt_25c, so the spare is 0.6 ps on that
+       side, short of the 1 ps asked, and after OFS plus one trim step the worst seed leaves
+       1.54 ps against 1.5. The buffers' 0.79 ps of pair mismatch would add to the
+       offset's spread once the sampler compares buffered crossings. Open (``s1p_s1r_offset``).

@@ -375,7 +375,48 @@ def cell(text):
     return str(text).replace("|", r"\|")
 
 
-def render(folder, run_name, config=CONFIG, pending_path=PENDING, command=None):
+MERGED_FIGURES = ("strobe_error_ps", "strobe_error_sigma_ps", "duty_min_pct", "duty_max_pct",
+                  "s1p_s1r_offset_after_ps")
+FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+
+def read_merged(path):
+    """Figures of a mismatch bench log run with --merged, by name; a log that is not one fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no mismatch log {path}")
+    text = path.read_text()
+    if "# every group of parallel fingers is drawn as one device" not in text:
+        raise DatasheetError(f"{path} is not a mismatch run with the fingers merged")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise DatasheetError(f"{path}: garbled figure line {line!r}") from error
+    missing = [name for name in MERGED_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path} has no {', '.join(missing)}")
+    return figures
+
+
+def merged_lines(figures, source):
+    strobe = number(figures["strobe_error_ps"])
+    return ["## Mismatch with the fingers drawn as one device", "",
+            "The ring's edge devices and the output buffers' devices are drawn as fingers, each its own "
+            "device, so each finger takes its own 15 mV draw in the mismatch bench. With every group of "
+            f"fingers drawn as one device instead ({source}, schematic, the same 30 seeds), the strobe "
+            f"spacing error reaches {strobe} ps on the worst seed (sigma "
+            f"{number(figures['strobe_error_sigma_ps'])} ps), the duty cycle spans "
+            f"{number(figures['duty_min_pct'])} to {number(figures['duty_max_pct'])} %, and the S1P to S1R "
+            f"offset after OFS plus one trim step is {number(figures['s1p_s1r_offset_after_ps'])} ps. "
+            f"The row `strobe_spacing` is judged on the netlist as drawn, with its fingers.", ""]
+
+
+def render(folder, run_name, config=CONFIG, pending_path=PENDING, command=None, merged=None):
+    """The datasheet text; merged is (figures of read_merged, the run's name), or None."""
     corner_names, corners, entries = collect(folder, config)
     pending = read_pending(pending_path)
     config_name = Path(config).stem
@@ -424,6 +465,8 @@ def render(folder, run_name, config=CONFIG, pending_path=PENDING, command=None):
     else:
         lines.append(f"The logic's power (flow.power_mw) is not given, because {power_missing}.")
     lines += ["", BUDGET.rstrip("\n"), ""]
+    if merged is not None:
+        lines += merged_lines(*merged)
 
     lines += ["## Rows not met and open items", ""]
     unmet = [entry for entry in entries if entry.status in NOT_MET]
@@ -464,9 +507,15 @@ def main(argv=None):
     parser.add_argument("folder", help="a signoff run folder, build/signoff/NAME")
     parser.add_argument("run_name", help="the run, as the datasheet names it")
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--merged", nargs=2, metavar=("LOG", "RUN"),
+                        help="log of a mismatch run with --merged, and that run as the datasheet names it")
     args = parser.parse_args(argv)
     try:
-        text = render(args.folder, args.run_name)
+        merged = (read_merged(args.merged[0]), args.merged[1]) if args.merged else None
+        command = f'python3 -m lemclk.datasheet {display_path(args.folder)} "{args.run_name}"'
+        if args.merged:
+            command += f' --merged {display_path(args.merged[0])} "{args.merged[1]}"'
+        text = render(args.folder, args.run_name, command=command, merged=merged)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -128,3 +128,38 @@ def test_garbled_table_line_fails(tmp_path):
     table.write_text(table.read_text() + "| Lowest output frequency | at most 2.4 | 1.92 |\n")
     with pytest.raises(datasheet.DatasheetError, match="garbled line"):
         render("", folder)
+
+
+MERGED_LOG = """# mismatch bench at tt_25c, vt_sigma 0.015 V
+# every group of parallel fingers is drawn as one device
+# schematic, ring and out_buf at 4 GHz, delvtrand on every device, 30 seeds, worst seed 3, untrimmed
+strobe_error_ps = 5.80812
+strobe_error_sigma_ps = 2.05609
+duty_min_pct = 48.2367
+duty_max_pct = 52.6984
+s1p_s1r_offset_after_ps = 1.35126
+"""
+
+
+def test_the_merged_run_gives_its_figures_and_its_section(tmp_path):
+    log = tmp_path / "merged.log"
+    log.write_text(MERGED_LOG)
+    figures = datasheet.read_merged(log)
+    assert figures["strobe_error_ps"] == pytest.approx(5.80812)
+    text = "\n".join(datasheet.merged_lines(figures, "a design run"))
+    assert "5.808 ps on the worst seed" in text and "48.24 to 52.7 %" in text
+
+
+def test_a_merged_log_that_is_missing_unmerged_or_short_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no mismatch log"):
+        datasheet.read_merged(tmp_path / "absent.log")
+    log = tmp_path / "plain.log"
+    log.write_text(MERGED_LOG.replace("# every group of parallel fingers is drawn as one device\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="not a mismatch run"):
+        datasheet.read_merged(log)
+    log.write_text(MERGED_LOG.replace("strobe_error_ps = 5.80812\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="strobe_error_ps"):
+        datasheet.read_merged(log)
+    log.write_text(MERGED_LOG.replace("= 2.05609", "= 2.0x5"))
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.read_merged(log)

@@ -17,7 +17,7 @@ Every figure below is schematic. They come from one run of `make crossings` on c
 
 | Block | Bench | Judged against |
 |---|---|---|
-| ring | `ring.point` at band 0 and VCTRL 0.1 V, `ring.short_run` at band 15 and VCTRL 0.5 V, then `bench.ring_at` for the 4.0 GHz band, VCTRL and gain | rows range_high and range_low, VCTRL inside 0.1 to 0.5 V |
+| ring | `ring.point` at band 0 and VCTRL 0.1 V, `ring.short_run` at band 15 and VCTRL 0.5 V, then `operating.ring_at` for the 4.0 GHz band, VCTRL and gain | rows range_high and range_low, VCTRL inside 0.1 to 0.5 V |
 | out_buf with the ring | `sampbuf.ring_duty_strobe` at the 4.0 GHz band and VCTRL | rows duty_cycle and strobe_spacing_corners |
 | pfd, charge_pump | `pump.pfd_transfer` at the lock VCTRL, injection on and off, at the ICP code that the committed table gives for N = 16 and the band found | the model rows below, and the trim range |
 | loop_filter switch | `pump.switch_resistance` at the lock VCTRL | the model rows below |
@@ -54,7 +54,7 @@ Ring with output buffers at the 4.0 GHz band and VCTRL:
 | strobe spacing error, no mismatch (ps) | at most 5 | 0.89 pass | 0.59 pass | 0.29 pass | not run, miss |
 | frequency of the buffer deck (GHz) | | 4.25 | 4.11 | 4.18 | |
 
-The ring and buffer deck drives REF and SEL through smaller inverters than the tuning deck, and at the same band and VCTRL it runs 3 to 6 % above 4.0 GHz, most at ss_m40c where the ring gain is highest. Duty cycle and strobe spacing are taken at that frequency, as the blocks bench takes them.
+The ring and buffer deck drives REF and SEL through smaller inverters than the tuning deck, and at the same band and VCTRL it runs 3 to 6 % above 4.0 GHz, most at ss_m40c where the ring gain is highest. Duty cycle and strobe spacing are taken at that frequency, as the blocks bench takes them. That deck then stopped at 3 ns while VDDR was still settling. It now starts from `uic` near VDDR's level and runs until VDDR has settled (`doc/failures.md`, Ring and buffer deck start), and in scratch runs of the crossings' points on the working tree of commit 9813ca0 it ran 2 to 3 % below 4.0 GHz at these VCTRLs, with duty cycles within 0.03 % of the figures above. The table is the recorded run of commit bbdd318 and was not made again.
 
 Pump, filter switch and the model at N = 16:
 
@@ -122,7 +122,7 @@ Reference buffer and biases:
 
 Code 0 meets both rows at both crossings, but its injection-on loop sits at 2.1 to 2.3 MHz, under the 2.5 MHz that the calibration's waits assume. The mend we propose is to choose the code from a measured gain rather than from the band alone. The sequencer already counts ring cycles against REF during the band search, so two count windows at VCTRL a few tens of mV apart, with injection off, give the gain, and the table would then be indexed by band and a gain class. A table indexed by band alone can't tell ss_m40c band 0 from ss_125c band 0. This is a change to the logic and to `lemclk/icp.py`, and it was not made here.
 
-**Ring and buffer deck at ff_rc_high.** The run stopped before its first step: gmin stepping, source stepping and the transient operating point all failed ("timestep too small, trouble with node vctrl"), so no duty cycle or strobe figure was produced. The deck (`sampbuf.RING_DECK`) starts from a DC operating point with the supply up, while the tuning deck ramps its supplies and the other benches use `uic` for the same reason at -40 °C. In a scratch run of the same deck with `uic` added to `.tran` (build/crossings/scratch_buffer/uic, 13.4 CPU s, 381 transistors, 1531 steps) the ring ran at 4.008 GHz with a duty cycle of 50.48 % and a strobe error of 0.18 ps, both inside their rows. A scratch run with `rshunt=1e12` alone failed the same way. So the block works at this crossing, and the mend is in the bench: start `RING_DECK` from `uic`, or ramp its supplies like `benches/ring_tune.sp`. The run that `make crossings` recorded still lists the case as a miss.
+**Ring and buffer deck at ff_rc_high.** The run stopped before its first step: gmin stepping, source stepping and the transient operating point all failed ("timestep too small, trouble with node vctrl"), so no duty cycle or strobe figure was produced. The deck (`sampbuf.RING_DECK`) starts from a DC operating point with the supply up, while the tuning deck ramps its supplies and the other benches use `uic` for the same reason at -40 °C. In a scratch run of the same deck with `uic` added to `.tran` (build/crossings/scratch_buffer/uic, 13.4 CPU s, 381 transistors, 1531 steps) the ring ran at 4.008 GHz with a duty cycle of 50.48 % and a strobe error of 0.18 ps, both inside their rows. A scratch run with `rshunt=1e12` alone failed the same way. So the block works at this crossing, and the mend was in the bench. The deck now starts from `uic` and runs until VDDR has settled, and a scratch run at this crossing settled in one run at 3.901 GHz with a duty cycle of 50.45 % and a strobe error of 0.07 ps (working tree of commit 9813ca0, schematic). The run that `make crossings` recorded still lists the case as a miss, and `make crossings` was not run again.
 
 **SEL edge on S1P at ff_rc_high.** At 4.2 GHz the window opened 30.3 ps after the opposite CK edge, which meets the 25 ps spare, but stage 1's own delay there is 28.7 ps, so SEL rose while S1P was still falling through its mid level. The coupling from SEL lifted S1P by about 13 mV at 0.25 V (0.244 to 0.257 V), which crosses the bench's level twice, at 660.9 and 662.9 ps. The bench took the first of those as the injected edge, hence the 89.1 ps capture error. The real injected edge rose at 749.9 ps, 0.1 ps from REF_R plus the stage delay, so injection itself worked, and the 2.4 GHz window passed. Note that the divider's clock input trips near 0.25 V and that WIN rises in the same picosecond, so the double crossing could clock the divider or arm the sampler on a false edge in the loop. The select bench does not show whether it does. The mend we propose is to reference the window's opening to the S1P edge rather than the CK edge, so that SEL rises at least about 10 ps after S1P settles. The window opens 117.6 ps ahead of the replaced edge at this crossing, so a few ps of extra delay in the SEL rise would cost no capture margin. This is a change to `circuits/select_logic.sp` and was not made here.
 

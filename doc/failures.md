@@ -79,6 +79,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Run A on its own missed the model (R14, R20).** To shorten the loop bench's serial chain, run A was split from run B and stepped TRIM five cycles after its start, in parallel with run B. At tt_25c it gave 31.6 % of model error with the old pump and 32.7 % with the fast-settling pump, against 3.7 % when the step follows run B's 22 cycles. The response itself is the same, but the error it starts from still drifts by about 0.1 ps a cycle for some 15 cycles, while VDDR settles after the supply ramp (0.05 mV, worth about 0.45 ps a reference cycle), so the reference taken before the step is about 0.9 ps off. Runs B and A are one run again: 8 cycles of start-up, B's 20-cycle window, then the step and 15 cycles.
 - **S1P stalled at its mid level in the first injected cycle (ff_m40c).** In the CI run of commit f5152d1 the combined run B and A counted 18 S1P rises in its second cycle. The run starts from START with a -15 ps error, REF_R arrived 24 ps after the ring's own edge, and SEL closed while the injected edge was half way up, so S1P sat at 0.24 V for 18 ps and crossed the mid level three times. The divider and CLK_OUT saw one edge (FB and the error stayed right). This is the bench's start-up, before the biases settle, so the transistor runs now judge the count from their third cycle on, as every other figure of those runs. A late REF_R at the window's close is still a capture case (capture_ss).
 - **Lock check misread a converging run (R18).** At ff_m40c the settling run converged from -57 to -2.5 ps with the right count, but the check took the final value from a first-order fit, which lay 0.5 ps beyond the last cycles, and the last corrections then looked like the wrong sign. The check now judges each correction against the error's own settled value, the mean of its last five cycles (or the equilibrium before a TRIM step), calls a run settled only when those cycles also stopped moving, and fails a run whose last cycles move more than its first.
+- **Run B unsettled after the ring and buffer change (open).** In the CI run of commit 52cb350 run B's edge offset moved 0.88, 1.68 and 0.98 ps over its last 20 cycles at tt_25c, ss_125c and ff_m40c, against 0.29, 0.28 and 0.08 ps before, so the loop bench gave no spur. The run has the shape it had before, an error that falls for about 14 cycles after the start and then creeps back, but about 2.6 times deeper at tt_25c (-2.6 against -1.0 ps), while the short refine runs at the calibrated code still read drifts of 16 and 0.4 µV a cycle at tt_25c and ss_125c. Something in the first tens of nanoseconds that the five-cycle refine runs do not see moves the ring more than it did; the AC-coupled buffers' bias settles within a nanosecond in their own bench, so they are not shown to be the cause. Not mended here, and the spur row stays open.
 - **Runs B and A lost at ff_m40c in CI (commit 5e66492).** The loop bench at ff_m40c printed every figure but those of runs B and A, so lock, model agreement and spur had no value there, while the same design had locked at ff_m40c in the CI run of b7343c7 on this machine. That run took 3117 CPU s, and each ngspice run had a 3600 s wall-clock limit, so on a busier machine it could be cut off. The CI log was not kept, so the cause is inferred. The wall-clock limit is gone; a run now ends at its stop time or on an ngspice error.
 - **CPU inflated by oversubscription (R17).** In the CI run of b7343c7 the benches' corners ran side by side (76 minutes of wall time for about 350 CPU minutes), each bench with its own pool, so up to about 16 ngspice processes shared 8 cores. Runs B and A at tt_25c cost 1312 CPU s (22.5 ms a time step) in a loop bench run with 4 to 7 processes on the machine, against 2339 s in the CI run of b7343c7, and the whole loop bench 2850 against 5698 CPU s. Every ngspice run now takes one of a fixed number of slots (the core count, or LEMCLK_NGSPICE_SLOTS), lock files shared by all the benches of a checkout.
 - **Cheaper behavioural settling run (R17), not found.** The settling deck (383 transistors, 62 cycles at tt_25c) runs at a 1.33 ps limit, 190759 steps and 917 CPU s. Trapezoidal at 3 and 2 ps stopped with "timestep too small" (timestep 3.75e-24) at 24.7 and 16.7 ns, and so did the deck at 3 ps with the transistor divider in place of the XSPICE one (28.7 ns), with 1 ps digital delays and 25 ps bridge edges, with itl4 = 100, with 10 fF on every control input, and with the control inputs driven without their 1 kOhm; the node named moved (m0, SEL, the bridge's branch) but the stop did not. Gear ran through at 3 and 2 ps (571 and 656 CPU s), but its PFD error wanders by 1 to 2 ps from cycle to cycle where the trapezoidal run settles smoothly, so the lock check and the settled error cannot be read from it. The deck stays trapezoidal at 1.33 ps.
@@ -96,11 +97,12 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Wider pull-up stacks, 90 fins (not taken).** Every 75-fin PMOS of ring_stage and ring_inject went to 90 fins, dummies included. At ss_125c c0/Γrms fell from 0.191 to 0.164 and the 1/f³ corner from 12.6 to 8.4 kHz, with range, overlap, duty, strobe and ring power within their rows. At ff_m40c the faster ring takes band 7, and the ring and buffer bench (`sampbuf.ring_duty_strobe`) stops at its initial time point with "timestep too small" on VCTRL, at the VCTRL found and 0.5 mV above it, so the duty and strobe rows cannot be shown there. The committed ring runs the same deck at band 7 and that VCTRL. The bench's operating point would need mending before this sizing can be judged.
 - **Wider pull-up stacks, 100 fins (not taken).** The same change at 100 fins made the 20 to 80 % rise and fall equal within 1 ps at tt_25c and ss_125c, and c0/Γrms fell to 0.167 and 0.147 there (1/f³ corner 8.2 and 6.5 kHz), but c0 stays at 0.036 to 0.038, so equal slopes do not remove it. Ring power at 4.0 GHz rose by 19 % at tt_25c, where the ring moved to band 3. At ff_m40c the ring takes band 8, and the ring and buffer bench stops at its initial time point as with 90 fins, so that corner has no duty, strobe or ISF figure.
 - **Narrower pull-down, 34-fin input NMOS (not taken).** Screened at tt_25c only, at the committed band and VCTRL: c0/Γrms 0.169 against 0.209, with the ring 3.3 % slower (3.870 GHz). The 90-fin pull-up gave 0.139 at the same point without losing speed, so this one was not carried on.
+- **Narrower pull-down, 36-fin input NMOS (taken).** The input NMOS of ring_stage and ring_inject went from 40 to 36 fins, the series devices unchanged. At the 4.0 GHz point of each corner c0/Γrms fell from 0.209, 0.191 and 0.214 to 0.190, 0.172 and 0.197 at tt_25c, ss_125c and ff_m40c, and the 1/f³ corner from 11.3 and 12.6 kHz to 10.6 and 11.5 kHz at the first two (8.5 and 8.6 kHz at ff_m40c), because the narrower NMOS raises the stage's own flicker corner (`doc/isf.md`). We took it over the wider pull-ups because slowing the fall raises VDDR at the 4.0 GHz point by about 3 % where a faster rise lowers it, so it helps the strobe's mismatch, and it costs no fifth of the ring's power. The fastest band at ss_125c still reaches 4.59 GHz, and the ring and buffer deck now starts at every corner (Crossings and wire loads, below).
 
 ## Mismatch
 
-- **Strobe spacing over 30 seeds (open).** The mismatch bench at tt_25c gives 8.81 ps on seed 28 against 5 ps. A probe of seed 28 put 6.56 ps of it in the two out_buf (DQS's buffer 33.5 ps against CLK's 40.1 ps) and -2.25 ps in ring stages 3 and 4. Three out_buf changes were tried in scratch runs of the whole 30-seed bench, with the input pair kept at two 3-fin lvt gates so that the ring's load stays as it is: slvt inverters and driver (7.57 ps), a 5 kohm resistor-loaded input pair ahead of the comparators (8.08 ps, new draws on new devices moved the worst seed), and the same with a 4-fin tail, 10 kohm loads, an slvt second pair and 2-fin mirrors (6.31 ps, buffer delay sigma per 15 mV device 1.46 against 2.28 ps, 30 µW more a buffer). The last one's ring and buffer deck finds no operating point at ff_m40c, so none was taken in. With every out_buf draw at zero the ring alone gives 5.29 ps on seed 2, so the ring's stages 2 to 4 must share the fix.
-- **OFS step at the MSB carry (open, R21).** After OFS plus one trim step seed 6 leaves 1.63 ps against 1.5 ps, because its mismatched step from OFS code 7 to 8 is 1.77 ps, twice the mean. A 15 mV offset on the 23-fin MSB load moves that step by about 0.35 ps. Each bit built from 3-fin unit loads gave 1.52 ps (seed 2), and its hold deck then stopped at the first time point at tt_25c. slvt trim loads with lvt pull-ups, which are about six times less sensitive per mV, gave 1.41 ps on 29 seeds, but the bench stopped on seed 17, whose decisions went high, low, high over 0.5 ps of lag at the 4 ps step limit. Unit loads in lvt gave no figure (the same first-time-point stop). None was taken in. Splitting a weight into more devices only helps under the bench's rule of one 15 mV draw a device whatever its size, which is another reason not to lean on it.
+- **Strobe spacing over 30 seeds.** The mismatch bench at tt_25c gives 8.81 ps on seed 28 against 5 ps. A probe of seed 28 put 6.56 ps of it in the two out_buf (DQS's buffer 33.5 ps against CLK's 40.1 ps) and -2.25 ps in ring stages 3 and 4. Three out_buf changes were tried in scratch runs of the whole 30-seed bench, with the input pair kept at two 3-fin lvt gates so that the ring's load stays as it is: slvt inverters and driver (7.57 ps), a 5 kohm resistor-loaded input pair ahead of the comparators (8.08 ps, new draws on new devices moved the worst seed), and the same with a 4-fin tail, 10 kohm loads, an slvt second pair and 2-fin mirrors (6.31 ps, buffer delay sigma per 15 mV device 1.46 against 2.28 ps, 30 µW more a buffer). The last one's ring and buffer deck finds no operating point at ff_m40c, so none was taken in. With every out_buf draw at zero the ring alone gives 5.29 ps on seed 2, so the ring's stages 2 to 4 must share the fix. The buffer was then rebuilt as AC-coupled inverters and the ring's edge devices drawn as fingers (above), and the bench gives 3.47 ps on its worst seed on the circuits of commit 52cb350, with the ring's share at 0.80 ps sigma and the buffers' at 0.79 ps (`doc/mismatch.md`). With every group of fingers drawn as one device the same seeds give 5.81 ps.
+- **OFS step at the MSB carry (open, R21).** After OFS plus one trim step seed 6 leaves 1.63 ps against 1.5 ps, because its mismatched step from OFS code 7 to 8 is 1.77 ps, twice the mean. A 15 mV offset on the 23-fin MSB load moves that step by about 0.35 ps. Each bit built from 3-fin unit loads gave 1.52 ps (seed 2), and its hold deck then stopped at the first time point at tt_25c. slvt trim loads with lvt pull-ups, which are about six times less sensitive per mV, gave 1.41 ps on 29 seeds, but the bench stopped on seed 17, whose decisions went high, low, high over 0.5 ps of lag at the 4 ps step limit. Unit loads in lvt gave no figure (the same first-time-point stop). None was taken in. Splitting a weight into more devices only helps under the bench's rule of one 15 mV draw a device whatever its size, which is another reason not to lean on it. A fourth attempt scaled each bit's pull-down with its load (1, 2, 4 and 8 fins, where all were one fin), which made every carry step as the LSB does without mismatch (0.94, 0.85 and 0.94 ps against a mean of 0.90 ps, where the one-fin pull-downs left the wide bits' carries 0.1 to 0.2 ps wide), and took slvt loads of exactly 8 units on the MSB, whose 7 to 8 step moves 0.10 ps for 15 mV on that load against 0.19 ps on rvt. It gave 1.35 and 1.54 ps on two states of the ring and buffer (their device counts change every seed's sampler draws), 1.54 ps on the circuits of commit 52cb350, with the reach from code 8 raised to +5.7 to +7.6 and -6.2 to -8.4 ps over the corners. It was taken in, because the committed sampler's bench stopped twice on the new ring with decisions that were not monotonic in lag, which a replay at a 1 ps step limit showed to be the 4 ps limit's null error of up to 0.4 ps. Splitting bits 2 and 3 into separate 6-fin loads stopped the bench at its first time point, as the unit loads had.
 
 ## Noise runs
 
@@ -122,6 +124,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 
 - **Mismatch bench at the other corners.** Printing nothing at ss_125c and ff_m40c was refused by `signoff sim` (the command never read its netlist). The bench now makes its run without mismatch there and prints those figures under their own names.
 - **Sampler bench on a reversed sampler.** With the sampler's CK and D swapped (the planted fault `sampler_inputs_swapped`), the OFS null search found Q high at -12 ps and low at +12 ps and stopped the bench as a failed simulation, so the slip showed as a crash rather than as a failed row. The search now names that case (`sampbuf.ReversedDecision`), the hold run goes first, and the edges bench prints `sampler_hold_ok = 0` and no null figures.
+- **Sampler bench's first point at ff_m40c.** With the slvt OFS loads, the planted fault `sampler_inputs_swapped` stopped the edges bench at ff_m40c in the CI run of commit 52cb350: the operating point of its first null search failed on the CK node ("timestep too small" at the initial time point), so the fault counted as not caught. A fixed ladder of gmin steps only moved the failure to the unpatched sampler's deck. The drivers hold CK, D and EN low at the start, and a `.nodeset` to those levels in benches/sampler.sp solves every deck of both at every corner (edges bench on the design and on a patched copy, schematic); the mismatch bench gave the same figures with it.
 - **Mismatch bench's gain from two close secant points.** With the fingered ring the secant's last two points at tt_25c lay 1.8 mV apart, where the start's VDDR moves the frequency about as much as the step does, so the gain read -3.59 GHz/V against about -5.7 GHz/V, and seed 3 could not be put within 1 % of 4.0 GHz in three steps (scratch run, schematic). The gain now comes from its own pair of runs 20 mV apart about the point found.
 
 ## Logic flow

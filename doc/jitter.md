@@ -49,7 +49,7 @@ With injection off the ring runs in a charge-pump PLL, and `jitter.injection_off
 
 ## Running it
 
-`PYTHONPATH=. python3 -m lemclk.jitter --corner tt_25c --plot doc/phase_noise.png` finds the 4.0 GHz band and VCTRL (`bench.ring_at`), measures the pump with injection on and off and the R1 bypass, runs `isf.measure`, the noise decks and the model, and prints the figures. The blocks bench calls `jitter.corner` with its own ISF record, band, VCTRL, the injection-on LoopParams and the ICP code, and `jitter.pump_on_time` with its pump transfer, then prints `jitter.lines`. `jitter.corner` without an ISF record uses a projection stand-in (`noise.isf_standin`) and says so; no bench does that.
+`PYTHONPATH=. python3 -m lemclk.jitter --corner tt_25c --plot doc/phase_noise.png` finds the 4.0 GHz band and VCTRL (`operating.ring_at`), measures the pump with injection on and off and the R1 bypass, runs `isf.measure`, the noise decks and the model, and prints the figures. The blocks bench calls `jitter.corner` with its own ISF record, band, VCTRL, the injection-on LoopParams and the ICP code, and `jitter.pump_on_time` with its pump transfer, then prints `jitter.lines`. `jitter.corner` without an ISF record uses a projection stand-in (`noise.isf_standin`) and says so; no bench does that.
 
 ## Results
 

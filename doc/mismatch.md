@@ -4,9 +4,11 @@ The mismatch bench (`python3 -m lemclk.mismatch`, signoff bench `mismatch`) runs
 
 ## Method
 
-Each seed draws `delvtrand` at the corner's `vt_sigma` (15 mV) for every device of the ring level and of the five out_buf instances (CLK, DQS, the two dummies and the replica's), and then for every device of bb_sampler. One generator per seed serves all of them, so the ring and the sampler of a seed belong to one sample. The ring level is rewritten so that each instance has its own renamed copy (for example `ring_mc_xstage2` for stage 2), down to the header, both ring_inject, all nine ring_stage (stages 2 to 4, the shaper, the replica's loads and the balance stages) and all fourteen cap_bank. The REF and SEL driver inverters of the testbench carry no mismatch.
+Each seed draws `delvtrand` at the corner's `vt_sigma` (15 mV) for every device of the ring level (the replica's dummy buffer with it), of the CLK and DQS out_buf and of the two dummy buffers on S1 and S3, and then for every device of bb_sampler. One generator per seed serves all of them, so the ring and the sampler of a seed belong to one sample. The ring level is rewritten so that each instance has its own renamed copy (for example `ring_mc_xstage2` for stage 2), down to the header, both ring_inject, the three ring_stage, the six ring_load (the shaper, the replica's loads and the balance stages) and all fourteen cap_bank. The REF and SEL driver inverters of the testbench carry no mismatch.
 
-The ring runs in band 2, which is the band that the loop bench's search picks for 4.0 GHz at tt_25c. A secant on VCTRL without mismatch finds the 4.0 GHz point and its gain (0.3089 V, -5.23 GHz/V). A mismatched ring runs off frequency, by 9 % on seed 5 in our first trials, mostly through the header's two devices. The loop would pull it back, so each seed gets a 1 ns probe at the nominal VCTRL, and a 2 ns run at the VCTRL that the nominal gain gives for 4.0 GHz. That run must land within 1 % of 4.0 GHz, or it is repeated.
+The devices that set the edges in ring_stage, on ring_inject's ring path and in out_buf are drawn as fingers, and each finger is its own device with its own draw. A group of k fingers therefore moves its edge by about 1/√k of what one device of the same fins would. The dummies and load stages (ring_load, out_buf_load) draw each group as one device. `--merged` draws every group of fingers as one device of their summed fins, which is the figure that the circuit has if the fingers were not separate devices, and the datasheet gives it beside the row. `--draws ring` keeps only the ring level's draws and `--draws buffers` only the four output buffers' (the others are drawn and written as zero, so a seed keeps its other draws), and these two runs skip the sampler. `make mismatch-shares` runs the three of them and the merged whole run, and writes their logs in build/mismatch.
+
+The ring runs in band 2, which is the band that the loop bench's search picks for 4.0 GHz at tt_25c. A secant on VCTRL without mismatch finds the 4.0 GHz point, and two runs 20 mV apart about it give the gain (0.2862 V, -5.7 GHz/V). The secant's own last two points can lie a few millivolts apart, where VDDR's start moves the frequency about as much as the step, so they do not serve for the gain. A mismatched ring runs off frequency, by 9 % on seed 5 in our first trials, mostly through the header's two devices. The loop would pull it back, so each seed gets a 1 ns probe at the nominal VCTRL, and a 2 ns run at the VCTRL that the nominal gain gives for 4.0 GHz. That run must land within 1 % of 4.0 GHz, or it is repeated.
 
 VDDR is started near its running level with `.ic`. From VDD it settles over tens of nanoseconds, and a 6 ns run from VDD still ran 3 % fast at its end against a run started near that level. The figures are taken over the last three CLK cycles of the 2 ns run:
 
@@ -16,35 +18,45 @@ VDDR is started near its running level with `.ic`. From VDD it settles over tens
 | duty cycle | CLK high time over the period |
 | ring offset | S1P rise less S1R rise, both at half of VDDR, with injection off |
 
-With injection off, S1P and S1R are the same ring edge through stage 1 and its replica. The offset that the sampler sees is the ring offset less the sampler's own null (the CK lag at which Q flips), both for the same seed. A sampler run first places all sixteen OFS codes at the ring offset. Q is high for the codes whose null lies below it, so one run splits the codes. Grids of windows, 0.25 ps apart, then find the nulls of the two codes around the offset and of code 8. A null is the midpoint of the last Q low and first Q high, so it is known to 0.13 ps. The offset before OFS is taken at code 8. After OFS, it is taken at the code whose null is nearest the offset (the code that calibration settles on), and one TRIM step (0.9 ps) is added to it. Note that the sampler runs use a 4 ps step limit, where the blocks bench uses 2 ps. Both limits gave the same decisions on a 13-window check at 0.1 ps spacing, on the sampler without mismatch.
+With injection off, S1P and S1R are the same ring edge through stage 1 and its replica. The offset that the sampler sees is the ring offset less the sampler's own null (the CK lag at which Q flips), both for the same seed. A sampler run first places all sixteen OFS codes at the ring offset. Q is high for the codes whose null lies below it, so one run splits the codes. Grids of windows, 0.25 ps apart, then find the nulls of the two codes around the offset and of code 8. A null is the midpoint of the last Q low and first Q high, so it is known to 0.13 ps. The offset before OFS is taken at code 8. After OFS, it is taken at the code whose null is nearest the offset (the code that calibration settles on), and one TRIM step (0.9 ps) is added to it. Note that the sampler runs use a 4 ps step limit, where the blocks bench uses 2 ps. Both limits gave the same decisions on a 13-window check at 0.1 ps spacing, on the sampler without mismatch. With mismatch they do not always agree: a replay of one seed's windows at 1 ps moved its nulls by up to 0.4 ps, and mended a run of decisions that was not monotonic in lag at 4 ps.
 
 A run that fails, a seed without edges, a missing waveform column, or a null that the grids can't bracket in five runs stops the bench with a non-zero exit. At ss_125c and ff_m40c the bench runs nothing and prints one comment line.
 
 ## Results
 
-These are schematic figures from `signoff sim signoff/lemclk.toml mismatch --corner tt_25c`, run on commit bbdd318 with this bench not yet committed; the CI run of commit ed780dd gave the same figures. The "no mismatch" column is the same bench with every draw set to zero.
+These are schematic figures from `python3 -m lemclk.mismatch --corner tt_25c` on the circuits of commit 52cb350 (a design run with two workers), and the CI run of that commit gave the same figures. The "no mismatch" column is the same bench with every draw set to zero.
 
 | Figure | Worst of 30 | Mean | Sigma | No mismatch | Limit | Status |
 |---|---|---|---|---|---|---|
-| Strobe error (ps) | 8.81 (seed 28) | -0.51 | 2.73 | +0.14 | at most 5 | not met |
-| Duty cycle (%) | 45.70 to 54.41 | 50.17 | 1.87 | 50.49 | | |
-| Ring offset S1P - S1R (ps) | +4.38 (seed 16) | -0.01 | 1.94 | +0.06 | | |
-| Offset at the sampler, OFS at code 8 (ps) | 4.58 (seed 25) | -0.68 | 2.39 | +0.12 | | |
-| Offset after OFS, plus one trim step (ps) | 1.63 (seed 6) | 1.17 | | 1.02 | at most 1.5 (R21) | not met |
+| Strobe error (ps) | 3.47 (seed 21) | +1.24 | 1.16 | +1.43 | at most 5 | met |
+| Duty cycle (%) | 49.07 to 50.84 | | 0.45 | 50.06 | | |
+| Ring offset S1P - S1R (ps) | | +0.33 | 1.25 | +0.12 | | |
+| Offset at the sampler, OFS at code 8 (ps) | 5.85 (seed 29) | +0.58 | 2.22 | +0.13 | | |
+| Offset after OFS, plus one trim step (ps) | 1.54 (seed 3) | | | | at most 1.5 (R21) | not met |
 | Seeds inside the OFS range | 30 of 30 | | | | | |
 
-The strobe spacing row is not met. Two seeds are outside 5 ps: seed 28 at -8.81 ps and seed 5 at +5.40 ps. A one-off run outside the bench, which probed S2 and S4 on these two seeds, puts most of it in the buffers. On seed 28 the DQS buffer is 6.56 ps faster than the CLK buffer (33.5 against 40.1 ps), and the ring's stages 3 and 4 add -2.25 ps. On seed 5 the buffers give +3.02 ps and the ring +2.40 ps. So the out_buf comparators, with their three-fin input pairs and mirrors, are where the spread comes from. The duty cycle leaves 47 to 53 % on three seeds (53.57, 54.41 and 45.70 %). That range is a row of the buffer bench without mismatch, so it is not judged here, but it is the same weakness.
+The strobe spacing row is met with 1.5 ps to spare. About 1.4 ps of the mean is the buffers' own error without mismatch: the self-biased inverters follow each rail's slope a little, and S4's edges are faster than S2's. The shares come from the runs that keep one part's draws.
 
-R21 is not met on one seed. Without OFS the offset is 2.39 ps sigma with a worst seed of 4.58 ps, which agrees with the review's 2.2 ps and 5 ps. OFS covers every seed and leaves at most 0.58 ps on the other 29 (seed 9), so those stay at or under 1.48 ps with the trim step. Seed 6 is the exception. Its offset of +0.92 ps falls between code 7 (-0.12 ps) and code 8 (+1.65 ps). That mismatched step of 1.77 ps is twice the mean step, at the MSB carry of the 4-bit OFS, so calibration leaves 0.73 ps and the sum is 1.63 ps. Seed 9, at 1.48 ps, also sits in a wide step (1.24 ps from code 5 to 6). The OFS step (about 0.8 ps on average) is the largest part of the budget, so a finer or segmented OFS at the carry would fix it. We have not tried that.
+| Run (`make mismatch-shares`) | Strobe, worst seed (ps) | Sigma (ps) | Budget sigma (ps) | Duty (%) |
+|---|---|---|---|---|
+| ring draws only | 2.68 | 0.80 | 1.2 | 49.52 to 50.55 |
+| buffer draws only (CLK, DQS, two dummies) | 3.34 | 0.79 | 1.0 | 49.25 to 50.69 |
+| ring draws only, fingers merged | 5.16 | 1.48 | | 49.15 to 51.30 |
+| every draw, fingers merged | 5.81 (seed 3) | 2.06 | | 48.24 to 52.70 |
 
-The ring offset still drifts after 2 ns. In a 6 ns run without mismatch it went from +0.02 ps at 1.5 ns to -0.08 ps at 6 ns, and the bench's run gave +0.06 ps. The figures above can therefore be about 0.15 ps off their settled value.
+Both shares are within their budget lines, and their root sum of squares (1.13 ps) is what the whole run gives (1.16 ps). Drawn without fingers, the circuit would miss the row by 0.8 ps on its worst seed, and with its buffers' draws alone it would give 1.16 ps sigma against 1.0 (a run of the buffer design outside this table, `doc/failures.md`). The ring without fingers and with the committed buffer of commit 9813ca0 gave 1.99 ps sigma and 5.28 ps, so the AC-coupled buffer itself takes part of the ring's share (1.48 ps with the fingers merged), because it follows each rail's mean rather than the crossing alone.
+
+R21 is not met on one seed. The ring's own offset between S1P and S1R fell from 1.94 to 1.25 ps sigma with ring_inject's fingers, but the sampler's offset adds about 1.8 ps sigma, so the offset at code 8 is still 2.22 ps sigma with 5.85 ps on the worst seed. OFS, whose carries now step evenly without mismatch (0.94, 0.85 and 0.94 ps against a mean of 0.90 ps), covers every seed and leaves at most 0.64 ps, and one trim step makes 1.54 ps on seed 3. The largest step over the seeds is 1.34 ps, so a residual of half a step plus the trim step can still reach 1.5 ps. Nulls found with the 4 ps step limit can be up to about 0.4 ps off the 1 ps limit's (a replay of one seed's windows), and the same run at 1 ps gave 1.52 ps, so the step limit is not the cause. The reach from code 8 at tt_25c is +6.4 and -7.2 ps at the edges bench's VDDR of 0.5 V, 0.6 ps beyond the worst seed on the positive side, less than the 1 ps spare that R30 asks.
+
+The ring offset still drifts after 2 ns. In a 6 ns run without mismatch it went from +0.02 ps at 1.5 ns to -0.08 ps at 6 ns (committed ring of commit bbdd318), so the figures above can be about 0.15 ps off their settled value.
 
 ## CPU
 
-The whole bench took 735 CPU s with two workers (`LEMCLK_JOBS`, default 2). That is more than the 10 minutes planned. It used 67 ring runs (381 transistors, 521 or 1021 time steps, 474 CPU s) and 64 sampler runs (85 transistors, 259 CPU s). Each run's transistors, steps and CPU are printed in the bench log. About a third of the ring CPU is the 1 ns probes that put each seed on 4.0 GHz.
+The design run above took 651 CPU s with two workers (`LEMCLK_JOBS`, default 2). It used 70 ring runs (438 transistors, 521 or 1021 time steps, 392 CPU s) and 66 sampler runs (85 transistors, 217 CPU s), and the operating point's eight runs. Each run's transistors, steps and CPU are printed in the bench log. The share runs skip the sampler and take about 400 CPU s each.
 
 ## Limitations
 
 - Only tt_25c is run, as the specification asks. The bench prints nothing at the other corners, and `signoff sim ... --corner ss_125c` then reports that the command never read `$SIGNOFF_NETLIST` and leaves both rows not measured there.
 - The sampler is driven by the testbench's edges at the seed's VDDR, not by the mismatched ring itself. The sampler's input load on S1P and S1R in the ring run is the estimate that the ring deck already carries.
+- The sampler compares S1P and S1R themselves. Once it compares the buffered crossings, the buffers' mismatch adds to its offset, which this bench does not hold yet.
 - The trim step is the logic's nominal 0.9 ps. The trim delay line is not mismatched.
