@@ -150,13 +150,17 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
    * - R11
      - A VDD-threshold inverter on a VDDR node skews the duty cycle to about 44.7 %.
      - medium
-     - out_buf converts the complementary pair at its crossing before the inverter chain.
+     - out_buf converts the complementary pair at its crossing before the inverter chain. Since
+       R24 each rail is AC-coupled into an inverter self-biased at its own trip point, ahead of
+       a latch-coupled pair, so the trip follows each rail's mean at every corner.
      - ``make review`` case r11 (schematic, ring level with the REF reshaper on VDDR): ring and
        four out_buf at VCTRL 0.1 and 0.5 V in the band that holds 4.0 GHz nearest its centre.
        The CLK duty cycle is
        50.54 % at 5.07 GHz and 50.54 % at 3.39 GHz at tt_25c (band 2), 50.01 % at 4.75 GHz and
        50.31 % at 3.60 GHz at ss_125c (band 0), and 50.49 % at 4.85 GHz and 50.53 % at 3.03 GHz
-       at ff_m40c (band 7). At 4.0 GHz the same run gives 50.49, 50.18 and 50.44 %. Met.
+       at ff_m40c (band 7). At 4.0 GHz the same run gives 50.49, 50.18 and 50.44 %. Met. With
+       the AC-coupled buffer the blocks bench gives 50.05, 49.74 and 50.19 % at 4.0 GHz (CI run
+       of commit 52cb350); case r11 was not run again.
    * - C1
      - Injection cannot be switched off, so a band search with INJ_EN low sees REF edges forced
        into the ring whenever the SEL window opens.

@@ -35,31 +35,31 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 6193052 ended SIGNOFF OPEN after 42 minutes on 8 cores: 653 tests passed, every row met except those in `signoff/pending`, and both faults that CI plants were caught. Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner; lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
+The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1627a27 ended SIGNOFF OPEN after 44 minutes on 8 cores: 728 tests passed, every row met except those in `signoff/pending`, and both faults that CI plants were caught. Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout; its circuits are those of commit 52cb350, whose CI run gave the same figures. Model figures use the gain, pump current and filter measured at each corner; lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 15 (GHz) | at most 2.4 | 1.23 | 0.85 | 1.92 | schematic, blocks | met |
-| Highest frequency, band 0 (GHz) | at least 4.2 | 6.60 | 4.72 | 8.89 | schematic, blocks | met |
-| Band overlap (% of a step) | at least 20 | 148 | 54 | 245 | schematic, blocks | met |
-| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.48 | 50.14 | 50.44 | schematic, blocks | met |
-| Strobe spacing error, no mismatch (ps) | at most 5 | 0.11 | 0.03 | 0.01 | schematic, blocks | met |
+| Lowest frequency, band 15 (GHz) | at most 2.4 | 1.19 | 0.82 | 1.86 | schematic, blocks | met |
+| Highest frequency, band 0 (GHz) | at least 4.2 | 6.44 | 4.59 | 8.68 | schematic, blocks | met |
+| Band overlap (% of a step) | at least 20 | 143 | 52 | 236 | schematic, blocks | met |
+| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.05 | 49.74 | 50.19 | schematic, blocks | met |
+| Strobe spacing error, no mismatch (ps) | at most 5 | 1.39 | 0.76 | 2.11 | schematic, blocks | met |
 | ICP code, N = 10/12/16 | | 1/1/1 | 3/3/3 | 0/0/0 | committed table, band found | |
-| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.50/3.43/3.30 | 3.86/3.78/3.57 | 3.28/3.26/3.06 | model, blocks | met |
-| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.14/3.07/2.94 | 2.56/2.50/2.33 | 4.56/4.53/4.21 | model, blocks | met |
-| Phase margin, off/on, worst of N (deg) | at least 55 | 61.0/88.8 | 56.4/89.8 | 59.6/87.6 | model, blocks | met |
+| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.41/3.31/3.31 | 3.82/3.51/3.58 | 3.34/3.21/3.18 | model, blocks | met |
+| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.05/2.94/2.95 | 2.53/2.29/2.34 | 4.66/4.45/4.39 | model, blocks | met |
+| Phase margin, off/on, worst of N (deg) | at least 55 | 61.1/88.8 | 56.5/89.7 | 59.9/87.5 | model, blocks | met |
 | Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.54 | 2.71 | model, blocks (RTL around the model) | met |
-| Relock after a mode change, worst (µs) | at most 3 | 2.62 | 2.48 | 2.54 | model, blocks (RTL around the model) | met |
+| Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.48 | 2.54 | model, blocks (RTL around the model) | met |
 | Lock on transistors | 1 | 1 | 1 | 1 | schematic, loop (settling run, runs B and A) | met |
-| Model against transistors, TRIM step (%) | at most 20 | 5.96 | 5.96 | 9.22 | model and schematic, loop run A | met |
-| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -32.2 | -31.5 | -31.1 | schematic, loop run B | not met (R19, see `signoff/pending`) |
-| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.61 | 1.24 | 2.34 | schematic, loop run B | met |
+| Model against transistors, TRIM step (%) | at most 20 | 11.1 | 8.26 | 12.4 | model and schematic, loop run A | met |
+| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | not given | not given | not given | schematic, loop run B | not met: run B moved 0.88, 1.68 and 0.98 ps over its window (0.3 allowed), so no figure; -32.2, -31.5 and -31.1 before the ring change (R19, see `signoff/pending`) |
+| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.58 | 1.23 | 2.32 | schematic, loop run B | met |
 | Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 57, 0, 0 | | | model, logic (Icarus) | met |
-| Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.334 | 0.442 | 0.265 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
-| Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.209 | 0.191 | 0.223 | schematic, blocks (kicked ring) | recorded |
-| Ring 1/f³ corner (kHz) | | 176 | 113 | 291 | model, blocks | recorded |
-| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 8.81 | | | schematic, mismatch | not met (see `signoff/pending`) |
-| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.63 | | | schematic, mismatch | not met (see `signoff/pending`) |
+| Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.330 | 0.441 | 0.309 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
+| Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.190 | 0.172 | 0.197 | schematic, blocks (kicked ring) | recorded |
+| Ring 1/f³ corner (kHz) | | 198 | 128 | 278 | model, blocks | recorded |
+| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 3.47 | | | schematic, mismatch (fingers as drawn; 5.81 with each group of fingers as one device, `make mismatch-shares`) | met |
+| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.54 | | | schematic, mismatch | not met (see `signoff/pending`) |
 | SEL window between the opposite edges, T/8 early REF_R captured (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Sampler decides each way and holds (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Sampler null monotonic over OFS (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
@@ -70,7 +70,7 @@ The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 6193052 end
 
 The logic bench counts three failed checks of one case as listed misses: with the injection-on loop at 1 MHz, outside the range that the ICP table holds, LOCK drops after it asserts (`lemclk/logic.py`, `LISTED_MISSES`).
 
-Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, blocks bench): the SEL window opens 37.6, 48.1 and 29.5 ps after the previous opposite ring edge and 105, 93 and 112 ps ahead of the replaced edge, and closes 51.3, 36.0 and 63.2 ps before the next opposite edge (worst of 2.4 and 4.2 GHz); the sampler's null moves monotonically from -6.4 to +5.8, -8.0 to +7.3 and -5.4 to +4.9 ps over the OFS codes, with -0.05 ps at code 8; the pump gives 491, 767 and 459 µA with injection on at the codes in use. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s).
+Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, blocks bench): the SEL window opens 37.7, 48.3 and 29.6 ps after the previous opposite ring edge and 105, 93 and 112 ps ahead of the replaced edge, and closes 52.4, 37.1 and 64.1 ps before the next opposite edge (worst of 2.4 and 4.2 GHz); the sampler's null moves monotonically from -7.2 to +6.4, -8.4 to +7.6 and -6.2 to +5.7 ps over the OFS codes, with -0.05 ps at code 8; the pump gives 488, 757 and 463 µA with injection on at the codes in use. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s).
 
 In a design run of the loop bench at tt_25c on the design of commit b7343c7 (schematic, same run B, -32.1 dBc), CLK_OUT's injected period was 6.3 ps longer than the ring's own, a sawtooth of about ±3 ps over the reference period, which sets the spur. The REF shaper drops REFB_R about 20 ps ahead of REF_R, so after an injected edge S1N falls 10 to 18 ps late against S1P's rise compared with free run (c1r19 case of `make review` on commit 2e5c4c7, schematic, every corner and mode). The sampler lines up S1P with the replica, so the crossing that stage 2 follows lands 5.4, 7.3 and 9.4 ps late for N = 16, 12 and 10 (scratch runs of the same case at tt_25c, schematic). A second banked shaper stage matched the rail skew within 1.2 ps at every corner in scratch runs of that case (schematic), but moved the REF path against the FB path by 9 to 17 ps and left the slow bands at ff_m40c outside R19, so it was not taken in (R19 in `doc/design_review.rst`, `doc/failures.md`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit 1322a63.
 
@@ -98,11 +98,11 @@ A second CI run, of commit 2eac098 (the blocks bench's mend for a lock-time run 
 SIGNOFF FAIL lemclk (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The spec fails because a release allows no open item, and spur, strobe_spacing and s1p_s1r_offset are still open (the figures above). Of the four faults three were caught, `flow_ref_period_mhz` among them. `filter_r1_halved` was not: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning, the blocks bench stopped there, and signoff found no row that went from pass to fail. The bench now prints no lock or relock time in that case and keeps its other figures, so that the phase margin (49.2 to 50.3° at tt_25c on the patched copy) fails as it should; on an R1-halved copy the blocks bench at ff_m40c then finished with a 39.4° injection-off margin and no lock time (`signoff sim ... blocks --corner ff_m40c`). The release run was not repeated after that change (`fault_filter_r1_release` in `signoff/pending`).
+The spec fails because a release allows no open item, and spur, strobe_spacing and s1p_s1r_offset were open in that run (-32.2 to -31.1 dBc, 8.81 ps and 1.63 ps). strobe_spacing has been met since commit 52cb350, and the release run was not repeated. Of the four faults three were caught, `flow_ref_period_mhz` among them. `filter_r1_halved` was not: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning, the blocks bench stopped there, and signoff found no row that went from pass to fail. The bench now prints no lock or relock time in that case and keeps its other figures, so that the phase margin (49.2 to 50.3° at tt_25c on the patched copy) fails as it should; on an R1-halved copy the blocks bench at ff_m40c then finished with a 39.4° injection-off margin and no lock time (`signoff sim ... blocks --corner ff_m40c`). The release run was not repeated after that change (`fault_filter_r1_release` in `signoff/pending`).
 
 ## Integration
 
-An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit 6193052.
+An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit 1627a27.
 
 ## Getting started
 
@@ -143,9 +143,9 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 57 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit 6193052 (8 cores, 42 minutes, 202.2 CPU minutes of user and system time for the whole of `.ci/run`): blocks 550, 510 and 618 CPU s at tt_25c, ss_125c and ff_m40c, of which the ISF took 201, 176 and 202 s (ten runs of 305 transistors, about 46 000 steps in all) and the `.noise` runs 41, 38 and 44 s; edges 45, 45 and 46 CPU s (the select bench 17 to 19 s, the sampler 27 to 28 s); loop 2640, 2881 and 3089 CPU s, of which runs B and A (1021 transistors, 43 cycles, 58368 steps, 87219 at ff_m40c's 2 ps limit) took 1111, 1056 and 1587 s and the behavioural settling run (383 transistors, 148 000 to 234 000 steps) 878, 1069 and 683 s; mismatch 605 CPU s at tt_25c (about 130 ngspice runs of 381 and 85 transistors); logic 69 CPU s; flow 761 CPU s (4726 cells, detailed routing about 500 s of it); and the two faults that CI plants (the sampler's at every corner and the logic's) 78 s of wall time. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side: without the slots the CI run of b7343c7 ran about 16 ngspice processes on 8 cores and took 350 CPU minutes for fewer runs. The whole is 2.2 CPU minutes over the 200 that CI may take, although the flow is new, because the loop ran faster than in the runs before (2807 to 3430 CPU s a corner in the CI runs of ed780dd and 17734a0, which took 200.7 and 207.1 CPU minutes), so the total moves by several percent with the machine's load. The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 33 (blocks at three corners). The loop's serial chain (band search, pump, the slower secant run, the refine runs, then runs B and A) was 26, 27 and 36 CPU minutes against 30 in the CI run of ed780dd (`cpu_budget` in `signoff/pending`).
+CPU in the CI run of commit 1627a27 (8 cores, 44 minutes, 235.3 CPU minutes of user and system time for the whole of `.ci/run`): blocks 675, 650 and 743 CPU s at tt_25c, ss_125c and ff_m40c (the ISF ten runs of 344 transistors, about 46 000 steps in all); edges 60, 53 and 53 CPU s; loop 3090, 3323 and 3592 CPU s, of which runs B and A (1078 transistors against 1021 before, 43 cycles, 58366 steps, 87219 at ff_m40c's 2 ps limit, so 1357 and 2028 steps and 28.5 to 42.7 CPU s a reference cycle) took 1400, 1227 and 1835 s and the behavioural settling run (383 transistors, 151 000 to 237 000 steps) 1054, 1287 and 889 s; mismatch 725 CPU s at tt_25c (about 145 ngspice runs of 438 and 85 transistors); logic 69 CPU s; flow 790 CPU s (4726 cells); and the two faults that CI plants 77 s of wall time. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is 35 CPU minutes over the 200 that CI may take, against 202 to 214 in the runs of commits 6193052 and 2eac098: the ring level's fingers and the new buffers added 57 transistors to the loop deck, and the ring and buffer deck now runs until VDDR has settled. The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners). The loop's serial chain (band search, pump, the slower secant run, the refine runs, then runs B and A) was not summed for this run; it was 26, 27 and 36 CPU minutes against 30 in the CI run of ed780dd, and runs B and A alone now take 1835 CPU s at ff_m40c (`cpu_budget` in `signoff/pending`).
 
-`make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results.
+`make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results. `make mismatch-shares` runs the mismatch bench with the ring's draws alone, the buffers' alone, and with the fingers merged (about 400 to 650 CPU s each), and `make outbuf-events` runs the output buffer's start, step and stop cases at every corner (about 54 CPU s a corner); both are outside CI.
 
 ## Planted faults
 
