@@ -11,6 +11,7 @@ import numpy as np
 
 from lemclk import measure, sampbuf, spice
 from lemclk.logic import TRIM_STEP
+from lemclk.report import children_cpu, say
 from lemclk.sampbuf import SamplerTiming, SamplerWindow
 from lemclk.spice import ROOT, SimulationError
 
@@ -347,28 +348,15 @@ def worst(values):
 
 
 def summary(rows):
-    """Bench figures from the seeds' rows (seed not None)."""
+    """Bench figures from the seeds' rows (seed not None): strobe_summary's and the sampler's."""
+    figures = strobe_summary(rows)
     rows = [row for row in rows if row["seed"] is not None]
-    if not rows:
-        raise measure.MeasureError("no seed to summarise")
-    strobe = np.array([row["ring"]["strobe_ps"] for row in rows])
-    duty = np.array([row["ring"]["duty_pct"] for row in rows])
     ring_offset = np.array([row["ring"]["s1p_s1r_ps"] for row in rows])
     before = np.array([row["sampler"]["before_ps"] for row in rows])
     after = np.array([abs(row["sampler"]["residual_ps"]) + TRIM_STEP / PS for row in rows])
-    duty_worst, _ = worst(duty - 50.0)
-    strobe_worst, strobe_index = worst(strobe)
     before_worst, before_index = worst(before)
     after_index = int(np.argmax(after))
-    return {
-        "strobe_error_ps": abs(strobe_worst),
-        "strobe_error_mean_ps": float(strobe.mean()),
-        "strobe_error_sigma_ps": float(strobe.std(ddof=1)) if len(rows) > 1 else 0.0,
-        "strobe_worst_seed": rows[strobe_index]["seed"],
-        "duty_min_pct": float(duty.min()),
-        "duty_max_pct": float(duty.max()),
-        "duty_error_pct": abs(duty_worst),
-        "duty_sigma_pct": float(duty.std(ddof=1)) if len(rows) > 1 else 0.0,
+    figures.update({
         "ring_s1p_s1r_mean_ps": float(ring_offset.mean()),
         "ring_s1p_s1r_sigma_ps": float(ring_offset.std(ddof=1)) if len(rows) > 1 else 0.0,
         "s1p_s1r_offset_before_ps": abs(before_worst),
@@ -378,25 +366,14 @@ def summary(rows):
         "s1p_s1r_offset_after_ps": float(after[after_index]),
         "after_worst_seed": rows[after_index]["seed"],
         "ofs_covered_seeds": sum(1 for row in rows if row["sampler"]["covered"]),
-        "seeds": len(rows),
-    }
+    })
+    return figures
 
 
 # Bench
 
-def say(name, value, note=""):
-    if note:
-        print(f"# {note}")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def workers():
     return max(1, int(os.environ.get("LEMCLK_JOBS", 2)))
-
-
-def children_cpu():
-    times = os.times()
-    return times.children_user + times.children_system
 
 
 def print_seed(row):
