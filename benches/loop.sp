@@ -23,8 +23,8 @@
 .param m0=0
 .param m1=1
 .param tref=4n
-.param tfirst=0.7n
-.param tarm=0.3n
+.param tfirst=4.7n
+.param tlead=0.7n
 .param tstart=0.84n
 .param trstb=0.2n
 .param tinj=1.51n
@@ -35,10 +35,8 @@
 * supply ramped from zero, so that every latch powers up as it would on silicon
 Vdd vdd 0 PWL(0 0 100p {vdd})
 
-* reference through a source impedance, 20 ps edges
-Vref ref_clk 0 PULSE(0 {vdd} {tfirst} 20p 20p {tref/2-20p} {tref})
-* one earlier pulse under START arms the replica select gate, as a running reference would
-Varm ref_src ref_clk PULSE(0 {vdd} {tarm} 20p 20p 100p 1)
+* reference through a source impedance, 20 ps edges, running from tlead, a period under START
+Vref ref_src 0 PULSE(0 {vdd} {tlead} 20p 20p {tref/2-20p} {tref})
 Rref ref_src ref_in 200
 
 * static controls through 1 kOhm, TRIM stepping from t to u at tstep
@@ -79,8 +77,8 @@ Rc1 c1_src c1 1k
 Vtrack track_src 0 {vdd}
 Rtrack track_src track_en 1k
 
-* start-up sequence: the divider released under START before the arming pulse, START
-* through the first reference edge, injection enabled while the PFD is idle after it.
+* start-up sequence: the divider released under START before the leading reference edge,
+* START through the next one, injection enabled while the PFD is idle after it.
 * The filter starts charged to the wanted VCTRL.
 Vstart start_src 0 PWL(0 {vdd} {tstart} {vdd} {tstart+20p} 0)
 Rstart start_src start 1k

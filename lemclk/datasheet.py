@@ -415,6 +415,57 @@ def merged_lines(figures, source):
             f"The row `strobe_spacing` is judged on the netlist as drawn, with its fingers.", ""]
 
 
+# (figure of the loop bench, label, unit, the plan's budget at 4.0 GHz)
+SPUR_ROWS = (
+    ("spur_dbc", "Reference spur at 4.0 GHz", "dBc", "-39"),
+    ("spur_source_clk_injected_period_ps", "CLK_OUT's injected period less its mean period", "ps", "1.0"),
+    ("run_b_offset_ps", "S1P to S1R offset at the sampler", "ps", "1.3"),
+    ("spur_source_vctrl_ripple_mv", "VCTRL ripple over the reference period", "mV", ""),
+    ("spur_source_vctrl_ripple_ps", "VCTRL ripple as an edge pattern (estimate)", "ps", "0.3"),
+    ("spur_source_vddr_ripple_mv", "VDDR ripple over the reference period", "mV", ""),
+    ("spur_source_vddr_ripple_ps", "VDDR ripple as an edge pattern (estimate)", "ps", "0.2"),
+    ("run_b_offset_drift_ps", "Edge offset drift over run B's window (at most 0.3)", "ps", ""),
+)
+
+
+def read_loop_figures(folder, corner):
+    """name = value figures of the loop bench's log at a corner; a garbled figure line fails."""
+    path = Path(folder) / "spec" / "loop" / corner / "command.log"
+    if not path.is_file():
+        raise DatasheetError(f"no loop bench log {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or " = " not in line:
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            raise DatasheetError(f"{path}: garbled figure line {line!r}")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise DatasheetError(f"{path}: garbled figure line {line!r}") from error
+    if "loop_cpu_s" not in figures:
+        raise DatasheetError(f"{path} ends before loop_cpu_s, so the bench was cut short")
+    return figures
+
+
+def spur_lines(folder, corner_names, run_name):
+    by_corner = {name: read_loop_figures(folder, name) for name in corner_names}
+    lines = ["## Reference spur by source", "",
+             f"Run B of the loop bench ({run_name}, schematic, transistors) gives the spur from CLK_OUT's "
+             "edges over its last 20 reference cycles, and beside it the sources of the plan's spur budget, "
+             "read from the same waveforms. The ripple's edge pattern is an estimate, the running integral "
+             "of the ripple's mean profile through the ring's gain to VCTRL or VDDR. VDDR's ripple holds "
+             "what VCTRL passes through the header as well. The spur is given only when the edge offset "
+             "moved by at most 0.3 ps over the window.", "",
+             "| Source | Unit | Budget | " + " | ".join(corner_names) + " |", "|---" * (3 + len(corner_names)) + "|"]
+    for name, label, unit, budget in SPUR_ROWS:
+        cells = [label, unit, budget] + [number(by_corner[corner][name]) if name in by_corner[corner]
+                                         else "not given" for corner in corner_names]
+        lines.append("| " + " | ".join(cell(text) for text in cells) + " |")
+    return lines + [""]
+
+
 def render(folder, run_name, config=CONFIG, pending_path=PENDING, command=None, merged=None):
     """The datasheet text; merged is (figures of read_merged, the run's name), or None."""
     corner_names, corners, entries = collect(folder, config)
@@ -465,6 +516,7 @@ def render(folder, run_name, config=CONFIG, pending_path=PENDING, command=None, 
     else:
         lines.append(f"The logic's power (flow.power_mw) is not given, because {power_missing}.")
     lines += ["", BUDGET.rstrip("\n"), ""]
+    lines += spur_lines(folder, corner_names, run_name)
     if merged is not None:
         lines += merged_lines(*merged)
 

@@ -15,9 +15,11 @@ MODE_BITS = {10: (0, 0), 12: (1, 0), 16: (0, 1)}
 WAVES = ["ref_in", "reft", "fbt", "s1p", "s1r", "s4n", "clk_out", "dqs_out", "vctrl", "i_vdd",
          "samp_q", "sel", "up", "dn", "ref_r"]
 VECTORS = {"ref_in": "v(ref_in)", "clk_out": "v(clk_out)", "dqs_out": "v(dqs_out)", "i_vdd": "i(vdd)",
-           "samp_q": "v(samp_q)", "vddr": "v(xcore.xring.vddr)"}
+           "samp_q": "v(samp_q)", "vddr": "v(xcore.xring.vddr)", "vddref": "v(xcore.xring.vddref)"}
 # pump bias nodes printed for the bias drift, where the pump has them
 BIAS_NODES = ("vbp", "vbn")
+# the sampler's buffered inputs, stage 1 and its replica
+SAMPLER_NODES = ("s1_buf", "s1r_buf")
 # the sampler's decision is read this long after each reference edge
 DECISION_DELAY = 0.5e-9
 
@@ -28,7 +30,8 @@ class Start:
 
     The first reference edge is held on the ring by START. Injection comes on before edge
     free_cycles + 1, which is the first analysed cycle. With trim_after set, TRIM changes to
-    that code half a reference period before analysed cycle step_cycle.
+    that code half a reference period before analysed cycle step_cycle. vddref, where set,
+    is VDDREF's level at t = 0 in a transistor run (see vddref_start).
     """
     band: int
     trim: int
@@ -41,6 +44,7 @@ class Start:
     free_cycles: int = 0
     trim_after: int = None
     step_cycle: int = 0
+    vddref: float = None
 
 
 @dataclass
@@ -67,20 +71,23 @@ def bits(value, width):
 def timing(start, vdd):
     """Times of the start-up sequence, from the first reference edge."""
     t_ref = 1 / F_REF
-    first = 0.7e-9
+    # the reference runs one period under START before the edge that starts the ring, as it
+    # does through a chip's reset; that earlier edge arms the replica select gate
+    lead = 0.7e-9
+    first = lead + t_ref
     edge = first + 10e-12
     last = first + (start.free_cycles + start.cycles) * t_ref
     times = {
         "tref": t_ref,
-        "tarm": 0.3e-9,
+        "tlead": lead,
         "tfirst": first,
         # START falls once the first injected edge has passed stage 1 and before the ring's
         # own next edge reaches it; at 50 ps it fell while REF_R rose and bent the first period
         "tstart": edge + 130e-12,
-        # RSTB rises under START before the arming pulse, whose ring edge is then the
-        # divider's first count, so that the window holds the ring edge at the reference
-        # edge after the first. A divider still held in reset after START has fallen
-        # would open a window at once.
+        # RSTB rises under START before the leading reference edge, whose ring edge is then
+        # the divider's first count, so that the window holds the ring edge at the reference
+        # edge after the first. A divider still held in reset after START has fallen would
+        # open a window at once.
         "trstb": 0.2e-9,
         # injection on while the PFD is idle, after the first edge's pulses
         "tinj": edge + 0.8e-9 + start.free_cycles * t_ref,
@@ -93,6 +100,70 @@ def timing(start, vdd):
         # mid-period, where neither FB nor the PFD is busy
         times["tstep"] = first + (start.free_cycles + 1 + start.step_cycle - 0.5) * t_ref
     return times
+
+
+# VDDREF's filter
+
+@dataclass(frozen=True)
+class RefSupply:
+    tau_s: float        # filter resistance times both capacitors
+    vdd_share: float    # the capacitor to VDD over both
+
+
+SCALED = re.compile(r"^\{\s*([0-9.]+(?:e[+-]?\d+)?)\s*\*\s*(rscale|cscale)\s*\}$", re.IGNORECASE)
+
+
+def scaled_value(text, params):
+    """A passive's value written {number*rscale} or {number*cscale}, at the corner's scale."""
+    match = SCALED.match(text.strip())
+    if not match:
+        raise SimulationError(f"ref_supply value {text!r} is not written {{number*rscale}} or {{number*cscale}}")
+    scale = params.get(match.group(2).lower())
+    if scale is None:
+        raise SimulationError(f"the corner has no {match.group(2)}")
+    return float(match.group(1)) * float(scale)
+
+
+def ref_supply_filter(netlist_text, params):
+    """VDDREF's time constant and its capacitors' share to VDD, from the ref_supply subcircuit."""
+    match = re.search(r"^\.subckt\s+ref_supply\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends",
+                      netlist_text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("the netlist has no ref_supply subcircuit")
+    vddr, vddref, vdd, vss = (name.lower() for name in match.groups()[:4])
+    resistance, up, down = 0.0, 0.0, 0.0
+    for line in match.group(5).splitlines():
+        words = line.split()
+        if len(words) < 4 or words[0][0].lower() not in "rc":
+            continue
+        nodes = {words[1].lower(), words[2].lower()}
+        value = scaled_value(" ".join(words[3:]), params)
+        if words[0][0].lower() == "r" and nodes == {vddr, vddref}:
+            resistance = 1 / (1 / resistance + 1 / value) if resistance else value
+        elif words[0][0].lower() == "c" and nodes == {vddref, vdd}:
+            up += value
+        elif words[0][0].lower() == "c" and nodes == {vddref, vss}:
+            down += value
+    if not (resistance > 0 and up + down > 0):
+        raise SimulationError("ref_supply has no filter resistor from VDDR and capacitor on VDDREF")
+    return RefSupply(resistance * (up + down), up / (up + down))
+
+
+def vddref_settled(run, tau_s, first=2):
+    """VDDREF's settled level from a run's cycle means, and its distance from the first cycle.
+
+    VDDREF follows its filter, C dV/dt = (VDDR - V)/R - I, and the shaper's current I hardly
+    moves with V, so the level it settles to is V + tau dV/dt, from the line through the cycle
+    means from cycle first on.
+    """
+    means = np.asarray(run.extra.get("vddref", []), dtype=float)[first:]
+    if means.size < 3 or not np.all(np.isfinite(means)):
+        raise SimulationError(f"{run.name}: fewer than three VDDREF cycle means from cycle {first}")
+    t_ref = 1 / F_REF
+    times = np.arange(means.size) * t_ref
+    slope, level = np.polyfit(times, means, 1)
+    settled = level + slope * times.mean() + tau_s * slope
+    return float(settled), float(settled - run.extra["vddref"][0])
 
 
 def start_from_deck(folder, f_out=4e9):
@@ -129,10 +200,20 @@ def bias_nodes(netlist_text):
     return [node for node in BIAS_NODES if node in words]
 
 
+def sampler_nodes(netlist_text):
+    """The buffered crossings that the sampler compares, where the core has them."""
+    match = re.search(r"^\.subckt\s+lemclk_core\b(.*?)^\.ends", netlist_text,
+                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        return []
+    words = set(re.findall(r"\w+", match.group(1).lower()))
+    return [node for node in SAMPLER_NODES if node in words]
+
+
 def wave_names(behavioural=False, biases=()):
     names = list(WAVES)
     if not behavioural:
-        names.append("vddr")
+        names += ["vddr", "vddref"]
         names += list(biases)
     return names
 
@@ -164,6 +245,11 @@ def deck_text(start, vdd, core="lemclk_core", tmax=3e-12, waves=None):
     text = spice.deck("loop", **params)
     if core != "lemclk_core":
         text = re.sub(r"\blemclk_core\s*$", core, text, count=1, flags=re.MULTILINE)
+    if start.vddref is not None and core == "lemclk_core":
+        text, count = re.subn(r"^(\.ic .*)$", rf"\1 v(xcore.xring.vddref)={start.vddref:.6f}", text, count=1,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError("benches/loop.sp has no .ic line")
     names = wave_names(core != "lemclk_core") if waves is None else waves
     line = "wrdata waves.txt " + " ".join(vector(name) for name in names)
     text, count = re.subn(r"^wrdata waves\.txt .*$", line, text, count=1, flags=re.MULTILINE)
@@ -295,8 +381,9 @@ def run_loop(setup, folder, start, name, settle_fit=None, vth=0.25):
     for attempt in range(RUN_ATTEMPTS):
         run_folder = folder if attempt == 0 else folder / f"retry{attempt}"
         if settle_fit is None:
-            biases = bias_nodes(Path(setup.netlist).read_text())
-            text = deck_text(start, vdd, tmax=tmax, waves=wave_names(biases=biases))
+            netlist = Path(setup.netlist).read_text()
+            extras = bias_nodes(netlist) + sampler_nodes(netlist)
+            text = deck_text(start, vdd, tmax=tmax, waves=wave_names(biases=extras))
         else:
             text = settle_text(run_folder, start, setup.corner, settle_fit, vth, tmax=tmax)
         try:
@@ -359,12 +446,13 @@ def analyse(result, start, vdd, name, settling=False):
 
     # injected edge against the replica's free-running edge, in each injection cycle, and
     # SEL's lead on the REF_R edge that it lets in
-    offsets, leads, delays = [], [], []
+    offsets, leads, delays, injected_edges = [], [], [], []
     sel = measure.crossings(time_axis, wave["sel"], half, "rise")
     ref_r = measure.crossings(time_axis, wave["ref_r"], ring_mid, "rise")
     for edge in cycles:
         injected = s1p[(s1p > edge) & (s1p < edge + 1 / start.f_out)]
         free = s1r[np.abs(s1r - injected[0]) < 0.5 / start.f_out] if len(injected) else s1r[:0]
+        injected_edges.append(injected[0] if len(injected) else np.nan)
         if len(injected) and len(free):
             offsets.append(injected[0] - free[np.argmin(abs(free - injected[0]))])
         else:
@@ -377,6 +465,13 @@ def analyse(result, start, vdd, name, settling=False):
         else:
             leads.append(np.nan)
             delays.append(np.nan)
+
+    # The offset is taken where the sampler sees it, at the buffered crossings, when the run
+    # has them; S1P's own offset is kept beside it.
+    offsets = np.array(offsets)
+    if all(node in wave for node in SAMPLER_NODES):
+        extra["s1p_offsets"] = offsets
+        offsets = buffered_offsets(time_axis, wave["s1_buf"], wave["s1r_buf"], cycles, half, start.f_out)
 
     # the run B part: the last 20 cycles before a TRIM step, or of the run
     end = start.step_cycle if start.trim_after is not None else start.cycles
@@ -396,6 +491,21 @@ def analyse(result, start, vdd, name, settling=False):
         except measure.MeasureError as error:
             # an output off the reference harmonic has no reference spur to give
             print(f"# {name}: no spur: {error}")
+        window_edges = cycles[end - 20:end]
+        try:
+            extra["clk_injected_period_s"] = injected_period(last, np.array(injected_edges[end - 20:end]))
+        except measure.MeasureError as error:
+            print(f"# {name}: no injected CLK_OUT period: {error}")
+        for node in ("vctrl", "vddr"):
+            if node in wave:
+                extra[f"{node}_ripple"] = ripple(time_axis, wave[node], window_edges, t_ref, start.n)
+
+    # the PFD's pulses under START and from its fall to the second analysed cycle
+    for kind in ("up", "dn"):
+        if kind in wave:
+            extra[f"{kind}_under_start_s"] = longest_pulse(time_axis, wave[kind], half, 0.0, times["tstart"])
+            extra[f"{kind}_after_start_s"] = longest_pulse(time_axis, wave[kind], half, times["tstart"],
+                                                           cycles[min(1, len(cycles) - 1)])
 
     # sampler decision of each cycle, held after its injected edge
     decisions = (np.interp(cycles + DECISION_DELAY, time_axis, wave["samp_q"]) > half).astype(int)
@@ -407,12 +517,85 @@ def analyse(result, start, vdd, name, settling=False):
     before = free_running(time_axis, wave, s1p, ref_edges[:start.free_cycles + 2], vdd, start.f_out)
     extra.update({f"{key}_before": value for key, value in before.items()})
     extra["supply_ua"] = -per_cycle_mean(time_axis, wave["i_vdd"], cycles[:-1], t_ref) * 1e6
-    for node in ["vddr", *BIAS_NODES]:
+    for node in ["vddr", "vddref", *BIAS_NODES]:
         if node in wave:
             extra[node] = per_cycle_mean(time_axis, wave[node], cycles[:-1], t_ref)
 
     return Trajectory(name, cycles, errors, vctrl, counts, np.array(offsets), power, spur,
                       result.cpu_s, result.steps, result.devices, extra)
+
+
+def buffered_offsets(time_axis, buffered, replica, cycles, level, f_out):
+    """Stage 1's buffered rise after each reference edge less the replica's nearest buffered
+    rise (s), NaN where either is missing. The buffer adds about 40 ps, so the rise is looked
+    for within a ring period and a half of the edge."""
+    rises = measure.crossings(time_axis, buffered, level, "rise")
+    free = measure.crossings(time_axis, replica, level, "rise")
+    offsets = []
+    for edge in cycles:
+        own = rises[(rises > edge) & (rises < edge + 1.5 / f_out)]
+        near = free[np.abs(free - own[0]) < 0.5 / f_out] if len(own) else free[:0]
+        offsets.append(own[0] - near[np.argmin(abs(near - own[0]))] if len(near) else np.nan)
+    return np.array(offsets)
+
+
+def longest_pulse(time_axis, wave, level, begin, end):
+    """The longest stretch of wave above level that overlaps [begin, end], in s (0 if none)."""
+    high = np.asarray(wave) > level
+    longest = 0.0
+    edges = np.flatnonzero(np.diff(high.astype(int))) + 1
+    bounds = np.concatenate(([0], edges, [len(high)]))
+    for first, stop in zip(bounds[:-1], bounds[1:]):
+        if not high[first]:
+            continue
+        t_on, t_off = time_axis[first], time_axis[stop - 1]
+        if t_off >= begin and t_on <= end:
+            longest = max(longest, float(t_off - t_on))
+    return longest
+
+
+def injected_period(clk_rises, injected_edges):
+    """CLK_OUT's period that ends at its first rise after each injected S1P edge, less the
+    mean period of the train, averaged over the injected edges (s)."""
+    clk_rises = np.asarray(clk_rises, dtype=float)
+    if clk_rises.size < 3 or np.any(np.diff(clk_rises) <= 0):
+        raise measure.MeasureError("CLK_OUT needs three or more increasing rises")
+    mean_period = (clk_rises[-1] - clk_rises[0]) / (clk_rises.size - 1)
+    deviations = []
+    for edge in np.asarray(injected_edges, dtype=float):
+        if not np.isfinite(edge):
+            raise measure.MeasureError("a window cycle without an injected edge")
+        after = int(np.searchsorted(clk_rises, edge, side="right"))
+        if not 1 <= after < clk_rises.size:
+            continue
+        deviations.append(clk_rises[after] - clk_rises[after - 1] - mean_period)
+    if not deviations:
+        raise measure.MeasureError("no injected edge inside the CLK_OUT train")
+    return float(np.mean(deviations))
+
+
+def ripple(time_axis, values, edges, period, n, points=32):
+    """The part of a wave that repeats once a reference period and not once a ring period.
+
+    The wave's mean profile over a reference period, from each edge on, is taken across the
+    edges, and its mean over the n ring periods inside it (the ring's own ripple, the same in
+    every ring period, which makes no reference spur) is taken out. Returns that part's
+    peak-to-peak (in the wave's unit) and the peak-to-peak of its running integral (unit times
+    seconds). A frequency that follows the wave with gain K moves the output's edges by K times
+    that integral over f_out in a pattern that repeats once a reference period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 1 or edges[-1] + period > time_axis[-1] or edges[0] < time_axis[0]:
+        raise SimulationError("the ripple's reference periods lie outside the run")
+    if not n >= 1:
+        raise SimulationError(f"ripple needs the ring periods in a reference period, not {n}")
+    total = n * points
+    grid = np.arange(total) * period / total
+    profile = np.mean([np.interp(edge + grid, time_axis, values) for edge in edges], axis=0)
+    ring_part = np.tile(profile.reshape(n, points).mean(axis=0), n)
+    about = profile - ring_part
+    integral = np.concatenate(([0.0], np.cumsum((about[1:] + about[:-1]) / 2) * period / total))
+    return float(np.ptp(about)), float(np.ptp(integral))
 
 
 def free_running(time_axis, wave, s1p, cycles, vdd, f_out):

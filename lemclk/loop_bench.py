@@ -108,6 +108,22 @@ def ring_search(setup, folder, f_out):
 
 # equilibrium by secant
 
+def vddref_correction(run, tau_s):
+    """How far VDDREF's start must move for the run's first cycle to sit at its settled level.
+    A change of the start decays on the filter's time constant by the first cycle."""
+    _, distance = loop.vddref_settled(run, tau_s, 0)
+    first = run.ref_edges[0] + 0.5 / F_REF
+    return distance * math.exp(first / tau_s)
+
+
+def vddref_first_guess(search, supply, vdd):
+    """VDDREF at t = 0 for the secant runs: the ring bench's VDDR at its VCTRL, less the share
+    of the supply ramp that the filter's capacitor to VDD couples in."""
+    points = sorted(search["points"])
+    vddr = float(np.interp(search["vctrl"], [p[0] for p in points], [p[2] for p in points]))
+    return vddr - supply.vdd_share * vdd
+
+
 def short_run(setup, folder, start, name):
     """A short transistor run and its figures once the biases have settled: the VCTRL drift
     per cycle (zero at the equilibrium), the PFD error and the edge offset."""
@@ -243,9 +259,9 @@ def injection_check(run, first, stop):
 
 # the bench
 
-def secant_pair(setup, folder, pool, band, code, centre, volts_per_second, label):
+def secant_pair(setup, folder, pool, band, code, centre, volts_per_second, label, vddref=None):
     starts = [loop.Start(band, 16, centre + sign * SECANT_PS * 1e-12 * volts_per_second, icp=code, n=N,
-                         cycles=SHORT_CYCLES) for sign in (-1, 1)]
+                         cycles=SHORT_CYCLES, vddref=vddref) for sign in (-1, 1)]
     return [pool.submit(short_run, setup, Path(folder) / f"{label}{index}", start, f"secant run {label}{index}")
             for index, start in enumerate(starts)]
 
@@ -268,11 +284,21 @@ def loop_bench(setup, folder):
 
         # the secant's pair at code 16 about the ring bench's VCTRL, then the pump and trim curve
         guess_vps = f_out ** 2 / (N * abs(bench_slope))
-        pair = secant_pair(setup, folder, pool, band, code, search["vctrl"], guess_vps, "a")
+        # VDDREF settles over ten reference periods, so a probe run at the ring bench's VCTRL
+        # gives its start for every later run: the secant's drifts and offsets and the tuning
+        # line are only consistent with each other at one VDDREF start.
+        supply = loop.ref_supply_filter(Path(setup.netlist).read_text(), setup.corner.params)
+        vddref_guess = vddref_first_guess(search, supply, setup.corner.vdd)
+        probe_start = loop.Start(band, 16, search["vctrl"], icp=code, n=N, cycles=SHORT_CYCLES, vddref=vddref_guess)
+        probe_job = pool.submit(short_run, setup, folder / "probe", probe_start, "VDDREF probe run")
         pump_job = pool.submit(quiet, loop_params, setup, folder / "pump", abs(bench_slope), N, search["vctrl"],
                                code)
         trim_job = pool.submit(quiet, divsel.trim_curve, setup, folder / "trim")
+        probe = probe_job.result()
+        vddref_a = vddref_guess + vddref_correction(probe["run"], supply.tau_s)
+        pair = secant_pair(setup, folder, pool, band, code, search["vctrl"], guess_vps, "a", vddref_a)
         rows = [job.result() for job in pair]
+        vddref_b = vddref_a + float(np.mean([vddref_correction(row["run"], supply.tau_s) for row in rows]))
 
         # the loop's own tuning line, from the free-running stretches of the pair
         slope, offset = loop.tuning_line([row["run"] for row in rows])
@@ -313,7 +339,7 @@ def loop_bench(setup, folder):
         step_to = step_target(code_b, static)
         settle_job = None
         for index in range(REFINE_RUNS):
-            start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=SHORT_CYCLES)
+            start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=SHORT_CYCLES, vddref=vddref_b)
             job = pool.submit(short_run, setup, folder / f"refine{index}", start, f"refine run {index}")
             if settle_job is None:
                 settle_job = pool.submit(settling_run, setup, folder / "settle", settle_start, search["points"],
@@ -335,7 +361,7 @@ def loop_bench(setup, folder):
         # Run A on its own, stepped five cycles after its start, gave 32 % of model error at
         # tt_25c, because VDDR and the error still settle over the first 15 cycles.
         main_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES + STEP_CYCLES,
-                                trim_after=step_to, step_cycle=B_CYCLES)
+                                trim_after=step_to, step_cycle=B_CYCLES, vddref=vddref_b)
         main_job = pool.submit(loop.run_loop, setup, folder / "run_ab", main_start, "transistor runs B and A")
         params_off = replace(params_off, Kv_hz_per_v=kv)
         params_on = replace(params_on, Kv_hz_per_v=kv)
@@ -345,7 +371,7 @@ def loop_bench(setup, folder):
     print(pump_text, end="")
     print_model(params_off, params_on)
     print(trim_text, end="")
-    for row in rows:
+    for row in [probe] + rows:
         log_run(row["run"].name, row["run"].cpu_s, row["run"].steps, row["run"].devices)
     if settled is not None:
         fit, settle = settled
@@ -366,12 +392,17 @@ def loop_bench(setup, folder):
     say("vctrl_equilibrium_v", equilibrium["vctrl"], "schematic, secant on short transistor runs at code 16")
     say("error_equilibrium_ps", equilibrium["error"] * 1e12, "schematic, PFD error at that equilibrium")
     say("static_offset_ps", static * 1e12,
-        "schematic, injected minus free-running edge at the equilibrium, code 16, secant runs")
+        "schematic, injected minus free-running edge at the sampler, equilibrium at code 16, secant runs")
     say("trim_code", code_b, "model, lemclk_ctrl's TRIM calibration on the plant from this corner's offset")
     say("vctrl_start_b_v", vctrl_b, "equilibrium at code 16 moved by the trim delay of the code, then refined")
+    say("vddref_start_secant_v", vddref_a, "VDDREF at t = 0 of the secant runs, from the probe run's VDDREF "
+        "and its filter's time constant")
+    say("vddref_start_v", vddref_b, "VDDREF at t = 0 of the refine runs and runs B and A, from the secant runs' "
+        "VDDREF and its filter's time constant")
 
     settle_locked = settled is not None and report_settle(*settled, settle_start, transfer_on)
-    b_locked = main is not None and report_b(main, code_b, calibrated)
+    gains = {"vctrl": kv, "vddr": vddr_gain(search["points"])}
+    b_locked = main is not None and report_b(main, code_b, calibrated, gains)
     a_locked = main is not None and report_a(main, code_b, step_to, params_on)
     say("locked", int(settle_locked and b_locked and a_locked), "settling run and transistor runs B and A together")
 
@@ -416,7 +447,33 @@ def right_count(run):
     return right
 
 
-def report_b(run_b, code_b, calibrated=True):
+def vddr_gain(points):
+    """The ring bench's frequency against VDDR (Hz/V) through its fit points."""
+    vddr = [p[2] for p in points]
+    if len(points) < 2 or np.ptp(vddr) <= 0:
+        raise SimulationError("the ring bench's fit points give no VDDR spread")
+    return float(np.polyfit(vddr, [p[1] for p in points], 1)[0])
+
+
+def spur_sources(run_b, gains, f_out):
+    """The spur budget's sources from run B's window, each as an edge pattern in ps."""
+    sources = {}
+    if "clk_injected_period_s" in run_b.extra:
+        sources["clk_injected_period_ps"] = (run_b.extra["clk_injected_period_s"] * 1e12,
+                                             "CLK_OUT's period at the injected edge less its mean period")
+    for node, label in (("vctrl", "VCTRL"), ("vddr", "VDDR")):
+        if f"{node}_ripple" not in run_b.extra:
+            continue
+        swing, integral = run_b.extra[f"{node}_ripple"]
+        sources[f"{node}_ripple_mv"] = (swing * 1e3, f"{label}'s mean profile over the reference period, "
+                                                    "peak to peak")
+        sources[f"{node}_ripple_ps"] = (abs(gains[node]) * integral / f_out * 1e12,
+                                        f"edge pattern of that ripple through the ring's gain to {label} "
+                                        f"({abs(gains[node]) / 1e9:.2f} GHz/V), estimate")
+    return sources
+
+
+def report_b(run_b, code_b, calibrated=True, gains=None):
     """Run B: at the calibrated code from its equilibrium; spur, power and drift over its window.
     Counts are judged over runs B and A together."""
     print_cycles(run_b, 0, B_CYCLES)
@@ -431,6 +488,9 @@ def report_b(run_b, code_b, calibrated=True):
         print(f"# injection check not made: {error}")
     say("vddr_drift_mv", float(np.ptp(run_b.extra["vddr"][b_first:B_CYCLES])) * 1e3,
         f"transistor run B, VDDR cycle mean over its last {WINDOW_CYCLES} cycles")
+    if "vddref" in run_b.extra:
+        say("vddref_drift_mv", float(np.ptp(run_b.extra["vddref"][b_first:B_CYCLES])) * 1e3,
+            f"transistor run B, VDDREF cycle mean over its last {WINDOW_CYCLES} cycles")
     for node in loop.BIAS_NODES:
         if node in run_b.extra:
             say(f"{node}_drift_mv", float(np.ptp(run_b.extra[node][b_first:B_CYCLES])) * 1e3,
@@ -439,15 +499,27 @@ def report_b(run_b, code_b, calibrated=True):
     say("vctrl_drift_uv", vctrl_drift * 1e6, f"transistor run B, VCTRL over its last {WINDOW_CYCLES} cycles")
     drift = float(np.ptp(run_b.offsets[b_first:B_CYCLES])) * 1e12
     say("run_b_offset_drift_ps", drift,
-        f"transistor run B, injected minus free-running edge, last {WINDOW_CYCLES} cycles")
+        f"transistor run B, injected minus free-running edge at the sampler, last {WINDOW_CYCLES} cycles")
     say("run_b_offset_ps", float(np.mean(run_b.offsets[b_first:B_CYCLES])) * 1e12,
         f"transistor run B, mean of the last {WINDOW_CYCLES} cycles")
+    if "s1p_offsets" in run_b.extra:
+        say("run_b_s1p_offset_ps", float(np.mean(run_b.extra["s1p_offsets"][b_first:B_CYCLES])) * 1e12,
+            f"transistor run B, S1P alone against S1R, mean of the last {WINDOW_CYCLES} cycles")
+    if gains is not None:
+        for name, (value, comment) in spur_sources(run_b, gains, N * F_REF).items():
+            say(f"spur_source_{name}", value, f"transistor run B, last {WINDOW_CYCLES} cycles, {comment}")
     if calibrated and np.isfinite(drift) and drift <= DRIFT_LIMIT_PS and np.isfinite(run_b.spur_dbc):
         say("spur_dbc", run_b.spur_dbc,
             f"transistor run B at code {code_b}, CLK_OUT edges, last {WINDOW_CYCLES} reference cycles")
     else:
         print(f"# spur_dbc not given: run B's edge offset moved {drift:.2f} ps over its last {WINDOW_CYCLES} "
               f"cycles (limit {DRIFT_LIMIT_PS} ps), CLK_OUT gave no spur, or the calibration on the model failed")
+    for kind in ("dn", "up"):
+        if f"{kind}_after_start_s" in run_b.extra:
+            say(f"start_{kind}_under_start_ps", run_b.extra[f"{kind}_under_start_s"] * 1e12,
+                f"transistor runs B and A, longest {kind.upper()} pulse while START is high")
+            say(f"start_{kind}_after_start_ps", run_b.extra[f"{kind}_after_start_s"] * 1e12,
+                f"transistor runs B and A, longest {kind.upper()} pulse from START's fall to the second cycle")
     say("power_mw", run_b.power_w * 1e3,
         f"transistor run B, VDD supply over the last {WINDOW_CYCLES} reference cycles")
     return right_count(run_b)

@@ -249,8 +249,14 @@ ROWS = [
         ("Duty cycle at 4.0 GHz (%)", "blocks.duty_pct"),
         ("Strobe spacing error, no mismatch (ps)", "blocks.strobe_error_ps"),
     ]),
-    ("Spur", [
+    ("Spur and its sources", [
         ("Reference spur at 4.0 GHz, run B (dBc)", "loop.spur_dbc"),
+        ("CLK_OUT's injected period less its mean, run B (ps)", "loop.spur_source_clk_injected_period_ps"),
+        ("S1P to S1R offset at the sampler, run B (ps)", "loop.run_b_offset_ps"),
+        ("VCTRL ripple over the reference period, run B (mV)", "loop.spur_source_vctrl_ripple_mv"),
+        ("VCTRL ripple as an edge pattern, estimate (ps)", "loop.spur_source_vctrl_ripple_ps"),
+        ("VDDR ripple over the reference period, run B (mV)", "loop.spur_source_vddr_ripple_mv"),
+        ("VDDR ripple as an edge pattern, estimate (ps)", "loop.spur_source_vddr_ripple_ps"),
     ]),
     ("Lock", [
         ("Lock on transistors", "loop.locked"),

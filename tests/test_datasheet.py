@@ -163,3 +163,30 @@ def test_a_merged_log_that_is_missing_unmerged_or_short_fails(tmp_path):
     log.write_text(MERGED_LOG.replace("= 2.05609", "= 2.0x5"))
     with pytest.raises(datasheet.DatasheetError, match="garbled"):
         datasheet.read_merged(log)
+
+
+def test_spur_sources_at_each_corner_with_a_figure_not_given_said_so():
+    spur = section(render("met_and_missed"), "Reference spur by source")
+    line = next(line for line in spur.splitlines() if line.startswith("| Reference spur"))
+    assert line == "| Reference spur at 4.0 GHz | dBc | -39 | -38.4 | not given | -31.1 |"
+    line = next(line for line in spur.splitlines() if line.startswith("| S1P to S1R offset"))
+    assert "| 0.85 | -1.75 | 0.3 |" in line
+    line = next(line for line in spur.splitlines() if line.startswith("| VDDR ripple as"))
+    assert line.endswith("| 0.33 | 0.41 | not given |")
+    assert "the case run" in spur
+
+
+def test_a_missing_cut_short_or_garbled_loop_log_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "met_and_missed", folder)
+    log = folder / "spec" / "loop" / "ss_125c" / "command.log"
+    text = log.read_text()
+    log.write_text(text.replace("run_b_offset_ps = -1.75", "run_b_offset_ps = -1.7x5"))
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        render("", folder)
+    log.write_text(text.replace("loop_cpu_s = 3210.0\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="cut short"):
+        render("", folder)
+    log.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no loop bench log"):
+        render("", folder)

@@ -1,6 +1,7 @@
 """Closed-loop analysis without ngspice: settling fits, lock verdicts, calibration and deck text."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -236,11 +237,11 @@ def test_deck_sets_the_band_trim_and_mode_bits():
 def test_trim_step_sits_mid_period_before_its_cycle():
     start = loop.Start(band=5, trim=16, vctrl=0.31, cycles=37, trim_after=22, step_cycle=22)
     times = loop.timing(start, 0.7)
-    # analysed cycle k is reference edge k + 1, at 0.7 ns + (k + 1) * 4 ns
-    assert times["tstep"] == pytest.approx(0.7e-9 + 22.5 * 4e-9)
+    # analysed cycle k is reference edge k + 1 after tfirst, at 4.7 ns + (k + 1) * 4 ns
+    assert times["tstep"] == pytest.approx(4.7e-9 + 22.5 * 4e-9)
     assert times["tfirst"] + 0.5e-9 < times["tinj"] < times["tfirst"] + 4e-9
-    assert times["tstop"] > 0.7e-9 + 37 * 4e-9 + loop.DECISION_DELAY
-    assert times["tarm"] < times["tfirst"] + 0.1e-9 < times["tstart"] < times["tfirst"] + 0.2e-9
+    assert times["tstop"] > 4.7e-9 + 37 * 4e-9 + loop.DECISION_DELAY
+    assert times["tfirst"] + 0.1e-9 < times["tstart"] < times["tfirst"] + 0.2e-9
     text = loop.deck_text(start, 0.7)
     for line in (".param t4=1", ".param t0=0", ".param u4=1", ".param u2=1", ".param u1=1", ".param u0=0"):
         assert line in text
@@ -298,9 +299,13 @@ def test_behavioural_core_fails_without_its_ring_line(tmp_path, monkeypatch):
                                                  "vddr": 0.45, "kappa": 4.9}, 0.22)
 
 
-def test_divider_is_released_under_start_before_the_arming_pulse():
+def test_reference_runs_a_period_under_start_after_the_divider_is_released():
     times = loop.timing(loop.Start(band=0, trim=16, vctrl=0.3), 0.7)
-    assert 0.1e-9 < times["trstb"] < times["tarm"] < times["tfirst"] < times["tstart"]
+    assert 0.1e-9 < times["trstb"] < times["tlead"] < times["tfirst"] < times["tstart"]
+    assert times["tfirst"] - times["tlead"] == pytest.approx(times["tref"])
+    text = loop.deck_text(loop.Start(band=0, trim=16, vctrl=0.3), 0.7)
+    assert "Varm" not in text
+    assert re.search(r"^Vref ref_src 0 PULSE\(0 \{vdd\} \{tlead\}", text, flags=re.MULTILINE)
 
 
 def test_deck_with_an_unknown_parameter_fails():
@@ -387,3 +392,159 @@ def test_capture_verdict_fails_a_run_still_moving(capsys):
     printed = capture_printout(0.96, capsys)
     assert "capture_error_halved = 1" in printed
     assert "capture_settled = 0" in printed and "capture_locked = 0" in printed
+
+
+# VDDREF's start
+
+REF_SUPPLY = """.subckt ref_supply VDDR VDDREF VDD VSS
+Rfilt VDDR VDDREF {1e3*rscale}
+Cup VDDREF VDD {25e-12*cscale}
+Cdn VDDREF VSS {15e-12*cscale}
+.ends ref_supply
+"""
+
+
+def test_ref_supply_filter_reads_tau_and_share_at_the_corner_scale():
+    supply = loop.ref_supply_filter("* cells\n" + REF_SUPPLY, {"rscale": 1.2, "cscale": 0.8})
+    assert supply.tau_s * 1e9 == pytest.approx(1.2e3 * 40e-12 * 0.8 * 1e9)
+    assert supply.vdd_share == pytest.approx(25 / 40)
+
+
+def test_ref_supply_filter_without_the_cell_or_with_an_unknown_value_fails():
+    with pytest.raises(SimulationError):
+        loop.ref_supply_filter("* nothing here\n", {"rscale": 1, "cscale": 1})
+    with pytest.raises(SimulationError):
+        loop.ref_supply_filter(REF_SUPPLY.replace("{1e3*rscale}", "1k"), {"rscale": 1, "cscale": 1})
+    with pytest.raises(SimulationError):
+        loop.ref_supply_filter(REF_SUPPLY, {"rscale": 1})
+
+
+def _vddref_run(means):
+    return loop.Trajectory("r", np.zeros(3), np.zeros(3), np.zeros(3), [], np.zeros(3), 0.0, 0.0, 0.0, 0, 0,
+                           {"vddref": np.array(means)})
+
+
+def test_vddref_settled_is_the_exponential_target_and_its_sign():
+    tau, t_ref = 40e-9, 4e-9
+    for target, start in ((0.447, 0.437), (0.437, 0.447)):
+        means = [target + (start - target) * math.exp(-k * t_ref / tau) for k in range(6)]
+        settled, distance = loop.vddref_settled(_vddref_run(means), tau, first=0)
+        # a line through an exponential misses a little of its curvature
+        assert settled == pytest.approx(target, abs=0.1e-3)
+        assert distance == pytest.approx(target - start, abs=0.1e-3)
+
+
+def test_vddref_settled_needs_three_means():
+    with pytest.raises(SimulationError):
+        loop.vddref_settled(_vddref_run([0.44, 0.45]), 40e-9, first=0)
+    with pytest.raises(SimulationError):
+        loop.vddref_settled(_vddref_run([0.44, np.nan, 0.45, 0.45]), 40e-9, first=0)
+
+
+def test_vddref_start_goes_into_the_ic_line_of_transistor_decks_only():
+    start = loop.Start(band=0, trim=16, vctrl=0.3, vddref=0.0123)
+    text = loop.deck_text(start, 0.7)
+    assert re.search(r"^\.ic .*v\(xcore\.xring\.vddref\)=0\.012300", text, flags=re.MULTILINE)
+    assert "v(xcore.xring.vddref)" in re.search(r"^wrdata .*$", text, flags=re.MULTILINE).group(0)
+    plain = loop.deck_text(loop.Start(band=0, trim=16, vctrl=0.3), 0.7)
+    assert "vddref)=" not in plain
+
+
+# spur sources
+
+def test_injected_period_reads_the_stretched_period_and_its_sign():
+    period, n = 250e-12, 16
+    for stretch in (3e-12, -2e-12):
+        rises, t, injected = [], 0.0, []
+        for cycle in range(4):
+            injected.append(t + 10e-12)
+            for k in range(n):
+                t += period + (stretch if k == 0 else -stretch / (n - 1))
+                rises.append(t)
+        value = loop.injected_period(np.array(rises), np.array(injected))
+        # the train starts one period into a cycle, which moves its mean period by stretch / 63
+        assert value * 1e12 == pytest.approx(stretch * (1 + 1 / 63) * 1e12, rel=1e-6)
+
+
+def test_injected_period_without_edges_fails():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.injected_period(np.array([1e-9, 2e-9]), np.array([1.5e-9]))
+    with pytest.raises(loop.measure.MeasureError):
+        loop.injected_period(np.arange(10) * 250e-12, np.array([np.nan]))
+
+
+def test_ripple_keeps_the_reference_rate_part_and_drops_the_ring_rate_part():
+    period, n = 4e-9, 16
+    t = np.linspace(0, 5 * period, 200001)
+    amplitude = 2e-3
+    reference = amplitude * np.sin(2 * np.pi * t / period)
+    ring = 15e-3 * np.sin(2 * np.pi * n * t / period)
+    swing, integral = loop.ripple(t, 0.3 + reference + ring, np.arange(4) * period, period, n)
+    assert swing * 1e3 == pytest.approx(2 * amplitude * 1e3, rel=0.01)
+    # the running integral of A sin swings 2 A T / (2 pi) peak to peak
+    assert integral * 1e12 == pytest.approx(2 * amplitude * period / (2 * np.pi) * 1e12, rel=0.01)
+    swing, integral = loop.ripple(t, 0.3 + ring, np.arange(4) * period, period, n)
+    assert swing * 1e3 < 0.05 and integral * 1e12 < 0.01
+    with pytest.raises(SimulationError):
+        loop.ripple(t, reference, np.array([4.5 * period]), period, n)
+
+
+def test_vddr_gain_and_spur_sources_convert_the_integral_through_the_gain():
+    points = [(0.24, 4.3e9, 0.47), (0.30, 4.0e9, 0.45), (0.36, 3.7e9, 0.43)]
+    gain = loop_bench.vddr_gain(points)
+    assert gain == pytest.approx(15e9, rel=1e-6)
+    run = _vddref_run([0.44] * 4)
+    run.extra.update({"clk_injected_period_s": 2e-12, "vctrl_ripple": (1e-3, 1e-12), "vddr_ripple": (2e-3, 4e-12)})
+    sources = loop_bench.spur_sources(run, {"vctrl": -5e9, "vddr": gain}, 4e9)
+    assert sources["clk_injected_period_ps"][0] == pytest.approx(2.0)
+    assert sources["vctrl_ripple_ps"][0] == pytest.approx(5e9 * 1e-12 / 4e9 * 1e12)
+    assert sources["vddr_ripple_ps"][0] == pytest.approx(15e9 * 4e-12 / 4e9 * 1e12)
+    assert sources["vddr_ripple_mv"][0] == pytest.approx(2.0)
+    with pytest.raises(SimulationError):
+        loop_bench.vddr_gain([(0.3, 4e9, 0.45), (0.36, 3.7e9, 0.45)])
+
+
+def test_longest_pulse_takes_the_longest_overlapping_stretch():
+    t = np.linspace(0, 10e-9, 10001)
+    wave = np.zeros_like(t)
+    wave[(t >= 1e-9) & (t < 3e-9)] = 0.7      # 2 ns, before the span
+    wave[(t >= 5e-9) & (t < 5.2e-9)] = 0.7    # 0.2 ns, inside
+    wave[(t >= 6e-9) & (t < 6.5e-9)] = 0.7    # 0.5 ns, inside
+    assert loop.longest_pulse(t, wave, 0.35, 4e-9, 9e-9) * 1e12 == pytest.approx(500, abs=2)
+    assert loop.longest_pulse(t, wave, 0.35, 0.0, 4e-9) * 1e12 == pytest.approx(2000, abs=2)
+    assert loop.longest_pulse(t, wave, 0.35, 7e-9, 9e-9) == 0.0
+
+
+def test_vddref_correction_grows_with_the_decay_to_the_first_cycle():
+    run = _vddref_run([0.440, 0.441, 0.442, 0.443])
+    run.ref_edges = np.array([8.7e-9, 12.7e-9, 16.7e-9, 20.7e-9])
+    _, distance = loop.vddref_settled(run, 40e-9, 0)
+    correction = loop_bench.vddref_correction(run, 40e-9)
+    assert distance > 0
+    assert correction / distance == pytest.approx(math.exp(10.7 / 40), rel=1e-6)
+
+
+def test_buffered_offsets_give_the_injected_rise_against_the_replica_in_both_orders():
+    t = np.linspace(0, 20e-9, 200001)
+    f_out = 4e9
+
+    def train(shift):
+        rises = np.arange(0, 20e-9, 1 / f_out) + 40e-12 + shift
+        wave = np.zeros_like(t)
+        for rise in rises:
+            wave[(t >= rise) & (t < rise + 0.5 / f_out)] = 0.7
+        return wave
+
+    cycles = np.array([4e-9, 8e-9, 12e-9])
+    for shift in (3e-12, -2e-12):
+        offsets = loop.buffered_offsets(t, train(shift), train(0.0), cycles, 0.35, f_out)
+        assert np.allclose(offsets * 1e12, shift * 1e12, atol=0.2)
+    offsets = loop.buffered_offsets(t, train(0.0), np.zeros_like(t), cycles, 0.35, f_out)
+    assert np.all(np.isnan(offsets))
+
+
+def test_sampler_nodes_are_read_from_the_core():
+    core = ".subckt lemclk_core A B\nXbuf S1P S1N S1_BUF VDD VSS out_buf\nXr S1R_BUF x ring\n.ends lemclk_core\n"
+    assert loop.sampler_nodes(core) == ["s1_buf", "s1r_buf"]
+    assert loop.sampler_nodes(core.replace("S1R_BUF", "D1OUT")) == ["s1_buf"]
+    assert loop.sampler_nodes("* nothing\n") == []
