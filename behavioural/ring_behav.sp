@@ -1,5 +1,5 @@
 * Behavioural ring for the settling run, fitted to the transistor ring at one corner and band
-.subckt ring_behav REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S2P S2N S3P S3N S4P S4N REF_R VDD VSS
+.subckt ring_behav REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S1R_BUF S2P S2N S3P S3N S4P S4N REF_R VDD VSS
 + f0=4e9 f1=-5e9 f2=0 v0=0.3 vddr=0.5 kappa=4.88 slope=40 cnode=50f
 
 * tuning fit
@@ -24,6 +24,8 @@ B1n VSS S1N I = gnode*v(freq)*(vddr*0.5*(1 - tanh(slope*v(in1)/vddr)) - v(S1N))
 
 * free-running replica of stage 1
 B1r VSS S1R I = gnode*v(freq)*(vddr*0.5*(1 + tanh(slope*(v(S4N) - v(S4P))/vddr)) - v(S1R))
+* The replica's buffer is left out with the sampler, and its output is tied off.
+Rs1r_buf S1R_BUF VSS 1e9
 
 * stages 2 to 4
 B2p VSS S2P I = gnode*v(freq)*(vddr*0.5*(1 + tanh(slope*(v(S1P) - v(S1N))/vddr)) - v(S2P))

@@ -27,19 +27,19 @@ Nsel1n sel selb_in 0 0 nmos_rvt l=20n nfin=2
 Nsel2p selb sel vdd vdd pmos_rvt l=20n nfin=3
 Nsel2n selb sel 0 0 nmos_rvt l=20n nfin=2
 
-xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s2p s2n s3p s3n s4p s4n ref_r vdd 0 ring
+xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s1r_buf s2p s2n s3p s3n s4p s4n ref_r vdd 0 ring
 
 * clock buffer on stage 2 and the other core buffers, each into 20 fF
 xclk s2p s2n clk vdd 0 out_buf
 xdqs s4p s4n dqs vdd 0 out_buf
-xdummy1 s1p s1n d1 vdd 0 out_buf_load
+xbuf_s1 s1p s1n s1_buf vdd 0 out_buf
 xdummy3 s3p s3n d3 vdd 0 out_buf_load
 cclk clk 0 {20e-15*cscale}
 cdqs dqs 0 {20e-15*cscale}
-cd1 d1 0 {20e-15*cscale}
 cd3 d3 0 {20e-15*cscale}
-cs1p s1p 0 {0.6e-15*cscale}
-cs1r s1r 0 {0.3e-15*cscale}
+cs1_buf s1_buf 0 {0.3e-15*cscale}
+cs1r_buf s1r_buf 0 {0.3e-15*cscale}
+cs1p s1p 0 {0.3e-15*cscale}
 cs4n s4n 0 {0.3e-15*cscale}
 
 .options method=trap

@@ -33,20 +33,20 @@ Nsel1n sel selb_in 0 0 nmos_rvt l=20n nfin=16
 Nsel2p selb sel vdd vdd pmos_rvt l=20n nfin=24
 Nsel2n selb sel 0 0 nmos_rvt l=20n nfin=16
 
-Xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s2p s2n s3p s3n s4p s4n ref_r vdd_ring 0 ring
+Xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s1r_buf s2p s2n s3p s3n s4p s4n ref_r vdd_ring 0 ring
 
 * loads the core hangs on the ring nodes
 Xclk s2p s2n clk vdd 0 out_buf
 Xdqs s4p s4n dqs vdd 0 out_buf
-Xdummy1 s1p s1n d1 vdd 0 out_buf_load
+Xbuf_s1 s1p s1n s1_buf vdd 0 out_buf
 Xdummy3 s3p s3n d3 vdd 0 out_buf_load
 Cclk clk 0 20f
 Cdqs dqs 0 20f
-Cd1 d1 0 1f
+Cs1_buf s1_buf 0 0.3f
+Cs1r_buf s1r_buf 0 0.3f
 Cd3 d3 0 1f
-* sampler clock and divider clock on S1P, sampler data on S1R, select_logic on S4N
-Cs1p s1p 0 0.6f
-Cs1r s1r 0 0.3f
+* divider clock on S1P, select_logic on S4N, the sampler on the two S1 buffers
+Cs1p s1p 0 0.3f
 Cs4n s4n 0 0.3f
 * replica select_logic CK on REF_R
 Cref_r ref_r 0 0.3f

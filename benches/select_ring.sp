@@ -51,15 +51,15 @@ Rstart start_src start 1k
 Vrstb rstb_src 0 PWL(0 0 {trstb} 0 {trstb+20p} {vdd})
 Rrstb rstb_src rstb 1k
 
-Xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s2p s2n s3p s3n s4p s4n ref_r vdd 0 ring
+Xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s1r_buf s2p s2n s3p s3n s4p s4n ref_r vdd 0 ring
 Xdivider s1p mode0 mode1 rstb js0 js1 js2 js3 js4 js5 js6 js7 div_out vdd 0 divider
 Xselect s4n js0 js1 js2 js3 js4 js5 js6 js7 start inj_en sel selb win fb vdd 0 select_logic
 
-* loads the core hangs on these nodes: out_buf inputs, sampler, trim_delay, synchronisers,
-* the replica select gate on REF_R
-Cs1p s1p 0 0.6f
+* loads the core hangs on these nodes: out_buf inputs, trim_delay, synchronisers, the
+* replica select gate on REF_R, and the sampler's D input on the replica's buffer
+Cs1p s1p 0 0.3f
 Cs1n s1n 0 0.3f
-Cs1r s1r 0 0.3f
+Cs1r_buf s1r_buf 0 0.3f
 Cs2p s2p 0 0.3f
 Cs2n s2n 0 0.3f
 Cs3p s3p 0 0.3f

@@ -7,7 +7,7 @@
 Xrefbuf REF_IN REF REFB VDD VSS refbuf
 
 * ring with its replica stage, banks and header
-Xring REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S2P S2N S3P S3N S4P S4N REF_R VDD VSS ring
+Xring REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S1R_BUF S2P S2N S3P S3N S4P S4N REF_R VDD VSS ring
 
 * divider and select window
 Xdivider S1P MODE0 MODE1 RSTB JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 DIV_OUT VDD VSS divider
@@ -26,13 +26,18 @@ Xpump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS charge_pump
 Xfilter VCTRL INJ_EN VDD VSS loop_filter
 Xbias TRACK_EN VCTRL VDD VSS header_bias
 
-* offset sampler
-Xsampler S1P S1R WIN OFS0 OFS1 OFS2 OFS3 SAMP_Q VDD VSS bb_sampler
+* offset sampler on the buffered crossings of stage 1 and of its replica (S1R_BUF, in the ring)
+* The buffered inputs fall about 10 ps after the ring's, and WIN may rise up to 15 ps ahead of
+* S1P's fall, so EN comes through a copy of the same buffer behind win_pair. Opened on the raw
+* WIN, the gates would see both inputs still high and the arbiter would decide its own race.
+Xbuf_s1 S1P S1N S1_BUF VDD VSS out_buf
+Xwin_pair WIN WINP WINN VDD VSS win_pair
+Xbuf_en WINP WINN EN_BUF VDD VSS out_buf_load
+Xsampler S1_BUF S1R_BUF EN_BUF OFS0 OFS1 OFS2 OFS3 SAMP_Q VDD VSS bb_sampler
 
-* clock and strobe, with dummy buffers so every ring stage sees the same load
+* clock and strobe, with a dummy buffer on stage 3 so every ring stage sees the same load
 Xclk S2P S2N CLK_OUT VDD VSS out_buf
 Xdqs S4P S4N DQS_OUT VDD VSS out_buf
-Xdummy1 S1P S1N DUMMY1 VDD VSS out_buf_load
 Xdummy3 S3P S3N DUMMY3 VDD VSS out_buf_load
 
 * wire loads
@@ -47,6 +52,11 @@ Cw_vctrl VCTRL VSS {cwire}
 Cw_s1p S1P VSS {cwire}
 Cw_s1n S1N VSS {cwire}
 Cw_s1r S1R VSS {cwire}
+Cw_s1_buf S1_BUF VSS {cwire}
+Cw_s1r_buf S1R_BUF VSS {cwire}
+Cw_winp WINP VSS {cwire}
+Cw_winn WINN VSS {cwire}
+Cw_en_buf EN_BUF VSS {cwire}
 Cw_s2p S2P VSS {cwire}
 Cw_s2n S2N VSS {cwire}
 Cw_s3p S3P VSS {cwire}
@@ -63,7 +73,6 @@ Cw_up UP VSS {cwire}
 Cw_upb UPB VSS {cwire}
 Cw_dn DN VSS {cwire}
 Cw_dnb DNB VSS {cwire}
-Cw_dummy1 DUMMY1 VSS {cwire}
 Cw_dummy3 DUMMY3 VSS {cwire}
 Cw_clk CLK_OUT VSS {cwire}
 Cw_dqs DQS_OUT VSS {cwire}

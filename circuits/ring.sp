@@ -1,5 +1,5 @@
 * four-stage pseudo-differential ring with replica first stage
-.subckt ring REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S2P S2N S3P S3N S4P S4N REF_R VDD VSS
+.subckt ring REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S1R_BUF S2P S2N S3P S3N S4P S4N REF_R VDD VSS
 Xheader VCTRL VDDR VDD header
 
 * reference reshaped by a ring stage on VDDR (ring_load, the same stage without fingers)
@@ -20,12 +20,13 @@ Xstage4 S3P S3N S4P S4N VDDR VSS ring_stage
 
 * replica of stage 1 on the ring path, loaded like stage 1
 * Its first load stage carries banks as stage 2 does, because a load stage's input
-* capacitance depends on how fast its output moves. The out_buf_load stands for the dummy
-* buffer that the core hangs on S1P and S1N.
+* capacitance depends on how fast its output moves. Its out_buf gives the sampler's D input
+* and is the same fingered cell as the core's S1 buffer, so both pairs carry one load and
+* both buffers' mismatch shows in the offset that OFS trims.
 Xreplica S4N S4P REF_R REFB_R VSS VDD S1R S1RN VDDR VSS ring_inject
 Xreplica_load S1R S1RN D1P D1N VDDR VSS ring_load
 Xreplica_balance S1R S1RN D2P D2N VDDR VSS ring_load
-Xreplica_buf S1R S1RN D1OUT VDD VSS out_buf_load
+Xreplica_buf S1R S1RN S1R_BUF VDD VSS out_buf
 Xbank_d1p D1P B0 B1 B2 B3 VSS cap_bank
 Xbank_d1n D1N B0 B1 B2 B3 VSS cap_bank
 
@@ -62,7 +63,7 @@ Cw_S4P S4P VSS {cwire}
 Cw_S4N S4N VSS {cwire}
 Cw_D1P D1P VSS {cwire}
 Cw_D1N D1N VSS {cwire}
-Cw_D1OUT D1OUT VSS {cwire}
+Cw_S1R_BUF S1R_BUF VSS {cwire}
 Cw_D2P D2P VSS {cwire}
 Cw_D2N D2N VSS {cwire}
 Cw_D3P D3P VSS {cwire}

@@ -31,16 +31,15 @@ SEED_TOLERANCE = 0.01
 PROBE_STOP = 1.0e-9
 RING_STOP = 2.0e-9
 MEASURE_CYCLES = 3
-BUFFERS = ("xclk", "xdqs", "xdummy1", "xdummy3")
-WAVES = "wrdata waves.txt v(clk) v(dqs) v(s1p) v(s1r) v(xring.vddr)"
+BUFFERS = ("xclk", "xdqs", "xbuf_s1", "xdummy3")
+WAVES = "wrdata waves.txt v(clk) v(dqs) v(s1p) v(s1r) v(xring.vddr) v(s1_buf) v(s1r_buf)"
 
 # sampler search
-SAMPLER_STEP = 4e-12
 GRID = 0.25e-12
 GRID_POINTS = 4
 CENTRE_POINTS = 7
-OFS_STEP_GUESS = 0.8e-12
-SAMPLER_ROUNDS = 5
+OFS_STEP_GUESS = 0.9e-12
+SAMPLER_ROUNDS = 8
 CODES = tuple(range(16))
 
 
@@ -85,15 +84,17 @@ def ring_deck(band, vctrl, stop, vddr_start, mismatched):
 def ring_figures(time_axis, columns, vdd, cycles=MEASURE_CYCLES):
     """Figures of the last whole CLK cycles of a ring run.
 
-    columns are CLK, DQS, S1P, S1R and VDDR. strobe_ps is the mean of DQS rise after CLK rise
-    less a quarter period (signed), and s1p_s1r_ps is S1P's rise less S1R's, both crossing
-    half of VDDR as the sampler sees them.
+    columns are CLK, DQS, S1P, S1R, VDDR, S1_BUF and S1R_BUF. strobe_ps is the mean of DQS rise
+    after CLK rise less a quarter period (signed). s1p_s1r_ps is the offset at the sampler, S1_BUF's
+    rise less S1R_BUF's at half VDD, and ring_s1p_s1r_ps the ring's own, S1P's rise less S1R's at
+    half of VDDR.
     """
     time_axis = np.asarray(time_axis, dtype=float)
     columns = np.asarray(columns, dtype=float)
-    if columns.ndim != 2 or columns.shape[1] != 5 or columns.shape[0] != time_axis.size:
-        raise measure.MeasureError(f"ring waves need CLK, DQS, S1P, S1R and VDDR, got shape {columns.shape}")
-    clk, dqs, s1p, s1r, vddr = columns.T
+    if columns.ndim != 2 or columns.shape[1] != 7 or columns.shape[0] != time_axis.size:
+        raise measure.MeasureError("ring waves need CLK, DQS, S1P, S1R, VDDR, S1_BUF and S1R_BUF, "
+                                   f"got shape {columns.shape}")
+    clk, dqs, s1p, s1r, vddr, s1_buf, s1r_buf = columns.T
     clk_rise = measure.crossings(time_axis, clk, vdd / 2, "rise")
     if clk_rise.size < cycles + 2:
         raise measure.MeasureError(f"{clk_rise.size} CLK rises, {cycles + 2} needed")
@@ -111,17 +112,25 @@ def ring_figures(time_axis, columns, vdd, cycles=MEASURE_CYCLES):
 
     window = (time_axis >= start) & (time_axis <= end)
     level = float(np.mean(vddr[window]))
-    s1p_rise = measure.crossings(time_axis, s1p, level / 2, "rise")
-    s1r_rise = measure.crossings(time_axis, s1r, level / 2, "rise")
-    mine = s1p_rise[(s1p_rise >= start) & (s1p_rise < end)]
-    if mine.size < cycles or s1r_rise.size == 0:
-        raise measure.MeasureError(f"{mine.size} S1P rises and {s1r_rise.size} S1R rises in the last cycles")
-    nearest = s1r_rise[np.argmin(np.abs(s1r_rise[None, :] - mine[:, None]), axis=1)]
+    ring_lead = _rise_offset(time_axis, s1p, s1r, level / 2, start, end, period, cycles, ("S1P", "S1R"))
+    lead = _rise_offset(time_axis, s1_buf, s1r_buf, vdd / 2, start, end, period, cycles, ("S1_BUF", "S1R_BUF"))
+    return {"freq": 1 / period, "duty_pct": float(duty), "strobe_ps": strobe / PS,
+            "s1p_s1r_ps": lead / PS, "ring_s1p_s1r_ps": ring_lead / PS, "vddr": level}
+
+
+def _rise_offset(time_axis, first, second, level, start, end, period, cycles, names):
+    """Mean of first's rises from start to end less the nearest rises of second (s)."""
+    first_rise = measure.crossings(time_axis, first, level, "rise")
+    second_rise = measure.crossings(time_axis, second, level, "rise")
+    mine = first_rise[(first_rise >= start) & (first_rise < end)]
+    if mine.size < cycles or second_rise.size == 0:
+        raise measure.MeasureError(f"{mine.size} {names[0]} rises and {second_rise.size} {names[1]} rises "
+                                   "in the last cycles")
+    nearest = second_rise[np.argmin(np.abs(second_rise[None, :] - mine[:, None]), axis=1)]
     lead = mine - nearest
     if np.any(np.abs(lead) > period / 8):
-        raise measure.MeasureError("an S1P rise has no S1R rise within an eighth of a period")
-    return {"freq": 1 / period, "duty_pct": float(duty), "strobe_ps": strobe / PS,
-            "s1p_s1r_ps": float(np.mean(lead)) / PS, "vddr": level}
+        raise measure.MeasureError(f"an {names[0]} rise has no {names[1]} rise within an eighth of a period")
+    return float(np.mean(lead))
 
 
 def ring_run(setup, folder, vctrl, stop, vddr_start, mismatched):
@@ -254,9 +263,9 @@ def next_lags(observations, centre=None):
 
 def sampler_round(setup, folder, windows, vddr):
     """One sampler run: (code, source lag, pin lag in ps, Q) for each window, and the result."""
-    timing = SamplerTiming()
+    timing = SamplerTiming.opening(F_OUT, sampbuf.OPEN_NOMINAL, close_after=sampbuf.CLOSE_AFTER)
     deck, stop = sampbuf.sampler_deck(windows, timing, setup.corner.vdd, vddr, "bb_sampler_mc",
-                                      tstep=SAMPLER_STEP)
+                                      tstep=sampbuf.sampler_step(setup.corner))
     result = spice.run(setup, deck, folder, stop_time=stop)
     time_axis, columns = result.waves()
     try:
@@ -277,7 +286,9 @@ def sampler_offset(setup, folder, offset_ps, vddr):
     """The mismatched sampler against the ring's S1P to S1R offset (ps) with injection off.
 
     The first run puts every OFS code at the offset, which splits the codes; then grids of
-    windows find the nulls of the two codes around the offset and of code 8 to a quarter ps.
+    windows find the nulls of the two codes around the offset, of code 8 and of the end codes
+    0 and 15 to a quarter ps. spare_ps is how far the offset lies inside the end codes' nulls
+    (negative outside them).
     """
     folder = Path(folder)
     offset = offset_ps * PS
@@ -289,12 +300,12 @@ def sampler_offset(setup, folder, offset_ps, vddr):
     for code, lag, pin, decision in seen:
         observations[code].append((lag, pin, decision))
     split = code_split({code: rows[0][2] for code, rows in observations.items()})
-    wanted = sorted({code for code in (split, split + 1) if code in CODES} | {sampbuf.OFS_CENTRE})
-    centre = offset + (sampbuf.OFS_CENTRE - split - 0.5) * OFS_STEP_GUESS
+    wanted = sorted({code for code in (split, split + 1) if code in CODES} | {0, sampbuf.OFS_CENTRE, CODES[-1]})
 
     for index in range(SAMPLER_ROUNDS):
         windows = []
         for code in wanted:
+            centre = offset + (code - split - 0.5) * OFS_STEP_GUESS
             guess = centre if code not in (split, split + 1) and len(observations[code]) == 1 else None
             windows += [SamplerWindow(float(lag), code) for lag in next_lags(observations[code], guess)]
         if not windows:
@@ -311,8 +322,9 @@ def sampler_offset(setup, folder, offset_ps, vddr):
             raise SimulationError(f"{folder.name}: OFS code {code} null not found in {SAMPLER_ROUNDS} runs")
         nulls[code] = null
     code, residual = ofs_choice({c: nulls[c] for c in (split, split + 1) if c in nulls}, offset_ps)
+    spare = min(offset_ps - nulls[0], nulls[CODES[-1]] - offset_ps)
     return {"nulls": nulls, "split": split, "code": code, "residual_ps": residual,
-            "before_ps": offset_ps - nulls[sampbuf.OFS_CENTRE], "covered": 0 <= split < 15,
+            "before_ps": offset_ps - nulls[sampbuf.OFS_CENTRE], "covered": 0 <= split < 15, "spare_ps": spare,
             "faults": faults, "runs": runs}
 
 
@@ -351,14 +363,25 @@ def summary(rows):
     """Bench figures from the seeds' rows (seed not None): strobe_summary's and the sampler's."""
     figures = strobe_summary(rows)
     rows = [row for row in rows if row["seed"] is not None]
-    ring_offset = np.array([row["ring"]["s1p_s1r_ps"] for row in rows])
+    ring_offset = np.array([row["ring"]["ring_s1p_s1r_ps"] for row in rows])
+    buffered = np.array([row["ring"]["s1p_s1r_ps"] for row in rows])
     before = np.array([row["sampler"]["before_ps"] for row in rows])
     after = np.array([abs(row["sampler"]["residual_ps"]) + TRIM_STEP / PS for row in rows])
+    spare = np.array([row["sampler"]["spare_ps"] for row in rows])
     before_worst, before_index = worst(before)
     after_index = int(np.argmax(after))
+    spare_index = int(np.argmin(spare))
     figures.update({
         "ring_s1p_s1r_mean_ps": float(ring_offset.mean()),
         "ring_s1p_s1r_sigma_ps": float(ring_offset.std(ddof=1)) if len(rows) > 1 else 0.0,
+        "buffered_s1p_s1r_mean_ps": float(buffered.mean()),
+        "buffered_s1p_s1r_sigma_ps": float(buffered.std(ddof=1)) if len(rows) > 1 else 0.0,
+        "ofs_spare_ps": float(spare[spare_index]),
+        "spare_worst_seed": rows[spare_index]["seed"],
+        "ofs_reach_low_ps": float(max(row["sampler"]["nulls"][0] - row["sampler"]["nulls"][sampbuf.OFS_CENTRE]
+                                      for row in rows)),
+        "ofs_reach_high_ps": float(min(row["sampler"]["nulls"][CODES[-1]] - row["sampler"]["nulls"][sampbuf.OFS_CENTRE]
+                                       for row in rows)),
         "s1p_s1r_offset_before_ps": abs(before_worst),
         "s1p_s1r_before_mean_ps": float(before.mean()),
         "s1p_s1r_before_sigma_ps": float(before.std(ddof=1)) if len(rows) > 1 else 0.0,
@@ -380,11 +403,13 @@ def print_seed(row):
     ring, sampler = row["ring"], row["sampler"]
     label = f"seed {row['seed']}" if row["seed"] is not None else "no mismatch"
     line = (f"# {label}: {ring['freq'] / 1e9:.4f} GHz at VCTRL {ring['vctrl']:.4f} V, duty {ring['duty_pct']:.2f} %, "
-            f"strobe {ring['strobe_ps']:+.2f} ps, S1P-S1R {ring['s1p_s1r_ps']:+.2f} ps")
+            f"strobe {ring['strobe_ps']:+.2f} ps, S1P-S1R {ring['ring_s1p_s1r_ps']:+.2f} ps, "
+            f"at the sampler {ring['s1p_s1r_ps']:+.2f} ps")
     if sampler is not None:
         nulls = " ".join(f"{code}:{value:+.2f}" for code, value in sorted(sampler["nulls"].items()))
         line += (f", before OFS {sampler['before_ps']:+.2f} ps, OFS {sampler['code']} leaves "
                  f"{sampler['residual_ps']:+.2f} ps{'' if sampler['covered'] else ' (outside the OFS range)'}, "
+                 f"{sampler['spare_ps']:.2f} ps inside the end codes, "
                  f"nulls {nulls}")
     print(line)
     for label_run, devices, steps, cpu_s in row["log"]:
@@ -413,9 +438,10 @@ def strobe_summary(rows):
 def share_bench(rows, draws):
     """Figures of a run with only the ring's or only the buffers' draws (names carry the share)."""
     figures = strobe_summary(rows)
-    kept = {"ring": "the ring level's draws only (its replica's dummy buffer with them), the four output "
+    kept = {"ring": "the ring level's draws only (the replica's sampler buffer with them), the four core "
                     "buffers' at zero",
-            "buffers": "the four output buffers' draws only (CLK, DQS and two dummies), the ring level's at zero"}[draws]
+            "buffers": "the four core buffers' draws only (CLK, DQS, the S1 sampler buffer and the stage 3 dummy), "
+                       "the ring level's at zero"}[draws]
     source = f"schematic, ring and out_buf at {F_OUT / 1e9:g} GHz, {kept}, {figures['seeds']} seeds"
     say(f"strobe_{draws}_share_ps", figures["strobe_error_ps"],
         f"{source}, worst seed {figures['strobe_worst_seed']}, untrimmed")
@@ -468,7 +494,11 @@ def mismatch_bench(setup, folder, seeds=SEEDS, draws="all", merged=False):
     say("duty_sigma_pct", figures["duty_sigma_pct"], "spread of the duty cycle over the seeds")
     say("ring_s1p_s1r_mean_ps", figures["ring_s1p_s1r_mean_ps"], "ring run, injection off, S1P rise less S1R rise")
     say("ring_s1p_s1r_sigma_ps", figures["ring_s1p_s1r_sigma_ps"])
-    sampler_source = "schematic, ring offset less the mismatched bb_sampler's null (same seed), injection off"
+    say("buffered_s1p_s1r_mean_ps", figures["buffered_s1p_s1r_mean_ps"],
+        "ring run, injection off, S1_BUF rise less S1R_BUF rise, both out_buf mismatched")
+    say("buffered_s1p_s1r_sigma_ps", figures["buffered_s1p_s1r_sigma_ps"])
+    sampler_source = ("schematic, offset of the buffered crossings less the mismatched bb_sampler's null (same seed), "
+                      "injection off")
     say("s1p_s1r_offset_before_ps", figures["s1p_s1r_offset_before_ps"],
         f"{sampler_source}, OFS at code 8, worst seed {figures['before_worst_seed']}")
     say("s1p_s1r_before_mean_ps", figures["s1p_s1r_before_mean_ps"])
@@ -478,6 +508,10 @@ def mismatch_bench(setup, folder, seeds=SEEDS, draws="all", merged=False):
         f"({TRIM_STEP / PS:.1f} ps), worst seed {figures['after_worst_seed']}")
     say("s1p_s1r_nominal_before_ps", nominal["sampler"]["before_ps"], "without mismatch, OFS at code 8, signed")
     say("ofs_covered_seeds", figures["ofs_covered_seeds"], "seeds whose offset lies between the nulls of codes 0 and 15")
+    say("ofs_spare_ps", figures["ofs_spare_ps"],
+        f"least distance of a seed's offset inside its nulls of codes 0 and 15, seed {figures['spare_worst_seed']}")
+    say("ofs_reach_low_ps", figures["ofs_reach_low_ps"], "least reach below code 8 over the seeds, null of code 0 less code 8's")
+    say("ofs_reach_high_ps", figures["ofs_reach_high_ps"], "least reach above code 8 over the seeds")
     say("mismatch_cpu_s", children_cpu(), "CPU of the whole mismatch bench")
 
 

@@ -200,7 +200,9 @@ def input_capacitance(setup, folder, vddr):
 
 PS = 1e-12
 OFS_CENTRE = 8
-STIMULUS_LINES = ("vck", "vd", "ven", "vofs0", "vofs1", "vofs2", "vofs3")
+STIMULUS_LINES = ("vck", "vckn", "vd", "vdn", "ven", "vofs0", "vofs1", "vofs2", "vofs3")
+# the frequencies of the select window bench, where WIN is timed against the ring
+SAMPLER_FREQS = (4.2e9, 2.4e9)
 
 
 @dataclass(frozen=True)
@@ -212,15 +214,24 @@ class SamplerWindow:
 
 @dataclass(frozen=True)
 class SamplerTiming:
-    """Edges of a sampler run. Times are midpoints of source edges, ahead of the bench drivers."""
+    """Edges of a sampler run. Times are midpoints of source edges, ahead of the bench drivers.
+
+    The EN times are those of WIN, ahead of the window pair and the enable buffer.
+    """
     freq: float = 4e9              # ring clock on CK and D
     spacing: int = 2               # ring periods from one window to the next
-    first: int = 2                 # ring periods ahead of the first window
-    open_lead: float = 100e-12     # EN rise ahead of the window's CK edge
-    close_after: float = 70e-12    # EN fall after the window's CK edge
+    first: int = 4                 # ring periods ahead of the first window
+    open_lead: float = 100e-12     # WIN rise ahead of the window's CK edge
+    close_after: float = 70e-12    # WIN fall after the window's CK edge
     lag_outside: float = 15e-12    # edges outside a window lead the other way by this
+    lead_in: int = 2               # ring periods ahead of a window that carry its lag
     edge: float = 20e-12
     start: float = 0.3e-9
+
+    @classmethod
+    def opening(cls, freq, open_after, **fields):
+        """Timing whose WIN rises open_after (s) after the source edge that makes CK fall."""
+        return cls(freq=freq, open_lead=0.5 / freq - open_after, **fields)
 
     @property
     def period(self):
@@ -244,16 +255,22 @@ def _sign(value):
 def sampler_edges(windows, timing):
     """Per ring period: CK source edge time, D's lead on it and the window it belongs to (or None).
 
-    Edges outside a window lead the opposite way to the last window's lag, so a sampler that is
-    not gated would flip Q after every window.
+    The lead_in periods ahead of a window carry its lag, because out_buf remembers the edge
+    before: a previous edge 15 ps the other way moved the buffered lag by about 1 ps. In the
+    ring the edges ahead of the one sampled carry the same offset. Other edges outside a window
+    lead the opposite way to the last window's lag, so a sampler that is not gated would flip Q
+    after the window.
     """
     if not windows:
         raise measure.MeasureError("a sampler run needs at least one window")
-    if timing.spacing < 2 or timing.first < 1:
+    if timing.spacing < 2 or timing.first < 1 or timing.lead_in < 0:
         raise measure.MeasureError("windows need two ring periods apart and one before the first")
-    if not (0 < timing.edge < timing.open_lead + timing.close_after and timing.open_lead < timing.period / 2
+    # The select logic may raise WIN a little before stage 1 falls, because the sampler sees
+    # both through out_buf copies, so the window may open up to T/8 ahead of CK's fall.
+    if not (0 < timing.edge < timing.open_lead + timing.close_after
+            and timing.open_lead < timing.period * 5 / 8
             and timing.close_after < timing.period / 2 - timing.edge):
-        raise measure.MeasureError("the window must open after CK falls and close before it falls again")
+        raise measure.MeasureError("the window must open near CK's fall and close before CK falls again")
     for window in windows:
         if abs(window.lag) > timing.period / 8 or abs(timing.lag_outside) > timing.period / 8:
             raise measure.MeasureError(f"lag {window.lag / PS:.2f} ps beyond an eighth of the ring period")
@@ -263,9 +280,12 @@ def sampler_edges(windows, timing):
     rows, last = [], windows[0].lag
     for index in range(timing.window_index(len(windows) - 1) + 1):
         window = inside.get(index)
+        coming = [inside[ahead] for ahead in range(index + 1, index + timing.lead_in + 1) if ahead in inside]
         if window is not None:
             last = windows[window].lag
             lag = last
+        elif coming:
+            lag = windows[coming[0]].lag
         else:
             lag = -_sign(last) * timing.lag_outside
         rows.append((timing.edge_time(index), lag, window))
@@ -288,7 +308,7 @@ def _clock_points(times, period, edge, high, low):
 
 
 def sampler_stimulus(windows, timing, vdd, vddr):
-    """Source lines vck, vd, ven and vofs0 .. vofs3 of benches/sampler.sp for a run."""
+    """Source lines vck, vckn, vd, vdn, ven and vofs0 .. vofs3 of benches/sampler.sp for a run."""
     rows = sampler_edges(windows, timing)
     edge, period = timing.edge, timing.period
     ck = [time for time, _, _ in rows]
@@ -308,7 +328,9 @@ def sampler_stimulus(windows, timing, vdd, vddr):
                 if level != points[-1][1]:
                     points += [(change - edge / 2, points[-1][1]), (change + edge / 2, level)]
     lines = [_pwl("vck", "gck", _clock_points(ck, period, edge, vddr, 0.0)),
+             _pwl("vckn", "gckn", _clock_points(ck, period, edge, 0.0, vddr)),
              _pwl("vd", "gd", _clock_points(d, period, edge, vddr, 0.0)),
+             _pwl("vdn", "gdn", _clock_points(d, period, edge, 0.0, vddr)),
              _pwl("ven", "gen", en)]
     lines += [_pwl(f"vofs{bit}", f"gofs{bit}", points) for bit, points in enumerate(bits)]
     return lines
@@ -341,8 +363,13 @@ def _edge_near(edges, centre, period, name):
 def sampler_windows(time_axis, columns, timing, count, vdd, vddr):
     """What each window of a run decided, and whether Q held between windows.
 
-    columns are CK, D, EN, Q and the arbiter's op and on, as benches/sampler.sp writes them.
-    lag_ps is CK's lag behind D at the sampler's pins. A window is resolved when, between its
+    columns are CK, D, EN, Q and the arbiter's op and on at the sampler's pins, as
+    benches/sampler.sp writes them, and may go on with stage 1's raw CK and CKN and WIN. CK, D
+    and EN are buffered, so they cross at half VDD. lag_ps is CK's lag behind D at the pins,
+    en_lead_ps EN's rise ahead of the first of the window's edges, and en_after_fall_ps EN's rise
+    after the later of CK's and D's falls ahead of those edges, which must be positive, or both gates open
+    on inputs still high and the arbiter decides its own race. With the raw columns,
+    win_after_fall_ps is WIN's rise after the raw CK fall nearest it. A window is resolved when, between its
     first edge and CK's fall, the arbiter's op and on split by more than 0.6 VDD (decided when
     they split at all, as a metastable arbiter does). The decision is Q just before the next
     window opens (or at the end of the run), and it is held when Q crossed half VDD at most once
@@ -354,8 +381,14 @@ def sampler_windows(time_axis, columns, timing, count, vdd, vddr):
         raise measure.MeasureError(f"sampler waves need CK, D, EN, Q, op and on, got shape {columns.shape}")
     ck, d, en, q, op, on = (columns[:, k] for k in range(6))
     period = timing.period
-    ck_rise = measure.crossings(time_axis, ck, vddr / 2, "rise")
-    d_rise = measure.crossings(time_axis, d, vddr / 2, "rise")
+    ck_rise = measure.crossings(time_axis, ck, vdd / 2, "rise")
+    d_rise = measure.crossings(time_axis, d, vdd / 2, "rise")
+    ck_fall = measure.crossings(time_axis, ck, vdd / 2, "fall")
+    d_fall = measure.crossings(time_axis, d, vdd / 2, "fall")
+    raw = columns.shape[1] >= 9
+    if raw:
+        raw_fall = measure.crossings(time_axis, columns[:, 6], vddr / 2, "fall")
+        win_rise = measure.crossings(time_axis, columns[:, 8], vdd / 2, "rise")
     en_rise = measure.crossings(time_axis, en, vdd / 2, "rise")
     en_fall = measure.crossings(time_axis, en, vdd / 2, "fall")
     if time_axis[-1] < timing.stop_time(count) * (1 - 1e-6):
@@ -373,6 +406,10 @@ def sampler_windows(time_axis, columns, timing, count, vdd, vddr):
         opens = en_rise[(en_rise > centre - period / 2) & (en_rise < first)]
         if opens.size != 1:
             raise measure.MeasureError(f"window {window}: {opens.size} EN rises ahead of its edges")
+        falls = [edges[edges < first] for edges in (ck_fall, d_fall)]
+        if any(edges.size == 0 for edges in falls):
+            raise measure.MeasureError(f"window {window}: no CK or D fall ahead of its edges")
+        fallen = max(float(edges[-1]) for edges in falls)
         closes = en_fall[en_fall > opens[0]]
         if closes.size == 0 or closes[0] > centre + period / 2:
             raise measure.MeasureError(f"window {window}: EN does not close before CK falls")
@@ -386,9 +423,10 @@ def sampler_windows(time_axis, columns, timing, count, vdd, vddr):
         q_at_edge = at(q, first - 2 * PS) > vdd / 2
         span = (time_axis >= first - 2 * PS) & (time_axis <= until)
         moves = np.count_nonzero(np.diff(q[span] > vdd / 2))
-        rows.append({
+        row = {
             "lag_ps": (ck_edge - d_edge) / PS,
             "en_lead_ps": (first - opens[0]) / PS,
+            "en_after_fall_ps": (opens[0] - fallen) / PS,
             "en_close_ps": (closes[0] - last) / PS,
             "decision": bool(decision),
             "resolved": bool(abs(widest) > 0.6 * vdd),
@@ -398,14 +436,29 @@ def sampler_windows(time_axis, columns, timing, count, vdd, vddr):
             "q_before": bool(at(q, opens[0] - 5 * PS) > vdd / 2),
             "q_at_edge": bool(q_at_edge),
             "held": bool(moves == int(decision != q_at_edge)),
-        })
+        }
+        if raw:
+            opened = win_rise[(win_rise > centre - period) & (win_rise < first)]
+            if opened.size == 0 or raw_fall.size == 0:
+                raise measure.MeasureError(f"window {window}: no WIN rise or raw CK fall")
+            nearest = raw_fall[np.argmin(np.abs(raw_fall - opened[-1]))]
+            row["win_after_fall_ps"] = (opened[-1] - nearest) / PS
+        rows.append(row)
     return rows
+
+
+def sampler_step(corner):
+    """Step limit of the sampler bench, the mismatch bench's sampler runs included. With the
+    buffers on CK and D, runs at ff_m40c stopped with "timestep too small" at a 2 ps limit, under
+    both trap and gear, and ran at 4/3 ps, and a mismatch run at tt_25c stopped at 4 ps."""
+    return 4e-12 / 3 if corner.process == "ff" else 2e-12
 
 
 def sampler_run(setup, folder, windows, timing=SamplerTiming(), vddr=0.5, cell="bb_sampler",
                 power_window=None):
     """One run of benches/sampler.sp: a row a window (see sampler_windows) and the ngspice result."""
-    deck, stop = sampler_deck(windows, timing, setup.corner.vdd, vddr, cell, power_window)
+    deck, stop = sampler_deck(windows, timing, setup.corner.vdd, vddr, cell, power_window,
+                              tstep=sampler_step(setup.corner))
     result = spice.run(setup, deck, folder, stop_time=stop)
     time_axis, columns = result.waves()
     try:
@@ -532,14 +585,32 @@ def ofs_figures(nulls):
             "ofs_monotonic": 1.0 if np.all(steps > 0) else 0.0}
 
 
-def sampler_hold(setup, folder, vddr=0.5, freq=4e9, ratio=16, lag=3e-12, cell="bb_sampler"):
-    """Four windows a reference period apart at code 8, with CK lagging by +lag, -lag, +lag, -lag.
+# WIN's rise after the source edge that makes CK fall, as the select bench's corners give it
+# against stage 1 (2.4 and 4.2 GHz): the drivers put the raw WIN about 7 ps earlier, so -8 ps
+# opens about 15 ps ahead of CK's fall, and +37 ps about 30 ps after it.
+OPEN_EARLY = -8e-12
+OPEN_LATE = 37e-12
+OPEN_NOMINAL = 10e-12
+CLOSE_AFTER = 20e-12
 
-    Edges between windows lead the other way, so Q must follow the windows (1, 0, 1, 0) and hold.
-    The power is the supply's average over one reference period, window included.
+
+def capture_windows(timing, lag=3e-12):
+    """Windows of the capture case at code 8: CK lags by +lag, then leads by 0.95 T/8 (an
+    injected edge from a REF_R edge T/8 early), then +lag and -lag, so Q reads 1, 0, 1, 0."""
+    return [SamplerWindow(lag, OFS_CENTRE), SamplerWindow(-0.95 * timing.period / 8, OFS_CENTRE),
+            SamplerWindow(lag, OFS_CENTRE), SamplerWindow(-lag, OFS_CENTRE)]
+
+
+def sampler_hold(setup, folder, vddr=0.5, freq=4.2e9, ratio=16, lag=3e-12, cell="bb_sampler",
+                 open_after=OPEN_LATE):
+    """The capture case: capture_windows ratio ring periods apart, WIN rising open_after
+    after CK's source fall and falling CLOSE_AFTER after the window's CK edge.
+
+    Edges between windows lead the other way, so Q must follow the windows and hold. The power
+    is the supply's average over one window's period of ratio ring cycles, window included.
     """
-    timing = SamplerTiming(freq=freq, spacing=ratio)
-    windows = [SamplerWindow(sign * lag, OFS_CENTRE) for sign in (1, -1, 1, -1)]
+    timing = SamplerTiming.opening(freq, open_after, spacing=ratio, close_after=CLOSE_AFTER)
+    windows = capture_windows(timing, lag)
     start = timing.edge_time(timing.window_index(1)) - timing.period
     rows, result = sampler_run(setup, folder, windows, timing, vddr, cell,
                                power_window=(start, start + ratio * timing.period))
@@ -547,34 +618,77 @@ def sampler_hold(setup, folder, vddr=0.5, freq=4e9, ratio=16, lag=3e-12, cell="b
     faults = _faults(rows)
     faults += [f"window {k}: Q {int(row['decision'])} for CK lag {row['lag_ps']:+.2f} ps"
                for k, row in enumerate(rows) if row["decision"] != expected[k] or not row["resolved"]]
-    return {"rows": rows, "faults": faults, "held": not faults,
-            "power_uw": -1e6 * result["idd"] * setup.corner.vdd,
-            "en_lead_ps": min(row["en_lead_ps"] for row in rows),
-            "en_close_ps": min(row["en_close_ps"] for row in rows),
-            "cpu_s": result.cpu_s, "steps": result.steps, "devices": result.devices}
+    figures = {"rows": rows, "faults": faults, "held": not faults,
+               "power_uw": -1e6 * result["idd"] * setup.corner.vdd,
+               "buffers_power_uw": -1e6 * result["idd_buf"] * setup.corner.vdd,
+               "en_lead_ps": min(row["en_lead_ps"] for row in rows),
+               "en_close_ps": min(row["en_close_ps"] for row in rows),
+               "cpu_s": result.cpu_s, "steps": result.steps, "devices": result.devices}
+    figures["en_after_fall_ps"] = min(row.get("en_after_fall_ps", np.inf) for row in rows)
+    opened = [row["win_after_fall_ps"] for row in rows if "win_after_fall_ps" in row]
+    figures["win_after_fall_ps"] = float(np.mean(opened)) if opened else float("nan")
+    return figures
 
 
-def sampler_figures(setup, folder, codes=(0, 4, 8, 12, 15), vddr=0.5):
-    """Figures for the blocks bench: the OFS null table, its range and step, the hold run and power.
+def frequency_tag(freq):
+    return f"{freq / 1e9:.1f}ghz".replace(".", "p")
 
-    Every value is a number except "faults", the list of hold faults of every run (empty when
-    sampler_hold_ok is 1).
+
+def sampler_figures(setup, folder, codes=(0, 4, 8, 12, 15), vddr=0.5, freqs=SAMPLER_FREQS):
+    """Figures for the edges bench: the capture case and the OFS null table at each frequency.
+
+    The capture case runs with WIN early and late (OPEN_EARLY, OPEN_LATE), windows four ring
+    periods apart, and at the first frequency the late run takes a reference period of 16 cycles
+    from one window to the next, which gives the hold over a period and the power of the sampler
+    and, apart, of its three buffers and the window pair. The plain
+    OFS names are the first frequency's, the others carry their frequency (ofs_null_code8_ps_2p4ghz).
+    sampler_hold_ok is 1 only when every capture run decides and holds every window and no
+    null search saw a hold fault, and ofs_monotonic only when the nulls rise at every frequency.
+    sampler_en_after_fall_ps is the least time from the later buffered fall to EN's rise, and
+    sampler_en_lead_ps the least lead of EN on the first buffered rise, both over the capture
+    runs. Every value is a number except "faults", the list of faults of every run.
     """
     folder = Path(folder)
-    hold = sampler_hold(setup, folder / "hold", vddr)
-    figures = {}
-    try:
-        nulls, info = sampler_nulls(setup, folder / "ofs", codes, vddr)
-    except ReversedDecision as error:
-        # a measured result, not a failed run: the hold run's figures stand and the null's are absent
-        nulls, info = {}, dict(error.info, faults=error.info["faults"] + [f"reversed decision, no null: {error}"])
-    if nulls:
-        figures.update(ofs_figures(nulls))
-        figures.update({f"ofs_null_code{code}_ps": value for code, value in nulls.items()})
-    figures["sampler_hold_ok"] = 1.0 if hold["held"] and not info["faults"] else 0.0
-    figures["sampler_power_uw"] = hold["power_uw"]
-    figures["sampler_cpu_s"] = info["cpu_s"] + hold["cpu_s"]
-    figures["faults"] = info["faults"] + hold["faults"]
+    figures, faults, cpu = {}, [], 0.0
+    held, monotonic, after_fall, lead = True, True, [], []
+    for index, freq in enumerate(freqs):
+        tag = frequency_tag(freq)
+        suffix = "" if index == 0 else f"_{tag}"
+        for name, open_after in (("early", OPEN_EARLY), ("late", OPEN_LATE)):
+            ratio = 16 if index == 0 and name == "late" else 4
+            hold = sampler_hold(setup, folder / f"capture_{name}_{tag}", vddr, freq, ratio, open_after=open_after)
+            cpu += hold["cpu_s"]
+            held = held and hold["held"]
+            faults += [f"capture {name} {tag}: {fault}" for fault in hold["faults"]]
+            after_fall.append(hold["en_after_fall_ps"])
+            lead.append(hold["en_lead_ps"])
+            figures[f"sampler_win_after_fall_{name}_ps{suffix}"] = hold["win_after_fall_ps"]
+            if ratio == 16:
+                figures["sampler_power_uw"] = hold["power_uw"]
+                figures["sampler_buffers_power_uw"] = hold["buffers_power_uw"]
+        timing = SamplerTiming.opening(freq, OPEN_NOMINAL, close_after=CLOSE_AFTER)
+        try:
+            nulls, info = sampler_nulls(setup, folder / f"ofs_{tag}", codes, vddr, timing=timing)
+        except ReversedDecision as error:
+            # a measured result, not a failed run: the capture figures stand and the null's are absent
+            nulls, info = {}, dict(error.info, faults=error.info["faults"] + [f"reversed decision, no null: {error}"])
+        cpu += info["cpu_s"]
+        faults += [f"ofs {tag}: {fault}" for fault in info["faults"]]
+        held = held and not info["faults"]
+        if nulls:
+            table = ofs_figures(nulls)
+            monotonic = monotonic and table["ofs_monotonic"] == 1.0
+            table.update({f"ofs_null_code{code}_ps": value for code, value in nulls.items()})
+            figures.update({f"{name}{suffix}": value for name, value in table.items() if name != "ofs_monotonic"})
+        else:
+            monotonic = False
+    if any(name.startswith("ofs_null") for name in figures):
+        figures["ofs_monotonic"] = 1.0 if monotonic else 0.0
+    figures["sampler_hold_ok"] = 1.0 if held else 0.0
+    figures["sampler_en_after_fall_ps"] = float(min(after_fall))
+    figures["sampler_en_lead_ps"] = float(min(lead))
+    figures["sampler_cpu_s"] = cpu
+    figures["faults"] = faults
     return figures
 
 
@@ -626,7 +740,7 @@ Nsel1n sel selb_in 0 0 nmos_rvt l=20n nfin=2
 Nsel2p selb sel vdd vdd pmos_rvt l=20n nfin=3
 Nsel2n selb sel 0 0 nmos_rvt l=20n nfin=2
 
-xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s2p s2n s3p s3n s4p s4n ref_r vdd 0 ring
+xring ref refb sel selb b0 b1 b2 b3 vctrl s1p s1n s1r s1r_buf s2p s2n s3p s3n s4p s4n ref_r vdd 0 ring
 """
 
 RING_DECK = ("""ring with output buffers
@@ -635,18 +749,18 @@ RING_DECK = ("""ring with output buffers
 vdd vdd 0 {{vdd}}
 
 """ + RING_DRIVE + """
-* clock and strobe, dummies on stages 1 and 3, each into 20 fF
+* clock and strobe into 20 fF, the sampler's S1 buffer, a dummy on stage 3
 xclk s2p s2n clk vdd 0 out_buf
 xdqs s4p s4n dqs vdd 0 out_buf
-xdummy1 s1p s1n d1 vdd 0 out_buf_load
+xbuf_s1 s1p s1n s1_buf vdd 0 out_buf
 xdummy3 s3p s3n d3 vdd 0 out_buf_load
 cclk clk 0 {{20e-15*cscale}}
 cdqs dqs 0 {{20e-15*cscale}}
-cd1 d1 0 {{20e-15*cscale}}
 cd3 d3 0 {{20e-15*cscale}}
-* sampler and divider on S1P, sampler on S1R, select_logic on S4N (estimates)
-cs1p s1p 0 {{0.6e-15*cscale}}
-cs1r s1r 0 {{0.3e-15*cscale}}
+* sampler inputs on the two S1 buffers, divider on S1P, select_logic on S4N (estimates)
+cs1_buf s1_buf 0 {{0.3e-15*cscale}}
+cs1r_buf s1r_buf 0 {{0.3e-15*cscale}}
+cs1p s1p 0 {{0.3e-15*cscale}}
 cs4n s4n 0 {{0.3e-15*cscale}}
 
 .options method=trap

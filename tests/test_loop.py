@@ -288,6 +288,27 @@ def test_behavioural_core_swaps_ring_and_divider(tmp_path):
     assert "\nXring " in text and " ring\n" not in text
 
 
+def test_behavioural_core_ties_off_the_buffers_window_pair_and_sampler(tmp_path):
+    path = loop.behavioural_core(tmp_path, {"f0": 4e9, "f1": -6e9, "f2": 0.0, "v0": 0.3,
+                                            "vddr": 0.45, "kappa": 4.9}, 0.22)
+    lines = path.read_text().splitlines()
+    cells = {line.split()[-1] for line in lines if line.startswith("X")}
+    assert not cells & {"out_buf", "out_buf_load", "bb_sampler", "win_pair"}
+    ties = {line.split()[1] for line in lines if line.startswith("R") and "_tie" in line.split()[0]}
+    assert ties == {"CLK_OUT", "DQS_OUT", "S1_BUF", "EN_BUF", "DUMMY3", "SAMP_Q", "WINP", "WINN"}
+
+
+def test_behavioural_core_fails_when_a_buffer_line_is_missing(tmp_path, monkeypatch):
+    fake = tmp_path / "circuits"
+    fake.mkdir()
+    text = (loop.CIRCUITS / "lemclk_core.sp").read_text()
+    (fake / "lemclk_core.sp").write_text("\n".join(line for line in text.splitlines() if not line.startswith("Xbuf_en ")))
+    monkeypatch.setattr(loop, "CIRCUITS", fake)
+    with pytest.raises(SimulationError, match="6 buffer"):
+        loop.behavioural_core(tmp_path / "out", {"f0": 4e9, "f1": -6e9, "f2": 0.0, "v0": 0.3,
+                                                 "vddr": 0.45, "kappa": 4.9}, 0.22)
+
+
 def test_behavioural_core_fails_without_its_ring_line(tmp_path, monkeypatch):
     fake = tmp_path / "circuits"
     fake.mkdir()

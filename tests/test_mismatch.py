@@ -133,9 +133,9 @@ def test_the_ring_copy_draws_on_every_device_of_every_instance():
     library = sampbuf.subckt_library(text)
     copy = sampbuf.mismatched_tree(library, "ring", "ring_mc", np.random.default_rng(3), 0.015)
     expected = {cell: sum(1 for line in library[cell][1] if line[:1].lower() == "n")
-                for cell in ("ring_stage", "ring_load", "ring_inject", "cap_bank", "header", "out_buf_load")}
+                for cell in ("ring_stage", "ring_load", "ring_inject", "cap_bank", "header", "out_buf")}
     assert expected["ring_stage"] > expected["ring_load"] and expected["cap_bank"] == 4
-    counts = {"ring_stage": 3, "ring_load": 6, "ring_inject": 2, "cap_bank": 14, "header": 1, "out_buf_load": 1}
+    counts = {"ring_stage": 3, "ring_load": 6, "ring_inject": 2, "cap_bank": 14, "header": 1, "out_buf": 1}
     lines = devices(copy)
     assert len(lines) == sum(expected[cell] * counts[cell] for cell in counts)
     assert all("delvtrand=" in line for line in lines)
@@ -171,14 +171,16 @@ def test_the_mismatched_deck_uses_every_copy():
 
 # worst over seeds
 
-def row(seed, strobe, duty, before, residual, covered=True):
-    return {"seed": seed, "ring": {"strobe_ps": strobe, "duty_pct": duty, "s1p_s1r_ps": 0.0},
-            "sampler": {"before_ps": before, "residual_ps": residual, "covered": covered}}
+def row(seed, strobe, duty, before, residual, covered=True, spare=2.0, ends=(-6.0, 0.0, 6.0)):
+    return {"seed": seed, "ring": {"strobe_ps": strobe, "duty_pct": duty, "s1p_s1r_ps": 0.0, "ring_s1p_s1r_ps": 0.0},
+            "sampler": {"before_ps": before, "residual_ps": residual, "covered": covered, "spare_ps": spare,
+                        "nulls": dict(zip((0, 8, 15), ends))}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_worst_seed_is_picked_in_either_order(order):
-    rows = [row(1, 1.0, 52.0, 2.0, 0.1), row(2, -3.0, 47.5, -4.0, -0.3, covered=False)][::order]
+    rows = [row(1, 1.0, 52.0, 2.0, 0.1, spare=1.5, ends=(-6.5, 0.1, 5.0)),
+            row(2, -3.0, 47.5, -4.0, -0.3, covered=False, spare=-0.4, ends=(-5.5, -0.2, 6.2))][::order]
     figures = mismatch.summary(rows + [row(None, 9.0, 40.0, 9.0, 9.0)])
     assert figures["strobe_error_ps"] == pytest.approx(3.0)
     assert figures["strobe_worst_seed"] == 2
@@ -190,6 +192,11 @@ def test_the_worst_seed_is_picked_in_either_order(order):
     assert figures["after_worst_seed"] == 2
     assert figures["ofs_covered_seeds"] == 1
     assert figures["seeds"] == 2
+    assert figures["ofs_spare_ps"] == pytest.approx(-0.4)
+    assert figures["spare_worst_seed"] == 2
+    # reach from code 8: seed 2 reaches down only 5.3 ps, seed 1 up only 4.9 ps
+    assert figures["ofs_reach_low_ps"] == pytest.approx(-5.3)
+    assert figures["ofs_reach_high_ps"] == pytest.approx(4.9)
 
 
 def test_a_summary_without_seeds_fails():
@@ -257,6 +264,8 @@ def test_the_search_finds_the_nulls_and_the_residual_of_a_known_sampler(monkeypa
     assert result["residual_ps"] == pytest.approx(offset - nulls[best], abs=mismatch.GRID / PS / 2 + 1e-9)
     assert result["before_ps"] == pytest.approx(offset - nulls[8], abs=mismatch.GRID / PS / 2 + 1e-9)
     assert result["covered"] == (nulls[0] < offset < nulls[15])
+    assert result["spare_ps"] == pytest.approx(min(offset - nulls[0], nulls[15] - offset),
+                                               abs=mismatch.GRID / PS / 2 + 1e-9)
     assert calls[0] == 16 and len(calls) <= 1 + mismatch.SAMPLER_ROUNDS
 
 
@@ -279,29 +288,37 @@ def pulses(time_axis, first, period, high, ramp=8 * PS):
     return wave
 
 
-def ring_waves(strobe=1.5 * PS, lead=-0.8 * PS, period=250 * PS, vddr=0.45, stop=2e-9):
+def ring_waves(strobe=1.5 * PS, lead=-0.8 * PS, buffered=2.3 * PS, period=250 * PS, vddr=0.45, stop=2e-9):
     time_axis = np.arange(0.0, stop, 0.25 * PS)
     clk = pulses(time_axis, 0.3e-9, period, 0.7)
     dqs = pulses(time_axis, 0.3e-9 + period / 4 + strobe, period, 0.7)
     s1p = pulses(time_axis, 0.2e-9, period, vddr)
     s1r = pulses(time_axis, 0.2e-9 - lead, period, vddr)
-    return time_axis, np.column_stack([clk, dqs, s1p, s1r, np.full_like(time_axis, vddr)])
+    # the buffered pair crosses half VDD, which a VDDR-level threshold would read wrongly
+    s1_buf = pulses(time_axis, 0.21e-9, period, 0.7)
+    s1r_buf = pulses(time_axis, 0.21e-9 - buffered, period, 0.7)
+    return time_axis, np.column_stack([clk, dqs, s1p, s1r, np.full_like(time_axis, vddr), s1_buf, s1r_buf])
 
 
-@pytest.mark.parametrize("strobe, lead", [(1.5 * PS, -0.8 * PS), (-2.0 * PS, 1.1 * PS)])
-def test_ring_figures_of_known_waves(strobe, lead):
-    figures = mismatch.ring_figures(*ring_waves(strobe, lead), 0.7)
+@pytest.mark.parametrize("strobe, lead, buffered", [(1.5 * PS, -0.8 * PS, 2.3 * PS), (-2.0 * PS, 1.1 * PS, -3.4 * PS)])
+def test_ring_figures_of_known_waves(strobe, lead, buffered):
+    figures = mismatch.ring_figures(*ring_waves(strobe, lead, buffered), 0.7)
     assert figures["freq"] == pytest.approx(4e9, rel=1e-6)
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.01)
     assert figures["strobe_ps"] == pytest.approx(strobe / PS, abs=0.01)
-    assert figures["s1p_s1r_ps"] == pytest.approx(lead / PS, abs=0.01)
+    assert figures["ring_s1p_s1r_ps"] == pytest.approx(lead / PS, abs=0.01)
+    assert figures["s1p_s1r_ps"] == pytest.approx(buffered / PS, abs=0.01)
     assert figures["vddr"] == pytest.approx(0.45)
 
 
 def test_ring_figures_refuse_missing_columns_and_missing_edges():
     time_axis, columns = ring_waves()
-    with pytest.raises(measure.MeasureError, match="CLK, DQS, S1P, S1R and VDDR"):
-        mismatch.ring_figures(time_axis, columns[:, :4], 0.7)
+    with pytest.raises(measure.MeasureError, match="CLK, DQS, S1P, S1R, VDDR, S1_BUF and S1R_BUF"):
+        mismatch.ring_figures(time_axis, columns[:, :5], 0.7)
+    silent = columns.copy()
+    silent[:, 6] = 0.0
+    with pytest.raises(measure.MeasureError, match="S1R_BUF"):
+        mismatch.ring_figures(time_axis, silent, 0.7)
     flat = columns.copy()
     flat[:, 0] = 0.0
     with pytest.raises(measure.MeasureError, match="CLK rises"):

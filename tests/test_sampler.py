@@ -17,8 +17,9 @@ def ramp(time_axis, start, width, low, high):
     return low + (high - low) * np.clip((time_axis - start) / width, 0.0, 1.0)
 
 
-def waves(timing, lags, decisions, flips=(), delay=10 * PS, stop=None):
-    """CK, D, EN, Q, op and on for windows with the given CK lags and decisions.
+def waves(timing, lags, decisions, flips=(), delay=10 * PS, stop=None, raw=False, win_lead=30 * PS):
+    """CK, D, EN, Q, op and on at the sampler's pins for windows with the given CK lags and
+    decisions, and with raw the unbuffered CK, CKN and WIN (CK delay earlier, WIN win_lead).
 
     flips lists windows after which Q wrongly toggles halfway to the next window.
     """
@@ -30,16 +31,21 @@ def waves(timing, lags, decisions, flips=(), delay=10 * PS, stop=None):
     d = np.zeros_like(time_axis)
     en = np.zeros_like(time_axis)
     q = np.zeros_like(time_axis)
+    raw_ck = np.zeros_like(time_axis)
+    win = np.zeros_like(time_axis)
     op = np.full_like(time_axis, VDD)
     on = np.full_like(time_axis, VDD)
     half = timing.period / 2
     for edge, lag, window in rows:
         for wave, start in ((ck, edge + delay), (d, edge + delay - lag)):
-            wave += ramp(time_axis, start, 10 * PS, 0.0, VDDR) - ramp(time_axis, start + half, 10 * PS, 0.0, VDDR)
+            wave += ramp(time_axis, start, 10 * PS, 0.0, VDD) - ramp(time_axis, start + half, 10 * PS, 0.0, VDD)
+        raw_ck += ramp(time_axis, edge, 10 * PS, 0.0, VDDR) - ramp(time_axis, edge + half, 10 * PS, 0.0, VDDR)
         if window is None:
             continue
         en += ramp(time_axis, edge - timing.open_lead, 5 * PS, 0.0, VDD)
         en -= ramp(time_axis, edge + timing.close_after, 5 * PS, 0.0, VDD)
+        win += ramp(time_axis, edge - timing.open_lead - win_lead, 5 * PS, 0.0, VDD)
+        win -= ramp(time_axis, edge + timing.close_after - win_lead, 5 * PS, 0.0, VDD)
         decided = edge + delay + 30 * PS
         side = op if decisions[window] else on
         side -= ramp(time_axis, decided, 5 * PS, 0.0, VDD) - ramp(time_axis, decided + 40 * PS, 5 * PS, 0.0, VDD)
@@ -49,6 +55,8 @@ def waves(timing, lags, decisions, flips=(), delay=10 * PS, stop=None):
         if window in flips:
             q[time_axis >= edge + timing.spacing * half] = VDD - level
     columns = np.column_stack([ck, d, en, q, op, on])
+    if raw:
+        columns = np.column_stack([columns, raw_ck, VDDR - raw_ck, win])
     return time_axis, columns
 
 
@@ -56,14 +64,24 @@ def waves(timing, lags, decisions, flips=(), delay=10 * PS, stop=None):
 
 def test_edges_put_lags_in_windows_and_the_opposite_lead_outside():
     windows = [SamplerWindow(2 * PS, 8), SamplerWindow(-3 * PS, 4)]
-    rows = sampbuf.sampler_edges(windows, TIMING)
+    timing = SamplerTiming(spacing=4)
+    rows = sampbuf.sampler_edges(windows, timing)
     inside = [(lag, window) for _, lag, window in rows if window is not None]
     assert inside == [(2 * PS, 0), (-3 * PS, 1)]
-    outside = {index: lag for index, (_, lag, window) in enumerate(rows) if window is None}
-    assert outside[TIMING.first + 1] == pytest.approx(-TIMING.lag_outside)
-    assert outside[0] == pytest.approx(-TIMING.lag_outside)
-    assert len(rows) == TIMING.window_index(1) + 1
-    assert rows[1][0] - rows[0][0] == pytest.approx(TIMING.period)
+    lags = {index: lag for index, (_, lag, window) in enumerate(rows) if window is None}
+    first = timing.first
+    # two periods of lead-in carry the coming window's lag, the others lead the other way
+    assert lags[first - 1] == lags[first - 2] == pytest.approx(2 * PS)
+    assert lags[first + 2] == lags[first + 3] == pytest.approx(-3 * PS)
+    assert lags[first + 1] == pytest.approx(-timing.lag_outside)
+    assert lags[0] == pytest.approx(-timing.lag_outside)
+    assert len(rows) == timing.window_index(1) + 1
+    assert rows[1][0] - rows[0][0] == pytest.approx(timing.period)
+
+
+def test_edges_without_lead_in_lead_the_other_way_up_to_the_window():
+    rows = sampbuf.sampler_edges([SamplerWindow(2 * PS, 8)], SamplerTiming(lead_in=0))
+    assert [lag for _, lag, window in rows if window is None] == pytest.approx([-15 * PS] * TIMING.first)
 
 
 @pytest.mark.parametrize("windows", [[], [SamplerWindow(0.0, 16)], [SamplerWindow(0.0, -1)],
@@ -77,7 +95,15 @@ def test_edges_refuse_a_window_that_crosses_a_falling_edge():
     with pytest.raises(measure.MeasureError):
         sampbuf.sampler_edges([SamplerWindow(0.0, 8)], SamplerTiming(close_after=110 * PS))
     with pytest.raises(measure.MeasureError):
-        sampbuf.sampler_edges([SamplerWindow(0.0, 8)], SamplerTiming(open_lead=130 * PS))
+        sampbuf.sampler_edges([SamplerWindow(0.0, 8)], SamplerTiming(open_lead=160 * PS))
+    # WIN may rise a little ahead of CK's fall, since the sampler sees both through buffers
+    assert sampbuf.sampler_edges([SamplerWindow(0.0, 8)], SamplerTiming(open_lead=140 * PS))
+
+
+def test_opening_times_win_from_ck_fall():
+    timing = SamplerTiming.opening(2.4e9, -15 * PS, spacing=16)
+    assert timing.open_lead == pytest.approx(0.5 / 2.4e9 + 15 * PS)
+    assert timing.freq == 2.4e9 and timing.spacing == 16
 
 
 def pwl_points(line):
@@ -90,7 +116,12 @@ def test_stimulus_moves_d_by_the_lag_and_sets_the_code_bits():
     windows = [SamplerWindow(3 * PS, 5), SamplerWindow(-2 * PS, 10)]
     lines = sampbuf.sampler_stimulus(windows, TIMING, VDD, VDDR)
     assert [line.split()[0] for line in lines] == list(sampbuf.STIMULUS_LINES)
-    ck, d = pwl_points(lines[0]), pwl_points(lines[1])
+    ck, d = pwl_points(lines[0]), pwl_points(lines[2])
+    # each rail's complement switches at the same times
+    for line, complement in ((lines[0], lines[1]), (lines[2], lines[3])):
+        points, opposite = pwl_points(line), pwl_points(complement)
+        assert [time for time, _ in points] == [time for time, _ in opposite]
+        assert all(value + other == pytest.approx(VDDR) for (_, value), (_, other) in zip(points, opposite))
     ck_falls = [t for (t, v), (_, w) in zip(ck, ck[1:]) if v == VDDR and w == 0.0]
     d_falls = [t for (t, v), (_, w) in zip(d, d[1:]) if v == VDDR and w == 0.0]
     first = TIMING.window_index(0)
@@ -98,12 +129,12 @@ def test_stimulus_moves_d_by_the_lag_and_sets_the_code_bits():
     assert ck_falls[first] - d_falls[first] == pytest.approx(3 * PS)
     assert ck_falls[TIMING.window_index(1)] - d_falls[TIMING.window_index(1)] == pytest.approx(-2 * PS)
     # the drivers invert, so a set bit is a low source: code 5 = 0101, then 10 = 1010
-    bits = [pwl_points(line) for line in lines[3:]]
+    bits = [pwl_points(line) for line in lines[5:]]
     assert [points[0][1] for points in bits] == [0.0, VDD, 0.0, VDD]
     assert [points[-1][1] for points in bits] == [VDD, 0.0, VDD, 0.0]
     change = TIMING.edge_time(TIMING.window_index(1)) - TIMING.spacing * TIMING.period / 2
     assert bits[0][-1][0] == pytest.approx(change + TIMING.edge / 2)
-    en = pwl_points(lines[2])
+    en = pwl_points(lines[4])
     rises = [t for (t, v), (_, w) in zip(en, en[1:]) if v == VDD and w == 0.0]
     assert rises[0] == pytest.approx(TIMING.edge_time(first) - TIMING.open_lead - TIMING.edge / 2)
 
@@ -131,6 +162,32 @@ def test_windows_read_lag_decision_and_hold():
     assert sampbuf._faults(rows) == []
     # D leads by 2 ps and crosses 5 ps into its ramp, EN 2.5 ps into its own
     assert rows[0]["en_lead_ps"] == pytest.approx(TIMING.open_lead / PS + 10.0 - 2.0 + 5.0 - 2.5, abs=0.05)
+    # the edges ahead of each window carry its lag: CK falls last ahead of windows 0 and 2, and
+    # D, 1.5 ps after CK, ahead of window 1
+    assert [row["en_after_fall_ps"] for row in rows] == pytest.approx([12.5, 11.0, 12.5], abs=0.05)
+    time_axis, columns = waves(SamplerTiming(lead_in=0), lags, [True, False, True])
+    rows = sampbuf.sampler_windows(time_axis, columns, SamplerTiming(lead_in=0), 3, VDD, VDDR)
+    # without lead-in D falls 15 ps late ahead of window 0, so EN opens 2.5 ps before it has fallen
+    assert rows[0]["en_after_fall_ps"] == pytest.approx(-2.5, abs=0.05)
+    assert "win_after_fall_ps" not in rows[0]
+
+
+def test_windows_read_win_against_the_raw_ck_fall():
+    time_axis, columns = waves(TIMING, [2 * PS, -1 * PS], [True, False], raw=True, win_lead=30 * PS)
+    rows = sampbuf.sampler_windows(time_axis, columns, TIMING, 2, VDD, VDDR)
+    # raw CK falls 5 ps into its ramp, 120 ps ahead of the edge; WIN rises 127.5 ps ahead
+    assert [row["win_after_fall_ps"] for row in rows] == pytest.approx([-7.5, -7.5], abs=0.05)
+    late, _ = waves(TIMING, [2 * PS], [True], raw=True, win_lead=10 * PS)
+    rows = sampbuf.sampler_windows(late, waves(TIMING, [2 * PS], [True], raw=True, win_lead=10 * PS)[1],
+                                   TIMING, 1, VDD, VDDR)
+    assert rows[0]["win_after_fall_ps"] == pytest.approx(12.5, abs=0.05)
+
+
+def test_windows_refuse_a_window_with_no_fall_ahead_of_it():
+    time_axis, columns = waves(TIMING, [2 * PS], [True])
+    columns[:, 0] = np.where(time_axis < TIMING.edge_time(TIMING.window_index(0)), 0.0, columns[:, 0])
+    with pytest.raises(measure.MeasureError, match="fall"):
+        sampbuf.sampler_windows(time_axis, columns, TIMING, 1, VDD, VDDR)
 
 
 def test_windows_catch_q_moving_between_windows():
@@ -235,14 +292,15 @@ def test_nulls_name_a_sampler_that_decides_the_wrong_way(monkeypatch):
 
 class PoweredResult(FakeResult):
     def __getitem__(self, name):
-        return {"idd": -20e-6}[name]
+        return {"idd": -20e-6, "idd_buf": -100e-6}[name]
 
 
 def sampler_with_sense(monkeypatch, forward):
     def run(setup, folder, windows, *args, **kwargs):
         rows = [{"lag_ps": w.lag / PS, "decision": (w.lag > 0.5e-12) == forward, "resolved": True,
                  "decided": True, "held": True, "clean": True, "q_before": False, "q_at_edge": False,
-                 "latch_agrees": True, "en_lead_ps": 30.0, "en_close_ps": 40.0} for w in windows]
+                 "latch_agrees": True, "en_lead_ps": 30.0, "en_close_ps": 40.0,
+                 "en_after_fall_ps": 12.0 if w.lag > 0 else 9.0, "win_after_fall_ps": -5.0} for w in windows]
         for k in range(1, len(rows)):
             rows[k]["q_before"] = rows[k]["q_at_edge"] = rows[k - 1]["decision"]
         return rows, PoweredResult()
@@ -255,7 +313,8 @@ def test_sampler_figures_of_a_reversed_sampler_fail_hold_and_give_no_null(monkey
     assert figures["sampler_hold_ok"] == 0.0
     assert not any(name.startswith("ofs_") for name in figures)
     assert any("reversed decision" in fault for fault in figures["faults"])
-    assert figures["sampler_cpu_s"] == pytest.approx(2.0)
+    # four capture runs and one null run at each of the two frequencies
+    assert figures["sampler_cpu_s"] == pytest.approx(6.0)
 
 
 def test_sampler_figures_of_a_forward_sampler_hold(monkeypatch):
@@ -263,7 +322,12 @@ def test_sampler_figures_of_a_forward_sampler_hold(monkeypatch):
     figures = sampbuf.sampler_figures(SimpleNamespace(corner=SimpleNamespace(vdd=0.7)), "unused")
     assert figures["sampler_hold_ok"] == 1.0 and figures["ofs_monotonic"] == 0.0
     assert figures["ofs_null_code8_ps"] == pytest.approx(0.5, abs=0.1)
+    assert figures["ofs_null_code8_ps_2p4ghz"] == pytest.approx(0.5, abs=0.1)
     assert figures["sampler_power_uw"] == pytest.approx(14.0)
+    assert figures["sampler_buffers_power_uw"] == pytest.approx(70.0)
+    assert figures["sampler_en_after_fall_ps"] == pytest.approx(9.0)
+    assert figures["sampler_win_after_fall_early_ps"] == pytest.approx(-5.0)
+    assert figures["faults"] == []
 
 
 def test_nulls_out_of_span_on_one_side_is_not_a_reversed_decision(monkeypatch):

@@ -1,0 +1,29 @@
+* WIN to a complementary pair for the sampler's enable buffer
+.subckt win_pair WIN WINP WINN VDD VSS
+* delay and split
+Nn1 w1 WIN VSS VSS nmos_rvt l=20n nfin=1         $ one fin, WIN's own load stays as it was
+Np1 w1 WIN VDD VDD pmos_rvt l=20n nfin=1
+Nn5 w2 w1 VSS VSS nmos_rvt l=40n nfin=1
+Np5 w2 w1 VDD VDD pmos_rvt l=40n nfin=1
+Nn6 wb w2 VSS VSS nmos_rvt l=40n nfin=1
+Np6 wb w2 VDD VDD pmos_rvt l=40n nfin=1
+Nn2 wt wb VSS VSS nmos_rvt l=20n nfin=1
+Np2 wt wb VDD VDD pmos_rvt l=20n nfin=1
+
+* output pair
+Nn3 WINP wb VSS VSS nmos_rvt l=20n nfin=2
+Np3 WINP wb VDD VDD pmos_rvt l=20n nfin=2
+Nn4 WINN wt VSS VSS nmos_rvt l=20n nfin=2
+Np4 WINN wt VDD VDD pmos_rvt l=20n nfin=2
+
+* weak cross-coupled pair
+Nxn1 WINP WINN VSS VSS nmos_rvt l=20n nfin=1
+Nxp1 WINP WINN VDD VDD pmos_rvt l=20n nfin=1
+Nxn2 WINN WINP VSS VSS nmos_rvt l=20n nfin=1
+Nxp2 WINN WINP VDD VDD pmos_rvt l=20n nfin=1
+
+Cw_w1 w1 VSS {cwire}
+Cw_w2 w2 VSS {cwire}
+Cw_wb wb VSS {cwire}
+Cw_wt wt VSS {cwire}
+.ends win_pair
