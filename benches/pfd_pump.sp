@@ -12,13 +12,15 @@ pfd and charge pump testbench: charge per cycle into the loop filter against REF
 .param static=1
 .param icp0=1
 .param icp1=0
+.param track=1
 
 * supply ramped from zero and injection enabled after the second REF edge, as in the loop deck,
-* so that the pump bias settles here exactly as it does there
+* so that the pump bias settles here exactly as it does there; track=0 holds TRACK_EN low, which
+* holds the PFD reset and lets header_bias hold VCTRL
 Vdd vdd 0 PWL(0 0 100p {vdd})
 Vinj inj_src 0 PWL(0 0 {tinj} 0 {tinj+20p} {inj*vdd})
 Rinj inj_src inj_en 1k
-Vtrack track_src 0 PWL(0 0 100p {vdd})
+Vtrack track_src 0 PWL(0 0 100p {track*vdd})
 Rtrack track_src track_en 1k
 Vicp0 icp0_src 0 PWL(0 0 100p {icp0*vdd})
 Ricp0 icp0_src icp0 1k
@@ -33,7 +35,7 @@ Xtref refs ref 0 0 0 0 vddt vddt 0 trim_delay
 Xtfb fbs fb 0 0 0 0 vddt vddt 0 trim_delay
 
 * PFD and pump into the real filter, through a probe that gives the pump's charge
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb track_en up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb inj_en icp0 icp1 vcp vdd 0 charge_pump
 Vprobe vcp vctrl 0
 Xfilter vctrl inj_en vdd 0 loop_filter
@@ -73,6 +75,8 @@ Xdn ulo uhi uhi ulo injs icps0 icps1 vcdn vdds 0 charge_pump
 .meas tran v_start find v(vctrl) at={tstop-tper}
 .meas tran v_end find v(vctrl) at={tstop}
 .meas tran i_vdd avg i(vdd) from={tstop-tper} to={tstop}
+.meas tran up_peak max v(up) from={tfirst} to={tstop}
+.meas tran dn_peak max v(dn) from={tfirst} to={tstop}
 .meas tran up_width trig v(up) val={0.5*vdd} rise=1 td={tstop-tper} targ v(up) val={0.5*vdd} fall=1 td={tstop-tper}
 .meas tran dn_width trig v(dn) val={0.5*vdd} rise=1 td={tstop-tper} targ v(dn) val={0.5*vdd} fall=1 td={tstop-tper}
 

@@ -3,7 +3,7 @@
 * icp_off and icp_on are the currents of ICP code 1 at tt_25c; the codes step by about sqrt(2)
 .param icp_off=10u icp_on=500u
 .param rcode0=19.667k rcode1=35k rcode2=20.333k rcode3=7.3333k
-.param rlow0=16.857k rlow1=30k rzero0=29.5k
+.param rlow0=16.857k rlow1=30k rzero0=29.5k rhigh0=4.2k
 
 * bias diode, three copies of the unit leg with their switches held on, so every leg mirrors it
 * at any current. Three units of current cut VBN's time constant on its 0.6 pF threefold, to
@@ -49,6 +49,15 @@ Nmbiasz VBZ VBZ NBZ VSS nmos_slvt l=20n nfin=4
 Nmbswz NBZ T1B VSS VSS nmos_lvt l=20n nfin=4
 Rbiasz0 VDD VBZ {rzero0*rscale}
 Nmpassz VBZ T1B VBN VSS nmos_lvt l=20n nfin=16
+* code 3, 3 units
+* Code 3 sits furthest from VBN's start, and with three units VBN took 9.5 ns to come within
+* 0.2 mV at ss_125c. rhigh0 holds the copy at the main diode's current density at tt_25c.
+Nmi3p T3 T3B VDD VDD pmos_rvt l=20n nfin=1
+Nmi3n T3 T3B VSS VSS nmos_rvt l=20n nfin=1
+Nmbiash VBH VBH NBH VSS nmos_slvt l=20n nfin=6
+Nmbswh NBH T3 VSS VSS nmos_lvt l=20n nfin=6
+Rbiash0 VDD VBH {rhigh0*rscale}
+Nmpassh VBH T3 VBN VSS nmos_lvt l=20n nfin=16
 
 * Each bias cap is split between the rails, so that VBN and VBP start near their bias points on
 * a fast supply ramp. VBN starts at half of VDD, within 0.11 of VDD of every code's bias point.
@@ -59,11 +68,13 @@ Cbn VBN VSS {0.3p*cscale}  $ holds VBN against sink drain kicks
 Cbnd VBN VDD {0.3p*cscale}
 
 * replica leg, one 25th of the on-mode leg, switches held on
-* Every switch is twice the first cut's width, so that code 3 still has headroom at ss_125c.
+* Each switch has the flavour and the fin ratio of its leg's switch, and the NMOS ones those of
+* the bias diode's, so that every leg copies the replica at any VCTRL. With rvt big-leg switches
+* against lvt here, the on-mode currents split by 2 to 4 % even at mid-range.
 Nmrsink VR VBN NRS VSS nmos_slvt l=20n nfin=4
 Nmrsw NRS VDD VSS VSS nmos_lvt l=20n nfin=4
-Nmrswp PRS VSS VDD VDD pmos_lvt l=20n nfin=4
-Nmrsrc VR VBP PRS VDD pmos_lvt l=20n nfin=8  $ sources are twice the sink fins for headroom at VCTRL 0.5 V, ss_125c
+Nmrswp PRS VSS VDD VDD pmos_rvt l=20n nfin=8  $ as wide as the sink's, so its drop leaves the source room at VCTRL 0.5 V
+Nmrsrc VR VBP PRS VDD pmos_lvt l=20n nfin=12  $ three times the sink fins, so VBP stays within the amplifier's swing at code 3, ss_125c
 
 * amplifier forcing VR to VCTRL, no tail so it works near either rail
 * 200 nm inputs keep the drain-voltage offset to about 2 mV at mid-range; lvt loads leak
@@ -80,8 +91,8 @@ Cbps VBP VSS {0.39p*cscale}
 * unit legs, switched at the rail so that an idle big leg keeps its switch charge off VCTRL
 Nmupsw NSK UP VSS VSS nmos_lvt l=20n nfin=2
 Nmsink VCTRL VBN NSK VSS nmos_slvt l=20n nfin=2
-Nmdnsw PSR DNB VDD VDD pmos_lvt l=20n nfin=2
-Nmsrc VCTRL VBP PSR VDD pmos_lvt l=20n nfin=4
+Nmdnsw PSR DNB VDD VDD pmos_rvt l=20n nfin=4
+Nmsrc VCTRL VBP PSR VDD pmos_lvt l=20n nfin=6
 
 * big-leg switch drivers, gated by INJ_EN so that the idle leg's switches stay off
 * UPX is NOR(UPB, INJ_ENB) and DNBX is NAND(DN, INJ_EN), each one gate after the PFD like UP and DNB
@@ -95,15 +106,18 @@ Nmdx3 DNBX DN VDD VDD pmos_lvt l=20n nfin=8
 Nmdx4 DNBX INJ_EN VDD VDD pmos_lvt l=20n nfin=1
 
 * 49-unit legs
+* While idle, the lvt sink switch leaks out of VCTRL about as much as the twice as wide rvt source
+* switch leaks into it at ss_125c (some 0.3 uA each), so the injection-off sweep at code 0 moves
+* by under 1 % of its 6 uA. A 98-fin rvt sink switch left -2 to -6 % there.
 * The current-source gates sit on VBN and VBP in both modes. Parking them at the rails
 * while INJ_EN was low dumped 0.1 pF of rail charge onto each bias node when INJ_EN rose,
 * and the source current then stayed low for about 20 ns.
 Nminvp INJ_ENB INJ_EN VDD VDD pmos_rvt l=20n nfin=1
 Nminvn INJ_ENB INJ_EN VSS VSS nmos_rvt l=20n nfin=1
-Nmupswx NSKX UPX VSS VSS nmos_rvt l=20n nfin=98  $ rvt keeps the idle leak low at ss_125c
+Nmupswx NSKX UPX VSS VSS nmos_lvt l=20n nfin=98  $ lvt as in the replica
 Nmsinkx VCTRL VBN NSKX VSS nmos_slvt l=20n nfin=98
-Nmdnswx PSRX DNBX VDD VDD pmos_rvt l=20n nfin=98  $ rvt keeps the idle leak low at ss_125c
-Nmsrcx VCTRL VBP PSRX VDD pmos_lvt l=20n nfin=196
+Nmdnswx PSRX DNBX VDD VDD pmos_rvt l=20n nfin=196  $ rvt keeps the idle leak low at ss_125c
+Nmsrcx VCTRL VBP PSRX VDD pmos_lvt l=20n nfin=294
 
 Cw_VBN VBN VSS {cwire}
 Cw_NBS NBS VSS {cwire}
@@ -120,6 +134,9 @@ Cw_NBL NBL VSS {cwire}
 Cw_RL1 RL1 VSS {cwire}
 Cw_VBZ VBZ VSS {cwire}
 Cw_NBZ NBZ VSS {cwire}
+Cw_T3 T3 VSS {cwire}
+Cw_VBH VBH VSS {cwire}
+Cw_NBH NBH VSS {cwire}
 Cw_NRS NRS VSS {cwire}
 Cw_VR VR VSS {cwire}
 Cw_PRS PRS VSS {cwire}

@@ -21,7 +21,7 @@ Xselect_replica REF_R VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD SEL_REPLICA SELB_R
 Xtrim_replica REF_GATED REFT VSS VSS VSS VDD VSS VDD VSS trim_delay
 
 * tracking loop
-Xpfd REFT FBT UP UPB DN DNB VDD VSS pfd
+Xpfd REFT FBT TRACK_EN UP UPB DN DNB VDD VSS pfd
 Xpump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS charge_pump
 Xfilter VCTRL INJ_EN VDD VSS loop_filter
 Xbias TRACK_EN VCTRL VDD VSS header_bias

@@ -1,5 +1,5 @@
 * Phase-frequency detector: two set-on-edge flops with a delayed common reset
-.subckt pfd REF FB UP UPB DN DNB VDD VSS
+.subckt pfd REF FB EN UP UPB DN DNB VDD VSS
 
 * up flop, set on the rising edge of REF
 NmUckp UX1 REF VDD VDD pmos_rvt l=20n nfin=1
@@ -41,13 +41,15 @@ NmDon DN DT VSS VSS nmos_rvt l=20n nfin=4
 NmDobp DNB DA VDD VDD pmos_rvt l=20n nfin=4
 NmDobn DNB DA VSS VSS nmos_rvt l=20n nfin=4
 
-* reset
+* reset, also held while EN is low
 Nmrsp1 RB0 UA VDD VDD pmos_rvt l=20n nfin=1
 Nmrsp2 RB0 DA VDD VDD pmos_rvt l=20n nfin=1
 Nmrsn1 RB0 UA RS1 VSS nmos_rvt l=20n nfin=1
 Nmrsn2 RS1 DA VSS VSS nmos_rvt l=20n nfin=1
 Nmrip R RB0 VDD VDD pmos_rvt l=20n nfin=1
-Nmrin R RB0 VSS VSS nmos_rvt l=20n nfin=1
+Nmrep R EN VDD VDD pmos_rvt l=20n nfin=1  $ holds both flops reset while EN is low
+Nmrin R RB0 RS2 VSS nmos_rvt l=20n nfin=1  $ one fin on R, so the reset pulse stays as it was; only the release is slower
+Nmren RS2 EN VSS VSS nmos_rvt l=20n nfin=1
 Nmrbp RB R VDD VDD pmos_rvt l=20n nfin=1
 Nmrbn RB R VSS VSS nmos_rvt l=20n nfin=1
 
@@ -65,6 +67,7 @@ Cw_DA DA VSS {cwire}
 Cw_DT DT VSS {cwire}
 Cw_RB0 RB0 VSS {cwire}
 Cw_RS1 RS1 VSS {cwire}
+Cw_RS2 RS2 VSS {cwire}
 Cw_R R VSS {cwire}
 Cw_RB RB VSS {cwire}
 .ends pfd

@@ -1,5 +1,6 @@
 """Charge pump, PFD, loop filter and reference buffer measurements."""
 
+import argparse
 import re
 from pathlib import Path
 
@@ -72,6 +73,32 @@ def matched_range(sweep, up, down, limit_pct=5.0, centre=0.3):
     return float(sweep[low]), float(sweep[high])
 
 
+VCTRL_RANGE = (0.10, 0.50)
+
+
+def worst_mismatch(sweep, up, down, span=VCTRL_RANGE):
+    """Largest up against down mismatch (%) inside span and the VCTRL where it lies.
+
+    The sign is kept: positive when the up current (the sink) is the larger.
+    """
+    sweep, up, down = (np.asarray(values, dtype=float) for values in (sweep, up, down))
+    if sweep.ndim != 1 or sweep.size < 2 or up.shape != sweep.shape or down.shape != sweep.shape:
+        raise measure.MeasureError("sweep, up and down must be columns of one length, at least two")
+    if not np.all(np.isfinite(np.concatenate([sweep, up, down]))):
+        raise measure.MeasureError("sweep or currents hold NaN or infinite values")
+    if np.any(np.diff(sweep) <= 0):
+        raise measure.MeasureError("VCTRL sweep must be strictly increasing")
+    low, high = span
+    if sweep[0] > low + 1e-9 or sweep[-1] < high - 1e-9:
+        raise measure.MeasureError(f"sweep {sweep[0]:g} to {sweep[-1]:g} V does not cover {low:g} to {high:g} V")
+    inside = (sweep >= low - 1e-9) & (sweep <= high + 1e-9)
+    if np.any(up[inside] <= 0) or np.any(down[inside] <= 0):
+        raise measure.MeasureError("currents must be positive magnitudes")
+    mismatch = 200 * (up[inside] - down[inside]) / (up[inside] + down[inside])
+    k = int(np.argmax(np.abs(mismatch)))
+    return float(mismatch[k]), float(sweep[inside][k])
+
+
 STOP = 16.3e-9  # tstop of the pfd_pump deck: four reference periods after its first REF edge, less 200 ps
 
 
@@ -91,6 +118,38 @@ def pfd_cycle(setup, folder, inj_en, offset_ps, vctrl, code=1):
     return {"charge": result["q_cycle"], "first_charge": result["q_first"],
             "dv": result["v_end"] - result["v_start"], "power_w": -m["i_vdd"] * setup.corner.vdd,
             "up_width": m.get("up_width"), "dn_width": m.get("dn_width"), "cpu_s": result.cpu_s}
+
+
+def held_figures(values, vdd):
+    """Largest UP and DN levels (fractions of VDD) and charge of the pfd_pump run with TRACK_EN low.
+
+    A pulse shows as a level near VDD, so pulse is true when either output passed half of VDD.
+    """
+    missing = [key for key in ("up_peak", "dn_peak", "q_first", "q_cycle") if key not in values]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in the TRACK_EN low run")
+    if not vdd > 0:
+        raise measure.MeasureError(f"VDD must be positive, got {vdd!r}")
+    up, down = values["up_peak"] / vdd, values["dn_peak"] / vdd
+    charges = (values["q_first"], values["q_cycle"])
+    if not all(np.isfinite(x) for x in (up, down, *charges)):
+        raise measure.MeasureError("TRACK_EN low run gave a non-finite level or charge")
+    return {"up_peak": float(up), "dn_peak": float(down), "pulse": bool(max(up, down) > 0.5),
+            "charge_c": float(max(charges, key=abs))}
+
+
+def pfd_held(setup, folder, offset_ps, vctrl=0.3, code=1):
+    """The pfd_pump run with TRACK_EN low from the supply ramp, REF and FB running offset_ps apart.
+
+    header_bias holds VCTRL, and the PFD must stay reset, so UP and DN stay low.
+    """
+    text = spice.deck("pfd_pump", inj=0, track=0, static=0, offset=f"{offset_ps}p", vctrl=vctrl,
+                      **code_bits(code))
+    name = f"held_icp{code}_{offset_ps:+g}ps"
+    result = spice.run(setup, text, Path(folder) / name, stop_time=STOP)
+    figures = held_figures(result.values, setup.corner.vdd)
+    figures.update(offset_ps=offset_ps, code=code, cpu_s=result.cpu_s)
+    return figures
 
 
 def pfd_transfer(setup, folder, inj_en, offsets_ps, vctrl, code=1):
@@ -164,3 +223,26 @@ def switch_resistance(setup, folder, vctrl):
     if not 0.5 < slope * (c1 + c2) / drive < 1.5:
         raise spice.SimulationError(f"filter ramp {slope:.4g} V/s does not fit C1 + C2")
     return result["drop"] * (c1 + c2) / (drive * c1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Worst up against down mismatch over the VCTRL range in use")
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--codes", type=int, nargs="+", default=[0, 1, 2, 3])
+    parser.add_argument("--folder", default="build/pump_matching")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder) / args.corner
+    setup = spice.Setup.local(args.corner, folder / "setup")
+    cpu = 0.0
+    for code in args.codes:
+        for inj_en, mode in ((False, "off"), (True, "on")):
+            static = pump_currents(setup, folder, inj_en, (VCTRL_RANGE[0], 0.3, VCTRL_RANGE[1]), code)
+            worst, where = worst_mismatch(*static["sweep"])
+            cpu += static["cpu_s"]
+            print(f"mismatch_{mode}_icp{code}_pct = {worst:.3f}  (at VCTRL {where:.2f} V; "
+                  f"up {static['rows'][1]['up'] * 1e6:.3f} uA at 0.3 V)")
+    print(f"cpu_s = {cpu:.2f}")
+
+
+if __name__ == "__main__":
+    main()
