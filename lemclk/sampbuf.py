@@ -207,9 +207,14 @@ SAMPLER_FREQS = (4.2e9, 2.4e9)
 
 @dataclass(frozen=True)
 class SamplerWindow:
-    """One window of a sampler run: CK's lag behind D at the sources (s) and the OFS code."""
+    """One window of a sampler run: CK's lag behind D at the sources (s) and the OFS code.
+
+    lead_in is the lag of the edges just ahead of the window, the window's own lag when None,
+    as in a steady offset. An injected edge follows free-running edges, so it takes 0.
+    """
     lag: float
     code: int
+    lead_in: float | None = None
 
 
 @dataclass(frozen=True)
@@ -285,7 +290,8 @@ def sampler_edges(windows, timing):
             last = windows[window].lag
             lag = last
         elif coming:
-            lag = windows[coming[0]].lag
+            ahead = windows[coming[0]]
+            lag = ahead.lag if ahead.lead_in is None else ahead.lead_in
         else:
             lag = -_sign(last) * timing.lag_outside
         rows.append((timing.edge_time(index), lag, window))
@@ -596,8 +602,9 @@ CLOSE_AFTER = 20e-12
 
 def capture_windows(timing, lag=3e-12):
     """Windows of the capture case at code 8: CK lags by +lag, then leads by 0.95 T/8 (an
-    injected edge from a REF_R edge T/8 early), then +lag and -lag, so Q reads 1, 0, 1, 0."""
-    return [SamplerWindow(lag, OFS_CENTRE), SamplerWindow(-0.95 * timing.period / 8, OFS_CENTRE),
+    injected edge from a REF_R edge T/8 early, after free-running edges), then +lag and -lag,
+    so Q reads 1, 0, 1, 0."""
+    return [SamplerWindow(lag, OFS_CENTRE), SamplerWindow(-0.95 * timing.period / 8, OFS_CENTRE, lead_in=0.0),
             SamplerWindow(lag, OFS_CENTRE), SamplerWindow(-lag, OFS_CENTRE)]
 
 

@@ -79,6 +79,17 @@ def test_edges_put_lags_in_windows_and_the_opposite_lead_outside():
     assert rows[1][0] - rows[0][0] == pytest.approx(timing.period)
 
 
+def test_an_injected_window_follows_edges_of_its_own_lead_in():
+    windows = [SamplerWindow(3 * PS, 8), SamplerWindow(-25 * PS, 8, lead_in=0.0)]
+    rows = sampbuf.sampler_edges(windows, SamplerTiming(spacing=4))
+    lags = [lag for _, lag, _ in rows]
+    second = SamplerTiming(spacing=4).window_index(1)
+    assert lags[second] == pytest.approx(-25 * PS)
+    assert lags[second - 1] == lags[second - 2] == 0.0
+    assert lags[second - 3] == pytest.approx(-15 * PS)
+    assert sampbuf.capture_windows(TIMING)[1].lead_in == 0.0
+
+
 def test_edges_without_lead_in_lead_the_other_way_up_to_the_window():
     rows = sampbuf.sampler_edges([SamplerWindow(2 * PS, 8)], SamplerTiming(lead_in=0))
     assert [lag for _, lag, window in rows if window is None] == pytest.approx([-15 * PS] * TIMING.first)
