@@ -27,9 +27,10 @@ Xfilter VCTRL INJ_EN VDD VSS loop_filter
 Xbias TRACK_EN VCTRL VDD VSS header_bias
 
 * offset sampler on the buffered crossings of stage 1 and of its replica (S1R_BUF, in the ring)
-* The buffered inputs fall about 10 ps after the ring's, and WIN may rise up to 15 ps ahead of
-* S1P's fall, so EN comes through a copy of the same buffer behind win_pair. Opened on the raw
-* WIN, the gates would see both inputs still high and the arbiter would decide its own race.
+* The buffered inputs fall about 5 ps after the ring's, and WIN may rise up to 15 ps ahead of
+* S1P's fall, so EN comes through win_pair and a copy of the same buffer, about 30 ps after WIN
+* at tt_25c. Opened on the raw WIN, the gates would see both inputs still high and the arbiter
+* would decide its own race.
 Xbuf_s1 S1P S1N S1_BUF VDD VSS out_buf
 Xwin_pair WIN WINP WINN VDD VSS win_pair
 Xbuf_en WINP WINN EN_BUF VDD VSS out_buf_load
