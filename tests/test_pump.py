@@ -127,3 +127,93 @@ def test_pump_cell_has_the_icp_ports():
     assert ".subckt charge_pump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS" in text
     body = text.split(".subckt", 1)[1]
     assert " ICP0 " in body.split("\n", 1)[1] and " ICP1 " in body.split("\n", 1)[1]
+
+
+HELD = {"up_peak": 0.004, "dn_peak": 0.0012, "q_first": -8e-18, "q_cycle": 3e-18}
+
+
+def test_held_figures_known_answer():
+    figures = pump.held_figures(HELD, 0.7)
+    assert figures["up_peak"] == pytest.approx(0.004 / 0.7)
+    assert figures["dn_peak"] == pytest.approx(0.0012 / 0.7)
+    assert figures["charge_c"] == pytest.approx(-8e-18)
+    assert figures["pulse"] is False
+
+
+@pytest.mark.parametrize("key", ["up_peak", "dn_peak"])
+def test_held_figures_a_pulse_on_either_output(key):
+    values = dict(HELD, **{key: 0.66})
+    assert pump.held_figures(values, 0.7)["pulse"] is True
+    assert pump.held_figures(dict(values, **{key: 0.34}), 0.7)["pulse"] is False
+
+
+def test_held_figures_charge_is_the_larger_in_both_orders():
+    assert pump.held_figures(dict(HELD, q_first=2e-18, q_cycle=-5e-18), 0.7)["charge_c"] == pytest.approx(-5e-18)
+    assert pump.held_figures(dict(HELD, q_first=-5e-18, q_cycle=2e-18), 0.7)["charge_c"] == pytest.approx(-5e-18)
+
+
+@pytest.mark.parametrize("key", ["up_peak", "dn_peak", "q_first", "q_cycle"])
+def test_held_figures_missing_measure_fails(key):
+    values = {k: v for k, v in HELD.items() if k != key}
+    with pytest.raises(measure.MeasureError, match=key):
+        pump.held_figures(values, 0.7)
+
+
+@pytest.mark.parametrize("values, vdd", [(dict(HELD, up_peak=float("nan")), 0.7), (HELD, 0.0)])
+def test_held_figures_garbled_fails(values, vdd):
+    with pytest.raises(measure.MeasureError):
+        pump.held_figures(values, vdd)
+
+
+def test_held_deck_holds_track_en_low():
+    text = spice.deck("pfd_pump", track=0, static=0, inj=0)
+    assert ".param track=0" in text
+    assert "Vtrack track_src 0 PWL(0 0 100p {track*vdd})" in text
+    assert "Xpfd ref fb track_en up upb dn dnb vdd 0 pfd" in text
+
+
+def test_pfd_has_en_in_the_port_order():
+    text = (spice.CIRCUITS / "pfd.sp").read_text()
+    assert ".subckt pfd REF FB EN UP UPB DN DNB VDD VSS" in text
+    core = (spice.CIRCUITS / "lemclk_core.sp").read_text()
+    assert "Xpfd REFT FBT TRACK_EN UP UPB DN DNB VDD VSS pfd" in core
+
+
+def test_worst_mismatch_known_answer():
+    sweep = np.round(np.linspace(0.05, 0.65, 13), 3)
+    up = np.full(13, 10e-6)
+    down = up.copy()
+    down[1] = 9.5e-6    # 0.10 V, +5.13 %
+    down[9] = 10.8e-6   # 0.50 V, -7.69 %
+    down[12] = 5e-6     # 0.65 V, outside the range
+    worst, where = pump.worst_mismatch(sweep, up, down)
+    assert worst == pytest.approx(200 * (10 - 10.8) / 20.8)
+    assert where == pytest.approx(0.5)
+
+
+def test_worst_mismatch_picks_the_larger_in_both_orders():
+    sweep = np.linspace(0.1, 0.5, 5)
+    up = np.full(5, 10e-6)
+    first = pump.worst_mismatch(sweep, up, np.array([9e-6, 10e-6, 10e-6, 10e-6, 10.5e-6]))
+    second = pump.worst_mismatch(sweep, up, np.array([10.5e-6, 10e-6, 10e-6, 10e-6, 9e-6]))
+    assert first[0] == pytest.approx(200 * 1 / 19) and first[1] == pytest.approx(0.1)
+    assert second[0] == pytest.approx(200 * 1 / 19) and second[1] == pytest.approx(0.5)
+
+
+def test_worst_mismatch_sign_follows_the_larger_current():
+    sweep = np.linspace(0.1, 0.5, 5)
+    assert pump.worst_mismatch(sweep, np.full(5, 11e-6), np.full(5, 10e-6))[0] > 0
+    assert pump.worst_mismatch(sweep, np.full(5, 10e-6), np.full(5, 11e-6))[0] < 0
+
+
+@pytest.mark.parametrize("sweep, up, down", [
+    ([0.1, 0.3, 0.5], [1e-5, 1e-5], [1e-5] * 3),
+    ([0.1, 0.5, 0.3], [1e-5] * 3, [1e-5] * 3),
+    ([0.1, 0.3, 0.5], [1e-5, np.nan, 1e-5], [1e-5] * 3),
+    ([0.1, 0.3, 0.5], [1e-5] * 3, [0.0] * 3),
+    ([0.2, 0.3, 0.5], [1e-5] * 3, [1e-5] * 3),
+    ([0.1, 0.3, 0.4], [1e-5] * 3, [1e-5] * 3),
+])
+def test_worst_mismatch_garbled_fails(sweep, up, down):
+    with pytest.raises(measure.MeasureError):
+        pump.worst_mismatch(sweep, up, down)
