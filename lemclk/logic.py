@@ -165,6 +165,9 @@ TRIM_STEP = 0.9e-12
 BENCH_OFFSETS = dict(static_offset_s={10: 2.5e-12, 12: -1.8e-12, 16: 3.4e-12}, trim_step_s=TRIM_STEP,
                      replica_offset_s=1.1e-12, sampler_null_s=-0.4e-12, divider_delay_s=20e-12)
 MODE_SEQUENCE = (0, 1, 2, 1, 0, 2)
+R27_POSITIONS = (0.5, 0.6)   # of the way from band 8's VMID frequency to band 9's
+SEARCH_PROBES = ("win_count", "win_done")
+SEARCH_WINDOW = 32
 R6_NOISE_STEP = 4e-12
 R6_NOISE_HOLD = 25000   # 100 us
 
@@ -238,6 +241,20 @@ def bench_cases(r8_points=None, c5_points=8):
         position = (centre_8 - f_centre) / (centre_8 - centre_9)
         cases.append(case(f"r8_point_{index:02d}", "band", spec, reset_ops() + lock_ops(then=30) + final_reads(),
                           n=16, kappa=kappa, position=position))
+
+    # R27: start-up with the target between bands 8 and 9, once with the pump pushing the held
+    # VCTRL (the PFD before it had its enable) and once with the PFD held reset as built
+    f_8, f_9 = table.centre(8), table.centre(9)
+    for n in (16, 10):
+        for position in R27_POSITIONS:
+            f_target = f_8 - position * (f_8 - f_9)
+            for label, enable in (("push", False), ("held", True)):
+                spec = plant_spec(loops, speed=n * F_REF / f_target, **dict(BENCH_OFFSETS, pfd_enable=enable))
+                record = case(f"r27_n{n}_pos_{position:g}_{label}", "search", spec,
+                              startup_ops(MODE_CODE[n]) + lock_ops() + final_reads(), n=n, position=position,
+                              held_case=None if enable else f"r27_n{n}_pos_{position:g}_held")
+                record["probe"] = list(SEARCH_PROBES)
+                cases.append(record)
 
     # C5: REF phase against the divider, with a real DIV_OUT-to-counter delay
     t_ring = 1 / (16 * F_REF)
@@ -366,6 +383,56 @@ def lock_checks(checks, result, spec, n, start_mark=None, lock_limit=True, hold_
     return lock
 
 
+def search_windows(result, spec):
+    """(band, count, the ring's own count at VMID) of every band window, from the probed counter.
+
+    A band window is one that ends while RSTB is high and START and TRACK_EN are low.
+    """
+    trace = result["trace"]
+    missing = [name for name in SEARCH_PROBES + ("band", "start", "rstb", "track_en") if name not in trace]
+    if missing:
+        raise ValueError(f"trace holds no {', '.join(missing)}")
+    ring = build_plant(spec)
+    windows = []
+    for k, done in enumerate(trace["win_done"]):
+        if done is None:
+            raise ValueError(f"win_done unknown at cycle {k}")
+        if done != 1 or trace["start"][k] != 0 or trace["rstb"][k] != 1 or trace["track_en"][k] != 0:
+            continue
+        band, count = trace["band"][k], trace["win_count"][k]
+        if band is None or count is None:
+            raise ValueError(f"band or window count unknown at cycle {k}")
+        own = SEARCH_WINDOW * ring.speed * ring.table.centre(band) / ring.f_ref
+        windows.append((band, count, own))
+    return windows
+
+
+def search_checks(checks, result, spec, expect, results_by_name):
+    try:
+        windows = search_windows(result, spec)
+    except ValueError as error:
+        checks.check("band windows read", False, str(error))
+        return
+    if not checks.check("band windows read", len(windows) >= 4, f"{len(windows)} band windows"):
+        return
+    band, count, own = max(windows, key=lambda window: abs(window[1] - window[2]))
+    checks.figures["search_bias_counts"] = count - own
+    checks.figures["search_bias_pct"] = 100 * (count / own - 1)
+    checks.check("band counts within 1 of the ring's own at VMID", abs(count - own) <= 1,
+                 f"band {band} counted {count} against {own:.2f}")
+    band_found = result["reads"].get("band")
+    if band_found is not None:
+        checks.figures["band"] = band_found
+    held = expect.get("held_case")
+    if held:
+        other = (results_by_name or {}).get(held)
+        if not checks.check("case with the PFD held reset ran", bool(other) and not other.get("error")):
+            return
+        held_band = other["reads"].get("band")
+        checks.check("same band as with the PFD held reset", band_found is not None and band_found == held_band,
+                     f"band {band_found} against {held_band}")
+
+
 def evaluate(case_record, result, results_by_name=None):
     checks = Checks(case_record["name"])
     if result is None:
@@ -378,8 +445,10 @@ def evaluate(case_record, result, results_by_name=None):
     trace, marks, reads = result["trace"], result["marks"], result["reads"]
     n = expect.get("n", 16)
 
-    if kind in ("lock", "ratio", "band", "phase", "track"):
+    if kind in ("lock", "ratio", "band", "phase", "track", "search"):
         lock = lock_checks(checks, result, spec, n, lock_limit=expect.get("lock_limit", True))
+        if kind == "search":
+            search_checks(checks, result, spec, expect, results_by_name)
         if kind == "ratio":
             release = marks.get("reset_release", 0)
             bands = [b for b in trace["band"][release:] if b is not None]
@@ -508,7 +577,16 @@ LISTED_MISSES = {
     "r7_1mhz_null_17.5": "the injection-on loop at 1 MHz is outside the design, whose ICP table holds it "
                          "at 2.5 MHz or more; the 48-cycle calibration wait is then 1.2 time constants, the "
                          "search freezes off the null and the background vote later drops LOCK",
+    "r27_n10_pos_0.6_held": "INJ_EN rises on an injection-off window that counts 321 while the PFD error is "
+                            "still 1.1 ns at ICP code 0. The second injection-on window counts 324 and drops "
+                            "INJ_EN, and the second injection-off pass puts LOCK at 3.24 us",
 }
+
+# The PFD before it had its enable, kept beside its held twin to show what the enable removes
+R27_PUSH_MISS = ("the PFD without its enable (R27), which the design no longer has. Its pulses push the VCTRL "
+                 "that header_bias holds and pull every band count towards 32·N")
+LISTED_MISSES.update({f"r27_n{n}_pos_{position:g}_push": R27_PUSH_MISS
+                      for n in (16, 10) for position in R27_POSITIONS})
 
 
 def report(verdicts, out=print):

@@ -123,10 +123,23 @@ class Controls:
 # Filter while TRACK_EN is low: header_bias pulls VCTRL to VMID
 
 class _HoldFilter:
-    def __init__(self, vctrl, tau):
+    """header_bias holding VCTRL at VMID, as one pole of R_hold on the loop filter's C1 + C2.
+
+    A pump pulse of charge q steps the held node by q / C and the step decays on
+    R_hold * C. The circuit puts C1 behind R1, which this single pole leaves out.
+    """
+
+    def __init__(self, vctrl, params, tau):
+        # header_bias's resistance from the plant's hold time constant: 40 ns on 38.5 pF is 1.04 kohm
+        self.params = params
+        self.capacitance = params.c_total
+        self.ohm = tau / self.capacitance
         self.vm = vctrl
         self.d = 0.0
-        self.tau = tau
+
+    @property
+    def tau(self):
+        return self.ohm * self.capacitance
 
     def vctrl(self, t=0.0):
         return self.vm * math.exp(-t / self.tau)
@@ -135,7 +148,7 @@ class _HoldFilter:
         return self.vm * self.tau * -math.expm1(-t / self.tau)
 
     def charge(self, q):
-        pass
+        self.vm += q / self.capacitance
 
     def advance(self, t):
         self.vm *= math.exp(-t / self.tau)
@@ -150,6 +163,12 @@ class Plant:
     speed * table.centre(band) * (1 - kappa * (VCTRL - VMID)), with
     kappa = Kv / (N f_ref) of the mode, so at the target frequency its gain is
     the loop's Kv.
+
+    While TRACK_EN is low header_bias holds VCTRL at VMID with the time constant
+    hold_tau_s, and the PFD is held reset. pfd_enable=False is the circuit before
+    the PFD had its enable: the PFD then runs on REF and FB with TRACK_EN low,
+    and every UP or DN pulse pushes the held VCTRL with the pump current of the
+    mode in use.
 
     static_offset_s is the injected edge against the REF edge at the PFD
     (a float, or a dict by N). The loop puts the free-running edge where FB
@@ -170,7 +189,7 @@ class Plant:
                  ofs_step_s=0.8e-12, sampler_null_s=0.0, replica_offset_s=0.0,
                  divider_delay_s=20e-12, counter_delay_s=0.0, sampler_delay_s=200e-12,
                  noise_rms_s=0.0, seed=1, icp_reference_code=1, vmid=VMID, vdd=VDD,
-                 hold_tau_s=40e-9, stuck_starts=0):
+                 hold_tau_s=40e-9, stuck_starts=0, pfd_enable=True):
         self.loops = self._check_loops(loops)
         self.f_ref = next(iter(self.loops.values()))[0].f_ref
         self.t_ref = 1 / self.f_ref
@@ -203,6 +222,8 @@ class Plant:
             raise ValueError(f"icp_reference_code must be 0..3, got {icp_reference_code!r}")
         if int(stuck_starts) != stuck_starts or stuck_starts < 0:
             raise ValueError("stuck_starts must be a non-negative integer")
+        if not isinstance(pfd_enable, bool):
+            raise ValueError(f"pfd_enable must be True or False, got {pfd_enable!r}")
 
         self.speed = speed
         self.trim_step = trim_step_s
@@ -218,6 +239,7 @@ class Plant:
         self.vmid, self.vdd = vmid, vdd
         self.hold_tau = hold_tau_s
         self.stuck_left = int(stuck_starts)
+        self.pfd_enable = pfd_enable
         self.drift_rate = 0.0
         self.drift_from = 0.0
         self.reset()
@@ -248,7 +270,7 @@ class Plant:
         self.cycle = 0
         self.now = READ_LAG_S
         self.controls = None
-        self.filter = _HoldFilter(0.0, self.hold_tau)
+        self.filter = _HoldFilter(0.0, next(iter(self.loops.values()))[0], self.hold_tau)
         self.filter_mode = "hold"
         self.running = False
         self.phase = 0.0
@@ -387,16 +409,19 @@ class Plant:
 
         # filter mode
         mode = "hold" if not c.track_en else ("on" if c.inj_en else "off")
-        if mode != self.filter_mode or (mode != "hold" and self.filter.params is not self._loop(c, mode)):
+        params = self._loop(c, "off" if mode == "hold" else mode)
+        if mode != self.filter_mode or self.filter.params is not params:
             if mode == "hold":
-                self.filter = _HoldFilter(self.filter.vctrl(0.0), self.hold_tau)
+                self.filter = _HoldFilter(self.filter.vctrl(0.0), params, self.hold_tau)
             elif self.filter_mode == "hold":
-                self.filter = model.LoopFilter(self._loop(c, mode), mode, vm=self.filter.vctrl(0.0))
+                self.filter = model.LoopFilter(params, mode, vm=self.filter.vctrl(0.0))
             else:
-                self.filter = model.LoopFilter(self._loop(c, mode), mode, vm=self.filter.vm, d=self.filter.d)
-            self.filter_mode = mode
-        pump_on = bool(c.track_en)
-        if pump_on and not self.pump_on:
+                self.filter = model.LoopFilter(params, mode, vm=self.filter.vm, d=self.filter.d)
+        self.filter_mode = mode
+
+        # PFD held reset while TRACK_EN is low, unless it has no enable
+        pump_on = bool(c.track_en) or not self.pfd_enable
+        if not pump_on:
             self.up_since = self.dn_since = None
         self.pump_on = pump_on
 
@@ -508,6 +533,9 @@ class Plant:
 
     def _pfd(self, c, n, kind, t):
         self._advance(c, t)
+        if not self.pump_on:
+            return
+        # charge of a pulse = pump current times its width
         icp = self._icp(c)
         if kind == "ref":
             if self.dn_since is not None:
@@ -535,8 +563,6 @@ class Plant:
             self.dn_since = t
 
     def _charge(self, q):
-        if not self.pump_on:
-            return
         self.filter.charge(q)
         low, high = -self.vmid, self.vdd - self.vmid
         v = self.filter.vctrl(0.0)

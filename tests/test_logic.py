@@ -9,7 +9,8 @@ CASES = {c["name"]: c for c in logic.bench_cases()}
 
 @pytest.fixture(scope="module")
 def short_run(tmp_path_factory):
-    names = ["lock_n16", "cal_fail_late", "r8_point_02", "r7_5mhz_null_29"]
+    names = ["lock_n16", "cal_fail_late", "r8_point_02", "r7_5mhz_null_29", "r27_n16_pos_0.5_push",
+             "r27_n16_pos_0.5_held"]
     cases = [CASES[name] for name in names]
     results = logic.simulate(cases, tmp_path_factory.mktemp("logic"))
     return {c["name"]: logic.evaluate(c, results.get(c["name"]), results) for c in cases}, results
@@ -35,6 +36,15 @@ def test_r8_band_boundary(short_run):
 def test_r7_null_on_a_code(short_run):
     verdicts, _ = short_run
     assert not verdicts["r7_5mhz_null_29"].failures, verdicts["r7_5mhz_null_29"].failures
+
+
+def test_r27_push_moves_the_band_at_the_tie(short_run):
+    verdicts, _ = short_run
+    held, push = verdicts["r27_n16_pos_0.5_held"], verdicts["r27_n16_pos_0.5_push"]
+    assert not held.failures, held.failures
+    assert {label for label, _, _ in push.failures} == {"band counts within 1 of the ring's own at VMID",
+                                                        "same band as with the PFD held reset"}
+    assert push.figures["search_bias_pct"] > 0.3 > abs(held.figures["search_bias_pct"])
 
 
 # the checks themselves
@@ -120,3 +130,78 @@ def test_icp_table_writes():
         logic.icp_table_writes({16: 4})
     with pytest.raises(ValueError):
         logic.icp_table_writes({16: [1] * 15})
+
+
+# band windows of the search
+
+def search_trace(windows):
+    """A trace with one band window per (band, count), each ending after two idle cycles."""
+    trace = {name: [] for name in ("win_done", "win_count", "band", "start", "rstb", "track_en", "lock", "unknown")}
+    for band, count in windows:
+        for done in (0, 0, 1):
+            trace["win_done"].append(done)
+            trace["win_count"].append(count if done else 0)
+            trace["band"].append(band)
+            trace["start"].append(0)
+            trace["rstb"].append(1)
+            trace["track_en"].append(0)
+            trace["lock"].append(0)
+            trace["unknown"].append(0)
+    return {"trace": trace, "marks": {}, "reads": {"band": windows[-1][0]}, "plant": {}}
+
+
+def own_counts():
+    table = logic.plant.RingTable.from_csv()
+    f_target = (table.centre(8) + table.centre(9)) / 2
+    return {band: 512 * table.centre(band) / f_target for band in (8, 9, 10, 12)}
+
+
+def search_verdict(windows, name="r27_n16_pos_0.5_held", results=None):
+    checks = logic.Checks(name)
+    record = CASES[name]
+    logic.search_checks(checks, search_trace(windows), record["plant"], record["expect"], results)
+    return checks
+
+
+def test_search_bias_known_answer():
+    own = own_counts()
+    assert own[9] == pytest.approx(493.79, abs=0.01)
+    checks = search_verdict([(8, 530), (12, 410), (10, 462), (9, 497)])
+    assert checks.figures["search_bias_counts"] == pytest.approx(497 - own[9])
+    assert checks.figures["search_bias_pct"] == pytest.approx(100 * (497 / own[9] - 1))
+    assert {label for label, _, _ in checks.failures} == {"band counts within 1 of the ring's own at VMID"}
+    assert not search_verdict([(8, 530), (12, 410), (10, 462), (9, 493)]).failures
+
+
+def test_search_bias_worst_in_either_order():
+    own = own_counts()
+    high = [(8, round(own[8]) - 2), (12, 410), (10, 462), (9, round(own[9]) + 3)]
+    low = [(8, round(own[8]) - 3), (12, 410), (10, 462), (9, round(own[9]) + 2)]
+    assert search_verdict(high).figures["search_bias_counts"] == pytest.approx(round(own[9]) + 3 - own[9])
+    assert search_verdict(low).figures["search_bias_counts"] == pytest.approx(round(own[8]) - 3 - own[8])
+
+
+def test_search_checks_fail_on_missing_or_unknown_windows():
+    windows = [(8, 530), (12, 410), (10, 462), (9, 493)]
+    for name in ("win_count", "win_done"):
+        result = search_trace(windows)
+        del result["trace"][name]
+        checks = logic.Checks("x")
+        logic.search_checks(checks, result, CASES["r27_n16_pos_0.5_held"]["plant"], {}, None)
+        assert "band windows read" in {label for label, _, _ in checks.failures}
+    result = search_trace(windows)
+    result["trace"]["win_count"][-1] = None
+    checks = logic.Checks("x")
+    logic.search_checks(checks, result, CASES["r27_n16_pos_0.5_held"]["plant"], {}, None)
+    assert "band windows read" in {label for label, _, _ in checks.failures}
+    assert "band windows read" in {label for label, _, _ in search_verdict(windows[:3]).failures}
+
+
+def test_push_case_needs_its_held_twin():
+    windows = [(8, 530), (12, 410), (10, 462), (9, 493)]
+    labels = {label for label, _, _ in search_verdict(windows, "r27_n16_pos_0.5_push").failures}
+    assert "case with the PFD held reset ran" in labels
+    held = dict(search_trace(windows), reads={"band": 8})
+    labels = {label for label, _, _ in search_verdict(windows, "r27_n16_pos_0.5_push",
+                                                      {"r27_n16_pos_0.5_held": held}).failures}
+    assert labels == {"same band as with the PFD held reset"}

@@ -93,6 +93,69 @@ def test_hold_relaxes_to_vmid_with_40_ns():
     assert p.vctrl() - plant.VMID == pytest.approx(0.1 * math.exp(-1.0), rel=1e-3)
 
 
+# pump push while TRACK_EN is low (the PFD without its enable)
+
+C_FILTER = 36e-12 + 2.5e-12
+
+
+def pulse(p, kind_first, width, icp=1):
+    """One PFD pulse of width s on a held VCTRL at VMID; returns the change of VCTRL."""
+    start(p)
+    c = Controls(start=0, rstb=1, mode=2, icp=icp)
+    p.step(c)
+    p.filter.vm = 0.0
+    p.up_since = p.dn_since = None
+    t = p.now
+    second = "fb" if kind_first == "ref" else "ref"
+    p._pfd(c, 16, kind_first, t)
+    p._pfd(c, 16, second, t + width)
+    return p.vctrl() - plant.VMID
+
+
+@pytest.mark.parametrize("first, sign", [("ref", -1), ("fb", 1)])
+def test_push_step_is_pump_charge_over_filter_capacitance(first, sign):
+    # UP (REF first) pulls VCTRL down, DN pushes it up; 10 uA for 1 ns is 10 fC
+    step = pulse(make(pfd_enable=False), first, 1e-9)
+    assert step == pytest.approx(sign * 10e-6 * 1e-9 / C_FILTER, rel=1e-9)
+
+
+def test_push_follows_the_icp_code():
+    assert pulse(make(pfd_enable=False), "fb", 1e-9, icp=3) == pytest.approx(2 * 10e-6 * 1e-9 / C_FILTER, rel=1e-9)
+
+
+def test_no_push_with_the_enable():
+    assert pulse(make(), "fb", 1e-9) == 0.0
+    p = make(ratio=1.03)
+    start(p)
+    run(p, 100)
+    assert set(p.trace["vctrl"]) == {plant.VMID}
+
+
+def test_push_decays_on_the_hold_time_constant():
+    for tau in (40e-9, 80e-9):
+        p = make(pfd_enable=False, hold_tau_s=tau)
+        step = pulse(p, "fb", 2e-9)
+        assert p.filter.ohm == pytest.approx(tau / C_FILTER)
+        p._advance(p.controls, p.now + 40e-9)
+        assert p.vctrl() - plant.VMID == pytest.approx(step * math.exp(-40e-9 / tau), rel=1e-9)
+
+
+def test_push_in_band_search_pulls_towards_the_target():
+    # a fast ring gets DN pulses most of every period, so VCTRL rises by up to I R
+    ohm = 40e-9 / C_FILTER
+    for ratio, sign in ((1.03, 1), (0.97, -1)):
+        p = make(ratio=ratio, pfd_enable=False)
+        start(p)
+        run(p, 60, icp=1)
+        push = sign * (p.vctrl() - plant.VMID)
+        assert 0.25 * 10e-6 * ohm < push < 10e-6 * ohm
+
+
+def test_bad_pfd_enable_fails():
+    with pytest.raises(ValueError):
+        make(pfd_enable=1)
+
+
 # loops
 
 def test_trim_step_lag_follows_injection_gain():
