@@ -577,9 +577,6 @@ LISTED_MISSES = {
     "r7_1mhz_null_17.5": "the injection-on loop at 1 MHz is outside the design, whose ICP table holds it "
                          "at 2.5 MHz or more; the 48-cycle calibration wait is then 1.2 time constants, the "
                          "search freezes off the null and the background vote later drops LOCK",
-    "r27_n10_pos_0.6_held": "INJ_EN rises on an injection-off window that counts 321 while the PFD error is "
-                            "still 1.1 ns at ICP code 0. The second injection-on window counts 324 and drops "
-                            "INJ_EN, and the second injection-off pass puts LOCK at 3.24 us",
 }
 
 # The PFD before it had its enable, kept beside its held twin to show what the enable removes
@@ -706,13 +703,16 @@ def startup_phases(trace, origin, label):
     """Lock from reset, counted from origin (reset release, or the restart write).
 
     Each event is the last edge of its output before LOCK's first rise, so a band search or
-    an injection-off settling that had to be repeated is timed by its last run.
+    an injection-off settling that had to be repeated is timed by its last run. The divider
+    event is the first RSTB rise after START falls, because the sequencer also holds the
+    divider for one cycle as tracking starts.
     """
     end = len(trace["lock"]) - 1
     lock = _edge(trace["lock"], origin, end, "rise", last=False)
     stop = end if lock is None else lock
-    found = {"start": _edge(trace["start"], origin, stop, "fall"),
-             "divider": _edge(trace["rstb"], origin, stop, "rise"),
+    start = _edge(trace["start"], origin, stop, "fall")
+    found = {"start": start,
+             "divider": _edge(trace["rstb"], origin if start is None else start, stop, "rise", last=False),
              "track": _edge(trace["track_en"], origin, stop, "rise"),
              "ofs": _edge(trace["ofs"], origin, stop, "change"),
              "inject": _edge(trace["inj_en"], origin, stop, "rise"),

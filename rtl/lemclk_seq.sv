@@ -1,11 +1,11 @@
 // Start-up and relock sequencer.
 //
 // From reset we hold START, release it and then RSTB, and search BAND with injection off and VCTRL
-// at VMID, by successive approximation on 32-cycle ring counts. Then we close tracking, let the OFS
-// search run while the injection-off loop settles, and turn injection on once a window counts
-// right and steady. After the TRIM calibration, count windows run without end for the lock
-// detector and to catch a lost injection. A mode change or a lost lock relocks from the mode's
-// stored codes, and searches only near them when a check fails.
+// at VMID, by successive approximation on 32-cycle ring counts. Then we close tracking with the
+// divider restarted on a REF edge, let the OFS search run while the injection-off loop settles,
+// and turn injection on once a window counts right and steady. After the TRIM calibration, count
+// windows run without end for the lock detector and to catch a lost injection. A mode change or a
+// lost lock relocks from the mode's stored codes, and searches only near them when a check fails.
 module lemclk_seq #(
   parameter int WINDOW          = 32,
   parameter int START_CYCLES    = 8,
@@ -322,6 +322,7 @@ module lemclk_seq #(
 
           // injection-off settling, offset search alongside
           ST_SETTLE_OFF: begin
+            rstb <= 1'b1;
             if (timer != '0) timer <= timer - 1'b1;
             if (timer == TIMER_BITS'(OFF_WINDOW_AT)) win_start <= 1'b1;
             if (win_done) begin
@@ -484,9 +485,13 @@ module lemclk_seq #(
     band_window(TIMER_BITS'(BAND_SETTLE));
   endtask
 
+  // The divider is held for the first cycle of tracking, so that the PFD starts on a REF edge and
+  // meets the first FB edge within a ring cycle of it. A free-running divider would leave up to a
+  // whole REF period of phase for the injection-off loop to pull in.
   task automatic settle_off();
     state    <= ST_SETTLE_OFF;
     track_en <= 1'b1;
+    rstb     <= 1'b0;
     timer    <= TIMER_BITS'(SETTLE_OFF);
     retries  <= '0;
     captures <= '0;

@@ -10,7 +10,7 @@ CASES = {c["name"]: c for c in logic.bench_cases()}
 @pytest.fixture(scope="module")
 def short_run(tmp_path_factory):
     names = ["lock_n16", "cal_fail_late", "r8_point_02", "r7_5mhz_null_29", "r27_n16_pos_0.5_push",
-             "r27_n16_pos_0.5_held"]
+             "r27_n16_pos_0.5_held", "r27_n10_pos_0.6_held"]
     cases = [CASES[name] for name in names]
     results = logic.simulate(cases, tmp_path_factory.mktemp("logic"))
     return {c["name"]: logic.evaluate(c, results.get(c["name"]), results) for c in cases}, results
@@ -45,6 +45,24 @@ def test_r27_push_moves_the_band_at_the_tie(short_run):
     assert {label for label, _, _ in push.failures} == {"band counts within 1 of the ring's own at VMID",
                                                         "same band as with the PFD held reset"}
     assert push.figures["search_bias_pct"] > 0.3 > abs(held.figures["search_bias_pct"])
+
+
+def test_divider_is_held_as_tracking_starts(short_run):
+    _, results = short_run
+    for name in ("lock_n16", "r27_n10_pos_0.6_held"):
+        trace = results[name]["trace"]
+        rises = [k for k in range(1, len(trace["track_en"]))
+                 if trace["track_en"][k] == 1 and trace["track_en"][k - 1] == 0]
+        assert rises, name
+        for k in rises:
+            assert (trace["rstb"][k - 1], trace["rstb"][k], trace["rstb"][k + 1]) == (1, 0, 1), (name, k)
+
+
+def test_r27_held_start_between_bands_at_n10(short_run):
+    verdicts, _ = short_run
+    verdict = verdicts["r27_n10_pos_0.6_held"]
+    assert not verdict.failures, verdict.failures
+    assert verdict.figures["lock_us"] < 2.85
 
 
 # the checks themselves

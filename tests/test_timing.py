@@ -74,6 +74,14 @@ def test_a_repeated_step_is_timed_by_its_last_run():
     assert phases.cycles["track"] == 11 and phases.cycles["inject"] == 19 and not phases.problems
 
 
+def test_divider_is_timed_by_its_release_after_start():
+    edges = dict(HAND, rstb=(0, [(7, 1), (12, 0), (13, 1)]))
+    phases = logic.startup_phases(trace(40, **edges), 2, "n16")
+    assert phases.cycles["divider"] == 5 and phases.cycles["track"] == 10 and not phases.problems
+    edges = dict(HAND, start=(1, [(5, 0), (8, 1), (9, 0)]), rstb=(0, [(7, 1), (8, 0), (11, 1)]))
+    assert logic.startup_phases(trace(40, **edges), 2, "n16").cycles["divider"] == 9
+
+
 def test_swapped_edges_are_caught():
     edges = dict(HAND, track_en=(0, [(22, 1)]))
     phases = logic.startup_phases(trace(40, **edges), 2, "n16")
