@@ -384,8 +384,9 @@ def run_loop(setup, folder, start, name, settle_fit=None, vth=0.25):
     for attempt in range(RUN_ATTEMPTS):
         run_folder = folder if attempt == 0 else folder / f"retry{attempt}"
         if settle_fit is None:
-            netlist = Path(setup.netlist).read_text()
-            extras = bias_nodes(netlist) + sampler_nodes(netlist)
+            # the deck includes circuits/lemclk_core.sp itself, so its nodes come from there
+            extras = (bias_nodes(Path(setup.netlist).read_text())
+                      + sampler_nodes((CIRCUITS / "lemclk_core.sp").read_text()))
             text = deck_text(start, vdd, tmax=tmax, waves=wave_names(biases=extras))
         else:
             text = settle_text(run_folder, start, setup.corner, settle_fit, vth, tmax=tmax)

@@ -569,3 +569,7 @@ def test_sampler_nodes_are_read_from_the_core():
     assert loop.sampler_nodes(core) == ["s1_buf", "s1r_buf"]
     assert loop.sampler_nodes(core.replace("S1R_BUF", "D1OUT")) == ["s1_buf"]
     assert loop.sampler_nodes("* nothing\n") == []
+
+
+def test_the_committed_core_gives_the_sampler_its_buffered_nodes():
+    assert loop.sampler_nodes((loop.CIRCUITS / "lemclk_core.sp").read_text()) == ["s1_buf", "s1r_buf"]

@@ -127,6 +127,9 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Sampler bench's first point at ff_m40c.** With the slvt OFS loads, the planted fault `sampler_inputs_swapped` stopped the edges bench at ff_m40c in the CI run of commit 52cb350: the operating point of its first null search failed on the CK node ("timestep too small" at the initial time point), so the fault counted as not caught. A fixed ladder of gmin steps only moved the failure to the unpatched sampler's deck. The drivers hold CK, D and EN low at the start, and a `.nodeset` to those levels in benches/sampler.sp solves every deck of both at every corner (edges bench on the design and on a patched copy, schematic); the mismatch bench gave the same figures with it.
 - **Mismatch bench's gain from two close secant points.** With the fingered ring the secant's last two points at tt_25c lay 1.8 mV apart, where the start's VDDR moves the frequency about as much as the step does, so the gain read -3.59 GHz/V against about -5.7 GHz/V, and seed 3 could not be put within 1 % of 4.0 GHz in three steps (scratch run, schematic). The gain now comes from its own pair of runs 20 mV apart about the point found.
 
+- **Run B's drift after the ring and buffer change (found).** In the CI run of commit 1627a27 run B's edge offset moved 0.88, 1.68 and 0.98 ps over its window, so no spur was given. VDDREF was the cause. Its filter (1 kohm and 40 pF) settles over ten reference periods, and the loop deck started it from the supply ramp's share of VDD, about 10 mV off its level, so every short run of the secant saw VDDREF still moving, and the REF_R level, which moves the injected edge by about 0.1 ps a mV, drifted through run B. The drift had stayed near 0.3 ps before only because the old ring's VDDR sat close to that share. The loop bench now starts VDDREF from an initial condition: a probe run at the ring bench's VCTRL gives VDDREF's settled level (its cycle means plus the filter's time constant times their slope), and the secant, refine and B runs start there. At tt_25c (design run on the working tree of commit 5ca7033, schematic) the static offset at code 16 went from -7.01 to -5.53 ps, run B's drift to 0.19 ps and VDDREF's to 0.30 mV over the window, and the spur, now given, is -33.2 dBc at TRIM 22. A first version that corrected VDDREF only after the secant pair read the loop's gain as -1.46 GHz/V from runs at two VDDREF starts; the probe run keeps every run on one start.
+- **Arming pulse in the loop deck.** The loop deck put one REF pulse 400 ps ahead of the first edge, so that the replica select gate had seen a REF_R edge when START fell and the PFD did not hold DN for a whole period. The reference now runs a whole period under START instead, as it does through a chip's reset, and its first edge arms the gate. Under START the ring stands still and follows REF_R, so REF's falling edge sends one FB edge through the open window, and the PFD holds DN for 1.95 ns until the edge that starts the ring (tt_25c, the same design run). That pulse ends when the REF path's edge reaches the PFD, about 0.1 ns after START falls, so DN is held for under half a period and never a whole one, and the pulses after it are 54 to 75 ps. In the chip TRACK_EN is low under START, and the PFD is held reset there (R27).
+
 ## Logic flow
 
 - **Logic power over its budget (open).** The flow's power report gives 0.71 mW at the slow library and 1.13 mW at the fast one, with OpenSTA's default activity, against the 0.3 mW that the plan's power budget gives the logic. lemclk_ctrl has 466 flops, 96 of them in the writable ICP table, and 4726 cells with ties and taps. The total with the 1.61 mW of the transistor blocks is still far under the 12 mW limit. Gating the clock of the register block and of the calibration outside their sequences would be the first mend; not done.
