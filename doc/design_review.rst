@@ -439,7 +439,10 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - high
      - The shaper's last stage driven at VDDR-level swings, the replica trim re-centred with it,
        SEL and SELB crossing within 3 ps at the window's close, and the sampler on the buffered
-       crossings of stage 1 and its replica. Not built yet.
+       crossings of stage 1 and its replica. The sampler on the buffered crossings is built (R26).
+       A two-stage shaper on VDDREF with SEL and SELB matched was built in design runs (c1r19,
+       R2 and the select bench at every corner, ``doc/failures.md``) but not yet taken into the
+       core, because no loop run had been made with it.
      - Planned: ``make review`` case c1r19 with the injected edge's rail skew within 2 ps of
        free run and S1P's half period after it T/2 within 2 ps (R19), every corner and mode; the
        spur at every corner with its sources from run B. Open (``spur``, ``select_half_period``).
@@ -481,19 +484,33 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        both buffered inputs are still high from the opposite edge, so the arbiter would decide
        its own race and TRIM would run to an end or freeze at random.
      - critical (plan text)
-     - EN reaches the input gates through a copy of the same buffer with the same load. Not
-       built yet; today the sampler compares S1P and S1R, with EN from WIN.
-     - Planned: the capture case and the OFS sweep at 2.4 and 4.2 GHz at every corner with the
-       buffered inputs, and SAMP_Q's sign for TRIM a few codes either side of the null in a
-       transistor loop run. Open.
+     - EN reaches the sampler through win_pair (WIN to a complementary VDD pair behind two long-channel
+       inverters, circuits/win_pair.sp) and an out_buf_load copy, and the sampler's inputs are
+       S1_BUF (out_buf on S1P/S1N in the core) and S1R_BUF (the replica's out_buf, now
+       fingered).
+     - Edges bench on commit c229d24 (schematic): the capture case at 4.2 and 2.4 GHz with WIN 12 to 19
+       ps ahead of CK's fall and 27 to 33 ps after it, CK lagging +3, leading 0.95 T/8, +3 and
+       -3 ps, decides and holds every window at tt_25c, ss_125c and ff_m40c. EN opens at least
+       20.1, 28.4 and 14.3 ps after the later buffered fall and 47.7, 39.1 and 53.7 ps ahead of
+       the first buffered rise. The OFS sweep is monotonic at both frequencies at every corner,
+       nulls -7.10 to +6.35, -8.34 to +7.34 and -6.25 to +5.64 ps at 4.2 GHz. The loop bench now
+       reads its edge offset at S1_BUF and S1R_BUF and checks SAMP_Q against it in every
+       transistor cycle (sampler_wrong_decisions); its first run at every corner is the CI run
+       of this work. Met on the sampler bench.
    * - R27
      - The PFD has no enable, so with TRACK_EN low FB still passes and the pump pushes 3.5 to
        8 mV into the VCTRL that header_bias holds, with opposite signs either side of the
        target. A 40 mV gain step would read 18 to 40 % low.
      - high
-     - pfd gains EN and is held reset while TRACK_EN is low. Not built yet.
-     - Planned: the pump and PFD bench with TRACK_EN low shows no UP or DN pulse, and the logic
-       bench's plant models the pump's push before and after. Open.
+     - pfd gains EN (TRACK_EN in the core); a NAND of RB0 and EN drives the reset, so EN low holds both
+       flops reset and the reset pulse stays at 57.4 ps (57.0 before).
+     - Pump and PFD bench with TRACK_EN low, REF and FB 20 or 100 ps apart on either side (schematic,
+       pump.pfd_held, commit b7b7786): UP and DN stay under 12 µV at every corner, against a 57
+       ps pulse with EN high. Logic bench (model, python3 -m lemclk.logic, commit 2923cef),
+       start-up with the target between bands 8 and 9 at N = 16 and 10: with the push of a PFD
+       without EN the band counts carry +0.65 to +0.76 % and at the tie the band found moves (8
+       to 9 at N = 16, 9 to 8 at N = 10); with the PFD held reset every band count lies within
+       0.88 of the ring's own count. Met.
    * - R28
      - Two short windows in 40 cycles cannot resolve the ring's gain (±36 % against the ±19 %
        between ICP codes at ss_125c, N = 10), the tap settles on (Rb + R1)·C1 and not on the
@@ -524,9 +541,10 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        step 0.94, 0.85 and 0.94 ps against a mean step of 0.90 ps at the bench's VDDR, and the
        reach from code 8 is +5.7 to +7.6 and -6.2 to -8.4 ps over the corners (edges bench at
        VDDR 0.5 V). The fifth bit was not built.
-     - Mismatch bench (schematic, 30 fixed seeds at tt_25c, sampler inputs S1P and S1R as today,
-       without the buffers in the path): every seed lies inside the OFS range, the worst offset
-       before OFS is 5.85 ps against a reach of +6.4 ps at tt_25c, so the spare is 0.6 ps on that
-       side, short of the 1 ps asked, and after OFS plus one trim step the worst seed leaves
-       1.54 ps against 1.5. The buffers' 0.79 ps of pair mismatch would add to the
-       offset's spread once the sampler compares buffered crossings. Open (``s1p_s1r_offset``).
+     - Mismatch bench on commit fce38d5 (schematic, 30 fixed seeds at tt_25c, the sampler on the
+       buffered crossings, both buffers mismatched, python3 -m lemclk.mismatch): the offset at
+       the sampler with OFS at code 8 is 1.60 ps sigma and 3.95 ps on the worst seed (seed 5),
+       every seed lies at least 2.39 ps inside the nulls of codes 0 and 15, whose reach from
+       code 8 is at least -6.29 and +5.46 ps, and after OFS plus one trim step the worst seed
+       leaves 1.33 ps (seed 12, at most 1.5). No fifth bit was needed. Met; the CI run of this
+       work repeats it.

@@ -56,7 +56,7 @@ SOURCES = {
     "blocks.phase_margin_deg": Source("model", "blocks", LOOP_MODEL + ", both modes and every N"),
     "edges.sel_window_ok": Source("schematic", "edges", "divider and select_logic on ring_stage clocks "
                                                         "with the ring_inject load, 2.4 and 4.2 GHz"),
-    "edges.sampler_hold_ok": Source("schematic", "edges", "bb_sampler with 4 GHz edges, VDDR 0.5 V"),
+    "edges.sampler_hold_ok": Source("schematic", "edges", "bb_sampler behind out_buf on each VDDR pair, EN through win_pair and out_buf_load, capture at 4.2 and 2.4 GHz"),
     "edges.ofs_monotonic": Source("schematic", "edges", "bb_sampler null at OFS codes 0, 4, 8, 12 and 15"),
     "mismatch.strobe_error_ps": Source("schematic", "mismatch",
                                        "30 fixed seeds, delvtrand at vt_sigma on every device, untrimmed"),

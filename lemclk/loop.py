@@ -473,13 +473,16 @@ def analyse(result, start, vdd, name, settling=False):
     # The offset is taken where the sampler sees it, at the buffered crossings, when the run
     # has them; S1P's own offset is kept beside it.
     offsets = np.array(offsets)
+    s1p_offsets = None
     if all(node in wave for node in SAMPLER_NODES):
-        extra["s1p_offsets"] = offsets
+        s1p_offsets = offsets
         offsets = buffered_offsets(time_axis, wave["s1_buf"], wave["s1r_buf"], cycles, half, start.f_out)
 
     # the run B part: the last 20 cycles before a TRIM step, or of the run
     end = start.step_cycle if start.trim_after is not None else start.cycles
     extra = {"b_cycles": (max(0, end - 20), end)}
+    if s1p_offsets is not None:
+        extra["s1p_offsets"] = s1p_offsets
     power = np.nan
     spur = np.nan
     if end >= 21 and not settling:

@@ -156,3 +156,59 @@ A set of a sticky status bit wins over a clear in the same cycle. Unused address
 | Unknown output bits after reset | `tests/test_rtl_synth.py`, Icarus 13, generic Yosys netlist | 0 |
 | Worst window error against the ring | `tests/test_ring_count.py`, Icarus 13, 15 cases | 1 ring cycle (rising counter alone: 16) |
 | Generic synthesis | `rtl/synth.ys`, Yosys 0.69 | about 3650 cells, 466 flops, no latch |
+
+### Band search with the pump's push
+
+Before the PFD had its enable, FB still reached the PFD while TRACK_EN was low, and every UP or DN
+pulse charged the VCTRL that header_bias holds. The plant keeps that circuit as an option
+(`Plant(pfd_enable=False)`). A pulse of width w then moves charge I_pump·w, with the pump current of
+the ICP code in use, and steps the held node by that charge over C1 + C2. The step decays on
+R_hold·(C1 + C2), the plant's 40 ns hold time constant, which is about 1.04 kΩ on 38.5 pF. The
+default is the design with the PFD held reset while TRACK_EN is low, where no pulse reaches the
+pump until tracking starts.
+
+With a ring off frequency the PFD gives pulses of one sign most of every period, so the push
+pulls the ring towards the target. A band that is too fast counts low and one that is too slow
+counts high. With the ring 3 % fast and 10 µA (ICP code 1), the held VCTRL rose 3.9 mV over 60
+periods (model, a one-off run of the plant at the settings of `tests/test_plant.py`).
+
+The R27 cases start up from reset with the target placed between bands 8 and 9 of the tt_25c
+table. Position 0.5 is the tie, where both bands lie equally far from 32·N, and position 0.6 is
+nearer band 9. Each case runs once with the push (`_push`) and once with the PFD held reset
+(`_held`). A band window must count within 1 of the ring's own count at VMID, which is what the
+counter gives an unbiased ring, and a case with the push must find the band of its held twin.
+
+| Case | N | Position | Band found, held / push | Worst band count error, held / push | Lock, held / push (µs) |
+|---|---|---|---|---|---|
+| r27_n16_pos_0.5 | 16 | 0.5 | 8 / 9 | -0.79 (-0.16 %) / +3.21 (+0.65 %) | 2.71 / 2.71 |
+| r27_n16_pos_0.6 | 16 | 0.6 | 9 / 9 | +0.61 (+0.15 %) / +3.52 (+0.76 %) | 2.85 / 2.58 |
+| r27_n10_pos_0.5 | 10 | 0.5 | 9 / 8 | +0.62 (+0.19 %) / +2.15 (+0.74 %) | 2.66 / 2.52 |
+| r27_n10_pos_0.6 | 10 | 0.6 | 9 / 9 | -0.75 (-0.23 %) / +2.17 (+0.70 %) | 3.24 / 2.38 |
+
+The push moves the band counts by up to 0.8 % in this plant (up to 4.1 counts of 512 in the
+scratch sweep), less than the 1.5 % of the review. The band found changes only at the tie, where
+it flips one way at N = 16 and the other way at N = 10. At N = 10 band 8 runs at ICP code 1 and
+band 9 at code 0, so the two bands are pushed unequally. In the scratch sweep over positions 0.40
+to 0.80 (steps of 0.02 near the tie) every other point found the same band either way. With the
+PFD held reset every band window came within 0.88 of the ring's own count, and with the push every
+case missed by 1.6 or more. The four `_push` cases are listed misses, since they model the circuit
+before the enable.
+
+Before the divider hold below, the held case at N = 10, position 0.6, missed the 3 µs lock limit (3.24 µs).
+INJ_EN rises on an injection-off window that counts 321, within ±1, while the PFD error is still
+1.13 ns at ICP code 0. The first injection-on window counts 321 and the second 324, so INJ_EN drops
+and a second injection-off pass follows. The scratch sweep gave 3.10 µs at positions 0.62 and 0.70
+as well. The case with the push locks in 2.38 µs. There the push has moved VCTRL from 0.300 to
+0.2945 V, towards its lock point of 0.280 V, by the time tracking starts.
+
+### Divider hold at tracking start
+
+TRACK_EN rises with RSTB low for one cycle, and RSTB rises again at the next REF edge. The
+PFD is released from reset while the divider is held, so the first edge it sees is REF, and
+the first FB edge follows within a ring cycle of it. Without the hold the PFD started on
+whatever phase the free-running divider had, up to a whole REF period, and the injection-off
+loop could still carry more than 1 ns of it after 75 cycles while its window counted within
+±1. The loop then pulls in only the band's frequency error. The cycle counts towards the 75
+of the injection-off settling, so the sequence is no longer. Every entry into the settling
+does this, from reset, after a relock's band check and after a new band search. A rerun
+after a wrong injection-on window keeps tracking on and does not hold the divider. This is shown on the model (`python3 -m lemclk.logic`, commit b8d6b95: worst lock from reset 2.85 µs, 2.98 µs before, and the worst phase error when INJ_EN rises 613 ps, 1223 ps before); the transistor divider and select_logic were not run with RSTB falling during tracking.

@@ -32,6 +32,8 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Trim step spread over corners.** The resistor alone spread the step 1.5 to 1 between ss and ff. Resizing the output inverter moved its trip point so that the load stays inverted for a shorter part of the edge at ss, which brings the ratio to 1.07.
 - **REF path 12 ps faster than FB (R2).** The replica select gate saw REF at full VDD swing and the FB gate a VDDR ring node, and the CK input stage is 12.3 ps faster for the VDD edge. No trim code changed the sign. The reference is now reshaped by a ring_stage on VDDR inside the ring level (REF_R), which drives both stage-1 mux inputs and the replica select gate, so both gates and both mux paths see the same kind of edge. The gate paths then match within 0.05 ps.
 
+- **Two-stage REF shaper with matched SEL and SELB (built in design runs, not taken in yet).** A shaper input stage on VDDREF (a ring stage's pull-up and pull-down without the cross-coupled pair, rvt input NMOS, banks on its outputs, 15 fF to VDD and VSS on its two middle nodes against a false REF_R edge in the supply ramp) ahead of the ring_load that drives REF_R brought stage 1's rail skew after an injected edge within 2 ps of free run in seven of the nine corner and mode cases (-2.20 ps at ss_125c and -3.31 ps at ff_m40c, both N = 10, where it was -10.6 to -18.5 ps), S1P's half period after the injected edge within 2 ps in six (2.16 ps at tt_25c, N = 10, 2.25 and 3.90 ps at ff_m40c, N = 12 and 10, where it was 5 to 9.6 ps), and the S2 crossing within 0.9 ps. SEL and SELB were resized to cross within 1.6 ps at the window's close, the window's opening moved about 5 ps later, which took the ff_rc_high select bench's capture error from 89.1 to -0.46 ps, and the replica trim moved to code 24 because REF_R through the mux is 15 to 21 ps slower than S4N through the ring path (R2 nulls near codes 15.6, 17.1 and 14.4). These are design runs (`make review` cases c1r19 and r2, the select bench, schematic); no loop run was made with them, so they were not taken into the core with this work (`select_half_period`, `crossing_select_edge`).
+
 ## Reference buffer, PFD, pump and filter
 
 - **Pump amplifier out of range.** With one leg whose bias fell 50 times when INJ_EN was low, up and down currents split above VCTRL = 0.3 V, since the replica bias had to sit near VDD. Every leg now runs at the same current density, and INJ_EN switches in a 49-unit leg.
@@ -49,6 +51,12 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Pump bias settling for 10 to 55 ns after the supply ramp.** VBN came from one 2-fin diode carrying the code's current (6 to 34 µA) against its 0.6 pF, a time constant of 4.5 ns at code 1, tt_25c, and about 9 ns at code 0, ss_125c, and VBP follows VBN through the replica. From its start at half of VDD, VBN took 25 ns to come within 0.2 mV at code 1, tt_25c, and 54 ns at code 0, ss_125c (pump start bench), so the pump's null drifted through the first 10 to 25 reference cycles of every transistor run. It also biased the pump bench, which measures 8 to 16 ns after the ramp: at code 0, ss_125c the transfer gain read 20 % over the static current. The bias network now has three unit copies at every code, 3.5 more at codes 0 and 1, and 2 more at code 0, so VBN stays where it was (within 0.2 mV) with the same capacitance, and the drain kicks on it are unchanged. Each extra copy holds its own node at VBN and joins it through a pass switch that carries no DC current. VBP's capacitors now start it at a third of VDD, under every code's bias point, because the amplifier pulls VBP down slowly. Both nodes now settle within 0.2 mV in 2.5 to 7.8 ns at every code and corner except code 3 at ss_125c (below), and the bias draws 15 to 56 µW more. The transfer gains now come within 1.1 % of the static currents at tt_25c and ss_125c and within 3.3 % at ff_m40c, where they were up to 20 % over (at code 0, ss_125c, 5.81 µA against 5.82 µA static, and the old pump measured 40 ns later gives 5.84 µA).
 - **Code 3 bias slow at ss_125c (open).** At code 3, ss_125c, VBN still needs 9.5 ns and VBP 12.3 ns to settle within 0.2 mV. VBN starts 73 mV below its bias point there, its time constant is still 1.6 ns, and VBP moves about five times as much as VBN. About five units at code 3 would fix it, at about 50 µW more at ff_m40c.
 
+- **PFD pulses with tracking off (R27).** The PFD had no enable, so with TRACK_EN low it still pumped on every FB edge into the VCTRL that header_bias holds. It now has an EN port (`pfd REF FB EN UP UPB DN DNB VDD VSS`), which the core ties to TRACK_EN. The inverter that drives the reset R is now a NAND of RB0 and EN, so EN low holds both flops in reset. The NMOS stack keeps one fin on R, so the reset pulse stays as it was (57.4 against 57.0 ps on UP at tt_25c, code 1, with injection off). The pump bench has a TRACK_EN low case. With REF and FB 20 and 100 ps apart on either side, UP and DN stay under 12 µV at every corner, and the pump moves -8.3 aC (tt_25c), -85 aC (ss_125c) and +15 aC (ff_m40c) a cycle, which is its idle leakage (`pump.pfd_held`, code 1).
+- **Switch flavour split the on-mode currents.** The big leg had rvt switches and the replica lvt ones, so with injection on up and down differed by 2 to 4 % even at VCTRL 0.3 V. Every switch now has the flavour and fin ratio of the replica's. The NMOS switches are lvt like the bias diode's, so the currents stay where they were. The PMOS switches are rvt and as wide as their sources' sinks, because at ss_125c a half-width switch dropped about 100 mV and left code 3 no headroom at VCTRL 0.5 V.
+- **Idle leakage of the big leg (mended).** An lvt big-leg sink switch on its own would leak about 0.3 µA out of VCTRL at ss_125c. The rvt source switch, now twice as wide, leaks about as much into it, so the leaks cancel. The injection-off null at ss_125c is now -9.0, -6.6, -5.1 and -4.6 ps at codes 0 to 3 (it was +39.5, +28.1, +19.3 and +11.2 ps). At ff_m40c it moved from about 0 to +4.5, +3.2, +1.7 and +0.5 ps. The cause there is switch timing, not leakage: DNB now drives a 4-fin rvt switch where it drove a 2-fin lvt one. All these come from `python3 -m lemclk.icp measure`.
+- **Up and down split at the ends of the VCTRL range (open at ss_125c).** The replica amplifier leaves VR under VCTRL by about 10 mV at VCTRL 0.1 V at ss_125c. There the load diode carries so little current that its drain sits under 60 mV from VDD, and the mirror gives the output side more current. At VCTRL 0.5 V with code 3 the amplifier ran out of swing, and VR fell 36 to 76 mV short. The sources now have three times the sink fins, so VBP stays higher, and the top of the range is within 5 % except code 3 with injection off (5.4 %). The bottom still misses at ss_125c, by 5.2 to 8.7 % at codes 1 to 3 at VCTRL 0.10 V, and from 0.12 V up every code is within 5 %. Other tries did not help. Weaker or rvt loads fixed the bottom but lost code 0 at the top (-6 to -27 %). Longer amplifier devices made no difference. A second gain stage (a copy of the output branch after it) put every code within 2.8 % at DC, but with 0.6 pF on VBP the loop went into a 15 mV relaxation oscillation, and Miller capacitors or a gain resistor made it worse. A complementary input pair was also worse. An amplifier with more current and its own compensation is the likely fix (scratch runs in build/scratch of wt-pump).
+- **Code-3 bias slow after the supply ramp (mended).** VBN starts at half of VDD, and code 3's bias point is furthest from it, so with three diode units VBN took 9.5 ns to settle at ss_125c. A 3-unit copy switched in at code 3 (4.2 kΩ, at the main diode's current density at tt_25c, so VBN moves under 0.6 mV) brings it to 6.3 ns. It costs about 48 µW at code 3 at tt_25c (pump 144 against 96 µW).
+
 ## Sampler and output buffer
 
 - **Buffer duty skew.** One mirror comparator into an inverter chain gave 44.6 to 48.6 % at tt_25c and 47.0 % at ss_125c with VDDR = 0.4 V, because the mirror makes one output edge slow. Two comparators with swapped inputs drive an inverter pair tied by a weak cross-coupled pair, so the output follows the crossing, and a wider driver PMOS centres the duty into 20 fF (50.0 to 51.7 %).
@@ -58,6 +66,9 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Window too short for the gated sampler.** With the gates simply opened by WIN, WIN had to stay high about 15 ps past the later input's mid-swing at tt_25c, and when it closed 10 ps after, no decision was made at all. A window that closes a fixed delay after the ring edge, as SEL first did, can end right at the replaced edge in the slow modes. An arm latch now opens the gates with WIN and closes them only once WIN is low and the arbiter has decided, so the decision holds even when WIN closes 50 ps before the edges.
 - **Trim loads on the code lines.** PMOS gate loads with source and drain on the OFS lines, as in the trim delay, drew their channel charge from the code lines. With one-fin drivers the lines bounced by 0.16 V and the code 8 null moved to +0.68 ps (-0.02 ps with ideal lines). The loads then hung behind switches, and a switched-off load floated with the charge of the last window, so the code 8 null moved between +0.33 and +1.99 ps with the codes of the windows before it. Each load now has its own inverter, which holds it at VDD or VSS, and the D side has the same loads with tied inverters. The code 8 null is -0.02 ps whatever the drivers and the order.
 - **Sampler mismatch larger than planned (open).** With 15 mV on one device at a time, three devices of each side move the null by 0.6 to 0.8 ps (the ring-edge input NMOS, the pull-up that drives the trim loads, the input pair), which gives about 1.8 ps sigma for the sampler alone (1.6 ps over five seeds at tt_25c) against the 0.9 ps planned. The model draws the same sigma for every device whatever its size, so wider devices do not help in simulation. OFS covers it, but together with the stage 1 against replica mismatch the worst of 30 seeds may pass the OFS range at ff_m40c (-5.4 to +4.9 ps). The mismatch bench must show it.
+
+- **Buffered lag shifted by the edge before (sampler bench).** With the buffers in the sampler bench, the lag at the sampler's pins came out up to 2 ps away from the lag at the sources, and the mismatch bench's grid found Q not monotonic in lag. out_buf's coupled input remembers the edge before, and the bench's edges between windows led 15 ps the other way, which moved the buffered lag by about 7 % of the change. In the ring the edges ahead of the sampled one carry the same offset, so the two periods ahead of a window now carry its lag, and the pins then follow the sources within about 0.1 ps. An injected edge follows free-running edges, so the capture case's T/8-early window takes no lag ahead of it. With that window's lag ahead of it, D's fall came 49 ps after CK's, EN opened on D still high, and Q came out wrong at ff_m40c, 2.4 GHz, WIN early (edges bench on fce38d5).
+- **Sampler runs stopped at ff_m40c.** With the buffers on CK and D the sampler bench stopped with "timestep too small" at a 2 ps step limit at ff_m40c, under both the trapezoid rule and gear, and a mismatch sampler run stopped at 4 ps at tt_25c. The sampler bench now takes 4/3 ps at ff and 2 ps elsewhere, the mismatch bench's sampler runs included (`sampbuf.sampler_step`).
 
 ## Closing the loop
 
@@ -91,6 +102,8 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Relock calibrates while the loop still pulls in.** In a relock at the slow corner with the stored TRIM three codes off, the band check walked one band and TRIM was verified while the ring still ran 15 to 18 cycles a reference period, so every decision saw the replica offset. LOCK came after 3.30 µs, 8.7 steps from the null. The band check had counted only 4 cycles after TRACK_EN fell, with VCTRL still on its way to VMID, and a right 32-cycle sum does not show that the loop has settled. The relock now waits 30 cycles before the band check, INJ_EN needs a window in which every REF cycle held N ±1 ring cycles, and a wrong window with injection on sends the sequencer back to a relock. On the logic bench the relock now takes 2.35 µs and ends 0.24 step from the null.
 - **Start-up restarts near a band boundary.** In two points of the R8 sweep (bands narrowed to 20 % overlap, target 1.3 and 1.2 % below the midpoint of bands 8 and 9) the first start-up ends on band 9 and the sequencer then starts a full search again, so LOCK comes after 3.77 µs. INJ_EN had risen with the PFD error still 0.52 ns, because the last injection-off window summed 514, inside the ±2 then allowed, while the phase was still falling 20 ps a cycle. Injection did not capture, the injection-on window was wrong, and with no stored codes the relock was a full search. INJ_EN now needs a window within ±1 (the ring moved less than one cycle against REF), and a wrong injection-on window reruns the injection-off settling on the same codes twice before it relocks. On the logic bench every point of the sweep now locks, in 2.85 µs at points 02 and 03.
 - **Calibration at 1 MHz (open, outside the design range).** With the injection-on loop at 1 MHz, the 40-cycle settling and the 48-cycle waits are about 1.2 time constants, and LOCK drops 257 cycles after it asserted as the background vote walks on. The ICP table must hold the injection-on loop at 2.5 MHz or more.
+
+- **Injection turned on with a large phase error (closed).** At N = 10 with the target 0.6 of the way from band 8 to band 9 (logic bench case r27_n10_pos_0.6_held, model, typical-gain plant), INJ_EN rose on an injection-off window that counted 321 while the PFD error was still 1.13 ns, the injected edge was never captured, and LOCK came at 3.24 µs (commit 2923cef). The PFD had started on the free-running divider's phase, -3.0 ns in that case, and the loop's slow tail left a residue that one ±1 window cannot see at N = 10, where a ring cycle is 400 ps. The sequencer now holds the divider for the first cycle of tracking, so the PFD starts within a ring cycle of REF (commit b8d6b95). The case locks in 2.52 µs, and the worst phase error at INJ_EN over the bench and the sweep fell from 1223 ps to 613 ps. The case is no longer a listed miss. The capture limit in this plant lies between 711 ps (captured, N = 12) and 736 ps (missed, N = 16), so the margin is about 100 ps and depends on the injection-off loop's tail, which a slower corner would lengthen. The hold is shown on the model only; the transistor divider and select_logic were not run with RSTB falling during tracking.
 
 ## Ring sizing from its ISF
 
@@ -129,6 +142,8 @@ Each entry is a failure met while closing the first loop, with its cause and the
 
 - **Run B's drift after the ring and buffer change (found).** In the CI run of commit 1627a27 run B's edge offset moved 0.88, 1.68 and 0.98 ps over its window, so no spur was given. VDDREF was the cause. Its filter (1 kohm and 40 pF) settles over ten reference periods, and the loop deck started it from the supply ramp's share of VDD, about 10 mV off its level, so every short run of the secant saw VDDREF still moving, and the REF_R level, which moves the injected edge by about 0.1 ps a mV, drifted through run B. The drift had stayed near 0.3 ps before only because the old ring's VDDR sat close to that share. The loop bench now starts VDDREF from an initial condition: a probe run at the ring bench's VCTRL gives VDDREF's settled level (its cycle means plus the filter's time constant times their slope), and the secant, refine and B runs start there. At tt_25c (design run on the working tree of commit 5ca7033, schematic) the static offset at code 16 went from -7.01 to -5.53 ps, run B's drift to 0.19 ps and VDDREF's to 0.30 mV over the window, and the spur, now given, is -33.2 dBc at TRIM 22. A first version that corrected VDDREF only after the secant pair read the loop's gain as -1.46 GHz/V from runs at two VDDREF starts; the probe run keeps every run on one start.
 - **Arming pulse in the loop deck.** The loop deck put one REF pulse 400 ps ahead of the first edge, so that the replica select gate had seen a REF_R edge when START fell and the PFD did not hold DN for a whole period. The reference now runs a whole period under START instead, as it does through a chip's reset, and its first edge arms the gate. Under START the ring stands still and follows REF_R, so REF's falling edge sends one FB edge through the open window, and the PFD holds DN for 1.95 ns until the edge that starts the ring (tt_25c, the same design run). That pulse ends when the REF path's edge reaches the PFD, about 0.1 ns after START falls, so DN is held for under half a period and never a whole one, and the pulses after it are 54 to 75 ps. In the chip TRACK_EN is low under START, and the PFD is held reset there (R27).
+
+- **Loop bench stopped in the CI run of commit aee707d.** The offsets at the sampler's buffered inputs were written into the run's figures before the figures existed, so every transistor run of the loop bench stopped in its analysis with an UnboundLocalError at all three corners, and the loop rows had no figures. The unit tests covered the reader of the buffered crossings but not its call in `loop.analyse`, and the design run before CI had read the core's nodes from the cell netlist, which holds no lemclk_core, so it never took that path. Mended in the next commit; `loop.analyse` on the CI run's own probe run at tt_25c then gave offsets at the sampler of +16.8 to +5.9 ps against +14.9 to +0.8 ps for S1P alone over its five cycles. The loop bench has not been run through CI with the mend.
 
 ## Logic flow
 

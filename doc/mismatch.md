@@ -60,3 +60,21 @@ The design run above took 651 CPU s with two workers (`LEMCLK_JOBS`, default 2).
 - The sampler is driven by the testbench's edges at the seed's VDDR, not by the mismatched ring itself. The sampler's input load on S1P and S1R in the ring run is the estimate that the ring deck already carries.
 - The sampler compares S1P and S1R themselves. Once it compares the buffered crossings, the buffers' mismatch adds to its offset, which this bench does not hold yet.
 - The trim step is the logic's nominal 0.9 ps. The trim delay line is not mismatched.
+
+## The sampler on the buffered crossings
+
+The sampler now compares the crossings of S1P/S1N and S1R/S1RN through an out_buf on each pair, so the ring level carries the replica's sampler buffer (a fingered out_buf) and the core's four buffers are CLK, DQS, the S1 sampler buffer and the stage 3 dummy. The offset at the sampler is the buffered offset (S1_BUF rise less S1R_BUF rise at half VDD, injection off) less the sampler's own null for the same seed. The sampler bench drives an out_buf on each VDDR pair and EN through win_pair and out_buf_load, and the two periods ahead of each window carry its lag, as the ring's edges do with injection off, because out_buf remembers the edge before. A first run puts all sixteen OFS codes at the offset, and grids of windows 0.25 ps apart find the nulls of the two codes around it, of code 8 and of codes 0 and 15. The spare is how far the offset lies inside the nulls of codes 0 and 15.
+
+In `python3 -m lemclk.mismatch --corner tt_25c` on commit fce38d5 (schematic, 30 seeds, two workers, 1545 CPU s) the figures were these.
+
+| Figure | Worst of 30 | Mean | Sigma | No mismatch | Limit |
+|---|---|---|---|---|---|
+| Strobe error (ps) | 3.25 (seed 14) | +1.34 | 1.03 | +1.47 | at most 5 |
+| Duty cycle (%) | 48.93 to 50.99 | | 0.48 | 50.06 | |
+| Ring offset S1P - S1R (ps) | | +0.33 | 1.26 | +0.13 | |
+| Buffered offset S1_BUF - S1R_BUF (ps) | | -0.22 | 0.89 | -0.20 | |
+| Offset at the sampler, OFS at code 8 (ps) | 3.95 (seed 5) | -0.59 | 1.60 | -0.13 | |
+| After OFS plus one trim step (ps) | 1.33 (seed 12) | | | | at most 1.5 |
+| Least spare inside codes 0 and 15 (ps) | 2.39 (seed 5) | | | | at least 1 |
+
+The buffered crossings differ by less than S1P alone does, because out_buf follows both rails. The bench's CPU more than doubled (651 s before), since the sampler runs now carry two out_buf, win_pair and out_buf_load (185 transistors, 85 before), take a 2 ps step in place of 4 ps (a 4 ps limit stopped with "timestep too small"), and search codes 0 and 15. The bench's ring-node drivers make the buffers switch 6 to 9 ps after CK, where in the ring S1_BUF follows S1P by 4 to 5 ps, so the bench's window margins are about 4 ps short on the open side and 2 ps generous on the lead side. The figures of the CI run are in the datasheet and the README.
