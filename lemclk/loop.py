@@ -190,24 +190,24 @@ def start_from_deck(folder, f_out=4e9):
     return start
 
 
-def bias_nodes(netlist_text):
-    """Pump bias nodes of BIAS_NODES that the charge_pump subcircuit has."""
-    match = re.search(r"^\.subckt\s+charge_pump\b(.*?)^\.ends", netlist_text,
+def nodes_in(netlist_text, subckt, wanted):
+    """Those of the wanted nodes that the named subcircuit of a netlist has, in their order."""
+    match = re.search(rf"^\.subckt\s+{subckt}\b(.*?)^\.ends", netlist_text,
                       flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         return []
     words = set(re.findall(r"\w+", match.group(1).lower()))
-    return [node for node in BIAS_NODES if node in words]
+    return [node for node in wanted if node in words]
+
+
+def bias_nodes(netlist_text):
+    """Pump bias nodes of BIAS_NODES that the charge_pump subcircuit has."""
+    return nodes_in(netlist_text, "charge_pump", BIAS_NODES)
 
 
 def sampler_nodes(netlist_text):
     """The buffered crossings that the sampler compares, where the core has them."""
-    match = re.search(r"^\.subckt\s+lemclk_core\b(.*?)^\.ends", netlist_text,
-                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        return []
-    words = set(re.findall(r"\w+", match.group(1).lower()))
-    return [node for node in SAMPLER_NODES if node in words]
+    return nodes_in(netlist_text, "lemclk_core", SAMPLER_NODES)
 
 
 def wave_names(behavioural=False, biases=()):

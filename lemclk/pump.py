@@ -49,8 +49,8 @@ def pump_currents(setup, folder, inj_en, vctrls, code=1):
     return {"rows": rows, "cpu_s": result.cpu_s, "sweep": (sweep, up, down)}
 
 
-def matched_range(sweep, up, down, limit_pct=5.0, centre=0.3):
-    """Widest VCTRL span around centre where up and down stay within limit_pct, or None."""
+def checked_sweep(sweep, up, down):
+    """The VCTRL sweep and both currents as arrays, or MeasureError when they can't be read."""
     sweep, up, down = (np.asarray(values, dtype=float) for values in (sweep, up, down))
     if sweep.ndim != 1 or sweep.size < 2 or up.shape != sweep.shape or down.shape != sweep.shape:
         raise measure.MeasureError("sweep, up and down must be columns of one length, at least two")
@@ -58,6 +58,12 @@ def matched_range(sweep, up, down, limit_pct=5.0, centre=0.3):
         raise measure.MeasureError("sweep or currents hold NaN or infinite values")
     if np.any(np.diff(sweep) <= 0):
         raise measure.MeasureError("VCTRL sweep must be strictly increasing")
+    return sweep, up, down
+
+
+def matched_range(sweep, up, down, limit_pct=5.0, centre=0.3):
+    """Widest VCTRL span around centre where up and down stay within limit_pct, or None."""
+    sweep, up, down = checked_sweep(sweep, up, down)
     if np.any(up <= 0) or np.any(down <= 0):
         raise measure.MeasureError("currents must be positive magnitudes")
     mismatch = 200 * np.abs(up - down) / (up + down)
@@ -81,13 +87,7 @@ def worst_mismatch(sweep, up, down, span=VCTRL_RANGE):
 
     The sign is kept: positive when the up current (the sink) is the larger.
     """
-    sweep, up, down = (np.asarray(values, dtype=float) for values in (sweep, up, down))
-    if sweep.ndim != 1 or sweep.size < 2 or up.shape != sweep.shape or down.shape != sweep.shape:
-        raise measure.MeasureError("sweep, up and down must be columns of one length, at least two")
-    if not np.all(np.isfinite(np.concatenate([sweep, up, down]))):
-        raise measure.MeasureError("sweep or currents hold NaN or infinite values")
-    if np.any(np.diff(sweep) <= 0):
-        raise measure.MeasureError("VCTRL sweep must be strictly increasing")
+    sweep, up, down = checked_sweep(sweep, up, down)
     low, high = span
     if sweep[0] > low + 1e-9 or sweep[-1] < high - 1e-9:
         raise measure.MeasureError(f"sweep {sweep[0]:g} to {sweep[-1]:g} V does not cover {low:g} to {high:g} V")
