@@ -78,18 +78,22 @@ Nmn30 startb START VSS VSS nmos_rvt l=20n nfin=1
 * The window is CK's low half, delayed by the chain. Both its edges come from CK, and the
 * close is slowed on purpose (weak pull-ups on sa and SELB) so that it lies well after the
 * replaced edge while the opening stays early.
+* The opening waits for stage 1's own fall. SEL and SELB hand S1P's pull-down from the ring
+* path to the reference path, and with SELB first the handoff stalls S1P for a few ps. At its
+* mid level that stall crosses the divider's trip point twice, so sa's fall is slowed and SELB
+* falls with SEL. The close and FB's load on ckb stay as they were.
 Nmp31 sa ckb VDD VDD pmos_rvt l=20n nfin=2
 Nmp32 sa qs VDD VDD pmos_rvt l=20n nfin=1
 Nmp61 sa newp VDD VDD pmos_rvt l=20n nfin=1
 Nmn31 sa ckb sa_n VSS nmos_lvt l=20n nfin=8  $ late input on top, three-high stack
-Nmn32 sa_n qs sa_n2 VSS nmos_lvt l=20n nfin=8
-Nmn61 sa_n2 newp VSS VSS nmos_lvt l=20n nfin=8
+Nmn32 sa_n qs sa_n2 VSS nmos_lvt l=20n nfin=2  $ 2 fins, not 8: opens SEL 11 to 18 ps later, after S1P's fall
+Nmn61 sa_n2 newp VSS VSS nmos_lvt l=20n nfin=2  $ as Nmn32
 Nmp33 sb sa VDD VDD pmos_lvt l=20n nfin=10
 Nmp34 sb startb VDD VDD pmos_rvt l=20n nfin=2  $ START holds SEL high, static
 Nmn33 sb sa sb_n VSS nmos_lvt l=20n nfin=12
 Nmn34 sb_n startb VSS VSS nmos_lvt l=20n nfin=12
 Nmp35 SELB sb VDD VDD pmos_lvt l=20n nfin=20  $ SELB driver, 310 fins of mux gates
-Nmn35 SELB sb VSS VSS nmos_lvt l=20n nfin=22
+Nmn35 SELB sb VSS VSS nmos_lvt l=20n nfin=14  $ 14, not 22: SELB falls with SEL's rise, not 2 to 5 ps ahead
 Nmp36 sc sb VDD VDD pmos_lvt l=20n nfin=4
 Nmn36 sc sb VSS VSS nmos_lvt l=20n nfin=8
 Nmp37 SEL sc VDD VDD pmos_lvt l=20n nfin=40  $ SEL driver, as SELB

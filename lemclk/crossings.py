@@ -285,6 +285,10 @@ def run_crossing(name):
                   divsel.CAPTURE_TOLERANCE_PS, "select bench capture tolerance")
         sheet.add("select_logic and divider", "window verdict", figures["sel_window_ok"], "", 1, None,
                   "select bench verdict")
+        sheet.add("select_logic and divider", "window opens after S1P's fall, 4.2 / 2.4 GHz",
+                  "/".join(f"{report[f'{tag}_open_after_s1p_fall_ps']:.1f}" for tag in ("4.2ghz", "2.4ghz")), "ps")
+        sheet.add("select_logic and divider", "S1P rebound while SEL switches, 4.2 / 2.4 GHz",
+                  "/".join(f"{report[f'{tag}_s1p_rebound_mv']:.1f}" for tag in ("4.2ghz", "2.4ghz")), "mV")
         sheet.add("select_logic and divider", "INJ_EN fall keeps the window whole",
                   int(report["4.2ghz_inj_en_fall_in_window"]), "", 1, None, "select bench")
 

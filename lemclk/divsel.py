@@ -121,6 +121,8 @@ def divider_check(setup, folder, freq=4.2e9, fast_freqs=(8e9, 7e9, 6e9)):
 EDGE_SPARE_PS = 25.0
 CAPTURE_LEAD = 1 / 8
 CAPTURE_TOLERANCE_PS = 2.0
+# S1P's rebound is looked for this long after SEL and SELB have switched
+REBOUND_SETTLE = 5 * PS
 
 # bands of the select bench's ring-stage drivers, which give a stage delay near T/8
 SELECT_BANDS = {"tt_25c": {4.2e9: 3, 2.4e9: 11}, "ss_125c": {4.2e9: 1, 2.4e9: 6},
@@ -150,6 +152,12 @@ def window_margins(time_axis, ck, sel, selb, s1p, ref_r, vdd, win=None):
     fall, and at the later one for its lead over the replaced edge. The close is read the same
     way. The capture error is how much later the injected S1P edge comes than REF_R plus
     stage 1's delay, which is near zero while REF_R and not SEL's rise sets it.
+
+    The opening is also read against S1P's own fall through the mid level, which follows CK's
+    previous fall by stage 1's delay. The rebound is S1P's largest rise against that fall while
+    SEL and SELB switch (10 to 90 %, and REBOUND_SETTLE after), given with the level it starts
+    from against the mid level. A rebound that starts within its own height under the mid
+    level crosses it twice, and the divider takes that for a clock edge.
     """
     level = measure.mid_level(ck)
     ck_rise = measure.crossings(time_axis, ck, level, "rise")
@@ -187,6 +195,20 @@ def window_margins(time_axis, ck, sel, selb, s1p, ref_r, vdd, win=None):
     stage_delay = _first_after(s1p_rise, free_ck, "free-running S1P rise") - free_ck
     replaced = t0 + stage_delay
     injected = _first_after(s1p_rise, open_first, "injected S1P rise")
+
+    # S1P's fall before the window against SEL's and SELB's switching
+    s1p_fall = _first_after(measure.crossings(time_axis, s1p, level, "fall"), previous, "S1P fall before the window")
+    switch_start = min(_last_before(measure.crossings(time_axis, sel, 0.1 * vdd, "rise"), ref, "SEL rise"),
+                       _last_before(measure.crossings(time_axis, selb, 0.9 * vdd, "fall"), ref, "SELB fall"))
+    switch_end = max(_last_before(measure.crossings(time_axis, sel, 0.9 * vdd, "rise"), ref, "SEL rise"),
+                     _last_before(measure.crossings(time_axis, selb, 0.1 * vdd, "fall"), ref, "SELB fall"))
+    during = np.asarray(s1p, dtype=float)[(time_axis >= switch_start)
+                                          & (time_axis <= min(switch_end + REBOUND_SETTLE, ref))]
+    if during.size < 2:
+        raise MeasureError("too few points while SEL and SELB switch")
+    lowest = np.minimum.accumulate(during)
+    peak = int(np.argmax(during - lowest))
+
     report = {
         "open_after_opposite_ps": (open_first - previous) / PS,
         "open_before_replaced_ps": (replaced - open_last) / PS,
@@ -196,6 +218,9 @@ def window_margins(time_axis, ck, sel, selb, s1p, ref_r, vdd, win=None):
         "selb_close_skew_ps": (closed_selb - closed_sel) / PS,
         "ref_lead_ps": (t0 - ref) / PS,
         "capture_error_ps": (injected - ref - stage_delay) / PS,
+        "open_after_s1p_fall_ps": (open_first - s1p_fall) / PS,
+        "s1p_rebound_mv": float(during[peak] - lowest[peak]) * 1e3,
+        "s1p_rebound_from_mid_mv": float(lowest[peak] - level) * 1e3,
         "stage_delay_ps": stage_delay / PS,
         "period_ps": (following - previous) / PS,
         "open_s": open_first,

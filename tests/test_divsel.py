@@ -146,6 +146,24 @@ def test_window_margins_use_the_earlier_line_against_the_opposite_edge():
     assert report["close_before_opposite_ps"] == pytest.approx(40, abs=1.0)
 
 
+def test_window_margins_against_the_stage_one_fall():
+    # S1P falls through its mid level at 390 ps
+    t, ck, sel, selb, s1p, ref, win = window_waves()
+    report = divsel.window_margins(t, ck, sel, selb, s1p, ref, VDD)
+    assert report["open_after_s1p_fall_ps"] == pytest.approx(10, abs=1.0)
+    assert report["s1p_rebound_mv"] == 0.0
+
+    # SEL opens as S1P falls, and the handoff lifts S1P 20 mV back from 10 mV under its mid level
+    t, ck, sel, selb, s1p, ref, win = window_waves(open_at=388 * PS)
+    s1p = s1p.copy()
+    s1p[(t >= 390 * PS) & (t < 391 * PS)] = 0.24
+    s1p[(t >= 391 * PS) & (t < 392 * PS)] = 0.26
+    report = divsel.window_margins(t, ck, sel, selb, s1p, ref, VDD)
+    assert report["open_after_s1p_fall_ps"] == pytest.approx(-2, abs=1.0)
+    assert report["s1p_rebound_mv"] == pytest.approx(20, abs=0.1)
+    assert report["s1p_rebound_from_mid_mv"] == pytest.approx(-10, abs=0.1)
+
+
 def test_window_margins_see_an_edge_set_by_sel():
     t, ck, sel, selb, s1p, ref, win = window_waves(injected_late=12 * PS)
     report = divsel.window_margins(t, ck, sel, selb, s1p, ref, VDD)
