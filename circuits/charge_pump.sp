@@ -76,15 +76,29 @@ Nmrsw NRS VDD VSS VSS nmos_lvt l=20n nfin=4
 Nmrswp PRS VSS VDD VDD pmos_rvt l=20n nfin=8  $ as wide as the sink's, so its drop leaves the source room at VCTRL 0.5 V
 Nmrsrc VR VBP PRS VDD pmos_lvt l=20n nfin=12  $ three times the sink fins, so VBP stays within the amplifier's swing at code 3, ss_125c
 
-* amplifier forcing VR to VCTRL, no tail so it works near either rail
-* 200 nm inputs keep the drain-voltage offset to about 2 mV at mid-range; lvt loads leak
-* little enough that the output still pulls VBP up with VCTRL at 0.1 V. The widths set its
-* current, which must move VBP to the operating point of every code within a few ns of the
-* supply ramp (1-fin inputs left the code-3 null at -13 ps at ss_125c).
-Nmampr NAMP VR VSS VSS nmos_slvt l=200n nfin=10
-Nmampc VBP VCTRL VSS VSS nmos_slvt l=200n nfin=10
-Nmldd NAMP NAMP VDD VDD pmos_lvt l=200n nfin=80
-Nmldo VBP NAMP VDD VDD pmos_lvt l=200n nfin=80
+* amplifier forcing VR to VCTRL, two input pairs into one mirror, no tail on the NMOS pair
+* The NMOS pair alone carried about 0.2 uA at VCTRL 0.1 V at ss_125c, where its load diode sat
+* 60 mV under VDD, out of saturation, and VR fell 10 mV short. A PMOS pair with its own tail now
+* takes over at the bottom of the range and folds into the same mirror through NMOS diodes, so
+* the mirror runs at the tail's current there. At 0.5 V the PMOS tail runs out of headroom and
+* the NMOS pair alone holds VR. Every amplifier device is 60 nm long: at 200 nm their gate
+* charge on VR and on the mirror nodes left the replica loop 20 to 40 degrees of margin.
+Nmampr NAMP VR VSS VSS nmos_rvt l=60n nfin=3  $ rvt, so its gain holds at 0.5 V with VBP near 0.27 V (code 3, ss_125c)
+Nmampc VBP VCTRL VSS VSS nmos_rvt l=60n nfin=3
+Nmldd NAMP NAMP VDD VDD pmos_lvt l=60n nfin=12  $ puts NAMP near VBP at the tail's current, which cancels the mirror's drain error
+Nmldo VBP NAMP VDD VDD pmos_lvt l=60n nfin=12
+
+* PMOS pair for the bottom of the range, its tail set by a resistor so it is up with the supply
+Nmptb PBS PBS VDD VDD pmos_lvt l=60n nfin=4
+Rptb PBS VSS {60k*rscale}  $ 5 uA in the diode and 10 uA in the tail at ss_125c; less slows VBP's start there
+Nmpt PTL PBS VDD VDD pmos_lvt l=60n nfin=8
+Nmppr NPA VR PTL VDD pmos_slvt l=60n nfin=10
+Nmppc NPB VCTRL PTL VDD pmos_slvt l=60n nfin=10
+Nmpld NPA NPA VSS VSS nmos_slvt l=60n nfin=16  $ slvt and wide, so the diodes sit low enough to leave the inputs saturated at VCTRL 0.1 V
+Nmplo VBP NPA VSS VSS nmos_slvt l=60n nfin=16
+Nmpfd NPB NPB VSS VSS nmos_slvt l=60n nfin=16
+Nmpfo NAMP NPB VSS VSS nmos_slvt l=60n nfin=16
+
 Cbp VBP VDD {0.21p*cscale}  $ dominant pole of the replica loop, with Cbps
 Cbps VBP VSS {0.39p*cscale}
 
@@ -141,6 +155,10 @@ Cw_NRS NRS VSS {cwire}
 Cw_VR VR VSS {cwire}
 Cw_PRS PRS VSS {cwire}
 Cw_NAMP NAMP VSS {cwire}
+Cw_PBS PBS VSS {cwire}
+Cw_PTL PTL VSS {cwire}
+Cw_NPA NPA VSS {cwire}
+Cw_NPB NPB VSS {cwire}
 Cw_VBP VBP VSS {cwire}
 Cw_NSK NSK VSS {cwire}
 Cw_PSR PSR VSS {cwire}
