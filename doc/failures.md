@@ -132,7 +132,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 ## Crossings and wire loads
 
 - **ICP code from the band at ss and -40 °C (open).** At the ss_m40c crossing the ring runs in band 0 like ss_125c and the table gives ICP code 3, but the cold ring's gain is two to three times higher, so the loop sits at 8.1 MHz with 40.6° injection off. At ff_rc_high the larger capacitors move 4.0 GHz into band 4 and code 1 leaves 54.3°. Code 0 meets both in scratch runs but puts the injection-on loop under 2.5 MHz. The mend is to choose the code from a gain measured during the band search, in lemclk_ctrl and lemclk/icp.py; not done (`crossing_loop_gain`).
-- **False S1P edge at ff_rc_high (mended).** SEL rose while S1P was still falling through its mid level, S1P rose back about 13 mV and crossed 0.25 V twice, so the select bench took the rebound for the injected edge (89.1 ps capture error in `make crossings` on commit bbdd318). The rebound comes from the handoff of S1P's pull-down between the mux paths, with SELB 2.5 to 5.4 ps ahead of SEL, and because the opening is a fixed delay after CK it meets S1P's mid level at some frequency of the range at every corner (13.4 mV from 20 mV above the level at tt_25c and 3.0 GHz, 9.0 mV from 13.6 mV under it at ss_125c and 2.5 GHz, design runs on commit 1c1fc70, schematic, `build/sel/base` and `build/sel/modes_base`). A later SEL alone only moved that frequency. select_logic now opens the window 11 to 18 ps later (Nmn32 and Nmn61 at 2 fins) and drops SELB with SEL (Nmn35 at 14 fins), so S1P no longer rebounds near its mid level at any corner or at ff_rc_high (what is left is 2.9 to 16.4 mV, starting at least 118 mV from the level). SEL opens 10.3 to 37.5 ps after S1P's fall at 4.2 GHz, capture errors are -0.05 to -0.77 ps, and FB against the REF path moved by under 0.02 ps (design runs on the working tree of commit 1c1fc70, schematic, `build/sel/after`, `build/sel/modes_final` and `build/sel/final`; figures in `doc/crossings.md`). `make crossings` was not rerun, so `crossing_select_edge` stays in `signoff/pending` until it is.
+- **False S1P edge at ff_rc_high (mended).** SEL rose while S1P was still falling through its mid level, S1P rose back about 13 mV and crossed 0.25 V twice, so the select bench took the rebound for the injected edge (89.1 ps capture error in `make crossings` on commit bbdd318). The rebound comes from the handoff of S1P's pull-down between the mux paths, with SELB 2.5 to 5.4 ps ahead of SEL, and because the opening is a fixed delay after CK it meets S1P's mid level at some frequency of the range at every corner (13.4 mV from 20 mV above the level at tt_25c and 3.0 GHz, 9.0 mV from 13.6 mV under it at ss_125c and 2.5 GHz, design runs on commit 1c1fc70, schematic, `build/sel/base` and `build/sel/modes_base`). A later SEL alone only moved that frequency. select_logic now opens the window 11 to 18 ps later (Nmn32 and Nmn61 at 2 fins) and drops SELB with SEL (Nmn35 at 14 fins), so S1P no longer rebounds near its mid level at any corner or at ff_rc_high (what is left is 2.9 to 16.4 mV, starting at least 118 mV from the level). SEL opens 10.3 to 37.5 ps after S1P's fall at 4.2 GHz, capture errors are -0.05 to -0.77 ps, and FB against the REF path moved by under 0.02 ps (design runs on the working tree of commit 1c1fc70, schematic, `build/sel/after`, `build/sel/modes_final` and `build/sel/final`; figures in `doc/crossings.md`). `make crossings` was not rerun as a whole. Its select block at ff_rc_high was, as `doc/crossings.md` gives it, with the figures above.
 - **Ring and buffer deck start.** The blocks bench's ring and buffer deck started from a DC operating point with VDDR at VDD and stopped at 3 ns. The slow part was VDDREF, which sits behind 1 kohm and 40 pF in ref_supply and started at VDD, so at 3 ns VDDR was still about 10 mV above its settled level and the ring ran 2.2 to 5.9 % fast. With 90-fin pull-ups the operating point also failed at ff_m40c ("timestep too small" at the first time point, on VCTRL). `sampbuf.ring_duty_strobe` now starts from `uic`, with VDDR and VDDREF at an estimated level and every source at its own, and runs again from the last VDDR level until one run has settled, for at most four runs. A run has settled when it has at least four CLK cycles after 0.8 ns, VDDR's mean over each cycle moves by under 0.5 mV a cycle, the periods lie within 0.1 % and VDDR's level is within 1 mV of its start. The BSIM-CMG devices take no charge from the initial conditions, so VCTRL jumps at the first step and VDDR dips for two or three cycles, which the 0.8 ns lead leaves out. In scratch runs on the working tree of commit 9813ca0 (schematic) it settled in one to three runs at tt_25c, ss_125c and ff_m40c, at the four crossings and on the 90-fin ring at ff_m40c. At 4.0 GHz the duty cycle stayed within 0.03 % of the old deck's, and the strobe error went from 0.09, 0.08 and 0.31 ps to 0.17, 0.28 and 0.35 ps, because the old deck's strobe error drifted through zero while VDDR settled.
 - **Run B unsettled with doubled wire loads (open).** With cwire doubled at tt_25c the single Newton step before run B moved VCTRL by 177 µV, under the threshold for a second step, and run B's edge offset still moved 0.64 ps over its last 20 cycles, so no spur was given. The cause was not found (`wire_load_spur`).
 
@@ -147,7 +147,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Arming pulse in the loop deck.** The loop deck put one REF pulse 400 ps ahead of the first edge, so that the replica select gate had seen a REF_R edge when START fell and the PFD did not hold DN for a whole period. The reference now runs a whole period under START instead, as it does through a chip's reset, and its first edge arms the gate. Under START the ring stands still and follows REF_R, so REF's falling edge sends one FB edge through the open window, and the PFD holds DN for 1.95 ns until the edge that starts the ring (tt_25c, the same design run). That pulse ends when the REF path's edge reaches the PFD, about 0.1 ns after START falls, so DN is held for under half a period and never a whole one, and the pulses after it are 54 to 75 ps. In the chip TRACK_EN is low under START, and the PFD is held reset there (R27).
 
 - **Loop bench stopped in the CI run of commit aee707d.** The offsets at the sampler's buffered inputs were written into the run's figures before the figures existed, so every transistor run of the loop bench stopped in its analysis with an UnboundLocalError at all three corners, and the loop rows had no figures. The unit tests covered the reader of the buffered crossings but not its call in `loop.analyse`, and the design run before CI had read the core's nodes from the cell netlist, which holds no lemclk_core, so it never took that path. Mended in the next commit; `loop.analyse` on the CI run's own probe run at tt_25c then gave offsets at the sampler of +16.8 to +5.9 ps against +14.9 to +0.8 ps for S1P alone over its five cycles. The loop bench has not been run through CI with the mend.
-- **Loop bench voided at tt_25c in the CI run of commit 1c1fc70.** Since the sampler reads the buffered crossings, the tt_25c loop decks stop at a 3 ps step limit in the first window after an injected edge, while the sampler's input buffers switch. The probe run stopped at 8.7875 ns, once on a singular matrix at a trim load's inner node and once with "timestep too small" at ref_in. The 2 ps retry ran through, but signoff voids a run whose output shows an ngspice error, so spur and power had no figure at tt_25c. In scratch runs of the same probe deck up to 9.2 ns, rshunt at 10 Gohm instead of 1 Tohm and gmin at 1e-11 stopped at the same time point, and Gear at 3 ps went past it but stopped the probe and both secant runs at the next window (12.8 and 16.8 ns, singular matrices at the trim loads' drain and thermal nodes). tt_25c now starts at 2 ps as ff_m40c does, and ss_125c keeps 3 ps (`loop.step_limit`).
+- **Loop bench voided at tt_25c in the CI run of commit 1c1fc70.** Since the sampler reads the buffered crossings, the tt_25c loop decks stop at a 3 ps step limit in the first window after an injected edge, while the sampler's input buffers switch. The probe run stopped at 8.7875 ns, once on a singular matrix at a trim load's inner node and once with "timestep too small" at ref_in. The 2 ps retry ran through, but signoff voids a run whose output shows an ngspice error, so spur and power had no figure at tt_25c. In scratch runs of the same probe deck up to 9.2 ns, rshunt at 10 Gohm instead of 1 Tohm and gmin at 1e-11 stopped at the same time point, and Gear at 3 ps went past it but stopped the probe and both secant runs at the next window (12.8 and 16.8 ns, singular matrices at the trim loads' drain and thermal nodes). tt_25c now starts at 2 ps as ff_m40c does, and ss_125c keeps 3 ps (`loop.step_limit`). A design run of the loop bench at tt_25c on that change (commit 1c1fc70's circuits, schematic, `signoff sim ... loop --corner tt_25c`) ran every transistor run through at 2 ps with no retry and gave a spur of -46.4 dBc, in 4268 CPU s against about 2600 s before.
 
 ## Logic flow
 
