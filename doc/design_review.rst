@@ -443,9 +443,15 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        A two-stage shaper on VDDREF with SEL and SELB matched was built in design runs (c1r19,
        R2 and the select bench at every corner, ``doc/failures.md``) but not yet taken into the
        core, because no loop run had been made with it.
-     - Planned: ``make review`` case c1r19 with the injected edge's rail skew within 2 ps of
-       free run and S1P's half period after it T/2 within 2 ps (R19), every corner and mode; the
-       spur at every corner with its sources from run B. Open (``spur``, ``select_half_period``).
+     - Loop bench in the CI run of commit f203117 (schematic, transistor run B, last 20
+       cycles): the spur is -43.6, -42.1 and -53.6 dBc at tt_25c, ss_125c and ff_m40c, with
+       CLK_OUT's injected period 2.61, 2.87 and 1.38 ps short of its mean, the buffered S1P to
+       S1R offset -0.09, -0.11 and +0.20 ps, VCTRL's ripple 0.67, 1.27 and 0.43 mV and VDDR's
+       6.2, 4.7 and 10.7 mV over the reference period (``doc/datasheet.md``). The calibration
+       on the buffered crossings meets the spur with the single-stage shaper, so S1P alone now
+       lands 7.1 to 8.9 ps early against S1R. Met for the spur. The shaper's rail skew and R19's
+       half period after the injected edge were not rerun in ``make review`` and stay open
+       (``select_half_period``).
    * - R24
      - Strobe spacing over 30 seeds was 8.81 ps (sigma 2.73) against 5. Three quarters of the
        worst seed came from the two out_buf comparators, and the ring alone gave 5.29 ps,
@@ -493,10 +499,11 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        -3 ps, decides and holds every window at tt_25c, ss_125c and ff_m40c. EN opens at least
        20.1, 28.4 and 14.3 ps after the later buffered fall and 47.7, 39.1 and 53.7 ps ahead of
        the first buffered rise. The OFS sweep is monotonic at both frequencies at every corner,
-       nulls -7.10 to +6.35, -8.34 to +7.34 and -6.25 to +5.64 ps at 4.2 GHz. The loop bench now
+       nulls -7.10 to +6.35, -8.34 to +7.34 and -6.25 to +5.64 ps at 4.2 GHz. The loop bench
        reads its edge offset at S1_BUF and S1R_BUF and checks SAMP_Q against it in every
-       transistor cycle (sampler_wrong_decisions); its first run at every corner is the CI run
-       of this work. Met on the sampler bench.
+       transistor cycle. In the CI run of commit f203117 it found no wrong decision at any
+       corner (``sampler_wrong_decisions`` 0, schematic), and the calibration took TRIM to 13 at
+       every corner. Met.
    * - R27
      - The PFD has no enable, so with TRACK_EN low FB still passes and the pump pushes 3.5 to
        8 mV into the VCTRL that header_bias holds, with opposite signs either side of the
@@ -546,5 +553,5 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        the sampler with OFS at code 8 is 1.60 ps sigma and 3.95 ps on the worst seed (seed 5),
        every seed lies at least 2.39 ps inside the nulls of codes 0 and 15, whose reach from
        code 8 is at least -6.29 and +5.46 ps, and after OFS plus one trim step the worst seed
-       leaves 1.33 ps (seed 12, at most 1.5). No fifth bit was needed. Met; the CI run of this
-       work repeats it.
+       leaves 1.33 ps (seed 12, at most 1.5). No fifth bit was needed. The CI run of commit
+       f203117 gave the same figures (1.60 ps sigma, 2.39 ps spare, 1.33 ps). Met.

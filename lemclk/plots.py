@@ -35,6 +35,8 @@ def tuning_curves(blocks_folder, run_name):
             if match and (run / "ngspice.log").is_file():
                 rows.append(ring.tuning_row(read_result(run), int(match.group(1)),
                                             float(match.group(2)), vdd))
+        if not rows:
+            raise spice.SimulationError(f"{corner_folder / 'tuning'}: no tuning run to plot")
         for band in sorted({row["band"] for row in rows}):
             points = sorted((row["vctrl"], row["freq"]) for row in rows if row["band"] == band)
             axis.plot([p[0] for p in points], [p[1] / 1e9 for p in points], marker=".",
@@ -52,6 +54,7 @@ def tuning_curves(blocks_folder, run_name):
 
 def lock_transients(loop_folder, run_name):
     figure, axes = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True)
+    plotted = 0
     for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
         for run, style, label in (("settle/settle", "-", "settling run"),
                                   ("run_ab", "--", "transistor runs B and A")):
@@ -67,6 +70,9 @@ def lock_transients(loop_folder, run_name):
                 continue
             axes[0].plot(trajectory.errors * 1e12, style, color=colour, marker=".", label=f"{corner}, {label}")
             axes[1].plot((trajectory.vctrl - trajectory.vctrl[-1]) * 1e3, style, color=colour, marker=".")
+            plotted += 1
+    if not plotted:
+        raise spice.SimulationError(f"{loop_folder}: no settling or transistor run to plot")
     axes[0].set_ylabel("FB - REF at the PFD (ps)")
     axes[1].set_ylabel("VCTRL - final (mV)")
     axes[1].set_xlabel("reference cycle after injection on")

@@ -31,54 +31,66 @@ BAND, TRIM, OFS, ICP, MODE, START, TRACK_EN, INJ_EN, RSTB, LOCK out
 
 The reference is reshaped by a ring stage before it reaches the mux and the replica FB gate, so both see the same kind of edge. That stage now runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. VDDREF sits about 20 mV under VDDR, which makes the replica gate about 7 ps slower, so the replica trim in the PFD's REF path is fixed at code 8 rather than 16 (select ring and select trim benches, `make review` cases c1r19 and r2, schematic; `doc/design_review.rst`, `doc/failures.md`).
 
-The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 93 to 112 ps ahead of the replaced edge at 4.2 GHz (blocks bench, CI run of commit 1322a63, schematic) and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim of about ±6 ps.
+The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 79 to 102 ps ahead of the replaced edge at 4.2 GHz (edges bench, CI run of commit f203117, schematic), after stage 1's own fall so that the mux handoff cannot stall S1P at its mid level, and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim of about ±6 ps.
 
 ## Results
 
-The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1627a27 ended SIGNOFF OPEN after 44 minutes on 8 cores: 728 tests passed, every row met except those in `signoff/pending`, and both faults that CI plants were caught. Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout; its circuits are those of commit 52cb350, whose CI run gave the same figures. Model figures use the gain, pump current and filter measured at each corner; lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
+The CI run (`.ci/run` on a clean clone with an empty HOME) of commit f203117 ended SIGNOFF PASS after 62 minutes on 8 cores: 788 tests passed, every row of the specification and every project row was met at every corner it is held at, and both faults that CI plants were caught. Only SIGNOFF PASS is signed off. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget, which this run exceeded (322 CPU minutes against 200). Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
 | Lowest frequency, band 15 (GHz) | at most 2.4 | 1.19 | 0.82 | 1.86 | schematic, blocks | met |
-| Highest frequency, band 0 (GHz) | at least 4.2 | 6.44 | 4.59 | 8.68 | schematic, blocks | met |
+| Highest frequency, band 0 (GHz) | at least 4.2 | 6.44 | 4.60 | 8.68 | schematic, blocks | met |
 | Band overlap (% of a step) | at least 20 | 143 | 52 | 236 | schematic, blocks | met |
-| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.05 | 49.74 | 50.19 | schematic, blocks | met |
-| Strobe spacing error, no mismatch (ps) | at most 5 | 1.39 | 0.76 | 2.11 | schematic, blocks | met |
+| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.05 | 49.75 | 50.19 | schematic, blocks | met |
+| Strobe spacing error, no mismatch (ps) | at most 5 | 1.43 | 0.84 | 2.13 | schematic, blocks | met |
 | ICP code, N = 10/12/16 | | 1/1/1 | 3/3/3 | 0/0/0 | committed table, band found | |
-| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.41/3.31/3.31 | 3.82/3.51/3.58 | 3.34/3.21/3.18 | model, blocks | met |
-| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.05/2.94/2.95 | 2.53/2.29/2.34 | 4.66/4.45/4.39 | model, blocks | met |
-| Phase margin, off/on, worst of N (deg) | at least 55 | 61.1/88.8 | 56.5/89.7 | 59.9/87.5 | model, blocks | met |
-| Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.54 | 2.71 | model, blocks (RTL around the model) | met |
-| Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.48 | 2.54 | model, blocks (RTL around the model) | met |
+| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.35/3.24/3.25 | 3.86/3.56/3.62 | 3.38/3.25/3.21 | model, blocks | met |
+| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.23/3.12/3.13 | 2.77/2.51/2.56 | 4.89/4.67/4.61 | model, blocks | met |
+| Phase margin, off/on, worst of N (deg) | at least 55 | 61.2/88.8 | 56.3/89.7 | 60.0/87.4 | model, blocks | met |
+| Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.66 | 2.38 | model, blocks (RTL around the model) | met |
+| Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.62 | 2.35 | model, blocks (RTL around the model) | met |
 | Lock on transistors | 1 | 1 | 1 | 1 | schematic, loop (settling run, runs B and A) | met |
-| Model against transistors, TRIM step (%) | at most 20 | 11.1 | 8.26 | 12.4 | model and schematic, loop run A | met |
-| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | not given | not given | not given | schematic, loop run B | not met: run B moved 0.88, 1.68 and 0.98 ps over its window (0.3 allowed), so no figure; -32.2, -31.5 and -31.1 before the ring change (R19, see `signoff/pending`) |
-| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.58 | 1.23 | 2.32 | schematic, loop run B | met |
-| Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 57, 0, 0 | | | model, logic (Icarus) | met |
-| Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.330 | 0.441 | 0.309 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
-| Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.190 | 0.172 | 0.197 | schematic, blocks (kicked ring) | recorded |
-| Ring 1/f³ corner (kHz) | | 198 | 128 | 278 | model, blocks | recorded |
-| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 3.47 | | | schematic, mismatch (fingers as drawn; 5.81 with each group of fingers as one device, `make mismatch-shares`) | met |
-| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.54 | | | schematic, mismatch | not met (see `signoff/pending`) |
+| Model against transistors, TRIM step (%) | at most 20 | 16.6 | 17.3 | 19.3 | model and schematic, loop run A | met |
+| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -43.6 | -42.1 | -53.6 | schematic, loop run B | met |
+| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.66 | 1.33 | 2.45 | schematic, loop run B | met at tt_25c, where the row is held |
+| Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 65, 0, 0 | | | model, logic (Icarus) | met |
+| Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.332 | 0.443 | 0.311 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
+| Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.189 | 0.172 | 0.198 | schematic, blocks (kicked ring) | recorded |
+| Ring 1/f³ corner (kHz) | | 199 | 127 | 277 | model, blocks | recorded |
+| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 3.25 | | | schematic, mismatch (fingers as drawn) | met |
+| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.33 | | | schematic, mismatch | met |
 | SEL window between the opposite edges, T/8 early REF_R captured (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Sampler decides each way and holds (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Sampler null monotonic over OFS (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
-| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.232 | | | layout, flow (routed, OpenRCX) | met |
-| Logic hold slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 0.021 | | | layout, flow | met |
+| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.244 | | | layout, flow (routed, OpenRCX) | met |
+| Logic hold slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 0.023 | | | layout, flow | met |
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
-| Logic power, slow/fast library (mW) | | 0.71/1.13 | | | layout, flow's power report, default activity | recorded |
+| Logic power, slow/fast library (mW) | | 0.72/1.15 | | | layout, flow's power report, default activity | recorded |
 
-The logic bench counts three failed checks of one case as listed misses: with the injection-on loop at 1 MHz, outside the range that the ICP table holds, LOCK drops after it asserts (`lemclk/logic.py`, `LISTED_MISSES`).
+The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run (lock at 2.38 µs). It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 
-Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, blocks bench): the SEL window opens 37.7, 48.3 and 29.6 ps after the previous opposite ring edge and 105, 93 and 112 ps ahead of the replaced edge, and closes 52.4, 37.1 and 64.1 ps before the next opposite edge (worst of 2.4 and 4.2 GHz); the sampler's null moves monotonically from -7.2 to +6.4, -8.4 to +7.6 and -6.2 to +5.7 ps over the OFS codes, with -0.05 ps at code 8; the pump gives 488, 757 and 463 µA with injection on at the codes in use. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s).
+Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 51.5, 66.1 and 41.0 ps after the previous opposite ring edge and 94, 79 and 102 ps ahead of the replaced edge, and closes 53.0, 38.1 and 64.6 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 517, 829 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (`python3 -m lemclk.pump`, a design run on the circuits of this commit, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s).
 
-In a design run of the loop bench at tt_25c on the design of commit b7343c7 (schematic, same run B, -32.1 dBc), CLK_OUT's injected period was 6.3 ps longer than the ring's own, a sawtooth of about ±3 ps over the reference period, which sets the spur. The REF shaper drops REFB_R about 20 ps ahead of REF_R, so after an injected edge S1N falls 10 to 18 ps late against S1P's rise compared with free run (c1r19 case of `make review` on commit 2e5c4c7, schematic, every corner and mode). The sampler lines up S1P with the replica, so the crossing that stage 2 follows lands 5.4, 7.3 and 9.4 ps late for N = 16, 12 and 10 (scratch runs of the same case at tt_25c, schematic). A second banked shaper stage matched the rail skew within 1.2 ps at every corner in scratch runs of that case (schematic), but moved the REF path against the FB path by 9 to 17 ps and left the slow bands at ff_m40c outside R19, so it was not taken in (R19 in `doc/design_review.rst`, `doc/failures.md`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit 1322a63.
+The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit f203117, schematic, transistors; the ripples' edge patterns are estimates through the ring's gain):
+
+| Source | Budget | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|---|
+| Reference spur at 4.0 GHz (dBc) | -39 | -43.6 | -42.1 | -53.6 |
+| CLK_OUT's injected period less its mean period (ps) | 1.0 | -2.61 | -2.87 | -1.38 |
+| S1P to S1R offset at the sampler, buffered (ps) | 1.3 | -0.09 | -0.11 | +0.20 |
+| S1P alone against S1R (ps) | | -8.22 | -8.95 | -7.14 |
+| VCTRL ripple over the reference period (mV, edge pattern ps) | 0.3 ps | 0.67, 0.05 | 1.27, 0.07 | 0.43, 0.03 |
+| VDDR ripple over the reference period (mV, edge pattern ps) | 0.2 ps | 6.2, 1.15 | 4.7, 0.91 | 10.7, 0.84 |
+| Edge offset drift over run B's window (ps, at most 0.3) | | 0.04 | 0.18 | 0.01 |
+
+The injected period is now about 2 ps short instead of 6.3 ps long (a design run at tt_25c on commit b7343c7, -32.1 dBc, when the sampler lined up S1P alone), and VDDR's ripple is the largest source after it. S1P itself now lands 7 to 9 ps early against S1R, because the calibration puts the crossing on the free-running edge and the REF shaper drops REFB_R about 20 ps ahead of REF_R, so that S1N falls late after an injected edge (c1r19 case of `make review` on commit 2e5c4c7, schematic). R19's half period after the injected edge therefore stays open (`select_half_period` in `signoff/pending`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit f203117.
 
 The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 points a cycle on each of the eight nodes, against a kick-free run (`doc/isf.md`). The jitter estimate takes each device's thermal and flicker noise from `.noise` at 32 bias points of the cycle, with BSIM-CMG's default noise parameters because the kit's cards have none, and builds the 4.0 GHz edge sequence in which the ring's walk restarts at every injected edge (`doc/jitter.md`). In the CI run of commit ed780dd (model estimate) the ring's thermal noise and the reference lead, and the estimate is far under the 1.7 ps of the plan's budget. The 1/f³ corner in the table weighs each device's flicker noise by the ISF over the part of the cycle in which that device conducts. With one device corner for a whole stage, eq. 19.12 of "Trade-Offs in Oscillator Phase Noise" gives 10.6, 11.5 and 8.6 kHz at tt_25c, ss_125c and ff_m40c (model, from the ISF and a ring_stage `.noise` run of `python3 -m lemclk.isf ... --noise` on commit 52cb350's circuits, `doc/isf.md`), against 11.3, 12.6 and 8.5 kHz before. The ring now takes a 36-fin input NMOS, which slows the fall to the rise. c0/Γrms went from 0.209, 0.191 and 0.214 to 0.190, 0.172 and 0.197, and the noise model's 1/f³ corner in the table from 176, 113 and 291 kHz to 198, 128 and 278 kHz, because the narrower NMOS raises the devices' own flicker corner. We took it over wider pull-up stacks, which lowered c0/Γrms further in scratch runs but lower VDDR at the 4.0 GHz point and raise the ring's power by up to a fifth (`doc/isf.md`).
 
-The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 52cb350 (schematic) the strobe spacing reaches 3.47 ps on the worst seed (sigma 1.16 ps, mean +1.24 ps, of which about 1.4 ps is the buffers' own error without mismatch) and the duty cycle spans 49.07 to 50.84 % (sigma 0.45 %). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the same circuits (schematic, outside CI) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds give 5.81 ps (sigma 2.06 ps), which the datasheet gives beside the row. With injection off, OFS covers all 30 seeds, and what is left with one trim step is 1.54 ps on the worst seed against the 1.5 ps of R21 (`s1p_s1r_offset` in `signoff/pending`).
+The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit f203117 (schematic) the strobe spacing reaches 3.25 ps on the worst seed (sigma 1.03 ps, mean +1.34 ps, against 1.47 ps without mismatch) and the duty cycle spans 48.93 to 50.99 % (sigma 0.48 %). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 1.60 ps sigma and 3.95 ps on the worst seed at OFS code 8, OFS covers all 30 seeds with at least 2.39 ps to spare, and what is left with one trim step is 1.33 ps on the worst seed against the 1.5 ps of R21.
 
-`make wire-loads` reruns blocks and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic; doubled runs on commits bbdd318 and 37d4f46 against the CI run of 1322a63 and a blocks run of fd9faf6, whose circuits are the same). Stage 1 and its replica move together (the injected edge at code 16 by 0.02 ps, the R2 path match by 0.21 ps, the sampler's null by under 0.001 ps), the select window slides 2 to 4 ps later, the pump's null moves by -0.5 ps, and the loop still locks. Run B did not settle within 0.3 ps there, so the study has no spur figure. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`.
+`make wire-loads` reruns blocks and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic; doubled runs on commits bbdd318 and 37d4f46 against the CI run of 1322a63 and a blocks run of fd9faf6, whose circuits are the same). Stage 1 and its replica move together (the injected edge at code 16 by 0.02 ps, the R2 path match by 0.21 ps, the sampler's null by under 0.001 ps), the select window slides 2 to 4 ps later, the pump's null moves by -0.5 ps, and the loop still locks. Run B did not settle within 0.3 ps there, so the study has no spur figure. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
 
 ![Ring tuning](doc/tuning_curves.png)
 
@@ -88,8 +100,6 @@ The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma f
 
 ![Phase noise by source](doc/phase_noise.png)
 
-A second CI run, of commit 2eac098 (the blocks bench's mend for a lock-time run that leaves the plant's tuning, and the release section below), gave the same figures, 655 tests passed and SIGNOFF OPEN in 45 minutes and 213.7 CPU minutes (loop 2810 to 3328 CPU s a corner, blocks 522 to 638 s), with a scratch blocks run beside it for part of the time.
-
 ## Release
 
 `signoff run signoff/lemclk.toml --release` was run once, on a clean clone of commit f92c1d4 with an empty HOME (58 minutes on 8 cores, 279 CPU minutes). Its last line was:
@@ -98,11 +108,11 @@ A second CI run, of commit 2eac098 (the blocks bench's mend for a lock-time run 
 SIGNOFF FAIL lemclk (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The spec fails because a release allows no open item, and spur, strobe_spacing and s1p_s1r_offset were open in that run (-32.2 to -31.1 dBc, 8.81 ps and 1.63 ps). strobe_spacing has been met since commit 52cb350, and the release run was not repeated. Of the four faults three were caught, `flow_ref_period_mhz` among them. `filter_r1_halved` was not: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning, the blocks bench stopped there, and signoff found no row that went from pass to fail. The bench now prints no lock or relock time in that case and keeps its other figures, so that the phase margin (49.2 to 50.3° at tt_25c on the patched copy) fails as it should; on an R1-halved copy the blocks bench at ff_m40c then finished with a 39.4° injection-off margin and no lock time (`signoff sim ... blocks --corner ff_m40c`). The release run was not repeated after that change (`fault_filter_r1_release` in `signoff/pending`).
+The spec fails because a release allows no open item, and spur, strobe_spacing and s1p_s1r_offset were open in that run (-32.2 to -31.1 dBc, 8.81 ps and 1.63 ps). strobe_spacing has been met since commit 52cb350, and spur and s1p_s1r_offset since the CI run of commit f203117. The release run was not repeated. Of the four faults three were caught, `flow_ref_period_mhz` among them. `filter_r1_halved` was not: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning, the blocks bench stopped there, and signoff found no row that went from pass to fail. The bench now prints no lock or relock time in that case and keeps its other figures, so that the phase margin (49.2 to 50.3° at tt_25c on the patched copy) fails as it should; on an R1-halved copy the blocks bench at ff_m40c then finished with a 39.4° injection-off margin and no lock time (`signoff sim ... blocks --corner ff_m40c`). The release run was not repeated after that change (`fault_filter_r1_release` in `signoff/pending`).
 
 ## Integration
 
-An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit 1627a27.
+An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit f203117.
 
 ## Getting started
 
@@ -143,7 +153,7 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 57 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit 1627a27 (8 cores, 44 minutes, 235.3 CPU minutes of user and system time for the whole of `.ci/run`): blocks 675, 650 and 743 CPU s at tt_25c, ss_125c and ff_m40c (the ISF ten runs of 344 transistors, about 46 000 steps in all); edges 60, 53 and 53 CPU s; loop 3090, 3323 and 3592 CPU s, of which runs B and A (1078 transistors against 1021 before, 43 cycles, 58366 steps, 87219 at ff_m40c's 2 ps limit, so 1357 and 2028 steps and 28.5 to 42.7 CPU s a reference cycle) took 1400, 1227 and 1835 s and the behavioural settling run (383 transistors, 151 000 to 237 000 steps) 1054, 1287 and 889 s; mismatch 725 CPU s at tt_25c (about 145 ngspice runs of 438 and 85 transistors); logic 69 CPU s; flow 790 CPU s (4726 cells); and the two faults that CI plants 77 s of wall time. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is 35 CPU minutes over the 200 that CI may take, against 202 to 214 in the runs of commits 6193052 and 2eac098: the ring level's fingers and the new buffers added 57 transistors to the loop deck, and the ring and buffer deck now runs until VDDR has settled. The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners). The loop's serial chain (band search, pump, the slower secant run, the refine runs, then runs B and A) was not summed for this run; it was 26, 27 and 36 CPU minutes against 30 in the CI run of ed780dd, and runs B and A alone now take 1835 CPU s at ff_m40c (`cpu_budget` in `signoff/pending`).
+CPU in the CI run of commit f203117 (8 cores, 62 minutes, 321.7 CPU minutes of user and system time for the whole of `.ci/run`): blocks 691, 703 and 764 CPU s at tt_25c, ss_125c and ff_m40c (the ISF ten runs of 344 transistors, about 46 000 steps in all); edges 226, 240 and 325 CPU s, of which the sampler's capture case and OFS sweep with its buffers (185 transistors, 6165 to 7673 steps a run at a 2 ps step) take most; loop 4572, 3963 and 4489 CPU s, of which runs B and A (1161 transistors, 43 cycles, 89 220 steps at the 2 ps limit of tt_25c and ff_m40c and 59 700 at ss_125c's 3 ps, so 2075 and 1388 steps and 49 and 36 CPU s a reference cycle) took 2120, 1563 and 2169 s, the behavioural settling run (398 transistors, 148 000 to 230 000 steps) 1135, 1391 and 883 s, and each 5-cycle transistor run of the secant 180 to 320 s; mismatch 1888 CPU s at tt_25c; logic 84 CPU s; flow 806 CPU s (4666 cells); and the two faults that CI plants 247 s of wall time. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is 122 CPU minutes over the 200 that CI may take, against 235 in the CI run of commit 1627a27: the tt_25c loop decks now run at 2 ps because at 3 ps they stop in the first window after an injected edge (`doc/failures.md`), and the sampler's runs carry its buffers at a 2 ps step (`cpu_budget` in `signoff/pending`). The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results. `make mismatch-shares` runs the mismatch bench with the ring's draws alone, the buffers' alone, and with the fingers merged (about 400 to 650 CPU s each), and `make outbuf-events` runs the output buffer's start, step and stop cases at every corner (about 54 CPU s a corner); both are outside CI.
 
