@@ -431,6 +431,16 @@ def test_ref_supply_filter_reads_tau_and_share_at_the_corner_scale():
     assert supply.vdd_share == pytest.approx(25 / 40)
 
 
+def test_ref_supply_filter_reads_the_cell_as_written_with_its_comments():
+    text = (REF_SUPPLY.replace("{1e3*rscale}", "{1e3*rscale}  $ 40 ns with the capacitors")
+            .replace("{15e-12*cscale}", "{15e-12*cscale}  $ with Cup, under 2.5 mV"))
+    supply = loop.ref_supply_filter(text, {"rscale": 1.2, "cscale": 0.8})
+    assert supply.tau_s * 1e9 == pytest.approx(1.2e3 * 40e-12 * 0.8 * 1e9)
+    assert supply.vdd_share == pytest.approx(25 / 40)
+    committed = (loop.CIRCUITS / "ref_supply.sp").read_text()
+    assert loop.ref_supply_filter(committed, {"rscale": 1, "cscale": 1}).tau_s * 1e9 == pytest.approx(40)
+
+
 def test_ref_supply_filter_without_the_cell_or_with_an_unknown_value_fails():
     with pytest.raises(SimulationError):
         loop.ref_supply_filter("* nothing here\n", {"rscale": 1, "cscale": 1})
