@@ -90,7 +90,7 @@ The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 poi
 
 The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit f203117 (schematic) the strobe spacing reaches 3.25 ps on the worst seed (sigma 1.03 ps, mean +1.34 ps, against 1.47 ps without mismatch) and the duty cycle spans 48.93 to 50.99 % (sigma 0.48 %). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 1.60 ps sigma and 3.95 ps on the worst seed at OFS code 8, OFS covers all 30 seeds with at least 2.39 ps to spare, and what is left with one trim step is 1.33 ps on the worst seed against the 1.5 ps of R21.
 
-`make wire-loads` reruns blocks and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic; doubled runs on commits bbdd318 and 37d4f46 against the CI run of 1322a63 and a blocks run of fd9faf6, whose circuits are the same). Stage 1 and its replica move together (the injected edge at code 16 by 0.02 ps, the R2 path match by 0.21 ps, the sampler's null by under 0.001 ps), the select window slides 2 to 4 ps later, the pump's null moves by -0.5 ps, and the loop still locks. Run B did not settle within 0.3 ps there, so the study has no spur figure. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
+`make wire-loads` reruns blocks, edges and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic, against the CI run of commit f203117; the doubled loop on commit 8008b6b's loop reader). The loop still locks and run B settles within 0.09 ps, and the spur is -46.6 dBc against -43.6 dBc at nominal, with CLK_OUT's injected period 2.18 ps short and VDDR's ripple 6.0 mV. The calibration moves TRIM by one code, the select window slides about 3 ps later, and the highest frequency falls 2.3 %. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
 
 ![Ring tuning](doc/tuning_curves.png)
 

@@ -102,6 +102,5 @@ The pending list (`signoff/pending`) also holds these items.
 | `cpu_budget` | the CI run of commit f203117 took 61.8 minutes on 8 cores and 321.7 CPU minutes of user and system time (200 asked): loop 4572, 3963 and 4489 CPU s at tt_25c, ss_125c and ff_m40c, blocks 691, 703 and 764 s, edges 226, 240 and 325 s, mismatch 1888 s, flow 806 s, logic 84 s, and the two faults that CI plants 247 s of wall time. Runs B and A (1161 transistors, 43 cycles) took 2120, 1563 and 2169 CPU s and the behavioural settling run 1135, 1391 and 883 s. The tt_25c decks now run at 2 ps, as ff_m40c's, because at 3 ps they stop in the first window after an injected edge (doc/failures.md), which added about 1500 CPU s there against the CI run of commit 1627a27 (235.3 CPU minutes). The sampler runs carry its buffers at a 2 ps step, which doubled edges and mismatch since then. The faults flow_ref_period_mhz and filter_r1_halved would add about 21 and 35 CPU minutes, so they run only with --release. Larger transistor steps and a cheaper behavioural settling deck stop with timestep too small or lose the settled error (doc/failures.md) |
 | `logic_r7_slow_loop` | the logic-bench case with the injection-on loop at 1 MHz drops LOCK 257 cycles after lock (listed miss), because 48 cycles of wait are 1.2 time constants there. In the CI run of commit f203117 the case passed (lock at 2.38 us, LOCK held), and what changed has not been traced, so the case stays listed |
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
-| `wire_load_spur` | with cwire doubled at tt_25c (make wire-loads, an earlier run) run B's edge offset moved 0.64 ps over its last 20 cycles (0.3 allowed), so the study has no spur figure for doubled wire loads (doc/wire_loads.md). That drift came from VDDREF's start, which the loop bench now sets (doc/failures.md); the study has not been run again, and its table now lists the spur's sources |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
 | `logic_divider_hold_transistors` | the sequencer holds RSTB low for the first cycle of tracking (rtl/lemclk_seq.sv), shown on the model only; the transistor divider and select_logic have not been run with RSTB falling while tracking, where a divider held in reset may open a window at once |

@@ -134,7 +134,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **ICP code from the band at ss and -40 °C (open).** At the ss_m40c crossing the ring runs in band 0 like ss_125c and the table gives ICP code 3, but the cold ring's gain is two to three times higher, so the loop sits at 8.1 MHz with 40.6° injection off. At ff_rc_high the larger capacitors move 4.0 GHz into band 4 and code 1 leaves 54.3°. Code 0 meets both in scratch runs but puts the injection-on loop under 2.5 MHz. The mend is to choose the code from a gain measured during the band search, in lemclk_ctrl and lemclk/icp.py; not done (`crossing_loop_gain`).
 - **False S1P edge at ff_rc_high (mended).** SEL rose while S1P was still falling through its mid level, S1P rose back about 13 mV and crossed 0.25 V twice, so the select bench took the rebound for the injected edge (89.1 ps capture error in `make crossings` on commit bbdd318). The rebound comes from the handoff of S1P's pull-down between the mux paths, with SELB 2.5 to 5.4 ps ahead of SEL, and because the opening is a fixed delay after CK it meets S1P's mid level at some frequency of the range at every corner (13.4 mV from 20 mV above the level at tt_25c and 3.0 GHz, 9.0 mV from 13.6 mV under it at ss_125c and 2.5 GHz, design runs on commit 1c1fc70, schematic, `build/sel/base` and `build/sel/modes_base`). A later SEL alone only moved that frequency. select_logic now opens the window 11 to 18 ps later (Nmn32 and Nmn61 at 2 fins) and drops SELB with SEL (Nmn35 at 14 fins), so S1P no longer rebounds near its mid level at any corner or at ff_rc_high (what is left is 2.9 to 16.4 mV, starting at least 118 mV from the level). SEL opens 10.3 to 37.5 ps after S1P's fall at 4.2 GHz, capture errors are -0.05 to -0.77 ps, and FB against the REF path moved by under 0.02 ps (design runs on the working tree of commit 1c1fc70, schematic, `build/sel/after`, `build/sel/modes_final` and `build/sel/final`; figures in `doc/crossings.md`). `make crossings` was not rerun as a whole. Its select block at ff_rc_high was, as `doc/crossings.md` gives it, with the figures above.
 - **Ring and buffer deck start.** The blocks bench's ring and buffer deck started from a DC operating point with VDDR at VDD and stopped at 3 ns. The slow part was VDDREF, which sits behind 1 kohm and 40 pF in ref_supply and started at VDD, so at 3 ns VDDR was still about 10 mV above its settled level and the ring ran 2.2 to 5.9 % fast. With 90-fin pull-ups the operating point also failed at ff_m40c ("timestep too small" at the first time point, on VCTRL). `sampbuf.ring_duty_strobe` now starts from `uic`, with VDDR and VDDREF at an estimated level and every source at its own, and runs again from the last VDDR level until one run has settled, for at most four runs. A run has settled when it has at least four CLK cycles after 0.8 ns, VDDR's mean over each cycle moves by under 0.5 mV a cycle, the periods lie within 0.1 % and VDDR's level is within 1 mV of its start. The BSIM-CMG devices take no charge from the initial conditions, so VCTRL jumps at the first step and VDDR dips for two or three cycles, which the 0.8 ns lead leaves out. In scratch runs on the working tree of commit 9813ca0 (schematic) it settled in one to three runs at tt_25c, ss_125c and ff_m40c, at the four crossings and on the 90-fin ring at ff_m40c. At 4.0 GHz the duty cycle stayed within 0.03 % of the old deck's, and the strobe error went from 0.09, 0.08 and 0.31 ps to 0.17, 0.28 and 0.35 ps, because the old deck's strobe error drifted through zero while VDDR settled.
-- **Run B unsettled with doubled wire loads (open).** With cwire doubled at tt_25c the single Newton step before run B moved VCTRL by 177 µV, under the threshold for a second step, and run B's edge offset still moved 0.64 ps over its last 20 cycles, so no spur was given. The cause was not found (`wire_load_spur`).
+- **Run B unsettled with doubled wire loads (closed).** With cwire doubled at tt_25c the single Newton step before run B moved VCTRL by 177 µV, under the threshold for a second step, and run B's edge offset still moved 0.64 ps over its last 20 cycles, so no spur was given. The cause was not found (`wire_load_spur`). With VDDREF started at its level and the sampler on the buffered crossings, the doubled run of `make wire-loads` on commit c2979fe (loop on 8008b6b's reader) settled run B within 0.09 ps and gave -46.6 dBc (`doc/wire_loads.md`, schematic).
 
 ## Benches
 
