@@ -54,10 +54,10 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **PFD pulses with tracking off (R27).** The PFD had no enable, so with TRACK_EN low it still pumped on every FB edge into the VCTRL that header_bias holds. It now has an EN port (`pfd REF FB EN UP UPB DN DNB VDD VSS`), which the core ties to TRACK_EN. The inverter that drives the reset R is now a NAND of RB0 and EN, so EN low holds both flops in reset. The NMOS stack keeps one fin on R, so the reset pulse stays as it was (57.4 against 57.0 ps on UP at tt_25c, code 1, with injection off). The pump bench has a TRACK_EN low case. With REF and FB 20 and 100 ps apart on either side, UP and DN stay under 12 µV at every corner, and the pump moves -8.3 aC (tt_25c), -85 aC (ss_125c) and +15 aC (ff_m40c) a cycle, which is its idle leakage (`pump.pfd_held`, code 1).
 - **Switch flavour split the on-mode currents.** The big leg had rvt switches and the replica lvt ones, so with injection on up and down differed by 2 to 4 % even at VCTRL 0.3 V. Every switch now has the flavour and fin ratio of the replica's. The NMOS switches are lvt like the bias diode's, so the currents stay where they were. The PMOS switches are rvt and as wide as their sources' sinks, because at ss_125c a half-width switch dropped about 100 mV and left code 3 no headroom at VCTRL 0.5 V.
 - **Idle leakage of the big leg (mended).** An lvt big-leg sink switch on its own would leak about 0.3 µA out of VCTRL at ss_125c. The rvt source switch, now twice as wide, leaks about as much into it, so the leaks cancel. The injection-off null at ss_125c is now -9.0, -6.6, -5.1 and -4.6 ps at codes 0 to 3 (it was +39.5, +28.1, +19.3 and +11.2 ps). At ff_m40c it moved from about 0 to +4.5, +3.2, +1.7 and +0.5 ps. The cause there is switch timing, not leakage: DNB now drives a 4-fin rvt switch where it drove a 2-fin lvt one. All these come from `python3 -m lemclk.icp measure`.
-- **Up and down split at the ends of the VCTRL range (mended).** The replica amplifier leaves VR under VCTRL by about 10 mV at VCTRL 0.1 V at ss_125c. There the load diode carries so little current that its drain sits under 60 mV from VDD, and the mirror gives the output side more current. At VCTRL 0.5 V with code 3 the amplifier ran out of swing, and VR fell 36 to 76 mV short. The sources now have three times the sink fins, so VBP stays higher, and the top of the range is within 5 % except code 3 with injection off (5.4 %). The bottom still misses at ss_125c, by 5.2 to 8.7 % at codes 1 to 3 at VCTRL 0.10 V, and from 0.12 V up every code is within 5 %. Other tries did not help. Weaker or rvt loads fixed the bottom but lost code 0 at the top (-6 to -27 %). Longer amplifier devices made no difference. A second gain stage (a copy of the output branch after it) put every code within 2.8 % at DC, but with 0.6 pF on VBP the loop went into a 15 mV relaxation oscillation, and Miller capacitors or a gain resistor made it worse. A complementary input pair was also worse. An amplifier with more current and its own compensation is the likely fix (scratch runs in build/scratch of wt-pump). The amplifier now has a PMOS pair with a 10 µA tail beside the NMOS pair, folded into the same mirror through NMOS diodes, so the mirror runs at the tail's current at the bottom of the range. The NMOS pair is rvt and holds the top alone. Over VCTRL 0.1 to 0.5 V the worst split is now 3.1 % at ss_125c (code 3, injection off, 0.5 V), 0.97 % at tt_25c and 0.60 % at ff_m40c, where it was 8.7, 3.2 and 2.5 % (`python3 -m lemclk.pump`).
-- **PMOS pair driving VBP directly.** The first PMOS pair pushed its output straight into VBP. VBP cannot rise above the pair's tail node, about 0.39 V at VCTRL 0.1 V, and codes 0 to 2 need 0.41 to 0.45 V there, so VR sat 100 to 130 mV over VCTRL. The pair now drives two NMOS diodes, and the mirrors fold both halves into the NMOS pair's load.
+- **Up and down split at the ends of the VCTRL range (mended).** The replica amplifier leaves VR under VCTRL by about 10 mV at VCTRL 0.1 V at ss_125c. There the load diode carries so little current that its drain sits under 60 mV from VDD, and the mirror gives the output side more current. At VCTRL 0.5 V with code 3 the amplifier ran out of swing, and VR fell 36 to 76 mV short. The sources now have three times the sink fins, so VBP stays higher, and the top of the range is within 5 % except code 3 with injection off (5.4 %). The bottom still misses at ss_125c, by 5.2 to 8.7 % at codes 1 to 3 at VCTRL 0.10 V, and from 0.12 V up every code is within 5 %. Other tries did not help. Weaker or rvt loads fixed the bottom but lost code 0 at the top (-6 to -27 %). Longer amplifier devices made no difference. A second gain stage (a copy of the output branch after it) put every code within 2.8 % at DC, but with 0.6 pF on VBP the loop went into a 15 mV relaxation oscillation, and Miller capacitors or a gain resistor made it worse. A complementary input pair was also worse. An amplifier with more current and its own compensation is the likely fix (scratch runs in build/scratch of wt-pump). The amplifier now has a PMOS pair with a 10 µA tail beside the NMOS pair, folded into the same mirror through NMOS diodes, so the mirror runs at the tail's current at the bottom of the range. The NMOS pair is rvt and holds the top alone. Over VCTRL 0.1 to 0.5 V the worst split is now 3.1 % at ss_125c (code 3, injection off, 0.5 V), 0.97 % at tt_25c and 0.60 % at ff_m40c, where it was 8.7, 3.2 and 2.5 % (design runs of `python3 -m lemclk.pump` at each corner on the working tree of commit 1c1fc70, schematic).
+- **PMOS pair driving VBP directly.** (Design runs of the pump bench at ss_125c on the working tree of commit 1c1fc70, schematic, as the two entries below.) The first PMOS pair pushed its output straight into VBP. VBP cannot rise above the pair's tail node, about 0.39 V at VCTRL 0.1 V, and codes 0 to 2 need 0.41 to 0.45 V there, so VR sat 100 to 130 mV over VCTRL. The pair now drives two NMOS diodes, and the mirrors fold both halves into the NMOS pair's load.
 - **Folded PMOS pair in triode.** With 4-fin rvt diodes under the PMOS pair, the diodes sat at 0.37 V and the inputs had about 25 mV across them at VCTRL 0.1 V. The pair then barely followed its gates, and VR fell 26 to 40 mV short at ss_125c. The diodes are now 16-fin slvt, at about 0.19 V.
-- **Replica loop ringing with 200 nm amplifier devices.** The two-pair amplifier met the DC split at 200 nm, but its input gates on VR and the mirror gates slowed the loop's second pole. VBP rang at about 400 MHz after the supply ramp, code 0 at ss_125c took 8.4 ns to settle, and the loop margin fell to 21° at VCTRL 0.4 V. Loop-gain runs broken at the replica source's gate gave only 3.5°, 17° and 38° for the old amplifier at ff_m40c, tt_25c and ss_125c (code 0, 0.4 V). Every amplifier device is now 60 nm long with a third of the fins, which keeps the DC figures and gives 46°, 56° and 72° there.
+- **Replica loop ringing with 200 nm amplifier devices.** The two-pair amplifier met the DC split at 200 nm, but its input gates on VR and the mirror gates slowed the loop's second pole. VBP rang at about 400 MHz after the supply ramp, code 0 at ss_125c took 8.4 ns to settle, and the loop margin fell to 21° at VCTRL 0.4 V. Loop-gain runs broken at the replica source's gate gave only 3.5°, 17° and 38° for the old amplifier at ff_m40c, tt_25c and ss_125c (code 0, 0.4 V). Every amplifier device is now 60 nm long with a third of the fins, which keeps the DC figures and gives 46°, 56° and 72° there (scratch AC and transient runs on the working tree of commit 1c1fc70, schematic, not part of any bench).
 - **Code-3 bias slow after the supply ramp (mended).** VBN starts at half of VDD, and code 3's bias point is furthest from it, so with three diode units VBN took 9.5 ns to settle at ss_125c. A 3-unit copy switched in at code 3 (4.2 kΩ, at the main diode's current density at tt_25c, so VBN moves under 0.6 mV) brings it to 6.3 ns. It costs about 48 µW at code 3 at tt_25c (pump 144 against 96 µW).
 
 ## Sampler and output buffer
