@@ -132,9 +132,8 @@ def ref_supply_filter(netlist_text, params):
         raise SimulationError("the netlist has no ref_supply subcircuit")
     vddr, vddref, vdd, vss = (name.lower() for name in match.groups()[:4])
     resistance, up, down = 0.0, 0.0, 0.0
-    for line in match.group(5).splitlines():
-        # the netlist that signoff writes has no inline comments, circuits/ref_supply.sp has
-        words = line.split(" $", 1)[0].split()
+    for line in spice.logical_lines(match.group(5)):
+        words = line.split("$")[0].split()
         if len(words) < 4 or words[0][0].lower() not in "rc":
             continue
         nodes = {words[1].lower(), words[2].lower()}

@@ -433,7 +433,8 @@ def test_ref_supply_filter_reads_tau_and_share_at_the_corner_scale():
 
 def test_ref_supply_filter_reads_the_cell_as_written_with_its_comments():
     text = (REF_SUPPLY.replace("{1e3*rscale}", "{1e3*rscale}  $ 40 ns with the capacitors")
-            .replace("{15e-12*cscale}", "{15e-12*cscale}  $ with Cup, under 2.5 mV"))
+            .replace("{15e-12*cscale}", "{15e-12*cscale}  $ with Cup, under 2.5 mV")
+            .replace("Cup VDDREF VDD ", "Cup VDDREF VDD\n+ "))
     supply = loop.ref_supply_filter(text, {"rscale": 1.2, "cscale": 0.8})
     assert supply.tau_s * 1e9 == pytest.approx(1.2e3 * 40e-12 * 0.8 * 1e9)
     assert supply.vdd_share == pytest.approx(25 / 40)
