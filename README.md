@@ -70,7 +70,7 @@ The CI run (`.ci/run` on a clean clone with an empty HOME) of commit f203117 end
 
 The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run (lock at 2.38 µs). It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 
-Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 51.5, 66.1 and 41.0 ps after the previous opposite ring edge and 94, 79 and 102 ps ahead of the replaced edge, and closes 53.0, 38.1 and 64.6 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 517, 829 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (`python3 -m lemclk.pump`, a design run on the circuits of this commit, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s).
+Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 51.5, 66.1 and 41.0 ps after the previous opposite ring edge and 94, 79 and 102 ps ahead of the replaced edge, and closes 53.0, 38.1 and 64.6 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 517, 829 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s).
 
 The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit f203117, schematic, transistors; the ripples' edge patterns are estimates through the ring's gain):
 

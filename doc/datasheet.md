@@ -98,9 +98,9 @@ The pending list (`signoff/pending`) also holds these items.
 
 | Item | Reason |
 |---|---|
-| `select_half_period` | R19 as written is not met in the core: after an injected edge the S1P half period is 4.8 to 9.4 ps longer than the ring's own in every mode and corner, because the single-stage shaper drops REFB_R about 20 ps ahead of REF_R. A two-stage shaper on VDDREF with SEL and SELB resized brought the rail skew within 2 ps of free run in seven of nine cases and S1P's half period within 2 ps in six (worst 3.90 ps at ff_m40c, N = 10), and the S2 crossing within 0.9 ps, in design runs (make review c1r19 and r2, select bench), but no loop run was made with it and its netlist was not kept, so it is not in the core. The spur no longer needs it: with the sampler on the buffered crossings the calibration nulls the crossing that CLK follows, and the CI run of commit f203117 gave -43.6, -42.1 and -53.6 dBc at tt_25c, ss_125c and ff_m40c with CLK_OUT's injected period 2.61, 2.87 and 1.38 ps short of its mean (doc/datasheet.md) |
+| `select_half_period` | R19 as written is not met in the core: after an injected edge the S1P half period is 4.8 to 9.4 ps longer than the ring's own in every mode and corner, because the single-stage shaper drops REFB_R about 20 ps ahead of REF_R. A two-stage shaper on VDDREF with SEL and SELB resized brought the rail skew within 2 ps of free run in seven of nine cases and S1P's half period within 2 ps in six (worst 3.90 ps at ff_m40c, N = 10), and the S2 crossing within 0.9 ps, in design runs (make review c1r19 and r2, select bench), but no loop run was made with it and its netlist was not kept, so it is not in the core. The spur no longer needs it: with the sampler on the buffered crossings the calibration nulls the crossing that CLK follows, and the CI run of commit f203117 gave -43.6, -42.1 and -53.6 dBc at tt_25c, ss_125c and ff_m40c with CLK_OUT's injected period 2.61, 2.87 and 1.38 ps short of its mean (doc/datasheet.md). The other parts of that plan are not built either: SEL and SELB cross 11.6 to 19.3 ps apart at the window's close (3 ps asked; select bench design runs on the select_logic of commit fd28777, schematic), and the replica trim was not re-centred for a new shaper |
 | `cpu_budget` | the CI run of commit f203117 took 61.8 minutes on 8 cores and 321.7 CPU minutes of user and system time (200 asked): loop 4572, 3963 and 4489 CPU s at tt_25c, ss_125c and ff_m40c, blocks 691, 703 and 764 s, edges 226, 240 and 325 s, mismatch 1888 s, flow 806 s, logic 84 s, and the two faults that CI plants 247 s of wall time. Runs B and A (1161 transistors, 43 cycles) took 2120, 1563 and 2169 CPU s and the behavioural settling run 1135, 1391 and 883 s. The tt_25c decks now run at 2 ps, as ff_m40c's, because at 3 ps they stop in the first window after an injected edge (doc/failures.md), which added about 1500 CPU s there against the CI run of commit 1627a27 (235.3 CPU minutes). The sampler runs carry its buffers at a 2 ps step, which doubled edges and mismatch since then. The faults flow_ref_period_mhz and filter_r1_halved would add about 21 and 35 CPU minutes, so they run only with --release. Larger transistor steps and a cheaper behavioural settling deck stop with timestep too small or lose the settled error (doc/failures.md) |
-| `logic_r7_slow_loop` | the logic-bench case with the injection-on loop at 1 MHz drops LOCK 257 cycles after lock (listed miss), because 48 cycles of wait are 1.2 time constants there. In the CI run of commit f203117 the case passed (lock at 2.38 us, LOCK held), and what changed has not been traced, so the case stays listed |
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
 | `logic_divider_hold_transistors` | the sequencer holds RSTB low for the first cycle of tracking (rtl/lemclk_seq.sv), shown on the model only; the transistor divider and select_logic have not been run with RSTB falling while tracking, where a divider held in reset may open a window at once |
+| `samp_q_trim_sweep` | no transistor loop run steps TRIM a few codes either side of the calibrated null to show SAMP_Q's sign on each side; runs B and A show it only at the null (Q changing between cycles) and six codes below it (run A, the right correction sign) |
