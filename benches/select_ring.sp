@@ -84,7 +84,7 @@ Cjs7 js7 0 0.3f
 
 .control
 run
-wrdata waves.txt v(s1p) v(s1n) v(s4n) v(ref_r) v(sel) v(selb) v(win) v(fb) v(rstb) v(inj_en) v(s2p) v(s2n) v(xring.vddr) v(xring.vddref)
+wrdata waves.txt v(s1p) v(s1n) v(s4n) v(ref_r) v(sel) v(selb) v(win) v(fb) v(rstb) v(inj_en) v(s2p) v(s2n) v(xring.vddr) v(xring.vddref) v(s4p) v(xring.refb_r)
 rusage tranpoints
 quit
 .endc

@@ -392,7 +392,7 @@ def r2_offsets(setup, folder, codes=(0, 16, 31)):
 # bands that put the ring near N times the reference at VCTRL 0.3 V, from the tuning law
 # f = F(VCTRL) / (1 + 0.18 band) fitted to each corner's first runs; each run measures the
 # ring's own period, so these need only be close
-RING_BANDS = {"tt_25c": {16: 2, 12: 5, 10: 7}, "ss_125c": {16: 0, 12: 2, 10: 3},
+RING_BANDS = {"tt_25c": {16: 2, 12: 5, 10: 6}, "ss_125c": {16: 0, 12: 2, 10: 3},
               "ff_m40c": {16: 6, 12: 10, 10: 14}}
 RING_VCTRL = 0.3
 # the injection-off run's reference is this much slower than N ring periods
