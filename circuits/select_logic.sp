@@ -81,7 +81,11 @@ Nmn30 startb START VSS VSS nmos_rvt l=20n nfin=1
 * The opening waits for stage 1's own fall. SEL and SELB hand S1P's pull-down from the ring
 * path to the reference path, and with SELB first the handoff stalls S1P for a few ps. At its
 * mid level that stall crosses the divider's trip point twice, so sa's fall is slowed and SELB
-* falls with SEL. The close and FB's load on ckb stay as they were.
+* falls with SEL.
+* The close hands S1P's pull-up back the same way, and SELB rising first leaves both mux
+* pull-ups off, so S1P stalls mid-level. SEL's fall has sc's rise in front of it, so we give sc
+* a strong pull-up and SELB a weak one. sb, sc, SEL and SELB are all LVT so the two paths track
+* over corners.
 Nmp31 sa ckb VDD VDD pmos_rvt l=20n nfin=2
 Nmp32 sa qs VDD VDD pmos_rvt l=20n nfin=1
 Nmp61 sa newp VDD VDD pmos_rvt l=20n nfin=1
@@ -92,12 +96,12 @@ Nmp33 sb sa VDD VDD pmos_lvt l=20n nfin=10
 Nmp34 sb startb VDD VDD pmos_rvt l=20n nfin=2  $ START holds SEL high, static
 Nmn33 sb sa sb_n VSS nmos_lvt l=20n nfin=12
 Nmn34 sb_n startb VSS VSS nmos_lvt l=20n nfin=12
-Nmp35 SELB sb VDD VDD pmos_lvt l=20n nfin=20  $ SELB driver, 310 fins of mux gates
-Nmn35 SELB sb VSS VSS nmos_lvt l=20n nfin=14  $ 14, not 22: SELB falls with SEL's rise, not 2 to 5 ps ahead
-Nmp36 sc sb VDD VDD pmos_lvt l=20n nfin=4
+Nmp35 SELB sb VDD VDD pmos_lvt l=20n nfin=14  $ SELB driver, 310 fins of mux gates; weak, so SELB rises with SEL's fall
+Nmn35 SELB sb VSS VSS nmos_lvt l=20n nfin=11  $ narrow, so SELB falls with SEL's rise and not ahead of it
+Nmp36 sc sb VDD VDD pmos_lvt l=20n nfin=14  $ strong, sc's rise is the stage that SELB's rise does not have
 Nmn36 sc sb VSS VSS nmos_lvt l=20n nfin=8
 Nmp37 SEL sc VDD VDD pmos_lvt l=20n nfin=40  $ SEL driver, as SELB
-Nmn37 SEL sc VSS VSS nmos_lvt l=20n nfin=20
+Nmn37 SEL sc VSS VSS nmos_lvt l=20n nfin=24  $ as Nmp36
 
 * the state one cycle earlier, so that a state 0..0 held by the divider's reset opens one
 * window only; START clears it (qpb high) so that the replica passes every edge

@@ -56,6 +56,8 @@ SOURCES = {
     "blocks.phase_margin_deg": Source("model", "blocks", LOOP_MODEL + ", both modes and every N"),
     "edges.sel_window_ok": Source("schematic", "edges", "divider and select_logic on ring_stage clocks "
                                                         "with the ring_inject load, 2.4 and 4.2 GHz"),
+    "edges.sel_close_skew_ps": Source("schematic", "edges", "SEL and SELB crossing VDD/2 at the window's close, "
+                                                          "same runs as the window check"),
     "edges.sampler_hold_ok": Source("schematic", "edges", "bb_sampler behind out_buf on each VDDR pair, EN through win_pair and out_buf_load, capture at 4.2 and 2.4 GHz"),
     "edges.ofs_monotonic": Source("schematic", "edges", "bb_sampler null at OFS codes 0, 4, 8, 12 and 15"),
     "mismatch.strobe_error_ps": Source("schematic", "mismatch",

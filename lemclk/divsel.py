@@ -321,6 +321,7 @@ def select_figures(report, freqs=("4.2ghz", "2.4ghz")):
         "sel_lead_ps": worst("open_before_replaced_ps"),
         "sel_close_after_edge_ps": worst("close_after_replaced_ps"),
         "sel_capture_error_ps": worst("capture_error_ps", pick=lambda v: max(v, key=abs)),
+        "sel_close_skew_ps": worst("selb_close_skew_ps", pick=lambda v: max(v, key=abs)),
         "sel_window_ok": int(all(report[f"{tag}_ok"] for tag in freqs)),
     }
 

@@ -211,9 +211,9 @@ def test_window_verdict():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_select_figures_pick_the_worst_frequency(order):
     values = [{"open_after_opposite_ps": 27.0, "close_before_opposite_ps": 70.0, "open_before_replaced_ps": 110.0,
-               "close_after_replaced_ps": 20.0, "capture_error_ps": -0.4, "ok": True},
+               "close_after_replaced_ps": 20.0, "capture_error_ps": -0.4, "selb_close_skew_ps": 1.5, "ok": True},
               {"open_after_opposite_ps": 45.0, "close_before_opposite_ps": 39.0, "open_before_replaced_ps": 96.0,
-               "close_after_replaced_ps": 4.0, "capture_error_ps": 0.2, "ok": False}]
+               "close_after_replaced_ps": 4.0, "capture_error_ps": 0.2, "selb_close_skew_ps": -2.5, "ok": False}]
     tags = ("4.2ghz", "2.4ghz")
     report = {f"{tags[k]}_{key}": value for k, index in enumerate(order) for key, value in values[index].items()}
     figures = divsel.select_figures(report)
@@ -222,10 +222,20 @@ def test_select_figures_pick_the_worst_frequency(order):
     assert figures["sel_lead_ps"] == 96.0
     assert figures["sel_close_after_edge_ps"] == 4.0
     assert figures["sel_capture_error_ps"] == -0.4
+    assert figures["sel_close_skew_ps"] == -2.5
     assert figures["sel_window_ok"] == 0
 
 
-def test_cycle_charge_of_a_known_current():
+@pytest.mark.parametrize("skews, worst", [((1.5, -2.5), -2.5), ((-2.5, 1.5), -2.5), ((3.2, -0.4), 3.2),
+                                          ((-0.4, 3.2), 3.2)])
+def test_select_figures_keep_the_sign_of_the_worst_close_skew(skews, worst):
+    report = {}
+    for tag, skew in zip(("4.2ghz", "2.4ghz"), skews):
+        report.update({f"{tag}_{key}": 30.0 for key in ("open_after_opposite_ps", "close_before_opposite_ps",
+                                                          "open_before_replaced_ps", "close_after_replaced_ps")})
+        report.update({f"{tag}_capture_error_ps": 0.1, f"{tag}_selb_close_skew_ps": skew, f"{tag}_ok": True})
+    assert divsel.select_figures(report)["sel_close_skew_ps"] == worst
+
     t = np.arange(0, 1001) * PS
     current = np.full_like(t, 2e-6)
     assert divsel.cycle_charge(t, current, 100 * PS, 500 * PS) == pytest.approx(1e-15, rel=1e-3)

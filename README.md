@@ -142,12 +142,12 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 
 ## Benches
 
-`signoff/lemclk.toml` (kind models) includes the locked `signoff/lemclk.limits.toml` and runs six command benches: blocks, edges and loop at tt_25c, ss_125c and ff_m40c, all from `lemclk/bench.py`, mismatch (its seeds at tt_25c, a run without mismatch at the other corners), and logic and flow once. The edges bench holds the project's own rows `select_window`, `sampler_decision` and `ofs_monotonic`, so that a slip in the select logic or the sampler is caught by a bench of about 45 CPU s a corner rather than by the blocks bench.
+`signoff/lemclk.toml` (kind models) includes the locked `signoff/lemclk.limits.toml` and runs six command benches: blocks, edges and loop at tt_25c, ss_125c and ff_m40c, all from `lemclk/bench.py`, mismatch (its seeds at tt_25c, a run without mismatch at the other corners), and logic and flow once. The edges bench holds the project's own rows `select_window`, `select_close_skew`, `sampler_decision` and `ofs_monotonic`, so that a slip in the select logic or the sampler is caught by a bench of about 45 CPU s a corner rather than by the blocks bench.
 
 | Bench | Runs | Figures |
 |---|---|---|
 | blocks | ring tuning over 16 bands at VCTRL 0.1 and 0.5 V, the ring gain at each mode, ring and buffers at 4.0 GHz, pump transfer at the ICP code in use, the model, lemclk_ctrl around the model for lock and relock with the time of each step of the sequence, the ring's ISF (ten runs), `.noise` at the cycle's bias points and the jitter model | fmin_ghz, fmax_ghz, band_overlap_pct, duty_pct, strobe_error_ps, bandwidth_mhz and phase_margin_deg for both modes and every N, lock_us, relock_us, startup_*_us, relock_*_us, jitter_ps, isf_c0_over_gamma_rms |
-| edges | the SEL window bench (divider, select_logic and stage 1 with its ring load, REF_R T/8 early, 2.4 and 4.2 GHz) and the sampler's OFS sweep and hold run | sel_window_ok, sel_open_margin_ps, sel_close_margin_ps, sel_lead_ps, ofs_null_code*_ps, ofs_monotonic, sampler_hold_ok |
+| edges | the SEL window bench (divider, select_logic and stage 1 with its ring load, REF_R T/8 early, 2.4 and 4.2 GHz) and the sampler's OFS sweep and hold run | sel_window_ok, sel_open_margin_ps, sel_close_margin_ps, sel_lead_ps, sel_close_skew_ps, ofs_null_code*_ps, ofs_monotonic, sampler_hold_ok |
 | mismatch | ring, four out_buf and bb_sampler at 4.0 GHz over seeds 1 to 30 with delvtrand at vt_sigma on every device, each seed retuned to 4.0 GHz, the sampler's null at the OFS codes around each seed's offset | strobe_error_ps, duty_min_pct, duty_max_pct, duty_sigma_pct, s1p_s1r_offset_before_ps, s1p_s1r_offset_after_ps |
 | loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (28 cycles at the calibrated code, its last 20 the spur window, then a six-code TRIM step and 15 cycles) | locked, model_error_pct, spur_dbc, power_mw |
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 57 cases, and the reset test | cases, failures, unknown_outputs |
