@@ -47,7 +47,7 @@ cs4n s4n 0 {0.3e-15*cscale}
 
 .control
 run
-wrdata waves.txt v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(xring.vddr) v(xring.vddref) v(ref_in) v(xrb.x) v(xrb.xt) v(xrb.xb) v(ref) v(refb) v(ref_r) v(xring.refb_r) v(xclk.xp) v(xclk.xn) v(xclk.a) v(xclk.b) v(xclk.ya) v(xclk.yb) v(clk)
+wrdata waves.txt v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(xring.vddr) v(xring.vddref) v(ref_in) v(xrb.x) v(xrb.xt) v(xrb.xb) v(ref) v(refb) v(ref_r) v(xring.refb_r) v(xclk.xp) v(xclk.xn) v(xclk.a) v(xclk.b) v(xclk.ya) v(xclk.yb) v(clk) v(xring.xshaper.xp) v(xring.xshaper.xn)
 rusage tranpoints
 quit
 .endc

@@ -16,9 +16,11 @@ Xselect S4N JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 START INJ_EN SEL SELB WIN FB VDD VSS
 * FB path and its replica on the reference side
 Xtrim FB FBT T0 T1 T2 T3 T4 VDD VSS trim_delay
 Xselect_replica REF_R VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD SEL_REPLICA SELB_REPLICA WIN_REPLICA REF_GATED VDD VSS select_logic
-* The replica trim sits at code 8, not 16, because REF_R swings about 20 mV under VDDR and makes
-* the replica gate about 7 ps slower than the FB gate. That puts the TRIM null back near code 16.
-Xtrim_replica REF_GATED REFT VSS VSS VSS VDD VSS VDD VSS trim_delay
+* The replica trim sits at code 24, not 16. The shaper's REF_R rises about 14 ps ahead of the
+* REFB_R fall that sets the injected S1P rise, where S4N rises after S4P falls, so the injected
+* crossing lands 14 to 20 ps later after REF_R than the free-running one after S4N. The extra
+* delay on the REF side puts the TRIM null back near mid-range.
+Xtrim_replica REF_GATED REFT VSS VSS VSS VDD VDD VDD VSS trim_delay
 
 * tracking loop
 Xpfd REFT FBT TRACK_EN UP UPB DN DNB VDD VSS pfd

@@ -2,15 +2,11 @@
 .subckt ring REF REFB SEL SELB B0 B1 B2 B3 VCTRL S1P S1N S1R S1R_BUF S2P S2N S3P S3N S4P S4N REF_R VDD VSS
 Xheader VCTRL VDDR VDD header
 
-* reference reshaped by a ring stage on VDDR (ring_load, the same stage without fingers)
-* The mux and the FB gate then compare two edges of the same kind (swing, slew and load),
-* so neither the injected edge nor the PFD's REF path carries a VDD-against-VDDR skew.
-* The shaper runs on VDDREF, filtered from VDDR, so its edge charge comes from a local
-* capacitor and VDDR supplies it as a steady current instead of a step at every REF_R edge.
+* reference reshaped to the ring's levels on VDDREF, filtered from VDDR
+* The shaper's edge charge comes from VDDREF's capacitors, so VDDR supplies it as a steady
+* current instead of a step at every REF_R edge.
 Xref_supply VDDR VDDREF VDD VSS ref_supply
-Xshaper REF REFB REF_R REFB_R VDDREF VSS ring_load
-Xbank_refp REF_R B0 B1 B2 B3 VSS cap_bank
-Xbank_refn REFB_R B0 B1 B2 B3 VSS cap_bank
+Xshaper REF REFB REF_R REFB_R B0 B1 B2 B3 VDDREF VSS ref_shaper
 
 * ring
 Xstage1 S4N S4P REF_R REFB_R SEL SELB S1P S1N VDDR VSS ring_inject

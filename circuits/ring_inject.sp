@@ -28,11 +28,11 @@ Nmn3c n2 IN_N VSS VSS nmos_slvt l=20n nfin=12
 Nmp5 p3 REF VDDR VDDR pmos_slvt l=20n nfin=75  $ same totals as the ring path, so injected and ring edges match
 Nmp6 OUT_N SELB p3 VDDR pmos_slvt l=20n nfin=75
 Nmn6 OUT_N SEL n3 VSS nmos_slvt l=20n nfin=80
-Nmn5 n3 REF VSS VSS nmos_slvt l=20n nfin=36
+Nmn5 n3 REF VSS VSS nmos_slvt l=20n nfin=38  $ 38, not 36: REF_R and REFB_R swing to VDDREF, about 20 mV under VDDR
 Nmp7 p4 REFB VDDR VDDR pmos_slvt l=20n nfin=75
 Nmp8 OUT_P SELB p4 VDDR pmos_slvt l=20n nfin=75
 Nmn8 OUT_P SEL n4 VSS nmos_slvt l=20n nfin=80
-Nmn7 n4 REFB VSS VSS nmos_slvt l=20n nfin=36
+Nmn7 n4 REFB VSS VSS nmos_slvt l=20n nfin=38
 
 * weak cross-coupled pair
 Nmp9a OUT_P OUT_N VDDR VDDR pmos_slvt l=40n nfin=10  $ long and about a quarter of the mux PMOS, holds the rails complementary

@@ -86,7 +86,7 @@ Nmn30 startb START VSS VSS nmos_rvt l=20n nfin=1
 * pull-ups off, so S1P stalls mid-level. SEL's fall has sc's rise in front of it, so we give sc
 * a strong pull-up and SELB a weak one. sb, sc, SEL and SELB are all LVT so the two paths track
 * over corners.
-Nmp31 sa ckb VDD VDD pmos_rvt l=20n nfin=2
+Nmp31 sa ckb VDD VDD pmos_rvt l=40n nfin=1  $ 40 nm, 1 fin: the close waits until a slow band's injected edge has settled
 Nmp32 sa qs VDD VDD pmos_rvt l=20n nfin=1
 Nmp61 sa newp VDD VDD pmos_rvt l=20n nfin=1
 Nmn31 sa ckb sa_n VSS nmos_lvt l=20n nfin=8  $ late input on top, three-high stack

@@ -9,7 +9,8 @@ from lemclk import measure, pump, spice
 
 RING_NODES = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
 WAVE_COLUMNS = RING_NODES + ("vddr", "vddref", "ref_in", "rb_x", "rb_xt", "rb_xb", "ref", "refb",
-                             "ref_r", "refb_r", "ob_xp", "ob_xn", "ob_a", "ob_b", "ob_ya", "ob_yb", "clk")
+                             "ref_r", "refb_r", "ob_xp", "ob_xn", "ob_a", "ob_b", "ob_ya", "ob_yb", "clk",
+                             "sh_xp", "sh_xn")
 
 # .noise is read at one frequency: thermal is the device total less its flicker term there
 NOISE_FREQ = 1e6
@@ -25,7 +26,7 @@ EDGE_WINDOW = (2.49e-9, 2.61e-9)
 # timing groups of each edge path: a lone node counts fully, a pair as the mean of its two crossings
 EDGE_GROUPS = {
     "refbuf": (("rb_x",), ("rb_xt", "rb_xb"), ("ref", "refb")),
-    "shaper": (("ref_r", "refb_r"),),
+    "shaper": (("sh_xp", "sh_xn"), ("ref_r", "refb_r")),
     "out_buf": (("ob_a", "ob_b"), ("ob_ya", "ob_yb"), ("clk",)),
 }
 
@@ -87,7 +88,8 @@ def ring_waves(run, points=256):
 # Frozen-node decks
 
 def flatten(cell, prefix, ports):
-    """Device and capacitor lines of circuits/CELL.sp with ports mapped and every other node prefixed."""
+    """Device, capacitor and instance lines of circuits/CELL.sp with ports mapped and every other
+    node prefixed. An instance keeps its subcircuit and is named x{prefix}_{name}."""
     text = (spice.CIRCUITS / f"{cell}.sp").read_text()
     match = re.search(rf"^\.subckt\s+{cell}\b(.*?)$(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
@@ -100,8 +102,12 @@ def flatten(cell, prefix, ports):
     for line in spice.logical_lines(match.group(2)):
         words = line.split("$")[0].split()
         first = words[0][0].lower()
-        if first not in "ncr":
+        if first not in "ncrx":
             raise NoiseError(f"flatten: unexpected line in {cell}: {line}")
+        if first == "x":
+            nodes = [mapping.get(word.lower(), f"{prefix}_{word.lower()}") for word in words[1:-1]]
+            lines.append(" ".join([f"x{prefix}_{words[0][1:]}"] + nodes + words[-1:]))
+            continue
         count = 4 if first == "n" else 2
         nodes = [mapping.get(word.lower(), f"{prefix}_{word.lower()}") for word in words[1:1 + count]]
         lines.append(" ".join([f"{words[0][0]}{prefix}_{words[0][1:]}"] + nodes + words[1 + count:]))
@@ -313,23 +319,24 @@ def isf_standin(waves, ring, period):
 def edge_densities(setup, folder, run, window=EDGE_WINDOW, points=40):
     """Noise of every node of the three edge paths at points bias points across REF's second rise.
 
-    The refbuf and out_buf are flattened so that their inner nodes can be held. The shaper is a
-    ring_stage on VDDREF whose inputs are REF and REFB.
+    The refbuf, the REF shaper and out_buf are flattened so that their inner nodes can be held.
     """
     time, columns = run["time"], run["columns"]
     grid = np.linspace(window[0], window[1], points)
-    frozen = ("ref_in", "rb_x", "rb_xt", "rb_xb", "ref", "refb", "ref_r", "refb_r", "vddref",
+    frozen = ("ref_in", "rb_x", "rb_xt", "rb_xb", "ref", "refb", "sh_xp", "sh_xn", "ref_r", "refb_r", "vddref",
               "s2p", "s2n", "ob_xp", "ob_xn", "ob_a", "ob_b", "ob_ya", "ob_yb", "clk")
     bias = [{node: float(np.interp(t, time, columns[node])) for node in frozen} for t in grid]
     vdd = setup.corner.vdd
     body = (f"vdd vdd 0 dc {vdd}\n"
             + flatten("refbuf", "rb", {"ref_in": "ref_in", "ref": "ref", "refb": "refb", "vdd": "vdd", "vss": "0"})
-            + "xsh ref refb ref_r refb_r vddref 0 ring_stage\n"
+            + flatten("ref_shaper", "sh", {"ref": "ref", "refb": "refb", "ref_r": "ref_r", "refb_r": "refb_r",
+                                           "b0": "0", "b1": "0", "b2": "0", "b3": "0", "vddref": "vddref", "vss": "0"})
             + flatten("out_buf", "ob", {"in_p": "s2p", "in_n": "s2n", "out": "clk", "vdd": "vdd", "vss": "0"}))
     refbuf_devices = flat_devices("refbuf", "rb")
     buffer_devices = flat_devices("out_buf", "ob")
     devices = {node: refbuf_devices for node in ("rb_x", "rb_xt", "rb_xb", "ref", "refb")}
-    devices.update({node: subckt_devices("ring_stage", "xsh") for node in ("ref_r", "refb_r")})
+    devices.update({node: flat_devices("ref_shaper", "sh") for node in ("sh_xp", "sh_xn")})
+    devices.update({node: subckt_devices("ring_load", "xsh_out") for node in ("ref_r", "refb_r")})
     # The coupled inputs xp and xn are held with the rest; only the self-bias resistors, whose
     # thermal noise (0.26 pA/rtHz at 250 kohm) is left out, and gates meet there.
     devices.update({node: buffer_devices for node in ("ob_a", "ob_b", "ob_ya", "ob_yb", "clk")})

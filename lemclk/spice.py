@@ -20,7 +20,7 @@ LIMITS = ROOT / "signoff" / "lemclk.limits.toml"
 LEAF_CELLS = [
     "refbuf", "ring_inject", "ring_stage", "ring_load", "cap_bank", "header", "header_bias",
     "divider", "select_logic", "trim_delay", "pfd", "charge_pump", "loop_filter",
-    "bb_sampler", "out_buf", "out_buf_load", "ref_supply", "win_pair",
+    "bb_sampler", "out_buf", "out_buf_load", "ref_supply", "ref_shaper", "win_pair",
 ]
 LEVELS = ["ring", "lemclk_core"]
 

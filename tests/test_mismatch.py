@@ -133,9 +133,10 @@ def test_the_ring_copy_draws_on_every_device_of_every_instance():
     library = sampbuf.subckt_library(text)
     copy = sampbuf.mismatched_tree(library, "ring", "ring_mc", np.random.default_rng(3), 0.015)
     expected = {cell: sum(1 for line in library[cell][1] if line[:1].lower() == "n")
-                for cell in ("ring_stage", "ring_load", "ring_inject", "cap_bank", "header", "out_buf")}
+                for cell in ("ring_stage", "ring_load", "ring_inject", "cap_bank", "header", "out_buf", "ref_shaper")}
     assert expected["ring_stage"] > expected["ring_load"] and expected["cap_bank"] == 4
-    counts = {"ring_stage": 3, "ring_load": 6, "ring_inject": 2, "cap_bank": 14, "header": 1, "out_buf": 1}
+    counts = {"ring_stage": 3, "ring_load": 6, "ring_inject": 2, "cap_bank": 16, "header": 1, "out_buf": 1,
+              "ref_shaper": 1}
     lines = devices(copy)
     assert len(lines) == sum(expected[cell] * counts[cell] for cell in counts)
     assert all("delvtrand=" in line for line in lines)

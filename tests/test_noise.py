@@ -75,7 +75,7 @@ def test_pairs_count_as_the_mean_of_their_crossings():
     nodes = {name: dict(node) for group in noise.EDGE_GROUPS.values() for pair in group for name in pair}
     paths = noise.edge_timing({"time": time, "nodes": nodes})
     single = noise.node_timing(time, voltage, current, white, flicker)["variance"]
-    assert paths["shaper"]["variance"] == pytest.approx(single / 2)
+    assert paths["shaper"]["variance"] == pytest.approx(single * (0.5 + 0.5))
     assert paths["refbuf"]["variance"] == pytest.approx(single * (1 + 0.5 + 0.5))
     assert paths["out_buf"]["variance"] == pytest.approx(single * (0.5 + 0.5 + 1))
 
@@ -89,6 +89,15 @@ def test_flatten_maps_ports_and_prefixes_the_rest():
     assert len(noise.flat_devices("refbuf", "rb")) == sum(line.startswith("N") for line in lines)
     with pytest.raises(noise.NoiseError, match="ports"):
         noise.flatten("refbuf", "rb", {"ref_in": "ref_in"})
+
+
+def test_flatten_keeps_instances_with_their_nodes_mapped():
+    ports = {"ref": "ref", "refb": "refb", "ref_r": "ref_r", "refb_r": "refb_r", "b0": "0", "b1": "0",
+             "b2": "0", "b3": "0", "vddref": "vddref", "vss": "0"}
+    lines = noise.flatten("ref_shaper", "sh", ports).splitlines()
+    assert "xsh_out sh_xp sh_xn ref_r refb_r vddref 0 ring_load" in lines
+    assert "xsh_bank_xp sh_xp 0 0 0 0 0 cap_bank" in lines
+    assert len(noise.flat_devices("ref_shaper", "sh")) == sum(line.startswith("N") for line in lines) == 8
 
 
 def test_ring_waves_must_hold_every_node():
