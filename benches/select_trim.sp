@@ -52,10 +52,10 @@ Rc4 b4x c4 200
 xsel ckfb low low low low low low low low low high sel selb win fb vdd 0 select_logic
 xtrim fb fbd c0 c1 c2 c3 c4 vdd 0 trim_delay
 
-* replica path: START high, trim fixed at code 8
+* replica path: START high, trim fixed at code 24 as in the core
 Rhigh vdd high 200
 xselr ckref low low low low low low low low high high selr selbr winr fbr vdd 0 select_logic
-xtrimr fbr refd low low low high low vdd 0 trim_delay
+xtrimr fbr refd low low low high high vdd 0 trim_delay
 
 * mux gates on the FB path's SEL and SELB, about 15 fF each; the replica's carry only wire
 Csel sel 0 15f

@@ -371,6 +371,19 @@ def r2_summary(offsets_ps):
     return {"offset_ps": dict(offsets_ps), "sign_change": bool(ordered[0] < 0 < ordered[-1])}
 
 
+def r2_null(offsets_ps, excess_ps):
+    """TRIM code (fractional) where FB minus the REF path, plus the injected crossing's excess
+    delay after REF_R, is zero, from the offsets at a few codes (ps by code)."""
+    codes = sorted(offsets_ps)
+    values = np.asarray([offsets_ps[code] for code in codes], dtype=float) + excess_ps
+    if len(codes) < 2 or not np.all(np.isfinite(values)) or not np.all(np.diff(values) > 0):
+        raise MeasureError("R2 offsets must rise with the code at two codes or more")
+    if not values[0] <= 0 <= values[-1]:
+        raise MeasureError(f"no TRIM null between codes {codes[0]} and {codes[-1]} "
+                           f"({values[0]:+.2f} to {values[-1]:+.2f} ps)")
+    return float(np.interp(0.0, values, codes))
+
+
 def r2_offsets(setup, folder, codes=(0, 16, 31)):
     folder = Path(folder)
     offsets, gates, cpu = {}, {}, 0.0
@@ -410,12 +423,12 @@ RELEASE_AT = 1.35
 # by these margins (the decode settles about 70 ps after the state)
 RELEASE_AFTER_CLOCK_PS = 25.0
 RELEASE_BEFORE_CK_PS = 80.0
-# The injected S1P edge is aimed this far ahead of the free-running one, about where a
-# calibrated loop holds it. The REF_R path through the mux is faster than the S4N path by
-# about this fraction of stage 1's delay, because REF_R is reshaped from a full-swing edge
-# (tt_25c, N = 16: 5.7 of 25.7 ps); each run reports where its injected edges really fell.
+# The first run aims the injected S1P edge this far ahead of the free-running one, with the
+# REF_R path through the mux taken as this fraction of stage 1's delay slower or faster than
+# the S4N path. The second run then moves the train so that every injected S1 crossing lands
+# on the free-running one, where the sampler's calibration on the buffered crossings holds it.
 INJECT_LEAD_PS = 2.0
-REF_PATH_SKEW = 0.22
+REF_PATH_SKEW = -0.5
 INJECTIONS = 3
 # a 1 ps limit gave the same half periods within 0.1 ps at tt_25c, N = 16, at 1.7 times the CPU
 STEP_LIMIT = 2e-12
@@ -682,6 +695,52 @@ def injected_skew(time_axis, positive, negative, ref_r, period, injections=INJEC
             "error_ps": [float((value - free_skew) / PS) for value in injected]}
 
 
+def _injected_crossings(time_axis, s1p, s1n, s4n, ref_r, period, injections):
+    """S1 crossing rises, CK rises, the reference edges after the START edge, and stage 1's
+    free-running crossing delay after CK (median away from every reference edge)."""
+    rises = measure.crossings(time_axis, np.asarray(s1p, dtype=float) - np.asarray(s1n, dtype=float), 0.0, "rise")
+    ck = _ring_crossings(time_axis, s4n, "rise")
+    ref = _ring_crossings(time_axis, ref_r, "rise")
+    if ref.size < injections + 1:
+        raise MeasureError(f"{injections} reference edges after the START edge needed, got {max(ref.size - 1, 0)}")
+    delays = [rise - ck[ck < rise][-1] for rise in free_rises(rises, ref, period) if np.any(ck < rise)]
+    if len(delays) < 3:
+        raise MeasureError("fewer than three free-running crossing delays")
+    return rises, ck, ref[1:injections + 1], float(np.median(delays))
+
+
+def crossing_phase_errors(time_axis, s1p, s1n, s4n, ref_r, period, injections=INJECTIONS):
+    """Injected S1 crossing against the free-running one after each reference edge but the
+    START edge, in ps (positive when late). The free-running crossing is the replaced CK (S4N)
+    rise plus stage 1's crossing delay."""
+    rises, ck, edges, delay = _injected_crossings(time_axis, s1p, s1n, s4n, ref_r, period, injections)
+    errors = []
+    for edge in edges:
+        injected = injected_rise(rises, edge, period, "S1 crossing")
+        replaced = _first_after(ck, edge - period / 4, "CK rise at the reference edge")
+        errors.append(float((injected - replaced - delay) / PS))
+    return errors
+
+
+def reference_path_excess(time_axis, s1p, s1n, s4n, ref_r, period, injections=INJECTIONS):
+    """How much later the injected S1 crossing follows REF_R's rise than the free-running one
+    follows CK's (S4N) rise, at each injected edge, in ps.
+
+    In lock the calibration puts both crossings together, so REF_R then rises this much ahead
+    of where CK would, and the TRIM null moves with it.
+    """
+    rises, _, edges, delay = _injected_crossings(time_axis, s1p, s1n, s4n, ref_r, period, injections)
+    return [float((injected_rise(rises, edge, period, "S1 crossing") - edge - delay) / PS) for edge in edges]
+
+
+def close_skews(time_axis, sel, selb, ref_r, vdd, injections=INJECTIONS):
+    """SELB's rise less SEL's fall at the close of each window that holds a reference edge, in ps."""
+    ref = _ring_crossings(time_axis, ref_r, "rise")[1:injections + 1]
+    falls = measure.crossings(time_axis, sel, vdd / 2, "fall")
+    rises = measure.crossings(time_axis, selb, vdd / 2, "rise")
+    return [(_first_after(rises, edge, "SELB rise") - _first_after(falls, edge, "SEL fall")) / PS for edge in ref]
+
+
 def _ring_deck(setup, n, inj, ttrain, tref, stop, step, release):
     mode0, mode1 = {10: (0, 0), 12: (1, 0), 16: (0, 1)}[n]
     guess = 1 / (n * F_REF)
@@ -743,12 +802,17 @@ def ring_select(setup, folder, modes=(16, 12, 10), step=STEP_LIMIT):
         # spaced by N periods plus the ring's own slip across one rising and one falling REF_R edge
         ref_on = n * period + shift_rise + shift_fall
         first = release["window_ck_s"] + REF_PATH_SKEW * delay - INJECT_LEAD_PS * PS - ref_lag
-        stop = release["window_ck_s"] + (INJECTIONS - 1) * ref_on + 0.75 * period + 60 * PS
-        result = spice.run(setup, _ring_deck(setup, n, 1, first, ref_on, stop, step, trstb),
-                           folder / f"r19_n{n}", stop_time=stop)
-        report["cpu_s"] += result.cpu_s
-        report[f"n{n}_r19_cpu_s"], report[f"n{n}_r19_steps"] = result.cpu_s, result.steps
-        t, c = result.waves()
+        for name in ("aim", "r19"):
+            stop = first + ref_lag + (INJECTIONS - 1) * ref_on + 0.75 * period + 60 * PS
+            result = spice.run(setup, _ring_deck(setup, n, 1, first, ref_on, stop, step, trstb),
+                               folder / f"{name}_n{n}", stop_time=stop)
+            report["cpu_s"] += result.cpu_s
+            report[f"n{n}_{name}_cpu_s"], report[f"n{n}_{name}_steps"] = result.cpu_s, result.steps
+            t, c = result.waves()
+            phases = crossing_phase_errors(t, c[:, 0], c[:, 1], c[:, 2], c[:, 3], period)
+            report[f"n{n}_{name}_crossing_phase_ps"] = phases
+            first -= phases[0] * PS
+            ref_on -= float(np.mean(phases[1:])) * PS
         r19 = r19_check(t, c[:, 0], c[:, 2], c[:, 3], c[:, 4], period, vdd)
         for stage, (positive, negative) in (("s1", (0, 1)), ("s2", (10, 11))):
             crossing = crossing_half_periods(t, c[:, positive], c[:, negative], c[:, 3], period)
@@ -756,6 +820,8 @@ def ring_select(setup, folder, modes=(16, 12, 10), step=STEP_LIMIT):
         skew = injected_skew(t, c[:, 0], c[:, 1], c[:, 3], period)
         r19["s1_skew_error_ps"], r19["s1_free_skew_ps"] = skew["error_ps"], skew["free_ps"]
         r19["s1_injected_skew_ps"] = skew["injected_ps"]
+        r19["sel_close_skew_ps"] = close_skews(t, c[:, 4], c[:, 5], c[:, 3], vdd)
+        r19["ref_path_excess_ps"] = reference_path_excess(t, c[:, 0], c[:, 1], c[:, 2], c[:, 3], period)
 
         # INJ_EN rises only after the release and well ahead of the first window
         inj_rise = measure.crossings(t, c[:, 9], vdd / 2, "rise")

@@ -7,6 +7,8 @@ import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
+import numpy as np
+
 from lemclk import bench, divsel, ring, sampbuf, spice
 from lemclk.report import children_cpu
 from lemclk.spice import ROOT
@@ -73,6 +75,17 @@ def run_corner(cases, corner):
                     results[case] = c3_offsets(setup, folder, points)
         except (spice.SimulationError, ValueError) as error:
             results[case] = {"failed": str(error)}
+
+    # the TRIM null in each mode, from R2's gate paths and the injected crossing's excess delay
+    r2, c1r19 = results.get("r2", {}), results.get("c1r19", {})
+    if "offset_ps" in r2 and "failed" not in c1r19:
+        for n in divsel.RING_BANDS[corner]:
+            excess = float(np.median(c1r19[f"n{n}_r19_ref_path_excess_ps"]))
+            try:
+                r2[f"n{n}_null_code"] = divsel.r2_null(r2["offset_ps"], excess)
+            except ValueError as error:
+                r2[f"n{n}_null_code"] = float("nan")
+                r2["failed"] = f"N = {n}: {error}"
     return results
 
 

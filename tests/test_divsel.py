@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lemclk import divsel
+from lemclk import divsel, measure
 from lemclk.measure import MeasureError
 
 PS = 1e-12
@@ -564,3 +564,67 @@ def test_injected_skew_needs_paired_rails():
         divsel.injected_skew(t, positive, np.full_like(t, 0.5), ref, period)
     with pytest.raises(MeasureError):
         divsel.injected_skew(t, positive, negative, ref, period, injections=4)
+
+
+def clock_for(t, positive_rises, period, delay=30 * PS):
+    """CK (S4N) rising delay ahead of each S1P rise."""
+    return trapezoid(t, positive_rises - delay, positive_rises - delay + period / 2)
+
+
+@pytest.mark.parametrize("skew_injected, error", [(8 * PS, 9.0), (-20 * PS, -5.0)])
+def test_crossing_phase_errors_place_the_injected_crossing(skew_injected, error):
+    # free crossing halfway through the 10 ps skew, injected one halfway through its own
+    t, positive, negative, ref, period = crossing_waves(skew_free=-10 * PS, skew_injected=skew_injected)
+    rises = measure.crossings(t, positive, 0.25, "rise")
+    errors = divsel.crossing_phase_errors(t, positive, negative, clock_for(t, rises, period), ref, period)
+    assert errors == pytest.approx([error] * 3, abs=0.3)
+
+
+def test_crossing_phase_errors_need_the_injected_edges():
+    t, positive, negative, ref, period = crossing_waves()
+    ck = clock_for(t, measure.crossings(t, positive, 0.25, "rise"), period)
+    with pytest.raises(MeasureError):
+        divsel.crossing_phase_errors(t, positive, negative, ck, ref, period, injections=4)
+    with pytest.raises(MeasureError):
+        divsel.crossing_phase_errors(t, positive, negative, np.zeros_like(t), ref, period)
+
+
+@pytest.mark.parametrize("selb_after", [-3 * PS, 2 * PS])
+def test_close_skews_at_each_reference_edge(selb_after):
+    t, _, _, ref, period = crossing_waves()
+    edges = measure.crossings(t, ref, 0.25, "rise")[1:]
+    sel = square(t, edges - 60 * PS, edges + 50 * PS, 0.7)
+    selb = 0.7 - square(t, edges - 60 * PS, edges + 50 * PS + selb_after, 0.7)
+    assert divsel.close_skews(t, sel, selb, ref, 0.7) == pytest.approx([selb_after / PS] * 3, abs=0.3)
+
+
+def test_close_skews_need_a_selb_rise():
+    t, _, _, ref, period = crossing_waves()
+    edges = measure.crossings(t, ref, 0.25, "rise")[1:]
+    sel = square(t, edges - 60 * PS, edges + 50 * PS, 0.7)
+    with pytest.raises(MeasureError):
+        divsel.close_skews(t, sel, np.full_like(t, 0.7), ref, 0.7)
+
+
+@pytest.mark.parametrize("skew_injected, phase, excess", [(8 * PS, 9.0, -1.0), (-20 * PS, -5.0, -15.0)])
+def test_reference_path_excess_after_ref_r(skew_injected, phase, excess):
+    # REF_R rises 30 ps ahead of the injected S1P rise, CK 40 ps ahead of every S1P rise
+    t, positive, negative, ref, period = crossing_waves(skew_free=-10 * PS, skew_injected=skew_injected)
+    ck = clock_for(t, measure.crossings(t, positive, 0.25, "rise"), period, delay=40 * PS)
+    assert divsel.crossing_phase_errors(t, positive, negative, ck, ref, period) == pytest.approx([phase] * 3, abs=0.3)
+    assert divsel.reference_path_excess(t, positive, negative, ck, ref, period) == pytest.approx([excess] * 3, abs=0.3)
+
+
+@pytest.mark.parametrize("excess, code", [(0.0, 16.0), (6.35, 16 * 7.35 / 13.7), (-6.35, 23.5)])
+def test_r2_null_moves_with_the_excess_delay(excess, code):
+    offsets = {0: -13.7, 16: 0.0, 31: 12.7}
+    assert divsel.r2_null(offsets, excess) == pytest.approx(code, abs=0.01)
+
+
+@pytest.mark.parametrize("offsets, excess", [({0: -13.7, 16: 0.0, 31: 12.7}, 14.0),
+                                             ({0: 13.7, 16: 0.0, 31: -12.7}, 0.0),
+                                             ({0: -13.7, 16: float("nan"), 31: 12.7}, 0.0),
+                                             ({16: 0.0}, 0.0)])
+def test_r2_null_fails_outside_the_range_or_on_bad_offsets(offsets, excess):
+    with pytest.raises(MeasureError):
+        divsel.r2_null(offsets, excess)
