@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture settle-full crossings wire-loads mismatch-shares outbuf-events clean
+.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture trim-sweep settle-full crossings wire-loads mismatch-shares outbuf-events clean
 
 all: loop
 
@@ -41,6 +41,12 @@ review:
 # transistor loop at ss_125c with injection switched on at a 30 ps error (R12)
 capture:
 	$(PYTHON) -m lemclk.loop_bench capture --corner ss_125c
+
+# transistor loop runs at TRIM 3 and 1 codes either side of the calibrated code, from a loop
+# bench's printed output at CORNER; SAMP_Q's vote on each side against the calibration's direction
+BENCH_OUTPUT ?= build/signoff/lemclk.sim.loop/spec/loop/$(CORNER)/command.log
+trim-sweep:
+	$(PYTHON) -m lemclk.loop_bench trim-sweep --corner $(CORNER) --bench-output $(BENCH_OUTPUT)
 
 # the whole loop on transistors from a VCTRL offset, timed
 settle-full:

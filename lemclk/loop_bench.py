@@ -563,16 +563,27 @@ def settle_full(setup, folder):
 
 # capture at a phase error (R12, loop side)
 
-def bench_figures(path):
-    """name = value figures of a loop bench's printed output."""
+CAPTURE_FIGURES = ("band", "icp_code", "vctrl_equilibrium_v", "kv_ghz_per_v", "error_equilibrium_ps")
+
+
+def bench_figures(path, needed=CAPTURE_FIGURES):
+    """name = value figures of a loop bench's printed output; every name in needed must be there
+    and finite."""
     figures = {}
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         name, equals, value = line.partition(" = ")
         if equals and not name.startswith("#"):
-            figures[name.strip()] = float(value)
-    missing = {"band", "icp_code", "vctrl_equilibrium_v", "kv_ghz_per_v", "error_equilibrium_ps"} - set(figures)
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise SimulationError(f"{path}, line {number}: {name.strip()} is {value.strip()!r}, "
+                                      "not a number") from None
+    missing = set(needed) - set(figures)
     if missing:
         raise SimulationError(f"{path} lacks {', '.join(sorted(missing))}")
+    unusable = [name for name in needed if not math.isfinite(figures[name])]
+    if unusable:
+        raise SimulationError(f"{path} gives no finite {', '.join(sorted(unusable))}")
     return figures
 
 
@@ -614,6 +625,147 @@ def capture_verdict(run, reference, cycles):
     say("capture_locked", int(verdict.locked and halved), "capture run, count, sign and settled")
 
 
+# SAMP_Q either side of the calibrated TRIM code
+
+SWEEP_STEPS = (-3, -1, 1, 3)
+SWEEP_DECISIONS = 9       # odd, so that every code has a majority
+SWEEP_CYCLES = BIAS_CYCLES + SWEEP_DECISIONS
+SWEEP_FIGURES = ("band", "icp_code", "trim_code", "vctrl_equilibrium_v", "static_offset_ps", "kv_ghz_per_v",
+                 "vddref_start_v")
+# A decision of 1 is an injected edge later than the free-running one, and lemclk_trim_cal
+# then lowers TRIM. Below the null the edge is early, Q is 0, and the calibration raises TRIM.
+RAISE_TRIM_Q = 0
+
+
+def sweep_codes(null, steps=SWEEP_STEPS):
+    """TRIM codes at steps from the null, clipped to 0..31, in order, each once and never the null."""
+    if isinstance(null, bool) or not isinstance(null, (int, float, np.integer, np.floating)) \
+            or not float(null).is_integer() or not 0 <= null <= 31:
+        raise ValueError(f"the null must be a TRIM code 0..31, got {null!r}")
+    null = int(null)
+    codes = sorted({min(31, max(0, null + int(step))) for step in steps} - {null})
+    if not codes:
+        raise ValueError(f"no code other than the null {null} at steps {tuple(steps)}")
+    return codes
+
+
+def step_label(step):
+    if step == 0:
+        raise ValueError("the null itself has no sweep label")
+    return f"{'plus' if step > 0 else 'minus'}{abs(int(step))}"
+
+
+def sweep_start_vctrl(figures, shift, code):
+    """VCTRL at t = 0 for a code, as the loop bench starts its refine runs: the equilibrium at
+    code 16 moved by the code's trim delay through the loop's tuning line."""
+    kv = abs(figures["kv_ghz_per_v"]) * 1e9
+    if not kv > 0:
+        raise ValueError(f"no loop gain in kv_ghz_per_v = {figures['kv_ghz_per_v']!r}")
+    volts_per_second = (N * F_REF) ** 2 / (N * kv)
+    return figures["vctrl_equilibrium_v"] - shift[code] * volts_per_second
+
+
+def vote_counts(decisions, first=BIAS_CYCLES):
+    """SAMP_Q decisions from cycle first on, as (count of 0, count of 1)."""
+    values = np.asarray(decisions, dtype=object)
+    if values.ndim != 1 or values.size <= first:
+        raise ValueError(f"no decisions after cycle {first} in {values.size}")
+    tail = values[first:]
+    if not all(not isinstance(value, (bool, np.bool_)) and value in (0, 1) for value in tail):
+        raise ValueError(f"decisions must each be 0 or 1, got {list(tail)}")
+    high = sum(int(value) for value in tail)
+    return len(tail) - high, high
+
+
+def majority(low, high):
+    """SAMP_Q level of the larger count, None on a tie."""
+    for count in (low, high):
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+            raise ValueError(f"decision counts must be whole numbers, got {low!r} and {high!r}")
+    if low + high == 0:
+        raise ValueError("no decisions to take a majority of")
+    if low == high:
+        return None
+    return int(high > low)
+
+
+def sweep_sign_ok(null, majorities):
+    """True when every code below the null votes RAISE_TRIM_Q, every code above votes the other
+    level, and there is a code on each side. majorities maps code to 0, 1 or None (a tie or
+    a run without figures), and None fails."""
+    if not majorities:
+        raise ValueError("no codes voted")
+    for code, level in majorities.items():
+        if code == null:
+            raise ValueError(f"code {code} is the null itself")
+        if level is not None and (isinstance(level, (bool, np.bool_)) or level not in (0, 1)):
+            raise ValueError(f"code {code} voted {level!r}, not 0, 1 or None")
+    below = [level for code, level in majorities.items() if code < null]
+    above = [level for code, level in majorities.items() if code > null]
+    return bool(below and above and all(level == RAISE_TRIM_Q for level in below)
+                and all(level == 1 - RAISE_TRIM_Q for level in above))
+
+
+def trim_sweep(setup, folder, figures, steps=SWEEP_STEPS, cycles=SWEEP_CYCLES):
+    """One short transistor run at each code about the calibrated TRIM code, side by side, and
+    the sign of SAMP_Q's vote at each against the calibration's direction."""
+    folder = Path(folder)
+    null = figures["trim_code"]
+    codes = sweep_codes(null, steps)
+    null = int(null)
+    static = figures["static_offset_ps"] * 1e-12
+    trim = divsel.trim_curve(setup, folder / "trim")
+    shift = trim_shift(trim)
+    log_run("trim delay, 32 codes", trim["cpu_s"])
+    print(f"# trim curve: static offset {static * 1e12:+.2f} ps, calibrated code {null}, "
+          f"the trim curve alone gives code {trim_code(static, trim)}")
+    if "vctrl_start_b_v" in figures:
+        print(f"# at code {null} this start is {sweep_start_vctrl(figures, shift, null):.6f} V; the loop bench "
+              f"refined its own to {figures['vctrl_start_b_v']:.6f} V")
+    starts = {code: loop.Start(int(figures["band"]), code, sweep_start_vctrl(figures, shift, code),
+                               icp=int(figures["icp_code"]), n=N, cycles=cycles, vddref=figures["vddref_start_v"])
+              for code in codes}
+    with ProcessPoolExecutor(max_workers=jobs()) as pool:
+        pending = {code: pool.submit(loop.run_loop, setup, folder / f"code{code}", start, f"TRIM sweep at code {code}")
+                   for code, start in starts.items()}
+        runs = {code: outcome(job) for code, job in pending.items()}
+
+    majorities = {}
+    for code in codes:
+        run, label = runs[code], step_label(code - null)
+        majorities[code] = None
+        if run is None:
+            continue
+        log_run(run.name, run.cpu_s, run.steps, run.devices)
+        print(f"# {run.name}: VCTRL from {starts[code].vctrl:.6f} V, VDDREF from {starts[code].vddref:.6f} V, "
+              f"static offset and trim delay {(static + shift[code]) * 1e12:+.2f} ps")
+        print_cycles(run, 0, cycles)
+        low, high = vote_counts(run.extra["decisions"], BIAS_CYCLES)
+        majorities[code] = majority(low, high)
+        source = f"transistor run at TRIM {code}, cycles {BIAS_CYCLES} to {cycles - 1}"
+        say(f"trim_sweep_{label}_code", code, f"calibrated code {null} {code - null:+d}")
+        say(f"trim_sweep_{label}_q_low", low, f"{source}, SAMP_Q low: TRIM to be raised")
+        say(f"trim_sweep_{label}_q_high", high, f"{source}, SAMP_Q high: TRIM to be lowered")
+        if majorities[code] is None:
+            print(f"# TRIM sweep at code {code}: SAMP_Q split evenly, no majority")
+        else:
+            say(f"trim_sweep_{label}_majority", majorities[code], source)
+        say(f"trim_sweep_{label}_offset_ps", float(np.nanmean(run.offsets[BIAS_CYCLES:])) * 1e12,
+            f"{source}, injected minus free-running edge at the sampler, mean")
+
+    done = [(run, BIAS_CYCLES) for run in runs.values() if run is not None]
+    if done:
+        wrong, late, early = decisions_check(done)
+        say("trim_sweep_wrong_decisions", wrong,
+            f"TRIM sweep runs, SAMP_Q against the edge offset beyond {DECISION_MARGIN_PS} ps "
+            f"({late} cycles late, {early} early)")
+    say("trim_sweep_sign_ok", int(sweep_sign_ok(null, majorities)),
+        f"every code below {null} votes SAMP_Q {RAISE_TRIM_Q} (raise TRIM), every code above votes "
+        f"{1 - RAISE_TRIM_Q} (lower TRIM)")
+    say("trim_sweep_cpu_s", children_cpu(), "CPU of the trim curve and every sweep run")
+    return majorities
+
+
 def equilibrium_figures(setup, folder):
     """Band, ICP code, loop gain and equilibrium at code 16, as the loop bench finds them."""
     f_out = N * F_REF
@@ -638,19 +790,26 @@ def equilibrium_figures(setup, folder):
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(description="Loop runs outside the signoff bench")
-    parser.add_argument("run", choices=["capture"])
+    parser.add_argument("run", choices=["capture", "trim-sweep"])
     parser.add_argument("--corner", required=True)
     parser.add_argument("--bench-output", help="printed output of the loop bench at this corner; "
-                        "without it the equilibrium is found here")
+                        "capture without it finds the equilibrium here, trim-sweep needs it")
     parser.add_argument("--error-ps", type=float, default=30.0)
-    parser.add_argument("--cycles", type=int, default=CAPTURE_CYCLES)
+    parser.add_argument("--cycles", type=int, help=f"reference cycles a run (capture {CAPTURE_CYCLES}, "
+                        f"trim-sweep {SWEEP_CYCLES})")
     args = parser.parse_args(argv)
+    if args.run == "trim-sweep" and not args.bench_output:
+        parser.error("trim-sweep needs --bench-output for its calibrated code, equilibrium and VDDREF start")
     folder = spice.ROOT / "build" / "loop" / f"{args.run}_{args.corner}"
     setup = spice.Setup.local(args.corner, folder)
     try:
+        if args.run == "trim-sweep":
+            trim_sweep(setup, folder, bench_figures(args.bench_output, SWEEP_FIGURES),
+                       cycles=args.cycles or SWEEP_CYCLES)
+            return 0
         figures = (bench_figures(args.bench_output) if args.bench_output
                    else equilibrium_figures(setup, folder))
-        capture(setup, folder, figures, args.error_ps, args.cycles)
+        capture(setup, folder, figures, args.error_ps, args.cycles or CAPTURE_CYCLES)
     except (SimulationError, ValueError) as error:
         print(f"# {args.run} failed: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,249 @@
+"""TRIM sweep about the calibrated code: codes, votes, verdict and the run's printout, without ngspice."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from lemclk import loop, loop_bench, model, plant
+from lemclk.plant import Controls
+from lemclk.spice import SimulationError
+
+TRIM_STEP = 0.9e-12
+
+
+# codes and labels
+
+@pytest.mark.parametrize("null, codes", [(21, [18, 20, 22, 24]), (16, [13, 15, 17, 19]), (1, [0, 2, 4]),
+                                         (0, [1, 3]), (30, [27, 29, 31]), (31, [28, 30]),
+                                         (np.int64(21), [18, 20, 22, 24]), (21.0, [18, 20, 22, 24])])
+def test_sweep_codes_step_about_the_null_inside_the_range(null, codes):
+    assert loop_bench.sweep_codes(null) == codes
+
+
+@pytest.mark.parametrize("null", [21.5, -1, 32, "21", None, True, math.nan])
+def test_sweep_codes_fail_without_a_code(null):
+    with pytest.raises(ValueError):
+        loop_bench.sweep_codes(null)
+
+
+def test_sweep_codes_fail_when_every_step_clips_onto_the_null():
+    with pytest.raises(ValueError):
+        loop_bench.sweep_codes(31, steps=(1, 3))
+
+
+@pytest.mark.parametrize("step, label", [(-3, "minus3"), (-1, "minus1"), (1, "plus1"), (3, "plus3")])
+def test_step_labels(step, label):
+    assert loop_bench.step_label(step) == label
+
+
+def test_the_null_has_no_step_label():
+    with pytest.raises(ValueError):
+        loop_bench.step_label(0)
+
+
+# start VCTRL
+
+def trim_curve(step=TRIM_STEP):
+    return {"delay_ps": list(np.arange(32) * step * 1e12 + 50.0), "cpu_s": 0.0}
+
+
+@pytest.mark.parametrize("kv", [-5.0, 5.0])
+def test_sweep_start_is_the_equilibrium_moved_by_the_trim_delay(kv):
+    figures = {"vctrl_equilibrium_v": 0.3123, "kv_ghz_per_v": kv}
+    shift = loop_bench.trim_shift(trim_curve())
+    assert loop_bench.sweep_start_vctrl(figures, shift, 16) == pytest.approx(0.3123)
+    # 4 GHz squared over 16 times 5 GHz/V is 0.2 mV a ps; code 21 delays FB by 4.5 ps
+    assert loop_bench.sweep_start_vctrl(figures, shift, 21) == pytest.approx(0.3123 - 0.9e-3)
+    assert loop_bench.sweep_start_vctrl(figures, shift, 11) == pytest.approx(0.3123 + 0.9e-3)
+
+
+@pytest.mark.parametrize("kv", [0.0, math.nan])
+def test_sweep_start_fails_without_a_loop_gain(kv):
+    with pytest.raises(ValueError):
+        loop_bench.sweep_start_vctrl({"vctrl_equilibrium_v": 0.3, "kv_ghz_per_v": kv},
+                                     loop_bench.trim_shift(trim_curve()), 18)
+
+
+# votes
+
+def test_vote_counts_skip_the_bias_cycles():
+    assert loop_bench.vote_counts([1, 1, 0, 1, 0, 0, 1, 0, 0, 0, 0]) == (7, 2)
+    assert loop_bench.vote_counts(np.array([0, 0, 1, 1, 1]), first=0) == (2, 3)
+
+
+@pytest.mark.parametrize("decisions", [[0, 1], [], [0, 1, 2], [0, 1, 0, math.nan], [0, 1, 0, None],
+                                       [0, 1, "1", 0], [0, 1, True, 0], [[0, 1], [1, 0]]])
+def test_vote_counts_fail_on_missing_or_garbled_decisions(decisions):
+    with pytest.raises(ValueError):
+        loop_bench.vote_counts(decisions)
+
+
+@pytest.mark.parametrize("low, high, level", [(6, 3, 0), (3, 6, 1), (0, 9, 1), (9, 0, 0), (4, 4, None)])
+def test_majority_takes_the_larger_count_in_either_order(low, high, level):
+    assert loop_bench.majority(low, high) == level
+
+
+@pytest.mark.parametrize("low, high", [(0, 0), (-1, 3), (2.5, 3), (None, 3), (3, "4"), (True, 2)])
+def test_majority_fails_without_counts(low, high):
+    with pytest.raises(ValueError):
+        loop_bench.majority(low, high)
+
+
+# verdict
+
+def test_sweep_sign_ok_on_both_sides():
+    assert loop_bench.sweep_sign_ok(21, {18: 0, 20: 0, 22: 1, 24: 1})
+    assert loop_bench.sweep_sign_ok(0, {1: 1, 3: 1}) is False
+    assert loop_bench.sweep_sign_ok(31, {28: 0, 30: 0}) is False
+
+
+@pytest.mark.parametrize("majorities", [{18: 1, 20: 1, 22: 0, 24: 0}, {18: 0, 20: 1, 22: 1, 24: 1},
+                                        {18: 0, 20: 0, 22: 0, 24: 1}, {18: 0, 20: None, 22: 1, 24: 1},
+                                        {18: 0, 20: 0, 22: 1, 24: None}])
+def test_sweep_sign_fails_a_swapped_wrong_or_missing_vote(majorities):
+    assert loop_bench.sweep_sign_ok(21, majorities) is False
+
+
+@pytest.mark.parametrize("majorities", [{}, {18: 0, 21: 1, 24: 1}, {18: 0.5, 24: 1}, {18: "0", 24: 1},
+                                        {18: True, 24: 1}])
+def test_sweep_sign_fails_on_garbled_votes(majorities):
+    with pytest.raises(ValueError):
+        loop_bench.sweep_sign_ok(21, majorities)
+
+
+# the convention against the plant that lemclk_ctrl is verified on
+
+def plant_loops(kappa=1.5, f_ref=250e6):
+    out = {}
+    for n in (10, 12, 16):
+        common = dict(Kv_hz_per_v=kappa * n * f_ref, n=n, f_ref=f_ref, icp_off=10e-6, icp_on=500e-6,
+                      r1=6e3, c1=36e-12, c2=2.5e-12)
+        out[n] = (model.LoopParams(**common), model.LoopParams(**common))
+    return out
+
+
+def plant_decisions(static, trim, cycles=20):
+    table = plant.RingTable.from_csv()
+    p = plant.Plant(plant_loops(), table, speed=16 * 250e6 / table.centre(8), static_offset_s=static,
+                    trim_step_s=TRIM_STEP)
+    sequence = ([dict(start=1, rstb=0)] * 3 + [dict(start=0, rstb=0)] * 2
+                + [dict(start=0, rstb=1, track_en=1)] * 150 + [dict(start=0, rstb=1, track_en=1, inj_en=1)] * 120)
+    for controls in sequence:
+        p.step(Controls(mode=2, trim=trim, **controls))
+    return p.trace["samp_q"][-cycles:]
+
+
+def test_plant_votes_pass_the_sweep_verdict_about_its_null():
+    null = 21
+    static = -(null - plant.TRIM_CENTRE) * TRIM_STEP
+    majorities = {code: loop_bench.majority(*loop_bench.vote_counts(plant_decisions(static, code), first=0))
+                  for code in loop_bench.sweep_codes(null)}
+    assert majorities == {18: 0, 20: 0, 22: 1, 24: 1}
+    assert loop_bench.sweep_sign_ok(null, majorities)
+
+
+# the run, with the transistor runs stood in for
+
+FIGURES = {"band": 2, "icp_code": 1, "trim_code": 21, "vctrl_equilibrium_v": 0.3123, "static_offset_ps": -4.6,
+           "kv_ghz_per_v": -5.4, "vddref_start_v": 0.4321}
+
+
+def fake_run(static, flip=False, fail=()):
+    def run_loop(setup, folder, start, name):
+        if start.trim in fail:
+            raise SimulationError(f"{name}: ngspice exit 1")
+        offset = static + (start.trim - 16) * TRIM_STEP
+        offsets = np.full(start.cycles, offset)
+        decisions = np.full(start.cycles, int((offset > 0) != flip))
+        decisions[:loop_bench.BIAS_CYCLES] = 1 - decisions[0]
+        cycles = np.arange(start.cycles) * 4e-9
+        run = loop.Trajectory(name, cycles, np.zeros(start.cycles), np.full(start.cycles, start.vctrl),
+                              [16] * start.cycles, offsets, math.nan, math.nan, 12.5, 3000, 2000)
+        run.extra.update(decisions=decisions, supply_ua=np.zeros(start.cycles - 1))
+        return run
+    return run_loop
+
+
+def sweep_printout(monkeypatch, capsys, **kwargs):
+    starts = []
+    stand_in = fake_run(-4.6e-12, **kwargs)
+
+    def recorded(setup, folder, start, name):
+        starts.append(start)
+        return stand_in(setup, folder, start, name)
+
+    monkeypatch.setattr(loop_bench, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(loop_bench.divsel, "trim_curve", lambda setup, folder: trim_curve())
+    monkeypatch.setattr(loop_bench.loop, "run_loop", recorded)
+    loop_bench.trim_sweep(None, "unused", FIGURES)
+    return capsys.readouterr().out, starts
+
+
+def figure(printed, name):
+    values = [line.split(" = ")[1] for line in printed.splitlines() if line.startswith(f"{name} = ")]
+    assert len(values) == 1, name
+    return float(values[0])
+
+
+def test_trim_sweep_prints_votes_and_passes_the_right_sign(monkeypatch, capsys):
+    printed, starts = sweep_printout(monkeypatch, capsys)
+    assert sorted(start.trim for start in starts) == [18, 20, 22, 24]
+    for start in starts:
+        assert start.vddref == 0.4321 and start.band == 2 and start.icp == 1
+        assert start.cycles == loop_bench.SWEEP_CYCLES
+        assert start.vctrl == pytest.approx(0.3123 - (start.trim - 16) * TRIM_STEP * 16e18 / (16 * 5.4e9))
+    decisions = loop_bench.SWEEP_DECISIONS
+    for label, code, level in (("minus3", 18, 0), ("minus1", 20, 0), ("plus1", 22, 1), ("plus3", 24, 1)):
+        assert figure(printed, f"trim_sweep_{label}_code") == code
+        assert figure(printed, f"trim_sweep_{label}_majority") == level
+        assert figure(printed, f"trim_sweep_{label}_q_high") == decisions * level
+        assert figure(printed, f"trim_sweep_{label}_q_low") == decisions * (1 - level)
+        assert f"# run TRIM sweep at code {code}: 2000 transistors, 3000 time steps, 12.5 CPU s" in printed
+    assert figure(printed, "trim_sweep_wrong_decisions") == 0
+    assert figure(printed, "trim_sweep_sign_ok") == 1
+
+
+def test_trim_sweep_fails_a_swapped_sampler(monkeypatch, capsys):
+    printed, _ = sweep_printout(monkeypatch, capsys, flip=True)
+    assert figure(printed, "trim_sweep_minus3_majority") == 1
+    # codes 20 and 22 sit within the margin, so only 18 and 24 are judged
+    assert figure(printed, "trim_sweep_wrong_decisions") == 2 * loop_bench.SWEEP_DECISIONS
+    assert figure(printed, "trim_sweep_sign_ok") == 0
+
+
+def test_trim_sweep_fails_when_a_run_gives_no_figures(monkeypatch, capsys):
+    printed, _ = sweep_printout(monkeypatch, capsys, fail=(22,))
+    assert "# run failed: TRIM sweep at code 22: ngspice exit 1" in printed
+    assert "trim_sweep_plus1_majority" not in printed
+    assert figure(printed, "trim_sweep_sign_ok") == 0
+
+
+# the loop bench's printed output
+
+BENCH_TEXT = ("# schematic\nband = 2\nicp_code = 1\nvctrl_equilibrium_v = 0.3123\nkv_ghz_per_v = -5.4\n"
+              "error_equilibrium_ps = -1.25\nstatic_offset_ps = -4.6\ntrim_code = 21\nvddref_start_v = 0.4321\n"
+              "spur_dbc = nan\n")
+
+
+def test_bench_figures_for_the_sweep(tmp_path):
+    (tmp_path / "out.txt").write_text(BENCH_TEXT)
+    figures = loop_bench.bench_figures(tmp_path / "out.txt", loop_bench.SWEEP_FIGURES)
+    assert figures["trim_code"] == 21 and figures["vddref_start_v"] == pytest.approx(0.4321)
+    assert math.isnan(figures["spur_dbc"])
+
+
+@pytest.mark.parametrize("old, new", [("trim_code = 21\n", ""), ("vddref_start_v = 0.4321\n", ""),
+                                      ("trim_code = 21", "trim_code = twenty"), ("trim_code = 21", "trim_code = "),
+                                      ("static_offset_ps = -4.6", "static_offset_ps = nan"),
+                                      ("kv_ghz_per_v = -5.4", "kv_ghz_per_v = inf")])
+def test_bench_figures_for_the_sweep_fail_on_missing_or_garbled_lines(tmp_path, old, new):
+    (tmp_path / "out.txt").write_text(BENCH_TEXT.replace(old, new))
+    with pytest.raises(SimulationError):
+        loop_bench.bench_figures(tmp_path / "out.txt", loop_bench.SWEEP_FIGURES)
+
+
+def test_trim_sweep_needs_a_bench_output():
+    with pytest.raises(SystemExit):
+        loop_bench.main(["trim-sweep", "--corner", "tt_25c"])
