@@ -47,7 +47,15 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        (tt_25c) and the null near code 25. The replica trim now sits at code 8, and the bench
        holds the shaper 20 mV under VDDR: -15.0, -1.3 and +11.4 ps at tt_25c, -16.4, -1.9 and
        +11.4 ps at ss_125c, -13.5, +0.3 and +13.0 ps at ff_m40c (``divsel.r2_offsets``,
-       schematic).
+       schematic). With the two-stage shaper the injected S1 crossing follows REF_R's rise 12.7
+       to 19.1 ps later than the free-running crossing follows CK's (c1r19 case), so REF_R
+       leads CK by that much in lock and the replica trim moved to code 24. The case now adds
+       that excess to the bench's FB minus REF path (-28.7, -15.0 and -2.3 ps at codes 0, 16
+       and 31 at tt_25c) and gives the TRIM null in each mode: 18.3, 14.2 and 12.9 (N = 16,
+       12, 10) at tt_25c, 19.5, 14.9 and 12.9 at ss_125c, 16.9, 13.4 and 11.2 at ff_m40c
+       (``make review`` cases r2 and c1r19, schematic). The loop bench at tt_25c found the
+       static offset at -5.01 ps at code 16 and TRIM 21 on the shaper's first cut, whose
+       36-fin reference-path NMOS made the excess about 0.7 ps larger.
    * - R3
      - One pump current and filter cannot hold both loop modes in 1 to 6 MHz with 55 degrees.
      - high
@@ -228,7 +236,20 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        every corner and mode in scratch runs, but left the S1P half period long by 2.7 to
        4.8 ps at ff_m40c (N = 12 and 10) and 3.2 ps at tt_25c (N = 10), where SEL and SELB
        cross 12 ps apart at the window's close, and moved R2's null by 9 to 17 ps, so it was
-       not taken in (design failures, Divider, select logic and trim). Open.
+       not taken in (design failures, Divider, select logic and trim).
+       The two-stage shaper is now in the core (``circuits/ref_shaper.sp``), SEL and SELB
+       close together, the close waits longer (a 40 nm, 1-fin pull-up on ``sa``), and the mux's
+       reference-path NMOS has 38 fins for REF_R's lower high level. The case now makes a second
+       injection run with the train moved so that each injected S1 crossing lands on the
+       free-running one, as the calibration holds it. ``make review`` cases r2 and c1r19 on the
+       circuits of commit a7017ac (schematic, 1720 CPU s for the three corners): S1P's half period after the injected edge, worst of three edges, is -0.66,
+       +0.22 and +0.60 ps (N = 16, 12, 10) at tt_25c, -0.66, -0.15 and +0.33 ps at ss_125c and
+       -0.12, +0.98 and +2.29 ps at ff_m40c. Stage 1's rail skew after the injected edge lies
+       within 1.57 ps of free run and the S2 crossing's half period within 0.46 ps everywhere,
+       SELB rises 1.2 to 2.5 ps before SEL falls at the close, and the ring's slip at a REF_R
+       edge with injection off is within 0.35 ps. Met in eight of the nine cases. At ff_m40c,
+       N = 10, the half period is 0.29 ps over, and it stays in ``signoff/pending``
+       (``select_half_period``).
    * - C2
      - The sampler runs every ring cycle, so decisions outside the SEL window overwrite the one
        that matters.
@@ -449,9 +470,14 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        S1R offset -0.09, -0.11 and +0.20 ps, VCTRL's ripple 0.67, 1.27 and 0.43 mV and VDDR's
        6.2, 4.7 and 10.7 mV over the reference period (``doc/datasheet.md``). The calibration
        on the buffered crossings meets the spur with the single-stage shaper, so S1P alone now
-       lands 7.1 to 8.9 ps early against S1R. Met for the spur. The shaper's rail skew and R19's
-       half period after the injected edge were not rerun in ``make review`` and stay open
-       (``select_half_period``).
+       lands 7.1 to 8.9 ps early against S1R. Met for the spur. With the two-stage shaper in
+       the core (``make review`` case c1r19, schematic, see R19) stage 1's rail skew after an
+       injected edge lies within 1.57 ps of free run in every mode and corner (-9.4 to -18.4 ps
+       with the single-stage shaper on the same ring, rerun first), SEL and SELB cross within
+       2.5 ps at the window's close (edges bench ``sel_close_skew_ps`` within 1.4 ps at 2.4 and
+       4.2 GHz), and the replica trim sits at code 24, which puts the TRIM null at codes 16.9 to
+       19.5 at N = 16 and 11.2 to 14.9 at N = 12 and 10 (R2). The spur with it comes from the CI
+       run. R19's half period is met but at ff_m40c, N = 10.
    * - R24
      - Strobe spacing over 30 seeds was 8.81 ps (sigma 2.73) against 5. Three quarters of the
        worst seed came from the two out_buf comparators, and the ring alone gave 5.29 ps,
@@ -504,6 +530,13 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        transistor cycle. In the CI run of commit f203117 it found no wrong decision at any
        corner (``sampler_wrong_decisions`` 0, schematic), and the calibration took TRIM to 13 at
        every corner. Met.
+       ``make trim-sweep`` (``python3 -m lemclk.loop_bench trim-sweep``) makes transistor loop
+       runs at the calibrated code -3, -1, +1 and +3. Run once at tt_25c on the loop bench output
+       of the two-stage shaper's first cut (design run, schematic, 1988 CPU s): SAMP_Q voted
+       raise in all nine decided cycles at codes 18, 20 and 22 and lower in all nine at code 24,
+       with no decision against its edge offset, so the vote changes sign near code 22.7. The
+       calibration on the model had chosen code 21, 1.7 codes under that, so the run's own
+       verdict, centred on 21, is 0 (``samp_q_trim_sweep`` in ``signoff/pending``).
    * - R27
      - The PFD has no enable, so with TRACK_EN low FB still passes and the pump pushes 3.5 to
        8 mV into the VCTRL that header_bias holds, with opposite signs either side of the

@@ -7,8 +7,8 @@ Every analog block is hand-written transistors. The control logic, lemclk_ctrl, 
 ## Block diagram
 
 ```
-REF_IN - refbuf - REF/REFB - ring_stage on VDDREF (reshaper) - REF_R/REFB_R -------------+
-                                     VDDREF = VDDR through ref_supply (1 kOhm, 40 pF)     |
+REF_IN - refbuf - REF/REFB - ref_shaper on VDDREF (two stages) - REF_R/REFB_R -----------+
+                                     VDDREF = VDDR through ref_supply (500 Ohm, 80 pF)    |
         SEL/SELB +--------------------------------------------+                          |
    +------------>| ring_inject (stage 1, mux REF_R or ring)    |- S1P (injected) ---+     |
    |             | ring_stage x3 (stages 2 to 4)               |                    |     |
@@ -29,7 +29,7 @@ lemclk_ctrl (REF clock; two Gray counters on DIV_OUT): DIV_OUT, JS, SAMP_Q, regi
 BAND, TRIM, OFS, ICP, MODE, START, TRACK_EN, INJ_EN, RSTB, LOCK out
 ```
 
-The reference is reshaped by a ring stage before it reaches the mux and the replica FB gate, so both see the same kind of edge. That stage now runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. VDDREF sits about 20 mV under VDDR, which makes the replica gate about 7 ps slower, so the replica trim in the PFD's REF path is fixed at code 8 rather than 16 (select ring and select trim benches, `make review` cases c1r19 and r2, schematic; `doc/design_review.rst`, `doc/failures.md`).
+The reference is reshaped before it reaches the mux and the replica FB gate, so both see the same kind of edge. The shaper runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. It has two stages. A level stage takes the full-swing REF and REFB, and a ring stage driven by it at the ring's levels makes REF_R and REFB_R, so that after an injected edge stage 1's two rails cross as they do in free run. With a single ring stage driven from full swing, REFB_R fell about 20 ps ahead of REF_R and S1N fell 10 to 18 ps late after every injected edge. The injected S1 crossing now follows REF_R's rise 13 to 19 ps later than the free-running crossing follows CK's, so in lock REF_R rises that much ahead of CK, and the replica trim in the PFD's REF path is fixed at code 24 to keep the TRIM null near mid-range (`make review` cases c1r19 and r2 on commit a7017ac, schematic; `doc/design_review.rst`, `doc/failures.md`).
 
 The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 79 to 102 ps ahead of the replaced edge at 4.2 GHz (edges bench, CI run of commit f203117, schematic), after stage 1's own fall so that the mux handoff cannot stall S1P at its mid level, and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim of about ±6 ps.
 
@@ -70,7 +70,7 @@ The CI run (`.ci/run` on a clean clone with an empty HOME) of commit f203117 end
 
 The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run (lock at 2.38 µs). It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 
-Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 51.5, 66.1 and 41.0 ps after the previous opposite ring edge and 94, 79 and 102 ps ahead of the replaced edge, and closes 53.0, 38.1 and 64.6 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 517, 829 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s).
+Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 51.5, 66.1 and 41.0 ps after the previous opposite ring edge and 94, 79 and 102 ps ahead of the replaced edge, and closes 53.0, 38.1 and 64.6 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 517, 829 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s). `make trim-sweep` at tt_25c, on the loop bench output of the two-stage shaper's first cut, found SAMP_Q's vote right on both sides of the transistor null, which lies near code 22.7 against the model calibration's 21 (design run, schematic, 1988 CPU s; `samp_q_trim_sweep` in `signoff/pending`).
 
 The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit f203117, schematic, transistors; the ripples' edge patterns are estimates through the ring's gain):
 
@@ -123,7 +123,7 @@ python3 -m pip install numpy scipy pytest matplotlib cocotb
 make all check
 ```
 
-`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review` and `make capture` run the other benches and the design-review cases outside CI, `make wire-loads` the wire-load study and `make crossings` the crossing runs.
+`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review`, `make capture` and `make trim-sweep` run the other benches and the design-review cases outside CI, `make wire-loads` the wire-load study and `make crossings` the crossing runs.
 
 ## Tools
 

@@ -167,7 +167,7 @@ divsel.SELECT_BANDS[corner.name] = {f: crossings.select_band(8.18e9, f) for f in
 print(divsel.select_bench(spice.Setup.for_corner(corner, 'build/sel/x/setup'), 'build/sel/x/select')[0])"
 ```
 
-`make crossings` was not run again, so the table above under Results still holds the recorded run.
+Since then select_logic closes SEL and SELB together and later (`circuits/select_logic.sp`). At ff_rc_high the same command gave a close skew of -1.3 / -1.7 ps at 4.2 / 2.4 GHz with both windows passing, on the cell with matched SEL and SELB but before the later close (commit 7b426d0, schematic). The later close itself was run at the three locked corners only. `make crossings` was not run again, so the table above under Results still holds the recorded run.
 
 **Pump bias start at ss_m40c.** VBN and VBP took 8.12 and 8.67 ns to settle at code 3, against 8 ns. Code 3's bias is already known to be slow at ss_125c (9.5 and 12.3 ns, listed in `signoff/pending` as pump_bias_start). In scratch runs of the same bench at ss_m40c (build/crossings/scratch_pump_start, 5.7 CPU s) codes 0 and 1 settled in 5.5 to 5.9 ns, so the gain-based code above would also clear this case. The mend already proposed for code 3 (about five more bias units) would clear it at code 3.
 

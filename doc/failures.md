@@ -24,6 +24,8 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Window state decoded too late.** The divider's state bits settle about 60 to 70 ps after S1P at every corner, so the state 10..0 reached the window gate only as CK fell at 4.2 GHz, ss_125c, and stayed up into the next CK-low half, which opened a second window. The state 0..0 is now decoded a cycle earlier and registered on CK.
 - **A held reset state opened a window every cycle.** With the registered decode, the state 0..0 held by RSTB gave a window and an FB pulse on every ring cycle, which upsets the PFD at start-up and held the ring on REF_R for 2 ns in one run. A second flip-flop blocks the window when the state was already 0..0 a cycle earlier, and START overrides it for the replica.
 - **Window close before the free-running edge at 2.4 GHz (open).** The close is a fixed delay after CK rises, so in slow bands at ff_m40c it comes only 7 ps after the free-running S1P edge (select bench, 2.4 GHz), which leaves little room for a late REF_R.
+- **SEL and SELB apart at the close.** SELB rose 11.6 to 19.4 ps before SEL fell at the window's close, because SEL's fall waits for sc's rise through a 4-fin pull-up while SELB rises one stage after sb. For those picoseconds both mux pull-ups of S1P are off. sc's pull-up went to 14 fins, SEL's pull-down to 24 and SELB's pull-up down to 14, and SELB's pull-down to 11 so that the opening stays matched. The close skew is now -0.7 to -1.4 ps at 2.4 and 4.2 GHz at every corner (select bench, schematic), held by the project row `select_close_skew`.
+- **Window closing on the injected edge at 2.5 GHz (R19, open).** With the two-stage shaper the injected S1P edge has a ring edge's slope, which in the slow bands of divide by 10 takes about 80 ps. At ff_m40c the window then closed while S1P was still at its mid level, the handoff dipped it by about 20 mV, and its half period after the injected edge came out 4.97 ps short (c1r19 case). A 40 nm, 1-fin pull-up on sa (2 fins at 20 nm before) moved the close 9 to 18 ps later (select bench: 15.5, 40.5 and 21.6 ps after the replaced edge at 2.4 GHz at ff_m40c, ss_125c and tt_25c), and the case rose to +2.83 ps. What is left is the injected edge itself. REF_R swings to VDDREF, about 20 mV under VDDR, so the mux's reference-path NMOS pulls S1N down more weakly than the ring path, which leaves S1N late by about 2 ps. With 38 fins in place of 36 the case gives +2.29 ps, with 39 +2.05 ps and with 40 +1.79 ps, but at 39 and 40 fins the rail skew at tt_25c, N = 16 rises to 1.95 and 2.31 ps against R23's 2 ps. A 60 nm pull-up gave +1.97 ps with 38 fins but cut the close's margin before the next opposite edge at 4.2 GHz, ss_125c from 34.2 to 29.3 ps (25 asked). We kept 38 fins and the 40 nm pull-up, which meets R19 in eight of the nine cases and misses ff_m40c, N = 10 by 0.29 ps. The close is a fixed delay after CK, and it will keep trading 2.5 GHz against 4.2 GHz until it follows the ring's period (design runs of `make review` and the select bench on the working tree of commit a664c90, schematic; the committed choice rerun whole on commit a7017ac).
 - **Select ring bench missed its windows.** The first injection run of the ring level raised INJ_EN while the divider was held in reset, and its RSTB timing still followed the old decode, so the reference edges fell outside the windows and the run gave no result. The bench now releases RSTB between an S1P rise and the next CK rise, raises INJ_EN after the release, reads the first window after the release from the injection-off run and starts a separate reference train there, N ring periods apart.
 - **REF_R edges slowed the ring (R19).** The shaper that makes REF_R sat on VDDR with a cap bank on each output, so every REF_R edge drew a stage's charge from VDDR at once. With injection off the ring slipped 3.5 to 8.1 ps at each REF_R edge, more in slow bands, and the falling edge half a reference period later did the same, which makes a pattern at the reference rate. A larger decoupling capacitor did not help, because the header must still replace the same charge (2 pF in place of 500 fF took the slip at tt_25c, N = 16 only from 4.3 to 3.9 ps). A shaper on its own header copy no longer moved the ring, but with almost no load that header rose towards VDD. The shaper now runs on VDDREF (`circuits/ref_supply.sp`), fed from VDDR through 1 kΩ and held by 40 pF, so each edge's charge comes from the local capacitor and VDDR supplies 17 to 29 µA as a steady current, which the loop takes as a fixed frequency offset. The capacitance is split between VDD and VSS at VDDREF's share of VDD, so VDDREF comes up with the supply ramp rather than 40 ns later. The slip is now within 0.16 ps at every corner and mode, and VDDREF sits 17 to 23 mV under VDDR with under 2.5 mV of ripple (select ring bench). The REF path through the replica select gate is then slower, and the trim null moves from code 16 to codes 24 to 26 (R2, with the select trim bench's REF path shaper 20 mV under VDDR). The replica trim delay in the PFD's REF path is therefore fixed at code 8 instead of 16, which puts FB minus the REF path at code 16 back to -1.3, -1.9 and +0.3 ps at tt_25c, ss_125c and ff_m40c.
 - **Injected edge skewed between its rails (R19, open).** With the slip gone, the S1P half period after the injected edge is still 4.8 to 9.4 ps long, while the half period of the S1P and S1N crossing is within 1.9 ps of the free-running one at S1 and at S2, which drives CLK. At the ring's mid level S1N falls within 3 ps of S1P's rise in free run, but after an injected edge S1P rises 8 to 19 ps before S1N falls, so the injected S1P rise comes early against its own crossing (c1r19 case). out_buf switches at the crossing and does not see it, but the sampler compares S1P alone with S1R, so calibration would set the injected crossing late by about that difference, a step once a reference period. The difference grows as REF_R's high level falls under VDDR, about 0.1 ps a mV (at tt_25c, N = 16: 3.2 ps with REF_R at VDDR, 5.9 ps 17 mV under it, 7.5 ps 34 mV under it). The fix belongs to stage 1 and the shaper, whose injected edge must carry a free-running edge's skew between its rails. The loop shows it: in the CI run of commit b7343c7 the spur is -32.2, -31.5 and -31.1 dBc at tt_25c, ss_125c and ff_m40c, and in a design run at tt_25c CLK_OUT's injected period was 6.3 ps longer than the ring's own while the sampler saw S1P within 0.3 ps of S1R. A two-stage shaper was tried next (below).
@@ -32,7 +34,9 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Trim step spread over corners.** The resistor alone spread the step 1.5 to 1 between ss and ff. Resizing the output inverter moved its trip point so that the load stays inverted for a shorter part of the edge at ss, which brings the ratio to 1.07.
 - **REF path 12 ps faster than FB (R2).** The replica select gate saw REF at full VDD swing and the FB gate a VDDR ring node, and the CK input stage is 12.3 ps faster for the VDD edge. No trim code changed the sign. The reference is now reshaped by a ring_stage on VDDR inside the ring level (REF_R), which drives both stage-1 mux inputs and the replica select gate, so both gates and both mux paths see the same kind of edge. The gate paths then match within 0.05 ps.
 
-- **Two-stage REF shaper with matched SEL and SELB (built in design runs, not taken in yet).** A shaper input stage on VDDREF (a ring stage's pull-up and pull-down without the cross-coupled pair, rvt input NMOS, banks on its outputs, 15 fF to VDD and VSS on its two middle nodes against a false REF_R edge in the supply ramp) ahead of the ring_load that drives REF_R brought stage 1's rail skew after an injected edge within 2 ps of free run in seven of the nine corner and mode cases (-2.20 ps at ss_125c and -3.31 ps at ff_m40c, both N = 10, where it was -10.6 to -18.5 ps), S1P's half period after the injected edge within 2 ps in six (2.16 ps at tt_25c, N = 10, 2.25 and 3.90 ps at ff_m40c, N = 12 and 10, where it was 5 to 9.6 ps), and the S2 crossing within 0.9 ps. SEL and SELB were resized to cross within 1.6 ps at the window's close, the window's opening moved about 5 ps later, which took the ff_rc_high select bench's capture error from 89.1 to -0.46 ps, and the replica trim moved to code 24 because REF_R through the mux is 15 to 21 ps slower than S4N through the ring path (R2 nulls near codes 15.6, 17.1 and 14.4). These are design runs (`make review` cases c1r19 and r2, the select bench, schematic); no loop run was made with them, so they were not taken into the core with this work (`select_half_period`, `crossing_select_edge`).
+- **Two-stage REF shaper with matched SEL and SELB (first design runs, netlist not kept).** A shaper input stage on VDDREF (a ring stage's pull-up and pull-down without the cross-coupled pair, rvt input NMOS, banks on its outputs, 15 fF to VDD and VSS on its two middle nodes against a false REF_R edge in the supply ramp) ahead of the ring_load that drives REF_R brought stage 1's rail skew after an injected edge within 2 ps of free run in seven of the nine corner and mode cases (-2.20 ps at ss_125c and -3.31 ps at ff_m40c, both N = 10, where it was -10.6 to -18.5 ps), S1P's half period after the injected edge within 2 ps in six (2.16 ps at tt_25c, N = 10, 2.25 and 3.90 ps at ff_m40c, N = 12 and 10, where it was 5 to 9.6 ps), and the S2 crossing within 0.9 ps. SEL and SELB were resized to cross within 1.6 ps at the window's close, the window's opening moved about 5 ps later, which took the ff_rc_high select bench's capture error from 89.1 to -0.46 ps, and the replica trim moved to code 24 because REF_R through the mux is 15 to 21 ps slower than S4N through the ring path (R2 nulls near codes 15.6, 17.1 and 14.4). These are design runs (`make review` cases c1r19 and r2, the select bench, schematic); no loop run was made with them, so they were not taken into the core with this work (`select_half_period`, `crossing_select_edge`).
+- **Two-stage REF shaper taken into the core (R19, R23).** The shaper is now its own cell, `circuits/ref_shaper.sp`: a level stage on VDDREF with rvt input NMOS and banked middle nodes, then a ring_load with banks that drives REF_R and REFB_R. We tried four level stages at tt_25c, N = 16, with the rest of the ring as committed (`make review` case c1r19, schematic). The balance between the level stage's pull-down and pull-up trades stage 1's rail skew after an injected edge against the delay from REF_R's rise to the injected S1 crossing. With rvt input NMOS of 36 fins the skew error was +0.1 to +1.0 ps and the crossing came 13.7 ps later after REF_R than the free-running crossing after CK. With 36 sram fins it was -1.0 to -1.5 ps and 11.3 ps, with 16 rvt fins -5.3 to -5.7 ps and 7.1 ps, and with 12 rvt fins under 100-fin pull-ups -11.3 ps and 2.4 ps, which is the old shaper's skew again. We kept 36 rvt fins, because the skew is what R23 asks for and the trim can take a fixed delay. That delay is the REF_R path's excess in the c1r19 output, 13.3 to 18.6 ps over the modes and corners, so the replica trim in the PFD's REF path moved from code 8 to 24. The loop bench at tt_25c then put the static offset at -5.01 ps at code 16 and TRIM at 21, and gave a spur of -52.5 dBc with CLK_OUT's injected period 0.79 ps short of its mean, S1P alone 0.95 ps early against S1R and a model error of 13.98 % (design run of `signoff sim` on the working tree of commit a664c90, with the 36-fin reference-path NMOS and the close as it was then, 4929 CPU s). The second stage draws a second stage's edge charge from VDDREF, so the filter went from 1 kohm and 40 pF to 500 ohm and 80 pF, which keeps VDDREF 17 to 24 mV under VDDR and the time constant at 40 ns. The ring's slip at a REF_R edge with injection off stays within 0.35 ps (c1r19 case, every mode and corner).
+- **The c1r19 case aimed from the old shaper.** The case aimed the first injected edge from a fixed fraction of stage 1's delay fitted to the single-stage shaper, and with the new shaper the first edge landed 18 to 43 ps late, which made a phase step that the half period then carried. The case now makes two injection runs. The first is aimed as before (with the fraction refitted), and the second moves the first edge and the train's spacing so that every injected S1 crossing lands on the free-running one, where the calibration on the buffered crossings holds it in the loop. It also took tt_25c's divide-by-10 run to band 6, because in band 7 the resized ring ran 11.9 cycles a reference period, too close to 10 to tell injection from none.
 
 ## Reference buffer, PFD, pump and filter
 
