@@ -6,9 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from lemclk import loop, loop_bench, model, plant
+from lemclk import loop, loop_bench, plant
 from lemclk.plant import Controls
 from lemclk.spice import SimulationError
+from test_plant import loops
 
 TRIM_STEP = 0.9e-12
 
@@ -115,18 +116,9 @@ def test_sweep_sign_fails_on_garbled_votes(majorities):
 
 # the convention against the plant that lemclk_ctrl is verified on
 
-def plant_loops(kappa=1.5, f_ref=250e6):
-    out = {}
-    for n in (10, 12, 16):
-        common = dict(Kv_hz_per_v=kappa * n * f_ref, n=n, f_ref=f_ref, icp_off=10e-6, icp_on=500e-6,
-                      r1=6e3, c1=36e-12, c2=2.5e-12)
-        out[n] = (model.LoopParams(**common), model.LoopParams(**common))
-    return out
-
-
 def plant_decisions(static, trim, cycles=20):
     table = plant.RingTable.from_csv()
-    p = plant.Plant(plant_loops(), table, speed=16 * 250e6 / table.centre(8), static_offset_s=static,
+    p = plant.Plant(loops(), table, speed=16 * 250e6 / table.centre(8), static_offset_s=static,
                     trim_step_s=TRIM_STEP)
     sequence = ([dict(start=1, rstb=0)] * 3 + [dict(start=0, rstb=0)] * 2
                 + [dict(start=0, rstb=1, track_en=1)] * 150 + [dict(start=0, rstb=1, track_en=1, inj_en=1)] * 120)
