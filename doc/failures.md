@@ -25,7 +25,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **A held reset state opened a window every cycle.** With the registered decode, the state 0..0 held by RSTB gave a window and an FB pulse on every ring cycle, which upsets the PFD at start-up and held the ring on REF_R for 2 ns in one run. A second flip-flop blocks the window when the state was already 0..0 a cycle earlier, and START overrides it for the replica.
 - **Window close before the free-running edge at 2.4 GHz (open).** The close is a fixed delay after CK rises, so in slow bands at ff_m40c it comes only 7 ps after the free-running S1P edge (select bench, 2.4 GHz), which leaves little room for a late REF_R.
 - **SEL and SELB apart at the close.** SELB rose 11.6 to 19.4 ps before SEL fell at the window's close, because SEL's fall waits for sc's rise through a 4-fin pull-up while SELB rises one stage after sb. For those picoseconds both mux pull-ups of S1P are off. sc's pull-up went to 14 fins, SEL's pull-down to 24 and SELB's pull-up down to 14, and SELB's pull-down to 11 so that the opening stays matched. The close skew is now -0.7 to -1.4 ps at 2.4 and 4.2 GHz at every corner (select bench, schematic), held by the project row `select_close_skew`.
-- **Window closing on the injected edge at 2.5 GHz (R19, open).** With the two-stage shaper the injected S1P edge has a ring edge's slope, which in the slow bands of divide by 10 takes about 80 ps. At ff_m40c the window then closed while S1P was still at its mid level, the handoff dipped it by about 20 mV, and its half period after the injected edge came out 4.97 ps short (c1r19 case). A 40 nm, 1-fin pull-up on sa (2 fins at 20 nm before) moved the close 9 to 18 ps later (select bench: 15.5, 40.5 and 21.6 ps after the replaced edge at 2.4 GHz at ff_m40c, ss_125c and tt_25c), and the case rose to +2.83 ps. What is left is the injected edge itself. REF_R swings to VDDREF, about 20 mV under VDDR, so the mux's reference-path NMOS pulls S1N down more weakly than the ring path, which leaves S1N late by about 2 ps. With 38 fins in place of 36 the case gives +2.29 ps, with 39 +2.05 ps and with 40 +1.79 ps, but at 39 and 40 fins the rail skew at tt_25c, N = 16 rises to 1.95 and 2.31 ps against R23's 2 ps. A 60 nm pull-up gave +1.97 ps with 38 fins but cut the close's margin before the next opposite edge at 4.2 GHz, ss_125c from 34.2 to 29.3 ps (25 asked). Halving the VDDREF filter's resistor to 250 ohm, which lifts REF_R's high level by about 10 mV, gave +2.05 ps and a 2.03 ps skew at tt_25c, N = 16. We kept 38 fins and the 40 nm pull-up, which meets R19 in eight of the nine cases and misses ff_m40c, N = 10 by 0.29 ps. The close is a fixed delay after CK, and it will keep trading 2.5 GHz against 4.2 GHz until it follows the ring's period (design runs of `make review` and the select bench on the working tree of commit a664c90, schematic; the committed choice rerun whole on commit a7017ac).
+- **Window closing on the injected edge at 2.5 GHz (R19, open).** With the two-stage shaper the injected S1P edge has a ring edge's slope, which in the slow bands of divide by 10 takes about 80 ps. At ff_m40c the window then closed while S1P was still at its mid level, the handoff dipped it by about 20 mV, and its half period after the injected edge came out 4.97 ps short (c1r19 case). A 40 nm, 1-fin pull-up on sa (2 fins at 20 nm before) moved the close 9 to 18 ps later (select bench: 15.5, 40.5 and 21.6 ps after the replaced edge at 2.4 GHz at ff_m40c, ss_125c and tt_25c), and the case rose to +2.83 ps. What is left is the injected edge itself. REF_R swings to VDDREF, about 20 mV under VDDR, so the mux's reference-path NMOS pulls S1N down more weakly than the ring path, which leaves S1N late by about 2 ps. With 38 fins in place of 36 the case gives +2.29 ps, with 39 +2.05 ps and with 40 +1.79 ps, but at 39 and 40 fins the rail skew at tt_25c, N = 16 rises to 1.95 and 2.31 ps against R23's 2 ps. A 60 nm pull-up gave +1.97 ps with 38 fins but cut the close's margin before the next opposite edge at 4.2 GHz, ss_125c from 34.2 to 29.3 ps (25 asked). Halving the VDDREF filter's resistor to 250 ohm, which halves VDDREF's drop under VDDR at the same shaper current, gave +2.05 ps and a 2.03 ps skew at tt_25c, N = 16. We kept 38 fins and the 40 nm pull-up, which meets R19 in eight of the nine cases and misses ff_m40c, N = 10 by 0.29 ps. The close is a fixed delay after CK, and it will keep trading 2.5 GHz against 4.2 GHz until it follows the ring's period (design runs of `make review` and the select bench on the working tree of commit a664c90, schematic; the committed choice rerun whole on commit a7017ac).
 - **Select ring bench missed its windows.** The first injection run of the ring level raised INJ_EN while the divider was held in reset, and its RSTB timing still followed the old decode, so the reference edges fell outside the windows and the run gave no result. The bench now releases RSTB between an S1P rise and the next CK rise, raises INJ_EN after the release, reads the first window after the release from the injection-off run and starts a separate reference train there, N ring periods apart.
 - **REF_R edges slowed the ring (R19).** The shaper that makes REF_R sat on VDDR with a cap bank on each output, so every REF_R edge drew a stage's charge from VDDR at once. With injection off the ring slipped 3.5 to 8.1 ps at each REF_R edge, more in slow bands, and the falling edge half a reference period later did the same, which makes a pattern at the reference rate. A larger decoupling capacitor did not help, because the header must still replace the same charge (2 pF in place of 500 fF took the slip at tt_25c, N = 16 only from 4.3 to 3.9 ps). A shaper on its own header copy no longer moved the ring, but with almost no load that header rose towards VDD. The shaper now runs on VDDREF (`circuits/ref_supply.sp`), fed from VDDR through 1 kΩ and held by 40 pF, so each edge's charge comes from the local capacitor and VDDR supplies 17 to 29 µA as a steady current, which the loop takes as a fixed frequency offset. The capacitance is split between VDD and VSS at VDDREF's share of VDD, so VDDREF comes up with the supply ramp rather than 40 ns later. The slip is now within 0.16 ps at every corner and mode, and VDDREF sits 17 to 23 mV under VDDR with under 2.5 mV of ripple (select ring bench). The REF path through the replica select gate is then slower, and the trim null moves from code 16 to codes 24 to 26 (R2, with the select trim bench's REF path shaper 20 mV under VDDR). The replica trim delay in the PFD's REF path is therefore fixed at code 8 instead of 16, which puts FB minus the REF path at code 16 back to -1.3, -1.9 and +0.3 ps at tt_25c, ss_125c and ff_m40c.
 - **Injected edge skewed between its rails (R19, open).** With the slip gone, the S1P half period after the injected edge is still 4.8 to 9.4 ps long, while the half period of the S1P and S1N crossing is within 1.9 ps of the free-running one at S1 and at S2, which drives CLK. At the ring's mid level S1N falls within 3 ps of S1P's rise in free run, but after an injected edge S1P rises 8 to 19 ps before S1N falls, so the injected S1P rise comes early against its own crossing (c1r19 case). out_buf switches at the crossing and does not see it, but the sampler compares S1P alone with S1R, so calibration would set the injected crossing late by about that difference, a step once a reference period. The difference grows as REF_R's high level falls under VDDR, about 0.1 ps a mV (at tt_25c, N = 16: 3.2 ps with REF_R at VDDR, 5.9 ps 17 mV under it, 7.5 ps 34 mV under it). The fix belongs to stage 1 and the shaper, whose injected edge must carry a free-running edge's skew between its rails. The loop shows it: in the CI run of commit b7343c7 the spur is -32.2, -31.5 and -31.1 dBc at tt_25c, ss_125c and ff_m40c, and in a design run at tt_25c CLK_OUT's injected period was 6.3 ps longer than the ring's own while the sampler saw S1P within 0.3 ps of S1R. A two-stage shaper was tried next (below).
