@@ -310,11 +310,15 @@ def behavioural_core(folder, fit, window_threshold):
 
 def step_limit(corner):
     """At ff_m40c a 3 ps step limit can stop a run at a reference edge ("timestep too
-    small"), so the fast corner takes 2 ps. Since the sampler reads the buffered crossings,
-    the tt_25c decks stop the same way at 3 ps in the first window after an injected edge
-    (a singular matrix at a trim load's inner node), with trapezoidal or Gear steps and with
-    rshunt at 1 Tohm or 10 Gohm, and run through at 2 ps, so only ss_125c keeps 3 ps."""
-    return 3e-12 if corner.process == "ss" else 2e-12
+    small"), and with the two-stage REF shaper 2 ps stopped the probe, a secant, a refine and
+    the B and A run there too (singular matrices at the sampler's trim-load inner nodes), each
+    of which ran through at 1.33 ps, so ff_m40c starts there. Since the sampler reads the
+    buffered crossings, the tt_25c decks stop the same way at 3 ps in the first window after an
+    injected edge, with trapezoidal or Gear steps and with rshunt at 1 Tohm or 10 Gohm, and run
+    through at 2 ps. ss_125c keeps 3 ps."""
+    if corner.process == "ss":
+        return 3e-12
+    return 4e-12 / 3 if corner.process == "ff" else 2e-12
 
 
 # The behavioural decks stopped with "timestep too small" at 3 and 2 ps limits at tt_25c, and at

@@ -584,3 +584,9 @@ def test_sampler_nodes_are_read_from_the_core():
 
 def test_the_committed_core_gives_the_sampler_its_buffered_nodes():
     assert loop.sampler_nodes((loop.CIRCUITS / "lemclk_core.sp").read_text()) == ["s1_buf", "s1r_buf"]
+
+
+def test_step_limit_by_process():
+    corners = spice.corners()
+    limits = {name: loop.step_limit(corner) for name, corner in corners.items()}
+    assert limits == pytest.approx({"tt_25c": 2e-12, "ss_125c": 3e-12, "ff_m40c": 4e-12 / 3})
