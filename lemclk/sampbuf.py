@@ -456,8 +456,10 @@ def sampler_windows(time_axis, columns, timing, count, vdd, vddr):
 def sampler_step(corner):
     """Step limit of the sampler bench, the mismatch bench's sampler runs included. With the
     buffers on CK and D, runs at ff_m40c stopped with "timestep too small" at a 2 ps limit, under
-    both trap and gear, and ran at 4/3 ps, and a mismatch run at tt_25c stopped at 4 ps."""
-    return 4e-12 / 3 if corner.process == "ff" else 2e-12
+    both trap and gear, and ran at 4/3 ps, and a mismatch run at tt_25c stopped at 4 ps. With
+    the two-stage REF shaper one mismatch seed's sampler run at tt_25c stopped at 2 ps too (at
+    an OFS source) and ran through at 4/3 ps, so only ss_125c keeps 2 ps."""
+    return 2e-12 if corner.process == "ss" else 4e-12 / 3
 
 
 def sampler_run(setup, folder, windows, timing=SamplerTiming(), vddr=0.5, cell="bb_sampler",
@@ -783,9 +785,10 @@ quit
 """)
 
 # ring and buffer runs
-# cycles that begin before RING_LEAD hold the start's transient and are not measured
-RING_LEAD = 0.8e-9
-RING_STOP = 2.2e-9
+# Cycles that begin before RING_LEAD hold the start's transient and are not measured. With the
+# two-stage REF shaper the first cycle after 0.8 ns still ran 0.15 % long at ss_125c, band 0.
+RING_LEAD = 1.0e-9
+RING_STOP = 2.4e-9
 RING_CYCLES = 4
 RING_RUNS = 4
 VDDR_STEP = 0.5e-3

@@ -19,7 +19,7 @@ def square(time_axis, period, delay, duty, edge=20e-12):
     return VDD * wave
 
 
-def ring_waves(stop=2.2e-9, period=PERIOD, duty=0.5, strobe=1e-12, level=LEVEL, drift=0.0, wobble=0.0,
+def ring_waves(stop=sampbuf.RING_STOP, period=PERIOD, duty=0.5, strobe=1e-12, level=LEVEL, drift=0.0, wobble=0.0,
                step=0.5e-12):
     """CLK, DQS, S2P, S2N and VDDR of a made-up run; drift is VDDR's change a cycle (V) and
     wobble the relative change of every other period."""
@@ -82,7 +82,7 @@ def test_periods_that_spread_are_not_settled():
 
 
 def test_too_few_cycles_after_the_start_are_not_settled():
-    found = verdict(stop=1.7e-9)
+    found = verdict(stop=sampbuf.RING_LEAD + 0.9e-9)
     assert found["cycles"] == 3
     assert found["reasons"] == ["3 whole cycles after the start, 4 needed"]
 
