@@ -261,11 +261,17 @@ def next_lags(observations, centre=None):
     return [max(lags) + GRID * (k + 1) for k in range(GRID_POINTS)]
 
 
+# The seeds' sampler runs take a finer step than the sampler bench: in CI runs with the
+# two-stage REF shaper, whose devices shift every later draw, seed 25 stopped with "timestep
+# too small" at 2 ps and seed 8 at 1.33 ps (both at an OFS source), and both ran through at 1 ps.
+SAMPLER_STEP = 1e-12
+
+
 def sampler_round(setup, folder, windows, vddr):
     """One sampler run: (code, source lag, pin lag in ps, Q) for each window, and the result."""
     timing = SamplerTiming.opening(F_OUT, sampbuf.OPEN_NOMINAL, close_after=sampbuf.CLOSE_AFTER)
     deck, stop = sampbuf.sampler_deck(windows, timing, setup.corner.vdd, vddr, "bb_sampler_mc",
-                                      tstep=sampbuf.sampler_step(setup.corner))
+                                      tstep=SAMPLER_STEP)
     result = spice.run(setup, deck, folder, stop_time=stop)
     time_axis, columns = result.waves()
     try:

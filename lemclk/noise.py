@@ -20,8 +20,11 @@ MAX_CURRENT = 0.1
 MAX_DENSITY = 1e-18
 MAX_MENDED = 4
 
-# REF rises again at 2.5 ns in noise_waves, with the ring running free
+# REF switches again at 2.5 ns in noise_waves, with the ring running free. The out_buf nodes
+# are read over one ring edge inside EDGE_WINDOW; the refbuf and the two shaper stages need
+# REFERENCE_WINDOW, because REF_R crosses as late as 2.64 ns at ss_125c.
 EDGE_WINDOW = (2.49e-9, 2.61e-9)
+REFERENCE_WINDOW = (2.49e-9, 2.71e-9)
 
 # timing groups of each edge path: a lone node counts fully, a pair as the mean of its two crossings
 EDGE_GROUPS = {
@@ -316,16 +319,17 @@ def isf_standin(waves, ring, period):
 
 # Edge paths: refbuf, REF shaper and output buffer
 
-def edge_densities(setup, folder, run, window=EDGE_WINDOW, points=40):
-    """Noise of every node of the three edge paths at points bias points across REF's second rise.
+def edge_densities(setup, folder, run, window=EDGE_WINDOW, reference_window=REFERENCE_WINDOW, points=40):
+    """Noise of every node of the three edge paths at points bias points across one edge.
 
     The refbuf, the REF shaper and out_buf are flattened so that their inner nodes can be held.
+    The refbuf and shaper nodes are read across REF's second edge (reference_window), the
+    out_buf nodes across the ring edge in window, each set in its own .noise runs. Every node
+    carries its own time grid.
     """
     time, columns = run["time"], run["columns"]
-    grid = np.linspace(window[0], window[1], points)
     frozen = ("ref_in", "rb_x", "rb_xt", "rb_xb", "ref", "refb", "sh_xp", "sh_xn", "ref_r", "refb_r", "vddref",
               "s2p", "s2n", "ob_xp", "ob_xn", "ob_a", "ob_b", "ob_ya", "ob_yb", "clk")
-    bias = [{node: float(np.interp(t, time, columns[node])) for node in frozen} for t in grid]
     vdd = setup.corner.vdd
     body = (f"vdd vdd 0 dc {vdd}\n"
             + flatten("refbuf", "rb", {"ref_in": "ref_in", "ref": "ref", "refb": "refb", "vdd": "vdd", "vss": "0"})
@@ -334,22 +338,28 @@ def edge_densities(setup, folder, run, window=EDGE_WINDOW, points=40):
             + flatten("out_buf", "ob", {"in_p": "s2p", "in_n": "s2n", "out": "clk", "vdd": "vdd", "vss": "0"}))
     refbuf_devices = flat_devices("refbuf", "rb")
     buffer_devices = flat_devices("out_buf", "ob")
-    devices = {node: refbuf_devices for node in ("rb_x", "rb_xt", "rb_xb", "ref", "refb")}
-    devices.update({node: flat_devices("ref_shaper", "sh") for node in ("sh_xp", "sh_xn")})
-    devices.update({node: subckt_devices("ring_load", "xsh_out") for node in ("ref_r", "refb_r")})
+    reference = {node: refbuf_devices for node in ("rb_x", "rb_xt", "rb_xb", "ref", "refb")}
+    reference.update({node: flat_devices("ref_shaper", "sh") for node in ("sh_xp", "sh_xn")})
+    reference.update({node: subckt_devices("ring_load", "xsh_out") for node in ("ref_r", "refb_r")})
     # The coupled inputs xp and xn are held with the rest; only the self-bias resistors, whose
     # thermal noise (0.26 pA/rtHz at 250 kohm) is left out, and gates meet there.
-    devices.update({node: buffer_devices for node in ("ob_a", "ob_b", "ob_ya", "ob_yb", "clk")})
-    outputs = tuple(devices)
-    rows, result = frozen_run(setup, folder, "edge_noise", body, frozen, bias, outputs, devices)
-    nodes = {}
-    for node in outputs:
-        white = np.array([sum(d[0] for d in row["noise"][node].values()) for row in rows])
-        per_device = {device: np.array([row["noise"][node][device][1] for row in rows]) for device in devices[node]}
-        current = np.array([row["current"][node] for row in rows])
-        nodes[node] = {"white": white, "flicker": per_device, "current": current,
-                       "voltage": np.array([b[node] for b in bias])}
-    return {"time": grid, "nodes": nodes, "cpu_s": result.cpu_s, "runs": points * len(outputs)}
+    buffer = {node: buffer_devices for node in ("ob_a", "ob_b", "ob_ya", "ob_yb", "clk")}
+    nodes, cpu, runs = {}, 0.0, 0
+    for name, span, devices in (("edge_noise_ref", reference_window, reference), ("edge_noise", window, buffer)):
+        grid = np.linspace(span[0], span[1], points)
+        bias = [{node: float(np.interp(t, time, columns[node])) for node in frozen} for t in grid]
+        outputs = tuple(devices)
+        rows, result = frozen_run(setup, folder, name, body, frozen, bias, outputs, devices)
+        cpu += result.cpu_s
+        runs += points * len(outputs)
+        for node in outputs:
+            white = np.array([sum(d[0] for d in row["noise"][node].values()) for row in rows])
+            per_device = {device: np.array([row["noise"][node][device][1] for row in rows])
+                          for device in devices[node]}
+            current = np.array([row["current"][node] for row in rows])
+            nodes[node] = {"time": grid, "white": white, "flicker": per_device, "current": current,
+                           "voltage": np.array([b[node] for b in bias])}
+    return {"nodes": nodes, "cpu_s": cpu, "runs": runs}
 
 
 def node_timing(time, voltage, current, white, flicker):
@@ -393,7 +403,7 @@ def edge_timing(edges):
             weight = 1.0 / len(group) ** 2
             for node in group:
                 data = edges["nodes"][node]
-                timing = node_timing(edges["time"], data["voltage"], data["current"], data["white"], data["flicker"])
+                timing = node_timing(data["time"], data["voltage"], data["current"], data["white"], data["flicker"])
                 detail[node] = timing
                 variance += weight * timing["variance"]
                 flicker += weight * timing["flicker"]

@@ -71,9 +71,9 @@ def test_node_timing_falling_edge_and_bad_input():
 
 def test_pairs_count_as_the_mean_of_their_crossings():
     time, voltage, current, white, flicker = ramp_edge()
-    node = {"white": white, "flicker": flicker, "current": current, "voltage": voltage}
+    node = {"time": time, "white": white, "flicker": flicker, "current": current, "voltage": voltage}
     nodes = {name: dict(node) for group in noise.EDGE_GROUPS.values() for pair in group for name in pair}
-    paths = noise.edge_timing({"time": time, "nodes": nodes})
+    paths = noise.edge_timing({"nodes": nodes})
     single = noise.node_timing(time, voltage, current, white, flicker)["variance"]
     assert paths["shaper"]["variance"] == pytest.approx(single * (0.5 + 0.5))
     assert paths["refbuf"]["variance"] == pytest.approx(single * (1 + 0.5 + 0.5))
@@ -89,6 +89,15 @@ def test_flatten_maps_ports_and_prefixes_the_rest():
     assert len(noise.flat_devices("refbuf", "rb")) == sum(line.startswith("N") for line in lines)
     with pytest.raises(noise.NoiseError, match="ports"):
         noise.flatten("refbuf", "rb", {"ref_in": "ref_in"})
+
+
+def test_each_node_is_timed_on_its_own_grid():
+    time, voltage, current, white, flicker = ramp_edge()
+    node = {"time": time, "white": white, "flicker": flicker, "current": current, "voltage": voltage}
+    nodes = {name: dict(node) for group in noise.EDGE_GROUPS.values() for pair in group for name in pair}
+    nodes["ref_r"] = dict(node, time=time + 100e-12)
+    timing = noise.edge_timing({"nodes": nodes})["shaper"]["nodes"]
+    assert timing["ref_r"]["t_cross"] - timing["refb_r"]["t_cross"] == pytest.approx(100e-12)
 
 
 def test_flatten_keeps_instances_with_their_nodes_mapped():
