@@ -476,8 +476,13 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        with the single-stage shaper on the same ring, rerun first), SEL and SELB cross within
        2.5 ps at the window's close (edges bench ``sel_close_skew_ps`` within 1.4 ps at 2.4 and
        4.2 GHz), and the replica trim sits at code 24, which puts the TRIM null at codes 16.9 to
-       19.5 at N = 16 and 11.2 to 14.9 at N = 12 and 10 (R2). The spur with it comes from the CI
-       run. R19's half period is met but at ff_m40c, N = 10.
+       19.5 at N = 16 and 11.2 to 14.9 at N = 12 and 10 (R2). In the fresh-clone CI run of
+       commit 41cefcc (schematic, transistor run B, last 20 cycles) the spur is -50.9 and
+       -68.5 dBc at tt_25c and ss_125c, with CLK_OUT's injected period -0.51 and +0.42 ps off
+       its mean and S1P alone -0.37 and +0.97 ps off S1R, and TRIM at 22 and 23. That run lost
+       its ff_m40c loop figures to a voided retry (``doc/failures.md``), so the spur at ff_m40c
+       on the new circuits is not yet measured. R19's half period is met but at ff_m40c,
+       N = 10.
    * - R24
      - Strobe spacing over 30 seeds was 8.81 ps (sigma 2.73) against 5. Three quarters of the
        worst seed came from the two out_buf comparators, and the ring alone gave 5.29 ps,

@@ -37,6 +37,29 @@ The select logic registers the window state on the ring clock one period early a
 
 The CI run (`.ci/run` on a clean clone with an empty HOME) of commit f203117 ended SIGNOFF PASS after 62 minutes on 8 cores: 788 tests passed, every row of the specification and every project row was met at every corner it is held at, and both faults that CI plants were caught. Only SIGNOFF PASS is signed off. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget, which this run exceeded (322 CPU minutes against 200). Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
 
+The circuits have changed since that run, and the table below still holds its figures. The REF shaper now has two stages (`circuits/ref_shaper.sp`), SEL and SELB close together and later, the mux's reference-path NMOS has 38 fins and the replica trim sits at code 24 (`doc/design_review.rst`, R2, R19 and R23). No CI run of the present commit has run to its end in this work. The fresh-clone runs of commits 41cefcc and fa98f54 each stopped in a bench that the new circuits made fragile, which voids or stops that bench, and each stop is mended in a later commit (`doc/failures.md`, Closing the loop). What those runs did give on the new circuits (schematic) is below, with the bench and run named. Every row of it meets its limit.
+
+| Figure | Limit | tt_25c | ss_125c | ff_m40c | Bench, run |
+|---|---|---|---|---|---|
+| Range, band 15 / band 0 (GHz) | at most 2.4 / at least 4.2 | 1.19 / 6.40 | 0.82 / 4.56 | 1.87 / 8.63 | blocks, fa98f54 |
+| Band overlap (%) | at least 20 | 135 | 46 | 227 | blocks, fa98f54 |
+| Duty cycle / strobe error at 4.0 GHz (%, ps) | 47 to 53 / at most 5 | 50.05 / 1.40 | 49.73 / 0.83 | 50.19 / 2.07 | blocks, fa98f54 |
+| Bandwidth off, on, N = 16 (MHz) | 1 to 6 | 3.14, 3.01 | 3.49, 2.45 | 3.11, 4.44 | blocks (model), fa98f54 |
+| Phase margin off/on, worst of N (deg) | at least 55 | 61.3/88.8 | 56.9/89.7 | 59.7/87.5 | blocks (model), fa98f54 |
+| Lock / relock, worst mode (µs) | at most 3 | 2.52 / 2.48 | 2.54 / 2.48 | 2.52 / 2.35 | blocks (RTL around the model), fa98f54 |
+| Jitter at 4.0 GHz (ps rms, model estimate) | at most 3.5 | 0.341 | not reached | 0.282 | blocks, fa98f54 |
+| SELB rise less SEL fall at the close (ps) | -3 to 3 (own row) | -1.07 | -0.84 | -1.30 | edges, fa98f54 |
+| SEL window margins, open / close (ps) | at least 25 | 53.1 / 50.6 | 68.0 / 34.2 | 42.5 / 63.7 | edges, fa98f54 |
+| Lock on transistors | 1 | 1 | 1 | not reached | loop, 41cefcc |
+| Model against run A's TRIM step (%) | at most 20 | 16.7 | 4.7 | not reached | loop, 41cefcc |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -50.9 | -68.5 | not reached | loop, 41cefcc |
+| CLK_OUT's injected period less its mean (ps) | | -0.51 | +0.42 | not reached | loop run B, 41cefcc |
+| S1P alone against S1R, buffered offset (ps) | | -0.37, -1.31 | +0.97, -0.25 | not reached | loop run B, 41cefcc |
+| Power at 4.0 GHz (mW) | at most 12 | 1.67 | 1.34 | not reached | loop run B, 41cefcc |
+| TRIM code from the calibration | 0 to 31 | 22 | 23 | not reached | loop, 41cefcc |
+
+The loop's ff_m40c figures, the mismatch bench and the planted faults did not come out of either run on the new circuits, so they are open until the next whole CI run. Runs B and A at tt_25c took 47.2 CPU s and 2075 steps a reference cycle (1177 transistors), and the loop bench 4428 CPU s at tt_25c and 3699 s at ss_125c (run of 41cefcc).
+
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
 | Lowest frequency, band 15 (GHz) | at most 2.4 | 1.19 | 0.82 | 1.86 | schematic, blocks | met |
@@ -84,7 +107,7 @@ The reference spur is set by the timing error that repeats once a reference peri
 | VDDR ripple over the reference period (mV, edge pattern ps) | 0.2 ps | 6.2, 1.15 | 4.7, 0.91 | 10.7, 0.84 |
 | Edge offset drift over run B's window (ps, at most 0.3) | | 0.04 | 0.18 | 0.01 |
 
-The injected period is now about 2 ps short instead of 6.3 ps long (a design run at tt_25c on commit b7343c7, -32.1 dBc, when the sampler lined up S1P alone), and VDDR's ripple is the largest source after it. S1P itself now lands 7 to 9 ps early against S1R, because the calibration puts the crossing on the free-running edge and the REF shaper drops REFB_R about 20 ps ahead of REF_R, so that S1N falls late after an injected edge (c1r19 case of `make review` on commit 2e5c4c7, schematic). R19's half period after the injected edge therefore stays open (`select_half_period` in `signoff/pending`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit f203117.
+The injected period is now about 2 ps short instead of 6.3 ps long (a design run at tt_25c on commit b7343c7, -32.1 dBc, when the sampler lined up S1P alone), and VDDR's ripple is the largest source after it. S1P itself now lands 7 to 9 ps early against S1R, because the calibration puts the crossing on the free-running edge and the REF shaper drops REFB_R about 20 ps ahead of REF_R, so that S1N falls late after an injected edge (c1r19 case of `make review` on commit 2e5c4c7, schematic). With the single-stage shaper R19's half period after the injected edge stayed open. With the two-stage shaper, run B of the CI run of commit 41cefcc puts S1P alone 0.37 and 0.97 ps off S1R at tt_25c and ss_125c, and the c1r19 case meets R19 in eight of its nine cases, missing ff_m40c, N = 10 by 0.29 ps (`select_half_period` in `signoff/pending`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit f203117.
 
 The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 points a cycle on each of the eight nodes, against a kick-free run (`doc/isf.md`). The jitter estimate takes each device's thermal and flicker noise from `.noise` at 32 bias points of the cycle, with BSIM-CMG's default noise parameters because the kit's cards have none, and builds the 4.0 GHz edge sequence in which the ring's walk restarts at every injected edge (`doc/jitter.md`). In the CI run of commit ed780dd (model estimate) the ring's thermal noise and the reference lead, and the estimate is far under the 1.7 ps of the plan's budget. The 1/f³ corner in the table weighs each device's flicker noise by the ISF over the part of the cycle in which that device conducts. With one device corner for a whole stage, eq. 19.12 of "Trade-Offs in Oscillator Phase Noise" gives 10.6, 11.5 and 8.6 kHz at tt_25c, ss_125c and ff_m40c (model, from the ISF and a ring_stage `.noise` run of `python3 -m lemclk.isf ... --noise` on commit 52cb350's circuits, `doc/isf.md`), against 11.3, 12.6 and 8.5 kHz before. The ring now takes a 36-fin input NMOS, which slows the fall to the rise. c0/Γrms went from 0.209, 0.191 and 0.214 to 0.190, 0.172 and 0.197, and the noise model's 1/f³ corner in the table from 176, 113 and 291 kHz to 198, 128 and 278 kHz, because the narrower NMOS raises the devices' own flicker corner. We took it over wider pull-up stacks, which lowered c0/Γrms further in scratch runs but lower VDDR at the 4.0 GHz point and raise the ring's power by up to a fifth (`doc/isf.md`).
 
