@@ -47,7 +47,7 @@ The circuits have changed since that run, and the table below still holds its fi
 | Bandwidth off, on, N = 16 (MHz) | 1 to 6 | 3.14, 3.01 | 3.49, 2.45 | 3.11, 4.44 | blocks (model), fa98f54 |
 | Phase margin off/on, worst of N (deg) | at least 55 | 61.3/88.8 | 56.9/89.7 | 59.7/87.5 | blocks (model), fa98f54 |
 | Lock / relock, worst mode (µs) | at most 3 | 2.52 / 2.48 | 2.54 / 2.48 | 2.52 / 2.35 | blocks (RTL around the model), fa98f54 |
-| Jitter at 4.0 GHz (ps rms, model estimate) | at most 3.5 | 0.341 | not reached | 0.282 | blocks, fa98f54 |
+| Jitter at 4.0 GHz (ps rms, model estimate) | at most 3.5 | 0.341 | 0.453 | 0.282 | blocks, fa98f54 (tt_25c, ff_m40c, read with the shaper's edge partly outside the old noise window) and a design run of `signoff sim ... blocks` at ss_125c on commit a85c8f3 |
 | SELB rise less SEL fall at the close (ps) | -3 to 3 (own row) | -1.07 | -0.84 | -1.30 | edges, fa98f54 |
 | SEL window margins, open / close (ps) | at least 25 | 53.1 / 50.6 | 68.0 / 34.2 | 42.5 / 63.7 | edges, fa98f54 |
 | Lock on transistors | 1 | 1 | 1 | not reached | loop, 41cefcc |
