@@ -592,4 +592,7 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        every seed lies at least 2.39 ps inside the nulls of codes 0 and 15, whose reach from
        code 8 is at least -6.29 and +5.46 ps, and after OFS plus one trim step the worst seed
        leaves 1.33 ps (seed 12, at most 1.5). No fifth bit was needed. The CI run of commit
-       f203117 gave the same figures (1.60 ps sigma, 2.39 ps spare, 1.33 ps). Met.
+       f203117 gave the same figures (1.60 ps sigma, 2.39 ps spare, 1.33 ps).. With the two-stage REF shaper
+       the seeds' draws all move, and the mismatch bench on commit a85c8f3 (design run,
+       schematic) covers all 30 seeds with 0.72 ps spare and leaves 1.31 ps after OFS plus one
+       trim step. The spare is under the 1 ps asked, so R30 is open again (``ofs_reach_spare``).

@@ -57,8 +57,11 @@ The circuits have changed since that run, and the table below still holds its fi
 | S1P alone against S1R, buffered offset (ps) | | -0.37, -1.31 | +0.97, -0.25 | not reached | loop run B, 41cefcc |
 | Power at 4.0 GHz (mW) | at most 12 | 1.67 | 1.34 | not reached | loop run B, 41cefcc |
 | TRIM code from the calibration | 0 to 31 | 22 | 23 | not reached | loop, 41cefcc |
+| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | mismatch, design run of `signoff sim ... mismatch` on commit a85c8f3 |
+| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 | 1.31 | | | mismatch, the same run |
+| OFS reach left on the worst seed (ps) | at least 1 (R30) | 0.72 | | | mismatch, the same run |
 
-The loop's ff_m40c figures, the mismatch bench and the planted faults did not come out of either run on the new circuits, so they are open until the next whole CI run. Runs B and A at tt_25c took 47.2 CPU s and 2075 steps a reference cycle (1177 transistors), and the loop bench 4428 CPU s at tt_25c and 3699 s at ss_125c (run of 41cefcc).
+The loop's ff_m40c figures and the planted faults did not come out of either run on the new circuits, so they are open until the next whole CI run. The mismatch bench ran whole outside CI (3578 CPU s): the shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from the earlier runs, and the worst seed's strobe error went from 3.25 to 4.13 ps and the OFS spare from 2.39 to 0.72 ps, under R30's 1 ps (`ofs_reach_spare` in `signoff/pending`). Runs B and A at tt_25c took 47.2 CPU s and 2075 steps a reference cycle (1177 transistors), and the loop bench 4428 CPU s at tt_25c and 3699 s at ss_125c (run of 41cefcc).
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
