@@ -480,9 +480,10 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        commit 41cefcc (schematic, transistor run B, last 20 cycles) the spur is -50.9 and
        -68.5 dBc at tt_25c and ss_125c, with CLK_OUT's injected period -0.51 and +0.42 ps off
        its mean and S1P alone -0.37 and +0.97 ps off S1R, and TRIM at 22 and 23. That run lost
-       its ff_m40c loop figures to a voided retry (``doc/failures.md``), so the spur at ff_m40c
-       on the new circuits is not yet measured. R19's half period is met but at ff_m40c,
-       N = 10.
+       its ff_m40c loop figures to a voided retry (``doc/failures.md``). In the CI run of commit
+       fa98f54, at ff_m40c's new 1.33 ps step, the spur is -60.3 dBc, CLK_OUT's injected period
+       -0.06 ps off its mean and S1P alone -0.54 ps off S1R, at TRIM 22. R19's half period is
+       met but at ff_m40c, N = 10.
    * - R24
      - Strobe spacing over 30 seeds was 8.81 ps (sigma 2.73) against 5. Three quarters of the
        worst seed came from the two out_buf comparators, and the ring alone gave 5.29 ps,

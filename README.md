@@ -50,18 +50,18 @@ The circuits have changed since that run, and the table below still holds its fi
 | Jitter at 4.0 GHz (ps rms, model estimate) | at most 3.5 | 0.341 | 0.453 | 0.282 | blocks, fa98f54 (tt_25c, ff_m40c, read with the shaper's edge partly outside the old noise window) and a design run of `signoff sim ... blocks` at ss_125c on commit a85c8f3 |
 | SELB rise less SEL fall at the close (ps) | -3 to 3 (own row) | -1.07 | -0.84 | -1.30 | edges, fa98f54 |
 | SEL window margins, open / close (ps) | at least 25 | 53.1 / 50.6 | 68.0 / 34.2 | 42.5 / 63.7 | edges, fa98f54 |
-| Lock on transistors | 1 | 1 | 1 | not reached | loop, 41cefcc |
-| Model against run A's TRIM step (%) | at most 20 | 16.7 | 4.7 | not reached | loop, 41cefcc |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -50.9 | -68.5 | not reached | loop, 41cefcc |
-| CLK_OUT's injected period less its mean (ps) | | -0.51 | +0.42 | not reached | loop run B, 41cefcc |
-| S1P alone against S1R, buffered offset (ps) | | -0.37, -1.31 | +0.97, -0.25 | not reached | loop run B, 41cefcc |
-| Power at 4.0 GHz (mW) | at most 12 | 1.67 | 1.34 | not reached | loop run B, 41cefcc |
-| TRIM code from the calibration | 0 to 31 | 22 | 23 | not reached | loop, 41cefcc |
+| Lock on transistors | 1 | 1 | 1 | 1 | loop, 41cefcc (ff_m40c: fa98f54, at 1.33 ps) |
+| Model against run A's TRIM step (%) | at most 20 | 16.7 | 4.7 | 14.5 | loop, 41cefcc (ff_m40c: fa98f54) |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -50.9 | -68.5 | -60.3 | loop, 41cefcc (ff_m40c: fa98f54) |
+| CLK_OUT's injected period less its mean (ps) | | -0.51 | +0.42 | -0.06 | loop run B, 41cefcc (ff_m40c: fa98f54) |
+| S1P alone against S1R, buffered offset (ps) | | -0.37, -1.31 | +0.97, -0.25 | -0.54, -1.10 | loop run B, 41cefcc (ff_m40c: fa98f54) |
+| Power at 4.0 GHz (mW) | at most 12 | 1.67 | 1.34 | 2.47 | loop run B, 41cefcc (ff_m40c: fa98f54) |
+| TRIM code from the calibration | 0 to 31 | 22 | 23 | 22 | loop, 41cefcc (ff_m40c: fa98f54) |
 | Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | mismatch, design run of `signoff sim ... mismatch` on commit a85c8f3 |
 | S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 | 1.31 | | | mismatch, the same run |
 | OFS reach left on the worst seed (ps) | at least 1 (R30) | 0.72 | | | mismatch, the same run |
 
-The loop's ff_m40c figures and the planted faults did not come out of either run on the new circuits, so they are open until the next whole CI run. The mismatch bench ran whole outside CI (3578 CPU s): the shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from the earlier runs, and the worst seed's strobe error went from 3.25 to 4.13 ps and the OFS spare from 2.39 to 0.72 ps, under R30's 1 ps (`ofs_reach_spare` in `signoff/pending`). Runs B and A at tt_25c took 47.2 CPU s and 2075 steps a reference cycle (1177 transistors), and the loop bench 4428 CPU s at tt_25c and 3699 s at ss_125c (run of 41cefcc).
+The planted faults did not come out of either run on the new circuits, and they are open until the next whole CI run. The ff_m40c loop ran through at its new 1.33 ps step with no retry in the run of fa98f54 (6496 CPU s). The mismatch bench ran whole outside CI (3578 CPU s): the shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from the earlier runs, and the worst seed's strobe error went from 3.25 to 4.13 ps and the OFS spare from 2.39 to 0.72 ps, under R30's 1 ps (`ofs_reach_spare` in `signoff/pending`). Runs B and A at tt_25c took 47.2 CPU s and 2075 steps a reference cycle (1177 transistors), and the loop bench 4428 CPU s at tt_25c and 3699 s at ss_125c (run of 41cefcc).
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
