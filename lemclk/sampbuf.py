@@ -454,12 +454,10 @@ def sampler_windows(time_axis, columns, timing, count, vdd, vddr):
 
 
 def sampler_step(corner):
-    """Step limit of the sampler bench, the mismatch bench's sampler runs included. With the
-    buffers on CK and D, runs at ff_m40c stopped with "timestep too small" at a 2 ps limit, under
-    both trap and gear, and ran at 4/3 ps, and a mismatch run at tt_25c stopped at 4 ps. With
-    the two-stage REF shaper one mismatch seed's sampler run at tt_25c stopped at 2 ps too (at
-    an OFS source) and ran through at 4/3 ps, so only ss_125c keeps 2 ps."""
-    return 2e-12 if corner.process == "ss" else 4e-12 / 3
+    """Step limit of the sampler bench. With the buffers on CK and D, runs at ff_m40c stopped
+    with "timestep too small" at a 2 ps limit, under both trap and gear, and ran at 4/3 ps. The
+    mismatch seeds' sampler runs take their own finer step (mismatch.SAMPLER_STEP)."""
+    return 4e-12 / 3 if corner.process == "ff" else 2e-12
 
 
 def sampler_run(setup, folder, windows, timing=SamplerTiming(), vddr=0.5, cell="bb_sampler",

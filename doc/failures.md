@@ -153,7 +153,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Loop bench stopped in the CI run of commit aee707d.** The offsets at the sampler's buffered inputs were written into the run's figures before the figures existed, so every transistor run of the loop bench stopped in its analysis with an UnboundLocalError at all three corners, and the loop rows had no figures. The unit tests covered the reader of the buffered crossings but not its call in `loop.analyse`, and the design run before CI had read the core's nodes from the cell netlist, which holds no lemclk_core, so it never took that path. Mended in the next commit; `loop.analyse` on the CI run's own probe run at tt_25c then gave offsets at the sampler of +16.8 to +5.9 ps against +14.9 to +0.8 ps for S1P alone over its five cycles. The loop bench has not been run through CI with the mend.
 - **Loop bench voided at tt_25c in the CI run of commit 1c1fc70.** Since the sampler reads the buffered crossings, the tt_25c loop decks stop at a 3 ps step limit in the first window after an injected edge, while the sampler's input buffers switch. The probe run stopped at 8.7875 ns, once on a singular matrix at a trim load's inner node and once with "timestep too small" at ref_in. The 2 ps retry ran through, but signoff voids a run whose output shows an ngspice error, so spur and power had no figure at tt_25c. In scratch runs of the same probe deck up to 9.2 ns, rshunt at 10 Gohm instead of 1 Tohm and gmin at 1e-11 stopped at the same time point, and Gear at 3 ps went past it but stopped the probe and both secant runs at the next window (12.8 and 16.8 ns, singular matrices at the trim loads' drain and thermal nodes). tt_25c now starts at 2 ps as ff_m40c does, and ss_125c keeps 3 ps (`loop.step_limit`). A design run of the loop bench at tt_25c on that change (commit 1c1fc70's circuits, schematic, `signoff sim ... loop --corner tt_25c`) ran every transistor run through at 2 ps with no retry and gave a spur of -46.4 dBc, in 4268 CPU s against about 2600 s before.
 - **Loop bench voided at ff_m40c in the CI run of commit 41cefcc.** With the two-stage REF shaper the ff_m40c probe run, one secant run, the refine run and the B and A run all stopped at the 2 ps step limit (the B and A run at 124.8 ns, just after run A's TRIM step, on a singular matrix at the sampler's trim-load inner node and then "timestep too small" at the band line b0), and each went through on its 1.33 ps retry. Signoff voids a bench whose output shows an ngspice error, so that CI run was stopped before its end and ff_m40c's transistor decks now start at 1.33 ps (`loop.step_limit`), at about 1.5 times the CPU there. tt_25c at 2 ps and ss_125c at 3 ps ran through with no retry in the same run. The deeper mend, a trim load whose inner nodes have a DC path, is still not made.
-- **Two more stops in the same CI run.** The blocks bench at ss_125c gave no duty or strobe figure: the ring and buffer deck at band 0 never settled, because its first measured cycle, from 0.8 ns, still ran 0.35 ps (0.15 %) long after the start, and the periods must agree within 0.1 %. The deck now measures from 1.0 ns and stops at 2.4 ns (`sampbuf.RING_LEAD`), and at ss_125c it then settled on its second run (design run on the working tree of commit 41ab04d, 49.73 % and 0.83 ps). The mismatch bench stopped on seed 25, whose sampler run at tt_25c stopped with "timestep too small" at an OFS source at 10.18 ns at the 2 ps limit. The same deck ran through at 1.33 ps, so the sampler runs take 1.33 ps at tt_25c as at ff_m40c (`sampbuf.sampler_step`).
+- **Two more stops in the same CI run.** The blocks bench at ss_125c gave no duty or strobe figure: the ring and buffer deck at band 0 never settled, because its first measured cycle, from 0.8 ns, still ran 0.35 ps (0.15 %) long after the start, and the periods must agree within 0.1 %. The deck now measures from 1.0 ns and stops at 2.4 ns (`sampbuf.RING_LEAD`), and at ss_125c it then settled on its second run (design run on the working tree of commit 41ab04d, 49.73 % and 0.83 ps). The mismatch bench stopped on seed 25, whose sampler run at tt_25c stopped with "timestep too small" at an OFS source at 10.18 ns at the 2 ps limit. The same deck ran through at 1.33 ps, and after a second seed stopped at 1.33 ps the seeds' sampler runs took 1 ps of their own (below), while the edges bench keeps 2 ps at tt_25c, where it ran through in the CI run of 41cefcc.
 - **Third CI run (commit fa98f54) stopped too.** The mismatch bench stopped on seed 8, whose sampler run stopped at 1.33 ps (at an OFS source, 2.69 ns). The shaper's devices are drawn before every stage in the ring's copy, so every later draw of a seed moved, and the sampler decks are new decks. Seeds 8 and 25 both ran through at 1 ps, and the seeds' sampler runs now take 1 ps (`mismatch.SAMPLER_STEP`). The blocks bench at ss_125c stopped in the jitter estimate: the edge noise read every node over 2.49 to 2.61 ns, and with two shaper stages REF_R crosses at 2.64 ns at ss_125c, so its swing in the window was 9 mV. At tt_25c REF_R crossed at 2.62 ns, and its crossing was read on the part of the edge inside the window. The refbuf and shaper nodes are now read over 2.49 to 2.71 ns in .noise runs of their own, and the out_buf nodes over the old window (`noise.REFERENCE_WINDOW`); at ss_125c every node then crosses inside its window (design run, schematic).
 - **`make loop` stopped at VDDREF's filter.** The loop bench reads VDDREF's time constant from ref_supply's resistor and capacitors. The netlist that signoff writes has no inline comments, but `python3 -m lemclk.bench loop`, which `make loop`, `make all` and `make wire-loads` run, reads circuits/ref_supply.sp as written, and its `$` comments made the reader refuse the values, so the loop stopped after 63 s (the doubled run of `make wire-loads` on commit c2979fe). CI runs the loop only through signoff, so it never saw this. The reader now drops inline comments, and a test reads the committed cell.
 - **Plots from an empty run folder.** `python3 -m lemclk.plots` given a folder with no runs (its `--help`, taken as a path) wrote tuning and lock plots with nothing on them over the committed ones. It now stops with an error when a corner has no tuning run or no loop run plots, and a test covers it.
