@@ -43,7 +43,8 @@ capture:
 	$(PYTHON) -m lemclk.loop_bench capture --corner ss_125c
 
 # transistor loop runs at TRIM 3 and 1 codes either side of the calibrated code, from a loop
-# bench's printed output at CORNER; SAMP_Q's vote on each side against the calibration's direction
+# bench's printed output at CORNER; SAMP_Q's vote on each side against the calibration's direction,
+# and about the transistor null that the runs' own edge offsets give
 BENCH_OUTPUT ?= build/signoff/lemclk.sim.loop/spec/loop/$(CORNER)/command.log
 trim-sweep:
 	$(PYTHON) -m lemclk.loop_bench trim-sweep --corner $(CORNER) --bench-output $(BENCH_OUTPUT)

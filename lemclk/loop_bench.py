@@ -706,6 +706,31 @@ def sweep_sign_ok(null, majorities):
                 and all(level == 1 - RAISE_TRIM_Q for level in above))
 
 
+def offset_null(offsets):
+    """TRIM code at which the mean edge offset crosses zero, by linear interpolation between the
+    two neighbouring codes of opposite sign. offsets maps code to offset in seconds. None when
+    the offsets never change sign, or change it more than once (no single null to judge about)."""
+    if not offsets:
+        raise ValueError("no offsets to find a null in")
+    for code, value in offsets.items():
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not np.isfinite(value):
+            raise ValueError(f"code {code} has offset {value!r}, not a finite number")
+    codes = sorted(offsets)
+    signs = [np.sign(offsets[code]) for code in codes]
+    crossings = []
+    for left, right in zip(codes, codes[1:]):
+        a, b = offsets[left], offsets[right]
+        if a == 0:
+            crossings.append(float(left))
+        elif a * b < 0:
+            crossings.append(left + (right - left) * a / (a - b))
+    if signs[-1] == 0:
+        crossings.append(float(codes[-1]))
+    crossings = sorted(set(crossings))
+    return crossings[0] if len(crossings) == 1 else None
+
+
 def trim_sweep(setup, folder, figures, steps=SWEEP_STEPS, cycles=SWEEP_CYCLES):
     """One short transistor run at each code about the calibrated TRIM code, side by side, and
     the sign of SAMP_Q's vote at each against the calibration's direction."""
@@ -762,6 +787,19 @@ def trim_sweep(setup, folder, figures, steps=SWEEP_STEPS, cycles=SWEEP_CYCLES):
     say("trim_sweep_sign_ok", int(sweep_sign_ok(null, majorities)),
         f"every code below {null} votes SAMP_Q {RAISE_TRIM_Q} (raise TRIM), every code above votes "
         f"{1 - RAISE_TRIM_Q} (lower TRIM)")
+    offsets = {code: float(np.nanmean(runs[code].offsets[BIAS_CYCLES:])) for code in codes
+               if runs[code] is not None}
+    measured = offset_null(offsets) if offsets else None
+    if measured is None:
+        print("# TRIM sweep: the runs' edge offsets do not change sign once, so no transistor null is found")
+        say("trim_sweep_sign_about_null_ok", 0, "no single sign change of the edge offset over the sweep")
+    else:
+        say("trim_sweep_null_code", measured, "transistor null, where the runs' mean edge offset crosses zero")
+        say("trim_sweep_null_less_calibrated", measured - null, f"transistor null less the calibrated code {null}")
+        votes = {code: level for code, level in majorities.items() if code != measured}
+        say("trim_sweep_sign_about_null_ok", int(sweep_sign_ok(measured, votes)),
+            f"every code below the transistor null {measured:.2f} votes SAMP_Q {RAISE_TRIM_Q} (raise TRIM), "
+            f"every code above votes {1 - RAISE_TRIM_Q} (lower TRIM)")
     say("trim_sweep_cpu_s", children_cpu(), "CPU of the trim curve and every sweep run")
     return majorities
 

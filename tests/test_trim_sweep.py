@@ -158,9 +158,9 @@ def fake_run(static, flip=False, fail=()):
     return run_loop
 
 
-def sweep_printout(monkeypatch, capsys, **kwargs):
+def sweep_printout(monkeypatch, capsys, static=-4.6e-12, **kwargs):
     starts = []
-    stand_in = fake_run(-4.6e-12, **kwargs)
+    stand_in = fake_run(static, **kwargs)
 
     def recorded(setup, folder, start, name):
         starts.append(start)
@@ -195,6 +195,20 @@ def test_trim_sweep_prints_votes_and_passes_the_right_sign(monkeypatch, capsys):
         assert f"# run TRIM sweep at code {code}: 2000 transistors, 3000 time steps, 12.5 CPU s" in printed
     assert figure(printed, "trim_sweep_wrong_decisions") == 0
     assert figure(printed, "trim_sweep_sign_ok") == 1
+    # offsets -2.8, -1.0, +0.8 and +2.6 ps at codes 18 to 24: zero at 20 + 2 * 1.0 / 1.8
+    assert figure(printed, "trim_sweep_null_code") == pytest.approx(20 + 2 / 1.8, abs=1e-3)
+    assert figure(printed, "trim_sweep_null_less_calibrated") == pytest.approx(2 / 1.8 - 1, abs=1e-3)
+    assert figure(printed, "trim_sweep_sign_about_null_ok") == 1
+
+
+def test_trim_sweep_judges_the_transistor_null_apart_from_the_calibrated_code(monkeypatch, capsys):
+    # the transistor null at 22.7, 1.7 codes over the calibrated 21: code 22 votes raise
+    printed, _ = sweep_printout(monkeypatch, capsys, static=-(22.7 - 16) * TRIM_STEP)
+    assert figure(printed, "trim_sweep_plus1_majority") == 0
+    assert figure(printed, "trim_sweep_sign_ok") == 0
+    assert figure(printed, "trim_sweep_null_code") == pytest.approx(22.7, abs=1e-3)
+    assert figure(printed, "trim_sweep_null_less_calibrated") == pytest.approx(1.7, abs=1e-3)
+    assert figure(printed, "trim_sweep_sign_about_null_ok") == 1
 
 
 def test_trim_sweep_fails_a_swapped_sampler(monkeypatch, capsys):
@@ -203,6 +217,44 @@ def test_trim_sweep_fails_a_swapped_sampler(monkeypatch, capsys):
     # codes 20 and 22 sit within the margin, so only 18 and 24 are judged
     assert figure(printed, "trim_sweep_wrong_decisions") == 2 * loop_bench.SWEEP_DECISIONS
     assert figure(printed, "trim_sweep_sign_ok") == 0
+    assert figure(printed, "trim_sweep_sign_about_null_ok") == 0
+
+
+def test_trim_sweep_finds_no_null_when_every_offset_has_one_sign(monkeypatch, capsys):
+    printed, _ = sweep_printout(monkeypatch, capsys, static=-12e-12)
+    assert "trim_sweep_null_code" not in printed
+    assert figure(printed, "trim_sweep_sign_about_null_ok") == 0
+
+
+# the transistor null from the runs' offsets
+
+@pytest.mark.parametrize("offsets", [{18: -2.8e-12, 20: -1.0e-12, 22: 0.8e-12, 24: 2.6e-12},
+                                     {24: 2.6e-12, 22: 0.8e-12, 20: -1.0e-12, 18: -2.8e-12}])
+def test_offset_null_interpolates_in_either_order(offsets):
+    assert loop_bench.offset_null(offsets) == pytest.approx(20 + 2 / 1.8)
+
+
+def test_offset_null_follows_a_falling_offset_too():
+    assert loop_bench.offset_null({18: 3e-12, 20: 1e-12, 22: -3e-12}) == pytest.approx(20.5)
+
+
+def test_offset_null_on_a_code_with_zero_offset():
+    assert loop_bench.offset_null({18: -2e-12, 20: 0.0, 22: 2e-12}) == 20
+    assert loop_bench.offset_null({18: -2e-12, 20: -1e-12, 22: 0.0}) == 22
+
+
+@pytest.mark.parametrize("offsets", [{18: -3e-12, 20: -1e-12, 22: -0.5e-12, 24: -0.1e-12},
+                                     {18: 1e-12, 20: 2e-12},
+                                     {18: -1e-12, 20: 1e-12, 22: -1e-12, 24: 1e-12}])
+def test_offset_null_is_none_without_a_single_sign_change(offsets):
+    assert loop_bench.offset_null(offsets) is None
+
+
+@pytest.mark.parametrize("offsets", [{}, {18: math.nan, 20: 1e-12}, {18: None, 20: 1e-12},
+                                     {18: "1", 20: 1e-12}, {18: True, 20: -1e-12}])
+def test_offset_null_fails_on_missing_or_garbled_offsets(offsets):
+    with pytest.raises(ValueError):
+        loop_bench.offset_null(offsets)
 
 
 def test_trim_sweep_fails_when_a_run_gives_no_figures(monkeypatch, capsys):
