@@ -630,6 +630,10 @@ def capture_verdict(run, reference, cycles):
 SWEEP_STEPS = (-3, -1, 1, 3)
 SWEEP_DECISIONS = 9       # odd, so that every code has a majority
 SWEEP_CYCLES = BIAS_CYCLES + SWEEP_DECISIONS
+# A code whose mean edge offset lies this close to zero is not judged about the transistor null.
+# Sampler nulls found at a 4 ps step lay up to 0.4 ps off those at 1 ps, and the loop runs at
+# 1.33 to 3 ps, so a vote that near the null tells nothing about its sign.
+SWEEP_MARGIN_PS = 0.5
 SWEEP_FIGURES = ("band", "icp_code", "trim_code", "vctrl_equilibrium_v", "static_offset_ps", "kv_ghz_per_v",
                  "vddref_start_v")
 # A decision of 1 is an injected edge later than the free-running one, and lemclk_trim_cal
@@ -796,7 +800,10 @@ def trim_sweep(setup, folder, figures, steps=SWEEP_STEPS, cycles=SWEEP_CYCLES):
     else:
         say("trim_sweep_null_code", measured, "transistor null, where the runs' mean edge offset crosses zero")
         say("trim_sweep_null_less_calibrated", measured - null, f"transistor null less the calibrated code {null}")
-        votes = {code: level for code, level in majorities.items() if code != measured}
+        near = sorted(code for code in offsets if abs(offsets[code]) < SWEEP_MARGIN_PS * 1e-12)
+        if near:
+            print(f"# TRIM sweep: codes {near} lie within {SWEEP_MARGIN_PS} ps of the null and are not judged")
+        votes = {code: level for code, level in majorities.items() if code != measured and code not in near}
         say("trim_sweep_sign_about_null_ok", int(sweep_sign_ok(measured, votes)),
             f"every code below the transistor null {measured:.2f} votes SAMP_Q {RAISE_TRIM_Q} (raise TRIM), "
             f"every code above votes {1 - RAISE_TRIM_Q} (lower TRIM)")

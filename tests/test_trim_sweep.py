@@ -142,13 +142,13 @@ FIGURES = {"band": 2, "icp_code": 1, "trim_code": 21, "vctrl_equilibrium_v": 0.3
            "kv_ghz_per_v": -5.4, "vddref_start_v": 0.4321}
 
 
-def fake_run(static, flip=False, fail=()):
+def fake_run(static, flip=False, fail=(), flip_codes=()):
     def run_loop(setup, folder, start, name):
         if start.trim in fail:
             raise SimulationError(f"{name}: ngspice exit 1")
         offset = static + (start.trim - 16) * TRIM_STEP
         offsets = np.full(start.cycles, offset)
-        decisions = np.full(start.cycles, int((offset > 0) != flip))
+        decisions = np.full(start.cycles, int((offset > 0) != (flip or start.trim in flip_codes)))
         decisions[:loop_bench.BIAS_CYCLES] = 1 - decisions[0]
         cycles = np.arange(start.cycles) * 4e-9
         run = loop.Trajectory(name, cycles, np.zeros(start.cycles), np.full(start.cycles, start.vctrl),
@@ -209,6 +209,22 @@ def test_trim_sweep_judges_the_transistor_null_apart_from_the_calibrated_code(mo
     assert figure(printed, "trim_sweep_null_code") == pytest.approx(22.7, abs=1e-3)
     assert figure(printed, "trim_sweep_null_less_calibrated") == pytest.approx(1.7, abs=1e-3)
     assert figure(printed, "trim_sweep_sign_about_null_ok") == 1
+
+
+def test_trim_sweep_leaves_a_code_at_the_null_unjudged(monkeypatch, capsys):
+    # the null at 21.95: code 22 sits 0.045 ps over it and votes raise, the others are judged
+    printed, _ = sweep_printout(monkeypatch, capsys, static=-(21.95 - 16) * TRIM_STEP, flip_codes=(22,))
+    assert figure(printed, "trim_sweep_plus1_majority") == 0
+    assert "codes [22] lie within 0.5 ps of the null and are not judged" in printed
+    assert figure(printed, "trim_sweep_sign_about_null_ok") == 1
+
+
+def test_trim_sweep_judges_a_code_just_outside_the_margin(monkeypatch, capsys):
+    # the null at 21.4: code 22 sits 0.54 ps over it, so its raise vote counts
+    printed, _ = sweep_printout(monkeypatch, capsys, static=-(21.4 - 16) * TRIM_STEP, flip_codes=(22,))
+    assert figure(printed, "trim_sweep_plus1_majority") == 0
+    assert "not judged" not in printed
+    assert figure(printed, "trim_sweep_sign_about_null_ok") == 0
 
 
 def test_trim_sweep_fails_a_swapped_sampler(monkeypatch, capsys):
