@@ -31,62 +31,38 @@ BAND, TRIM, OFS, ICP, MODE, START, TRACK_EN, INJ_EN, RSTB, LOCK out
 
 The reference is reshaped before it reaches the mux and the replica FB gate, so both see the same kind of edge. The shaper runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. It has two stages. A level stage takes the full-swing REF and REFB, and a ring stage driven by it at the ring's levels makes REF_R and REFB_R, so that after an injected edge stage 1's two rails cross as they do in free run. With a single ring stage driven from full swing, REFB_R fell about 20 ps ahead of REF_R and S1N fell 10 to 18 ps late after every injected edge. The injected S1 crossing now follows REF_R's rise 13 to 19 ps later than the free-running crossing follows CK's, so in lock REF_R rises that much ahead of CK, and the replica trim in the PFD's REF path is fixed at code 24 to keep the TRIM null near mid-range (`make review` cases c1r19 and r2 on commit a7017ac, schematic; `doc/design_review.rst`, `doc/failures.md`).
 
-The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 79 to 102 ps ahead of the replaced edge at 4.2 GHz (edges bench, CI run of commit f203117, schematic), after stage 1's own fall so that the mux handoff cannot stall S1P at its mid level, and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim of about ±6 ps.
+The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 78 to 102 ps ahead of the replaced edge at 4.2 GHz (edges bench, CI run of commit 690cdd4, schematic), after stage 1's own fall so that the mux handoff cannot stall S1P at its mid level, and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim of about ±6 ps.
 
 ## Results
 
-The CI run (`.ci/run` on a clean clone with an empty HOME) of commit f203117 ended SIGNOFF PASS after 62 minutes on 8 cores: 788 tests passed, every row of the specification and every project row was met at every corner it is held at, and both faults that CI plants were caught. Only SIGNOFF PASS is signed off. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget, which this run exceeded (322 CPU minutes against 200). Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
-
-The circuits have changed since that run, and the table below still holds its figures. The REF shaper now has two stages (`circuits/ref_shaper.sp`), SEL and SELB close together and later, the mux's reference-path NMOS has 38 fins and the replica trim sits at code 24 (`doc/design_review.rst`, R2, R19 and R23). No CI run of the present commit has run to its end in this work. The fresh-clone runs of commits 41cefcc and fa98f54 each stopped in a bench that the new circuits made fragile, which voids or stops that bench, and each stop is mended in a later commit (`doc/failures.md`, Closing the loop). What those runs did give on the new circuits (schematic) is below, with the bench and run named. Every row of it meets its limit.
-
-| Figure | Limit | tt_25c | ss_125c | ff_m40c | Bench, run |
-|---|---|---|---|---|---|
-| Range, band 15 / band 0 (GHz) | at most 2.4 / at least 4.2 | 1.19 / 6.40 | 0.82 / 4.56 | 1.87 / 8.63 | blocks, fa98f54 |
-| Band overlap (%) | at least 20 | 135 | 46 | 227 | blocks, fa98f54 |
-| Duty cycle / strobe error at 4.0 GHz (%, ps) | 47 to 53 / at most 5 | 50.05 / 1.40 | 49.73 / 0.83 | 50.19 / 2.07 | blocks, fa98f54 |
-| Bandwidth off, on, N = 16 (MHz) | 1 to 6 | 3.14, 3.01 | 3.49, 2.45 | 3.11, 4.44 | blocks (model), fa98f54 |
-| Phase margin off/on, worst of N (deg) | at least 55 | 61.3/88.8 | 56.9/89.7 | 59.7/87.5 | blocks (model), fa98f54 |
-| Lock / relock, worst mode (µs) | at most 3 | 2.52 / 2.48 | 2.54 / 2.48 | 2.52 / 2.35 | blocks (RTL around the model), fa98f54 |
-| Jitter at 4.0 GHz (ps rms, model estimate) | at most 3.5 | 0.341 | 0.453 | 0.282 | blocks, fa98f54 (tt_25c, ff_m40c, read with the shaper's edge partly outside the old noise window) and a design run of `signoff sim ... blocks` at ss_125c on commit a85c8f3 |
-| SELB rise less SEL fall at the close (ps) | -3 to 3 (own row) | -1.07 | -0.84 | -1.30 | edges, fa98f54 |
-| SEL window margins, open / close (ps) | at least 25 | 53.1 / 50.6 | 68.0 / 34.2 | 42.5 / 63.7 | edges, fa98f54 |
-| Lock on transistors | 1 | 1 | 1 | 1 | loop, 41cefcc (ff_m40c: fa98f54, at 1.33 ps) |
-| Model against run A's TRIM step (%) | at most 20 | 16.7 | 4.7 | 14.5 | loop, 41cefcc (ff_m40c: fa98f54) |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -50.9 | -68.5 | -60.3 | loop, 41cefcc (ff_m40c: fa98f54) |
-| CLK_OUT's injected period less its mean (ps) | | -0.51 | +0.42 | -0.06 | loop run B, 41cefcc (ff_m40c: fa98f54) |
-| S1P alone against S1R, buffered offset (ps) | | -0.37, -1.31 | +0.97, -0.25 | -0.54, -1.10 | loop run B, 41cefcc (ff_m40c: fa98f54) |
-| Power at 4.0 GHz (mW) | at most 12 | 1.67 | 1.34 | 2.47 | loop run B, 41cefcc (ff_m40c: fa98f54) |
-| TRIM code from the calibration | 0 to 31 | 22 | 23 | 22 | loop, 41cefcc (ff_m40c: fa98f54) |
-| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | mismatch, design run of `signoff sim ... mismatch` on commit a85c8f3 |
-| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 | 1.31 | | | mismatch, the same run |
-| OFS reach left on the worst seed (ps) | at least 1 (R30) | 0.72 | | | mismatch, the same run |
-
-The planted faults did not come out of either run on the new circuits, and they are open until the next whole CI run. The ff_m40c loop ran through at its new 1.33 ps step with no retry in the run of fa98f54 (6496 CPU s). The mismatch bench ran whole outside CI (3578 CPU s): the shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from the earlier runs, and the worst seed's strobe error went from 3.25 to 4.13 ps and the OFS spare from 2.39 to 0.72 ps, under R30's 1 ps (`ofs_reach_spare` in `signoff/pending`). Runs B and A at tt_25c took 47.2 CPU s and 2075 steps a reference cycle (1177 transistors), and the loop bench 4428 CPU s at tt_25c and 3699 s at ss_125c (run of 41cefcc).
+The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 690cdd4 ended SIGNOFF PASS after 99.7 minutes on 8 cores: 879 tests passed, all 27 rows of the specification and the project were met at every corner they are held at, and both faults that CI plants were caught. Only SIGNOFF PASS is signed off. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget, which this run exceeded (457.8 CPU minutes against 200). Design runs shared the machine for its last 45 minutes, so its wall time is longer than the run alone would take. Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 15 (GHz) | at most 2.4 | 1.19 | 0.82 | 1.86 | schematic, blocks | met |
-| Highest frequency, band 0 (GHz) | at least 4.2 | 6.44 | 4.60 | 8.68 | schematic, blocks | met |
-| Band overlap (% of a step) | at least 20 | 143 | 52 | 236 | schematic, blocks | met |
-| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.05 | 49.75 | 50.19 | schematic, blocks | met |
-| Strobe spacing error, no mismatch (ps) | at most 5 | 1.43 | 0.84 | 2.13 | schematic, blocks | met |
+| Lowest frequency, band 15 (GHz) | at most 2.4 | 1.19 | 0.82 | 1.87 | schematic, blocks | met |
+| Highest frequency, band 0 (GHz) | at least 4.2 | 6.40 | 4.56 | 8.63 | schematic, blocks | met |
+| Band overlap (% of a step) | at least 20 | 135 | 46 | 227 | schematic, blocks | met |
+| Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.05 | 49.73 | 50.19 | schematic, blocks | met |
+| Strobe spacing error, no mismatch (ps) | at most 5 | 1.40 | 0.83 | 2.07 | schematic, blocks | met |
 | ICP code, N = 10/12/16 | | 1/1/1 | 3/3/3 | 0/0/0 | committed table, band found | |
-| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.35/3.24/3.25 | 3.86/3.56/3.62 | 3.38/3.25/3.21 | model, blocks | met |
-| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.23/3.12/3.13 | 2.77/2.51/2.56 | 4.89/4.67/4.61 | model, blocks | met |
-| Phase margin, off/on, worst of N (deg) | at least 55 | 61.2/88.8 | 56.3/89.7 | 60.0/87.4 | model, blocks | met |
-| Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.66 | 2.38 | model, blocks (RTL around the model) | met |
-| Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.62 | 2.35 | model, blocks (RTL around the model) | met |
+| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.20/3.12/3.14 | 3.73/3.41/3.49 | 3.28/3.13/3.11 | model, blocks | met |
+| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.08/2.99/3.01 | 2.65/2.38/2.45 | 4.73/4.48/4.44 | model, blocks | met |
+| Phase margin, off/on, worst of N (deg) | at least 55 | 61.3/88.8 | 56.9/89.7 | 59.7/87.5 | model, blocks | met |
+| Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.54 | 2.52 | model, blocks (RTL around the model) | met |
+| Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.48 | 2.35 | model, blocks (RTL around the model) | met |
 | Lock on transistors | 1 | 1 | 1 | 1 | schematic, loop (settling run, runs B and A) | met |
-| Model against transistors, TRIM step (%) | at most 20 | 16.6 | 17.3 | 19.3 | model and schematic, loop run A | met |
-| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -43.6 | -42.1 | -53.6 | schematic, loop run B | met |
-| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.66 | 1.33 | 2.45 | schematic, loop run B | met at tt_25c, where the row is held |
+| Model against transistors, TRIM step (%) | at most 20 | 16.7 | 4.7 | 14.5 | model and schematic, loop run A | met |
+| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -50.9 | -68.5 | -60.3 | schematic, loop run B | met |
+| TRIM code from the calibration | 0 to 31 | 22 | 23 | 22 | model calibration, loop | |
+| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.67 | 1.34 | 2.47 | schematic, loop run B | met at tt_25c, where the row is held |
 | Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 65, 0, 0 | | | model, logic (Icarus) | met |
-| Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.332 | 0.443 | 0.311 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
-| Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.189 | 0.172 | 0.198 | schematic, blocks (kicked ring) | recorded |
-| Ring 1/f³ corner (kHz) | | 199 | 127 | 277 | model, blocks | recorded |
-| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 3.25 | | | schematic, mismatch (fingers as drawn) | met |
-| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.33 | | | schematic, mismatch | met |
+| Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.347 | 0.453 | 0.294 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
+| Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.182 | 0.166 | 0.189 | schematic, blocks (kicked ring) | recorded |
+| Ring 1/f³ corner (kHz) | | 200 | 128 | 281 | model, blocks | recorded |
+| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | schematic, mismatch (fingers as drawn) | met |
+| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.31 | | | schematic, mismatch | met |
 | SEL window between the opposite edges, T/8 early REF_R captured (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
+| SELB rise less SEL fall at the window's close (ps, own row) | -3 to 3 | -1.07 | -0.84 | -1.30 | schematic, edges | met |
 | Sampler decides each way and holds (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Sampler null monotonic over OFS (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.244 | | | layout, flow (routed, OpenRCX) | met |
@@ -94,27 +70,27 @@ The planted faults did not come out of either run on the new circuits, and they 
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
 | Logic power, slow/fast library (mW) | | 0.72/1.15 | | | layout, flow's power report, default activity | recorded |
 
-The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run (lock at 2.38 µs). It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
+The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 
-Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 51.5, 66.1 and 41.0 ps after the previous opposite ring edge and 94, 79 and 102 ps ahead of the replaced edge, and closes 53.0, 38.1 and 64.6 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 517, 829 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s). `make trim-sweep` at tt_25c, on the loop bench output of the two-stage shaper's first cut, found SAMP_Q's vote right on both sides of the transistor null, which lies near code 22.7 against the model calibration's 21 (design run, schematic, 1988 CPU s; `samp_q_trim_sweep` in `signoff/pending`).
+Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 516, 827 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
 
-The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit f203117, schematic, transistors; the ripples' edge patterns are estimates through the ring's gain):
+The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit 690cdd4, schematic, transistors; the ripples' edge patterns are estimates through the ring's gain):
 
 | Source | Budget | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| Reference spur at 4.0 GHz (dBc) | -39 | -43.6 | -42.1 | -53.6 |
-| CLK_OUT's injected period less its mean period (ps) | 1.0 | -2.61 | -2.87 | -1.38 |
-| S1P to S1R offset at the sampler, buffered (ps) | 1.3 | -0.09 | -0.11 | +0.20 |
-| S1P alone against S1R (ps) | | -8.22 | -8.95 | -7.14 |
-| VCTRL ripple over the reference period (mV, edge pattern ps) | 0.3 ps | 0.67, 0.05 | 1.27, 0.07 | 0.43, 0.03 |
-| VDDR ripple over the reference period (mV, edge pattern ps) | 0.2 ps | 6.2, 1.15 | 4.7, 0.91 | 10.7, 0.84 |
-| Edge offset drift over run B's window (ps, at most 0.3) | | 0.04 | 0.18 | 0.01 |
+| Reference spur at 4.0 GHz (dBc) | -39 | -50.9 | -68.5 | -60.3 |
+| CLK_OUT's injected period less its mean period (ps) | 1.0 | -0.51 | +0.42 | -0.06 |
+| S1P to S1R offset at the sampler, buffered (ps) | 1.3 | -1.31 | -0.25 | -1.10 |
+| S1P alone against S1R (ps) | | -0.37 | +0.97 | -0.54 |
+| VCTRL ripple over the reference period (mV, edge pattern ps) | 0.3 ps | 0.67, 0.04 | 1.26, 0.06 | 0.44, 0.03 |
+| VDDR ripple over the reference period (mV, edge pattern ps) | 0.2 ps | 2.3, 0.40 | 1.5, 0.19 | 2.5, 0.36 |
+| Edge offset drift over run B's window (ps, at most 0.3) | | 0.05 | 0.20 | 0.02 |
 
-The injected period is now about 2 ps short instead of 6.3 ps long (a design run at tt_25c on commit b7343c7, -32.1 dBc, when the sampler lined up S1P alone), and VDDR's ripple is the largest source after it. S1P itself now lands 7 to 9 ps early against S1R, because the calibration puts the crossing on the free-running edge and the REF shaper drops REFB_R about 20 ps ahead of REF_R, so that S1N falls late after an injected edge (c1r19 case of `make review` on commit 2e5c4c7, schematic). With the single-stage shaper R19's half period after the injected edge stayed open. With the two-stage shaper, run B of the CI run of commit 41cefcc puts S1P alone 0.37 and 0.97 ps off S1R at tt_25c and ss_125c, and the c1r19 case meets R19 in eight of its nine cases, missing ff_m40c, N = 10 by 0.29 ps (`select_half_period` in `signoff/pending`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit f203117.
+With the single-stage REF shaper of the CI run of commit f203117 the injected period was 1.4 to 2.9 ps short, S1P alone landed 7 to 9 ps early against S1R and the spur was -43.6, -42.1 and -53.6 dBc, because that shaper dropped REFB_R about 20 ps ahead of REF_R so that S1N fell late after every injected edge. The two-stage shaper takes the injected period within 0.51 ps of the mean and S1P alone within 0.97 ps of S1R, and VDDR's ripple falls from 4.7 to 10.7 mV to 1.5 to 2.5 mV because the shaper's second stage draws its edges from VDDREF. VDDR's ripple is still the largest source after the injected period at tt_25c and ff_m40c, and over its 0.2 ps budget line there, while the spur keeps 15.9 dB of margin to -35 dBc. The c1r19 case meets R19 in eight of its nine cases, missing ff_m40c, N = 10 by 0.29 ps (`select_half_period` in `signoff/pending`, `doc/design_review.rst`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit 690cdd4, except the ISF and phase-noise plots, which come from `python3 -m lemclk.isf` and `python3 -m lemclk.jitter` on earlier circuits (`doc/isf.md`, `doc/jitter.md`).
 
 The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 points a cycle on each of the eight nodes, against a kick-free run (`doc/isf.md`). The jitter estimate takes each device's thermal and flicker noise from `.noise` at 32 bias points of the cycle, with BSIM-CMG's default noise parameters because the kit's cards have none, and builds the 4.0 GHz edge sequence in which the ring's walk restarts at every injected edge (`doc/jitter.md`). In the CI run of commit ed780dd (model estimate) the ring's thermal noise and the reference lead, and the estimate is far under the 1.7 ps of the plan's budget. The 1/f³ corner in the table weighs each device's flicker noise by the ISF over the part of the cycle in which that device conducts. With one device corner for a whole stage, eq. 19.12 of "Trade-Offs in Oscillator Phase Noise" gives 10.6, 11.5 and 8.6 kHz at tt_25c, ss_125c and ff_m40c (model, from the ISF and a ring_stage `.noise` run of `python3 -m lemclk.isf ... --noise` on commit 52cb350's circuits, `doc/isf.md`), against 11.3, 12.6 and 8.5 kHz before. The ring now takes a 36-fin input NMOS, which slows the fall to the rise. c0/Γrms went from 0.209, 0.191 and 0.214 to 0.190, 0.172 and 0.197, and the noise model's 1/f³ corner in the table from 176, 113 and 291 kHz to 198, 128 and 278 kHz, because the narrower NMOS raises the devices' own flicker corner. We took it over wider pull-up stacks, which lowered c0/Γrms further in scratch runs but lower VDDR at the 4.0 GHz point and raise the ring's power by up to a fifth (`doc/isf.md`).
 
-The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit f203117 (schematic) the strobe spacing reaches 3.25 ps on the worst seed (sigma 1.03 ps, mean +1.34 ps, against 1.47 ps without mismatch) and the duty cycle spans 48.93 to 50.99 % (sigma 0.48 %). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 1.60 ps sigma and 3.95 ps on the worst seed at OFS code 8, OFS covers all 30 seeds with at least 2.39 ps to spare, and what is left with one trim step is 1.33 ps on the worst seed against the 1.5 ps of R21.
+The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the REF shaper, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 690cdd4 (schematic) the strobe spacing reaches 4.13 ps on the worst seed (sigma 1.11 ps, mean +1.56 ps, against 1.44 ps without mismatch) and the duty cycle spans 49.10 to 51.16 % (sigma 0.48 %). The shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from those of the runs before it (3.25 ps on the worst seed in the CI run of commit f203117). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 1.95 ps sigma and 5.49 ps on the worst seed (seed 23) at OFS code 8, and what is left after OFS and one trim step is 1.31 ps on the worst seed against the 1.5 ps of R21. OFS covers all 30 seeds, but seed 23 lies only 0.72 ps inside the null of code 0, where R30 asks 1 ps (`ofs_reach_spare` in `signoff/pending`).
 
 `make wire-loads` reruns blocks, edges and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic, against the CI run of commit f203117; the doubled loop on commit 8008b6b's loop reader). The loop still locks and run B settles within 0.09 ps, and the spur is -46.6 dBc against -43.6 dBc at nominal, with CLK_OUT's injected period 2.18 ps short and VDDR's ripple 6.0 mV. The calibration moves TRIM by one code, the select window slides about 3 ps later, and the highest frequency falls 2.3 %. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
 
@@ -138,7 +114,7 @@ The spec fails because a release allows no open item, and spur, strobe_spacing a
 
 ## Integration
 
-An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit f203117.
+An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit 690cdd4.
 
 ## Getting started
 
@@ -176,10 +152,19 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | edges | the SEL window bench (divider, select_logic and stage 1 with its ring load, REF_R T/8 early, 2.4 and 4.2 GHz) and the sampler's OFS sweep and hold run | sel_window_ok, sel_open_margin_ps, sel_close_margin_ps, sel_lead_ps, sel_close_skew_ps, ofs_null_code*_ps, ofs_monotonic, sampler_hold_ok |
 | mismatch | ring, four out_buf and bb_sampler at 4.0 GHz over seeds 1 to 30 with delvtrand at vt_sigma on every device, each seed retuned to 4.0 GHz, the sampler's null at the OFS codes around each seed's offset | strobe_error_ps, duty_min_pct, duty_max_pct, duty_sigma_pct, s1p_s1r_offset_before_ps, s1p_s1r_offset_after_ps |
 | loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (28 cycles at the calibrated code, its last 20 the spur window, then a six-code TRIM step and 15 cycles) | locked, model_error_pct, spur_dbc, power_mw |
-| logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 57 cases, and the reset test | cases, failures, unknown_outputs |
+| logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 65 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit f203117 (8 cores, 62 minutes, 321.7 CPU minutes of user and system time for the whole of `.ci/run`): blocks 691, 703 and 764 CPU s at tt_25c, ss_125c and ff_m40c (the ISF ten runs of 344 transistors, about 46 000 steps in all); edges 226, 240 and 325 CPU s, of which the sampler's capture case and OFS sweep with its buffers (185 transistors, 6165 to 7673 steps a run at a 2 ps step) take most; loop 4572, 3963 and 4489 CPU s, of which runs B and A (1161 transistors, 43 cycles, 89 220 steps at the 2 ps limit of tt_25c and ff_m40c and 59 700 at ss_125c's 3 ps, so 2075 and 1388 steps and 49 and 36 CPU s a reference cycle) took 2120, 1563 and 2169 s, the behavioural settling run (398 transistors, 148 000 to 230 000 steps) 1135, 1391 and 883 s, and each 5-cycle transistor run of the secant 180 to 320 s; mismatch 1888 CPU s at tt_25c; logic 84 CPU s; flow 806 CPU s (4666 cells); and the two faults that CI plants 247 s of wall time. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is 122 CPU minutes over the 200 that CI may take, against 235 in the CI run of commit 1627a27: the tt_25c loop decks now run at 2 ps because at 3 ps they stop in the first window after an injected edge (`doc/failures.md`), and the sampler's runs carry its buffers at a 2 ps step (`cpu_budget` in `signoff/pending`). The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
+CPU in the CI run of commit 690cdd4 (8 cores, 99.7 minutes, 457.8 CPU minutes of user and system time for the whole of `.ci/run`, with design runs on the same machine for its last 45 minutes): blocks 1137, 1044 and 1179 CPU s at tt_25c, ss_125c and ff_m40c; edges 275, 247 and 363 CPU s, of which the sampler's capture case and OFS sweep with its buffers take 236, 220 and 331 s; loop 5770, 4993 and 6991 CPU s; mismatch 3619 CPU s at tt_25c; logic 118 CPU s; flow 1125 CPU s (4666 cells); and the two faults that CI plants 242 s of wall time. The loop's runs, each with its transistors and time steps:
+
+| Loop run | Devices | tt_25c steps, CPU s | ss_125c steps, CPU s | ff_m40c steps, CPU s |
+|---|---|---|---|---|
+| Ring band search and fit (6 or 7 runs) | 492 transistors | 9144, 104 | 10 668, 112 | 9144, 116 |
+| VDDREF probe, secant a0 and a1, refine (5 cycles each) | 1177 transistors | 12 764, 367 to 410 each | 8552, 273 to 287 each | 19 088, 558 to 582 each |
+| Settling run (behavioural ring and divider) | 398 transistors | 190 699, 1291 | 236 599, 1571 | 147 859, 1027 |
+| Transistor runs B and A (43 cycles) | 1177 transistors | 89 220, 2510 | 59 700, 1902 | 133 544, 3302 |
+
+Runs B and A take 2075, 1388 and 3106 steps and 58, 44 and 77 CPU s a reference cycle, at step limits of 2, 3 and 1.33 ps. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is 258 CPU minutes over the 200 that CI may take, against 322 in the CI run of commit f203117: ff_m40c's loop decks now run at 1.33 ps because at 2 ps four runs stopped with the two-stage shaper (`doc/failures.md`), runs B and A at tt_25c took 2510 CPU s for the same 89 220 steps that took 2120 s then, and the blocks bench takes about 400 CPU s more a corner (`cpu_budget` in `signoff/pending`). The wall time, 99.7 minutes, is 83 % of CI's 120-minute limit. The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results. `make mismatch-shares` runs the mismatch bench with the ring's draws alone, the buffers' alone, and with the fingers merged (about 400 to 650 CPU s each), and `make outbuf-events` runs the output buffer's start, step and stop cases at every corner (about 54 CPU s a corner); both are outside CI.
 

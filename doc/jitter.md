@@ -53,23 +53,27 @@ With injection off the ring runs in a charge-pump PLL, and `jitter.injection_off
 
 ## Results
 
-The blocks bench prints the estimate at every corner. The table is from the CI run of commit ed780dd (`.ci/run`, blocks bench), in ps rms from 10 kHz to 125 MHz at 4.0 GHz with injection on, and each figure is a model estimate from schematic sensitivities and device noise. The ring ran at band 2, 0 and 7 with VCTRL 0.3060, 0.3231 and 0.2668 V.
+The blocks bench prints the estimate at every corner. The table is from the CI run of commit 690cdd4 (`.ci/run`, blocks bench), in ps rms from 10 kHz to 125 MHz at 4.0 GHz with injection on, and each figure is a model estimate from schematic sensitivities and device noise. The ring ran at band 2, 0 and 6 at tt_25c, ss_125c and ff_m40c. The REF shaper has two stages in these circuits, so the refbuf and shaper nodes are read over a window that reaches 0.1 ns later than the output buffer's, because REF_R crosses as late as 2.64 ns at ss_125c.
 
 | Source | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| ring thermal (reset at each injection) | 0.244 | 0.333 | 0.166 |
-| ring flicker | 0.016 | 0.018 | 0.014 |
-| tracking path (header, R1 bypass, pump, header_bias) | 0.080 | 0.071 | 0.078 |
-| reference | 0.163 | 0.162 | 0.165 |
-| refbuf and REF shaper | 0.131 | 0.217 | 0.088 |
-| output buffer | 0.044 | 0.080 | 0.034 |
-| total, `blocks.jitter_ps` (limit 3.5, stretch 2.5) | 0.334 | 0.442 | 0.265 |
-| ring κ√T per period (fs) | 117.9 | 162.3 | 79.2 |
-| ring 1/f³ corner (kHz) | 176 | 113 | 291 |
+| ring thermal (reset at each injection) | 0.242 | 0.329 | 0.179 |
+| ring flicker | 0.017 | 0.019 | 0.014 |
+| header | 0.050 | 0.052 | 0.042 |
+| R1 bypass | 0.021 | 0.018 | 0.019 |
+| charge pump | 0.060 | 0.048 | 0.067 |
+| header_bias | 0.000 | 0.001 | 0.000 |
+| reference | 0.163 | 0.162 | 0.166 |
+| refbuf | 0.140 | 0.223 | 0.119 |
+| REF shaper (two stages) | 0.045 | 0.067 | 0.031 |
+| output buffer | 0.081 | 0.102 | 0.070 |
+| total, `blocks.jitter_ps` (limit 3.5, stretch 2.5) | 0.346 | 0.453 | 0.294 |
+| ring κ√T per period (fs) | 116.8 | 160.8 | 85.4 |
+| ring 1/f³ corner (kHz) | 200 | 128 | 281 |
 
-In that run one of the 40 edge bias points at tt_25c and two at ff_m40c had a non-physical density and were rebuilt from their neighbours (`doc/failures.md`).
+In that run one of the edge bias points at tt_25c (output buffer) and one at ss_125c (refbuf and shaper) had a non-physical density and were taken as the mean of their neighbours (`doc/failures.md`). The output buffer's share was 0.034 to 0.080 ps in the CI run of commit ed780dd and is 0.070 to 0.102 ps here. Between the two runs the output buffer became the AC-coupled inverter buffer (commit 52cb350) and the edge windows moved with the two-stage shaper. We have not split the rise between the two.
 
-The run details below come from earlier standalone runs of `python3 -m lemclk.jitter` at each corner on the same circuits, with the kicked ISF. They found band 6 at ff_m40c, where the blocks bench takes band 7, so their ff_m40c figures differ a little from the table above.
+The run details below come from earlier standalone runs of `python3 -m lemclk.jitter` at each corner on the circuits of the CI run of commit ed780dd (single-stage REF shaper, the earlier output buffer), with the kicked ISF, and were not repeated on the present circuits. They found band 6 at ff_m40c, where the blocks bench of that run took band 7.
 
 | Run detail | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
