@@ -100,9 +100,8 @@ The pending list (`signoff/pending`) also holds these items.
 | Item | Reason |
 |---|---|
 | `select_half_period` | R19 is met in eight of the nine mode and corner cases and missed at ff_m40c, N = 10, where S1P's half period after the injected edge is 2.29 ps long (2 asked). Design runs of make review cases r2 and c1r19 on the circuits of commit a7017ac (schematic): worst half-period errors -0.66/+0.22/+0.60 ps (N = 16/12/10) at tt_25c, -0.66/-0.15/+0.33 at ss_125c, -0.12/+0.98/+2.29 at ff_m40c; rail skew within 1.57 ps of free run and SEL/SELB within 2.5 ps at the close everywhere. Recorded attempts on that case (doc/failures.md): the close as committed before (-4.97 ps, S1P caught mid-edge at the close), a 40 nm 1-fin sa pull-up (+2.83 ps with 36 fins, +2.29 with 38), 39 fins (+2.05 ps, and the tt_25c N = 16 skew rises to 1.95 ps), 40 fins (+1.79 ps, skew 2.31 ps at tt_25c N = 16, over R23's 2 ps), a 60 nm pull-up (+1.97 ps, but the 4.2 GHz close margin at ss_125c falls from 34.2 to 29.3 ps against 25), a 250 ohm filter with 38 fins (+2.05 ps, skew 2.03 ps at tt_25c N = 16). The close is a fixed delay after CK, so a later close at 2.5 GHz costs margin at 4.2 GHz; a close that follows the ring period would mend it |
-| `cpu_budget` | the CI run of commit f203117 took 61.8 minutes on 8 cores and 321.7 CPU minutes of user and system time (200 asked): loop 4572, 3963 and 4489 CPU s at tt_25c, ss_125c and ff_m40c, blocks 691, 703 and 764 s, edges 226, 240 and 325 s, mismatch 1888 s, flow 806 s, logic 84 s, and the two faults that CI plants 247 s of wall time. Runs B and A (1161 transistors, 43 cycles) took 2120, 1563 and 2169 CPU s and the behavioural settling run 1135, 1391 and 883 s. The tt_25c decks now run at 2 ps, as ff_m40c's, because at 3 ps they stop in the first window after an injected edge (doc/failures.md), which added about 1500 CPU s there against the CI run of commit 1627a27 (235.3 CPU minutes). The sampler runs carry its buffers at a 2 ps step, which doubled edges and mismatch since then. The faults flow_ref_period_mhz and filter_r1_halved would add about 21 and 35 CPU minutes, so they run only with --release. Larger transistor steps and a cheaper behavioural settling deck stop with timestep too small or lose the settled error (doc/failures.md) |
+| `cpu_budget` | the CI run of commit 690cdd4 took 99.7 minutes on 8 cores (83 % of CI's 120, with design runs on the machine for its last 45 minutes) and 457.8 CPU minutes of user and system time (200 asked): loop 5770, 4993 and 6991 CPU s at tt_25c, ss_125c and ff_m40c, blocks 1137, 1044 and 1179 s, edges 275, 247 and 363 s, mismatch 3619 s, flow 1125 s, logic 118 s, and the two faults that CI plants 242 s of wall time. Runs B and A (1177 transistors, 43 cycles) took 2510, 1902 and 3302 CPU s, the behavioural settling run 1291, 1571 and 1027 s, and each 5-cycle transistor run of the probe, secant and refine 273 to 582 s. Against the CI run of commit f203117 (321.7 CPU minutes) ff_m40c's loop decks run at 1.33 ps, because at 2 ps four transistor runs stopped with the two-stage shaper (doc/failures.md), and the same runs took about 18 % more CPU a step on this machine. The faults flow_ref_period_mhz and filter_r1_halved would add about 21 and 35 CPU minutes, so they run only with --release. Larger transistor steps and a cheaper behavioural settling deck stop with timestep too small or lose the settled error (doc/failures.md) |
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
 | `logic_divider_hold_transistors` | the sequencer holds RSTB low for the first cycle of tracking (rtl/lemclk_seq.sv), shown on the model only; the transistor divider and select_logic have not been run with RSTB falling while tracking, where a divider held in reset may open a window at once |
-| `samp_q_trim_sweep` | make trim-sweep (transistor loop runs at the calibrated code -3, -1, +1 and +3) was run once, at tt_25c on the loop bench output of the shaper's first cut (design run, schematic, 1988 CPU s): SAMP_Q voted raise in all nine cycles at codes 18, 20 and 22 and lower in all nine at code 24, with no decision against its edge offset, so the sign is right on both sides of the transistor null, near code 22.7. Its verdict trim_sweep_sign_ok is 0 because it centres on the code that the calibration on the model chose, 21, which lies 1.7 codes (about 1.5 ps) under that null (run B's edge offset -1.54 ps). The model's calibration against the transistor null belongs with the model's agreement with the transistor loop, and the sweep was not run at ss_125c or ff_m40c |
 | `ofs_reach_spare` | R30 asks every seed inside OFS's reach with 1 ps to spare. The mismatch bench on commit a85c8f3 (design run of signoff sim at tt_25c, schematic, 30 seeds) covers all 30 seeds with 0.72 ps spare (reach -6.21 to +5.55 ps from code 8); before the two-stage shaper, whose devices are drawn ahead of the ring's stages and so move every later draw, the same seeds left 2.39 ps. The fifth OFS bit of R30 is not built |
