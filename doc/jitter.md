@@ -90,6 +90,8 @@ The whole corner run includes the band search, the pump and bypass runs and the 
 
 The ring's thermal noise leads at every corner, followed by the reference and the refbuf (the refbuf comes ahead of the reference at ss_125c). Injection is what keeps the ring term small: with injection off the same ring gives 1.0 to 1.8 ps, while with injection on its walk restarts every 16 cycles. The reference alone gives 0.16 ps, so the estimate cannot fall below that whatever the ring does. At tt_25c a run with the projection stand-in ISF in place of the kicked one gave 121 fs a period and 0.338 ps in total, against 117.9 fs and 0.334 ps.
 
+The plot below is from `PYTHONPATH=. python3 -m lemclk.jitter --corner tt_25c --plot doc/phase_noise.png` on the circuits of commit 690cdd4 (design run, model estimate from schematic sensitivities and device noise, 524 CPU s), which gives 0.346 ps in all, as the blocks bench of the CI run above.
+
 ![Phase noise by source](phase_noise.png)
 
 The figure shows the standalone tt_25c run. Above 125 MHz the injected and held sources fold around multiples of 250 MHz, which is outside the integrated band.
