@@ -92,7 +92,7 @@ The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 poi
 
 The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the REF shaper, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 690cdd4 (schematic) the strobe spacing reaches 4.13 ps on the worst seed (sigma 1.11 ps, mean +1.56 ps, against 1.44 ps without mismatch) and the duty cycle spans 49.10 to 51.16 % (sigma 0.48 %). The shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from those of the runs before it (3.25 ps on the worst seed in the CI run of commit f203117). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 1.95 ps sigma and 5.49 ps on the worst seed (seed 23) at OFS code 8, and what is left after OFS and one trim step is 1.31 ps on the worst seed against the 1.5 ps of R21. OFS covers all 30 seeds, but seed 23 lies only 0.72 ps inside the null of code 0, where R30 asks 1 ps (`ofs_reach_spare` in `signoff/pending`).
 
-`make wire-loads` reruns blocks, edges and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic, against the CI run of commit f203117; the doubled loop on commit 8008b6b's loop reader). The loop still locks and run B settles within 0.09 ps, and the spur is -46.6 dBc against -43.6 dBc at nominal, with CLK_OUT's injected period 2.18 ps short and VDDR's ripple 6.0 mV. The calibration moves TRIM by one code, the select window slides about 3 ps later, and the highest frequency falls 2.3 %. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
+`make wire-loads` reruns blocks, edges and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic, against the CI run of commit 690cdd4, on the same circuits). The loop still locks and run B settles within 0.08 ps, and the spur is -56.9 dBc against -50.9 dBc at nominal, with CLK_OUT's injected period 0.16 ps short and VDDR's ripple 2.0 mV. The calibration moves TRIM by one code, the select window slides 3 to 6 ps later, and the highest frequency falls 2.3 %. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
 
 ![Ring tuning](doc/tuning_curves.png)
 
