@@ -602,3 +602,9 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        the seeds' draws all move, and the mismatch bench on commit a85c8f3 (design run,
        schematic) covers all 30 seeds with 0.72 ps spare and leaves 1.31 ps after OFS plus one
        trim step. The spare is under the 1 ps asked, so R30 is open again (``ofs_reach_spare``).
+       The CI run of commit 690cdd4 gives the same figures. A fifth OFS bit at the same step
+       (five bits about code 16, 0.85 ps, every load built from 3-fin unit fingers) was built on
+       a branch and run at tt_25c only (design runs, schematic): nulls -13.5 to +13.1 ps with
+       every carry within 0.06 ps of the mean step, all 30 seeds covered with 4.07 ps to spare
+       and 1.29 ps left after OFS and one trim step. It is not in the core yet, because no whole
+       CI run was made on it.

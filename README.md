@@ -90,7 +90,7 @@ With the single-stage REF shaper of the CI run of commit f203117 the injected pe
 
 The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 points a cycle on each of the eight nodes, against a kick-free run (`doc/isf.md`). The jitter estimate takes each device's thermal and flicker noise from `.noise` at 32 bias points of the cycle, with BSIM-CMG's default noise parameters because the kit's cards have none, and builds the 4.0 GHz edge sequence in which the ring's walk restarts at every injected edge (`doc/jitter.md`). In the CI run of commit ed780dd (model estimate) the ring's thermal noise and the reference lead, and the estimate is far under the 1.7 ps of the plan's budget. The 1/f³ corner in the table weighs each device's flicker noise by the ISF over the part of the cycle in which that device conducts. With one device corner for a whole stage, eq. 19.12 of "Trade-Offs in Oscillator Phase Noise" gives 10.6, 11.5 and 8.6 kHz at tt_25c, ss_125c and ff_m40c (model, from the ISF and a ring_stage `.noise` run of `python3 -m lemclk.isf ... --noise` on commit 52cb350's circuits, `doc/isf.md`), against 11.3, 12.6 and 8.5 kHz before. The ring now takes a 36-fin input NMOS, which slows the fall to the rise. c0/Γrms went from 0.209, 0.191 and 0.214 to 0.190, 0.172 and 0.197, and the noise model's 1/f³ corner in the table from 176, 113 and 291 kHz to 198, 128 and 278 kHz, because the narrower NMOS raises the devices' own flicker corner. We took it over wider pull-up stacks, which lowered c0/Γrms further in scratch runs but lower VDDR at the 4.0 GHz point and raise the ring's power by up to a fifth (`doc/isf.md`).
 
-The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the REF shaper, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 690cdd4 (schematic) the strobe spacing reaches 4.13 ps on the worst seed (sigma 1.11 ps, mean +1.56 ps, against 1.44 ps without mismatch) and the duty cycle spans 49.10 to 51.16 % (sigma 0.48 %). The shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from those of the runs before it (3.25 ps on the worst seed in the CI run of commit f203117). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 1.95 ps sigma and 5.49 ps on the worst seed (seed 23) at OFS code 8, and what is left after OFS and one trim step is 1.31 ps on the worst seed against the 1.5 ps of R21. OFS covers all 30 seeds, but seed 23 lies only 0.72 ps inside the null of code 0, where R30 asks 1 ps (`ofs_reach_spare` in `signoff/pending`).
+The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the REF shaper, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 690cdd4 (schematic) the strobe spacing reaches 4.13 ps on the worst seed (sigma 1.11 ps, mean +1.56 ps, against 1.44 ps without mismatch) and the duty cycle spans 49.10 to 51.16 % (sigma 0.48 %). The shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from those of the runs before it (3.25 ps on the worst seed in the CI run of commit f203117). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 1.95 ps sigma and 5.49 ps on the worst seed (seed 23) at OFS code 8, and what is left after OFS and one trim step is 1.31 ps on the worst seed against the 1.5 ps of R21. OFS covers all 30 seeds, but seed 23 lies only 0.72 ps inside the null of code 0, where R30 asks 1 ps (`ofs_reach_spare` in `signoff/pending`). A fifth OFS bit at the same step, run at tt_25c in design runs outside the core, covers every seed with 4.07 ps to spare and leaves 1.29 ps after one trim step, and it is not in the core until a CI run has been made on it.
 
 `make wire-loads` reruns blocks, edges and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic, against the CI run of commit 690cdd4, on the same circuits). The loop still locks and run B settles within 0.08 ps, and the spur is -56.9 dBc against -50.9 dBc at nominal, with CLK_OUT's injected period 0.16 ps short and VDDR's ripple 2.0 mV. The calibration moves TRIM by one code, the select window slides 3 to 6 ps later, and the highest frequency falls 2.3 %. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
 

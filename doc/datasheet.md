@@ -104,4 +104,4 @@ The pending list (`signoff/pending`) also holds these items.
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
 | `logic_divider_hold_transistors` | the sequencer holds RSTB low for the first cycle of tracking (rtl/lemclk_seq.sv), shown on the model only; the transistor divider and select_logic have not been run with RSTB falling while tracking, where a divider held in reset may open a window at once |
-| `ofs_reach_spare` | R30 asks every seed inside OFS's reach with 1 ps to spare. The mismatch bench on commit a85c8f3 (design run of signoff sim at tt_25c, schematic, 30 seeds) covers all 30 seeds with 0.72 ps spare (reach -6.21 to +5.55 ps from code 8); before the two-stage shaper, whose devices are drawn ahead of the ring's stages and so move every later draw, the same seeds left 2.39 ps. The fifth OFS bit of R30 is not built |
+| `ofs_reach_spare` | R30 asks every seed inside OFS's reach with 1 ps to spare. In the CI run of commit 690cdd4 (mismatch bench, tt_25c, schematic, 30 seeds) OFS covers all 30 seeds with 0.72 ps spare (seed 23, -5.49 ps before OFS against a reach of -6.21 to +5.55 ps from code 8). The fifth OFS bit of R30 was built on branch ofs5 and run in design runs (schematic, tt_25c): five bits about code 16 at a 0.85 ps step, every load of both inputs built from 3-fin unit fingers, nulls -13.5 to +13.1 ps with the 15 to 16 carry at 0.83 ps (edges bench), all 30 seeds covered with 4.07 ps spare and 1.29 ps left after OFS and one trim step (mismatch bench), the logic bench unchanged (65 cases, 0 failures) and the flow at 1.288 ns setup and 0.0265 ns hold slack. It is not in the core, because no whole CI run could be made on it in this work; the blocks and loop benches and the other corners were not run with it |

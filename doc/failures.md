@@ -66,6 +66,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 
 ## Sampler and output buffer
 
+- **Fifth OFS bit with one device a load (R30, design run).** With each OFS bit's load drawn as one device, the mismatch bench left 1.53 ps after OFS and one trim step on seed 11, over R21's 1.5 ps. A single 15 mV draw on the 48-fin load of the new bit moves the 15 to 16 carry by 0.18 ps, and over the 30 seeds that carry stepped 0.59 to 1.26 ps. Building every load of both inputs from 3-fin unit fingers, each with its own draw, gave 1.29 ps and left the nominal nulls as they were (mismatch and edges benches at tt_25c through `signoff sim`, schematic, on a branch of commit 3a57f2f; not in the core, `ofs_reach_spare`).
 - **Buffer duty skew.** One mirror comparator into an inverter chain gave 44.6 to 48.6 % at tt_25c and 47.0 % at ss_125c with VDDR = 0.4 V, because the mirror makes one output edge slow. Two comparators with swapped inputs drive an inverter pair tied by a weak cross-coupled pair, so the output follows the crossing, and a wider driver PMOS centres the duty into 20 fF (50.0 to 51.7 %).
 - **Comparator buffer replaced by AC-coupled inverters (R24).** The two PMOS-input comparators with 3-fin pairs and mirrors gave three quarters of the strobe's worst seed. out_buf now couples each rail through 0.6 fF into an slvt inverter self-biased through 250 kohm, so each input rests at its own inverter's trip point, then a latch-coupled inverter pair and the driver. A threshold draw still moves the edge by about ΔVm over the input's slope plus 2·VDD/T, because the self-bias holds the inverter's mean output, not its trip, at the input's bias (one 15 mV draw moved the edges by 0.5 to 0.6 ps in a probe). Drawn as single devices, the two buffers gave 1.16 ps sigma over the 30 seeds with the ring's draws at zero, against the plan's 1.0 ps, so the first and second stages and the driver are drawn as fingers (0.59 ps sigma). Rf at 500 and 350 kohm kept the bias moving past the ring and buffer deck's settling rule at ss_125c (the period moved by 0.42 and 0.27 % after 0.8 ns), and 2 Mohm took about 3 ns. A lower Rf makes the edge follow the rail's slope more, and S4's edges are faster than S2's, so the strobe error without mismatch is 1.4 ps at tt_25c against 0.2 ps with the comparators. A larger cross-coupled pair, or one on the first stage's outputs, a larger second stage and driver, a four-stage chain, and a 1-fin first stage with 0.9 fF all did no better. With the clock stopped for 200 ns the latch holds OUT at a rail with no crossing at every corner, and from a 100 ns supply ramp OUT is clean before the ramp ends (scratch decks, schematic). The dummies on S1, S3 and S1R use out_buf_load, the same buffer with one device a group.
 - **Sampler load asymmetry.** With CK's node driving both the input device and the latch tail, the offset moved from -0.08 to +0.77 ps over VDDR. The latch clock is now a NAND of both conditioned inputs, in two stacks of swapped order, so both nodes carry the same load (offset within 0.55 ps). The windowed sampler below clocks the latch from its arm instead.
