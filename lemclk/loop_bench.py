@@ -721,7 +721,6 @@ def offset_null(offsets):
                 or not np.isfinite(value):
             raise ValueError(f"code {code} has offset {value!r}, not a finite number")
     codes = sorted(offsets)
-    signs = [np.sign(offsets[code]) for code in codes]
     crossings = []
     for left, right in zip(codes, codes[1:]):
         a, b = offsets[left], offsets[right]
@@ -729,7 +728,7 @@ def offset_null(offsets):
             crossings.append(float(left))
         elif a * b < 0:
             crossings.append(left + (right - left) * a / (a - b))
-    if signs[-1] == 0:
+    if offsets[codes[-1]] == 0:
         crossings.append(float(codes[-1]))
     crossings = sorted(set(crossings))
     return crossings[0] if len(crossings) == 1 else None
@@ -759,7 +758,7 @@ def trim_sweep(setup, folder, figures, steps=SWEEP_STEPS, cycles=SWEEP_CYCLES):
                    for code, start in starts.items()}
         runs = {code: outcome(job) for code, job in pending.items()}
 
-    majorities = {}
+    majorities, offsets = {}, {}
     for code in codes:
         run, label = runs[code], step_label(code - null)
         majorities[code] = None
@@ -779,7 +778,8 @@ def trim_sweep(setup, folder, figures, steps=SWEEP_STEPS, cycles=SWEEP_CYCLES):
             print(f"# TRIM sweep at code {code}: SAMP_Q split evenly, no majority")
         else:
             say(f"trim_sweep_{label}_majority", majorities[code], source)
-        say(f"trim_sweep_{label}_offset_ps", float(np.nanmean(run.offsets[BIAS_CYCLES:])) * 1e12,
+        offsets[code] = float(np.nanmean(run.offsets[BIAS_CYCLES:]))
+        say(f"trim_sweep_{label}_offset_ps", offsets[code] * 1e12,
             f"{source}, injected minus free-running edge at the sampler, mean")
 
     done = [(run, BIAS_CYCLES) for run in runs.values() if run is not None]
@@ -791,11 +791,10 @@ def trim_sweep(setup, folder, figures, steps=SWEEP_STEPS, cycles=SWEEP_CYCLES):
     say("trim_sweep_sign_ok", int(sweep_sign_ok(null, majorities)),
         f"every code below {null} votes SAMP_Q {RAISE_TRIM_Q} (raise TRIM), every code above votes "
         f"{1 - RAISE_TRIM_Q} (lower TRIM)")
-    offsets = {code: float(np.nanmean(runs[code].offsets[BIAS_CYCLES:])) for code in codes
-               if runs[code] is not None}
     measured = offset_null(offsets) if offsets else None
     if measured is None:
-        print("# TRIM sweep: the runs' edge offsets do not change sign once, so no transistor null is found")
+        print("# TRIM sweep: no run gave an edge offset, or the offsets do not change sign once, so no "
+              "transistor null is found")
         say("trim_sweep_sign_about_null_ok", 0, "no single sign change of the edge offset over the sweep")
     else:
         say("trim_sweep_null_code", measured, "transistor null, where the runs' mean edge offset crosses zero")
@@ -803,7 +802,7 @@ def trim_sweep(setup, folder, figures, steps=SWEEP_STEPS, cycles=SWEEP_CYCLES):
         near = sorted(code for code in offsets if abs(offsets[code]) < SWEEP_MARGIN_PS * 1e-12)
         if near:
             print(f"# TRIM sweep: codes {near} lie within {SWEEP_MARGIN_PS} ps of the null and are not judged")
-        votes = {code: level for code, level in majorities.items() if code != measured and code not in near}
+        votes = {code: level for code, level in majorities.items() if code not in near}
         say("trim_sweep_sign_about_null_ok", int(sweep_sign_ok(measured, votes)),
             f"every code below the transistor null {measured:.2f} votes SAMP_Q {RAISE_TRIM_Q} (raise TRIM), "
             f"every code above votes {1 - RAISE_TRIM_Q} (lower TRIM)")
