@@ -122,6 +122,9 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        2.38 µs but drops 257 cycles later, because the 40-cycle settling and 48-cycle waits are
        about 1.2 time constants there (open, below the 2.5 MHz that the ICP table must hold). No
        false cal_failed in any case.
+       In the logic bench of the CI run of commit 690cdd4 (model) the 1 MHz case passed its 10
+       checks with LOCK at 2.38 µs, and it is kept as a listed miss, because we have not traced
+       what changed since it dropped LOCK.
    * - R8
      - A 32-cycle count resolves 3 %, so the search can pick a band that cannot reach the target.
      - medium
@@ -133,6 +136,8 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        (31 points): every point locks with VCTRL inside 0.13 to 0.46 V. At two points the first
        start-up is abandoned and searched again, so LOCK takes 3.77 µs (open). The model lock at
        the worst target at each corner was not run.
+       In the logic bench of the CI run of commit 690cdd4 (model) all 31 points lock within
+       2.85 µs with no second search. Met.
    * - R9
      - A 120-cycle transistor settling run costs 35 to 140 CPU minutes a corner.
      - high
@@ -288,6 +293,8 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        mismatch (R30): the ring offset S1P - S1R is 1.25 ps sigma (1.94 before), the offset at
        the sampler with OFS at code 8 2.22 ps sigma and 5.85 ps on the worst seed, and after
        OFS plus one trim step the worst seed leaves 1.54 ps. Not met (a fourth attempt).
+       In the CI run of commit f203117 it left 1.33 ps, and in the CI run of commit 690cdd4
+       1.31 ps (seed 23 before OFS at -5.49 ps). Met.
    * - C3
      - The replica's outputs lacked the bank and stage-2 load of stage 1, so S1R led S1P by up to
        35 ps.
@@ -378,6 +385,9 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        every correction pulled the right way, and the model (g = 0.079 a cycle) differs from
        the response by 23.8 % over 15 cycles, against 20 %. Not met at tt_25c; ss_125c and
        ff_m40c not run.
+       In the CI run of commit 690cdd4 (schematic and model) the model differs from run A by
+       16.7, 4.7 and 14.5 % at tt_25c, ss_125c and ff_m40c. Met, but see R31: run A decays
+       faster than the model's g.
    * - R15
      - Run B started from run A's last VCTRL, which had not settled, so its edge offset drifted
        0.6 to 3.8 ps over the last 20 cycles and no spur was given.
@@ -411,6 +421,9 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        bench now makes) it went from -21.9 to -1.78 ps in 45 cycles, a settled lock by the
        check, with a final error of -1.95 ps against a pump null of +0.44 ps, 2.39 ps apart and
        still moving about 0.08 ps a cycle. Not met at tt_25c; ss_125c and ff_m40c not run.
+       In the CI run of commit 690cdd4 (schematic) the settling run locks at every corner, with
+       final errors of -0.67, -0.27 and -1.02 ps and 1.29, 0.78 and 1.17 ps from the pump's null
+       at tt_25c, ss_125c and ff_m40c. Met.
    * - R17
      - The loop bench took 40 to 54 CPU minutes a corner with run B waiting for run A, and the
        transistor deck 1.1 million device-steps (25 to 41 CPU s) a reference cycle.
@@ -429,6 +442,8 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        cycles, so the bench is about 50 to 60 CPU minutes a corner on this load, over the 40
        minutes asked; the chain with two workers is the ring search, the pair, one or two refine
        runs and runs B and A, about 45 CPU minutes. Not met.
+       In the CI run of commit 690cdd4 the loop bench took 5770, 4993 and 6991 CPU s (96, 83
+       and 117 CPU minutes). Not met (``cpu_budget``).
    * - R18
      - The lock check judged the last corrections against a fitted final value 0.5 ps beyond
        the last cycles at ff_m40c and called a converging run a wrong sign.
@@ -572,7 +587,7 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        built yet.
      - Planned: logic bench lock from reset at every corner and over the R8 sweep under 3 µs
        with the gain measurement, and the gain read within 10 % in the plant with R1·C1's tail.
-       Open.
+       Open (``gain_measurement``).
    * - R29
      - ICP is chosen once and held, so a cold start held into a hot lock falls under 1 MHz, and
        a hot start held into the cold runs 8.1 MHz and 40.6° in every relock.
@@ -580,7 +595,7 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - The gain is measured again in every relock, the datasheet gives the temperature drift
        allowed in lock, and a register bit requests a relock. Not built yet.
      - Planned: logic bench relock after the plant's gain moves 2.8 times at one band, and a
-       model table of bandwidth against temperature drift from each start. Open.
+       model table of bandwidth against temperature drift from each start. Open (``relock_gain``).
    * - R30
      - With the sampler on buffered crossings, OFS must also cancel the two buffers' mismatch:
        at 1.0 ps for the pair the offset's sigma would be about 2.6 ps and the worst seed about
@@ -608,3 +623,45 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        every carry within 0.06 ps of the mean step, all 30 seeds covered with 4.07 ps to spare
        and 1.29 ps left after OFS and one trim step. It is not in the core yet, because no whole
        CI run was made on it.
+
+   * - R31
+     - The transistor loop's response to run A's TRIM step decays faster than the model's
+       injection-on gain g, so the bandwidth row, judged on the model, understates the
+       transistor loop's bandwidth (0.115, 0.097 and 0.19 against 0.081, 0.066 and 0.125 in the
+       CI run of commit 75ac630).
+     - high
+     - Incomplete injection (β) measured with the pump held, and the model carrying β and the
+       pump's gain at both signs at the loop's pulse widths. Not built yet.
+     - Planned: the loop bench prints run A's own bandwidth beside the model's and an own row
+       holds it in 1 to 6 MHz. A three-parameter fit of run A's 15 cycles in the CI run of commit
+       690cdd4 (outside the benches, schematic) gives decays of 0.097, 0.079 and 0.138 a cycle
+       against the model's 0.075, 0.060 and 0.119, about 4.0, 3.3 and 5.9 MHz on transistors
+       against 3.1, 2.5 and 5.1 MHz from g by the same formula. Open
+       (``transistor_loop_bandwidth``).
+   * - R32
+     - CI took 87 minutes and 482 CPU minutes on 8 cores of one machine, 72 % of its 120-minute
+       limit, and could not land on 2 cores.
+     - high
+     - CI within 200 CPU minutes and 45 minutes on 8 cores, with device-steps recorded beside
+       CPU. Not built yet.
+     - The CI run of commit 690cdd4 took 99.7 minutes and 457.8 CPU minutes, with its CPU and
+       device-steps per loop run in the README. Open (``cpu_budget``).
+   * - R33
+     - The logic's power is 0.71 and 1.13 mW from the flow's default activity, 2.4 to 3.8
+       times the plan's 0.3 mW, and not a measured activity.
+     - medium
+     - Power from the routed netlist with the logic bench's own VCD, and the parts idle in lock
+       clock-gated. Not built yet.
+     - Planned: the flow bench prints the power in lock and over a lock from reset at both
+       libraries. The CI run of commit 690cdd4 gives 0.72 and 1.15 mW at the default activity
+       (layout). Open (``logic_power_activity``).
+   * - R34 to R37
+     - The duty and quadrature correction of the plan (out_buf_trim and duty_det): an XOR
+       detector that reads the falling edges too (R34), a CHOP behind the gates (R35), a trim
+       whose load moves the loop's static offset (R36), and a correction too slow to simulate
+       decision by decision (R37).
+     - high to medium
+     - Rising-edge detector with CHOP ahead of the gates, a trim with a constant load, and
+       averagers taken from a few periods. Not built yet.
+     - Planned: the per-seed correction tables on the logic bench and one whole transistor
+       correction at tt_25c. Open (``duty_correction``).

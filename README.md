@@ -70,6 +70,8 @@ The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 690cdd4 end
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
 | Logic power, slow/fast library (mW) | | 0.72/1.15 | | | layout, flow's power report, default activity | recorded |
 
+The bandwidth rows are judged on the model. Run A's response to its TRIM step on transistors decays faster than the model's gain, 0.097, 0.079 and 0.138 of the error a cycle against 0.075, 0.060 and 0.119, which puts the injection-on bandwidth on transistors near 4.0, 3.3 and 5.9 MHz (a three-parameter fit of run A's 15 cycles of this run, schematic, an estimate made outside the benches). That is inside 1 to 6 MHz, but at ff_m40c with under 2 % to spare, and the bench does not yet print or hold it (`transistor_loop_bandwidth` in `signoff/pending`, R31).
+
 The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 
 Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 516, 827 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
@@ -164,7 +166,7 @@ CPU in the CI run of commit 690cdd4 (8 cores, 99.7 minutes, 457.8 CPU minutes of
 | Settling run (behavioural ring and divider) | 398 transistors | 190 699, 1291 | 236 599, 1571 | 147 859, 1027 |
 | Transistor runs B and A (43 cycles) | 1177 transistors | 89 220, 2510 | 59 700, 1902 | 133 544, 3302 |
 
-Runs B and A take 2075, 1388 and 3106 steps and 58, 44 and 77 CPU s a reference cycle, at step limits of 2, 3 and 1.33 ps. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is 258 CPU minutes over the 200 that CI may take, against 322 in the CI run of commit f203117: ff_m40c's loop decks now run at 1.33 ps because at 2 ps four runs stopped with the two-stage shaper (`doc/failures.md`), runs B and A at tt_25c took 2510 CPU s for the same 89 220 steps that took 2120 s then, and the blocks bench takes about 400 CPU s more a corner (`cpu_budget` in `signoff/pending`). The wall time, 99.7 minutes, is 83 % of CI's 120-minute limit. The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
+Runs B and A take 2075, 1388 and 3106 steps and 58, 44 and 77 CPU s a reference cycle, at step limits of 2, 3 and 1.33 ps. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is 258 CPU minutes over the 200 that CI may take, and 99.7 minutes against the 45 it may take on 8 cores, against 322 in the CI run of commit f203117: ff_m40c's loop decks now run at 1.33 ps because at 2 ps four runs stopped with the two-stage shaper (`doc/failures.md`), runs B and A at tt_25c took 2510 CPU s for the same 89 220 steps that took 2120 s then, and the blocks bench takes about 400 CPU s more a corner (`cpu_budget` in `signoff/pending`). The wall time, 99.7 minutes, is 83 % of CI's 120-minute limit. The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results. `make mismatch-shares` runs the mismatch bench with the ring's draws alone, the buffers' alone, and with the fingers merged (about 400 to 650 CPU s each), and `make outbuf-events` runs the output buffer's start, step and stop cases at every corner (about 54 CPU s a corner); both are outside CI.
 

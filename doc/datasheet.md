@@ -100,8 +100,13 @@ The pending list (`signoff/pending`) also holds these items.
 | Item | Reason |
 |---|---|
 | `select_half_period` | R19 is met in eight of the nine mode and corner cases and missed at ff_m40c, N = 10, where S1P's half period after the injected edge is 2.29 ps long (2 asked). Design runs of make review cases r2 and c1r19 on the circuits of commit a7017ac (schematic): worst half-period errors -0.66/+0.22/+0.60 ps (N = 16/12/10) at tt_25c, -0.66/-0.15/+0.33 at ss_125c, -0.12/+0.98/+2.29 at ff_m40c; rail skew within 1.57 ps of free run and SEL/SELB within 2.5 ps at the close everywhere. Recorded attempts on that case (doc/failures.md): the close as committed before (-4.97 ps, S1P caught mid-edge at the close), a 40 nm 1-fin sa pull-up (+2.83 ps with 36 fins, +2.29 with 38), 39 fins (+2.05 ps, and the tt_25c N = 16 skew rises to 1.95 ps), 40 fins (+1.79 ps, skew 2.31 ps at tt_25c N = 16, over R23's 2 ps), a 60 nm pull-up (+1.97 ps, but the 4.2 GHz close margin at ss_125c falls from 34.2 to 29.3 ps against 25), a 250 ohm filter with 38 fins (+2.05 ps, skew 2.03 ps at tt_25c N = 16). The close is a fixed delay after CK, so a later close at 2.5 GHz costs margin at 4.2 GHz; a close that follows the ring period would mend it |
-| `cpu_budget` | the CI run of commit 690cdd4 took 99.7 minutes on 8 cores (83 % of CI's 120, with design runs on the machine for its last 45 minutes) and 457.8 CPU minutes of user and system time (200 asked): loop 5770, 4993 and 6991 CPU s at tt_25c, ss_125c and ff_m40c, blocks 1137, 1044 and 1179 s, edges 275, 247 and 363 s, mismatch 3619 s, flow 1125 s, logic 118 s, and the two faults that CI plants 242 s of wall time. Runs B and A (1177 transistors, 43 cycles) took 2510, 1902 and 3302 CPU s, the behavioural settling run 1291, 1571 and 1027 s, and each 5-cycle transistor run of the probe, secant and refine 273 to 582 s. Against the CI run of commit f203117 (321.7 CPU minutes) ff_m40c's loop decks run at 1.33 ps, because at 2 ps four transistor runs stopped with the two-stage shaper (doc/failures.md), and the same runs took about 18 % more CPU a step on this machine. The faults flow_ref_period_mhz and filter_r1_halved would add about 21 and 35 CPU minutes, so they run only with --release. Larger transistor steps and a cheaper behavioural settling deck stop with timestep too small or lose the settled error (doc/failures.md) |
+| `cpu_budget` | the CI run of commit 690cdd4 took 99.7 minutes on 8 cores (45 asked, and 83 % of CI's 120-minute limit; design runs shared the machine for its last 45 minutes) and 457.8 CPU minutes of user and system time (200 asked), so CI could not land on a 2-core machine (R32): loop 5770, 4993 and 6991 CPU s at tt_25c, ss_125c and ff_m40c, blocks 1137, 1044 and 1179 s, edges 275, 247 and 363 s, mismatch 3619 s, flow 1125 s, logic 118 s, and the two faults that CI plants 242 s of wall time. Runs B and A (1177 transistors, 43 cycles) took 2510, 1902 and 3302 CPU s, the behavioural settling run 1291, 1571 and 1027 s, and each 5-cycle transistor run of the probe, secant and refine 273 to 582 s. Against the CI run of commit f203117 (321.7 CPU minutes) ff_m40c's loop decks run at 1.33 ps, because at 2 ps four transistor runs stopped with the two-stage shaper (doc/failures.md), and the same runs took about 18 % more CPU a step on this machine. The faults flow_ref_period_mhz and filter_r1_halved would add about 21 and 35 CPU minutes, so they run only with --release. Larger transistor steps and a cheaper behavioural settling deck stop with timestep too small or lose the settled error (doc/failures.md) |
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
 | `logic_divider_hold_transistors` | the sequencer holds RSTB low for the first cycle of tracking (rtl/lemclk_seq.sv), shown on the model only; the transistor divider and select_logic have not been run with RSTB falling while tracking, where a divider held in reset may open a window at once |
 | `ofs_reach_spare` | R30 asks every seed inside OFS's reach with 1 ps to spare. In the CI run of commit 690cdd4 (mismatch bench, tt_25c, schematic, 30 seeds) OFS covers all 30 seeds with 0.72 ps spare (seed 23, -5.49 ps before OFS against a reach of -6.21 to +5.55 ps from code 8). The fifth OFS bit of R30 was built on branch ofs5 and run in design runs (schematic, tt_25c): five bits about code 16 at a 0.85 ps step, every load of both inputs built from 3-fin unit fingers, nulls -13.5 to +13.1 ps with the 15 to 16 carry at 0.83 ps (edges bench), all 30 seeds covered with 4.07 ps spare and 1.29 ps left after OFS and one trim step (mismatch bench), the logic bench unchanged (65 cases, 0 failures) and the flow at 1.288 ns setup and 0.0265 ns hold slack. It is not in the core, because no whole CI run could be made on it in this work; the blocks and loop benches and the other corners were not run with it |
+| `transistor_loop_bandwidth` | R31 is not built: the bandwidth row is judged on the model, and the loop bench does not print the bandwidth that run A's own decay gives or hold it in an own row. A three-parameter fit of run A's 15 cycles in the CI run of commit 690cdd4 (done outside the benches, schematic, an estimate) gives decays of 0.097, 0.079 and 0.138 a reference cycle against the model's g of 0.075, 0.060 and 0.119 at tt_25c, ss_125c and ff_m40c, which puts the injection-on bandwidth on transistors near 4.0, 3.3 and 5.9 MHz: inside 1 to 6 MHz, but at ff_m40c with under 2 % to spare where R31's fix asks 15 %. The measurement of incomplete injection and the model that carries it are not built |
+| `gain_measurement` | R28 is not built: the ICP code still comes from the committed table by mode and band, not from a gain that lemclk_ctrl measures with a 100 mV tap over a 32-cycle window; crossing_loop_gain shows what that costs at the ss and -40 C crossing |
+| `relock_gain` | R29 is not built: ICP is chosen once and not measured again at a relock, and the datasheet gives no temperature drift allowed in lock and no relock request bit |
+| `logic_power_activity` | R33 is not built: the logic's power, 0.72 and 1.15 mW at the slow and fast libraries in the CI run of commit 690cdd4 (layout, flow bench), comes from the flow's default activity, not from the logic bench's own VCD, and no part of the logic is clock-gated in lock |
+| `duty_correction` | R34 to R37: the duty and quadrature correction of the plan (out_buf_trim, duty_det and its sequence in lemclk_ctrl) is not built; duty and strobe are met without it (50.05, 49.73 and 50.19 %, 4.13 ps over 30 seeds, CI run of commit 690cdd4) |
