@@ -31,7 +31,7 @@ BAND, TRIM, OFS, ICP, MODE, START, TRACK_EN, INJ_EN, RSTB, LOCK out
 
 The reference is reshaped before it reaches the mux and the replica FB gate, so both see the same kind of edge. The shaper runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. It has two stages. A level stage takes the full-swing REF and REFB, and a ring stage driven by it at the ring's levels makes REF_R and REFB_R, so that after an injected edge stage 1's two rails cross as they do in free run. With a single ring stage driven from full swing, REFB_R fell about 20 ps ahead of REF_R and S1N fell 10 to 18 ps late after every injected edge. The injected S1 crossing now follows REF_R's rise 13 to 19 ps later than the free-running crossing follows CK's, so in lock REF_R rises that much ahead of CK, and the replica trim in the PFD's REF path is fixed at code 24 to keep the TRIM null near mid-range (`make review` cases c1r19 and r2 on commit a7017ac, schematic; `doc/design_review.rst`, `doc/failures.md`).
 
-The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 78 to 102 ps ahead of the replaced edge at 4.2 GHz (edges bench, CI run of commit 690cdd4, schematic), after stage 1's own fall so that the mux handoff cannot stall S1P at its mid level, and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim of about ±6 ps.
+The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 78 to 102 ps ahead of the replaced edge at 4.2 GHz (edges bench, CI run of commit 690cdd4, schematic), after stage 1's own fall so that the mux handoff cannot stall S1P at its mid level, and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim whose null runs from -7.1 to +6.3 ps at tt_25c (edges bench, CI run of commit 690cdd4, schematic).
 
 ## Results
 
