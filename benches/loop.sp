@@ -17,7 +17,8 @@
 .param o0=0
 .param o1=0
 .param o2=0
-.param o3=1
+.param o3=0
+.param o4=1
 .param c0=0
 .param c1=0
 .param m0=0
@@ -70,6 +71,8 @@ Vo2 o2_src 0 {o2*vdd}
 Ro2 o2_src o2 1k
 Vo3 o3_src 0 {o3*vdd}
 Ro3 o3_src o3 1k
+Vo4 o4_src 0 {o4*vdd}
+Ro4 o4_src o4 1k
 Vc0 c0_src 0 {c0*vdd}
 Rc0 c0_src c0 1k
 Vc1 c1_src 0 {c1*vdd}
@@ -87,7 +90,7 @@ Rrstb rstb_src rstb 1k
 Vinj inj_src 0 PWL(0 0 {tinj} 0 {tinj+20p} {vdd})
 Rinj inj_src inj_en 1k
 
-Xcore ref_in m0 m1 b0 b1 b2 b3 t0 t1 t2 t3 t4 o0 o1 o2 o3 c0 c1 start track_en inj_en rstb
+Xcore ref_in m0 m1 b0 b1 b2 b3 t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 c0 c1 start track_en inj_en rstb
 + clk_out dqs_out div_out js0 js1 js2 js3 js4 js5 js6 js7 samp_q vdd 0 lemclk_core
 
 * output loads

@@ -1,7 +1,7 @@
 bb_sampler testbench
 * CK lags D by lag inside each window, so Q must end high when lag is above the null.
-* lemclk.sampbuf rewrites the stimulus lines (vck, vckn, vd, vdn, ven, vofs0 .. vofs3) with the
-* edges of a run; the defaults here give two windows a reference period apart at code 8.
+* lemclk.sampbuf rewrites the stimulus lines (vck, vckn, vd, vdn, ven, vofs0 .. vofs4) with the
+* edges of a run; the defaults here give two windows a reference period apart at code 16.
 .param vddr=0.5
 .param lag=2p
 .param tstop=8.4n
@@ -36,7 +36,8 @@ ven gen 0 pulse({vdd} 0 250p 20p 20p 90p 4n)
 vofs0 gofs0 0 {vdd}
 vofs1 gofs1 0 {vdd}
 vofs2 gofs2 0 {vdd}
-vofs3 gofs3 0 0
+vofs3 gofs3 0 {vdd}
+vofs4 gofs4 0 0
 
 * stage 1 and replica pairs on VDDR through 200 ohm, with the rest of the node's load as in
 * the out_buf bench (estimate)
@@ -75,12 +76,14 @@ xdo0 gofs0 ofs0 vdrv 0 bench_logic
 xdo1 gofs1 ofs1 vdrv 0 bench_logic
 xdo2 gofs2 ofs2 vdrv 0 bench_logic
 xdo3 gofs3 ofs3 vdrv 0 bench_logic
+xdo4 gofs4 ofs4 vdrv 0 bench_logic
 co0 ofs0 0 {cwire}
 co1 ofs1 0 {cwire}
 co2 ofs2 0 {cwire}
 co3 ofs3 0 {cwire}
+co4 ofs4 0 {cwire}
 
-xs ck_buf d_buf en_buf ofs0 ofs1 ofs2 ofs3 q vdd 0 bb_sampler
+xs ck_buf d_buf en_buf ofs0 ofs1 ofs2 ofs3 ofs4 q vdd 0 bb_sampler
 * flip-flop input on REF (estimate)
 cq q 0 {1e-15*cscale}
 
@@ -97,7 +100,7 @@ cq q 0 {1e-15*cscale}
 
 .control
 run
-wrdata waves.txt v(ck_buf) v(d_buf) v(en_buf) v(q) v(xs.op) v(xs.on) v(ck) v(ckn) v(win) v(ofs0) v(ofs3)
+wrdata waves.txt v(ck_buf) v(d_buf) v(en_buf) v(q) v(xs.op) v(xs.on) v(ck) v(ckn) v(win) v(ofs0) v(ofs4)
 rusage tranpoints
 quit
 .endc

@@ -1,5 +1,5 @@
 * windowed bang-bang sampler: EN-armed input gates, OFS time trim, StrongARM arbiter, SR hold
-.subckt bb_sampler CK D EN OFS0 OFS1 OFS2 OFS3 Q VDD VSS
+.subckt bb_sampler CK D EN OFS0 OFS1 OFS2 OFS3 OFS4 Q VDD VSS
 
 * window arm
 * arm = EN or (arm and not decided). It falls only once EN is low and the arbiter has decided,
@@ -37,9 +37,9 @@ Nmdn3 din d1 VSS VSS nmos_rvt l=20n nfin=1          $ as on CK
 * offset trim, binary PMOS gate loads on the rising input nodes
 * A load is active while its own inverter holds its source and drain at VDD, that is while its
 * OFS bit is low, so CK slows as the code falls and the null rises with the code. D carries the
-* same loads with their inverters tied to code 8. The code lines see only inverter gates, and
+* same loads with their inverters tied to code 16. The code lines see only inverter gates, and
 * no load node floats: loads on the code lines themselves, or switched off and left floating,
-* moved the code 8 null by 0.7 and 2 ps.
+* moved the centre code's null by 0.7 and 2 ps.
 * Every inverter, pull-down included, scales with its load, so each bit acts as that many
 * copies of the LSB and every carry steps as the LSB does. With one-fin pull-downs on every
 * bit the wide bits stepped more per fin, and the carries came out up to 0.2 ps wider.
@@ -51,24 +51,30 @@ Nmtcp2 xc2 OFS2 VDD VDD pmos_rvt l=20n nfin=4       $ four units
 Nmtcn2 xc2 OFS2 VSS VSS nmos_rvt l=20n nfin=4
 Nmtcp3 xc3 OFS3 VDD VDD pmos_rvt l=20n nfin=8       $ eight units
 Nmtcn3 xc3 OFS3 VSS VSS nmos_rvt l=20n nfin=8
+Nmtcp4 xc4 OFS4 VDD VDD pmos_rvt l=20n nfin=16      $ sixteen units
+Nmtcn4 xc4 OFS4 VSS VSS nmos_rvt l=20n nfin=16
 * slvt loads stay inverted until ckin is well past the arbiter's trip point, so a threshold
 * draw moves their charge about half as much as on rvt loads of the same fins.
 Nmtcl0 xc0 ckin xc0 VDD pmos_slvt l=20n nfin=3      $ unit load
 Nmtcl1 xc1 ckin xc1 VDD pmos_slvt l=20n nfin=6      $ binary, 3 fins a unit
 Nmtcl2 xc2 ckin xc2 VDD pmos_slvt l=20n nfin=12
 Nmtcl3 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=24
-Nmtdp0 xd0 VSS VDD VDD pmos_rvt l=20n nfin=1        $ D side tied to code 8, same devices as CK
+Nmtcl4 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=48
+Nmtdp0 xd0 VSS VDD VDD pmos_rvt l=20n nfin=1        $ D side tied to code 16, same devices as CK
 Nmtdn0 xd0 VSS VSS VSS nmos_rvt l=20n nfin=1
 Nmtdp1 xd1 VSS VDD VDD pmos_rvt l=20n nfin=2
 Nmtdn1 xd1 VSS VSS VSS nmos_rvt l=20n nfin=2
 Nmtdp2 xd2 VSS VDD VDD pmos_rvt l=20n nfin=4
 Nmtdn2 xd2 VSS VSS VSS nmos_rvt l=20n nfin=4
-Nmtdp3 xd3 VDD VDD VDD pmos_rvt l=20n nfin=8
-Nmtdn3 xd3 VDD VSS VSS nmos_rvt l=20n nfin=8
+Nmtdp3 xd3 VSS VDD VDD pmos_rvt l=20n nfin=8
+Nmtdn3 xd3 VSS VSS VSS nmos_rvt l=20n nfin=8
+Nmtdp4 xd4 VDD VDD VDD pmos_rvt l=20n nfin=16
+Nmtdn4 xd4 VDD VSS VSS nmos_rvt l=20n nfin=16
 Nmtdl0 xd0 din xd0 VDD pmos_slvt l=20n nfin=3       $ as on CK
 Nmtdl1 xd1 din xd1 VDD pmos_slvt l=20n nfin=6
 Nmtdl2 xd2 din xd2 VDD pmos_slvt l=20n nfin=12
 Nmtdl3 xd3 din xd3 VDD pmos_slvt l=20n nfin=24
+Nmtdl4 xd4 din xd4 VDD pmos_slvt l=20n nfin=48
 
 * StrongARM arbiter
 * The tail is on for the whole armed time, so the first input to rise pulls its side down and
@@ -118,10 +124,12 @@ Cw_xc0 xc0 VSS {cwire}
 Cw_xc1 xc1 VSS {cwire}
 Cw_xc2 xc2 VSS {cwire}
 Cw_xc3 xc3 VSS {cwire}
+Cw_xc4 xc4 VSS {cwire}
 Cw_xd0 xd0 VSS {cwire}
 Cw_xd1 xd1 VSS {cwire}
 Cw_xd2 xd2 VSS {cwire}
 Cw_xd3 xd3 VSS {cwire}
+Cw_xd4 xd4 VSS {cwire}
 Cw_tl tl VSS {cwire}
 Cw_fp fp VSS {cwire}
 Cw_fn fn VSS {cwire}

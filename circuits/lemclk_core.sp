@@ -1,5 +1,5 @@
 * lemclk core: the whole analog loop, instances and wire loads only
-.subckt lemclk_core REF_IN MODE0 MODE1 B0 B1 B2 B3 T0 T1 T2 T3 T4 OFS0 OFS1 OFS2 OFS3 ICP0 ICP1
+.subckt lemclk_core REF_IN MODE0 MODE1 B0 B1 B2 B3 T0 T1 T2 T3 T4 OFS0 OFS1 OFS2 OFS3 OFS4 ICP0 ICP1
 + START TRACK_EN INJ_EN RSTB
 + CLK_OUT DQS_OUT DIV_OUT JS0 JS1 JS2 JS3 JS4 JS5 JS6 JS7 SAMP_Q VDD VSS
 
@@ -36,7 +36,7 @@ Xbias TRACK_EN VCTRL VDD VSS header_bias
 Xbuf_s1 S1P S1N S1_BUF VDD VSS out_buf
 Xwin_pair WIN WINP WINN VDD VSS win_pair
 Xbuf_en WINP WINN EN_BUF VDD VSS out_buf_load
-Xsampler S1_BUF S1R_BUF EN_BUF OFS0 OFS1 OFS2 OFS3 SAMP_Q VDD VSS bb_sampler
+Xsampler S1_BUF S1R_BUF EN_BUF OFS0 OFS1 OFS2 OFS3 OFS4 SAMP_Q VDD VSS bb_sampler
 
 * clock and strobe, with a dummy buffer on stage 3 so every ring stage sees the same load
 Xclk S2P S2N CLK_OUT VDD VSS out_buf

@@ -42,7 +42,8 @@ def sampler_figures(setup, folder):
     figures = sampbuf.sampler_figures(setup, folder / "sampler")
     for fault in figures.pop("faults"):
         print(f"# sampler: {fault}")
-    log_run("sampler, capture case and OFS codes 0 4 8 12 15 at 4.2 and 2.4 GHz", figures["sampler_cpu_s"])
+    codes = " ".join(map(str, sampbuf.OFS_SWEEP))
+    log_run(f"sampler, capture case and OFS codes {codes} at 4.2 and 2.4 GHz", figures["sampler_cpu_s"])
     for name, value in figures.items():
         say(name, float(value), "schematic, bb_sampler bench on out_buf crossings, EN through win_pair and "
                                 "out_buf_load, VDDR 0.5 V, 4.2 GHz unless the name gives 2.4")

@@ -31,7 +31,7 @@ CROSSINGS = {
 
 F_LOCK = 4.0e9
 N_LOCK = 16
-OFS_CODES = (0, sampbuf.OFS_CENTRE, 15)
+OFS_CODES = (0, sampbuf.OFS_CENTRE, sampbuf.OFS_TOP)
 
 # The select bench drives its stages from a fixed VDDR, so its bands are set per corner in
 # divsel. For a crossing they come from f (1 + 0.155 band) = 0.927 fmax, fitted to the bench's
@@ -258,10 +258,12 @@ def run_crossing(name):
     def sampler():
         nulls, info = sampbuf.sampler_nulls(setup, folder / "sampler", OFS_CODES)
         sheet.add("bb_sampler", "null at OFS 0", nulls[0], "ps", None, 0, "OFS range holds zero lag")
-        sheet.add("bb_sampler", "null at OFS 8", nulls[sampbuf.OFS_CENTRE], "ps")
-        sheet.add("bb_sampler", "null at OFS 15", nulls[15], "ps", 0, None, "OFS range holds zero lag")
+        sheet.add("bb_sampler", f"null at OFS {sampbuf.OFS_CENTRE}", nulls[sampbuf.OFS_CENTRE], "ps")
+        sheet.add("bb_sampler", f"null at OFS {sampbuf.OFS_TOP}", nulls[sampbuf.OFS_TOP], "ps", 0, None,
+                  "OFS range holds zero lag")
         ordered = [nulls[code] for code in OFS_CODES]
-        sheet.add("bb_sampler", "monotonic over 0, 8, 15", int(ordered[0] < ordered[1] < ordered[2]), "", 1, None,
+        sheet.add("bb_sampler", "monotonic over " + ", ".join(map(str, OFS_CODES)),
+                  int(ordered[0] < ordered[1] < ordered[2]), "", 1, None,
                   "sampler figures")
         sheet.add("bb_sampler", "hold faults", len(info["faults"]), "", None, 0, "sampler figures")
 

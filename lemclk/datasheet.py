@@ -59,7 +59,7 @@ SOURCES = {
     "edges.sel_close_skew_ps": Source("schematic", "edges", "SEL and SELB crossing VDD/2 at the window's close, "
                                                           "same runs as the window check"),
     "edges.sampler_hold_ok": Source("schematic", "edges", "bb_sampler behind out_buf on each VDDR pair, EN through win_pair and out_buf_load, capture at 4.2 and 2.4 GHz"),
-    "edges.ofs_monotonic": Source("schematic", "edges", "bb_sampler null at OFS codes 0, 4, 8, 12 and 15"),
+    "edges.ofs_monotonic": Source("schematic", "edges", "bb_sampler null at OFS codes 0, 8, 16, 24 and 31"),
     "mismatch.strobe_error_ps": Source("schematic", "mismatch",
                                        "30 fixed seeds, delvtrand at vt_sigma on every device, untrimmed"),
     "mismatch.s1p_s1r_offset_after_ps": Source("schematic", "mismatch",

@@ -173,7 +173,7 @@ R6_NOISE_HOLD = 25000   # 100 us
 
 
 def null_at(code, step=TRIM_STEP):
-    """Static offset that puts the sampler's null (0 at OFS 8) at a fractional TRIM code."""
+    """Static offset that puts the sampler's null (0 at OFS 16) at a fractional TRIM code."""
     return -(code - plant.TRIM_CENTRE) * step
 
 
@@ -199,7 +199,7 @@ def bench_cases(r8_points=None, c5_points=8):
         cases.append(case(f"r1_ratio_{ratio:g}", "ratio", spec, reset_ops() + lock_ops() + final_reads(),
                           n=16, ratio=ratio))
 
-    # R6: frozen residual of 0.6 step with OFS held at 8, and a three-code drift
+    # R6: frozen residual of 0.6 step with OFS held at its centre code, and a three-code drift
     frozen = dict(BENCH_OFFSETS, static_offset_s=null_at(12.4), replica_offset_s=0.0, sampler_null_s=0.0)
     cases.append(case("r6_frozen_residual", "hold", plant_spec(loops, **frozen),
                       startup_ops(ctrl=CAL_EN | OFS_OVR) + lock_ops(then=1000) + final_reads(),
@@ -814,7 +814,7 @@ def calibrated_trim(params_on, static_offset_s, trim_step_s, params_off=None, ta
     """TRIM code that the RTL's calibration freezes at N = 16 on the plant.
 
     static_offset_s is the injected minus free-running edge at code 16 once the loop has settled,
-    and trim_step_s the delay of one code. OFS is held at code 8, where the sampler's null is
+    and trim_step_s the delay of one code. OFS is held at code 16, where the sampler's null is
     sampler_null_s (0 unless given), so the code reflects the static offset alone. Without params_off the injection-off loop is
     params_on with the circuit's R1 back in series with C1. Raises LogicBenchError when the
     calibration fails or LOCK never asserts.

@@ -36,7 +36,7 @@ class Start:
     band: int
     trim: int
     vctrl: float
-    ofs: int = 8
+    ofs: int = 16
     icp: int = 0
     n: int = 16
     f_out: float = 4e9
@@ -182,7 +182,7 @@ def start_from_deck(folder, f_out=4e9):
     edge = values["tfirst"] + 10e-12
     free = round((values["tinj"] - edge - 0.8e-9) / t_ref)
     cycles = round((values["tstop"] - DECISION_DELAY - 0.1e-9 - values["tfirst"]) / t_ref) - free
-    start = Start(code("b", 4), code("t", 5), values["vctrl0"], ofs=code("o", 4), icp=code("c", 2), n=n,
+    start = Start(code("b", 4), code("t", 5), values["vctrl0"], ofs=code("o", 5), icp=code("c", 2), n=n,
                   f_out=f_out, cycles=cycles, free_cycles=free)
     if values["tstep"] < values["tstop"]:
         start.trim_after = code("u", 5)
@@ -235,7 +235,7 @@ def deck_text(start, vdd, core="lemclk_core", tmax=3e-12, waves=None):
     for index, (bit, bit_after) in enumerate(zip(bits(start.trim, 5), bits(after, 5))):
         params[f"t{index}"] = bit
         params[f"u{index}"] = bit_after
-    for index, bit in enumerate(bits(start.ofs, 4)):
+    for index, bit in enumerate(bits(start.ofs, 5)):
         params[f"o{index}"] = bit
     for index, bit in enumerate(bits(start.icp, 2)):
         params[f"c{index}"] = bit

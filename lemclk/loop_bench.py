@@ -40,7 +40,7 @@ SETTLE_START_PS = -20.0
 SETTLE_MIN_CYCLES = 30
 SETTLE_MAX_CYCLES = 100
 
-# the sampler's null at OFS code 8, and the margin inside which a decision is not judged
+# the sampler's null at the centre OFS code, and the margin inside which a decision is not judged
 SAMPLER_NULL_PS = 0.0
 DECISION_MARGIN_PS = 1.5
 

@@ -40,7 +40,7 @@ GRID_POINTS = 4
 CENTRE_POINTS = 7
 OFS_STEP_GUESS = 0.9e-12
 SAMPLER_ROUNDS = 8
-CODES = tuple(range(16))
+CODES = tuple(range(sampbuf.OFS_TOP + 1))
 
 
 # draws kept in a run; the others are taken and written as zero
@@ -224,7 +224,7 @@ def code_split(decisions):
     """
     codes = sorted(decisions)
     if codes != list(CODES):
-        raise measure.MeasureError(f"decisions for codes {codes}, every code 0 to 15 needed")
+        raise measure.MeasureError(f"decisions for codes {codes}, every code 0 to {CODES[-1]} needed")
     highs = [code for code in codes if decisions[code]]
     split = max(highs) if highs else -1
     if highs != list(range(split + 1)):
@@ -292,8 +292,8 @@ def sampler_offset(setup, folder, offset_ps, vddr):
     """The mismatched sampler against the ring's S1P to S1R offset (ps) with injection off.
 
     The first run puts every OFS code at the offset, which splits the codes; then grids of
-    windows find the nulls of the two codes around the offset, of code 8 and of the end codes
-    0 and 15 to a quarter ps. spare_ps is how far the offset lies inside the end codes' nulls
+    windows find the nulls of the two codes around the offset, of the centre code and of the end
+    codes 0 and 31 to a quarter ps. spare_ps is how far the offset lies inside the end codes' nulls
     (negative outside them).
     """
     folder = Path(folder)
@@ -330,7 +330,7 @@ def sampler_offset(setup, folder, offset_ps, vddr):
     code, residual = ofs_choice({c: nulls[c] for c in (split, split + 1) if c in nulls}, offset_ps)
     spare = min(offset_ps - nulls[0], nulls[CODES[-1]] - offset_ps)
     return {"nulls": nulls, "split": split, "code": code, "residual_ps": residual,
-            "before_ps": offset_ps - nulls[sampbuf.OFS_CENTRE], "covered": 0 <= split < 15, "spare_ps": spare,
+            "before_ps": offset_ps - nulls[sampbuf.OFS_CENTRE], "covered": 0 <= split < CODES[-1], "spare_ps": spare,
             "faults": faults, "runs": runs}
 
 
@@ -485,7 +485,7 @@ def mismatch_bench(setup, folder, seeds=SEEDS, draws="all", merged=False):
             "schematic, ring and out_buf without mismatch, signed")
         say("duty_nominal_pct", nominal["ring"]["duty_pct"], "schematic, CLK without mismatch")
         say("s1p_s1r_nominal_before_ps", nominal["sampler"]["before_ps"],
-            "schematic, ring offset less the bb_sampler's null without mismatch, OFS at code 8, signed")
+            f"schematic, ring offset less the bb_sampler's null without mismatch, OFS at code {sampbuf.OFS_CENTRE}, signed")
         say("mismatch_cpu_s", children_cpu(), "CPU of the whole mismatch bench")
         return
     figures = summary(rows)
@@ -506,18 +506,20 @@ def mismatch_bench(setup, folder, seeds=SEEDS, draws="all", merged=False):
     sampler_source = ("schematic, offset of the buffered crossings less the mismatched bb_sampler's null (same seed), "
                       "injection off")
     say("s1p_s1r_offset_before_ps", figures["s1p_s1r_offset_before_ps"],
-        f"{sampler_source}, OFS at code 8, worst seed {figures['before_worst_seed']}")
+        f"{sampler_source}, OFS at code {sampbuf.OFS_CENTRE}, worst seed {figures['before_worst_seed']}")
     say("s1p_s1r_before_mean_ps", figures["s1p_s1r_before_mean_ps"])
     say("s1p_s1r_before_sigma_ps", figures["s1p_s1r_before_sigma_ps"])
     say("s1p_s1r_offset_after_ps", figures["s1p_s1r_offset_after_ps"],
         f"{sampler_source}, OFS at the code nearest the offset plus one trim step "
         f"({TRIM_STEP / PS:.1f} ps), worst seed {figures['after_worst_seed']}")
-    say("s1p_s1r_nominal_before_ps", nominal["sampler"]["before_ps"], "without mismatch, OFS at code 8, signed")
-    say("ofs_covered_seeds", figures["ofs_covered_seeds"], "seeds whose offset lies between the nulls of codes 0 and 15")
+    centre, top = sampbuf.OFS_CENTRE, CODES[-1]
+    say("s1p_s1r_nominal_before_ps", nominal["sampler"]["before_ps"], f"without mismatch, OFS at code {centre}, signed")
+    say("ofs_covered_seeds", figures["ofs_covered_seeds"], f"seeds whose offset lies between the nulls of codes 0 and {top}")
     say("ofs_spare_ps", figures["ofs_spare_ps"],
-        f"least distance of a seed's offset inside its nulls of codes 0 and 15, seed {figures['spare_worst_seed']}")
-    say("ofs_reach_low_ps", figures["ofs_reach_low_ps"], "least reach below code 8 over the seeds, null of code 0 less code 8's")
-    say("ofs_reach_high_ps", figures["ofs_reach_high_ps"], "least reach above code 8 over the seeds")
+        f"least distance of a seed's offset inside its nulls of codes 0 and {top}, seed {figures['spare_worst_seed']}")
+    say("ofs_reach_low_ps", figures["ofs_reach_low_ps"],
+        f"least reach below code {centre} over the seeds, null of code 0 less code {centre}'s")
+    say("ofs_reach_high_ps", figures["ofs_reach_high_ps"], f"least reach above code {centre} over the seeds")
     say("mismatch_cpu_s", children_cpu(), "CPU of the whole mismatch bench")
 
 

@@ -16,7 +16,7 @@ VDD = 0.7
 MODE_N = {0: 10, 1: 12, 2: 16, 3: 16}
 BANDS = 16
 TRIM_CENTRE = 16
-OFS_CENTRE = 8
+OFS_CENTRE = 16
 DEFAULT_TABLE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "plant_ring_tt_25c.csv"
 
 # The injected edge is the one that leaves the all-zero state, so DIV_OUT rises with it.
@@ -108,7 +108,7 @@ class Controls:
     rstb: int = 0
 
     def __post_init__(self):
-        limits = {"band": 15, "trim": 31, "ofs": 15, "icp": 3, "mode": 3,
+        limits = {"band": 15, "trim": 31, "ofs": 31, "icp": 3, "mode": 3,
                   "start": 1, "track_en": 1, "inj_en": 1, "rstb": 1}
         for name, top in limits.items():
             value = getattr(self, name)
@@ -176,7 +176,7 @@ class Plant:
     static_offset_s + (TRIM - 16) * trim_step_s once the loop has settled, and
     follows a TRIM change with the injection-on loop's lag. With injection
     off the sampler sees replica_offset_s. Its null is
-    sampler_null_s + (OFS - 8) * ofs_step_s, and samp_q is 1 when the offset is
+    sampler_null_s + (OFS - 16) * ofs_step_s, and samp_q is 1 when the offset is
     above the null.
 
     step() returns the events of one period as (time_s, signal, value) with

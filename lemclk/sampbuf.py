@@ -199,8 +199,10 @@ def input_capacitance(setup, folder, vddr):
 # Sampler bench
 
 PS = 1e-12
-OFS_CENTRE = 8
-STIMULUS_LINES = ("vck", "vckn", "vd", "vdn", "ven", "vofs0", "vofs1", "vofs2", "vofs3")
+OFS_BITS = 5
+OFS_TOP = 2 ** OFS_BITS - 1
+OFS_CENTRE = 2 ** (OFS_BITS - 1)
+STIMULUS_LINES = ("vck", "vckn", "vd", "vdn", "ven") + tuple(f"vofs{bit}" for bit in range(OFS_BITS))
 # the frequencies of the select window bench, where WIN is timed against the ring
 SAMPLER_FREQS = (4.2e9, 2.4e9)
 
@@ -279,8 +281,8 @@ def sampler_edges(windows, timing):
     for window in windows:
         if abs(window.lag) > timing.period / 8 or abs(timing.lag_outside) > timing.period / 8:
             raise measure.MeasureError(f"lag {window.lag / PS:.2f} ps beyond an eighth of the ring period")
-        if window.code not in range(16):
-            raise measure.MeasureError(f"OFS code {window.code} outside 0 .. 15")
+        if window.code not in range(OFS_TOP + 1):
+            raise measure.MeasureError(f"OFS code {window.code} outside 0 .. {OFS_TOP}")
     inside = {timing.window_index(w): w for w in range(len(windows))}
     rows, last = [], windows[0].lag
     for index in range(timing.window_index(len(windows) - 1) + 1):
@@ -314,13 +316,13 @@ def _clock_points(times, period, edge, high, low):
 
 
 def sampler_stimulus(windows, timing, vdd, vddr):
-    """Source lines vck, vckn, vd, vdn, ven and vofs0 .. vofs3 of benches/sampler.sp for a run."""
+    """Source lines vck, vckn, vd, vdn, ven and vofs0 .. vofs4 of benches/sampler.sp for a run."""
     rows = sampler_edges(windows, timing)
     edge, period = timing.edge, timing.period
     ck = [time for time, _, _ in rows]
     d = [time - lag for time, lag, _ in rows]
     en = [(0.0, vdd)]
-    bits = [[(0.0, vdd * (1 - ((windows[0].code >> bit) & 1)))] for bit in range(4)]
+    bits = [[(0.0, vdd * (1 - ((windows[0].code >> bit) & 1)))] for bit in range(OFS_BITS)]
     for time, _, window in rows:
         if window is None:
             continue
@@ -512,7 +514,13 @@ class ReversedDecision(spice.SimulationError):
         self.info = info
 
 
-def sampler_nulls(setup, folder, codes, vddr=0.5, timing=SamplerTiming(), span=12e-12, points=1,
+# The end codes' nulls lie about 14 ps either side of zero lag at tt_25c, and the crossings
+# corners stretch the step by up to a quarter, so the search starts from +-24 ps. That is still
+# inside an eighth of the period at 4.2 GHz.
+NULL_SPAN = 24e-12
+
+
+def sampler_nulls(setup, folder, codes, vddr=0.5, timing=SamplerTiming(), span=NULL_SPAN, points=1,
                   tolerance=0.1e-12, cell="bb_sampler"):
     """CK lag (ps) at which Q switches, for each OFS code, by a search that runs the codes side by side.
 
@@ -574,9 +582,9 @@ def sampler_nulls(setup, folder, codes, vddr=0.5, timing=SamplerTiming(), span=1
 def ofs_figures(nulls):
     """Range, step and monotonicity of the null against the OFS code, from {code: null_ps}.
 
-    Codes 0, 8 and 15 must be present. The mean step is over the whole range.
+    Codes 0, 16 and 31 must be present. The mean step is over the whole range.
     """
-    missing = {0, OFS_CENTRE, 15} - set(nulls)
+    missing = {0, OFS_CENTRE, OFS_TOP} - set(nulls)
     if missing:
         raise measure.MeasureError(f"OFS nulls lack codes {sorted(missing)}")
     codes = sorted(nulls)
@@ -585,8 +593,8 @@ def ofs_figures(nulls):
         raise measure.MeasureError("OFS nulls hold NaN or infinite values")
     steps = np.diff(values) / np.diff(codes)
     return {"ofs_null_min_ps": float(values.min()), "ofs_null_max_ps": float(values.max()),
-            "ofs_null_code8_ps": float(nulls[OFS_CENTRE]),
-            "ofs_step_mean_ps": float((nulls[15] - nulls[0]) / 15),
+            f"ofs_null_code{OFS_CENTRE}_ps": float(nulls[OFS_CENTRE]),
+            "ofs_step_mean_ps": float((nulls[OFS_TOP] - nulls[0]) / OFS_TOP),
             "ofs_step_min_ps": float(steps.min()), "ofs_step_max_ps": float(steps.max()),
             "ofs_monotonic": 1.0 if np.all(steps > 0) else 0.0}
 
@@ -601,7 +609,7 @@ CLOSE_AFTER = 20e-12
 
 
 def capture_windows(timing, lag=3e-12):
-    """Windows of the capture case at code 8: CK lags by +lag, then leads by 0.95 T/8 (an
+    """Windows of the capture case at the centre code: CK lags by +lag, then leads by 0.95 T/8 (an
     injected edge from a REF_R edge T/8 early, after free-running edges), then +lag and -lag,
     so Q reads 1, 0, 1, 0."""
     return [SamplerWindow(lag, OFS_CENTRE), SamplerWindow(-0.95 * timing.period / 8, OFS_CENTRE, lead_in=0.0),
@@ -641,14 +649,17 @@ def frequency_tag(freq):
     return f"{freq / 1e9:.1f}ghz".replace(".", "p")
 
 
-def sampler_figures(setup, folder, codes=(0, 4, 8, 12, 15), vddr=0.5, freqs=SAMPLER_FREQS):
+OFS_SWEEP = (0, 8, 16, 24, 31)
+
+
+def sampler_figures(setup, folder, codes=OFS_SWEEP, vddr=0.5, freqs=SAMPLER_FREQS):
     """Figures for the edges bench: the capture case and the OFS null table at each frequency.
 
     The capture case runs with WIN early and late (OPEN_EARLY, OPEN_LATE), windows four ring
     periods apart, and at the first frequency the late run takes a reference period of 16 cycles
     from one window to the next, which gives the hold over a period and the power of the sampler
     and, apart, of its three buffers and the window pair. The plain
-    OFS names are the first frequency's, the others carry their frequency (ofs_null_code8_ps_2p4ghz).
+    OFS names are the first frequency's, the others carry their frequency (ofs_null_code16_ps_2p4ghz).
     sampler_hold_ok is 1 only when every capture run decides and holds every window and no
     null search saw a hold fault, and ofs_monotonic only when the nulls rise at every frequency.
     sampler_en_after_fall_ps is the least time from the later buffered fall to EN's rise, and
@@ -703,22 +714,22 @@ def sampler_offset_mismatch(setup, folder, seeds, vddr=0.5):
     """OFS against the sampler's own mismatch, delvtrand at vt_sigma on every device, a seed each.
 
     With injection off S1P and S1R are one edge, so calibration settles on the code whose null
-    is nearest zero lag. That code is estimated from the nulls at codes 0, 8 and 15 and then
+    is nearest zero lag. That code is estimated from the nulls at codes 0, 16 and 31 and then
     measured with its two neighbours. Returns {seed: {"nulls": {code: ps}, "code", "residual_ps",
-    "in_range"}}, where in_range says that zero lag lies between the nulls of codes 0 and 15.
+    "in_range"}}, where in_range says that zero lag lies between the nulls of codes 0 and 31.
     """
     table, folder = {}, Path(folder).resolve()
     for seed in seeds:
         drawn = mismatch_tree_setup(setup, folder, {"bb_sampler_mc1": "bb_sampler"}, seed)
         cell = "bb_sampler_mc1"
-        nulls, _ = sampler_nulls(drawn, folder / f"seed{seed}", (0, OFS_CENTRE, 15), vddr, cell=cell)
-        step = (nulls[15] - nulls[0]) / 15
-        guess = int(np.clip(round(OFS_CENTRE - nulls[OFS_CENTRE] / step), 1, 14))
+        nulls, _ = sampler_nulls(drawn, folder / f"seed{seed}", (0, OFS_CENTRE, OFS_TOP), vddr, cell=cell)
+        step = (nulls[OFS_TOP] - nulls[0]) / OFS_TOP
+        guess = int(np.clip(round(OFS_CENTRE - nulls[OFS_CENTRE] / step), 1, OFS_TOP - 1))
         near, _ = sampler_nulls(drawn, folder / f"seed{seed}_near", (guess - 1, guess, guess + 1), vddr, cell=cell)
         nulls.update(near)
         best = min(nulls, key=lambda code: abs(nulls[code]))
         table[seed] = {"nulls": dict(sorted(nulls.items())), "code": best, "residual_ps": nulls[best],
-                       "in_range": nulls[0] < 0 < nulls[15]}
+                       "in_range": nulls[0] < 0 < nulls[OFS_TOP]}
     return table
 
 

@@ -210,10 +210,10 @@ ROWS = [
     ]),
     ("Sampler and OFS", [
         ("Null at OFS 0 (ps)", "edges.ofs_null_code0_ps"),
-        ("Null at OFS 4 (ps)", "edges.ofs_null_code4_ps"),
         ("Null at OFS 8 (ps)", "edges.ofs_null_code8_ps"),
-        ("Null at OFS 12 (ps)", "edges.ofs_null_code12_ps"),
-        ("Null at OFS 15 (ps)", "edges.ofs_null_code15_ps"),
+        ("Null at OFS 16 (ps)", "edges.ofs_null_code16_ps"),
+        ("Null at OFS 24 (ps)", "edges.ofs_null_code24_ps"),
+        ("Null at OFS 31 (ps)", "edges.ofs_null_code31_ps"),
         ("Least null (ps)", "edges.ofs_null_min_ps"),
         ("Greatest null (ps)", "edges.ofs_null_max_ps"),
         ("Mean OFS step (ps)", "edges.ofs_step_mean_ps"),

@@ -39,7 +39,7 @@ module lemclk_ctrl #(
   output logic [7:0] reg_rdata,
   output logic [3:0] band,
   output logic [4:0] trim,
-  output logic [3:0] ofs,
+  output logic [4:0] ofs,
   output logic [1:0] icp,
   output logic [1:0] mode,
   output logic       start,
@@ -55,19 +55,21 @@ module lemclk_ctrl #(
   logic [1:0]  mode_reg;
   logic        mode_write, restart;
   logic        cal_en, band_ovr, trim_ovr, ofs_ovr, icp_ovr;
-  logic [3:0]  band_ovr_code, ofs_ovr_code;
+  logic [3:0]  band_ovr_code;
+  logic [4:0]  ofs_ovr_code;
   logic [4:0]  trim_ovr_code;
   logic [1:0]  icp_ovr_code;
   logic [95:0] icp_table;
   logic        stored_valid, stored_side;
-  logic [3:0]  stored_band, stored_ofs;
+  logic [3:0]  stored_band;
+  logic [4:0]  stored_ofs;
   logic [4:0]  stored_trim;
 
   // sequencer and calibrations
   logic               win_start, win_done, win_steady, count_ok;
   logic signed [13:0] win_count;
   logic               ofs_start, ofs_load, ofs_busy;
-  logic [3:0]         ofs_load_code, ofs_cal;
+  logic [4:0]         ofs_load_code, ofs_cal;
   logic               trim_load, trim_full, trim_verify, trim_side_known, trim_side;
   logic               trim_background, trim_done, trim_failed, trim_drift;
   logic               trim_side_found;
@@ -268,7 +270,7 @@ module lemclk_ctrl #(
     if (!rst_n) begin
       band <= 4'd8;
       trim <= 5'd16;
-      ofs  <= 4'd8;
+      ofs  <= 5'd16;
       icp  <= ICP_TABLE_RESET[94 - 2*32 - 2*8 +: 2];
       mode <= 2'b10;
     end else begin

@@ -25,7 +25,7 @@ module lemclk_regs (
   output logic        icp_ovr,
   output logic [3:0]  band_ovr_code,
   output logic [4:0]  trim_ovr_code,
-  output logic [3:0]  ofs_ovr_code,
+  output logic [4:0]  ofs_ovr_code,
   output logic [1:0]  icp_ovr_code,
   output logic [95:0] icp_table,
 
@@ -38,7 +38,7 @@ module lemclk_regs (
   input  logic [7:0]  state_code,
   input  logic [3:0]  band,
   input  logic [4:0]  trim,
-  input  logic [3:0]  ofs,
+  input  logic [4:0]  ofs,
   input  logic [1:0]  icp,
 
   // stored codes
@@ -46,13 +46,13 @@ module lemclk_regs (
   input  logic [1:0]  store_mode,
   input  logic [3:0]  store_band,
   input  logic [4:0]  store_trim,
-  input  logic [3:0]  store_ofs,
+  input  logic [4:0]  store_ofs,
   input  logic        store_side,
   output logic        stored_valid,
   output logic        stored_side,
   output logic [3:0]  stored_band,
   output logic [4:0]  stored_trim,
-  output logic [3:0]  stored_ofs
+  output logic [4:0]  stored_ofs
 );
 
   `include "lemclk_icp_table.svh"
@@ -71,8 +71,8 @@ module lemclk_regs (
   localparam logic [5:0] ADDR_ICP      = 6'h0b;
 
   logic        loss_of_lock, restarted_seen;
-  logic [11:0] band_store, ofs_store;
-  logic [14:0] trim_store;
+  logic [11:0] band_store;
+  logic [14:0] trim_store, ofs_store;
   logic [2:0]  valid_store, side_store;
 
   // mode 11 is taken as 10
@@ -92,7 +92,7 @@ module lemclk_regs (
       icp_ovr        <= 1'b0;
       band_ovr_code  <= 4'd8;
       trim_ovr_code  <= 5'd16;
-      ofs_ovr_code   <= 4'd8;
+      ofs_ovr_code   <= 5'd16;
       icp_ovr_code   <= 2'd1;
       for (int index = 0; index < 48; index++)
         icp_table[2*index +: 2] <= ICP_TABLE_RESET[94 - 2*index +: 2];
@@ -100,7 +100,7 @@ module lemclk_regs (
       restarted_seen <= 1'b0;
       band_store     <= {3{4'd8}};
       trim_store     <= {3{5'd16}};
-      ofs_store      <= {3{4'd8}};
+      ofs_store      <= {3{5'd16}};
       valid_store    <= '0;
       side_store     <= '0;
     end else begin
@@ -118,7 +118,7 @@ module lemclk_regs (
           end
           ADDR_BAND_OVR: band_ovr_code <= reg_wdata[3:0];
           ADDR_TRIM_OVR: trim_ovr_code <= reg_wdata[4:0];
-          ADDR_OFS_OVR:  ofs_ovr_code  <= reg_wdata[3:0];
+          ADDR_OFS_OVR:  ofs_ovr_code  <= reg_wdata[4:0];
           ADDR_ICP_OVR:  icp_ovr_code  <= reg_wdata[1:0];
           default: begin
             if (reg_addr[5:4] == 2'b10 && reg_addr[3:0] < 4'd12)
@@ -139,21 +139,21 @@ module lemclk_regs (
           2'd0: begin
             band_store[3:0] <= store_band;
             trim_store[4:0] <= store_trim;
-            ofs_store[3:0]  <= store_ofs;
+            ofs_store[4:0]  <= store_ofs;
             valid_store[0]  <= 1'b1;
             side_store[0]   <= store_side;
           end
           2'd1: begin
             band_store[7:4] <= store_band;
             trim_store[9:5] <= store_trim;
-            ofs_store[7:4]  <= store_ofs;
+            ofs_store[9:5]  <= store_ofs;
             valid_store[1]  <= 1'b1;
             side_store[1]   <= store_side;
           end
           default: begin
             band_store[11:8]  <= store_band;
             trim_store[14:10] <= store_trim;
-            ofs_store[11:8]   <= store_ofs;
+            ofs_store[14:10]  <= store_ofs;
             valid_store[2]    <= 1'b1;
             side_store[2]     <= store_side;
           end
@@ -168,21 +168,21 @@ module lemclk_regs (
       2'd0: begin
         stored_band  = band_store[3:0];
         stored_trim  = trim_store[4:0];
-        stored_ofs   = ofs_store[3:0];
+        stored_ofs   = ofs_store[4:0];
         stored_valid = valid_store[0];
         stored_side  = side_store[0];
       end
       2'd1: begin
         stored_band  = band_store[7:4];
         stored_trim  = trim_store[9:5];
-        stored_ofs   = ofs_store[7:4];
+        stored_ofs   = ofs_store[9:5];
         stored_valid = valid_store[1];
         stored_side  = side_store[1];
       end
       default: begin
         stored_band  = band_store[11:8];
         stored_trim  = trim_store[14:10];
-        stored_ofs   = ofs_store[11:8];
+        stored_ofs   = ofs_store[14:10];
         stored_valid = valid_store[2];
         stored_side  = side_store[2];
       end
@@ -197,13 +197,13 @@ module lemclk_regs (
       ADDR_CTRL:     reg_rdata = {3'd0, icp_ovr, ofs_ovr, trim_ovr, band_ovr, cal_en};
       ADDR_BAND_OVR: reg_rdata = {4'd0, band_ovr_code};
       ADDR_TRIM_OVR: reg_rdata = {3'd0, trim_ovr_code};
-      ADDR_OFS_OVR:  reg_rdata = {4'd0, ofs_ovr_code};
+      ADDR_OFS_OVR:  reg_rdata = {3'd0, ofs_ovr_code};
       ADDR_ICP_OVR:  reg_rdata = {6'd0, icp_ovr_code};
       ADDR_STATUS:   reg_rdata = {3'd0, restarted_seen, cal_failed, cal_done, loss_of_lock, lock};
       ADDR_STATE:    reg_rdata = state_code;
       ADDR_BAND:     reg_rdata = {4'd0, band};
       ADDR_TRIM:     reg_rdata = {3'd0, trim};
-      ADDR_OFS:      reg_rdata = {4'd0, ofs};
+      ADDR_OFS:      reg_rdata = {3'd0, ofs};
       ADDR_ICP:      reg_rdata = {6'd0, icp};
       6'h10:         reg_rdata = {4'd0, band_store[3:0]};
       6'h11:         reg_rdata = {4'd0, band_store[7:4]};
@@ -211,9 +211,9 @@ module lemclk_regs (
       6'h14:         reg_rdata = {valid_store[0], side_store[0], 1'b0, trim_store[4:0]};
       6'h15:         reg_rdata = {valid_store[1], side_store[1], 1'b0, trim_store[9:5]};
       6'h16:         reg_rdata = {valid_store[2], side_store[2], 1'b0, trim_store[14:10]};
-      6'h18:         reg_rdata = {4'd0, ofs_store[3:0]};
-      6'h19:         reg_rdata = {4'd0, ofs_store[7:4]};
-      6'h1a:         reg_rdata = {4'd0, ofs_store[11:8]};
+      6'h18:         reg_rdata = {3'd0, ofs_store[4:0]};
+      6'h19:         reg_rdata = {3'd0, ofs_store[9:5]};
+      6'h1a:         reg_rdata = {3'd0, ofs_store[14:10]};
       default: begin
         if (reg_addr[5:4] == 2'b10 && reg_addr[3:0] < 4'd12)
           reg_rdata = icp_table[{reg_addr[3:0], 3'b000} +: 8];

@@ -36,7 +36,7 @@ module lemclk_seq #(
   input  logic              stored_side,
   input  logic [3:0]        stored_band,
   input  logic [4:0]        stored_trim,
-  input  logic [3:0]        stored_ofs,
+  input  logic [4:0]        stored_ofs,
 
   // ring cycle count
   output logic              win_start,
@@ -48,7 +48,7 @@ module lemclk_seq #(
   // offset search
   output logic              ofs_start,
   output logic              ofs_load,
-  output logic [3:0]        ofs_load_code,
+  output logic [4:0]        ofs_load_code,
   input  logic              ofs_busy,
 
   // TRIM calibration
@@ -178,7 +178,7 @@ module lemclk_seq #(
       win_start       <= 1'b0;
       ofs_start       <= 1'b0;
       ofs_load        <= 1'b0;
-      ofs_load_code   <= 4'd8;
+      ofs_load_code   <= 5'd16;
       trim_load       <= 1'b0;
       trim_load_code  <= 5'd16;
       trim_full       <= 1'b0;
@@ -410,7 +410,7 @@ module lemclk_seq #(
             trim_load      <= 1'b1;
             trim_load_code <= stored_valid ? stored_trim : 5'd16;
             ofs_load       <= 1'b1;
-            ofs_load_code  <= stored_valid ? stored_ofs : 4'd8;
+            ofs_load_code  <= stored_valid ? stored_ofs : 5'd16;
             start          <= 1'b0;
             rstb           <= 1'b1;
             if (band_ovr) begin
@@ -446,7 +446,7 @@ module lemclk_seq #(
     trim_load      <= 1'b1;
     trim_load_code <= 5'd16;
     ofs_load       <= 1'b1;
-    ofs_load_code  <= 4'd8;
+    ofs_load_code  <= 5'd16;
   endtask
 
   // injection not captured, settle again

@@ -175,7 +175,7 @@ def test_the_mismatched_deck_uses_every_copy():
 def row(seed, strobe, duty, before, residual, covered=True, spare=2.0, ends=(-6.0, 0.0, 6.0)):
     return {"seed": seed, "ring": {"strobe_ps": strobe, "duty_pct": duty, "s1p_s1r_ps": 0.0, "ring_s1p_s1r_ps": 0.0},
             "sampler": {"before_ps": before, "residual_ps": residual, "covered": covered, "spare_ps": spare,
-                        "nulls": dict(zip((0, 8, 15), ends))}}
+                        "nulls": dict(zip((0, 16, 31), ends))}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -195,7 +195,7 @@ def test_the_worst_seed_is_picked_in_either_order(order):
     assert figures["seeds"] == 2
     assert figures["ofs_spare_ps"] == pytest.approx(-0.4)
     assert figures["spare_worst_seed"] == 2
-    # reach from code 8: seed 2 reaches down only 5.3 ps, seed 1 up only 4.9 ps
+    # reach from code 16: seed 2 reaches down only 5.3 ps, seed 1 up only 4.9 ps
     assert figures["ofs_reach_low_ps"] == pytest.approx(-5.3)
     assert figures["ofs_reach_high_ps"] == pytest.approx(4.9)
 
@@ -209,29 +209,29 @@ def test_a_summary_without_seeds_fails():
 
 def null_table(code):
     """Synthetic sampler: null in ps against OFS code, a little uneven."""
-    return -5.6 + 0.75 * code + (0.05 if code % 2 else 0.0)
+    return -12.6 + 0.8 * code + (0.05 if code % 2 else 0.0)
 
 
 def test_the_code_nearest_the_offset_is_chosen_with_its_residual():
-    nulls = {code: null_table(code) for code in range(16)}
-    # offset 1.3 ps lies between code 9 (1.20) and code 10 (1.90)
-    assert mismatch.ofs_choice(nulls, 1.3) == (9, pytest.approx(0.10))
-    # offset -1.5 ps lies between code 5 (-1.80) and code 6 (-1.10)
-    assert mismatch.ofs_choice(nulls, -1.5) == (5, pytest.approx(0.30))
+    nulls = {code: null_table(code) for code in range(32)}
+    # offset 1.3 ps lies between code 17 (1.05) and code 18 (1.80)
+    assert mismatch.ofs_choice(nulls, 1.3) == (17, pytest.approx(0.25))
+    # offset -1.5 ps lies between code 13 (-2.15) and code 14 (-1.40)
+    assert mismatch.ofs_choice(nulls, -1.5) == (14, pytest.approx(-0.10))
     with pytest.raises(measure.MeasureError):
         mismatch.ofs_choice({}, 0.0)
 
 
 def test_the_split_code_follows_the_decisions_and_refuses_a_reversal():
-    decisions = {code: null_table(code) < 1.3 for code in range(16)}
-    assert mismatch.code_split(decisions) == 9
-    assert mismatch.code_split({code: False for code in range(16)}) == -1
-    assert mismatch.code_split({code: True for code in range(16)}) == 15
+    decisions = {code: null_table(code) < 1.3 for code in range(32)}
+    assert mismatch.code_split(decisions) == 17
+    assert mismatch.code_split({code: False for code in range(32)}) == -1
+    assert mismatch.code_split({code: True for code in range(32)}) == 31
     decisions[4] = False
     with pytest.raises(measure.MeasureError):
         mismatch.code_split(decisions)
     with pytest.raises(measure.MeasureError):
-        mismatch.code_split({code: True for code in range(8)})
+        mismatch.code_split({code: True for code in range(16)})
 
 
 def test_a_null_needs_both_decisions_in_lag_order():
@@ -254,25 +254,25 @@ def fake_sampler(nulls, calls):
     return run
 
 
-@pytest.mark.parametrize("offset", [1.3, -1.52, -6.0, 6.3])
+@pytest.mark.parametrize("offset", [1.3, -1.52, -6.0, 6.2, -11.9, 11.8])
 def test_the_search_finds_the_nulls_and_the_residual_of_a_known_sampler(monkeypatch, tmp_path, offset):
-    nulls = {code: null_table(code) for code in range(16)}
+    nulls = {code: null_table(code) for code in range(32)}
     calls = []
     monkeypatch.setattr(mismatch, "sampler_round", fake_sampler(nulls, calls))
     result = mismatch.sampler_offset(None, tmp_path, offset, 0.45)
     best = min(nulls, key=lambda code: abs(offset - nulls[code]))
     assert result["code"] == best
     assert result["residual_ps"] == pytest.approx(offset - nulls[best], abs=mismatch.GRID / PS / 2 + 1e-9)
-    assert result["before_ps"] == pytest.approx(offset - nulls[8], abs=mismatch.GRID / PS / 2 + 1e-9)
-    assert result["covered"] == (nulls[0] < offset < nulls[15])
-    assert result["spare_ps"] == pytest.approx(min(offset - nulls[0], nulls[15] - offset),
+    assert result["before_ps"] == pytest.approx(offset - nulls[16], abs=mismatch.GRID / PS / 2 + 1e-9)
+    assert result["covered"] == (nulls[0] < offset < nulls[31])
+    assert result["spare_ps"] == pytest.approx(min(offset - nulls[0], nulls[31] - offset),
                                                abs=mismatch.GRID / PS / 2 + 1e-9)
-    assert calls[0] == 16 and len(calls) <= 1 + mismatch.SAMPLER_ROUNDS
+    assert calls[0] == 32 and len(calls) <= 1 + mismatch.SAMPLER_ROUNDS
 
 
 def test_a_search_that_never_brackets_fails(monkeypatch, tmp_path):
-    nulls = {code: null_table(code) for code in range(16)}
-    nulls[8] = 25.0
+    nulls = {code: null_table(code) for code in range(32)}
+    nulls[16] = 40.0
     monkeypatch.setattr(mismatch, "sampler_round", fake_sampler(nulls, []))
     with pytest.raises(SimulationError):
         mismatch.sampler_offset(None, tmp_path, 0.5, 0.45)

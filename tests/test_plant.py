@@ -214,9 +214,9 @@ def test_trim_moves_the_decision_down():
     assert p.trace["samp_q"][-1] == 0
 
 
-@pytest.mark.parametrize("ofs, expected", [(8, 1), (15, 0), (11, 1), (13, 0)])
+@pytest.mark.parametrize("ofs, expected", [(0, 1), (16, 1), (31, 0), (19, 1), (21, 0)])
 def test_sampler_null_moves_with_ofs(ofs, expected):
-    # replica offset 3 ps against a null of (OFS - 8) * 0.8 ps
+    # replica offset 3 ps against a null of (OFS - 16) * 0.8 ps
     p = make(replica_offset_s=3e-12)
     start(p)
     run(p, 40, track_en=1, ofs=ofs)

@@ -95,7 +95,7 @@ def test_edges_without_lead_in_lead_the_other_way_up_to_the_window():
     assert [lag for _, lag, window in rows if window is None] == pytest.approx([-15 * PS] * TIMING.first)
 
 
-@pytest.mark.parametrize("windows", [[], [SamplerWindow(0.0, 16)], [SamplerWindow(0.0, -1)],
+@pytest.mark.parametrize("windows", [[], [SamplerWindow(0.0, 32)], [SamplerWindow(0.0, -1)],
                                      [SamplerWindow(40 * PS, 8)]])
 def test_edges_refuse_bad_windows(windows):
     with pytest.raises(measure.MeasureError):
@@ -124,7 +124,7 @@ def pwl_points(line):
 
 
 def test_stimulus_moves_d_by_the_lag_and_sets_the_code_bits():
-    windows = [SamplerWindow(3 * PS, 5), SamplerWindow(-2 * PS, 10)]
+    windows = [SamplerWindow(3 * PS, 5), SamplerWindow(-2 * PS, 26)]
     lines = sampbuf.sampler_stimulus(windows, TIMING, VDD, VDDR)
     assert [line.split()[0] for line in lines] == list(sampbuf.STIMULUS_LINES)
     ck, d = pwl_points(lines[0]), pwl_points(lines[2])
@@ -139,10 +139,10 @@ def test_stimulus_moves_d_by_the_lag_and_sets_the_code_bits():
     # D's source edge comes early by the lag, so CK lags D by +3 ps in the first window
     assert ck_falls[first] - d_falls[first] == pytest.approx(3 * PS)
     assert ck_falls[TIMING.window_index(1)] - d_falls[TIMING.window_index(1)] == pytest.approx(-2 * PS)
-    # the drivers invert, so a set bit is a low source: code 5 = 0101, then 10 = 1010
+    # the drivers invert, so a set bit is a low source: code 5 = 00101, then 26 = 11010
     bits = [pwl_points(line) for line in lines[5:]]
-    assert [points[0][1] for points in bits] == [0.0, VDD, 0.0, VDD]
-    assert [points[-1][1] for points in bits] == [VDD, 0.0, VDD, 0.0]
+    assert [points[0][1] for points in bits] == [0.0, VDD, 0.0, VDD, VDD]
+    assert [points[-1][1] for points in bits] == [VDD, 0.0, VDD, 0.0, 0.0]
     change = TIMING.edge_time(TIMING.window_index(1)) - TIMING.spacing * TIMING.period / 2
     assert bits[0][-1][0] == pytest.approx(change + TIMING.edge / 2)
     en = pwl_points(lines[4])
@@ -285,7 +285,7 @@ def test_nulls_find_a_known_null_for_every_code(monkeypatch):
 
 
 def test_nulls_refuse_a_null_outside_the_span(monkeypatch):
-    fake_sampler(monkeypatch, lambda code: 20e-12)
+    fake_sampler(monkeypatch, lambda code: 28e-12)
     with pytest.raises(spice.SimulationError, match="outside"):
         sampbuf.sampler_nulls(None, "unused", [8])
 
@@ -332,8 +332,8 @@ def test_sampler_figures_of_a_forward_sampler_hold(monkeypatch):
     sampler_with_sense(monkeypatch, forward=True)
     figures = sampbuf.sampler_figures(SimpleNamespace(corner=SimpleNamespace(vdd=0.7)), "unused")
     assert figures["sampler_hold_ok"] == 1.0 and figures["ofs_monotonic"] == 0.0
-    assert figures["ofs_null_code8_ps"] == pytest.approx(0.5, abs=0.1)
-    assert figures["ofs_null_code8_ps_2p4ghz"] == pytest.approx(0.5, abs=0.1)
+    assert figures["ofs_null_code16_ps"] == pytest.approx(0.5, abs=0.1)
+    assert figures["ofs_null_code16_ps_2p4ghz"] == pytest.approx(0.5, abs=0.1)
     assert figures["sampler_power_uw"] == pytest.approx(14.0)
     assert figures["sampler_buffers_power_uw"] == pytest.approx(70.0)
     assert figures["sampler_en_after_fall_ps"] == pytest.approx(9.0)
@@ -342,7 +342,7 @@ def test_sampler_figures_of_a_forward_sampler_hold(monkeypatch):
 
 
 def test_nulls_out_of_span_on_one_side_is_not_a_reversed_decision(monkeypatch):
-    fake_sampler(monkeypatch, lambda code: -20e-12)
+    fake_sampler(monkeypatch, lambda code: -28e-12)
     with pytest.raises(spice.SimulationError, match="outside") as caught:
         sampbuf.sampler_nulls(None, "unused", [8])
     assert not isinstance(caught.value, sampbuf.ReversedDecision)
@@ -350,7 +350,7 @@ def test_nulls_out_of_span_on_one_side_is_not_a_reversed_decision(monkeypatch):
 
 def test_nulls_refuse_a_sampler_that_is_not_monotonic(monkeypatch):
     def run(setup, folder, windows, *args, **kwargs):
-        rows = [{"lag_ps": w.lag / PS, "decision": w.lag > 0 or -7e-12 < w.lag < -5e-12,
+        rows = [{"lag_ps": w.lag / PS, "decision": w.lag > 0 or -13e-12 < w.lag < -11e-12,
                  "resolved": True, "decided": True, "held": True, "clean": True, "q_before": False,
                  "q_at_edge": False, "latch_agrees": True} for w in windows]
         return rows, FakeResult()
@@ -368,23 +368,24 @@ def test_nulls_take_a_metastable_window_as_the_null(monkeypatch):
 # OFS figures
 
 def test_ofs_figures_of_a_known_table():
-    nulls = {0: -6.0, 4: -3.2, 8: 0.1, 12: 3.0, 15: 5.4}
+    nulls = {0: -12.0, 8: -6.4, 16: 0.1, 24: 6.1, 31: 11.35}
     figures = sampbuf.ofs_figures(nulls)
-    assert figures["ofs_null_min_ps"] == -6.0 and figures["ofs_null_max_ps"] == 5.4
-    assert figures["ofs_null_code8_ps"] == pytest.approx(0.1)
-    assert figures["ofs_step_mean_ps"] == pytest.approx(11.4 / 15)
+    assert figures["ofs_null_min_ps"] == -12.0 and figures["ofs_null_max_ps"] == 11.35
+    assert figures["ofs_null_code16_ps"] == pytest.approx(0.1)
+    assert figures["ofs_step_mean_ps"] == pytest.approx(23.35 / 31)
     assert figures["ofs_step_min_ps"] == pytest.approx(0.7)
-    assert figures["ofs_step_max_ps"] == pytest.approx(0.825)
+    assert figures["ofs_step_max_ps"] == pytest.approx(0.8125)
     assert figures["ofs_monotonic"] == 1.0
 
 
 def test_ofs_figures_catch_a_reversed_step_and_a_falling_table():
-    assert sampbuf.ofs_figures({0: -6.0, 4: -3.0, 8: -3.5, 12: 3.0, 15: 5.0})["ofs_monotonic"] == 0.0
-    falling = sampbuf.ofs_figures({0: 6.0, 8: 0.0, 15: -5.0})
+    assert sampbuf.ofs_figures({0: -12.0, 8: -6.0, 16: -6.5, 24: 6.0, 31: 10.0})["ofs_monotonic"] == 0.0
+    falling = sampbuf.ofs_figures({0: 12.0, 16: 0.0, 31: -10.0})
     assert falling["ofs_monotonic"] == 0.0 and falling["ofs_step_mean_ps"] < 0
 
 
-@pytest.mark.parametrize("nulls", [{0: -6.0, 15: 5.0}, {0: -6.0, 8: float("nan"), 15: 5.0}, {}])
+@pytest.mark.parametrize("nulls", [{0: -12.0, 31: 10.0}, {0: -12.0, 16: float("nan"), 31: 10.0},
+                                   {0: -6.0, 8: 0.0, 15: 5.0}, {}])
 def test_ofs_figures_refuse_missing_or_garbled_codes(nulls):
     with pytest.raises(measure.MeasureError):
         sampbuf.ofs_figures(nulls)

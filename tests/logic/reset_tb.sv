@@ -15,7 +15,7 @@ module reset_tb;
   wire [7:0] reg_rdata;
   wire [3:0] band;
   wire [4:0] trim;
-  wire [3:0] ofs;
+  wire [4:0] ofs;
   wire [1:0] icp;
   wire [1:0] mode;
   wire       start, track_en, inj_en, rstb, lock;
@@ -63,7 +63,7 @@ module reset_tb;
   int unknown_total = 0;
 
   task automatic count_pins(input string phase);
-    logic [21:0] pins;
+    logic [22:0] pins;
     pins = {band, trim, ofs, icp, mode, start, track_en, inj_en, rstb, lock};
     for (int i = 0; i < $bits(pins); i++) begin
       if (pins[i] !== 1'b0 && pins[i] !== 1'b1) begin

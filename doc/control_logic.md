@@ -27,7 +27,7 @@ The reset value of the ICP table comes from `rtl/lemclk_icp_table.svh`, which `l
 | samp_q | in | 1 | sampler decision, synchronised |
 | reg_addr, reg_wdata, reg_we | in | 6, 8, 1 | register port, REF domain |
 | reg_rdata | out | 8 | read data of reg_addr, combinational |
-| band, trim, ofs, icp, mode | out | 4, 5, 4, 2, 2 | codes in use, each from its own flop |
+| band, trim, ofs, icp, mode | out | 4, 5, 5, 2, 2 | codes in use, each from its own flop |
 | start, track_en, inj_en, rstb, lock | out | 1 each | sequencer and lock detector flops |
 
 MODE reaches the divider one REF cycle after the register write, while INJ_EN falls at the write's own edge, so the Johnson length never changes with injection on.
@@ -81,7 +81,7 @@ A window with fewer than N ring cycles means the ring has stopped or never start
 
 ### Tracking, offset and injection
 
-TRACK_EN rises and the injection-off loop settles for 75 cycles. With injection off the sampler sees the same ring edge through stage 1 and its replica, so OFS is found meanwhile by a 4-bit successive approximation, 3 cycles of wait and 8 decisions per bit, a majority of ones meaning OFS must go up (44 cycles). The last 32 cycles of the settling form a count window. INJ_EN rises only when that window is within ±1 of 32·N, every REF cycle in it held N ±1 ring cycles, and the OFS search has ended. A window count is 32·N plus the change of the sampled Johnson position, so ±1 means the ring moved less than one ring cycle against REF over the window, which a phase-locked loop always meets. A loop that is still pulling in can sum to 514 with its phase error falling 20 ps a cycle, or swing between 15 and 18 cycles a period and still sum to 512, and neither may turn injection on, because the injected edge would miss the SEL window. Otherwise up to four more windows follow, and then the band is searched again.
+TRACK_EN rises and the injection-off loop settles for 75 cycles. With injection off the sampler sees the same ring edge through stage 1 and its replica, so OFS is found meanwhile by a 5-bit successive approximation from code 16, 3 cycles of wait and 8 decisions per bit, a majority of ones meaning OFS must go up (55 cycles). The last 32 cycles of the settling form a count window. INJ_EN rises only when that window is within ±1 of 32·N, every REF cycle in it held N ±1 ring cycles, and the OFS search has ended. A window count is 32·N plus the change of the sampled Johnson position, so ±1 means the ring moved less than one ring cycle against REF over the window, which a phase-locked loop always meets. A loop that is still pulling in can sum to 514 with its phase error falling 20 ps a cycle, or swing between 15 and 18 cycles a period and still sum to 512, and neither may turn injection on, because the injected edge would miss the SEL window. Otherwise up to four more windows follow, and then the band is searched again.
 
 With injection on, every REF period holds exactly N ring cycles as long as the injected edge is captured. Count windows therefore keep running through the injection-on settling and the calibration. A window outside ±2 there drops INJ_EN and runs the injection-off settling again on the same codes, and the third such failure in a row relocks, so the calibration never works on meaningless decisions.
 
@@ -119,17 +119,17 @@ Addresses are 6 bits and data 8 bits. Writes act at the REF edge that samples re
 | 0x01 | CTRL | RW | 0x01 | [0] cal_en, [1] band_ovr, [2] trim_ovr, [3] ofs_ovr, [4] icp_ovr, [7] restart (write 1, reads 0) |
 | 0x02 | BAND_OVR | RW | 0x08 | [3:0] |
 | 0x03 | TRIM_OVR | RW | 0x10 | [4:0] |
-| 0x04 | OFS_OVR | RW | 0x08 | [3:0] |
+| 0x04 | OFS_OVR | RW | 0x10 | [4:0] |
 | 0x05 | ICP_OVR | RW | 0x01 | [1:0] |
 | 0x06 | STATUS | RO, [1] and [4] write 1 to clear | 0x00 | [0] lock, [1] loss_of_lock, [2] cal_done, [3] cal_failed, [4] ring_restarted |
 | 0x07 | STATE | RO | 0x00 | [3:0] sequencer state, [7:4] calibration state |
 | 0x08 | BAND | RO | 0x08 | [3:0] band in use |
 | 0x09 | TRIM | RO | 0x10 | [4:0] trim in use |
-| 0x0A | OFS | RO | 0x08 | [3:0] ofs in use |
+| 0x0A | OFS | RO | 0x10 | [4:0] ofs in use |
 | 0x0B | ICP | RO | table | [1:0] icp in use |
 | 0x10+m | STORED_BAND[m] | RO | 0x08 | [3:0], m = mode 0 to 2 |
 | 0x14+m | STORED_TRIM[m] | RO | 0x10 | [4:0] code, [6] side (1: above the null), [7] valid |
-| 0x18+m | STORED_OFS[m] | RO | 0x08 | [3:0] |
+| 0x18+m | STORED_OFS[m] | RO | 0x10 | [4:0] |
 | 0x20+4m+k | ICP_TABLE[m][k] | RW | from the table file | codes of bands 4k to 4k+3 of mode m, band 4k in [1:0] |
 
 A set of a sticky status bit wins over a clear in the same cycle. Unused addresses read 0. A write to CTRL sets every field, so a restart that keeps calibration on is written as 0x81.

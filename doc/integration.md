@@ -27,7 +27,7 @@ The register port runs on clk_ref. Addresses are 6 bits and data 8 bits. A write
 | 0x01 | CTRL | restart | [7] | 0 | W, reads 0 | writing 1 restarts the sequence from START and keeps every register and stored code |
 | 0x02 | BAND_OVR | band | [3:0] | 8 | RW | band code used while band_ovr is set |
 | 0x03 | TRIM_OVR | trim | [4:0] | 16 | RW | trim code used while trim_ovr is set |
-| 0x04 | OFS_OVR | ofs | [3:0] | 8 | RW | sampler offset code used while ofs_ovr is set |
+| 0x04 | OFS_OVR | ofs | [4:0] | 16 | RW | sampler offset code used while ofs_ovr is set |
 | 0x05 | ICP_OVR | icp | [1:0] | 1 | RW | pump current code used while icp_ovr is set |
 | 0x06 | STATUS | lock | [0] | 0 | RO | LOCK, the same as the `lock` pin |
 | 0x06 | STATUS | loss_of_lock | [1] | 0 | RO, write 1 to clear | LOCK fell after it had been asserted |
@@ -38,13 +38,13 @@ The register port runs on clk_ref. Addresses are 6 bits and data 8 bits. A write
 | 0x07 | STATE | calibration | [7:4] | 0 | RO | TRIM calibration state (table below) |
 | 0x08 | BAND | band | [3:0] | 8 | RO | band code on the B pins (0 fastest, 15 slowest) |
 | 0x09 | TRIM | trim | [4:0] | 16 | RO | trim code on the T pins |
-| 0x0A | OFS | ofs | [3:0] | 8 | RO | sampler offset code on the OFS pins |
+| 0x0A | OFS | ofs | [4:0] | 16 | RO | sampler offset code on the OFS pins |
 | 0x0B | ICP | icp | [1:0] | 0 | RO | pump current code on the ICP pins |
 | 0x10 + m | STORED_BAND[m] | band | [3:0] | 8 | RO | band stored for mode m (m = 0, 1, 2) |
 | 0x14 + m | STORED_TRIM[m] | trim | [4:0] | 16 | RO | trim stored for mode m |
 | 0x14 + m | STORED_TRIM[m] | side | [6] | 0 | RO | 1 when the stored trim lies above the null |
 | 0x14 + m | STORED_TRIM[m] | valid | [7] | 0 | RO | mode m has stored codes |
-| 0x18 + m | STORED_OFS[m] | ofs | [3:0] | 8 | RO | sampler offset stored for mode m |
+| 0x18 + m | STORED_OFS[m] | ofs | [4:0] | 16 | RO | sampler offset stored for mode m |
 | 0x20 + 4m + k | ICP_TABLE[m][k] | codes | [7:0] | below | RW | ICP codes of bands 4k to 4k + 3 of mode m, band 4k in [1:0] and band 4k + 3 in [7:6] |
 
 STATUS bits 0, 2 and 3 follow the logic and cannot be written. When a sticky bit is set and cleared in the same cycle, the set wins. A write to CTRL sets every field at once, so software must write the whole byte (for example 0x81 restarts with calibration on and no overrides).
@@ -79,7 +79,7 @@ The domains are REF (changes just after a REF edge, timed against it), DIV_OUT (
 | MODE0, MODE1 | in | static | divide mode, MODE1 the MSB (00: N = 10, 01: N = 12, 10: N = 16) |
 | B0 to B3 | in | static | capacitor band, B0 the LSB (0 fastest, 15 slowest) |
 | T0 to T4 | in | static | select-path trim delay, T0 the LSB |
-| OFS0 to OFS3 | in | static | sampler offset trim, OFS0 the LSB |
+| OFS0 to OFS4 | in | static | sampler offset trim, OFS0 the LSB, about 0.9 ps a code |
 | ICP0, ICP1 | in | static | pump current code, ICP1 the MSB, in steps of about √2 |
 | START | in | REF | high holds SEL on the reference, which starts the ring differentially |
 | TRACK_EN | in | REF | high closes the tracking loop; low presets VCTRL to VMID (about 0.33 V) through about 1 kΩ |
@@ -104,7 +104,7 @@ The domains are REF (changes just after a REF edge, timed against it), DIV_OUT (
 | samp_q | in | 1 | ring/analog | sampler decision, synchronised inside by two flops |
 | reg_addr, reg_wdata, reg_we | in | 6, 8, 1 | REF | register port |
 | reg_rdata | out | 8 | REF | read data of reg_addr, combinational |
-| band, trim, ofs, icp, mode | out | 4, 5, 4, 2, 2 | static | codes in use, each from its own flop |
+| band, trim, ofs, icp, mode | out | 4, 5, 5, 2, 2 | static | codes in use, each from its own flop |
 | start, track_en, inj_en, rstb | out | 1 each | REF | sequencer controls, each from its own flop |
 | lock | out | 1 | REF | LOCK, also STATUS[0] |
 
@@ -120,7 +120,7 @@ clk_ref and REF_IN must come from the same reference net, so that the codes and 
 | samp_q | SAMP_Q | |
 | band[3:0] | B3 to B0 | |
 | trim[4:0] | T4 to T0 | |
-| ofs[3:0] | OFS3 to OFS0 | |
+| ofs[4:0] | OFS4 to OFS0 | |
 | icp[1:0] | ICP1, ICP0 | |
 | mode[1:0] | MODE1, MODE0 | follows the MODE register one REF cycle later, after INJ_EN has fallen |
 | start, track_en, inj_en, rstb | START, TRACK_EN, INJ_EN, RSTB | |
