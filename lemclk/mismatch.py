@@ -38,7 +38,7 @@ WAVES = "wrdata waves.txt v(clk) v(dqs) v(s1p) v(s1r) v(xring.vddr) v(s1_buf) v(
 GRID = 0.25e-12
 GRID_POINTS = 4
 CENTRE_POINTS = 7
-OFS_STEP_GUESS = 0.9e-12
+OFS_STEP_GUESS = 0.85e-12
 SAMPLER_ROUNDS = 8
 CODES = tuple(range(sampbuf.OFS_TOP + 1))
 
