@@ -27,22 +27,22 @@ The flow's `make lvs` fails as installed, so it is not used, and the layout has 
 
 ## Results
 
-Layout figures of `signoff sim signoff/lemclk.toml flow` on commit 82f4c2c, with the flow files of this commit, routed with OpenRCX parasitics.
+Layout figures of `signoff sim signoff/lemclk.toml flow` on commit 4243c7d (the five-bit OFS), with the flow files of this commit, routed with OpenRCX parasitics.
 
 | Figure | Value |
 |---|---|
-| Setup slack, slow / fast (ns) | 1.232 / 1.704 |
-| Hold slack, slow / fast (ns) | 0.037 / 0.021 |
+| Setup slack, slow / fast (ns) | 1.288 / 1.660 |
+| Hold slack, slow / fast (ns) | 0.041 / 0.027 |
 | Routing violations | 0 |
-| Standard cells (without fill) | 4726 |
-| Core area (µm²) | 1202 |
-| Utilisation (%) | 43.5 |
-| Power, slow / fast (mW) | 0.71 / 1.13 |
-| CPU of the flow and its timing (s) | 710 |
+| Standard cells (without fill) | 4812 |
+| Core area (µm²) | 1223 |
+| Utilisation (%) | 43.8 |
+| Power, slow / fast (mW) | 0.74 / 1.19 |
+| CPU of the flow and its timing (s) | 910 |
 
-The power is the flow's own report_power with OpenSTA's default activity (0.1 toggles a REF cycle on the inputs), not a simulated workload. At the fast corner it is 1.13 mW, well over the 0.3 mW that the plan's power budget gives the logic, but with the 1.61 mW of the transistor blocks at tt_25c (loop bench, run B, CI run of commit 17734a0, schematic) the sum stays far under the 12 mW limit, which is judged on the transistors alone. The hold slack at the fast corner is only 21 ps, just above the 20 ps margin that the repair aims at. The worst setup path runs from a JS synchroniser flop into the window counter at the slow corner, and the worst hold path ends on a synchroniser's second stage at the fast corner. Of the 4726 cells, 466 are flops, 466 tie cells and 321 taps.
+The power is the flow's own report_power with OpenSTA's default activity (0.1 toggles a REF cycle on the inputs), not a simulated workload. At the fast corner it is 1.19 mW, well over the 0.3 mW that the plan's power budget gives the logic, but with the 1.61 mW of the transistor blocks at tt_25c (loop bench, run B, CI run of commit 17734a0, schematic) the sum stays far under the 12 mW limit, which is judged on the transistors alone. The hold slack at the fast corner is 27 ps, a little above the 20 ps margin that the repair aims at, and the last run before the fifth OFS bit had 21 ps there, so the margin moves by a few ps from one placement to the next and is worth watching. In the run of commit 82f4c2c the worst setup path ran from a JS synchroniser flop into the window counter at the slow corner, and the worst hold path ended on a synchroniser's second stage at the fast corner. Of the 4812 cells, 475 are flops, 475 tie cells and 323 taps.
 
-The flow takes about 12 CPU minutes, against the 10 of the plan, and detailed routing alone about 508 s. Its first pass leaves about 940 violations, mostly M2 end-of-line spacing next to cell pins, so the second pass reroutes nearly every region. Runs at 30 % utilisation with 0.40 density and at 45 % with 0.60 routed no faster, and the global router used under 30 % of M2 and M3, so congestion is not the cause.
+The flow takes 12 to 15 CPU minutes, against the 10 of the plan, and detailed routing alone about 540 s. Its first pass leaves many violations, mostly M2 end-of-line spacing next to cell pins (about 940 in the run of commit 82f4c2c), so the second pass reroutes nearly every region. Runs at 30 % utilisation with 0.40 density and at 45 % with 0.60 routed no faster, and the global router used under 30 % of M2 and M3, so congestion is not the cause.
 
 ## Planted layout fault
 
