@@ -55,11 +55,41 @@ Nmtcp4 xc4 OFS4 VDD VDD pmos_rvt l=20n nfin=16      $ sixteen units
 Nmtcn4 xc4 OFS4 VSS VSS nmos_rvt l=20n nfin=16
 * slvt loads stay inverted until ckin is well past the arbiter's trip point, so a threshold
 * draw moves their charge about half as much as on rvt loads of the same fins.
+* Each load is built from 3-fin unit fingers, and in the mismatch bench each finger takes its own
+* threshold draw, so a bit's weight errs as the sum of its units. Drawn as one 48-fin device, bit 4's
+* load moved the 15 to 16 carry by 0.18 ps for a 15 mV draw, and that carry spread from 0.59 to
+* 1.26 ps over the 30 seeds.
 Nmtcl0 xc0 ckin xc0 VDD pmos_slvt l=20n nfin=3      $ unit load
-Nmtcl1 xc1 ckin xc1 VDD pmos_slvt l=20n nfin=6      $ binary, 3 fins a unit
-Nmtcl2 xc2 ckin xc2 VDD pmos_slvt l=20n nfin=12
-Nmtcl3 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=24
-Nmtcl4 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=48
+Nmtcl1_0 xc1 ckin xc1 VDD pmos_slvt l=20n nfin=3    $ two unit fingers
+Nmtcl1_1 xc1 ckin xc1 VDD pmos_slvt l=20n nfin=3
+Nmtcl2_0 xc2 ckin xc2 VDD pmos_slvt l=20n nfin=3    $ four unit fingers
+Nmtcl2_1 xc2 ckin xc2 VDD pmos_slvt l=20n nfin=3
+Nmtcl2_2 xc2 ckin xc2 VDD pmos_slvt l=20n nfin=3
+Nmtcl2_3 xc2 ckin xc2 VDD pmos_slvt l=20n nfin=3
+Nmtcl3_0 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=3    $ eight unit fingers
+Nmtcl3_1 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=3
+Nmtcl3_2 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=3
+Nmtcl3_3 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=3
+Nmtcl3_4 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=3
+Nmtcl3_5 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=3
+Nmtcl3_6 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=3
+Nmtcl3_7 xc3 ckin xc3 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_0 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3    $ sixteen unit fingers
+Nmtcl4_1 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_2 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_3 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_4 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_5 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_6 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_7 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_8 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_9 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_10 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_11 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_12 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_13 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_14 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
+Nmtcl4_15 xc4 ckin xc4 VDD pmos_slvt l=20n nfin=3
 Nmtdp0 xd0 VSS VDD VDD pmos_rvt l=20n nfin=1        $ D side tied to code 16, same devices as CK
 Nmtdn0 xd0 VSS VSS VSS nmos_rvt l=20n nfin=1
 Nmtdp1 xd1 VSS VDD VDD pmos_rvt l=20n nfin=2
@@ -71,10 +101,36 @@ Nmtdn3 xd3 VSS VSS VSS nmos_rvt l=20n nfin=8
 Nmtdp4 xd4 VDD VDD VDD pmos_rvt l=20n nfin=16
 Nmtdn4 xd4 VDD VSS VSS nmos_rvt l=20n nfin=16
 Nmtdl0 xd0 din xd0 VDD pmos_slvt l=20n nfin=3       $ as on CK
-Nmtdl1 xd1 din xd1 VDD pmos_slvt l=20n nfin=6
-Nmtdl2 xd2 din xd2 VDD pmos_slvt l=20n nfin=12
-Nmtdl3 xd3 din xd3 VDD pmos_slvt l=20n nfin=24
-Nmtdl4 xd4 din xd4 VDD pmos_slvt l=20n nfin=48
+Nmtdl1_0 xd1 din xd1 VDD pmos_slvt l=20n nfin=3
+Nmtdl1_1 xd1 din xd1 VDD pmos_slvt l=20n nfin=3
+Nmtdl2_0 xd2 din xd2 VDD pmos_slvt l=20n nfin=3
+Nmtdl2_1 xd2 din xd2 VDD pmos_slvt l=20n nfin=3
+Nmtdl2_2 xd2 din xd2 VDD pmos_slvt l=20n nfin=3
+Nmtdl2_3 xd2 din xd2 VDD pmos_slvt l=20n nfin=3
+Nmtdl3_0 xd3 din xd3 VDD pmos_slvt l=20n nfin=3
+Nmtdl3_1 xd3 din xd3 VDD pmos_slvt l=20n nfin=3
+Nmtdl3_2 xd3 din xd3 VDD pmos_slvt l=20n nfin=3
+Nmtdl3_3 xd3 din xd3 VDD pmos_slvt l=20n nfin=3
+Nmtdl3_4 xd3 din xd3 VDD pmos_slvt l=20n nfin=3
+Nmtdl3_5 xd3 din xd3 VDD pmos_slvt l=20n nfin=3
+Nmtdl3_6 xd3 din xd3 VDD pmos_slvt l=20n nfin=3
+Nmtdl3_7 xd3 din xd3 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_0 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_1 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_2 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_3 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_4 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_5 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_6 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_7 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_8 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_9 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_10 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_11 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_12 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_13 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_14 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
+Nmtdl4_15 xd4 din xd4 VDD pmos_slvt l=20n nfin=3
 
 * StrongARM arbiter
 * The tail is on for the whole armed time, so the first input to rise pulls its side down and
