@@ -78,3 +78,24 @@ In `python3 -m lemclk.mismatch --corner tt_25c` on commit fce38d5 (schematic, 30
 | Least spare inside codes 0 and 15 (ps) | 2.39 (seed 5) | | | | at least 1 |
 
 The buffered crossings differ by less than S1P alone does, because out_buf follows both rails. The bench's CPU more than doubled (651 s before), since the sampler runs now carry two out_buf, win_pair and out_buf_load (185 transistors, 85 before), take a 2 ps step in place of 4 ps (a 4 ps limit stopped with "timestep too small"), and search codes 0 and 15. The bench's ring-node drivers make the buffers switch 6 to 9 ps after CK, where in the ring S1_BUF follows S1P by 4 to 5 ps, so the bench's window margins are about 4 ps short on the open side and 2 ps generous on the lead side. The figures of the CI run are in the datasheet and the README.
+
+## Five OFS bits
+
+OFS now has five bits about code 16, so the first sampler run puts all 32 codes at the offset, and the grids find the nulls of the two codes around it, of code 16 and of codes 0 and 31. The spare is how far the offset lies inside the nulls of codes 0 and 31. The ring and buffer copies are drawn ahead of the sampler, so their draws are those of the runs above, but the sampler's new devices move every draw of the sampler after them, and each seed's sampler offset is new.
+
+In `signoff sim signoff/lemclk.toml mismatch --corner tt_25c` on commit 904a37d (schematic, 30 seeds, two workers, 4431 CPU s) the figures were these.
+
+| Figure | Worst of 30 | Mean | Sigma | No mismatch | Limit |
+|---|---|---|---|---|---|
+| Strobe error (ps) | 4.13 (seed 27) | +1.56 | 1.11 | +1.44 | at most 5 |
+| Duty cycle (%) | 49.10 to 51.16 | | 0.48 | | |
+| Ring offset S1P - S1R (ps) | | +0.01 | 1.31 | | |
+| Buffered offset S1_BUF - S1R_BUF (ps) | | -0.18 | 0.97 | | |
+| Offset at the sampler, OFS at code 16 (ps) | 8.57 (seed 23) | -0.95 | 2.69 | -0.11 | |
+| After OFS plus one trim step (ps) | 1.29 (seed 5) | | | | at most 1.5 |
+| Least spare inside codes 0 and 31 (ps) | 4.07 (seed 23) | | | | at least 1 |
+| Least reach from code 16, down and up (ps) | -12.37 and +12.19 | | | | |
+
+The sampler runs (245 transistors, 89 runs, 1.22 million steps at the 1 ps step) took 3819 CPU s of the total, against about 60 % as much with four bits, because the first run holds 32 windows and the sampler has 60 more devices.
+
+The first run of the five bits, on commit 4243c7d, drew each bit's load as one device. It covered every seed with 4.85 ps to spare, but left 1.53 ps after OFS and one trim step on seed 11, over R21's 1.5 ps. There the 15 to 16 carry stepped 1.26 ps, and over the seeds that carry spread from 0.59 to 1.26 ps. A 15 mV draw on the 48-fin load of bit 4 alone moves that carry by 0.18 ps, and one on bit 3's 24-fin load moves the 7 to 8 carry by 0.09 ps (nominal sampler, 0.5 ps step). Every load is now built from 3-fin unit fingers, each with its own draw, and the steps over the seeds lie between 0.54 and 1.10 ps (pairs of codes about each seed's offset, nulls to a quarter ps). The same fingers also brought the offset's sigma at code 16 down from 3.71 to 2.69 ps, since at code 16 fifteen units are active on each side.
