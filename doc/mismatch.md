@@ -96,6 +96,6 @@ In `signoff sim signoff/lemclk.toml mismatch --corner tt_25c` on commit 904a37d 
 | Least spare inside codes 0 and 31 (ps) | 4.07 (seed 23) | | | | at least 1 |
 | Least reach from code 16, down and up (ps) | -12.37 and +12.19 | | | | |
 
-The sampler runs (245 transistors, 89 runs, 1.22 million steps at the 1 ps step) took 3819 CPU s of the total, against about 60 % as much with four bits, because the first run holds 32 windows and the sampler has 60 more devices.
+The sampler runs (245 transistors, 89 runs, 1.22 million steps at the 1 ps step) took 3819 CPU s of the total. Their first run now holds 32 windows, and the sampler bench has 60 more devices than with four bits (185).
 
 The first run of the five bits, on commit 4243c7d, drew each bit's load as one device. It covered every seed with 4.85 ps to spare, but left 1.53 ps after OFS and one trim step on seed 11, over R21's 1.5 ps. There the 15 to 16 carry stepped 1.26 ps, and over the seeds that carry spread from 0.59 to 1.26 ps. A 15 mV draw on the 48-fin load of bit 4 alone moves that carry by 0.18 ps, and one on bit 3's 24-fin load moves the 7 to 8 carry by 0.09 ps (nominal sampler, 0.5 ps step). Every load is now built from 3-fin unit fingers, each with its own draw, and the steps over the seeds lie between 0.54 and 1.10 ps (pairs of codes about each seed's offset, nulls to a quarter ps). The same fingers also brought the offset's sigma at code 16 down from 3.71 to 2.69 ps, since at code 16 fifteen units are active on each side.
