@@ -64,6 +64,8 @@ SOURCES = {
                                        "30 fixed seeds, delvtrand at vt_sigma on every device, untrimmed"),
     "mismatch.s1p_s1r_offset_after_ps": Source("schematic", "mismatch",
                                                "sampler null over the OFS codes with injection off, 30 fixed seeds"),
+    "mismatch.ofs_spare_ps": Source("schematic", "mismatch",
+                                    "each seed's null offset against the nulls of OFS codes 0 and 31, 30 fixed seeds"),
     "loop.spur_dbc": Source("schematic", "loop", "transistor run B, last 20 reference cycles at the calibrated TRIM"),
     "loop.power_mw": Source("schematic", "loop", "transistor run B, last 20 reference cycles"),
     "loop.locked": Source("schematic", "loop", "settling run with behavioural ring and divider, "
