@@ -70,6 +70,8 @@ SOURCES = {
     "loop.power_mw": Source("schematic", "loop", "transistor run B, last 20 reference cycles"),
     "loop.locked": Source("schematic", "loop", "settling run with behavioural ring and divider, "
                                                "then transistor runs B and A"),
+    "loop.run_a_bandwidth_mhz": Source("schematic", "loop", "decay a cycle fitted to transistor run A's TRIM step, "
+                                                        "as the crossover of the model's injection-on loop"),
     "loop.model_error_pct": Source("model and schematic", "loop", "model against transistor run A, TRIM step"),
     "logic.failures": Source("model", "logic", RTL_AROUND_MODEL),
     "logic.cases": Source("model", "logic", RTL_AROUND_MODEL),

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lemclk import divsel, icp, logic, loop, model, ring, spice
+from lemclk import divsel, icp, logic, loop, measure, model, ring, spice
 from lemclk.operating import F_REF, VMID, loop_params, print_model
 from lemclk.report import children_cpu, log_run, say
 from lemclk.spice import SimulationError
@@ -541,7 +541,28 @@ def report_a(run_a, code_b, step_to, params_on):
     except ValueError as error:
         print(f"# model_error_pct not given: {error}")
     say("model_gain", model.injection_gain(params_on), "model, injection-on gain g per reference cycle")
+    try:
+        decay, bandwidth = run_a_bandwidth(params_on, measured)
+    except (ValueError, measure.MeasureError) as error:
+        print(f"# run_a_decay and run_a_bandwidth_mhz not given: {error}")
+    else:
+        say("run_a_decay", 1 - decay.ratio,
+            f"transistor run A, fraction of the error removed a reference cycle, fit c + A r^k over "
+            f"{STEP_CYCLES} cycles (rms residual {decay.rms_residual * 1e12:.3f} ps)")
+        say("run_a_bandwidth_mhz", bandwidth,
+            "transistor run A, injection-on crossover of a loop whose g is run A's decay")
+        say("model_gain_error_pct", 100 * (model.injection_gain(params_on) / (1 - decay.ratio) - 1),
+            "model's g against run A's decay")
     return counts_right and verdict.correction_sign_ok
+
+
+def run_a_bandwidth(params_on, measured):
+    """Run A's decay a cycle and the injection-on crossover of the model's loop with its
+    pump scaled so that g equals that decay: the bandwidth the transistor loop shows."""
+    decay = measure.decay_fit(measured)
+    scaled = params_on.scaled((1 - decay.ratio) / model.injection_gain(params_on))
+    bandwidth, _ = model.bandwidth_and_margin(scaled, "on")
+    return decay, bandwidth
 
 
 def settle_full(setup, folder):

@@ -196,6 +196,50 @@ def is_settled(values, tolerance, last):
 
 
 @dataclass(frozen=True)
+class Decay:
+    ratio: float      # r: what is left of the error a cycle later
+    amplitude: float  # A: the error at the first value, about the final one
+    final: float      # c: the value the decay runs to
+    rms_residual: float
+
+
+def decay_fit(values, least_ratio=0.2, most_ratio=0.995):
+    """Fit value[k] = c + A r^k, one value a cycle, by least squares.
+
+    For each r the fit is linear in A and c; r itself is found on a fine grid
+    and then refined. The fit fails when fewer than six values are given, when
+    the values hold no change, or when the best r lies on either bound, which
+    means the values do not decay within the window.
+    """
+    values = _array(values, "values", least=6)
+    if np.ptp(values) == 0:
+        raise MeasureError("values hold no change, so there is no decay to fit")
+    k = np.arange(values.size, dtype=float)
+
+    def residual(r):
+        basis = np.column_stack([r ** k, np.ones_like(k)])
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return float(np.sum((basis @ coefficients - values) ** 2)), coefficients
+
+    grid = np.linspace(least_ratio, most_ratio, 400)
+    costs = np.array([residual(r)[0] for r in grid])
+    best = int(np.argmin(costs))
+    if best in (0, grid.size - 1):
+        raise MeasureError(f"the best decay ratio lies on the bound {grid[best]:.3f}: "
+                           "the values do not decay within the window")
+    low, high = grid[best - 1], grid[best + 1]
+    for _ in range(60):
+        third = (high - low) / 3
+        if residual(low + third)[0] < residual(high - third)[0]:
+            high = high - third
+        else:
+            low = low + third
+    ratio = (low + high) / 2
+    cost, (amplitude, final) = residual(ratio)
+    return Decay(float(ratio), float(amplitude), float(final), float(np.sqrt(cost / values.size)))
+
+
+@dataclass(frozen=True)
 class LockCheck:
     right_count: bool
     settled: bool

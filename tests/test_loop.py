@@ -590,3 +590,38 @@ def test_step_limit_by_process():
     corners = spice.corners()
     limits = {name: loop.step_limit(corner) for name, corner in corners.items()}
     assert limits == pytest.approx({"tt_25c": 2e-12, "ss_125c": 3e-12, "ff_m40c": 4e-12 / 3})
+
+
+# run A's own bandwidth: the crossover of a loop whose g is run A's decay
+
+def _injection_on_params(icp_on=50e-6):
+    return model.LoopParams(Kv_hz_per_v=4e9, n=16, f_ref=250e6, icp_off=8e-6, icp_on=icp_on,
+                            r1=20.0, r1_switched=False, c1=18.75e-12, c2=1.25e-12)
+
+
+def test_run_a_bandwidth_is_the_crossover_at_run_as_decay():
+    params = _injection_on_params()
+    g = model.injection_gain(params)
+    k = np.arange(15)
+    # a run that decays twice as fast as the model's g gives the crossover of a pump twice as strong
+    decay, bandwidth = loop_bench.run_a_bandwidth(params, 5e-12 * (1 - 2 * g) ** k)
+    assert 1 - decay.ratio == pytest.approx(2 * g, rel=1e-4)
+    doubled, _ = model.bandwidth_and_margin(params.scaled(2.0), "on")
+    single, _ = model.bandwidth_and_margin(params, "on")
+    assert bandwidth == pytest.approx(doubled, rel=1e-3)
+    assert bandwidth > 1.8 * single
+    # a step of the other sign gives the same decay
+    _, negative = loop_bench.run_a_bandwidth(params, -5e-12 * (1 - 2 * g) ** k)
+    assert negative == pytest.approx(bandwidth, rel=1e-6)
+
+
+def test_run_a_bandwidth_near_g_f_ref_over_two_pi():
+    params = _injection_on_params()
+    k = np.arange(15)
+    _, bandwidth = loop_bench.run_a_bandwidth(params, 4e-12 * 0.9 ** k)
+    assert bandwidth == pytest.approx(0.1 * 250 / (2 * np.pi), rel=0.03)
+
+
+def test_run_a_bandwidth_fails_on_a_run_that_does_not_decay():
+    with pytest.raises(ValueError):
+        loop_bench.run_a_bandwidth(_injection_on_params(), 1e-12 * np.exp(0.1 * np.arange(15)))

@@ -437,3 +437,42 @@ def test_worst_takes_the_first_of_a_tie():
 def test_worst_rejects_bad_input(values):
     with pytest.raises(MeasureError):
         measure.worst(values)
+
+
+# decay_fit: run A's TRIM step as c + A r^k
+
+def test_decay_fit_recovers_a_known_decay_and_its_sign():
+    k = np.arange(15)
+    fit = measure.decay_fit(4.5 * PS * 0.9 ** k - 0.2 * PS)
+    assert fit.ratio == pytest.approx(0.9, abs=1e-6)
+    assert fit.amplitude == pytest.approx(4.5 * PS, rel=1e-5)
+    assert fit.final == pytest.approx(-0.2 * PS, abs=1e-4 * PS)
+    falling = measure.decay_fit(-3 * PS * 0.8 ** k + 1 * PS)
+    assert falling.ratio == pytest.approx(0.8, abs=1e-6)
+    assert falling.amplitude < 0
+
+
+def test_decay_fit_tells_a_decay_twice_as_fast_apart():
+    k = np.arange(15)
+    slow = measure.decay_fit(5 * PS * 0.9 ** k)
+    fast = measure.decay_fit(5 * PS * 0.8 ** k)
+    assert 1 - fast.ratio == pytest.approx(2 * (1 - slow.ratio), rel=1e-4)
+
+
+def test_decay_fit_through_noise_stays_near_the_decay():
+    rng = np.random.default_rng(5)
+    k = np.arange(15)
+    fit = measure.decay_fit(4 * PS * 0.86 ** k + rng.normal(0, 0.02 * PS, k.size))
+    assert fit.ratio == pytest.approx(0.86, abs=0.01)
+
+
+@pytest.mark.parametrize("values", [
+    [1.0, 0.9, 0.8, 0.7, 0.6],                      # too few cycles
+    [1.0] * 10,                                     # no change
+    [1.0, 0.9, np.nan, 0.7, 0.6, 0.5, 0.4],         # garbled
+    list(np.exp(0.2 * np.arange(12))),              # grows, does not decay
+    "garbled",
+])
+def test_decay_fit_refuses_what_it_cannot_fit(values):
+    with pytest.raises(MeasureError):
+        measure.decay_fit(values)
