@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture trim-sweep settle-full crossings wire-loads mismatch-shares outbuf-events clean
+.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture trim-sweep settle-full injection crossings wire-loads mismatch-shares outbuf-events clean
 
 all: loop
 
@@ -48,6 +48,12 @@ capture:
 BENCH_OUTPUT ?= build/signoff/lemclk.sim.loop/spec/loop/$(CORNER)/command.log
 trim-sweep:
 	$(PYTHON) -m lemclk.loop_bench trim-sweep --corner $(CORNER) --bench-output $(BENCH_OUTPUT)
+
+# the loop deck with its PFD held idle, VCTRL a millivolt either side of the lock, injection on
+# and off: how much of the ring's error an injected edge removes (R31); BENCH_OUTPUT is the loop
+# bench's printed output at CORNER
+injection:
+	$(PYTHON) -m lemclk.injection --corner $(CORNER) --bench-output $(BENCH_OUTPUT)
 
 # the whole loop on transistors from a VCTRL offset, timed
 settle-full:
