@@ -30,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lemclk import loop, measure, spice
+from lemclk import loop, measure, pump, spice
 from lemclk.loop_bench import N, bench_figures, jobs, outcome
 from lemclk.operating import F_REF
 from lemclk.report import children_cpu, log_run, say
@@ -45,6 +45,8 @@ ON_CYCLES = 10         # injection on: the settled error is the mean of the last
 OFF_CYCLES = 8         # injection off: the error's growth a cycle, fitted over cycles FIRST_OFF on
 SETTLED = 4
 FIRST_OFF = 2
+# the pump's charge at REF leads about run A's errors, each sign through the null
+PUMP_OFFSETS_PS = (-6, -3, 0, 3, 6)
 
 
 def held_core(folder):
@@ -124,6 +126,21 @@ def beta_static(on_low, on_high, off_low, off_high):
     return gain_off / gain_on, gain_on, gain_off
 
 
+def pump_gains(offsets_ps, charges):
+    """The pump's gain (A, charge a cycle per second of REF lead) on each side of zero lead:
+    a line through the points at or below zero and one through those at or above it."""
+    offsets = np.asarray(offsets_ps, dtype=float) * 1e-12
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size != charges.size or not np.all(np.isfinite(charges)):
+        raise ValueError("one finite charge an offset is needed")
+    gains = {}
+    for side, keep in (("lag", offsets <= 0), ("lead", offsets >= 0)):
+        if np.count_nonzero(keep) < 2 or np.ptp(offsets[keep]) == 0:
+            raise ValueError(f"needs two offsets on the {side} side")
+        gains[side] = float(np.polyfit(offsets[keep], charges[keep], 1)[0])
+    return gains
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(description="Injection's hold on the ring, PFD held idle (R31)")
@@ -145,7 +162,10 @@ def main(argv=None):
                 label = f"{'on' if injection else 'off'}_{'low' if sign < 0 else 'high'}"
                 pending[label] = pool.submit(held_run, setup, folder / label, start, injection,
                                              f"held run, injection {label.replace('_', ', VCTRL ')}")
+        transfer = pool.submit(pump.pfd_transfer, setup, folder / "pump", True, PUMP_OFFSETS_PS,
+                               figures["vctrl_start_b_v"], int(figures["icp_code"]))
         runs = {label: outcome(job) for label, job in pending.items()}
+        transfer = transfer.result()
     if any(run is None for run in runs.values()):
         print("# a held run failed, so beta is not given", file=sys.stderr)
         return 1
@@ -178,7 +198,15 @@ def main(argv=None):
         say(f"injection_beta_decay_{side}", 1 - fit.ratio,
             f"held run, injection on, VCTRL {side}: 1 - r of c + A r^k from cycle 1, "
             f"rms residual {fit.rms_residual * 1e12:.3f} ps")
-    say("injection_cpu_s", children_cpu(), "CPU of the four held runs")
+    log_run(f"pump transfer at {len(PUMP_OFFSETS_PS)} REF leads", transfer["cpu_s"])
+    print("# pump, injection on: lead_ps charge_fc " + " ".join(
+        f"{o:+g}:{q * 1e15:.3f}" for o, q in zip(PUMP_OFFSETS_PS, transfer["charge_c"])))
+    gains = pump_gains(PUMP_OFFSETS_PS, transfer["charge_c"])
+    for side, gain in gains.items():
+        say(f"injection_pump_{side}_ua", abs(gain) * 1e6,
+            f"pfd_pump bench, injection on, ICP code {int(figures['icp_code'])}, REF {side}ing FB by 0 to 6 ps")
+    say("injection_pump_fit_ua", transfer["icp"] * 1e6, "the same runs, one line through all five leads")
+    say("injection_cpu_s", children_cpu(), "CPU of the four held runs and the pump transfer")
     return 0
 
 

@@ -82,3 +82,21 @@ def test_the_held_core_ties_only_the_pfd_enable_low(tmp_path):
     assert len(pfd) == 1 and pfd[0].split()[3] == "VSS"
     bias = [line for line in text.splitlines() if line.startswith("Xbias ")]
     assert len(bias) == 1 and "TRACK_EN" in bias[0].split()
+
+
+def test_pump_gains_on_each_side_of_zero_lead():
+    offsets = (-6, -3, 0, 3, 6)
+    # 500 uA leading, 450 uA lagging, in the pump's sign (charge falls as REF leads)
+    charges = [-450e-6 * o * 1e-12 if o < 0 else -500e-6 * o * 1e-12 for o in offsets]
+    gains = injection.pump_gains(offsets, charges)
+    assert gains["lead"] == pytest.approx(-500e-6, rel=1e-9)
+    assert gains["lag"] == pytest.approx(-450e-6, rel=1e-9)
+    swapped = injection.pump_gains(offsets, [-500e-6 * o * 1e-12 if o < 0 else -450e-6 * o * 1e-12 for o in offsets])
+    assert swapped["lead"] == pytest.approx(-450e-6, rel=1e-9)
+
+
+def test_pump_gains_fail_on_a_missing_side_or_value():
+    with pytest.raises(ValueError):
+        injection.pump_gains((0, 3, 6), [0.0, -1e-15, -2e-15])
+    with pytest.raises(ValueError):
+        injection.pump_gains((-6, -3, 0, 3, 6), [1e-15, np.nan, 0.0, -1e-15, -2e-15])
