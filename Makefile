@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture trim-sweep settle-full injection crossings wire-loads mismatch-shares outbuf-events clean
+.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture trim-sweep settle-full injection off-step crossings wire-loads mismatch-shares outbuf-events clean
 
 all: loop
 
@@ -54,6 +54,10 @@ trim-sweep:
 # bench's printed output at CORNER
 injection:
 	$(PYTHON) -m lemclk.injection --corner $(CORNER) --bench-output $(BENCH_OUTPUT)
+
+# one transistor run of the loop with injection off from a VCTRL offset, against the model (R31)
+off-step:
+	$(PYTHON) -m lemclk.off_step --corner $(CORNER) --bench-output $(BENCH_OUTPUT)
 
 # the whole loop on transistors from a VCTRL offset, timed
 settle-full:

@@ -1,0 +1,104 @@
+"""The loop with injection off, once on transistors, against the model (R31).
+
+One run of the whole transistor loop deck with INJ_EN held low, so that the pump runs at its
+injection-off current through R1 and the ring's phase runs on between reference edges. The
+filter starts charged DV_MV above the VCTRL at which the ring in the loop runs at 4 GHz, so
+the ring starts slow and the loop pulls its phase back. The PFD error of each cycle, taken
+about the pump's injection-off null that the loop bench measured, is set against the model's injection-off response
+to the same VCTRL offset, built on the loop bench's Kv and pump and the filter's values.
+A design run: `make off-step CORNER=tt_25c BENCH_OUTPUT=...` with the loop bench's output.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lemclk import loop, model, pump, spice
+from lemclk.loop_bench import N, bench_figures
+from lemclk.operating import F_REF
+from lemclk.report import children_cpu, log_run, say
+from lemclk.spice import SimulationError
+
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+
+FIGURES = ("band", "icp_code", "trim_code", "vctrl_free_v", "vddref_start_v", "kv_ghz_per_v",
+           "icp_off_ua", "icp_on_ua", "pump_null_off_ps")
+DV_MV = 0.3            # about 1.7 ps of ring error a reference cycle at tt_25c
+CYCLES = 40            # about five time constants of a 3 MHz loop
+
+
+def off_params(figures, corner_params):
+    """The model's loop from the loop bench's figures and the filter of the circuits."""
+    values = pump.filter_values()
+    rscale = corner_params.get("rscale", 1.0)
+    cscale = corner_params.get("cscale", 1.0)
+    return model.LoopParams(Kv_hz_per_v=abs(figures["kv_ghz_per_v"]) * 1e9, n=N, f_ref=F_REF,
+                            icp_off=figures["icp_off_ua"] * 1e-6, icp_on=figures["icp_on_ua"] * 1e-6,
+                            r1=values["R1"] * rscale, c1=values["C1"] * cscale, c2=values["C2"] * cscale)
+
+
+def compare(params, errors, dv, level):
+    """The model's injection-off errors for a VCTRL offset dv (V, positive makes the ring slow)
+    against the measured errors (s) about level, the PFD error at which the pump's net charge
+    is zero. Returns the model's errors and model_error_pct against the peak."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 10 or not np.all(np.isfinite(errors)):
+        raise ValueError(f"needs ten or more finite errors, got {errors}")
+    if not np.isfinite(level):
+        raise ValueError(f"the level must be finite, got {level!r}")
+    predicted, _ = model.step_response(params, "off", errors.size, dv0=dv)
+    return predicted, model.model_error_pct(predicted, errors - level, relative_to="peak")
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="One transistor loop run with injection off, against the model")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--bench-output", required=True, help="printed output of the loop bench at this corner")
+    args = parser.parse_args(argv)
+    folder = spice.ROOT / "build" / "off_step" / args.corner
+    setup = spice.Setup.local(args.corner, folder)
+    figures = bench_figures(args.bench_output, FIGURES)
+    dv = DV_MV * 1e-3
+    start = loop.Start(int(figures["band"]), int(figures["trim_code"]), figures["vctrl_free_v"] + dv,
+                       icp=int(figures["icp_code"]), n=N, cycles=CYCLES, vddref=figures["vddref_start_v"])
+    extras = loop.bias_nodes(Path(setup.netlist).read_text()) + loop.sampler_nodes(
+        (CIRCUITS / "lemclk_core.sp").read_text())
+    text = loop.deck_text(start, setup.corner.vdd, tmax=loop.step_limit(setup.corner),
+                          waves=loop.wave_names(biases=extras))
+    text, count = re.subn(r"^Vinj inj_src 0 .*$", "Vinj inj_src 0 0", text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("benches/loop.sp has no Vinj line")
+    try:
+        result = spice.run(setup, text, folder / "run", stop_time=loop.timing(start, setup.corner.vdd)["tstop"])
+        run = loop.analyse(result, start, setup.corner.vdd, "injection-off run")
+    except SimulationError as error:
+        print(f"# injection-off run failed: {error}", file=sys.stderr)
+        return 1
+    log_run(run.name, run.cpu_s, run.steps, run.devices)
+    params = off_params(figures, setup.corner.params)
+    # the PFD's pulse under START moves VCTRL before the first analysed cycle, so the model
+    # starts from the VCTRL that the run had there
+    dv_run = float(run.vctrl[0]) - figures["vctrl_free_v"]
+    level = figures["pump_null_off_ps"] * 1e-12
+    predicted, error_pct = compare(params, run.errors, dv_run, level)
+    print(f"# injection-off run from VCTRL {start.vctrl:.6f} V, {DV_MV} mV above the 4 GHz point, "
+          f"{dv_run * 1e3:.4f} mV above it at the first analysed cycle; "
+          f"errors about the pump's injection-off null {level * 1e12:+.3f} ps")
+    print("#   cycle measured_ps model_ps vctrl_mv")
+    for k, (measured, modelled) in enumerate(zip(run.errors - level, predicted)):
+        print(f"#   {k:3d} {measured * 1e12:8.3f} {modelled * 1e12:8.3f} {run.vctrl[k] * 1e3:9.4f}")
+    bandwidth, margin = model.bandwidth_and_margin(params, "off")
+    say("off_step_model_bandwidth_mhz", bandwidth, "model, injection off, from the loop bench's Kv and pump")
+    say("off_step_model_margin_deg", margin, "model, injection off")
+    say("off_step_model_error_pct", error_pct,
+        f"model against the transistor run's {CYCLES} cycles, rms over the measured peak")
+    say("off_step_peak_ps", float(np.max(np.abs(run.errors - level))) * 1e12, "transistor run, largest error")
+    say("off_step_cpu_s", children_cpu(), f"CPU of the one {CYCLES}-cycle transistor run")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
