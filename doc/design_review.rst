@@ -621,8 +621,12 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        (five bits about code 16, 0.85 ps, every load built from 3-fin unit fingers) was built on
        a branch and run at tt_25c only (design runs, schematic): nulls -13.5 to +13.1 ps with
        every carry within 0.06 ps of the mean step, all 30 seeds covered with 4.07 ps to spare
-       and 1.29 ps left after OFS and one trim step. It is not in the core yet, because no whole
-       CI run was made on it.
+       and 1.29 ps left after OFS and one trim step. It is now in the core. In the CI run of
+       commit 37b57d7 (schematic) the mismatch bench covers all 30 seeds with 4.07 ps to spare
+       and the OFS nulls run from -13.5 to +13.1, -17.8 to +14.9 and -12.0 to +11.5 ps at
+       tt_25c, ss_125c and ff_m40c, monotonic at every corner. The own row ``ofs_reach_spare``
+       holds the 1 ps; 1.29 ps is left after OFS and one trim step. Met (that CI run failed
+       only its fault check at ff_m40c, mended since, doc/failures.md).
 
    * - R31
      - The transistor loop's response to run A's TRIM step decays faster than the model's
@@ -630,14 +634,24 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        transistor loop's bandwidth (0.115, 0.097 and 0.19 against 0.081, 0.066 and 0.125 in the
        CI run of commit 75ac630).
      - high
-     - Incomplete injection (β) measured with the pump held, and the model carrying β and the
-       pump's gain at both signs at the loop's pulse widths. Not built yet.
-     - Planned: the loop bench prints run A's own bandwidth beside the model's and an own row
-       holds it in 1 to 6 MHz. A three-parameter fit of run A's 15 cycles in the CI run of commit
-       690cdd4 (outside the benches, schematic) gives decays of 0.097, 0.079 and 0.138 a cycle
-       against the model's 0.075, 0.060 and 0.119, about 4.0, 3.3 and 5.9 MHz on transistors
-       against 3.1, 2.5 and 5.1 MHz from g by the same formula. Open
-       (``transistor_loop_bandwidth``).
+     - The ring's gain measured with the pump held and VCTRL stepped, with injection on and off,
+       and the model carrying what it shows; run A's own bandwidth printed and held in 1 to 6 MHz.
+       Built in part: the loop bench runs a held pair (PFD enable tied low, VCTRL 1 mV either side
+       of the secant's equilibrium, injection on, 8 cycles) and builds its injection-on model on
+       the gain that pair gives; it prints run A's decay, the bandwidth that decay gives and the
+       model's g against it, held by the own rows ``transistor_bandwidth`` (1 to 6 MHz),
+       ``model_gain_agreement`` (within 10 %) and ``model_step_agreement`` (at most 10 %).
+     - Cause (doc/failures.md, ``make injection``, design runs, schematic): not an edge that
+       leaves part of the error in place, since the held injection-on error settles within one
+       cycle, but the first ring period after the injected edge, which moves 1.29, 0.73 and
+       1.11 ps per mV of VCTRL against 0.37, 0.22 and 0.47 ps for every other period. The
+       injection-on gain is 1.28, 1.26 and 1.17 times the free-running one; the pump gives the
+       same current within 2 % on either side of zero lead. On that gain the model's g is within
+       2 % of run A's decays (recomputed outside the bench from the CI runs' runs A). Still
+       open: the blocks bench's bandwidth rows and the ICP choice are on the free-running gain,
+       ff_m40c sits at about 5.9 MHz where the plan asks 5.2 or less, and the one injection-off
+       transistor run could not be set against the model's step (its start holds the START
+       pulse's charge on C2) (``transistor_loop_bandwidth``).
    * - R32
      - CI took 87 minutes and 482 CPU minutes on 8 cores of one machine, 72 % of its 120-minute
        limit, and could not land on 2 cores.

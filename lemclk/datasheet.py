@@ -72,6 +72,8 @@ SOURCES = {
                                                "then transistor runs B and A"),
     "loop.run_a_bandwidth_mhz": Source("schematic", "loop", "decay a cycle fitted to transistor run A's TRIM step, "
                                                         "as the crossover of the model's injection-on loop"),
+    "loop.model_gain_error_pct": Source("model and schematic", "loop", "model's g on the held pair's injection-on gain "
+                                                                         "against transistor run A's decay"),
     "loop.model_error_pct": Source("model and schematic", "loop", "model against transistor run A, TRIM step"),
     "logic.failures": Source("model", "logic", RTL_AROUND_MODEL),
     "logic.cases": Source("model", "logic", RTL_AROUND_MODEL),

@@ -25,6 +25,12 @@ SHORT_CYCLES = 5         # secant runs: BIAS_CYCLES, then the VCTRL drift
 WINDOW_CYCLES = 20       # run B: spur, power and drift over its last 20 cycles
 B_SETTLE_CYCLES = 8      # run B: left to the start-up before the window
 B_CYCLES = B_SETTLE_CYCLES + WINDOW_CYCLES
+# held pair: the PFD held idle, VCTRL a millivolt either side of the secant's equilibrium,
+# injection on; the settled error over cycles 4 to 7 gives the ring's gain as the injected loop
+# sees it (within 1 % of cycles 6 to 9 of ten-cycle runs at every corner)
+HELD_CYCLES = 8
+HELD_SETTLED = 4
+HELD_DV = 1e-3
 STEP_CYCLES = 15         # run A: the TRIM step; at 12 a loop gain halved stays under 20 % of model error
 STEP_CODES = 6
 SECANT_PS = 3.0          # the secant's two starts, this far either side of the ring bench's guess
@@ -305,6 +311,13 @@ def loop_bench(setup, folder):
         volts_per_second = f_out ** 2 / (N * abs(slope))
         equilibrium = secant(*rows)
 
+        # the held pair, beside the refine, settling and main runs
+        held_jobs = {side: pool.submit(loop.held_run, setup, folder / f"held_{side}",
+                                       loop.Start(band, 16, equilibrium["vctrl"] + sign * HELD_DV, icp=code, n=N,
+                                                  cycles=HELD_CYCLES, vddref=vddref_b),
+                                       True, f"held run, VCTRL {side}")
+                     for side, sign in (("low", -1), ("high", 1))}
+
         # settling run, behavioural ring and divider, from a phase error of SETTLE_START_PS
         vth = float(np.mean([p[2] for p in search["points"]])) / 2
         settle_vctrl = equilibrium["vctrl"] + SETTLE_START_PS * 1e-12 * volts_per_second
@@ -365,11 +378,19 @@ def loop_bench(setup, folder):
         main_job = pool.submit(loop.run_loop, setup, folder / "run_ab", main_start, "transistor runs B and A")
         params_off = replace(params_off, Kv_hz_per_v=kv)
         params_on = replace(params_on, Kv_hz_per_v=kv)
+        held = {side: outcome(job) for side, job in held_jobs.items()}
         main = outcome(main_job)
         settled = outcome(settle_job)
 
     print(pump_text, end="")
-    print_model(params_off, params_on)
+    kv_on = injected_gain(held, kv)
+    if kv_on is None:
+        print("# model, injection on: no held pair, so the model keeps the free-running Kv and "
+              "model_error_pct, model_gain and run A's comparison are not given")
+        params_model_on = None
+    else:
+        params_model_on = replace(params_on, Kv_hz_per_v=kv_on)
+    print_model(params_off, params_model_on if params_model_on is not None else params_on)
     print(trim_text, end="")
     for row in [probe] + rows:
         log_run(row["run"].name, row["run"].cpu_s, row["run"].steps, row["run"].devices)
@@ -403,7 +424,7 @@ def loop_bench(setup, folder):
     settle_locked = settled is not None and report_settle(*settled, settle_start, transfer_on)
     gains = {"vctrl": kv, "vddr": vddr_gain(search["points"])}
     b_locked = main is not None and report_b(main, code_b, calibrated, gains)
-    a_locked = main is not None and report_a(main, code_b, step_to, params_on)
+    a_locked = main is not None and report_a(main, code_b, step_to, params_model_on)
     say("locked", int(settle_locked and b_locked and a_locked), "settling run and transistor runs B and A together")
 
     # sampler decisions over every transistor cycle after the biases settle
@@ -413,6 +434,33 @@ def loop_bench(setup, folder):
         f"transistor runs, SAMP_Q against the edge offset beyond {DECISION_MARGIN_PS} ps "
         f"({late} cycles late, {early} early)")
     say("loop_cpu_s", children_cpu(), "CPU of the whole loop bench")
+
+
+def injected_gain(held, kv_free):
+    """The ring's gain with injection on (Hz/V at the output, a magnitude) from the held pair,
+    printed beside the free-running gain; None when either run failed or gave no settled error."""
+    if any(run is None for run in held.values()):
+        return None
+    for run in held.values():
+        log_run(run.name, run.cpu_s, run.steps, run.devices)
+    try:
+        low, high = (loop.settled_error(held[side].errors, held[side].vctrl, HELD_SETTLED)
+                     for side in ("low", "high"))
+    except ValueError as error:
+        print(f"# held pair: {error}")
+        return None
+    gain = (high[0] - low[0]) / (high[1] - low[1])
+    if not gain > 0:
+        print(f"# held pair: the settled error moves {gain * 1e9:+.3f} ps per mV, not with the ring's period")
+        return None
+    f_out = N * F_REF
+    free = N * kv_free / f_out ** 2
+    say("injected_gain_ps_per_mv", gain * 1e9,
+        f"held pair, PFD held idle, injection on, settled error over cycles {HELD_CYCLES - HELD_SETTLED} to "
+        f"{HELD_CYCLES - 1} per mV of VCTRL")
+    say("free_gain_ps_per_mv", free * 1e9, "N Kv / f_out^2 from the loop's free-running tuning line")
+    say("injected_over_free_gain", gain / free, "the first period after an injected edge moves more with VCTRL")
+    return gain * f_out ** 2 / N
 
 
 def outcome(job):
@@ -534,9 +582,11 @@ def report_a(run_a, code_b, step_to, params_on):
     verdict = loop.lock_verdict(run_a, N, settled_needed=False, reference=before, first=B_CYCLES)
     counts_right = verdict.right_count
     say("run_a_correction_sign", int(verdict.correction_sign_ok), "transistor run A, after the TRIM step")
+    if params_on is None:
+        return counts_right and verdict.correction_sign_ok
     try:
         say("model_error_pct", model_error(params_on, measured),
-            f"model (injection on, loop Kv, measured pump) against transistor run A's TRIM step, "
+            f"model (injection on, the held pair's Kv, measured pump) against transistor run A's TRIM step, "
             f"{STEP_CYCLES} cycles")
     except ValueError as error:
         print(f"# model_error_pct not given: {error}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lemclk import injection, measure
+from lemclk import injection, loop, measure
 
 PS = 1e-12
 
@@ -23,8 +23,8 @@ def test_beta_from_settled_and_free_runs_is_the_known_beta():
     step = 6 * PS       # N dT a cycle at +1 mV
     for beta in (0.6, 0.8, 1.0):
         static = 1 * PS     # the lock point's own error, which cancels
-        on_low = injection.settled_error(injected(beta, -step) + static, np.full(10, 0.285 - dv))
-        on_high = injection.settled_error(injected(beta, step) + static, np.full(10, 0.285 + dv))
+        on_low = loop.settled_error(injected(beta, -step) + static, np.full(10, 0.285 - dv))
+        on_high = loop.settled_error(injected(beta, step) + static, np.full(10, 0.285 + dv))
         off_low = injection.growth(free(-step), np.full(8, 0.285 - dv))
         off_high = injection.growth(free(step), np.full(8, 0.285 + dv))
         found, gain_on, gain_off = injection.beta_static(on_low, on_high, off_low, off_high)
@@ -35,8 +35,8 @@ def test_beta_from_settled_and_free_runs_is_the_known_beta():
 
 def test_beta_uses_the_vctrl_that_the_runs_held():
     # the same errors with VCTRL drifted twice as far give half the gains, and beta unchanged
-    on_low = injection.settled_error(injected(0.8, -6 * PS), np.full(10, 0.283))
-    on_high = injection.settled_error(injected(0.8, 6 * PS), np.full(10, 0.287))
+    on_low = loop.settled_error(injected(0.8, -6 * PS), np.full(10, 0.283))
+    on_high = loop.settled_error(injected(0.8, 6 * PS), np.full(10, 0.287))
     off_low = injection.growth(free(-6 * PS), np.full(8, 0.283))
     off_high = injection.growth(free(6 * PS), np.full(8, 0.287))
     beta, gain_on, gain_off = injection.beta_static(on_low, on_high, off_low, off_high)
@@ -46,8 +46,8 @@ def test_beta_uses_the_vctrl_that_the_runs_held():
 
 def test_beta_with_the_sides_given_the_other_way_round_is_the_same():
     v_low, v_high = np.full(10, 0.284), np.full(10, 0.286)
-    on_low = injection.settled_error(injected(0.7, -5 * PS), v_low)
-    on_high = injection.settled_error(injected(0.7, 5 * PS), v_high)
+    on_low = loop.settled_error(injected(0.7, -5 * PS), v_low)
+    on_high = loop.settled_error(injected(0.7, 5 * PS), v_high)
     off_low = injection.growth(free(-5 * PS), v_low[:8])
     off_high = injection.growth(free(5 * PS), v_high[:8])
     forward = injection.beta_static(on_low, on_high, off_low, off_high)[0]
@@ -63,9 +63,9 @@ def test_the_decay_of_an_injection_on_run_gives_beta_too():
 
 def test_garbled_or_short_runs_fail():
     with pytest.raises(ValueError):
-        injection.settled_error([1 * PS, np.nan, 2 * PS, 3 * PS], [0.28] * 4)
+        loop.settled_error([1 * PS, np.nan, 2 * PS, 3 * PS], [0.28] * 4)
     with pytest.raises(ValueError):
-        injection.settled_error([1 * PS, 2 * PS], [0.28] * 2)
+        loop.settled_error([1 * PS, 2 * PS], [0.28] * 2)
     with pytest.raises(ValueError):
         injection.growth([1 * PS, 2 * PS, 3 * PS, 4 * PS], [0.28] * 4)
     with pytest.raises(ValueError):
@@ -76,7 +76,7 @@ def test_garbled_or_short_runs_fail():
 
 
 def test_the_held_core_ties_only_the_pfd_enable_low(tmp_path):
-    text = injection.held_core(tmp_path).read_text()
+    text = loop.held_core(tmp_path).read_text()
     assert ".subckt lemclk_core_held " in text and ".ends lemclk_core_held" in text
     pfd = [line for line in text.splitlines() if line.startswith("Xpfd ")]
     assert len(pfd) == 1 and pfd[0].split()[3] == "VSS"

@@ -625,3 +625,36 @@ def test_run_a_bandwidth_near_g_f_ref_over_two_pi():
 def test_run_a_bandwidth_fails_on_a_run_that_does_not_decay():
     with pytest.raises(ValueError):
         loop_bench.run_a_bandwidth(_injection_on_params(), 1e-12 * np.exp(0.1 * np.arange(15)))
+
+
+# the held pair: the ring's gain with injection on
+
+class _Held:
+    def __init__(self, error_ps, vctrl_v, cycles=8):
+        self.name, self.cpu_s, self.steps, self.devices = "held", 1.0, 1, 1
+        self.errors = np.full(cycles, error_ps * 1e-12)
+        self.vctrl = np.full(cycles, vctrl_v)
+
+
+def test_injected_gain_from_the_held_pair(capsys):
+    # 7.3 ps per mV settled, against 5.6 ps per mV of free-running gain at 4 GHz, N = 16
+    kv_free = 5.6e-9 * 16e18 / 16
+    held = {"low": _Held(-7.3, 0.284), "high": _Held(7.3, 0.286)}
+    kv_on = loop_bench.injected_gain(held, kv_free)
+    assert kv_on * 16 / 16e18 == pytest.approx(7.3e-9, rel=1e-9)
+    out = capsys.readouterr().out
+    assert "injected_over_free_gain = 1.30357" in out
+    # the sides given the other way round give the same gain
+    swapped = {"low": held["high"], "high": held["low"]}
+    assert loop_bench.injected_gain(swapped, kv_free) == pytest.approx(kv_on, rel=1e-12)
+
+
+def test_injected_gain_is_not_given_from_a_failed_or_backward_pair():
+    kv_free = 5.6e9
+    assert loop_bench.injected_gain({"low": None, "high": _Held(7.3, 0.286)}, kv_free) is None
+    assert loop_bench.injected_gain({"low": _Held(7.3, 0.284), "high": _Held(-7.3, 0.286)}, kv_free) is None
+    short = _Held(7.3, 0.286, cycles=2)
+    assert loop_bench.injected_gain({"low": _Held(-7.3, 0.284), "high": short}, kv_free) is None
+    garbled = _Held(7.3, 0.286)
+    garbled.errors[-1] = np.nan
+    assert loop_bench.injected_gain({"low": _Held(-7.3, 0.284), "high": garbled}, kv_free) is None

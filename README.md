@@ -127,7 +127,7 @@ python3 -m pip install numpy scipy pytest matplotlib cocotb
 make all check
 ```
 
-`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review`, `make capture` and `make trim-sweep` run the other benches and the design-review cases outside CI, `make wire-loads` the wire-load study and `make crossings` the crossing runs.
+`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review`, `make capture` and `make trim-sweep` run the other benches and the design-review cases outside CI, `make wire-loads` the wire-load study and `make crossings` the crossing runs. `make injection` runs the loop deck with its PFD held idle, VCTRL 1 mV either side of the lock with injection on and off, and the pump at five leads (R31, `doc/failures.md`), and `make off-step` one transistor run with injection off; both take the loop bench's printed output as BENCH_OUTPUT.
 
 ## Tools
 
@@ -153,7 +153,7 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | blocks | ring tuning over 16 bands at VCTRL 0.1 and 0.5 V, the ring gain at each mode, ring and buffers at 4.0 GHz, pump transfer at the ICP code in use, the model, lemclk_ctrl around the model for lock and relock with the time of each step of the sequence, the ring's ISF (ten runs), `.noise` at the cycle's bias points and the jitter model | fmin_ghz, fmax_ghz, band_overlap_pct, duty_pct, strobe_error_ps, bandwidth_mhz and phase_margin_deg for both modes and every N, lock_us, relock_us, startup_*_us, relock_*_us, jitter_ps, isf_c0_over_gamma_rms |
 | edges | the SEL window bench (divider, select_logic and stage 1 with its ring load, REF_R T/8 early, 2.4 and 4.2 GHz) and the sampler's OFS sweep and hold run | sel_window_ok, sel_open_margin_ps, sel_close_margin_ps, sel_lead_ps, sel_close_skew_ps, ofs_null_code*_ps, ofs_monotonic, sampler_hold_ok |
 | mismatch | ring, four out_buf and bb_sampler at 4.0 GHz over seeds 1 to 30 with delvtrand at vt_sigma on every device, each seed retuned to 4.0 GHz, the sampler's null at the OFS codes around each seed's offset | strobe_error_ps, duty_min_pct, duty_max_pct, duty_sigma_pct, s1p_s1r_offset_before_ps, s1p_s1r_offset_after_ps |
-| loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (28 cycles at the calibrated code, its last 20 the spur window, then a six-code TRIM step and 15 cycles) | locked, model_error_pct, spur_dbc, power_mw |
+| loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (28 cycles at the calibrated code, its last 20 the spur window, then a six-code TRIM step and 15 cycles), and a held pair (the PFD's enable tied low, VCTRL 1 mV either side of the secant's equilibrium, injection on, 8 cycles) that gives the ring's gain with injection on, on which the model's injection-on loop is built | locked, model_error_pct, spur_dbc, power_mw, run_a_bandwidth_mhz (run A's decay as a crossover), model_gain_error_pct, injected_gain_ps_per_mv |
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 65 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
