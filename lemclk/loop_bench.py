@@ -311,13 +311,6 @@ def loop_bench(setup, folder):
         volts_per_second = f_out ** 2 / (N * abs(slope))
         equilibrium = secant(*rows)
 
-        # the held pair, beside the refine, settling and main runs
-        held_jobs = {side: pool.submit(loop.held_run, setup, folder / f"held_{side}",
-                                       loop.Start(band, 16, equilibrium["vctrl"] + sign * HELD_DV, icp=code, n=N,
-                                                  cycles=HELD_CYCLES, vddref=vddref_b),
-                                       True, f"held run, VCTRL {side}")
-                     for side, sign in (("low", -1), ("high", 1))}
-
         # settling run, behavioural ring and divider, from a phase error of SETTLE_START_PS
         vth = float(np.mean([p[2] for p in search["points"]])) / 2
         settle_vctrl = equilibrium["vctrl"] + SETTLE_START_PS * 1e-12 * volts_per_second
@@ -376,6 +369,13 @@ def loop_bench(setup, folder):
         main_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES + STEP_CYCLES,
                                 trim_after=step_to, step_cycle=B_CYCLES, vddref=vddref_b)
         main_job = pool.submit(loop.run_loop, setup, folder / "run_ab", main_start, "transistor runs B and A")
+        # the held pair at code 16 about the secant's equilibrium, queued behind the main run so
+        # that it runs beside it and off the bench's longest chain
+        held_jobs = {side: pool.submit(loop.held_run, setup, folder / f"held_{side}",
+                                       loop.Start(band, 16, equilibrium["vctrl"] + sign * HELD_DV, icp=code, n=N,
+                                                  cycles=HELD_CYCLES, vddref=vddref_b),
+                                       True, f"held run, VCTRL {side}")
+                     for side, sign in (("low", -1), ("high", 1))}
         params_off = replace(params_off, Kv_hz_per_v=kv)
         params_on = replace(params_on, Kv_hz_per_v=kv)
         held = {side: outcome(job) for side, job in held_jobs.items()}
