@@ -316,12 +316,14 @@ def static_error(params):
     return -params.pump_mismatch * params.t_reset
 
 
-def step_response(params, mode, cycles, error0=0.0, dv0=0.0):
+def step_response(params, mode, cycles, error0=0.0, dv0=0.0, phase0=0.0):
     """PFD time error (s) and VCTRL (V) for every reference cycle.
 
     error0 is a step in the FB path delay applied from cycle 0 (positive makes
     FB later), for example a TRIM change. dv0 is a VCTRL offset from the lock
-    point with the filter at rest (positive makes the ring slow). A positive
+    point with the filter at rest (positive makes the ring slow). phase0, with
+    injection off only, is the ring's phase error at cycle 0: the FB edge of
+    that cycle lies phase0 after the REF edge (before error0). A positive
     error means FB is late, so UP pulses and VCTRL falls.
 
     With injection on, every cycle restarts at REF, so the error of cycle k is
@@ -333,8 +335,10 @@ def step_response(params, mode, cycles, error0=0.0, dv0=0.0):
     _check_mode(mode)
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
-    if not (np.isfinite(error0) and np.isfinite(dv0)):
-        raise ValueError("error0 and dv0 must be finite")
+    if not (np.isfinite(error0) and np.isfinite(dv0) and np.isfinite(phase0)):
+        raise ValueError("error0, dv0 and phase0 must be finite")
+    if mode == "on" and phase0 != 0:
+        raise ValueError("phase0 is for injection off: with injection on every cycle restarts at REF")
 
     t_ref = params.t_ref
     icp = params.icp(mode)
@@ -342,7 +346,9 @@ def step_response(params, mode, cycles, error0=0.0, dv0=0.0):
     loop_filter = _Filter(params, params.r1_in_circuit(mode), dv0)
     errors = np.empty(int(cycles))
     vctrl = np.empty(int(cycles))
-    phase_excess = 0.0
+    # the ring's phase lead in output cycles; at a constant VCTRL offset dv0 the ring runs at
+    # f_out - Kv dv0, so this puts cycle 0's FB edge phase0 after REF
+    phase_excess = -phase0 * (params.f_out - params.Kv_hz_per_v * dv0)
 
     for k in range(int(cycles)):
         vctrl[k] = loop_filter.vctrl()

@@ -4,8 +4,9 @@ One run of the whole transistor loop deck with INJ_EN held low, so that the pump
 injection-off current through R1 and the ring's phase runs on between reference edges. The
 filter starts charged DV_MV above the VCTRL at which the ring in the loop runs at 4 GHz, so
 the ring starts slow and the loop pulls its phase back. The PFD error of each cycle, taken
-about the pump's injection-off null that the loop bench measured, is set against the model's injection-off response
-to the same VCTRL offset, built on the loop bench's Kv and pump and the filter's values.
+about the pump's injection-off null that the loop bench measured, is set from cycle FIRST on
+against the model's injection-off response from the run's own VCTRL and phase error there,
+built on the loop bench's Kv and pump and the filter's values.
 A design run: `make off-step CORNER=tt_25c BENCH_OUTPUT=...` with the loop bench's output.
 """
 
@@ -27,6 +28,9 @@ FIGURES = ("band", "icp_code", "trim_code", "vctrl_free_v", "vddref_start_v", "k
            "icp_off_ua", "icp_on_ua", "pump_null_off_ps")
 DV_MV = 0.3            # about 1.7 ps of ring error a reference cycle at tt_25c
 CYCLES = 40            # about five time constants of a 3 MHz loop
+# The PFD's DN pulse under START charges C2 through R1, which shares into C1 with
+# tau = R1 C1 C2 / (C1 + C2), 14 ns or 3.5 cycles; from cycle 12 the two are within 3 %.
+FIRST = 12
 
 
 def off_params(figures, corner_params):
@@ -39,17 +43,24 @@ def off_params(figures, corner_params):
                             r1=values["R1"] * rscale, c1=values["C1"] * cscale, c2=values["C2"] * cscale)
 
 
-def compare(params, errors, dv, level):
-    """The model's injection-off errors for a VCTRL offset dv (V, positive makes the ring slow)
-    against the measured errors (s) about level, the PFD error at which the pump's net charge
-    is zero. Returns the model's errors and model_error_pct against the peak."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < 10 or not np.all(np.isfinite(errors)):
-        raise ValueError(f"needs ten or more finite errors, got {errors}")
-    if not np.isfinite(level):
-        raise ValueError(f"the level must be finite, got {level!r}")
-    predicted, _ = model.step_response(params, "off", errors.size, dv0=dv)
-    return predicted, model.model_error_pct(predicted, errors - level, relative_to="peak")
+def compare(params, errors, vctrl, vctrl_free, level, first=FIRST):
+    """The model's injection-off response against the measured errors (s) from cycle first on.
+
+    The model starts there from the run's own state: its VCTRL offset from the ring's 4 GHz
+    point vctrl_free (V, positive makes the ring slow), with the filter taken at rest, and its
+    phase error about level, the PFD error at which the pump's net charge is zero. Returns the
+    model's errors and model_error_pct against the measured peak over the same cycles."""
+    errors, vctrl = np.asarray(errors, dtype=float), np.asarray(vctrl, dtype=float)
+    if errors.size != vctrl.size:
+        raise ValueError(f"{errors.size} errors against {vctrl.size} VCTRL values")
+    if errors.size < first + 10 or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(vctrl)):
+        raise ValueError(f"needs {first + 10} or more finite errors and VCTRL values, got {errors.size}")
+    if not (np.isfinite(level) and np.isfinite(vctrl_free)):
+        raise ValueError("the level and the 4 GHz VCTRL must be finite")
+    measured = errors[first:] - level
+    predicted, _ = model.step_response(params, "off", measured.size, dv0=float(vctrl[first] - vctrl_free),
+                                       phase0=float(measured[0]))
+    return predicted, model.model_error_pct(predicted, measured, relative_to="peak")
 
 
 def main(argv=None):
@@ -79,22 +90,21 @@ def main(argv=None):
         return 1
     log_run(run.name, run.cpu_s, run.steps, run.devices)
     params = off_params(figures, setup.corner.params)
-    # the PFD's pulse under START moves VCTRL before the first analysed cycle, so the model
-    # starts from the VCTRL that the run had there
-    dv_run = float(run.vctrl[0]) - figures["vctrl_free_v"]
     level = figures["pump_null_off_ps"] * 1e-12
-    predicted, error_pct = compare(params, run.errors, dv_run, level)
-    print(f"# injection-off run from VCTRL {start.vctrl:.6f} V, {DV_MV} mV above the 4 GHz point, "
-          f"{dv_run * 1e3:.4f} mV above it at the first analysed cycle; "
-          f"errors about the pump's injection-off null {level * 1e12:+.3f} ps")
+    predicted, error_pct = compare(params, run.errors, run.vctrl, figures["vctrl_free_v"], level)
+    print(f"# injection-off run from VCTRL {start.vctrl:.6f} V, {DV_MV} mV above the 4 GHz point; at cycle 0 "
+          f"VCTRL is {(run.vctrl[0] - figures['vctrl_free_v']) * 1e3:.3f} mV above it, with the charge of the "
+          f"PFD's pulse under START on C2. The model starts at cycle {FIRST} from the run's VCTRL and phase "
+          f"error there; errors about the pump's injection-off null {level * 1e12:+.3f} ps")
     print("#   cycle measured_ps model_ps vctrl_mv")
-    for k, (measured, modelled) in enumerate(zip(run.errors - level, predicted)):
-        print(f"#   {k:3d} {measured * 1e12:8.3f} {modelled * 1e12:8.3f} {run.vctrl[k] * 1e3:9.4f}")
+    for k in range(run.errors.size):
+        modelled = f"{predicted[k - FIRST] * 1e12:8.3f}" if k >= FIRST else "       -"
+        print(f"#   {k:3d} {(run.errors[k] - level) * 1e12:8.3f} {modelled} {run.vctrl[k] * 1e3:9.4f}")
     bandwidth, margin = model.bandwidth_and_margin(params, "off")
     say("off_step_model_bandwidth_mhz", bandwidth, "model, injection off, from the loop bench's Kv and pump")
     say("off_step_model_margin_deg", margin, "model, injection off")
     say("off_step_model_error_pct", error_pct,
-        f"model against the transistor run's {CYCLES} cycles, rms over the measured peak")
+        f"model against the transistor run's cycles {FIRST} to {CYCLES - 1}, rms over their measured peak")
     say("off_step_peak_ps", float(np.max(np.abs(run.errors - level))) * 1e12, "transistor run, largest error")
     say("off_step_cpu_s", children_cpu(), f"CPU of the one {CYCLES}-cycle transistor run")
     return 0

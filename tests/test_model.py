@@ -319,3 +319,28 @@ def test_model_error_pct_rms_scale_known_value():
         100 * 0.4 / math.sqrt(21 / 4))
     with pytest.raises(ValueError):
         model.model_error_pct(modelled, measured, relative_to="mean")
+
+
+def test_phase0_sets_the_first_injection_off_error():
+    loop = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
+                            r1=6e3, c1=36e-12, c2=2.5e-12)
+    for dv0, phase0 in ((0.0, 100e-12), (0.3e-3, -50e-12), (-0.3e-3, 20e-12)):
+        errors, _ = model.step_response(loop, "off", 6, dv0=dv0, phase0=phase0)
+        assert errors[0] == pytest.approx(phase0, rel=1e-9)
+    late, _ = model.step_response(loop, "off", 6, phase0=100e-12)
+    early, _ = model.step_response(loop, "off", 6, phase0=-100e-12)
+    # the loop pulls a late FB earlier and an early one later
+    assert late[5] < late[0] and early[5] > early[0]
+    assert np.allclose(late, -early)
+    plain, _ = model.step_response(loop, "off", 6, dv0=0.3e-3)
+    zero, _ = model.step_response(loop, "off", 6, dv0=0.3e-3, phase0=0.0)
+    assert np.array_equal(plain, zero)
+
+
+def test_phase0_is_refused_with_injection_on():
+    loop = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
+                            r1=6e3, c1=36e-12, c2=2.5e-12)
+    with pytest.raises(ValueError):
+        model.step_response(loop, "on", 6, phase0=10e-12)
+    with pytest.raises(ValueError):
+        model.step_response(loop, "off", 6, phase0=float("nan"))

@@ -4,6 +4,7 @@ import pytest
 from lemclk import model, off_step
 
 PS = 1e-12
+FREE = 0.2858
 
 
 def params(kv=5.6e9):
@@ -11,38 +12,49 @@ def params(kv=5.6e9):
                             r1=6e3, c1=36e-12, c2=2.5e-12)
 
 
+def run(loop, dv, phase, cycles=40, first=off_step.FIRST, level=0.0):
+    """Errors and VCTRL of a loop that follows the model from cycle first on; the cycles
+    before it are filled with other values, which compare must not read."""
+    errors, vctrl = model.step_response(loop, "off", cycles - first, dv0=dv, phase0=phase)
+    errors = np.concatenate([np.full(first, 300 * PS), errors + level])
+    vctrl = np.concatenate([np.full(first, FREE + 7e-3), FREE + vctrl])
+    return errors, vctrl
+
+
 def test_compare_finds_a_run_that_follows_the_model():
-    dv = 0.3e-3
-    expected, _ = model.step_response(params(), "off", 40, dv0=dv)
-    # the run settles about its own static error, which compare takes out
-    _, error = off_step.compare(params(), expected + 0.55 * PS, dv, 0.55 * PS)
+    errors, vctrl = run(params(), 0.3e-3, 120 * PS, level=0.55 * PS)
+    predicted, error = off_step.compare(params(), errors, vctrl, FREE, 0.55 * PS)
     assert error < 1.0
+    assert predicted[0] == pytest.approx(120 * PS, rel=1e-9)
     # the same run read about the wrong level is not
-    _, shifted = off_step.compare(params(), expected + 0.55 * PS, dv, -0.55 * PS)
-    assert shifted > 5.0
+    _, shifted = off_step.compare(params(), errors, vctrl, FREE, -5 * PS)
+    assert shifted > 3.0
 
 
 def test_compare_tells_a_loop_with_twice_the_gain_apart():
-    dv = 0.3e-3
-    doubled, _ = model.step_response(params(2 * 5.6e9), "off", 40, dv0=dv / 2)
-    _, error = off_step.compare(params(), doubled, dv, 0.0)
+    errors, vctrl = run(params(2 * 5.6e9), 0.3e-3, 120 * PS)
+    _, error = off_step.compare(params(), errors, vctrl, FREE, 0.0)
     assert error > 10.0
 
 
-def test_compare_with_the_offset_of_the_wrong_sign_is_far_off():
-    dv = 0.3e-3
-    expected, _ = model.step_response(params(), "off", 40, dv0=dv)
-    _, error = off_step.compare(params(), expected, -dv, 0.0)
-    assert error > 100.0
+def test_compare_with_the_vctrl_offset_of_the_wrong_sign_is_off():
+    errors, vctrl = run(params(), 1e-3, 20 * PS)
+    mirrored = FREE - (vctrl - FREE)
+    _, right = off_step.compare(params(), errors, vctrl, FREE, 0.0)
+    _, wrong = off_step.compare(params(), errors, mirrored, FREE, 0.0)
+    assert right < 1.0 and wrong > 20.0
 
 
 def test_compare_fails_on_a_short_or_garbled_run():
+    errors, vctrl = run(params(), 0.3e-3, 100 * PS)
     with pytest.raises(ValueError):
-        off_step.compare(params(), np.full(5, PS), 0.3e-3, 0.0)
-    garbled = np.full(40, PS)
-    garbled[7] = np.nan
+        off_step.compare(params(), errors[:15], vctrl[:15], FREE, 0.0)
+    garbled = errors.copy()
+    garbled[20] = np.nan
     with pytest.raises(ValueError):
-        off_step.compare(params(), garbled, 0.3e-3, 0.0)
+        off_step.compare(params(), garbled, vctrl, FREE, 0.0)
+    with pytest.raises(ValueError):
+        off_step.compare(params(), errors, vctrl[:-1], FREE, 0.0)
 
 
 def test_off_params_scale_the_filter_with_the_corner():

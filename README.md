@@ -31,7 +31,7 @@ BAND, TRIM, OFS, ICP, MODE, START, TRACK_EN, INJ_EN, RSTB, LOCK out
 
 The reference is reshaped before it reaches the mux and the replica FB gate, so both see the same kind of edge. The shaper runs on its own filtered supply, VDDREF, because its edges drew their charge from VDDR and slipped the ring by 3.5 to 8 ps twice a reference period. It has two stages. A level stage takes the full-swing REF and REFB, and a ring stage driven by it at the ring's levels makes REF_R and REFB_R, so that after an injected edge stage 1's two rails cross as they do in free run. With a single ring stage driven from full swing, REFB_R fell about 20 ps ahead of REF_R and S1N fell 10 to 18 ps late after every injected edge. The injected S1 crossing now follows REF_R's rise 13 to 19 ps later than the free-running crossing follows CK's, so in lock REF_R rises that much ahead of CK, and the replica trim in the PFD's REF path is fixed at code 24 to keep the TRIM null near mid-range (`make review` cases c1r19 and r2 on commit a7017ac, schematic; `doc/design_review.rst`, `doc/failures.md`).
 
-The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 78 to 102 ps ahead of the replaced edge at 4.2 GHz (edges bench, CI run of commit 690cdd4, schematic), after stage 1's own fall so that the mux handoff cannot stall S1P at its mid level, and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 4-bit offset trim whose null runs from -7.1 to +6.3 ps at tt_25c (edges bench, CI run of commit 690cdd4, schematic).
+The select logic registers the window state on the ring clock one period early and drives SEL through a tapered chain, so the window opens 78 to 102 ps ahead of the replaced edge at 4.2 GHz (edges bench, CI run of commit 690cdd4, schematic), after stage 1's own fall so that the mux handoff cannot stall S1P at its mid level, and a REF_R edge up to T/8 early still sets the injected edge. The pump takes a 2-bit ICP code in steps of about √2, chosen by the logic from a table by mode and band, because the band found at a corner tells how fast that corner is. The sampler decides only the edge pair inside WIN, holds Q to the next window, and has a 5-bit offset trim about code 16 whose null runs from -13.5 to +13.1 ps at tt_25c in steps of about 0.85 ps, every load built from 3-fin unit fingers (edges bench, CI run of commit 37b57d7, schematic).
 
 ## Results
 
@@ -92,7 +92,7 @@ With the single-stage REF shaper of the CI run of commit f203117 the injected pe
 
 The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 points a cycle on each of the eight nodes, against a kick-free run (`doc/isf.md`). The jitter estimate takes each device's thermal and flicker noise from `.noise` at 32 bias points of the cycle, with BSIM-CMG's default noise parameters because the kit's cards have none, and builds the 4.0 GHz edge sequence in which the ring's walk restarts at every injected edge (`doc/jitter.md`). In the CI run of commit ed780dd (model estimate) the ring's thermal noise and the reference lead, and the estimate is far under the 1.7 ps of the plan's budget. The 1/f³ corner in the table weighs each device's flicker noise by the ISF over the part of the cycle in which that device conducts. With one device corner for a whole stage, eq. 19.12 of "Trade-Offs in Oscillator Phase Noise" gives 10.6, 11.5 and 8.6 kHz at tt_25c, ss_125c and ff_m40c (model, from the ISF and a ring_stage `.noise` run of `python3 -m lemclk.isf ... --noise` on commit 52cb350's circuits, `doc/isf.md`), against 11.3, 12.6 and 8.5 kHz before. The ring now takes a 36-fin input NMOS, which slows the fall to the rise. c0/Γrms went from 0.209, 0.191 and 0.214 to 0.190, 0.172 and 0.197, and the noise model's 1/f³ corner in the table from 176, 113 and 291 kHz to 198, 128 and 278 kHz, because the narrower NMOS raises the devices' own flicker corner. We took it over wider pull-up stacks, which lowered c0/Γrms further in scratch runs but lower VDDR at the 4.0 GHz point and raise the ring's power by up to a fifth (`doc/isf.md`).
 
-The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the REF shaper, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 690cdd4 (schematic) the strobe spacing reaches 4.13 ps on the worst seed (sigma 1.11 ps, mean +1.56 ps, against 1.44 ps without mismatch) and the duty cycle spans 49.10 to 51.16 % (sigma 0.48 %). The shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from those of the runs before it (3.25 ps on the worst seed in the CI run of commit f203117). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 1.95 ps sigma and 5.49 ps on the worst seed (seed 23) at OFS code 8, and what is left after OFS and one trim step is 1.31 ps on the worst seed against the 1.5 ps of R21. OFS covers all 30 seeds, but seed 23 lies only 0.72 ps inside the null of code 0, where R30 asks 1 ps (`ofs_reach_spare` in `signoff/pending`). A fifth OFS bit at the same step, run at tt_25c in design runs outside the core, covers every seed with 4.07 ps to spare and leaves 1.29 ps after one trim step, and it is not in the core until a CI run has been made on it.
+The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the REF shaper, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 690cdd4 (schematic) the strobe spacing reaches 4.13 ps on the worst seed (sigma 1.11 ps, mean +1.56 ps, against 1.44 ps without mismatch) and the duty cycle spans 49.10 to 51.16 % (sigma 0.48 %). The shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from those of the runs before it (3.25 ps on the worst seed in the CI run of commit f203117). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 2.69 ps sigma and 8.57 ps on the worst seed (seed 23) at OFS code 16, more than with four OFS bits (1.95 and 5.49 ps in the CI run of commit 690cdd4) because every load finger of the fifth bit carries its own draw. OFS covers all 30 seeds with 4.07 ps to spare, where R30 asks 1 ps (own row `ofs_reach_spare`), against 0.72 ps with four bits, and what is left after OFS and one trim step is 1.29 ps on the worst seed (seed 5) against the 1.5 ps of R21 (CI run of commit 37b57d7, schematic). The first version of the fifth bit drew each load as one device and left 1.53 ps (`doc/failures.md`).
 
 `make wire-loads` reruns blocks, edges and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic, against the CI run of commit 690cdd4, on the same circuits). The loop still locks and run B settles within 0.08 ps, and the spur is -56.9 dBc against -50.9 dBc at nominal, with CLK_OUT's injected period 0.16 ps short and VDDR's ripple 2.0 mV. The calibration moves TRIM by one code, the select window slides 3 to 6 ps later, and the highest frequency falls 2.3 %. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
 
