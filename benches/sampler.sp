@@ -88,11 +88,9 @@ xs ck_buf d_buf en_buf ofs0 ofs1 ofs2 ofs3 ofs4 q vdd 0 bb_sampler
 cq q 0 {1e-15*cscale}
 
 * rshunt gives the inner nodes of the gate-only trim loads a DC path; without it the
-* operating point fails on a singular matrix. noopiter starts the operating point with gmin
-* stepping, where the plain Newton start fails at ff_m40c anyway: on a sampler with CK and D
-* swapped it left NaN on every node and the run stopped at its first time point. The same
-* deck at ff_m40c with and without it gives the same waves from 0.32 ns, before the first window.
-.options method=trap rshunt=1e10 noopiter
+* operating point fails on a singular matrix. lemclk.sampbuf adds noopiter at ff_m40c
+* (sampbuf.sampler_gmin_start).
+.options method=trap rshunt=1e10
 * The drivers hold CK, D and WIN low at the start. The enable buffer's latch holds either
 * state while WIN rests, so it is started low, as a first WIN edge would leave it.
 .nodeset v(ck)=0 v(d)=0 v(win)=0

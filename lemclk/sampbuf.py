@@ -344,12 +344,18 @@ def sampler_stimulus(windows, timing, vdd, vddr):
     return lines
 
 
-def sampler_deck(windows, timing, vdd, vddr, cell="bb_sampler", power_window=None, tstep=2e-12):
-    """benches/sampler.sp with the run's stimulus, stop time and cell filled in."""
+def sampler_deck(windows, timing, vdd, vddr, cell="bb_sampler", power_window=None, tstep=2e-12,
+                 gmin_start=False):
+    """benches/sampler.sp with the run's stimulus, stop time and cell filled in; gmin_start
+    starts the operating point with gmin stepping (noopiter, see sampler_gmin_start)."""
     stop = timing.stop_time(len(windows))
     start, end = power_window if power_window else (0.0, stop)
     deck = spice.deck("sampler", vddr=vddr, tstop=f"{stop:.6e}", tstep=f"{tstep:.3e}",
                       pfrom=f"{start:.6e}", pto=f"{end:.6e}")
+    if gmin_start:
+        deck, count = re.subn(r"^(\.options .*)$", r"\1 noopiter", deck, count=1, flags=re.MULTILINE)
+        if count != 1:
+            raise spice.SimulationError("benches/sampler.sp has no .options line")
     for name, line in zip(STIMULUS_LINES, sampler_stimulus(windows, timing, vdd, vddr)):
         deck, count = re.subn(rf"^{name} .*$", lambda _: line, deck, flags=re.MULTILINE)
         if count != 1:
@@ -462,11 +468,21 @@ def sampler_step(corner):
     return 4e-12 / 3 if corner.process == "ff" else 2e-12
 
 
+def sampler_gmin_start(corner):
+    """At ff_m40c the sampler deck reaches its operating point only through gmin stepping, and
+    on a sampler with CK and D swapped the plain Newton start before it left NaN on every node,
+    so that the run stopped at its first time point; ff_m40c starts with gmin stepping. At
+    tt_25c the mismatch bench's nominal split run stopped at its first time point with that
+    start, at the out_buf on CK (CI run of commit a126d30), so the other corners keep
+    ngspice's usual start."""
+    return corner.process == "ff"
+
+
 def sampler_run(setup, folder, windows, timing=SamplerTiming(), vddr=0.5, cell="bb_sampler",
                 power_window=None):
     """One run of benches/sampler.sp: a row a window (see sampler_windows) and the ngspice result."""
     deck, stop = sampler_deck(windows, timing, setup.corner.vdd, vddr, cell, power_window,
-                              tstep=sampler_step(setup.corner))
+                              tstep=sampler_step(setup.corner), gmin_start=sampler_gmin_start(setup.corner))
     result = spice.run(setup, deck, folder, stop_time=stop)
     time_axis, columns = result.waves()
     try:

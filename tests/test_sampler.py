@@ -389,3 +389,20 @@ def test_ofs_figures_catch_a_reversed_step_and_a_falling_table():
 def test_ofs_figures_refuse_missing_or_garbled_codes(nulls):
     with pytest.raises(measure.MeasureError):
         sampbuf.ofs_figures(nulls)
+
+
+def test_gmin_start_only_at_the_fast_corner_and_on_the_options_line():
+    from lemclk import spice
+    corners = spice.corners()
+    assert sampbuf.sampler_gmin_start(corners["ff_m40c"])
+    assert not sampbuf.sampler_gmin_start(corners["tt_25c"])
+    assert not sampbuf.sampler_gmin_start(corners["ss_125c"])
+    timing = sampbuf.SamplerTiming.opening(4.2e9, sampbuf.OPEN_EARLY, spacing=4, close_after=sampbuf.CLOSE_AFTER)
+    windows = sampbuf.capture_windows(timing, 3e-12)
+    plain, _ = sampbuf.sampler_deck(windows, timing, 0.7, 0.5)
+    started, _ = sampbuf.sampler_deck(windows, timing, 0.7, 0.5, gmin_start=True)
+    options = [line for line in started.splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap rshunt=1e10 noopiter"]
+    assert [line for line in plain.splitlines() if line.startswith(".options")] == [".options method=trap rshunt=1e10"]
+    assert [line for line in plain.splitlines() if not line.startswith(".options")] == \
+        [line for line in started.splitlines() if not line.startswith(".options")]
