@@ -646,10 +646,13 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        cycle, but the first ring period after the injected edge, which moves 1.29, 0.73 and
        1.11 ps per mV of VCTRL against 0.37, 0.22 and 0.47 ps for every other period. The
        injection-on gain is 1.28, 1.26 and 1.17 times the free-running one; the pump gives the
-       same current within 2 % on either side of zero lead. On that gain the model's g is within
-       2 % of run A's decays (recomputed outside the bench from the CI runs' runs A). Still
+       same current within 2 % on either side of zero lead. In the CI run of commit a126d30
+       (schematic) the held pair gives 7.38, 4.26 and 8.93 ps per mV, the model's g on it lies
+       +2.4, -3.3 and +2.1 % from run A's decays of 0.097, 0.079 and 0.138 a cycle, the model's
+       step differs from run A's by 2.6, 5.9 and 4.7 %, and run A's decay as a crossover is
+       3.85, 3.14 and 5.49 MHz at tt_25c, ss_125c and ff_m40c: the three own rows are met. Still
        open: the blocks bench's bandwidth rows and the ICP choice are on the free-running gain,
-       ff_m40c sits at about 5.9 MHz where the plan asks 5.2 or less, and the one injection-off
+       ff_m40c sits at 5.49 MHz where the plan asks 5.2 or less, and the one injection-off
        transistor run could not be set against the model's step (its start holds the START
        pulse's charge on C2) (``transistor_loop_bandwidth``).
    * - R32
@@ -658,8 +661,12 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - high
      - CI within 200 CPU minutes and 45 minutes on 8 cores, with device-steps recorded beside
        CPU. Not built yet.
-     - The CI run of commit 690cdd4 took 99.7 minutes and 457.8 CPU minutes, with its CPU and
-       device-steps per loop run in the README. Open (``cpu_budget``).
+     - The CI run of commit 690cdd4 took 99.7 minutes and 457.8 CPU minutes with design runs
+       beside it, that of 37b57d7 71.4 minutes and 361.7 CPU minutes on an otherwise idle
+       machine, and that of a126d30, with the held pair of R31 in the loop bench, 86.5 minutes
+       and 387.0 CPU minutes (its mismatch bench stopped early). The CPU and device-steps of
+       every loop run are in the README. The loop bench's longest chain at ff_m40c is about 75
+       CPU minutes, runs B and A 53 of them. Open (``cpu_budget``).
    * - R33
      - The logic's power is 0.71 and 1.13 mW from the flow's default activity, 2.4 to 3.8
        times the plan's 0.3 mW, and not a measured activity.

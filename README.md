@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 690cdd4 ended SIGNOFF PASS after 99.7 minutes on 8 cores: 879 tests passed, all 27 rows of the specification and the project were met at every corner they are held at, and both faults that CI plants were caught. Only SIGNOFF PASS is signed off. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget, which this run exceeded (457.8 CPU minutes against 200). Design runs shared the machine for its last 45 minutes, so its wall time is longer than the run alone would take. Figures are from that run, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. The same figures, row by row with their sources, are in `doc/datasheet.md`, generated from that run, and the time of each step of the start-up and of every mode change at each corner is in `doc/timing.md`.
+The last CI run (`.ci/run` on a clean clone with an empty HOME) was of commit a126d30. It ended SIGNOFF FAIL after 86.5 minutes on 8 cores: both faults that CI plants were caught and every row was met at every corner it is held at, except the three rows of the mismatch bench, which gave no figure because the bench stopped on its nominal sampler run at tt_25c ("timestep too small" at the first time point). That commit started every sampler deck's operating point with gmin stepping, which the planted `sampler_inputs_swapped` fault needs at ff_m40c and which stopped that run at tt_25c; the sampler deck now takes it at ff_m40c only (`sampbuf.sampler_gmin_start`, `doc/failures.md`), so that each corner's sampler decks are, line for line, those of a CI run that passed them: tt_25c and ss_125c those of the CI run of commit 37b57d7, ff_m40c those of a126d30. No whole CI run was made on that last change. The CI run of commit 37b57d7 ended SIGNOFF FAIL on its fault check alone (the same fault at ff_m40c), with every row met, the mismatch rows among them. Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit a126d30 unless marked, and the mismatch figures from that of 37b57d7, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from the run of a126d30, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,9 @@ The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 690cdd4 end
 | Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.54 | 2.52 | model, blocks (RTL around the model) | met |
 | Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.48 | 2.35 | model, blocks (RTL around the model) | met |
 | Lock on transistors | 1 | 1 | 1 | 1 | schematic, loop (settling run, runs B and A) | met |
-| Model against transistors, TRIM step (%) | at most 20 | 16.7 | 4.7 | 14.5 | model and schematic, loop run A | met |
+| Model against transistors, TRIM step (%) | at most 20 (own row at most 10) | 2.6 | 5.9 | 4.7 | model on the held pair's gain, and schematic, loop run A | met |
+| Model's g against run A's decay (%, own row) | -10 to 10 | +2.4 | -3.3 | +2.1 | model and schematic, loop | met |
+| Run A's decay as an injection-on crossover (MHz, own row) | 1 to 6 | 3.85 | 3.14 | 5.49 | schematic, loop run A | met |
 | Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -50.9 | -68.5 | -60.3 | schematic, loop run B | met |
 | TRIM code from the calibration | 0 to 31 | 22 | 23 | 22 | model calibration, loop | |
 | Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.67 | 1.34 | 2.47 | schematic, loop run B | met at tt_25c, where the row is held |
@@ -59,24 +61,25 @@ The CI run (`.ci/run` on a clean clone with an empty HOME) of commit 690cdd4 end
 | Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.347 | 0.453 | 0.294 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
 | Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.182 | 0.166 | 0.189 | schematic, blocks (kicked ring) | recorded |
 | Ring 1/f³ corner (kHz) | | 200 | 128 | 281 | model, blocks | recorded |
-| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | schematic, mismatch (fingers as drawn) | met |
-| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.31 | | | schematic, mismatch | met |
+| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | schematic, mismatch (fingers as drawn), CI run of commit 37b57d7 | met there; no figure in the run of a126d30 |
+| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.29 | | | schematic, mismatch, CI run of commit 37b57d7 | met there; no figure in the run of a126d30 |
+| OFS reach to spare over 30 seeds (ps, own row) | at least 1 (R30) | 4.07 | | | schematic, mismatch, CI run of commit 37b57d7 | met there; no figure in the run of a126d30 |
 | SEL window between the opposite edges, T/8 early REF_R captured (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | SELB rise less SEL fall at the window's close (ps, own row) | -3 to 3 | -1.07 | -0.84 | -1.30 | schematic, edges | met |
 | Sampler decides each way and holds (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Sampler null monotonic over OFS (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
-| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.244 | | | layout, flow (routed, OpenRCX) | met |
-| Logic hold slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 0.023 | | | layout, flow | met |
+| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.288 | | | layout, flow (routed, OpenRCX) | met |
+| Logic hold slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 0.027 | | | layout, flow | met |
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
-| Logic power, slow/fast library (mW) | | 0.72/1.15 | | | layout, flow's power report, default activity | recorded |
+| Logic power, slow/fast library (mW) | | 0.74/1.19 | | | layout, flow's power report, default activity | recorded |
 
 The bandwidth rows are judged on the model, and the loop bench now holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.38, 4.26 and 8.93 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c, 1.32, 1.27 and 1.18 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. On that gain the model's g is 0.0989, 0.0762 and 0.1406 against run A's decays of 0.0966, 0.0788 and 0.1378 a cycle (own row `model_gain_agreement`, within 10 %: +2.4, -3.3 and +2.1 %), its response to run A's TRIM step differs by 2.6, 5.9 and 4.7 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20), and run A's decay as an injection-on crossover is 3.85, 3.14 and 5.49 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit a126d30, schematic). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain, and ff_m40c does not keep the 15 % to spare under 6 MHz that R31 asks (`transistor_loop_bandwidth` in `signoff/pending`).
 
 The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 
-Further figures of the same run, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -7.1 to +6.3, -8.3 to +7.3 and -6.2 to +5.6 ps over the OFS codes, with -0.08, 0.00 and -0.05 ps at code 8. The pump gives 516, 827 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
+Further figures of the CI run of commit a126d30, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -13.5 to +13.1, -17.8 to +14.9 and -12.0 to +11.5 ps over the 32 OFS codes, with -0.10, 0.00 and -0.06 ps at code 16. The pump gives 516, 827 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
 
-The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit 690cdd4, schematic, transistors; the ripples' edge patterns are estimates through the ring's gain):
+The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit a126d30, schematic, transistors; the runs of commits 690cdd4 and 37b57d7 gave the same figures; the ripples' edge patterns are estimates through the ring's gain):
 
 | Source | Budget | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
@@ -88,11 +91,11 @@ The reference spur is set by the timing error that repeats once a reference peri
 | VDDR ripple over the reference period (mV, edge pattern ps) | 0.2 ps | 2.3, 0.40 | 1.5, 0.19 | 2.5, 0.36 |
 | Edge offset drift over run B's window (ps, at most 0.3) | | 0.05 | 0.20 | 0.02 |
 
-With the single-stage REF shaper of the CI run of commit f203117 the injected period was 1.4 to 2.9 ps short, S1P alone landed 7 to 9 ps early against S1R and the spur was -43.6, -42.1 and -53.6 dBc, because that shaper dropped REFB_R about 20 ps ahead of REF_R so that S1N fell late after every injected edge. The two-stage shaper takes the injected period within 0.51 ps of the mean and S1P alone within 0.97 ps of S1R, and VDDR's ripple falls from 4.7 to 10.7 mV to 1.5 to 2.5 mV because the shaper's second stage draws its edges from VDDREF. VDDR's ripple is still the largest source after the injected period at tt_25c and ff_m40c, and over its 0.2 ps budget line there, while the spur keeps 15.9 dB of margin to -35 dBc. The c1r19 case meets R19 in eight of its nine cases, missing ff_m40c, N = 10 by 0.29 ps (`select_half_period` in `signoff/pending`, `doc/design_review.rst`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit 690cdd4, except the ISF and phase-noise plots, which come from `python3 -m lemclk.isf` and `python3 -m lemclk.jitter` on earlier circuits (`doc/isf.md`, `doc/jitter.md`).
+With the single-stage REF shaper of the CI run of commit f203117 the injected period was 1.4 to 2.9 ps short, S1P alone landed 7 to 9 ps early against S1R and the spur was -43.6, -42.1 and -53.6 dBc, because that shaper dropped REFB_R about 20 ps ahead of REF_R so that S1N fell late after every injected edge. The two-stage shaper takes the injected period within 0.51 ps of the mean and S1P alone within 0.97 ps of S1R, and VDDR's ripple falls from 4.7 to 10.7 mV to 1.5 to 2.5 mV because the shaper's second stage draws its edges from VDDREF. VDDR's ripple is still the largest source after the injected period at tt_25c and ff_m40c, and over its 0.2 ps budget line there, while the spur keeps 15.9 dB of margin to -35 dBc. The c1r19 case meets R19 in eight of its nine cases, missing ff_m40c, N = 10 by 0.29 ps (`select_half_period` in `signoff/pending`, `doc/design_review.rst`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit a126d30, except the ISF and phase-noise plots, which come from `python3 -m lemclk.isf` and `python3 -m lemclk.jitter` on earlier circuits (`doc/isf.md`, `doc/jitter.md`).
 
 The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 points a cycle on each of the eight nodes, against a kick-free run (`doc/isf.md`). The jitter estimate takes each device's thermal and flicker noise from `.noise` at 32 bias points of the cycle, with BSIM-CMG's default noise parameters because the kit's cards have none, and builds the 4.0 GHz edge sequence in which the ring's walk restarts at every injected edge (`doc/jitter.md`). In the CI run of commit ed780dd (model estimate) the ring's thermal noise and the reference lead, and the estimate is far under the 1.7 ps of the plan's budget. The 1/f³ corner in the table weighs each device's flicker noise by the ISF over the part of the cycle in which that device conducts. With one device corner for a whole stage, eq. 19.12 of "Trade-Offs in Oscillator Phase Noise" gives 10.6, 11.5 and 8.6 kHz at tt_25c, ss_125c and ff_m40c (model, from the ISF and a ring_stage `.noise` run of `python3 -m lemclk.isf ... --noise` on commit 52cb350's circuits, `doc/isf.md`), against 11.3, 12.6 and 8.5 kHz before. The ring now takes a 36-fin input NMOS, which slows the fall to the rise. c0/Γrms went from 0.209, 0.191 and 0.214 to 0.190, 0.172 and 0.197, and the noise model's 1/f³ corner in the table from 176, 113 and 291 kHz to 198, 128 and 278 kHz, because the narrower NMOS raises the devices' own flicker corner. We took it over wider pull-up stacks, which lowered c0/Γrms further in scratch runs but lower VDDR at the 4.0 GHz point and raise the ring's power by up to a fifth (`doc/isf.md`).
 
-The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the REF shaper, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 690cdd4 (schematic) the strobe spacing reaches 4.13 ps on the worst seed (sigma 1.11 ps, mean +1.56 ps, against 1.44 ps without mismatch) and the duty cycle spans 49.10 to 51.16 % (sigma 0.48 %). The shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from those of the runs before it (3.25 ps on the worst seed in the CI run of commit f203117). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 2.69 ps sigma and 8.57 ps on the worst seed (seed 23) at OFS code 16, more than with four OFS bits (1.95 and 5.49 ps in the CI run of commit 690cdd4) because every load finger of the fifth bit carries its own draw. OFS covers all 30 seeds with 4.07 ps to spare, where R30 asks 1 ps (own row `ofs_reach_spare`), against 0.72 ps with four bits, and what is left after OFS and one trim step is 1.29 ps on the worst seed (seed 5) against the 1.5 ps of R21 (CI run of commit 37b57d7, schematic). The first version of the fifth bit drew each load as one device and left 1.53 ps (`doc/failures.md`).
+The mismatch bench (`doc/mismatch.md`) draws a threshold offset at 15 mV sigma for every device of the ring, the REF shaper, the four output buffers and the sampler, over seeds 1 to 30 at tt_25c. In the CI run of commit 37b57d7 (schematic, the same figures as that of 690cdd4) the strobe spacing reaches 4.13 ps on the worst seed (sigma 1.11 ps, mean +1.56 ps, against 1.44 ps without mismatch) and the duty cycle spans 49.10 to 51.16 % (sigma 0.48 %). The shaper's devices are drawn ahead of the ring's stages, so every seed's draws differ from those of the runs before it (3.25 ps on the worst seed in the CI run of commit f203117). The ring's edge devices and the buffers' devices are drawn as fingers, each its own device with its own draw. Runs of `make mismatch-shares` on the circuits of commit 52cb350 (schematic, outside CI, not repeated since) put the ring's share at 0.80 ps sigma and the four buffers' at 0.79 ps, against the plan's 1.2 and 1.0 ps, and with every group of fingers drawn as one device the same seeds gave 5.81 ps (sigma 2.06 ps). With injection off the sampler on the buffered crossings sees 2.69 ps sigma and 8.57 ps on the worst seed (seed 23) at OFS code 16, more than with four OFS bits (1.95 and 5.49 ps in the CI run of commit 690cdd4) because every load finger of the fifth bit carries its own draw. OFS covers all 30 seeds with 4.07 ps to spare, where R30 asks 1 ps (own row `ofs_reach_spare`), against 0.72 ps with four bits, and what is left after OFS and one trim step is 1.29 ps on the worst seed (seed 5) against the 1.5 ps of R21 (CI run of commit 37b57d7, schematic). The first version of the fifth bit drew each load as one device and left 1.53 ps (`doc/failures.md`).
 
 `make wire-loads` reruns blocks, edges and loop at tt_25c with cwire doubled (`doc/wire_loads.md`, schematic, against the CI run of commit 690cdd4, on the same circuits). The loop still locks and run B settles within 0.08 ps, and the spur is -56.9 dBc against -50.9 dBc at nominal, with CLK_OUT's injected period 0.16 ps short and VDDR's ripple 2.0 mV. The calibration moves TRIM by one code, the select window slides 3 to 6 ps later, and the highest frequency falls 2.3 %. `make crossings` ran each block's shortest bench at four crossings of the ranges outside CI (`doc/crossings.md`, schematic, one run on commit bbdd318's circuits): range, duty, strobe, sampler and select window hold, but at ss and -40 °C the band found picks an ICP code that leaves the loop at 8.1 MHz and 40.6° injection off, and at ff with passives at +20 % the injection-off margin is 54.3°. These misses are listed in `signoff/pending`. The select window now opens after stage 1's own fall, so the false S1P edge that the select bench took at ff with passives at +20 % is gone. Its select block was rerun at that crossing on the new select_logic (capture error -0.29 ps, design run, schematic), and the whole of `make crossings` was not.
 
@@ -116,7 +119,7 @@ The spec fails because a release allows no open item, and spur, strobe_spacing a
 
 ## Integration
 
-An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit 690cdd4.
+An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit a126d30, whose mismatch rows have no figure (see Results).
 
 ## Getting started
 
@@ -157,16 +160,17 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 65 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit 690cdd4 (8 cores, 99.7 minutes, 457.8 CPU minutes of user and system time for the whole of `.ci/run`, with design runs on the same machine for its last 45 minutes): blocks 1137, 1044 and 1179 CPU s at tt_25c, ss_125c and ff_m40c; edges 275, 247 and 363 CPU s, of which the sampler's capture case and OFS sweep with its buffers take 236, 220 and 331 s; loop 5770, 4993 and 6991 CPU s; mismatch 3619 CPU s at tt_25c; logic 118 CPU s; flow 1125 CPU s (4666 cells); and the two faults that CI plants 242 s of wall time. The loop's runs, each with its transistors and time steps:
+CPU in the CI run of commit a126d30 (8 cores, 86.5 minutes, 387.0 CPU minutes of user and system time for the whole of `.ci/run`; one design run of one ngspice thread shared the machine for its last 25 minutes, and the mismatch bench stopped after its operating points): blocks 784, 711 and 831 CPU s at tt_25c, ss_125c and ff_m40c; edges 280, 258 and 387; loop 5357, 4278 and 7066; logic 80; flow 895 (4812 cells); and 379 s of wall time for the two faults that CI plants. In the CI run of commit 37b57d7 (71.4 minutes, 361.7 CPU minutes, the machine otherwise idle, no held pair) the mismatch bench took 4423 CPU s and the loop 4128, 3507 and 4999. The loop's runs in the run of a126d30, each with its transistors and time steps:
 
 | Loop run | Devices | tt_25c steps, CPU s | ss_125c steps, CPU s | ff_m40c steps, CPU s |
 |---|---|---|---|---|
-| Ring band search and fit (6 or 7 runs) | 492 transistors | 9144, 104 | 10 668, 112 | 9144, 116 |
-| VDDREF probe, secant a0 and a1, refine (5 cycles each) | 1177 transistors | 12 764, 367 to 410 each | 8552, 273 to 287 each | 19 088, 558 to 582 each |
-| Settling run (behavioural ring and divider) | 398 transistors | 190 699, 1291 | 236 599, 1571 | 147 859, 1027 |
-| Transistor runs B and A (43 cycles) | 1177 transistors | 89 220, 2510 | 59 700, 1902 | 133 544, 3302 |
+| Ring band search and fit (6 or 7 runs) | 492 transistors | 9144, 67 | 10 668, 72 | 9144, 73 |
+| VDDREF probe, secant a0 and a1, refine (5 cycles each) | 1235 transistors | 12 764, 250 to 305 each | 8552, 190 to 207 each | 19 088, 404 to 421 each |
+| Held pair (8 cycles each, PFD held) | 1235 transistors | 18 800, 422 and 427 | 12 590, 288 and 288 | 28 124, 595 and 613 |
+| Settling run (behavioural ring and divider) | 398 transistors | 190 699, 965 | 236 599, 1183 | 147 859, 762 |
+| Transistor runs B and A (43 cycles) | 1235 transistors | 89 220, 2147 | 59 700, 1432 | 133 544, 3192 |
 
-Runs B and A take 2075, 1388 and 3106 steps and 58, 44 and 77 CPU s a reference cycle, at step limits of 2, 3 and 1.33 ps. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is 258 CPU minutes over the 200 that CI may take, and 99.7 minutes against the 45 it may take on 8 cores, against 322 in the CI run of commit f203117: ff_m40c's loop decks now run at 1.33 ps because at 2 ps four runs stopped with the two-stage shaper (`doc/failures.md`), runs B and A at tt_25c took 2510 CPU s for the same 89 220 steps that took 2120 s then, and the blocks bench takes about 400 CPU s more a corner (`cpu_budget` in `signoff/pending`). The wall time, 99.7 minutes, is 83 % of CI's 120-minute limit. The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
+Runs B and A take 2075, 1388 and 3106 steps and 50, 33 and 74 CPU s a reference cycle, at step limits of 2, 3 and 1.33 ps. The same runs took 1783, 1296 and 2428 CPU s in the run of 37b57d7, on a machine that was otherwise idle, and 2510, 1902 and 3302 in that of 690cdd4, with design runs beside it: CPU seconds move with the load by a third, so the steps are the figure to compare. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is over the 200 CPU minutes and the 45 minutes on 8 cores that CI may take, and the loop bench's longest chain at ff_m40c (probe, secant, refine, runs B and A) is about 75 CPU minutes against 30 (`cpu_budget` in `signoff/pending`). The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results. `make mismatch-shares` runs the mismatch bench with the ring's draws alone, the buffers' alone, and with the fingers merged (about 400 to 650 CPU s each), and `make outbuf-events` runs the output buffer's start, step and stop cases at every corner (about 54 CPU s a corner); both are outside CI.
 

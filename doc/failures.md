@@ -107,6 +107,8 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Injection-off step on transistors (open).** `make off-step` at tt_25c (design run, schematic, 40 cycles, 1235 transistors, 83 178 steps, 1589 CPU s) starts the loop with injection off from 0.3 mV above the 4 GHz point. The PFD's DN pulse under START (1.95 ns) charges C2 through R1 at the injection-off current, so VCTRL stands 6.8 mV high at the first analysed cycle and falls back over about four cycles as C2 shares into C1; the phase error peaks at 134.5 ps at cycle 8 and falls to 18.5 ps by cycle 38. The model's step starts from a filter at rest, so it cannot take that start, and its 205 % against the run says nothing of the loop's dynamics. A model start with C2 and C1 at their own voltages, or a run that starts the step after the start-up, is still to be made (`transistor_loop_bandwidth`).
 - **Fault check lost at ff_m40c in the CI run of commit 37b57d7.** On the copy with `sampler_inputs_swapped` the edges bench at ff_m40c stopped on its first sampler run ("timestep too small" at the initial time point), because the plain Newton start of the operating point left NaN on every node, so sampler_decision had no value there and signoff counted the fault as not caught. The sampler deck at ff_m40c reaches its operating point only through gmin stepping in the design as well, so `benches/sampler.sp` now starts with it (`noopiter`). On the patched copy at ff_m40c the capture runs then go through and Q answers every window the wrong way (sampler_decision 0, `signoff sim ... edges --corner ff_m40c` in a scratch clone); the unpatched capture deck (early WIN, 4.2 GHz) at ff_m40c gives the same waves with and without it from 0.32 ns, before the first window. The whole edges bench at ff_m40c on the unpatched design with it (`signoff sim ... edges --corner ff_m40c`, schematic) printed the same sampler figures as that CI run to the last digit (OFS nulls -11.95, -0.056 and +11.47 ps at codes 0, 16 and 31, EN lead 53.71 ps) and met its four rows.
 
+- **Mismatch bench lost in the CI run of commit a126d30.** That commit started every sampler deck's operating point with gmin stepping, as the fault above needs at ff_m40c. At tt_25c the mismatch bench's nominal split run (no mismatch, the sampler on the buffered crossings) then stopped at its first time point ("timestep too small" at the CK buffer's inner node), so strobe_spacing, s1p_s1r_offset and ofs_reach_spare had no figure and CI failed, while the edges bench at tt_25c went through. The gmin start is now taken at ff_m40c only (`sampbuf.sampler_gmin_start`), so that each corner's sampler decks are, line for line outside comments, those of a CI run that passed them (tt_25c and ss_125c of commit 37b57d7, ff_m40c of a126d30; compared by generating the capture deck at each corner). A start that serves every corner and every seed has not been found.
+
 ## Control logic (logic bench)
 
 - **Count windows off by N (plant).** Around the boundary of two bands, some 32-cycle count windows right after a band change read 16 ring cycles too many or too few (543 against 527 at band 8, 505 against 489 at band 9). The band search then keeps the band whose range only just reaches the target, with VCTRL at 0.08 to 0.10 V, and at one point LOCK never comes. The plant took DIV_OUT from the top active Johnson bit, while the divider drives DIV_OUT from bit 0's slave node like JS0. The RTL picks the Gray counter from where JS0 changes, so with the plant's bit a counter could be read just after its own edge. In Icarus the same counter gives ±1 with DIV_OUT = JS0 and 16 to 32 off with the top bit (`tests/test_ring_count.py`). The plant now takes bit 0 and injects the edge that leaves position 0, and the R8 sweep no longer ends on a band that cannot reach the target.
