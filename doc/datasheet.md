@@ -108,11 +108,11 @@ The pending list (`signoff/pending`) also holds these items.
 | Item | Reason |
 |---|---|
 | `select_half_period` | R19 is met in eight of the nine mode and corner cases and missed at ff_m40c, N = 10, where S1P's half period after the injected edge is 2.29 ps long (2 asked). Design runs of make review cases r2 and c1r19 on the circuits of commit a7017ac (schematic): worst half-period errors -0.66/+0.22/+0.60 ps (N = 16/12/10) at tt_25c, -0.66/-0.15/+0.33 at ss_125c, -0.12/+0.98/+2.29 at ff_m40c; rail skew within 1.57 ps of free run and SEL/SELB within 2.5 ps at the close everywhere. Recorded attempts on that case (doc/failures.md): the close as committed before (-4.97 ps, S1P caught mid-edge at the close), a 40 nm 1-fin sa pull-up (+2.83 ps with 36 fins, +2.29 with 38), 39 fins (+2.05 ps, and the tt_25c N = 16 skew rises to 1.95 ps), 40 fins (+1.79 ps, skew 2.31 ps at tt_25c N = 16, over R23's 2 ps), a 60 nm pull-up (+1.97 ps, but the 4.2 GHz close margin at ss_125c falls from 34.2 to 29.3 ps against 25), a 250 ohm filter with 38 fins (+2.05 ps, skew 2.03 ps at tt_25c N = 16). The close is a fixed delay after CK, so a later close at 2.5 GHz costs margin at 4.2 GHz; a close that follows the ring period would mend it |
-| `cpu_budget` | R32 is not met. The CI run of commit 37b57d7 (fresh clone, empty HOME, the machine otherwise idle for its first 58 minutes) took 71.4 minutes on 8 cores (45 asked) and 361.7 CPU minutes of user and system time (200 asked), so CI could not land on a 2-core machine: loop 4128, 3507 and 4999 CPU s at tt_25c, ss_125c and ff_m40c, blocks 738, 686 and 777, edges 284, 297 and 482, mismatch 4423, flow 834, logic 80, and 161 s of wall time for the two faults that CI plants. The loop bench's serial chain at ff_m40c is about 62 CPU minutes (probe 404, secant 418, refine 376, runs B and A 2428 CPU s, 1235 transistors, 133 544 steps), over the 30 asked. The held pair that now carries the injected gain into the model adds two 8-cycle transistor runs a corner, beside the settling and main runs, off that chain. Recorded attempts: the CI run of commit 690cdd4 (457.8 CPU minutes, 99.7 minutes, with design runs on the machine for its last 45 minutes), that of 37b57d7 (361.7 and 71.4 on an idle machine: the same benches took 20 to 35 % less CPU than in the shared run), and the step and solver trials of doc/failures.md (Cheaper steps tried, R17: larger step limits stop with timestep too small, KLU saves about 5 %). Runs B and A at 2 ps take 2075 steps and about 41 CPU s a reference cycle at tt_25c; a 20-cycle window alone is 14 CPU minutes there and 19 at ff_m40c, so the budget needs cheaper cycles, not only fewer runs |
+| `cpu_budget` | R32 is not met. The CI run of commit 37b57d7 (fresh clone, empty HOME, the machine otherwise idle for its first 58 minutes) took 71.4 minutes on 8 cores (45 asked) and 361.7 CPU minutes of user and system time (200 asked), so CI could not land on a 2-core machine: loop 4128, 3507 and 4999 CPU s at tt_25c, ss_125c and ff_m40c, blocks 738, 686 and 777, edges 284, 297 and 482, mismatch 4423, flow 834, logic 80, and 161 s of wall time for the two faults that CI plants. The loop bench's serial chain at ff_m40c is about 62 CPU minutes (probe 404, secant 418, refine 376, runs B and A 2428 CPU s, 1235 transistors, 133 544 steps), over the 30 asked. The held pair that now carries the injected gain into the model adds two 8-cycle transistor runs a corner, beside the settling and main runs, off that chain. Recorded attempts: the CI run of commit 690cdd4 (457.8 CPU minutes, 99.7 minutes, with design runs on the machine for its last 45 minutes), that of 37b57d7 (361.7 and 71.4 on an idle machine: the same benches took 20 to 35 % less CPU than in the shared run), that of a126d30 (387.0 and 86.5 with R31's held pair in the loop bench, whose two transistor runs a corner add 576 to 1208 CPU s, and a mismatch bench that stopped early; loop 5357, 4278 and 7066 CPU s, the chain at ff_m40c about 75 CPU minutes), and the step and solver trials of doc/failures.md (Cheaper steps tried, R17: larger step limits stop with timestep too small, KLU saves about 5 %). Runs B and A at 2 ps take 2075 steps and about 41 CPU s a reference cycle at tt_25c; a 20-cycle window alone is 14 CPU minutes there and 19 at ff_m40c, so the budget needs cheaper cycles, not only fewer runs |
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
 | `logic_divider_hold_transistors` | the sequencer holds RSTB low for the first cycle of tracking (rtl/lemclk_seq.sv), shown on the model only; the transistor divider and select_logic have not been run with RSTB falling while tracking, where a divider held in reset may open a window at once |
-| `transistor_loop_bandwidth` | R31 is built in part. Its cause is found (doc/failures.md, make injection, design runs, schematic): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV of VCTRL against 0.37, 0.22 and 0.47 for every other period, so the injection-on gain is 1.28, 1.26 and 1.17 times the free-running one, and the held injection-on error settles within one cycle (no memory of the error). The loop bench now builds its injection-on model on a held pair of its own and holds run A's bandwidth (transistor_bandwidth, 1 to 6 MHz), the model's g against run A's decay (model_gain_agreement, 10 %) and the model's step against run A's (model_step_agreement, 10 %). Still open: the blocks bench's bandwidth rows and lock times, and the ICP choice, are on the free-running gain; ff_m40c's transistor bandwidth, about 5.9 MHz from run A's decay in the CI run of commit 690cdd4, is not under the 5.2 MHz that leaves 15 % to spare, and the pump's range has not been moved down; the one injection-off transistor run (make off-step, tt_25c, 1589 CPU s) starts with the START pulse's charge on C2, 6.8 mV on VCTRL, which the model's step from a filter at rest does not carry, so the two were not compared |
+| `transistor_loop_bandwidth` | R31 is built in part. Its cause is found (doc/failures.md, make injection, design runs, schematic): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV of VCTRL against 0.37, 0.22 and 0.47 for every other period, so the injection-on gain is 1.28, 1.26 and 1.17 times the free-running one, and the held injection-on error settles within one cycle (no memory of the error). The loop bench now builds its injection-on model on a held pair of its own and holds run A's bandwidth (transistor_bandwidth, 1 to 6 MHz), the model's g against run A's decay (model_gain_agreement, 10 %) and the model's step against run A's (model_step_agreement, 10 %). Still open: the blocks bench's bandwidth rows and lock times, and the ICP choice, are on the free-running gain; ff_m40c's transistor bandwidth, 5.49 MHz from run A's decay in the CI run of commit a126d30 (a crossover at run A's g), is not under the 5.2 MHz that leaves 15 % to spare, and the pump's range has not been moved down; the one injection-off transistor run (make off-step, tt_25c, 1589 CPU s) starts with the START pulse's charge on C2, 6.8 mV on VCTRL, which the model's step from a filter at rest does not carry, so the two were not compared |
 | `gain_measurement` | R28 is not built: the ICP code still comes from the committed table by mode and band, not from a gain that lemclk_ctrl measures with a 100 mV tap over a 32-cycle window; crossing_loop_gain shows what that costs at the ss and -40 C crossing |
 | `relock_gain` | R29 is not built: ICP is chosen once and not measured again at a relock, and the datasheet gives no temperature drift allowed in lock and no relock request bit |
 | `logic_power_activity` | R33 is not built: the logic's power, 0.72 and 1.15 mW at the slow and fast libraries in the CI run of commit 690cdd4 (layout, flow bench), comes from the flow's default activity, not from the logic bench's own VCD, and no part of the logic is clock-gated in lock |
