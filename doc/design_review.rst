@@ -652,9 +652,11 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        step differs from run A's by 2.6, 5.9 and 4.7 %, and run A's decay as a crossover is
        3.85, 3.14 and 5.49 MHz at tt_25c, ss_125c and ff_m40c: the three own rows are met. Still
        open: the blocks bench's bandwidth rows and the ICP choice are on the free-running gain,
-       ff_m40c sits at 5.49 MHz where the plan asks 5.2 or less, and the one injection-off
-       transistor run could not be set against the model's step (its start holds the START
-       pulse's charge on C2) (``transistor_loop_bandwidth``).
+       ff_m40c sits at 5.49 MHz where the plan asks 5.2 or less, and in the one injection-off
+       transistor run (``make off-step``, tt_25c, from cycle 12, after the START pulse's charge
+       has left C2) the model pulls a 124 ps error back faster than the transistor loop and
+       overshoots where the transistor loop does not, 40.7 % of the peak apart
+       (``transistor_loop_bandwidth``).
    * - R32
      - CI took 87 minutes and 482 CPU minutes on 8 cores of one machine, 72 % of its 120-minute
        limit, and could not land on 2 cores.

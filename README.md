@@ -73,7 +73,7 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME) was of commit a1
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
 | Logic power, slow/fast library (mW) | | 0.74/1.19 | | | layout, flow's power report, default activity | recorded |
 
-The bandwidth rows are judged on the model, and the loop bench now holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.38, 4.26 and 8.93 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c, 1.32, 1.27 and 1.18 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. On that gain the model's g is 0.0989, 0.0762 and 0.1406 against run A's decays of 0.0966, 0.0788 and 0.1378 a cycle (own row `model_gain_agreement`, within 10 %: +2.4, -3.3 and +2.1 %), its response to run A's TRIM step differs by 2.6, 5.9 and 4.7 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20), and run A's decay as an injection-on crossover is 3.85, 3.14 and 5.49 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit a126d30, schematic). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain, and ff_m40c does not keep the 15 % to spare under 6 MHz that R31 asks (`transistor_loop_bandwidth` in `signoff/pending`).
+The bandwidth rows are judged on the model, and the loop bench now holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.38, 4.26 and 8.93 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c, 1.32, 1.27 and 1.18 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. On that gain the model's g is 0.0989, 0.0762 and 0.1406 against run A's decays of 0.0966, 0.0788 and 0.1378 a cycle (own row `model_gain_agreement`, within 10 %: +2.4, -3.3 and +2.1 %), its response to run A's TRIM step differs by 2.6, 5.9 and 4.7 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20), and run A's decay as an injection-on crossover is 3.85, 3.14 and 5.49 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit a126d30, schematic). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain, and ff_m40c does not keep the 15 % to spare under 6 MHz that R31 asks. With injection off the model is not yet held to transistors: in one transistor run at tt_25c (`make off-step`, design run on commit 7ca2a70, 2239 CPU s), set against the model from cycle 12, the model pulls a 124 ps phase error back faster than the transistor loop and overshoots where the transistor loop does not, 40.7 % of the peak apart (`transistor_loop_bandwidth` in `signoff/pending`, `doc/failures.md`).
 
 The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 

@@ -112,7 +112,7 @@ The pending list (`signoff/pending`) also holds these items.
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
 | `logic_divider_hold_transistors` | the sequencer holds RSTB low for the first cycle of tracking (rtl/lemclk_seq.sv), shown on the model only; the transistor divider and select_logic have not been run with RSTB falling while tracking, where a divider held in reset may open a window at once |
-| `transistor_loop_bandwidth` | R31 is built in part. Its cause is found (doc/failures.md, make injection, design runs, schematic): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV of VCTRL against 0.37, 0.22 and 0.47 for every other period, so the injection-on gain is 1.28, 1.26 and 1.17 times the free-running one, and the held injection-on error settles within one cycle (no memory of the error). The loop bench now builds its injection-on model on a held pair of its own and holds run A's bandwidth (transistor_bandwidth, 1 to 6 MHz), the model's g against run A's decay (model_gain_agreement, 10 %) and the model's step against run A's (model_step_agreement, 10 %). Still open: the blocks bench's bandwidth rows and lock times, and the ICP choice, are on the free-running gain; ff_m40c's transistor bandwidth, 5.49 MHz from run A's decay in the CI run of commit a126d30 (a crossover at run A's g), is not under the 5.2 MHz that leaves 15 % to spare, and the pump's range has not been moved down; the one injection-off transistor run (make off-step, tt_25c, 1589 CPU s) starts with the START pulse's charge on C2, 6.8 mV on VCTRL, which the model's step from a filter at rest does not carry, so the two were not compared |
+| `transistor_loop_bandwidth` | R31 is built in part. Its cause is found (doc/failures.md, make injection, design runs, schematic): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV of VCTRL against 0.37, 0.22 and 0.47 for every other period, so the injection-on gain is 1.28, 1.26 and 1.17 times the free-running one, and the held injection-on error settles within one cycle (no memory of the error). The loop bench now builds its injection-on model on a held pair of its own and holds run A's bandwidth (transistor_bandwidth, 1 to 6 MHz), the model's g against run A's decay (model_gain_agreement, 10 %) and the model's step against run A's (model_step_agreement, 10 %). Still open: the blocks bench's bandwidth rows and lock times, and the ICP choice, are on the free-running gain; ff_m40c's transistor bandwidth, 5.49 MHz from run A's decay in the CI run of commit a126d30 (a crossover at run A's g), is not under the 5.2 MHz that leaves 15 % to spare, and the pump's range has not been moved down; in the one injection-off transistor run (make off-step, tt_25c, design run on commit 7ca2a70, 2239 CPU s), set against the model from cycle 12 after the START pulse's charge on C2 has gone, the model pulls a 124 ps error back faster than the transistor loop and overshoots to -52 ps where the transistor loop falls to 17 ps without overshoot: 40.7 % of the peak apart, cause not measured |
 | `gain_measurement` | R28 is not built: the ICP code still comes from the committed table by mode and band, not from a gain that lemclk_ctrl measures with a 100 mV tap over a 32-cycle window; crossing_loop_gain shows what that costs at the ss and -40 C crossing |
 | `relock_gain` | R29 is not built: ICP is chosen once and not measured again at a relock, and the datasheet gives no temperature drift allowed in lock and no relock request bit |
 | `logic_power_activity` | R33 is not built: the logic's power, 0.72 and 1.15 mW at the slow and fast libraries in the CI run of commit 690cdd4 (layout, flow bench), comes from the flow's default activity, not from the logic bench's own VCD, and no part of the logic is clock-gated in lock |
