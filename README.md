@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone with an empty HOME) was of commit a126d30. It ended SIGNOFF FAIL after 86.5 minutes on 8 cores: both faults that CI plants were caught and every row was met at every corner it is held at, except the three rows of the mismatch bench, which gave no figure because the bench stopped on its nominal sampler run at tt_25c ("timestep too small" at the first time point). That commit started every sampler deck's operating point with gmin stepping, which the planted `sampler_inputs_swapped` fault needs at ff_m40c and which stopped that run at tt_25c; the sampler deck now takes it at ff_m40c only (`sampbuf.sampler_gmin_start`, `doc/failures.md`), so that each corner's sampler decks are, line for line, those of a CI run that passed them: tt_25c and ss_125c those of the CI run of commit 37b57d7, ff_m40c those of a126d30. No whole CI run was made on that last change. The CI run of commit 37b57d7 ended SIGNOFF FAIL on its fault check alone (the same fault at ff_m40c), with every row met, the mismatch rows among them. Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit a126d30 unless marked, and the mismatch figures from that of 37b57d7, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from the run of a126d30, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
+The last CI run (`.ci/run` on a clean clone with an empty HOME) was of commit a126d30. It ended SIGNOFF FAIL after 86.5 minutes on 8 cores: both faults that CI plants were caught and every row was met at every corner it is held at, except the three rows of the mismatch bench, which gave no figure because the bench stopped on its nominal sampler run at tt_25c ("timestep too small" at the first time point). That commit started every sampler deck's operating point with gmin stepping, which the planted `sampler_inputs_swapped` fault needs at ff_m40c and which stopped that run at tt_25c; the sampler deck now takes it at ff_m40c only (`sampbuf.sampler_gmin_start`, `doc/failures.md`), so that each corner's sampler decks are, line for line, those of a CI run that passed them: tt_25c and ss_125c those of the CI run of commit 37b57d7, ff_m40c those of a126d30. No whole CI run was made on that last change; on it, `signoff sim signoff/lemclk.toml mismatch --corner tt_25c` gave the figures of the CI run of commit 37b57d7 to the last digit (4.13 ps, 1.29 ps and 4.07 ps) and met the three mismatch rows. The CI run of commit 37b57d7 ended SIGNOFF FAIL on its fault check alone (the same fault at ff_m40c), with every row met, the mismatch rows among them. Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit a126d30 unless marked, and the mismatch figures from that of 37b57d7, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from the run of a126d30, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
