@@ -245,7 +245,7 @@ def deck_text(start, vdd, core="lemclk_core", tmax=3e-12, waves=None):
     text = spice.deck("loop", **params)
     if core != "lemclk_core":
         text = re.sub(r"\blemclk_core\s*$", core, text, count=1, flags=re.MULTILINE)
-    if start.vddref is not None and core == "lemclk_core":
+    if start.vddref is not None and core in ("lemclk_core", "lemclk_core_held"):
         text, count = re.subn(r"^(\.ic .*)$", rf"\1 v(xcore.xring.vddref)={start.vddref:.6f}", text, count=1,
                               flags=re.MULTILINE)
         if count != 1:
@@ -392,9 +392,7 @@ def run_loop(setup, folder, start, name, settle_fit=None, vth=0.25):
         run_folder = folder if attempt == 0 else folder / f"retry{attempt}"
         if settle_fit is None:
             # the deck includes circuits/lemclk_core.sp itself, so its nodes come from there
-            extras = (bias_nodes(Path(setup.netlist).read_text())
-                      + sampler_nodes((CIRCUITS / "lemclk_core.sp").read_text()))
-            text = deck_text(start, vdd, tmax=tmax, waves=wave_names(biases=extras))
+            text = deck_text(start, vdd, tmax=tmax, waves=transistor_waves(setup))
         else:
             text = settle_text(run_folder, start, setup.corner, settle_fit, vth, tmax=tmax)
         try:
@@ -731,26 +729,32 @@ def held_core(folder):
 def held_deck(start, vdd, core_path, tmax, injection, waves):
     """The loop deck on the held core, with injection on from its usual time or never."""
     text = deck_text(start, vdd, core="lemclk_core_held", tmax=tmax, waves=waves)
-    if start.vddref is not None:
-        text, count = re.subn(r"^(\.ic .*)$", rf"\1 v(xcore.xring.vddref)={start.vddref:.6f}", text, count=1,
-                              flags=re.MULTILINE)
-        if count != 1:
-            raise SimulationError("benches/loop.sp has no .ic line")
     if not injection:
-        text, count = re.subn(r"^Vinj inj_src 0 .*$", "Vinj inj_src 0 0", text, count=1, flags=re.MULTILINE)
-        if count != 1:
-            raise SimulationError("benches/loop.sp has no Vinj line")
+        text = injection_off(text)
     title, _, body = text.partition("\n")
     return f"{title}\n.include {core_path}\n{body}"
+
+
+def injection_off(text):
+    """A loop deck with INJ_EN held low for the whole run."""
+    text, count = re.subn(r"^Vinj inj_src 0 .*$", "Vinj inj_src 0 0", text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("benches/loop.sp has no Vinj line")
+    return text
+
+
+def transistor_waves(setup):
+    """The waves of a transistor loop deck: the usual ones, the bias nodes and the sampler's inputs."""
+    extras = (bias_nodes(Path(setup.netlist).read_text())
+              + sampler_nodes((CIRCUITS / "lemclk_core.sp").read_text()))
+    return wave_names(biases=extras)
 
 
 def held_run(setup, folder, start, injection, name):
     folder = Path(folder)
     core_path = held_core(folder)
-    extras = bias_nodes(Path(setup.netlist).read_text()) + sampler_nodes(
-        (CIRCUITS / "lemclk_core.sp").read_text())
     text = held_deck(start, setup.corner.vdd, core_path, step_limit(setup.corner), injection,
-                     wave_names(biases=extras))
+                     transistor_waves(setup))
     result = spice.run(setup, text, folder, stop_time=timing(start, setup.corner.vdd)["tstop"])
     return analyse(result, start, setup.corner.vdd, name)
 

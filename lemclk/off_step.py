@@ -10,9 +10,7 @@ built on the loop bench's Kv and pump and the filter's values.
 A design run: `make off-step CORNER=tt_25c BENCH_OUTPUT=...` with the loop bench's output.
 """
 
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -21,8 +19,6 @@ from lemclk.loop_bench import N, bench_figures
 from lemclk.operating import F_REF
 from lemclk.report import children_cpu, log_run, say
 from lemclk.spice import SimulationError
-
-CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 
 FIGURES = ("band", "icp_code", "trim_code", "vctrl_free_v", "vddref_start_v", "kv_ghz_per_v",
            "icp_off_ua", "icp_on_ua", "pump_null_off_ps")
@@ -75,13 +71,8 @@ def main(argv=None):
     dv = DV_MV * 1e-3
     start = loop.Start(int(figures["band"]), int(figures["trim_code"]), figures["vctrl_free_v"] + dv,
                        icp=int(figures["icp_code"]), n=N, cycles=CYCLES, vddref=figures["vddref_start_v"])
-    extras = loop.bias_nodes(Path(setup.netlist).read_text()) + loop.sampler_nodes(
-        (CIRCUITS / "lemclk_core.sp").read_text())
-    text = loop.deck_text(start, setup.corner.vdd, tmax=loop.step_limit(setup.corner),
-                          waves=loop.wave_names(biases=extras))
-    text, count = re.subn(r"^Vinj inj_src 0 .*$", "Vinj inj_src 0 0", text, count=1, flags=re.MULTILINE)
-    if count != 1:
-        raise SimulationError("benches/loop.sp has no Vinj line")
+    text = loop.injection_off(loop.deck_text(start, setup.corner.vdd, tmax=loop.step_limit(setup.corner),
+                                             waves=loop.transistor_waves(setup)))
     try:
         result = spice.run(setup, text, folder / "run", stop_time=loop.timing(start, setup.corner.vdd)["tstop"])
         run = loop.analyse(result, start, setup.corner.vdd, "injection-off run")
