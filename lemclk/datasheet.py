@@ -69,12 +69,12 @@ SOURCES = {
     "loop.spur_dbc": Source("schematic", "loop", "transistor run B, last 20 reference cycles at the calibrated TRIM"),
     "loop.power_mw": Source("schematic", "loop", "transistor run B, last 20 reference cycles"),
     "loop.locked": Source("schematic", "loop", "settling run with behavioural ring and divider, "
-                                               "then transistor runs B and A"),
-    "loop.run_a_bandwidth_mhz": Source("schematic", "loop", "decay a cycle fitted to transistor run A's TRIM step, "
+                                               "and transistor runs B and A side by side"),
+    "loop.run_a_bandwidth_mhz": Source("schematic", "loop", "decay a cycle fitted to transistor run A's TRIM step less run B, "
                                                         "as the crossover of the model's injection-on loop"),
     "loop.model_gain_error_pct": Source("model and schematic", "loop", "model's g on the held pair's injection-on gain "
                                                                          "against transistor run A's decay"),
-    "loop.model_error_pct": Source("model and schematic", "loop", "model against transistor run A, TRIM step"),
+    "loop.model_error_pct": Source("model and schematic", "loop", "model against transistor run A less run B, TRIM step"),
     "logic.failures": Source("model", "logic", RTL_AROUND_MODEL),
     "logic.cases": Source("model", "logic", RTL_AROUND_MODEL),
     "logic.unknown_outputs": Source("RTL", "logic", "reset test in Icarus"),

@@ -26,12 +26,19 @@ WINDOW_CYCLES = 20       # run B: spur, power and drift over its last 20 cycles
 B_SETTLE_CYCLES = 8      # run B: left to the start-up before the window
 B_CYCLES = B_SETTLE_CYCLES + WINDOW_CYCLES
 # held pair: the PFD held idle, VCTRL a millivolt either side of the secant's equilibrium,
-# injection on; the settled error over cycles 4 to 7 gives the ring's gain as the injected loop
-# sees it (within 1 % of cycles 6 to 9 of ten-cycle runs at every corner)
-HELD_CYCLES = 8
-HELD_SETTLED = 4
+# injection on; the settled error over cycles 3 to 5 gives the ring's gain as the injected loop
+# sees it (within 1.5 % of cycles 4 to 7 of the eight-cycle pairs of the CI run of commit
+# a126d30 at every corner, and those within 1 % of cycles 6 to 9 of ten-cycle design runs)
+HELD_CYCLES = 6
+HELD_SETTLED = 3
 HELD_DV = 1e-3
 STEP_CYCLES = 15         # run A: the TRIM step; at 12 a loop gain halved stays under 20 % of model error
+# Run A is its own run, beside run B: the same start and deck, TRIM stepped before cycle
+# A_STEP_CYCLE, and its response is taken as A less B cycle by cycle, so that the start-up's
+# slow tail, which B still shows over its window, drops out of the comparison.
+A_STEP_CYCLE = B_SETTLE_CYCLES
+A_CYCLES = A_STEP_CYCLE + STEP_CYCLES
+PRESTEP_LIMIT_PS = 0.05  # A and B before the step: the same deck but for TRIM's step time
 STEP_CODES = 6
 SECANT_PS = 3.0          # the secant's two starts, this far either side of the ring bench's guess
 REFINE_RUNS = 2          # Newton steps at the calibrated code, the second only when the first moved far
@@ -52,7 +59,7 @@ DECISION_MARGIN_PS = 1.5
 
 
 def jobs():
-    return max(1, int(os.environ.get("LEMCLK_LOOP_JOBS", 3)))
+    return max(1, int(os.environ.get("LEMCLK_LOOP_JOBS", 4)))
 
 
 def quiet(function, *args, **kwargs):
@@ -272,7 +279,17 @@ def secant_pair(setup, folder, pool, band, code, centre, volts_per_second, label
             for index, start in enumerate(starts)]
 
 
+# Slot queue (spice.ngspice_slot): the serial chain from the ring search to runs B and A goes
+# first, the other benches next, and the runs beside the chain (held pair, settling run) last.
+CHAIN_PRIORITY = 0
+BESIDE_PRIORITY = 2
+
+
 def loop_bench(setup, folder):
+    return spice.with_priority(CHAIN_PRIORITY, chain_first, setup, folder)
+
+
+def chain_first(setup, folder):
     folder = Path(folder)
     f_out = N * F_REF
     with ProcessPoolExecutor(max_workers=jobs()) as pool:
@@ -348,8 +365,8 @@ def loop_bench(setup, folder):
             start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=SHORT_CYCLES, vddref=vddref_b)
             job = pool.submit(short_run, setup, folder / f"refine{index}", start, f"refine run {index}")
             if settle_job is None:
-                settle_job = pool.submit(settling_run, setup, folder / "settle", settle_start, search["points"],
-                                         vth, (slope, offset))
+                settle_job = pool.submit(spice.with_priority, BESIDE_PRIORITY, settling_run, setup,
+                                         folder / "settle", settle_start, search["points"], vth, (slope, offset))
             row = job.result()
             rows.append(row)
             correction = -row["drift"] / equilibrium["slope"]
@@ -363,15 +380,19 @@ def loop_bench(setup, folder):
         volts_per_second = f_out ** 2 / (N * kv)
         vctrl_free = (f_out - offset) / slope
 
-        # Runs B and A are one run: B's window at the calibrated code, then the TRIM step.
-        # Run A on its own, stepped five cycles after its start, gave 32 % of model error at
-        # tt_25c, because VDDR and the error still settle over the first 15 cycles.
-        main_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES + STEP_CYCLES,
-                                trim_after=step_to, step_cycle=B_CYCLES, vddref=vddref_b)
-        main_job = pool.submit(loop.run_loop, setup, folder / "run_ab", main_start, "transistor runs B and A")
-        # the held pair at code 16 about the secant's equilibrium, queued behind the main run so
-        # that it runs beside it and off the bench's longest chain
-        held_jobs = {side: pool.submit(loop.held_run, setup, folder / f"held_{side}",
+        # Runs B and A side by side from the same start. Run B's TRIM "steps" to its own code
+        # after its window, so that its window ends where it ended when A followed B in one run.
+        # Run A steps TRIM after B's start-up cycles; its response is A less B (report_a), since
+        # the error still drifts over the first 15 cycles at some corners (doc/failures.md).
+        b_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=B_CYCLES + 1,
+                             trim_after=code_b, step_cycle=B_CYCLES, vddref=vddref_b)
+        a_start = loop.Start(band, code_b, vctrl_b, icp=code, n=N, cycles=A_CYCLES,
+                             trim_after=step_to, step_cycle=A_STEP_CYCLE, vddref=vddref_b)
+        b_job = pool.submit(loop.run_loop, setup, folder / "run_b", b_start, "transistor run B")
+        a_job = pool.submit(loop.run_loop, setup, folder / "run_a", a_start, "transistor run A")
+        # the held pair at code 16 about the secant's equilibrium, queued behind runs B and A so
+        # that it runs beside them and off the bench's longest chain
+        held_jobs = {side: pool.submit(spice.with_priority, BESIDE_PRIORITY, loop.held_run, setup, folder / f"held_{side}",
                                        loop.Start(band, 16, equilibrium["vctrl"] + sign * HELD_DV, icp=code, n=N,
                                                   cycles=HELD_CYCLES, vddref=vddref_b),
                                        True, f"held run, VCTRL {side}")
@@ -379,7 +400,8 @@ def loop_bench(setup, folder):
         params_off = replace(params_off, Kv_hz_per_v=kv)
         params_on = replace(params_on, Kv_hz_per_v=kv)
         held = {side: outcome(job) for side, job in held_jobs.items()}
-        main = outcome(main_job)
+        run_b = outcome(b_job)
+        run_a = outcome(a_job)
         settled = outcome(settle_job)
 
     print(pump_text, end="")
@@ -399,12 +421,14 @@ def loop_bench(setup, folder):
         log_run(f"behavioural ring calibration, {loop.CALIBRATION_CYCLES} cycles injection off",
                 fit["calibration_cpu_s"])
         log_run(settle.name, settle.cpu_s, settle.steps, settle.devices)
-    if main is not None:
-        log_run(main.name, main.cpu_s, main.steps, main.devices)
-        cycles = B_CYCLES + STEP_CYCLES
-        say("loop_deck_transistors", main.devices, "schematic, transistor loop deck of runs B and A")
-        say("loop_deck_steps_per_cycle", main.steps / cycles, f"time steps a reference cycle over its {cycles} cycles")
-        say("loop_deck_cpu_s_per_cycle", main.cpu_s / cycles)
+    for run in (run_b, run_a):
+        if run is not None:
+            log_run(run.name, run.cpu_s, run.steps, run.devices)
+    if run_b is not None:
+        cycles = B_CYCLES + 1
+        say("loop_deck_transistors", run_b.devices, "schematic, transistor loop deck of runs B and A")
+        say("loop_deck_steps_per_cycle", run_b.steps / cycles, f"time steps a reference cycle over run B's {cycles} cycles")
+        say("loop_deck_cpu_s_per_cycle", run_b.cpu_s / cycles)
     for row in rows:
         print(f"# {row['run'].name}: start {row['vctrl0']:.6f} V, drift {row['drift'] * 1e6:+.2f} uV a cycle, "
               f"error {row['error'] * 1e12:+.2f} ps, offset {row['offset'] * 1e12:+.2f} ps")
@@ -423,12 +447,14 @@ def loop_bench(setup, folder):
 
     settle_locked = settled is not None and report_settle(*settled, settle_start, transfer_on)
     gains = {"vctrl": kv, "vddr": vddr_gain(search["points"])}
-    b_locked = main is not None and report_b(main, code_b, calibrated, gains)
-    a_locked = main is not None and report_a(main, code_b, step_to, params_model_on)
+    b_locked = run_b is not None and report_b(run_b, code_b, calibrated, gains)
+    a_locked = run_b is not None and run_a is not None and report_a(run_a, run_b, code_b, step_to, params_model_on)
+    if run_b is not None and run_a is not None:
+        right_count(run_b, run_a)
     say("locked", int(settle_locked and b_locked and a_locked), "settling run and transistor runs B and A together")
 
     # sampler decisions over every transistor cycle after the biases settle
-    runs = [(row["run"], BIAS_CYCLES) for row in rows] + ([(main, BIAS_CYCLES)] if main is not None else [])
+    runs = [(row["run"], BIAS_CYCLES) for row in rows] + [(run, BIAS_CYCLES) for run in (run_b, run_a) if run is not None]
     wrong, late, early = decisions_check(runs)
     say("sampler_wrong_decisions", wrong,
         f"transistor runs, SAMP_Q against the edge offset beyond {DECISION_MARGIN_PS} ps "
@@ -487,10 +513,14 @@ def report_settle(fit, settle, settle_start, transfer_on):
     return settle_verdict.locked
 
 
-def right_count(run):
+def counts_right(run):
     """Every cycle from BIAS_CYCLES on counts N ring edges. The first cycles carry the start-up
     from START, where at ff_m40c S1P once stalled at its mid level and crossed it three times."""
-    right = bool(np.all(np.array(run.counts[BIAS_CYCLES:]) == N))
+    return bool(np.all(np.array(run.counts[BIAS_CYCLES:]) == N))
+
+
+def right_count(run_b, run_a):
+    right = counts_right(run_b) and counts_right(run_a)
     say("run_ab_right_count", int(right), f"transistor runs B and A, every cycle from {BIAS_CYCLES} on")
     return right
 
@@ -522,8 +552,7 @@ def spur_sources(run_b, gains, f_out):
 
 
 def report_b(run_b, code_b, calibrated=True, gains=None):
-    """Run B: at the calibrated code from its equilibrium; spur, power and drift over its window.
-    Counts are judged over runs B and A together."""
+    """Run B: at the calibrated code from its equilibrium; spur, power and drift over its window."""
     print_cycles(run_b, 0, B_CYCLES)
     b_first = B_CYCLES - WINDOW_CYCLES
     try:
@@ -565,29 +594,55 @@ def report_b(run_b, code_b, calibrated=True, gains=None):
     for kind in ("dn", "up"):
         if f"{kind}_after_start_s" in run_b.extra:
             say(f"start_{kind}_under_start_ps", run_b.extra[f"{kind}_under_start_s"] * 1e12,
-                f"transistor runs B and A, longest {kind.upper()} pulse while START is high")
+                f"transistor run B, longest {kind.upper()} pulse while START is high")
             say(f"start_{kind}_after_start_ps", run_b.extra[f"{kind}_after_start_s"] * 1e12,
-                f"transistor runs B and A, longest {kind.upper()} pulse from START's fall to the second cycle")
+                f"transistor run B, longest {kind.upper()} pulse from START's fall to the second cycle")
     say("power_mw", run_b.power_w * 1e3,
         f"transistor run B, VDD supply over the last {WINDOW_CYCLES} reference cycles")
-    return right_count(run_b)
+    return counts_right(run_b)
 
 
-def report_a(run_a, code_b, step_to, params_on):
-    """Run A: the TRIM step after run B's window, against the model."""
-    before = float(np.mean(run_a.errors[B_CYCLES - 5:B_CYCLES]))
-    measured = run_a.errors[B_CYCLES:] - before
-    print(f"# transistor run A: TRIM {code_b} to {step_to} before cycle {B_CYCLES}")
-    print_cycles(run_a, B_CYCLES, B_CYCLES + STEP_CYCLES)
-    verdict = loop.lock_verdict(run_a, N, settled_needed=False, reference=before, first=B_CYCLES)
-    counts_right = verdict.right_count
+def step_difference(run_a, run_b, step_cycle=A_STEP_CYCLE, cycles=STEP_CYCLES, first=BIAS_CYCLES):
+    """Run A's response to its TRIM step as A less B, cycle by cycle from the step (s), and the
+    largest |A - B| before the step (s), which is zero but for the two decks' step times."""
+    a, b = np.asarray(run_a.errors, dtype=float), np.asarray(run_b.errors, dtype=float)
+    if a.size < step_cycle + cycles or b.size < step_cycle + cycles:
+        raise ValueError(f"runs A and B need {step_cycle + cycles} cycles, have {a.size} and {b.size}")
+    if not first < step_cycle:
+        raise ValueError(f"no cycle before the step from cycle {first}")
+    before = a[first:step_cycle] - b[first:step_cycle]
+    after = a[step_cycle:step_cycle + cycles] - b[step_cycle:step_cycle + cycles]
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise ValueError("a cycle of run A or B has no PFD error")
+    return after, float(np.max(np.abs(before)))
+
+
+def report_a(run_a, run_b, code_b, step_to, params_on):
+    """Run A: the TRIM step after run B's start-up cycles, as A less B, against the model."""
+    before = float(np.mean(run_a.errors[A_STEP_CYCLE - 5:A_STEP_CYCLE]))
+    print(f"# transistor run A: TRIM {code_b} to {step_to} before cycle {A_STEP_CYCLE}")
+    print_cycles(run_a, 0, A_CYCLES)
+    verdict = loop.lock_verdict(run_a, N, settled_needed=False, reference=before, first=A_STEP_CYCLE)
+    right = counts_right(run_a)
     say("run_a_correction_sign", int(verdict.correction_sign_ok), "transistor run A, after the TRIM step")
+    try:
+        measured, prestep = step_difference(run_a, run_b)
+    except ValueError as error:
+        print(f"# run A's response not given: {error}")
+        return False
+    say("run_a_prestep_ps", prestep * 1e12,
+        f"largest |A - B| PFD error over cycles {BIAS_CYCLES} to {A_STEP_CYCLE - 1}, before run A's step")
+    print("# run A less run B from the step (ps): " + " ".join(f"{e * 1e12:.3f}" for e in measured))
+    if prestep > PRESTEP_LIMIT_PS * 1e-12:
+        print(f"# runs A and B part by {prestep * 1e12:.3f} ps before the step (limit {PRESTEP_LIMIT_PS} ps), "
+              "so A less B is not run A's response and no model comparison is given")
+        return False
     if params_on is None:
-        return counts_right and verdict.correction_sign_ok
+        return right and verdict.correction_sign_ok
     try:
         say("model_error_pct", model_error(params_on, measured),
-            f"model (injection on, the held pair's Kv, measured pump) against transistor run A's TRIM step, "
-            f"{STEP_CYCLES} cycles")
+            f"model (injection on, the held pair's Kv, measured pump) against transistor run A's TRIM step "
+            f"(A less B), {STEP_CYCLES} cycles")
     except ValueError as error:
         print(f"# model_error_pct not given: {error}")
     say("model_gain", model.injection_gain(params_on), "model, injection-on gain g per reference cycle")
@@ -597,13 +652,13 @@ def report_a(run_a, code_b, step_to, params_on):
         print(f"# run_a_decay and run_a_bandwidth_mhz not given: {error}")
     else:
         say("run_a_decay", 1 - decay.ratio,
-            f"transistor run A, fraction of the error removed a reference cycle, fit c + A r^k over "
+            f"transistor run A less B, fraction of the error removed a reference cycle, fit c + A r^k over "
             f"{STEP_CYCLES} cycles (rms residual {decay.rms_residual * 1e12:.3f} ps)")
         say("run_a_bandwidth_mhz", bandwidth,
             "transistor run A, injection-on crossover of a loop whose g is run A's decay")
         say("model_gain_error_pct", 100 * (model.injection_gain(params_on) / (1 - decay.ratio) - 1),
             "model's g against run A's decay")
-    return counts_right and verdict.correction_sign_ok
+    return right and verdict.correction_sign_ok
 
 
 def run_a_bandwidth(params_on, measured):

@@ -57,7 +57,7 @@ def lock_transients(loop_folder, run_name):
     plotted = 0
     for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
         for run, style, label in (("settle/settle", "-", "settling run"),
-                                  ("run_ab", "--", "transistor runs B and A")):
+                                  ("run_b", "--", "transistor run B"), ("run_a", ":", "transistor run A")):
             folder = loop_folder / corner / run
             if not (folder / "waves.txt").is_file():
                 continue
@@ -77,7 +77,7 @@ def lock_transients(loop_folder, run_name):
     axes[1].set_ylabel("VCTRL - final (mV)")
     axes[1].set_xlabel("reference cycle after injection on")
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Settling from a VCTRL offset, then runs B and A (TRIM step), schematic, {run_name}", fontsize=9)
+    figure.suptitle(f"Settling from a VCTRL offset, run B, and run A (TRIM step), schematic, {run_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "lock_transient.png", dpi=90)
 

@@ -152,39 +152,105 @@ def spiceinit(folder):
 
 
 SLOTS_FOLDER = ROOT / "build" / "ngspice_slots"
+PRIORITY_VARIABLE = "LEMCLK_NGSPICE_PRIORITY"
+DEFAULT_PRIORITY = 1
 
 
 def slot_count():
     return max(1, int(os.environ.get("LEMCLK_NGSPICE_SLOTS", os.cpu_count() or 2)))
 
 
+def run_priority():
+    """This process's place in the slot queue: 0 goes first (the loop bench's serial chain),
+    1 is every other bench, 2 the loop bench's runs beside its chain."""
+    value = os.environ.get(PRIORITY_VARIABLE, str(DEFAULT_PRIORITY))
+    if not value.isdigit():
+        raise SimulationError(f"{PRIORITY_VARIABLE} must be a whole number, not {value!r}")
+    return int(value)
+
+
+def with_priority(priority, function, *args, **kwargs):
+    """Call function with this process's runs queued at priority, then restore the setting
+    (a pool's worker runs later calls too)."""
+    before = os.environ.get(PRIORITY_VARIABLE)
+    os.environ[PRIORITY_VARIABLE] = str(int(priority))
+    try:
+        return function(*args, **kwargs)
+    finally:
+        if before is None:
+            del os.environ[PRIORITY_VARIABLE]
+        else:
+            os.environ[PRIORITY_VARIABLE] = before
+
+
+_tickets = iter(range(1 << 62))
+
+
+def _pid_alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def queue_head(queue, ticket):
+    """Whether ticket is first among the live tickets in queue, by priority and then by the
+    time it was taken. A ticket whose process has ended is removed."""
+    live = []
+    for path in Path(queue).iterdir():
+        parts = path.name.split("-")
+        if len(parts) != 4 or not all(part.isdigit() for part in parts):
+            continue
+        if not _pid_alive(int(parts[2])):
+            path.unlink(missing_ok=True)
+            continue
+        live.append((int(parts[0]), int(parts[1]), int(parts[2]), int(parts[3]), path.name))
+    return bool(live) and min(live)[4] == ticket
+
+
 @contextmanager
-def ngspice_slot(folder=None, slots=None):
+def ngspice_slot(folder=None, slots=None, priority=None):
     """Hold one of the machine's ngspice slots while a run lasts.
 
     In CI the benches' corners run side by side, each bench with its own pool, so without a
     shared limit about twice as many ngspice processes as cores ran, and each reference cycle
     cost 1.8 times the CPU of a run on a quieter machine. The slots are lock files shared by
-    every process of the checkout.
+    every process of the checkout. Runs wait in one queue, a ticket file each, and only the
+    first ticket (lowest priority number, then oldest) takes a slot that comes free: when
+    every process polled the slots on its own, a short bench's runs could wait behind the
+    long ones for as long as they lasted (the edges bench at tt_25c did not finish within its
+    30 minutes in the CI run of commit 1fd9757).
     """
     folder = Path(SLOTS_FOLDER if folder is None else folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
     count = slot_count() if slots is None else slots
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(0.2)
+    rank = run_priority() if priority is None else int(priority)
+    ticket = f"{rank}-{time.time_ns()}-{os.getpid()}-{next(_tickets)}"
+    (queue / ticket).touch()
+    try:
+        while True:
+            if queue_head(queue, ticket):
+                for index in range(count):
+                    handle = open(folder / f"slot{index}", "w")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    (queue / ticket).unlink(missing_ok=True)
+                    try:
+                        yield index
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(0.2)
+    finally:
+        (queue / ticket).unlink(missing_ok=True)
 
 
 def run(setup, deck, folder, stop_time=None):

@@ -658,3 +658,59 @@ def test_injected_gain_is_not_given_from_a_failed_or_backward_pair():
     garbled = _Held(7.3, 0.286)
     garbled.errors[-1] = np.nan
     assert loop_bench.injected_gain({"low": _Held(-7.3, 0.284), "high": garbled}, kv_free) is None
+
+
+class _Run:
+    def __init__(self, errors_ps):
+        self.errors = np.asarray(errors_ps, dtype=float) * 1e-12
+
+
+def _drifting(cycles, step_cycle=None, step_ps=0.0, g=0.1):
+    """A slow start-up tail that both runs share, and a TRIM step decaying as (1 - g)^k."""
+    k = np.arange(cycles)
+    errors = -0.9 + 0.8 * np.exp(-k / 6.0)
+    if step_cycle is not None:
+        after = k >= step_cycle
+        errors[after] += step_ps * (1 - g) ** (k[after] - step_cycle)
+    return errors
+
+
+def test_step_difference_removes_the_shared_tail_and_keeps_the_sign():
+    b = _Run(_drifting(29))
+    for step in (5.0, -5.0):
+        a = _Run(_drifting(23, 8, step))
+        after, prestep = loop_bench.step_difference(a, b, step_cycle=8, cycles=15)
+        assert after == pytest.approx(step * 1e-12 * 0.9 ** np.arange(15), abs=1e-18)
+        assert prestep == 0.0
+    # A taken against itself, or B against A, is no response: zero, or the step's sign turned
+    zero, _ = loop_bench.step_difference(a, a, step_cycle=8, cycles=15)
+    assert np.all(zero == 0)
+    turned, _ = loop_bench.step_difference(b, a, step_cycle=8, cycles=15)
+    assert turned[0] == pytest.approx(5e-12)
+
+
+def test_step_difference_reports_runs_that_part_before_the_step():
+    b = _Run(_drifting(29))
+    shifted = _drifting(23, 8, 5.0)
+    shifted[3] += 0.2
+    _, prestep = loop_bench.step_difference(_Run(shifted), b, step_cycle=8, cycles=15)
+    assert prestep == pytest.approx(0.2e-12)
+    # the part before the first judged cycle is left out
+    early = _drifting(23, 8, 5.0)
+    early[0] += 3.0
+    _, prestep = loop_bench.step_difference(_Run(early), b, step_cycle=8, cycles=15, first=2)
+    assert prestep == 0.0
+
+
+def test_step_difference_fails_on_short_or_garbled_runs():
+    b = _Run(_drifting(29))
+    with pytest.raises(ValueError):
+        loop_bench.step_difference(_Run(_drifting(20, 8, 5.0)), b, step_cycle=8, cycles=15)
+    with pytest.raises(ValueError):
+        loop_bench.step_difference(_Run(_drifting(23, 8, 5.0)), _Run(_drifting(10)), step_cycle=8, cycles=15)
+    garbled = _drifting(23, 8, 5.0)
+    garbled[12] = np.nan
+    with pytest.raises(ValueError):
+        loop_bench.step_difference(_Run(garbled), b, step_cycle=8, cycles=15)
+    with pytest.raises(ValueError):
+        loop_bench.step_difference(_Run(_drifting(23, 8, 5.0)), b, step_cycle=2, cycles=15, first=2)

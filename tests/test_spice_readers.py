@@ -1,3 +1,5 @@
+import os
+import time
 from pathlib import Path
 
 import numpy as np
@@ -153,3 +155,82 @@ def test_ngspice_slots_follow_the_environment(monkeypatch):
     assert spice.slot_count() == 3
     monkeypatch.setenv("LEMCLK_NGSPICE_SLOTS", "0")
     assert spice.slot_count() == 1
+
+
+def test_queue_head_goes_by_priority_then_age(tmp_path):
+    me = os.getpid()
+    names = [f"1-200-{me}-0", f"0-300-{me}-1", f"1-100-{me}-2", f"2-50-{me}-3"]
+    for name in names:
+        (tmp_path / name).touch()
+    assert spice.queue_head(tmp_path, f"0-300-{me}-1")
+    assert not any(spice.queue_head(tmp_path, name) for name in names if name != f"0-300-{me}-1")
+    (tmp_path / f"0-300-{me}-1").unlink()
+    # within one priority the older ticket goes first, and a later low number does not jump it
+    assert spice.queue_head(tmp_path, f"1-100-{me}-2")
+    assert not spice.queue_head(tmp_path, f"1-200-{me}-0")
+
+
+def test_queue_head_drops_the_tickets_of_ended_processes(tmp_path):
+    import multiprocessing
+    context = multiprocessing.get_context("fork")
+    ended = context.Process(target=os.getpid)
+    ended.start()
+    ended.join(20)
+    stale = f"0-1-{ended.pid}-0"
+    mine = f"1-2-{os.getpid()}-0"
+    (tmp_path / stale).touch()
+    (tmp_path / mine).touch()
+    (tmp_path / "notes.txt").touch()
+    assert spice.queue_head(tmp_path, mine)
+    assert not (tmp_path / stale).exists()
+    assert (tmp_path / "notes.txt").exists()
+
+
+def priority_holder(folder, priority, order, release):
+    with spice.ngspice_slot(folder, 1, priority):
+        order.put(priority)
+        release.wait()
+
+
+def test_ngspice_slot_gives_a_freed_slot_to_the_first_priority(tmp_path):
+    import multiprocessing
+    import queue
+    context = multiprocessing.get_context("fork")
+    order = context.Queue()
+    releases = [context.Event() for _ in range(3)]
+    first = context.Process(target=priority_holder, args=(tmp_path, 1, order, releases[0]))
+    first.start()
+    assert order.get(timeout=20) == 1
+    # a low priority queued before a high one still waits behind it
+    late = context.Process(target=priority_holder, args=(tmp_path, 2, order, releases[1]))
+    late.start()
+    while len(list((tmp_path / "queue").iterdir())) < 1:
+        time.sleep(0.05)
+    urgent = context.Process(target=priority_holder, args=(tmp_path, 0, order, releases[2]))
+    urgent.start()
+    while len(list((tmp_path / "queue").iterdir())) < 2:
+        time.sleep(0.05)
+    with pytest.raises(queue.Empty):
+        order.get(timeout=0.5)
+    releases[0].set()
+    assert order.get(timeout=20) == 0
+    releases[2].set()
+    assert order.get(timeout=20) == 2
+    releases[1].set()
+    for process in (first, late, urgent):
+        process.join(20)
+        assert process.exitcode == 0
+    assert not list((tmp_path / "queue").iterdir())
+
+
+def test_run_priority_from_the_environment(monkeypatch):
+    monkeypatch.delenv(spice.PRIORITY_VARIABLE, raising=False)
+    assert spice.run_priority() == 1
+    assert spice.with_priority(2, spice.run_priority) == 2
+    assert spice.run_priority() == 1
+    monkeypatch.setenv(spice.PRIORITY_VARIABLE, "0")
+    assert spice.with_priority(2, spice.run_priority) == 2
+    assert spice.run_priority() == 0
+    monkeypatch.setenv(spice.PRIORITY_VARIABLE, "high")
+    with pytest.raises(spice.SimulationError):
+        spice.run_priority()
