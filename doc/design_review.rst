@@ -650,9 +650,13 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        (schematic) the held pair gives 7.38, 4.26 and 8.93 ps per mV, the model's g on it lies
        +2.4, -3.3 and +2.1 % from run A's decays of 0.097, 0.079 and 0.138 a cycle, the model's
        step differs from run A's by 2.6, 5.9 and 4.7 %, and run A's decay as a crossover is
-       3.85, 3.14 and 5.49 MHz at tt_25c, ss_125c and ff_m40c: the three own rows are met. Still
+       3.85, 3.14 and 5.49 MHz at tt_25c, ss_125c and ff_m40c: the three own rows are met. In
+       the CI run of commit b876f40, with run A beside run B and its response taken as A less B
+       (a six-cycle held pair), the same figures are 7.31, 4.22 and 8.83 ps per mV, +1.8, -9.4
+       and +0.8 % against decays of 0.096, 0.083 and 0.138, steps 3.1, 1.9 and 5.5 % apart,
+       and 3.84, 3.33 and 5.50 MHz: met, with ss_125c's g 0.6 points inside its row. Still
        open: the blocks bench's bandwidth rows and the ICP choice are on the free-running gain,
-       ff_m40c sits at 5.49 MHz where the plan asks 5.2 or less, and in the one injection-off
+       ff_m40c sits at 5.50 MHz where the plan asks 5.2 or less, and in the one injection-off
        transistor run (``make off-step``, tt_25c, from cycle 12, after the START pulse's charge
        has left C2) the model pulls a 124 ps error back faster than the transistor loop and
        overshoots where the transistor loop does not, 40.7 % of the peak apart
@@ -668,7 +672,12 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        machine, and that of a126d30, with the held pair of R31 in the loop bench, 86.5 minutes
        and 387.0 CPU minutes (its mismatch bench stopped early). The CPU and device-steps of
        every loop run are in the README. The loop bench's longest chain at ff_m40c is about 75
-       CPU minutes, runs B and A 53 of them. Open (``cpu_budget``).
+       CPU minutes, runs B and A 53 of them. The CI run of commit 1fd9757, on the machine that
+       lands the project, took 110 minutes and failed: the edges bench at tt_25c waited for
+       ngspice slots past its 30 minutes. Since commit b876f40 run A runs beside run B (A less
+       B as its response), so the chain ends in a 29-cycle run instead of a 43-cycle one, and
+       ngspice runs wait in one queue with the loop's chain first (``doc/failures.md``, Run A
+       beside run B, Edges bench cut off). Open (``cpu_budget``).
    * - R33
      - The logic's power is 0.71 and 1.13 mW from the flow's default activity, 2.4 to 3.8
        times the plan's 0.3 mW, and not a measured activity.

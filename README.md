@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone with an empty HOME) was of commit a126d30. It ended SIGNOFF FAIL after 86.5 minutes on 8 cores: both faults that CI plants were caught and every row was met at every corner it is held at, except the three rows of the mismatch bench, which gave no figure because the bench stopped on its nominal sampler run at tt_25c ("timestep too small" at the first time point). That commit started every sampler deck's operating point with gmin stepping, which the planted `sampler_inputs_swapped` fault needs at ff_m40c and which stopped that run at tt_25c; the sampler deck now takes it at ff_m40c only (`sampbuf.sampler_gmin_start`, `doc/failures.md`), so that each corner's sampler decks are, line for line, those of a CI run that passed them: tt_25c and ss_125c those of the CI run of commit 37b57d7, ff_m40c those of a126d30. No whole CI run was made on that last change; on it, `signoff sim signoff/lemclk.toml mismatch --corner tt_25c` gave the figures of the CI run of commit 37b57d7 to the last digit (4.13 ps, 1.29 ps and 4.07 ps) and met the three mismatch rows. The CI run of commit 37b57d7 ended SIGNOFF FAIL on its fault check alone (the same fault at ff_m40c), with every row met, the mismatch rows among them. Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit a126d30 unless marked, and the mismatch figures from that of 37b57d7, on the schematics (kind models, no analog layout), except the logic flow's, which come from its routed layout. Model figures use the gain, pump current and filter measured at each corner, and lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from the run of a126d30, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
+The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit b876f40. It ended SIGNOFF PASS after 87.1 minutes on 8 cores and 598.9 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. The CI run of the commit before it (1fd9757), on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit b876f40 unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
@@ -51,19 +51,19 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME) was of commit a1
 | Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.54 | 2.52 | model, blocks (RTL around the model) | met |
 | Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.48 | 2.35 | model, blocks (RTL around the model) | met |
 | Lock on transistors | 1 | 1 | 1 | 1 | schematic, loop (settling run, runs B and A) | met |
-| Model against transistors, TRIM step (%) | at most 20 (own row at most 10) | 2.6 | 5.9 | 4.7 | model on the held pair's gain, and schematic, loop run A | met |
-| Model's g against run A's decay (%, own row) | -10 to 10 | +2.4 | -3.3 | +2.1 | model and schematic, loop | met |
-| Run A's decay as an injection-on crossover (MHz, own row) | 1 to 6 | 3.85 | 3.14 | 5.49 | schematic, loop run A | met |
-| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -50.9 | -68.5 | -60.3 | schematic, loop run B | met |
+| Model against transistors, TRIM step (%) | at most 20 (own row at most 10) | 3.1 | 1.9 | 5.5 | model on the held pair's gain, and schematic, loop run A less run B | met |
+| Model's g against run A's decay (%, own row) | -10 to 10 | +1.8 | -9.4 | +0.8 | model and schematic, loop | met, 0.6 points inside at ss_125c |
+| Run A's decay as an injection-on crossover (MHz, own row) | 1 to 6 | 3.84 | 3.33 | 5.50 | schematic, loop run A less run B | met |
+| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -50.9 | -68.4 | -60.3 | schematic, loop run B | met |
 | TRIM code from the calibration | 0 to 31 | 22 | 23 | 22 | model calibration, loop | |
 | Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.67 | 1.34 | 2.47 | schematic, loop run B | met at tt_25c, where the row is held |
 | Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 65, 0, 0 | | | model, logic (Icarus) | met |
 | Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.347 | 0.453 | 0.294 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
 | Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.182 | 0.166 | 0.189 | schematic, blocks (kicked ring) | recorded |
 | Ring 1/f³ corner (kHz) | | 200 | 128 | 281 | model, blocks | recorded |
-| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | schematic, mismatch (fingers as drawn), CI run of commit 37b57d7 | met there; no figure in the run of a126d30 |
-| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.29 | | | schematic, mismatch, CI run of commit 37b57d7 | met there; no figure in the run of a126d30 |
-| OFS reach to spare over 30 seeds (ps, own row) | at least 1 (R30) | 4.07 | | | schematic, mismatch, CI run of commit 37b57d7 | met there; no figure in the run of a126d30 |
+| Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | schematic, mismatch (fingers as drawn) | met |
+| S1P to S1R after OFS plus one trim step, worst seed (ps) | at most 1.5 (R21, own row) | 1.29 | | | schematic, mismatch | met |
+| OFS reach to spare over 30 seeds (ps, own row) | at least 1 (R30) | 4.07 | | | schematic, mismatch | met |
 | SEL window between the opposite edges, T/8 early REF_R captured (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | SELB rise less SEL fall at the window's close (ps, own row) | -3 to 3 | -1.07 | -0.84 | -1.30 | schematic, edges | met |
 | Sampler decides each way and holds (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
@@ -73,13 +73,13 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME) was of commit a1
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
 | Logic power, slow/fast library (mW) | | 0.74/1.19 | | | layout, flow's power report, default activity | recorded |
 
-The bandwidth rows are judged on the model, and the loop bench now holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.38, 4.26 and 8.93 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c, 1.32, 1.27 and 1.18 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. On that gain the model's g is 0.0989, 0.0762 and 0.1406 against run A's decays of 0.0966, 0.0788 and 0.1378 a cycle (own row `model_gain_agreement`, within 10 %: +2.4, -3.3 and +2.1 %), its response to run A's TRIM step differs by 2.6, 5.9 and 4.7 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20), and run A's decay as an injection-on crossover is 3.85, 3.14 and 5.49 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit a126d30, schematic). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain, and ff_m40c does not keep the 15 % to spare under 6 MHz that R31 asks. With injection off the model is not yet held to transistors: in one transistor run at tt_25c (`make off-step`, design run on commit 7ca2a70, 2239 CPU s), set against the model from cycle 12, the model pulls a 124 ps phase error back faster than the transistor loop and overshoots where the transistor loop does not, 40.7 % of the peak apart (`transistor_loop_bandwidth` in `signoff/pending`, `doc/failures.md`).
+The bandwidth rows are judged on the model, and the loop bench now holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.31, 4.22 and 8.83 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c (error over cycles 3 to 5 of six), 1.31, 1.26 and 1.17 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. Run A's response is run A less run B, cycle by cycle: the two runs share their start and deck and part by 0 ps before the step at every corner (`run_a_prestep_ps`). On that gain the model's g is 0.0980, 0.0756 and 0.1391 against run A's decays of 0.0963, 0.0834 and 0.1380 a cycle (own row `model_gain_agreement`, within 10 %: +1.8, -9.4 and +0.8 %). Its response to run A's TRIM step differs by 3.1, 1.9 and 5.5 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20). Run A's decay as an injection-on crossover is 3.84, 3.33 and 5.50 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit b876f40, schematic). At ss_125c the difference takes out the slow drift that run B shows over its first 27 cycles (the single run of B and A in the CI run of a126d30 gave a decay of 0.0788 there, -3.3 %), so the model's g now sits 9.4 % under the transistor loop's, 0.6 points inside its row. The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain, and ff_m40c does not keep the 15 % to spare under 6 MHz that R31 asks. With injection off the model is not yet held to transistors: in one transistor run at tt_25c (`make off-step`, design run on commit 7ca2a70, 2239 CPU s), set against the model from cycle 12, the model pulls a 124 ps phase error back faster than the transistor loop and overshoots where the transistor loop does not, 40.7 % of the peak apart (`transistor_loop_bandwidth` in `signoff/pending`, `doc/failures.md`).
 
 The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 
-Further figures of the CI run of commit a126d30, at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -13.5 to +13.1, -17.8 to +14.9 and -12.0 to +11.5 ps over the 32 OFS codes, with -0.10, 0.00 and -0.06 ps at code 16. The pump gives 516, 827 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
+Further figures of the CI run of commit b876f40 (the same as in that of a126d30), at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -13.5 to +13.1, -17.8 to +14.9 and -12.0 to +11.5 ps over the 32 OFS codes, with -0.10, 0.00 and -0.06 ps at code 16. The pump gives 516, 827 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
 
-The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit a126d30, schematic, transistors; the runs of commits 690cdd4 and 37b57d7 gave the same figures; the ripples' edge patterns are estimates through the ring's gain):
+The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit a126d30, schematic, transistors; the runs of commits 690cdd4, 37b57d7 and b876f40 gave the same figures; the ripples' edge patterns are estimates through the ring's gain):
 
 | Source | Budget | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ The spec fails because a release allows no open item, and spur, strobe_spacing a
 
 ## Integration
 
-An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit a126d30, whose mismatch rows have no figure (see Results).
+An SoC team needs `doc/integration.md` (the mode table, the register map, the pins of lemclk_core and lemclk_ctrl with their directions and clock domains, and the start-up and mode-change procedure), `doc/timing.md` with `doc/timing.png` (the time of each step at every corner, model), `doc/datasheet.md` (every row at every corner with its source, and the rows not met) and `doc/flow.md` (the logic's layout, constraints, slack and power). The datasheet and the timing tables are generated from a signoff run folder by `python3 -m lemclk.datasheet RUN NAME` and `python3 -m lemclk.timing RUN NAME`, and the committed ones come from the CI run of commit b876f40 (see Results).
 
 ## Getting started
 
@@ -156,21 +156,22 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | blocks | ring tuning over 16 bands at VCTRL 0.1 and 0.5 V, the ring gain at each mode, ring and buffers at 4.0 GHz, pump transfer at the ICP code in use, the model, lemclk_ctrl around the model for lock and relock with the time of each step of the sequence, the ring's ISF (ten runs), `.noise` at the cycle's bias points and the jitter model | fmin_ghz, fmax_ghz, band_overlap_pct, duty_pct, strobe_error_ps, bandwidth_mhz and phase_margin_deg for both modes and every N, lock_us, relock_us, startup_*_us, relock_*_us, jitter_ps, isf_c0_over_gamma_rms |
 | edges | the SEL window bench (divider, select_logic and stage 1 with its ring load, REF_R T/8 early, 2.4 and 4.2 GHz) and the sampler's OFS sweep and hold run | sel_window_ok, sel_open_margin_ps, sel_close_margin_ps, sel_lead_ps, sel_close_skew_ps, ofs_null_code*_ps, ofs_monotonic, sampler_hold_ok |
 | mismatch | ring, four out_buf and bb_sampler at 4.0 GHz over seeds 1 to 30 with delvtrand at vt_sigma on every device, each seed retuned to 4.0 GHz, the sampler's null at the OFS codes around each seed's offset | strobe_error_ps, duty_min_pct, duty_max_pct, duty_sigma_pct, s1p_s1r_offset_before_ps, s1p_s1r_offset_after_ps |
-| loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A in one run (28 cycles at the calibrated code, its last 20 the spur window, then a six-code TRIM step and 15 cycles), and a held pair (the PFD's enable tied low, VCTRL 1 mV either side of the secant's equilibrium, injection on, 8 cycles) that gives the ring's gain with injection on, on which the model's injection-on loop is built | locked, model_error_pct, spur_dbc, power_mw, run_a_bandwidth_mhz (run A's decay as a crossover), model_gain_error_pct, injected_gain_ps_per_mv |
+| loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A side by side from the same start (B: 29 cycles at the calibrated code, the spur window its cycles 8 to 27; A: a six-code TRIM step before cycle 8 and 15 cycles after it, its response taken as A less B), and a held pair (the PFD's enable tied low, VCTRL 1 mV either side of the secant's equilibrium, injection on, 6 cycles) that gives the ring's gain with injection on, on which the model's injection-on loop is built | locked, model_error_pct, spur_dbc, power_mw, run_a_bandwidth_mhz (run A's decay as a crossover), model_gain_error_pct, injected_gain_ps_per_mv |
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 65 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit a126d30 (8 cores, 86.5 minutes, 387.0 CPU minutes of user and system time for the whole of `.ci/run`; one design run of one ngspice thread shared the machine for its last 25 minutes, and the mismatch bench stopped after its operating points): blocks 784, 711 and 831 CPU s at tt_25c, ss_125c and ff_m40c; edges 280, 258 and 387; loop 5357, 4278 and 7066; logic 80; flow 895 (4812 cells); and 379 s of wall time for the two faults that CI plants. In the CI run of commit 37b57d7 (71.4 minutes, 361.7 CPU minutes, the machine otherwise idle, no held pair) the mismatch bench took 4423 CPU s and the loop 4128, 3507 and 4999. The loop's runs in the run of a126d30, each with its transistors and time steps:
+CPU in the CI run of commit b876f40 (8 cores, 87.1 minutes, 598.9 CPU minutes of user and system time for the whole of `.ci/run`, the machine otherwise idle): blocks 972, 906 and 1027 CPU s at tt_25c, ss_125c and ff_m40c; edges 403, 403 and 514; loop 7455, 6140 and 9739; mismatch 6332; logic 96; flow 1020 (4812 cells); and 455 s of wall time for the two faults that CI plants. The same runs took 25 to 45 % more CPU seconds for the same time steps than in the CI run of commit a126d30 (86.5 minutes, 387.0 CPU minutes, whose mismatch bench stopped early): the VDDREF probe at ff_m40c 510 against 404 CPU s for 19 088 steps, the mismatch bench 6332 against 4423 CPU s in that of 37b57d7. A `signoff sim ... loop --corner tt_25c` run alone on the machine before it was also about 20 % over a126d30's CPU for the same steps, so the machine ran slower that day, and the steps are the figure to compare. The loop's runs in the run of b876f40, each with its transistors and time steps:
 
 | Loop run | Devices | tt_25c steps, CPU s | ss_125c steps, CPU s | ff_m40c steps, CPU s |
 |---|---|---|---|---|
-| Ring band search and fit (6 or 7 runs) | 492 transistors | 9144, 67 | 10 668, 72 | 9144, 73 |
-| VDDREF probe, secant a0 and a1, refine (5 cycles each) | 1235 transistors | 12 764, 250 to 305 each | 8552, 190 to 207 each | 19 088, 404 to 421 each |
-| Held pair (8 cycles each, PFD held) | 1235 transistors | 18 800, 422 and 427 | 12 590, 288 and 288 | 28 124, 595 and 613 |
-| Settling run (behavioural ring and divider) | 398 transistors | 190 699, 965 | 236 599, 1183 | 147 859, 762 |
-| Transistor runs B and A (43 cycles) | 1235 transistors | 89 220, 2147 | 59 700, 1432 | 133 544, 3192 |
+| Ring band search and fit (6 or 7 runs) | 492 transistors | 9144, 83 | 10 668, 91 | 9144, 87 |
+| VDDREF probe, secant a0 and a1, refine (5 cycles each) | 1235 transistors | 12 764, 349 to 370 each | 8552, 239 to 258 each | 19 088, 509 to 612 each |
+| Held pair (6 cycles each, PFD held) | 1235 transistors | 14 776, 421 and 454 | 9898, 274 and 318 | 22 100, 651 and 639 |
+| Settling run (behavioural ring and divider) | 398 transistors | 190 699, 1305 | 236 599, 1735 | 147 859, 1071 |
+| Transistor run B (29 cycles) | 1235 transistors | 61 052, 1931 | 40 856, 1342 | 91 376, 2692 |
+| Transistor run A (23 cycles, beside B) | 1235 transistors | 48 980, 1580 | 32 780, 1144 | 73 304, 2189 |
 
-Runs B and A take 2075, 1388 and 3106 steps and 50, 33 and 74 CPU s a reference cycle, at step limits of 2, 3 and 1.33 ps. The same runs took 1783, 1296 and 2428 CPU s in the run of 37b57d7, on a machine that was otherwise idle, and 2510, 1902 and 3302 in that of 690cdd4, with design runs beside it: CPU seconds move with the load by a third, so the steps are the figure to compare. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches, because the benches' corners run side by side. The whole is over the 200 CPU minutes and the 45 minutes on 8 cores that CI may take, and the loop bench's longest chain at ff_m40c (probe, secant, refine, runs B and A) is about 75 CPU minutes against 30 (`cpu_budget` in `signoff/pending`). The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
+Runs B and A take 2105, 1409 and 3151 steps a reference cycle, at step limits of 2, 3 and 1.33 ps. The loop bench's serial chain at ff_m40c (ring search, probe, secant pair, refine, run B) is now 148 640 time steps of the 1235-transistor deck against 190 808 when runs B and A were one 43-cycle run (CI run of a126d30), 74 CPU minutes on this run's slower CPU seconds. The bench's transistor runs as a whole take about 10 % more steps than before (nine more run cycles a corner, four fewer held cycles). Every ngspice run takes one of as many slots as the machine has cores, shared by all benches. The runs wait in one queue: the loop bench's chain first, the other benches next, the loop's held pair and settling run last. The whole is over the 200 CPU minutes and the 45 minutes on 8 cores that CI may take, and the chain is over 30 CPU minutes (`cpu_budget` in `signoff/pending`). The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results. `make mismatch-shares` runs the mismatch bench with the ring's draws alone, the buffers' alone, and with the fingers merged (about 400 to 650 CPU s each), and `make outbuf-events` runs the output buffer's start, step and stop cases at every corner (about 54 CPU s a corner); both are outside CI.
 

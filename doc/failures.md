@@ -95,7 +95,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Retried runs voided the bench (CI run of commit f5152d1).** At tt_25c the 60-cycle behavioural settling run stopped at 36.7 ns (3 ps limit, singular trim-load drain node) and its 2 ps retry at 16.7 ns (the behavioural divider's output bridge). The bench printed each ngspice error before its retry, and signoff voids a run whose output shows one, so every loop figure at tt_25c was lost, lock_typical and power among them. ff_m40c's calibration and settling runs went through only on a 1.33 ps retry. The behavioural decks now start at 1.33 ps, at which a rerun of the same tt_25c settling deck ran through all 60 cycles, and keep up to two retries.
 - **Calibration on the model at the wrong pump code.** At ss_125c the plant's own band search, on the tt_25c ring table, ended on a band whose table code is 1, while the pump had been measured at code 3, so the plant's injection-on loop ran at about half the bandwidth and lemclk_ctrl froze TRIM at 15 where the trim curve puts the null at 25. The calibration now writes the measured code into the ICP table for every band of N = 16 before it starts, and gives 24 on the same figures.
 - **Two FB edges ended a whole bench.** A lost window in one transistor run raised an error that stopped every figure of the loop bench. Such a cycle is now reported and counted as a failed lock of that run only.
-- **Run A on its own missed the model (R14, R20).** To shorten the loop bench's serial chain, run A was split from run B and stepped TRIM five cycles after its start, in parallel with run B. At tt_25c it gave 31.6 % of model error with the old pump and 32.7 % with the fast-settling pump, against 3.7 % when the step follows run B's 22 cycles. The response itself is the same, but the error it starts from still drifts by about 0.1 ps a cycle for some 15 cycles, while VDDR settles after the supply ramp (0.05 mV, worth about 0.45 ps a reference cycle), so the reference taken before the step is about 0.9 ps off. Runs B and A are one run again: 8 cycles of start-up, B's 20-cycle window, then the step and 15 cycles.
+- **Run A on its own missed the model (R14, R20).** To shorten the loop bench's serial chain, run A was split from run B and stepped TRIM five cycles after its start, in parallel with run B. At tt_25c it gave 31.6 % of model error with the old pump and 32.7 % with the fast-settling pump, against 3.7 % when the step follows run B's 22 cycles. The response itself is the same, but the error it starts from still drifts by about 0.1 ps a cycle for some 15 cycles, while VDDR settles after the supply ramp (0.05 mV, worth about 0.45 ps a reference cycle), so the reference taken before the step is about 0.9 ps off. Runs B and A are one run again: 8 cycles of start-up, B's 20-cycle window, then the step and 15 cycles. Since commit b876f40 run A runs beside run B again, from the same start and deck, and its response is taken as A less B cycle by cycle, so that the drift both runs share drops out (below, Run A beside run B).
 - **S1P stalled at its mid level in the first injected cycle (ff_m40c).** In the CI run of commit f5152d1 the combined run B and A counted 18 S1P rises in its second cycle. The run starts from START with a -15 ps error, REF_R arrived 24 ps after the ring's own edge, and SEL closed while the injected edge was half way up, so S1P sat at 0.24 V for 18 ps and crossed the mid level three times. The divider and CLK_OUT saw one edge (FB and the error stayed right). This is the bench's start-up, before the biases settle, so the transistor runs now judge the count from their third cycle on, as every other figure of those runs. A late REF_R at the window's close is still a capture case (capture_ss).
 - **Lock check misread a converging run (R18).** At ff_m40c the settling run converged from -57 to -2.5 ps with the right count, but the check took the final value from a first-order fit, which lay 0.5 ps beyond the last cycles, and the last corrections then looked like the wrong sign. The check now judges each correction against the error's own settled value, the mean of its last five cycles (or the equilibrium before a TRIM step), calls a run settled only when those cycles also stopped moving, and fails a run whose last cycles move more than its first.
 - **Run B unsettled after the ring and buffer change (open).** In the CI run of commit 52cb350 run B's edge offset moved 0.88, 1.68 and 0.98 ps over its last 20 cycles at tt_25c, ss_125c and ff_m40c, against 0.29, 0.28 and 0.08 ps before, so the loop bench gave no spur. The run has the shape it had before, an error that falls for about 14 cycles after the start and then creeps back, but about 2.6 times deeper at tt_25c (-2.6 against -1.0 ps), while the short refine runs at the calibrated code still read drifts of 16 and 0.4 µV a cycle at tt_25c and ss_125c. Something in the first tens of nanoseconds that the five-cycle refine runs do not see moves the ring more than it did; the AC-coupled buffers' bias settles within a nanosecond in their own bench, so they are not shown to be the cause. Not mended here, and the spur row stays open.
@@ -108,6 +108,9 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Fault check lost at ff_m40c in the CI run of commit 37b57d7.** On the copy with `sampler_inputs_swapped` the edges bench at ff_m40c stopped on its first sampler run ("timestep too small" at the initial time point), because the plain Newton start of the operating point left NaN on every node, so sampler_decision had no value there and signoff counted the fault as not caught. The sampler deck at ff_m40c reaches its operating point only through gmin stepping in the design as well, so `benches/sampler.sp` now starts with it (`noopiter`). On the patched copy at ff_m40c the capture runs then go through and Q answers every window the wrong way (sampler_decision 0, `signoff sim ... edges --corner ff_m40c` in a scratch clone); the unpatched capture deck (early WIN, 4.2 GHz) at ff_m40c gives the same waves with and without it from 0.32 ns, before the first window. The whole edges bench at ff_m40c on the unpatched design with it (`signoff sim ... edges --corner ff_m40c`, schematic) printed the same sampler figures as that CI run to the last digit (OFS nulls -11.95, -0.056 and +11.47 ps at codes 0, 16 and 31, EN lead 53.71 ps) and met its four rows.
 
 - **Mismatch bench lost in the CI run of commit a126d30.** That commit started every sampler deck's operating point with gmin stepping, as the fault above needs at ff_m40c. At tt_25c the mismatch bench's nominal split run (no mismatch, the sampler on the buffered crossings) then stopped at its first time point ("timestep too small" at the CK buffer's inner node), so strobe_spacing, s1p_s1r_offset and ofs_reach_spare had no figure and CI failed, while the edges bench at tt_25c went through. The gmin start is now taken at ff_m40c only (`sampbuf.sampler_gmin_start`), so that each corner's sampler decks are, line for line outside comments, those of a CI run that passed them (tt_25c and ss_125c of commit 37b57d7, ff_m40c of a126d30; compared by generating the capture deck at each corner). A start that serves every corner and every seed has not been found.
+
+- **Run A beside run B (R32).** Runs B and A as one 43-cycle run were 65 % of the loop bench's serial chain at ff_m40c (3192 of about 4900 CPU s in the CI run of commit a126d30), and the CI run of commit 1fd9757 took 110 minutes, about as long as that chain. Run A now starts beside run B from the same start, equilibrium and deck, with TRIM stepped before cycle 8 instead of cycle 28, and run B stops after its window (29 cycles; its TRIM "steps" to its own code before cycle 28, so that its window ends where it did). The two decks differ only in TRIM's step time, so A less B, cycle by cycle, is run A's response with the start-up's slow tail taken out, where the earlier split (above) took a mean before the step as its reference. The loop bench prints the largest |A - B| before the step (`run_a_prestep_ps`) and gives no model comparison if it exceeds 0.05 ps. In `signoff sim signoff/lemclk.toml loop --corner tt_25c` on the working tree of commit b876f40 (schematic), run B gave the figures of the CI run of a126d30 to the last digit (spur -50.8711 dBc, power 1.67054 mW, offset drift 0.052 ps), A and B agreed to 0 ps before the step, and the model's step error was 3.1 % (2.6 % against the single run), g against run A's decay +1.8 % (+2.4 %), decay 0.0963 a cycle (0.0966). The chain's last run is 29 cycles instead of 43 (61 052 time steps against 89 220 at tt_25c); the bench's CPU rises by nine transistor cycles a corner less four held cycles (held pair of 6 cycles, the error over cycles 3 to 5, within 1.5 % of cycles 4 to 7 of the pairs of the CI run of a126d30). In the CI run of commit b876f40 (SIGNOFF PASS) A and B agreed to 0 ps before the step at every corner; the model's g lies +1.8, -9.4 and +0.8 % from run A's decays, and its step 3.1, 1.9 and 5.5 % from run A's. At ss_125c the decay rose from 0.0788 to 0.0834 a cycle, because run B's start-up drift there (about 0.15 ps a cycle over cycles 2 to 14, then back) no longer adds to the response, so the model's g sits 0.6 points inside its own row's 10 %.
+- **Edges bench cut off in the CI run of commit 1fd9757.** That CI run took 6602 s and failed: the edges bench at tt_25c had not finished after its 30 minutes, so select_close_skew, sampler_decision and ofs_monotonic had no value there and the planted `sampler_inputs_swapped` could not be judged. The bench's own runs are about 300 CPU s a corner; it lost time waiting for ngspice slots, because every run polled the slot lock files on its own and a free slot went to whichever poll came first, so the edges bench's short runs, each queued anew, could wait behind the loop's and the mismatch bench's. Runs now take a ticket in one queue (`spice.ngspice_slot`) and only the first ticket takes a free slot: the loop bench's serial chain first, every other bench next, the loop's held pair and settling run last, each in the order queued. The edges bench's time-out is 60 minutes.
 
 ## Control logic (logic bench)
 
