@@ -625,20 +625,23 @@ def report_a(run_a, run_b, code_b, step_to, params_on):
     verdict = loop.lock_verdict(run_a, N, settled_needed=False, reference=before, first=A_STEP_CYCLE)
     right = counts_right(run_a)
     say("run_a_correction_sign", int(verdict.correction_sign_ok), "transistor run A, after the TRIM step")
+    locked = right and verdict.correction_sign_ok
+    # A less B is only the model comparison's input: a run pair that parts before the step
+    # withholds the model figures (their rows then have no value), not the lock verdict.
     try:
         measured, prestep = step_difference(run_a, run_b)
     except ValueError as error:
         print(f"# run A's response not given: {error}")
-        return False
+        return locked
     say("run_a_prestep_ps", prestep * 1e12,
         f"largest |A - B| PFD error over cycles {BIAS_CYCLES} to {A_STEP_CYCLE - 1}, before run A's step")
     print("# run A less run B from the step (ps): " + " ".join(f"{e * 1e12:.3f}" for e in measured))
     if prestep > PRESTEP_LIMIT_PS * 1e-12:
         print(f"# runs A and B part by {prestep * 1e12:.3f} ps before the step (limit {PRESTEP_LIMIT_PS} ps), "
               "so A less B is not run A's response and no model comparison is given")
-        return False
+        return locked
     if params_on is None:
-        return right and verdict.correction_sign_ok
+        return locked
     try:
         say("model_error_pct", model_error(params_on, measured),
             f"model (injection on, the held pair's Kv, measured pump) against transistor run A's TRIM step "
@@ -658,7 +661,7 @@ def report_a(run_a, run_b, code_b, step_to, params_on):
             "transistor run A, injection-on crossover of a loop whose g is run A's decay")
         say("model_gain_error_pct", 100 * (model.injection_gain(params_on) / (1 - decay.ratio) - 1),
             "model's g against run A's decay")
-    return right and verdict.correction_sign_ok
+    return locked
 
 
 def run_a_bandwidth(params_on, measured):

@@ -714,3 +714,27 @@ def test_step_difference_fails_on_short_or_garbled_runs():
         loop_bench.step_difference(_Run(garbled), b, step_cycle=8, cycles=15)
     with pytest.raises(ValueError):
         loop_bench.step_difference(_Run(_drifting(23, 8, 5.0)), b, step_cycle=2, cycles=15, first=2)
+
+
+def _loop_run(errors_ps):
+    from types import SimpleNamespace
+    errors = np.asarray(errors_ps, dtype=float) * 1e-12
+    # VCTRL steps against the error's distance from its level before the step, as a locked loop's do
+    vctrl = 0.285 - np.concatenate([[0.0], np.cumsum(errors[:-1] + 0.9e-12)]) * 1e-3
+    return SimpleNamespace(errors=errors, vctrl=vctrl, counts=[16] * errors.size, offsets=np.zeros(errors.size),
+                           extra={"decisions": [0] * errors.size, "supply_ua": []}, name="run")
+
+
+def test_report_a_keeps_the_lock_verdict_when_a_and_b_part_before_the_step(capsys):
+    b = _loop_run(_drifting(29))
+    parted = _drifting(23, 8, 5.0)
+    parted[4] += 0.5
+    assert loop_bench.report_a(_loop_run(parted), b, 22, 28, params_on=None)
+    out = capsys.readouterr().out
+    assert "run_a_prestep_ps = 0.5" in out
+    assert "no model comparison is given" in out
+    assert "model_error_pct =" not in out
+    # the same pair with a wrong count fails the lock
+    wrong = _loop_run(parted)
+    wrong.counts[12] = 17
+    assert not loop_bench.report_a(wrong, b, 22, 28, params_on=None)

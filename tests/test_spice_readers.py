@@ -204,12 +204,18 @@ def test_ngspice_slot_gives_a_freed_slot_to_the_first_priority(tmp_path):
     # a low priority queued before a high one still waits behind it
     late = context.Process(target=priority_holder, args=(tmp_path, 2, order, releases[1]))
     late.start()
-    while len(list((tmp_path / "queue").iterdir())) < 1:
+    for _ in range(400):
+        if len(list((tmp_path / "queue").iterdir())) >= 1:
+            break
         time.sleep(0.05)
+    assert len(list((tmp_path / "queue").iterdir())) >= 1
     urgent = context.Process(target=priority_holder, args=(tmp_path, 0, order, releases[2]))
     urgent.start()
-    while len(list((tmp_path / "queue").iterdir())) < 2:
+    for _ in range(400):
+        if len(list((tmp_path / "queue").iterdir())) >= 2:
+            break
         time.sleep(0.05)
+    assert len(list((tmp_path / "queue").iterdir())) >= 2
     with pytest.raises(queue.Empty):
         order.get(timeout=0.5)
     releases[0].set()
