@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_25c
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture trim-sweep settle-full injection off-step crossings wire-loads mismatch-shares outbuf-events clean
+.PHONY: all loop blocks edges logic flow flow-png check test signoff review capture trim-sweep step-signs settle-full injection off-step crossings wire-loads mismatch-shares outbuf-events clean
 
 all: loop
 
@@ -54,6 +54,11 @@ trim-sweep:
 # bench's printed output at CORNER
 injection:
 	$(PYTHON) -m lemclk.injection --corner $(CORNER) --bench-output $(BENCH_OUTPUT)
+
+# run B and four runs A side by side, TRIM stepped 6 and 3 codes either way from the calibrated
+# code, each response as A less B against the model's, from a loop bench's output at CORNER (R31)
+step-signs:
+	$(PYTHON) -m lemclk.loop_bench step-signs --corner $(CORNER) --bench-output $(BENCH_OUTPUT)
 
 # one transistor run of the loop with injection off from a VCTRL offset, against the model (R31)
 off-step:

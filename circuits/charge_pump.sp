@@ -1,9 +1,12 @@
 * Charge pump: replica-biased up sink and down source, a 49-unit leg added by INJ_EN
 .subckt charge_pump UP UPB DN DNB INJ_EN ICP0 ICP1 VCTRL VDD VSS
-* icp_off and icp_on are the currents of ICP code 1 at tt_25c; the codes step by about sqrt(2)
+* icp_off and icp_on are the currents of ICP code 1 at tt_25c; codes 1 to 3 step by about sqrt(2).
+* Code 0 is 0.57 of code 1: at sqrt(2) below it the transistor loop at ff_m40c crossed at 5.50 MHz
+* from run A's decay, over the 5.2 MHz that leaves 15 % to 6 MHz, so rcode0, rlow0 and rzero0 rose
+* 1.3 times and rcode1 and rlow1 fell to hold code 1's sums (doc/failures.md).
 .param icp_off=10u icp_on=500u
-.param rcode0=19.667k rcode1=35k rcode2=20.333k rcode3=7.3333k
-.param rlow0=16.857k rlow1=30k rzero0=29.5k rhigh0=4.2k
+.param rcode0=25.57k rcode1=24.2k rcode2=20.333k rcode3=7.3333k
+.param rlow0=21.91k rlow1=20.75k rzero0=38.35k rhigh0=4.2k
 
 * bias diode, three copies of the unit leg with their switches held on, so every leg mirrors it
 * at any current. Three units of current cut VBN's time constant on its 0.6 pF threefold, to

@@ -655,7 +655,7 @@ def report_a(run_a, run_b, code_b, step_to, params_on):
         print(f"# run_a_decay and run_a_bandwidth_mhz not given: {error}")
     else:
         say("run_a_decay", 1 - decay.ratio,
-            f"transistor run A less B, fraction of the error removed a reference cycle, fit c + A r^k over "
+            f"transistor run A less B, fraction of the error removed a reference cycle, fit A r^k to zero over "
             f"{STEP_CYCLES} cycles (rms residual {decay.rms_residual * 1e12:.3f} ps)")
         say("run_a_bandwidth_mhz", bandwidth,
             "transistor run A, injection-on crossover of a loop whose g is run A's decay")
@@ -666,8 +666,13 @@ def report_a(run_a, run_b, code_b, step_to, params_on):
 
 def run_a_bandwidth(params_on, measured):
     """Run A's decay a cycle and the injection-on crossover of the model's loop with its
-    pump scaled so that g equals that decay: the bandwidth the transistor loop shows."""
-    decay = measure.decay_fit(measured)
+    pump scaled so that g equals that decay: the bandwidth the transistor loop shows.
+
+    The decay is fitted as A r^k running to zero, since A and B settle at the same pump null:
+    with the end left free, the end and r trade against each other over 15 cycles, and four
+    steps of one design run read 0.072 to 0.096 where the fit to zero read 0.103 to 0.106
+    (doc/failures.md, run A at both signs and two sizes)."""
+    decay = measure.decay_fit(measured, final=0.0)
     scaled = params_on.scaled((1 - decay.ratio) / model.injection_gain(params_on))
     bandwidth, _ = model.bandwidth_and_margin(scaled, "on")
     return decay, bandwidth
@@ -960,10 +965,127 @@ def equilibrium_figures(setup, folder):
     return figures
 
 
+# run A at both signs and two sizes of TRIM step (R31)
+
+SIGN_STEPS = (-6, -3, 3, 6)
+SIGN_FIGURES = ("band", "icp_code", "trim_code", "vctrl_start_b_v", "vddref_start_v", "kv_ghz_per_v",
+                "injected_gain_ps_per_mv")
+
+
+def step_codes(code, steps=SIGN_STEPS):
+    """TRIM codes of the step runs, one a step, each inside 0..31 and none the code itself."""
+    if isinstance(code, bool) or not float(code).is_integer() or not 0 <= code <= 31:
+        raise ValueError(f"the calibrated code must be a TRIM code 0..31, got {code!r}")
+    targets = {}
+    for step in steps:
+        if int(step) != step or step == 0:
+            raise ValueError(f"a step must be a nonzero whole number of codes, got {step!r}")
+        target = int(code) + int(step)
+        if not 0 <= target <= 31:
+            raise ValueError(f"code {int(code)} {int(step):+d} leaves the TRIM range")
+        targets[int(step)] = target
+    return targets
+
+
+def response_spread(responses):
+    """Each step's response over its own first cycle, cycle by cycle, and the largest distance
+    of any from their mean: a linear loop gives one shape at every sign and size.
+
+    responses maps a step to its A less B errors (one a cycle, the step's first cycle first)."""
+    if len(responses) < 2:
+        raise ValueError("at least two responses are needed to compare their shapes")
+    lengths = {len(values) for values in responses.values()}
+    if len(lengths) != 1:
+        raise ValueError(f"responses of unequal length {sorted(lengths)}")
+    shapes = {}
+    for step, values in responses.items():
+        values = np.asarray(values, dtype=float)
+        if not np.all(np.isfinite(values)) or values[0] == 0:
+            raise ValueError(f"step {step:+d}: the response has no finite first cycle to scale by")
+        shapes[step] = values / values[0]
+    mean = np.mean(list(shapes.values()), axis=0)
+    return shapes, float(max(np.max(np.abs(shape - mean)) for shape in shapes.values()))
+
+
+def step_signs(setup, folder, figures, steps=SIGN_STEPS):
+    """Run B at the calibrated code and one run A a step, side by side from the loop bench's
+    start, each response taken as A less B and set against the model's (make step-signs)."""
+    folder = Path(folder)
+    f_out = N * F_REF
+    code_b = int(figures["trim_code"])
+    targets = step_codes(code_b, steps)
+    kv = abs(figures["kv_ghz_per_v"]) * 1e9
+    kv_on = figures["injected_gain_ps_per_mv"] * 1e-9 * f_out ** 2 / N
+    common = dict(icp=int(figures["icp_code"]), n=N, vddref=figures["vddref_start_v"])
+    band, vctrl_b = int(figures["band"]), figures["vctrl_start_b_v"]
+    b_start = loop.Start(band, code_b, vctrl_b, cycles=A_CYCLES + 1, trim_after=code_b, step_cycle=A_CYCLES,
+                         **common)
+    with ProcessPoolExecutor(max_workers=jobs()) as pool:
+        pump_job = pool.submit(quiet, loop_params, setup, folder / "pump", kv, N, vctrl_b, int(figures["icp_code"]))
+        b_job = pool.submit(loop.run_loop, setup, folder / "run_b", b_start, "transistor run B")
+        a_jobs = {step: pool.submit(loop.run_loop, setup, folder / f"run_a_{step_label(step)}",
+                                    loop.Start(band, code_b, vctrl_b, cycles=A_CYCLES, trim_after=target,
+                                               step_cycle=A_STEP_CYCLE, **common),
+                                    f"transistor run A, TRIM {code_b} to {target}")
+                  for step, target in targets.items()}
+        (params_off, params_on, _), pump_text = pump_job.result()
+        run_b = outcome(b_job)
+        runs = {step: outcome(job) for step, job in a_jobs.items()}
+    print(pump_text, end="")
+    params_on = replace(params_on, Kv_hz_per_v=kv_on)
+    print(f"# model, injection on: the loop bench's held-pair gain {figures['injected_gain_ps_per_mv']:.3f} ps/mV, "
+          f"g = {model.injection_gain(params_on):.4f} a reference cycle")
+    if run_b is None:
+        raise SimulationError("run B failed, so no step has a response")
+    log_run(run_b.name, run_b.cpu_s, run_b.steps, run_b.devices)
+    responses = {}
+    for step, run in runs.items():
+        label = step_label(step)
+        if run is None:
+            continue
+        log_run(run.name, run.cpu_s, run.steps, run.devices)
+        say(f"step_{label}_right_count", int(counts_right(run)), f"run A at TRIM {code_b} {step:+d}, every cycle "
+            f"from {BIAS_CYCLES} on")
+        try:
+            measured, prestep = step_difference(run, run_b)
+        except ValueError as error:
+            print(f"# step {step:+d}: no response: {error}")
+            continue
+        say(f"step_{label}_prestep_ps", prestep * 1e12, "largest |A - B| before the step")
+        print(f"# step {step:+d} codes, A less B from the step (ps): " + " ".join(f"{e * 1e12:.3f}" for e in measured))
+        say(f"step_{label}_first_ps", measured[0] * 1e12, "A less B at the step's first cycle")
+        say(f"step_{label}_first_ps_per_code", measured[0] * 1e12 / step, "the same, per TRIM code of the step")
+        if prestep > PRESTEP_LIMIT_PS * 1e-12:
+            print(f"# step {step:+d}: runs part by {prestep * 1e12:.3f} ps before the step, so no comparison")
+            continue
+        responses[step] = measured
+        try:
+            say(f"step_{label}_model_error_pct", model_error(params_on, measured),
+                f"model against run A less B, {STEP_CYCLES} cycles")
+            decay, bandwidth = run_a_bandwidth(params_on, measured)
+        except (ValueError, measure.MeasureError) as error:
+            print(f"# step {step:+d}: no decay fit: {error}")
+            continue
+        say(f"step_{label}_decay", 1 - decay.ratio, f"fraction of the error removed a reference cycle, fit A r^k to zero "
+            f"(rms residual {decay.rms_residual * 1e12:.3f} ps)")
+        say(f"step_{label}_bandwidth_mhz", bandwidth, "injection-on crossover of a loop whose g is that decay")
+        say(f"step_{label}_model_gain_error_pct", 100 * (model.injection_gain(params_on) / (1 - decay.ratio) - 1),
+            "model's g against that decay")
+    try:
+        shapes, spread = response_spread(responses)
+    except ValueError as error:
+        print(f"# shapes not compared: {error}")
+        return
+    for step, shape in sorted(shapes.items()):
+        print(f"# step {step:+d}, scaled by its first cycle: " + " ".join(f"{v:.3f}" for v in shape))
+    say("step_shape_spread", spread, "largest distance of a scaled response from the mean of all, "
+        "over every cycle (0 for a linear loop)")
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(description="Loop runs outside the signoff bench")
-    parser.add_argument("run", choices=["capture", "trim-sweep"])
+    parser.add_argument("run", choices=["capture", "trim-sweep", "step-signs"])
     parser.add_argument("--corner", required=True)
     parser.add_argument("--bench-output", help="printed output of the loop bench at this corner; "
                         "capture without it finds the equilibrium here, trim-sweep needs it")
@@ -971,14 +1093,17 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, help=f"reference cycles a run (capture {CAPTURE_CYCLES}, "
                         f"trim-sweep {SWEEP_CYCLES})")
     args = parser.parse_args(argv)
-    if args.run == "trim-sweep" and not args.bench_output:
-        parser.error("trim-sweep needs --bench-output for its calibrated code, equilibrium and VDDREF start")
+    if args.run in ("trim-sweep", "step-signs") and not args.bench_output:
+        parser.error(f"{args.run} needs --bench-output for its calibrated code, equilibrium and VDDREF start")
     folder = spice.ROOT / "build" / "loop" / f"{args.run}_{args.corner}"
     setup = spice.Setup.local(args.corner, folder)
     try:
         if args.run == "trim-sweep":
             trim_sweep(setup, folder, bench_figures(args.bench_output, SWEEP_FIGURES),
                        cycles=args.cycles or SWEEP_CYCLES)
+            return 0
+        if args.run == "step-signs":
+            step_signs(setup, folder, bench_figures(args.bench_output, SIGN_FIGURES))
             return 0
         figures = (bench_figures(args.bench_output) if args.bench_output
                    else equilibrium_figures(setup, folder))

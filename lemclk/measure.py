@@ -203,20 +203,28 @@ class Decay:
     rms_residual: float
 
 
-def decay_fit(values, least_ratio=0.2, most_ratio=0.995):
+def decay_fit(values, least_ratio=0.2, most_ratio=0.995, final=None):
     """Fit value[k] = c + A r^k, one value a cycle, by least squares.
 
     For each r the fit is linear in A and c; r itself is found on a fine grid
-    and then refined. The fit fails when fewer than six values are given, when
-    the values hold no change, or when the best r lies on either bound, which
-    means the values do not decay within the window.
+    and then refined. final, where given, fixes c, and only A is fitted with r:
+    over a short window a free c trades against r, so a decay whose end is
+    known is better read with it fixed. The fit fails when fewer than six
+    values are given, when the values hold no change, or when the best r lies
+    on either bound, which means the values do not decay within the window.
     """
     values = _array(values, "values", least=6)
     if np.ptp(values) == 0:
         raise MeasureError("values hold no change, so there is no decay to fit")
+    if final is not None and not np.isfinite(final):
+        raise MeasureError(f"final must be finite, got {final!r}")
     k = np.arange(values.size, dtype=float)
 
     def residual(r):
+        if final is not None:
+            basis = (r ** k)[:, None]
+            (amplitude,), *_ = np.linalg.lstsq(basis, values - final, rcond=None)
+            return float(np.sum((basis[:, 0] * amplitude + final - values) ** 2)), (amplitude, float(final))
         basis = np.column_stack([r ** k, np.ones_like(k)])
         coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
         return float(np.sum((basis @ coefficients - values) ** 2)), coefficients

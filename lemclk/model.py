@@ -263,13 +263,17 @@ def size_loop(kv, n, f_ref, target_off_mhz=3.0, margin_deg=60.0, target_on_mhz=3
 # a charge impulse at its REF edge, since it is short against the period.
 
 class _Filter:
-    def __init__(self, params, r1_in_circuit, dv0):
+    def __init__(self, params, r1_in_circuit, dv0, d0=0.0):
+        # vm is the charge-weighted mean of both capacitors' voltages and d = VCTRL - V(C1),
+        # so that VCTRL = vm + C1/(C1 + C2) d; d0 starts the filter off its rest
         self.params = params
         self.r1_in_circuit = r1_in_circuit
         self.tau = _tau_p(params) if r1_in_circuit else None
         self.share = params.c1 / params.c_total
-        self.vm = dv0
-        self.d = 0.0
+        if d0 and not r1_in_circuit:
+            raise ValueError("a filter with R1 out of circuit has no second state to start off its rest")
+        self.d = float(d0)
+        self.vm = dv0 - self.share * self.d
 
     def vctrl(self, t=0.0):
         if not self.r1_in_circuit:
@@ -316,7 +320,7 @@ def static_error(params):
     return -params.pump_mismatch * params.t_reset
 
 
-def step_response(params, mode, cycles, error0=0.0, dv0=0.0, phase0=0.0):
+def step_response(params, mode, cycles, error0=0.0, dv0=0.0, phase0=0.0, filter_d0=0.0):
     """PFD time error (s) and VCTRL (V) for every reference cycle.
 
     error0 is a step in the FB path delay applied from cycle 0 (positive makes
@@ -324,7 +328,10 @@ def step_response(params, mode, cycles, error0=0.0, dv0=0.0, phase0=0.0):
     point with the filter at rest (positive makes the ring slow). phase0, with
     injection off only, is the ring's phase error at cycle 0: the FB edge of
     that cycle lies phase0 after the REF edge (before error0). A positive
-    error means FB is late, so UP pulses and VCTRL falls.
+    error means FB is late, so UP pulses and VCTRL falls. filter_d0, where R1
+    is in circuit, starts the filter off its rest: VCTRL less C1's voltage at
+    cycle 0 (V), the charge of earlier pulses still sharing from C2 into C1;
+    VCTRL at cycle 0 is still dv0.
 
     With injection on, every cycle restarts at REF, so the error of cycle k is
     N / f_out(VCTRL) - T_ref plus error0. With injection off the ring phase
@@ -335,15 +342,15 @@ def step_response(params, mode, cycles, error0=0.0, dv0=0.0, phase0=0.0):
     _check_mode(mode)
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
-    if not (np.isfinite(error0) and np.isfinite(dv0) and np.isfinite(phase0)):
-        raise ValueError("error0, dv0 and phase0 must be finite")
+    if not (np.isfinite(error0) and np.isfinite(dv0) and np.isfinite(phase0) and np.isfinite(filter_d0)):
+        raise ValueError("error0, dv0, phase0 and filter_d0 must be finite")
     if mode == "on" and phase0 != 0:
         raise ValueError("phase0 is for injection off: with injection on every cycle restarts at REF")
 
     t_ref = params.t_ref
     icp = params.icp(mode)
     q_residual = -params.pump_mismatch * icp * params.t_reset
-    loop_filter = _Filter(params, params.r1_in_circuit(mode), dv0)
+    loop_filter = _Filter(params, params.r1_in_circuit(mode), dv0, filter_d0)
     errors = np.empty(int(cycles))
     vctrl = np.empty(int(cycles))
     # the ring's phase lead in output cycles; at a constant VCTRL offset dv0 the ring runs at

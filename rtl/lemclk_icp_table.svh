@@ -2,7 +2,7 @@
 // ICP code at reset for each MODE (N = 10, 12, 16) and BAND (0 fastest to 15),
 // mode m and band b in bits [94 - 32*m - 2*b +: 2]
 localparam logic [95:0] ICP_TABLE_RESET = {
-  {2'd3, 2'd3, 2'd3, 2'd3, 2'd2, 2'd2, 2'd1, 2'd1, 2'd1, 2'd1, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0},  // N = 10
+  {2'd3, 2'd3, 2'd3, 2'd3, 2'd2, 2'd2, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0},  // N = 10
   {2'd3, 2'd3, 2'd3, 2'd2, 2'd1, 2'd1, 2'd1, 2'd1, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0},  // N = 12
   {2'd3, 2'd2, 2'd1, 2'd1, 2'd1, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0}  // N = 16
 };

@@ -5,6 +5,7 @@ import math
 import pytest
 
 from lemclk import icp, model
+from lemclk.spice import ROOT
 
 F_REF = 250e6
 STEP = 2 ** 0.5
@@ -285,3 +286,24 @@ def test_bench_model_figures_uses_the_table_codes(monkeypatch, tmp_path, capsys)
     assert out.count("bandwidth_mhz = ") == 6 and out.count("phase_margin_deg = ") == 6
     assert [code for code, _ in calls] == [1, 2, 3]
     assert calls[0][1] is None and calls[1][1] == 30.0
+
+
+def register_bytes(table):
+    """ICP_TABLE[m][k] as the register map gives them: band 4k in [1:0], band 4k + 3 in [7:6]."""
+    return [sum(table[m][4 * k + j] << (2 * j) for j in range(4)) for m in range(3) for k in range(4)]
+
+
+def test_register_bytes_pack_band_4k_lowest():
+    table = [[0] * 16 for _ in range(3)]
+    table[0][4:8] = [2, 2, 1, 1]
+    table[2][0:4] = [3, 2, 1, 1]
+    assert [f"0x{v:02X}" for v in register_bytes(table)] == \
+        ["0x00", "0x5A", "0x00", "0x00", "0x00", "0x00", "0x00", "0x00", "0x5B", "0x00", "0x00", "0x00"]
+
+
+def test_integration_reset_row_matches_the_committed_table():
+    text = (ROOT / "doc" / "integration.md").read_text()
+    rows = [line for line in text.splitlines() if line.startswith("| Reset |")]
+    assert len(rows) == 1, "doc/integration.md must hold one reset row of the ICP table"
+    written = [cell.strip() for cell in rows[0].strip("|").split("|")[1:]]
+    assert written == [f"0x{v:02X}" for v in register_bytes(icp.read_table())]

@@ -738,3 +738,44 @@ def test_report_a_keeps_the_lock_verdict_when_a_and_b_part_before_the_step(capsy
     wrong = _loop_run(parted)
     wrong.counts[12] = 17
     assert not loop_bench.report_a(wrong, b, 22, 28, params_on=None)
+
+
+def test_step_codes_take_both_signs_and_sizes_inside_the_range():
+    assert loop_bench.step_codes(22) == {-6: 16, -3: 19, 3: 25, 6: 28}
+    assert loop_bench.step_codes(10, (2, -5)) == {2: 12, -5: 5}
+    for code, steps in ((28, (6,)), (2, (-3,)), (22, (0,)), (22, (1.5,))):
+        with pytest.raises(ValueError):
+            loop_bench.step_codes(code, steps)
+    for code in (-1, 32, 21.5, True):
+        with pytest.raises(ValueError):
+            loop_bench.step_codes(code)
+
+
+def test_response_spread_is_zero_for_one_shape_and_sees_a_slower_step():
+    decay = 0.9 ** np.arange(15)
+    same = {-6: -6.0 * decay, -3: -3.0 * decay, 3: 3.0 * decay, 6: 6.0 * decay}
+    shapes, spread = loop_bench.response_spread(same)
+    assert spread == pytest.approx(0.0, abs=1e-12)
+    assert shapes[-6] == pytest.approx(decay)
+    # one step decaying at 0.8 a cycle against three at 0.9: the largest gap is where 0.8^k and
+    # 0.9^k part most, less a quarter of it for the mean, in either order of the steps
+    slow = dict(same)
+    slow[3] = 3.0 * 0.8 ** np.arange(15)
+    gap = np.max(np.abs(0.8 ** np.arange(15) - 0.9 ** np.arange(15)))
+    for ordered in (slow, dict(reversed(list(slow.items())))):
+        _, spread = loop_bench.response_spread(ordered)
+        assert spread == pytest.approx(0.75 * gap, rel=1e-9)
+
+
+def test_response_spread_fails_on_too_few_unequal_or_garbled_responses():
+    decay = 0.9 ** np.arange(15)
+    with pytest.raises(ValueError):
+        loop_bench.response_spread({3: decay})
+    with pytest.raises(ValueError):
+        loop_bench.response_spread({3: decay, 6: decay[:14]})
+    garbled = decay.copy()
+    garbled[4] = np.nan
+    with pytest.raises(ValueError):
+        loop_bench.response_spread({3: decay, 6: garbled})
+    with pytest.raises(ValueError):
+        loop_bench.response_spread({3: decay, 6: np.zeros(15)})

@@ -476,3 +476,34 @@ def test_decay_fit_through_noise_stays_near_the_decay():
 def test_decay_fit_refuses_what_it_cannot_fit(values):
     with pytest.raises(MeasureError):
         measure.decay_fit(values)
+
+
+def test_decay_fit_to_a_known_end_recovers_the_decay():
+    k = np.arange(15)
+    for ratio, amplitude in ((0.9, 5 * PS), (0.8, -2.5 * PS)):
+        fit = measure.decay_fit(amplitude * ratio ** k, final=0.0)
+        assert fit.ratio == pytest.approx(ratio, abs=1e-6)
+        assert fit.amplitude == pytest.approx(amplitude, rel=1e-5)
+        assert fit.final == 0.0
+    # twice the decay reads twice; an end of -0.2 ps given reads the same decay as the free fit
+    slow = measure.decay_fit(5 * PS * 0.9 ** k, final=0.0)
+    fast = measure.decay_fit(5 * PS * 0.8 ** k, final=0.0)
+    assert 1 - fast.ratio == pytest.approx(2 * (1 - slow.ratio), rel=1e-4)
+    shifted = measure.decay_fit(4.5 * PS * 0.9 ** k - 0.2 * PS, final=-0.2 * PS)
+    assert shifted.ratio == pytest.approx(0.9, abs=1e-6)
+
+
+def test_decay_fit_to_a_known_end_holds_where_a_free_end_trades_with_the_ratio():
+    # a decay at 0.9 whose last cycles fall 0.07 ps short: the free end moves the ratio far,
+    # the fixed end hardly
+    k = np.arange(15)
+    values = 2.5 * PS * 0.9 ** k - 0.07 * PS * np.clip(k - 8, 0, None) / 6
+    free = measure.decay_fit(values)
+    fixed = measure.decay_fit(values, final=0.0)
+    assert abs(fixed.ratio - 0.9) < 0.01
+    assert abs(free.ratio - 0.9) > abs(fixed.ratio - 0.9)
+
+
+def test_decay_fit_refuses_an_end_that_is_not_finite():
+    with pytest.raises(measure.MeasureError):
+        measure.decay_fit(5 * PS * 0.9 ** np.arange(15), final=float("nan"))

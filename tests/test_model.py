@@ -344,3 +344,34 @@ def test_phase0_is_refused_with_injection_on():
         model.step_response(loop, "on", 6, phase0=10e-12)
     with pytest.raises(ValueError):
         model.step_response(loop, "off", 6, phase0=float("nan"))
+
+
+def test_filter_d0_starts_the_filter_off_its_rest():
+    loop = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
+                            r1=6e3, c1=36e-12, c2=2.5e-12)
+    share = 36 / 38.5
+    tau = 6e3 * 36e-12 * 2.5e-12 / 38.5e-12
+    t_ref = 1 / F_REF
+    for d0 in (-1.3e-3, 0.8e-3):
+        errors, vctrl = model.step_response(loop, "off", 8, dv0=0.2e-3, filter_d0=d0)
+        # VCTRL at cycle 0 is still dv0; with no error at cycle 0 no pulse flows, so by cycle 1
+        # VCTRL has only relaxed toward the charge-weighted mean dv0 - share d0
+        assert vctrl[0] == pytest.approx(0.2e-3, rel=1e-12)
+        assert vctrl[1] == pytest.approx(0.2e-3 - share * d0 * (1 - np.exp(-t_ref / tau)), rel=1e-9)
+    # VCTRL below C1 (d0 < 0) relaxes up, the ring slows and FB comes late: the error starts
+    # positive; the opposite sign gives the opposite error
+    low, _ = model.step_response(loop, "off", 4, filter_d0=-1.3e-3)
+    high, _ = model.step_response(loop, "off", 4, filter_d0=1.3e-3)
+    assert low[1] > 0 > high[1]
+    at_rest, _ = model.step_response(loop, "off", 4)
+    zero, _ = model.step_response(loop, "off", 4, filter_d0=0.0)
+    assert np.array_equal(at_rest, zero) and np.all(at_rest == 0)
+
+
+def test_filter_d0_is_refused_without_r1_or_when_not_finite():
+    loop = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
+                            r1=6e3, c1=36e-12, c2=2.5e-12)
+    with pytest.raises(ValueError):
+        model.step_response(loop, "on", 6, filter_d0=1e-3)
+    with pytest.raises(ValueError):
+        model.step_response(loop, "off", 6, filter_d0=float("nan"))

@@ -64,3 +64,49 @@ def test_off_params_scale_the_filter_with_the_corner():
     assert nominal.Kv_hz_per_v == pytest.approx(5.6e9)
     assert scaled.r1 == pytest.approx(1.2 * nominal.r1)
     assert scaled.c1 == pytest.approx(0.8 * nominal.c1)
+
+
+def relaxing(d, vm=0.2851, edge=48e-9, step=2e-12, start=44e-9):
+    """VCTRL relaxing with no pulse before an edge, from a filter state d (VCTRL less C1)."""
+    loop = params()
+    tau = loop.r1 * loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    share = loop.c1 / (loop.c1 + loop.c2)
+    time_axis = np.arange(start, edge + 0.5e-9, step)
+    return time_axis, vm + share * d * np.exp(-(time_axis - edge) / tau)
+
+
+def test_filter_difference_reads_the_state_from_the_relaxation():
+    for d in (-1.3e-3, 0.6e-3):
+        time_axis, vctrl = relaxing(d)
+        assert off_step.filter_difference(time_axis, vctrl, 48e-9, params()) == pytest.approx(d, rel=1e-6)
+    # a filter at rest reads zero; a wave that relaxes half as far reads half the state
+    time_axis, vctrl = relaxing(0.0)
+    assert off_step.filter_difference(time_axis, vctrl, 48e-9, params()) == pytest.approx(0.0, abs=1e-12)
+    time_axis, vctrl = relaxing(-1.3e-3)
+    half = 0.2851 + 0.5 * (vctrl - 0.2851)
+    assert off_step.filter_difference(time_axis, half, 48e-9, params()) == pytest.approx(-0.65e-3, rel=1e-6)
+
+
+def test_filter_difference_starts_the_model_where_the_run_is():
+    # a run that follows the model from a filter off its rest: compare finds it with that state
+    # and misses it by far with the filter taken at rest
+    loop = params()
+    errors, vctrl = model.step_response(loop, "off", 40 - off_step.FIRST, dv0=-0.7e-3, phase0=124 * PS,
+                                        filter_d0=-1.3e-3)
+    errors = np.concatenate([np.full(off_step.FIRST, 130 * PS), errors])
+    vctrl = np.concatenate([np.full(off_step.FIRST, FREE), FREE + vctrl])
+    _, with_state = off_step.compare(loop, errors, vctrl, FREE, 0.0, d0=-1.3e-3)
+    _, at_rest = off_step.compare(loop, errors, vctrl, FREE, 0.0)
+    assert with_state < 0.01 and at_rest > 10
+
+
+def test_filter_difference_fails_on_missing_or_garbled_waves():
+    time_axis, vctrl = relaxing(-1.3e-3)
+    with pytest.raises(ValueError):
+        off_step.filter_difference(time_axis, vctrl, 80e-9, params())
+    with pytest.raises(ValueError):
+        off_step.filter_difference(time_axis, vctrl[:-1], 48e-9, params())
+    garbled = vctrl.copy()
+    garbled[len(garbled) // 2] = np.nan
+    with pytest.raises(ValueError):
+        off_step.filter_difference(time_axis, garbled, 48e-9, params())

@@ -130,7 +130,7 @@ python3 -m pip install numpy scipy pytest matplotlib cocotb
 make all check
 ```
 
-`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review`, `make capture` and `make trim-sweep` run the other benches and the design-review cases outside CI, `make wire-loads` the wire-load study and `make crossings` the crossing runs. `make injection` runs the loop deck with its PFD held idle, VCTRL 1 mV either side of the lock with injection on and off, and the pump at five leads (R31, `doc/failures.md`), and `make off-step` one transistor run with injection off; both take the loop bench's printed output as BENCH_OUTPUT.
+`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review`, `make capture` and `make trim-sweep` run the other benches and the design-review cases outside CI, `make wire-loads` the wire-load study and `make crossings` the crossing runs. `make injection` runs the loop deck with its PFD held idle, VCTRL 1 mV either side of the lock with injection on and off, and the pump at five leads (R31, `doc/failures.md`), `make off-step` one transistor run with injection off, and `make step-signs` run B with four runs A beside it, TRIM stepped 6 and 3 codes either way; all three take the loop bench's printed output as BENCH_OUTPUT.
 
 ## Tools
 

@@ -53,9 +53,9 @@ The reset values of the ICP table come from `rtl/lemclk_icp_table.svh`, which `l
 
 | Addr | 0x20 | 0x21 | 0x22 | 0x23 | 0x24 | 0x25 | 0x26 | 0x27 | 0x28 | 0x29 | 0x2A | 0x2B |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Reset | 0xFF | 0x6B | 0x01 | 0x00 | 0xFF | 0x56 | 0x01 | 0x00 | 0x5B | 0x01 | 0x00 | 0x00 |
+| Reset | 0xFF | 0x5A | 0x15 | 0x00 | 0xBF | 0x55 | 0x00 | 0x00 | 0x5B | 0x01 | 0x00 | 0x00 |
 
-For example, 0x21 = 0x6B holds codes 3, 2, 2 and 1 for bands 4 to 7 of MODE 00. The ICP code in use is looked up every cycle from the table by mode and band, so a write to the entry in use changes the pump current at the next REF edge, also in lock. The ICP register reads 0 in reset because the reset band 8 of MODE 10 has code 0.
+For example, 0x21 = 0x5A holds codes 2, 2, 1 and 1 for bands 4 to 7 of MODE 00. The ICP code in use is looked up every cycle from the table by mode and band, so a write to the entry in use changes the pump current at the next REF edge, also in lock. The ICP register reads 0 in reset because the reset band 8 of MODE 10 has code 0.
 
 | STATE [3:0] | Sequencer | STATE [7:4] | Calibration |
 |---|---|---|---|
