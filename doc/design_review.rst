@@ -636,48 +636,53 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
      - high
      - The ring's gain measured with the pump held and VCTRL stepped, with injection on and off,
        and the model carrying what it shows; run A's own bandwidth printed and held in 1 to 6 MHz.
-       Built in part: the loop bench runs a held pair (PFD enable tied low, VCTRL 1 mV either side
-       of the secant's equilibrium, injection on, 8 cycles) and builds its injection-on model on
-       the gain that pair gives; it prints run A's decay, the bandwidth that decay gives and the
-       model's g against it, held by the own rows ``transistor_bandwidth`` (1 to 6 MHz),
-       ``model_gain_agreement`` (within 10 %) and ``model_step_agreement`` (at most 10 %).
+       Built: the loop bench runs a held pair (PFD enable tied low, VCTRL 1 mV either side of
+       the secant's equilibrium, injection on, 6 cycles) and builds its injection-on model on
+       the gain that pair gives; run A runs beside run B and its response is A less B; it prints
+       run A's decay (fitted to zero), the bandwidth that decay gives and the model's g against
+       it, held by the own rows ``transistor_bandwidth`` (1 to 6 MHz), ``model_gain_agreement``
+       (within 10 %) and ``model_step_agreement`` (at most 10 %). The pump's code 0 moved down
+       to 0.57 of code 1 so that ff_m40c sits under 5.2 MHz. ``make step-signs`` steps TRIM
+       both ways at two sizes, and ``make off-step`` runs the loop with injection off once.
      - Cause (doc/failures.md, ``make injection``, design runs, schematic): not an edge that
        leaves part of the error in place, since the held injection-on error settles within one
        cycle, but the first ring period after the injected edge, which moves 1.29, 0.73 and
        1.11 ps per mV of VCTRL against 0.37, 0.22 and 0.47 ps for every other period. The
        injection-on gain is 1.28, 1.26 and 1.17 times the free-running one; the pump gives the
-       same current within 2 % on either side of zero lead. In the CI run of commit a126d30
-       (schematic) the held pair gives 7.38, 4.26 and 8.93 ps per mV, the model's g on it lies
-       +2.4, -3.3 and +2.1 % from run A's decays of 0.097, 0.079 and 0.138 a cycle, the model's
-       step differs from run A's by 2.6, 5.9 and 4.7 %, and run A's decay as a crossover is
-       3.85, 3.14 and 5.49 MHz at tt_25c, ss_125c and ff_m40c: the three own rows are met. In
-       the CI run of commit b876f40, with run A beside run B and its response taken as A less B
-       (a six-cycle held pair), the same figures are 7.31, 4.22 and 8.83 ps per mV, +1.8, -9.4
-       and +0.8 % against decays of 0.096, 0.083 and 0.138, steps 3.1, 1.9 and 5.5 % apart,
-       and 3.84, 3.33 and 5.50 MHz: met, with ss_125c's g 0.6 points inside its row. Still
-       open: the blocks bench's bandwidth rows and the ICP choice are on the free-running gain,
-       ff_m40c sits at 5.50 MHz where the plan asks 5.2 or less, and in the one injection-off
-       transistor run (``make off-step``, tt_25c, from cycle 12, after the START pulse's charge
-       has left C2) the model pulls a 124 ps error back faster than the transistor loop and
-       overshoots where the transistor loop does not, 40.7 % of the peak apart
-       (``transistor_loop_bandwidth``).
+       same current within 2 % on either side of zero lead. In the CI run of commit 3cf4a8f
+       (SIGNOFF PASS, schematic) the held pair gives 7.31, 4.22 and 9.03 ps per mV at tt_25c,
+       ss_125c and ff_m40c, the model's g lies -5.6, -2.9 and -6.6 % from run A's decays of
+       0.1038, 0.0778 and 0.1219 a cycle, the model's step differs from run A's by 3.1, 1.9 and
+       3.9 %, and run A's decay as a crossover is 4.14, 3.10 and 4.86 MHz, ff_m40c 19 % under
+       6 MHz (5.50 MHz in the CI run of commit b876f40, before code 0 moved). ``make
+       step-signs`` at tt_25c (design run after commit 7386973, schematic): TRIM stepped by -6,
+       -3, +3 and +6 codes moves the first cycle 0.830, 0.827, 0.842 and 0.845 ps per code, and
+       the model's step differs by 2.95, 2.92, 5.04 and 3.12 %. ``make off-step`` at tt_25c
+       (design run on commit 3cf4a8f, schematic, 1612 CPU s): the model, started from the run's
+       filter state at cycle 12, lies within 1.64 % of the peak of the transistor loop's
+       injection-off response over cycles 12 to 39. Closed. The
+       blocks bench's bandwidth rows and the ICP choice on the measured gain belong to R28
+       (``gain_measurement``).
    * - R32
      - CI took 87 minutes and 482 CPU minutes on 8 cores of one machine, 72 % of its 120-minute
        limit, and could not land on 2 cores.
      - high
      - CI within 200 CPU minutes and 45 minutes on 8 cores, with device-steps recorded beside
-       CPU. Not built yet.
+       CPU. Built in part: run A beside run B, one slot queue with the loop's chain first, and
+       the CPU and steps of every loop run in the README.
      - The CI run of commit 690cdd4 took 99.7 minutes and 457.8 CPU minutes with design runs
        beside it, that of 37b57d7 71.4 minutes and 361.7 CPU minutes on an otherwise idle
        machine, and that of a126d30, with the held pair of R31 in the loop bench, 86.5 minutes
-       and 387.0 CPU minutes (its mismatch bench stopped early). The CPU and device-steps of
-       every loop run are in the README. The loop bench's longest chain at ff_m40c is about 75
-       CPU minutes, runs B and A 53 of them. The CI run of commit 1fd9757, on the machine that
-       lands the project, took 110 minutes and failed: the edges bench at tt_25c waited for
-       ngspice slots past its 30 minutes. Since commit b876f40 run A runs beside run B (A less
-       B as its response), so the chain ends in a 29-cycle run instead of a 43-cycle one, and
-       ngspice runs wait in one queue with the loop's chain first (``doc/failures.md``, Run A
-       beside run B, Edges bench cut off). Open (``cpu_budget``).
+       and 387.0 CPU minutes (its mismatch bench stopped early). The CI run of commit 1fd9757,
+       on the machine that lands the project, took 110 minutes and failed: the edges bench at
+       tt_25c waited for ngspice slots past its 30 minutes. Since commit b876f40 run A runs
+       beside run B (A less B as its response), so the chain ends in a 29-cycle run instead of
+       a 43-cycle one, and ngspice runs wait in one queue with the loop's chain first
+       (``doc/failures.md``, Run A beside run B, Edges bench cut off). The CI run of b876f40
+       took 87.1 minutes and 598.9 CPU minutes, and that of 3cf4a8f, on the same time steps
+       but for one settling run, 63.1 minutes and 423.9 CPU minutes: the same steps took about
+       37 % more CPU seconds on the first day. The loop bench's chain at ff_m40c is 148 640 steps,
+       54 CPU minutes in the run of 3cf4a8f. Open, with its attempts (``cpu_budget``).
    * - R33
      - The logic's power is 0.71 and 1.13 mW from the flow's default activity, 2.4 to 3.8
        times the plan's 0.3 mW, and not a measured activity.

@@ -11,6 +11,12 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 
 
+def plain_loop():
+    """The plan's filter with a ring gain and pump of tt_25c's order."""
+    return model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
+                            r1=6e3, c1=36e-12, c2=2.5e-12)
+
+
 @pytest.fixture
 def known_loop():
     # b = Ctot / C2 = 16 and w_z = 1 / (R1 C1) = 5e6 rad/s put the margin
@@ -322,8 +328,7 @@ def test_model_error_pct_rms_scale_known_value():
 
 
 def test_phase0_sets_the_first_injection_off_error():
-    loop = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
-                            r1=6e3, c1=36e-12, c2=2.5e-12)
+    loop = plain_loop()
     for dv0, phase0 in ((0.0, 100e-12), (0.3e-3, -50e-12), (-0.3e-3, 20e-12)):
         errors, _ = model.step_response(loop, "off", 6, dv0=dv0, phase0=phase0)
         assert errors[0] == pytest.approx(phase0, rel=1e-9)
@@ -338,8 +343,7 @@ def test_phase0_sets_the_first_injection_off_error():
 
 
 def test_phase0_is_refused_with_injection_on():
-    loop = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
-                            r1=6e3, c1=36e-12, c2=2.5e-12)
+    loop = plain_loop()
     with pytest.raises(ValueError):
         model.step_response(loop, "on", 6, phase0=10e-12)
     with pytest.raises(ValueError):
@@ -347,8 +351,7 @@ def test_phase0_is_refused_with_injection_on():
 
 
 def test_filter_d0_starts_the_filter_off_its_rest():
-    loop = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
-                            r1=6e3, c1=36e-12, c2=2.5e-12)
+    loop = plain_loop()
     share = 36 / 38.5
     tau = 6e3 * 36e-12 * 2.5e-12 / 38.5e-12
     t_ref = 1 / F_REF
@@ -369,8 +372,7 @@ def test_filter_d0_starts_the_filter_off_its_rest():
 
 
 def test_filter_d0_is_refused_without_r1_or_when_not_finite():
-    loop = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=F_REF, icp_off=10e-6, icp_on=500e-6,
-                            r1=6e3, c1=36e-12, c2=2.5e-12)
+    loop = plain_loop()
     with pytest.raises(ValueError):
         model.step_response(loop, "on", 6, filter_d0=1e-3)
     with pytest.raises(ValueError):

@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit b876f40. It ended SIGNOFF PASS after 87.1 minutes on 8 cores and 598.9 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. The CI run of the commit before it (1fd9757), on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit b876f40 unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
+The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit 3cf4a8f. It ended SIGNOFF PASS after 63.1 minutes on 8 cores and 423.9 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. The pump's code 0 is now 0.57 of code 1, so that ff_m40c's transistor loop crosses at 4.86 MHz, with 19 % to spare under 6 MHz (`doc/failures.md`). The CI run of commit b876f40 took 87.1 minutes and 598.9 CPU minutes on a day that this machine took about 37 % more CPU seconds for the same time steps, and that of 1fd9757, on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit 3cf4a8f unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
@@ -45,20 +45,20 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine)
 | Duty cycle at 4.0 GHz (%) | 47 to 53 | 50.05 | 49.73 | 50.19 | schematic, blocks | met |
 | Strobe spacing error, no mismatch (ps) | at most 5 | 1.40 | 0.83 | 2.07 | schematic, blocks | met |
 | ICP code, N = 10/12/16 | | 1/1/1 | 3/3/3 | 0/0/0 | committed table, band found | |
-| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.20/3.12/3.14 | 3.73/3.41/3.49 | 3.28/3.13/3.11 | model, blocks | met |
-| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.08/2.99/3.01 | 2.65/2.38/2.45 | 4.73/4.48/4.44 | model, blocks | met |
-| Phase margin, off/on, worst of N (deg) | at least 55 | 61.3/88.8 | 56.9/89.7 | 59.7/87.5 | model, blocks | met |
-| Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.54 | 2.52 | model, blocks (RTL around the model) | met |
-| Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.48 | 2.35 | model, blocks (RTL around the model) | met |
+| Bandwidth, injection off, N = 10/12/16 (MHz) | 1 to 6 | 3.20/3.12/3.14 | 3.72/3.40/3.49 | 2.72/2.60/2.58 | model, blocks | met |
+| Bandwidth, injection on, N = 10/12/16 (MHz) | 1 to 6 | 3.08/2.99/3.01 | 2.65/2.38/2.45 | 3.79/3.59/3.56 | model, blocks | met |
+| Phase margin, off/on, worst of N (deg) | at least 55 | 61.3/88.8 | 56.9/89.7 | 57.7/88.0 | model, blocks | met |
+| Lock from reset, worst mode (µs) | at most 3 | 2.52 | 2.54 | 2.71 | model, blocks (RTL around the model) | met |
+| Relock after a mode change, worst (µs) | at most 3 | 2.48 | 2.48 | 2.68 | model, blocks (RTL around the model) | met |
 | Lock on transistors | 1 | 1 | 1 | 1 | schematic, loop (settling run, runs B and A) | met |
-| Model against transistors, TRIM step (%) | at most 20 (own row at most 10) | 3.1 | 1.9 | 5.5 | model on the held pair's gain, and schematic, loop run A less run B | met |
-| Model's g against run A's decay (%, own row) | -10 to 10 | +1.8 | -9.4 | +0.8 | model and schematic, loop | met, 0.6 points inside at ss_125c |
-| Run A's decay as an injection-on crossover (MHz, own row) | 1 to 6 | 3.84 | 3.33 | 5.50 | schematic, loop run A less run B | met |
-| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -50.9 | -68.4 | -60.3 | schematic, loop run B | met |
+| Model against transistors, TRIM step (%) | at most 20 (own row at most 10) | 3.1 | 1.9 | 3.9 | model on the held pair's gain, and schematic, loop run A less run B | met |
+| Model's g against run A's decay (%, own row) | -10 to 10 | -5.6 | -2.9 | -6.6 | model and schematic, loop | met |
+| Run A's decay as an injection-on crossover (MHz, own row) | 1 to 6 | 4.14 | 3.10 | 4.86 | schematic, loop run A less run B | met |
+| Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -50.9 | -68.5 | -54.4 | schematic, loop run B | met |
 | TRIM code from the calibration | 0 to 31 | 22 | 23 | 22 | model calibration, loop | |
-| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.67 | 1.34 | 2.47 | schematic, loop run B | met at tt_25c, where the row is held |
+| Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.67 | 1.34 | 2.45 | schematic, loop run B | met at tt_25c, where the row is held |
 | Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 65, 0, 0 | | | model, logic (Icarus) | met |
-| Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.347 | 0.453 | 0.294 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
+| Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.347 | 0.453 | 0.293 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
 | Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.182 | 0.166 | 0.189 | schematic, blocks (kicked ring) | recorded |
 | Ring 1/f³ corner (kHz) | | 200 | 128 | 281 | model, blocks | recorded |
 | Strobe spacing over 30 seeds, untrimmed (ps) | at most 5 | 4.13 | | | schematic, mismatch (fingers as drawn) | met |
@@ -68,30 +68,30 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine)
 | SELB rise less SEL fall at the window's close (ps, own row) | -3 to 3 | -1.07 | -0.84 | -1.30 | schematic, edges | met |
 | Sampler decides each way and holds (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Sampler null monotonic over OFS (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
-| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.288 | | | layout, flow (routed, OpenRCX) | met |
-| Logic hold slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 0.027 | | | layout, flow | met |
+| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.302 | | | layout, flow (routed, OpenRCX) | met |
+| Logic hold slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 0.026 | | | layout, flow | met |
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
-| Logic power, slow/fast library (mW) | | 0.74/1.19 | | | layout, flow's power report, default activity | recorded |
+| Logic power, slow/fast library (mW) | | 0.75/1.19 | | | layout, flow's power report, default activity | recorded |
 
-The bandwidth rows are judged on the model, and the loop bench now holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.31, 4.22 and 8.83 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c (error over cycles 3 to 5 of six), 1.31, 1.26 and 1.17 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. Run A's response is run A less run B, cycle by cycle: the two runs share their start and deck and part by 0 ps before the step at every corner (`run_a_prestep_ps`). On that gain the model's g is 0.0980, 0.0756 and 0.1391 against run A's decays of 0.0963, 0.0834 and 0.1380 a cycle (own row `model_gain_agreement`, within 10 %: +1.8, -9.4 and +0.8 %). Its response to run A's TRIM step differs by 3.1, 1.9 and 5.5 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20). Run A's decay as an injection-on crossover is 3.84, 3.33 and 5.50 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit b876f40, schematic). At ss_125c the difference takes out the slow drift that run B shows over its first 27 cycles (the single run of B and A in the CI run of a126d30 gave a decay of 0.0788 there, -3.3 %), so the model's g now sits 9.4 % under the transistor loop's, 0.6 points inside its row. The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain, and ff_m40c does not keep the 15 % to spare under 6 MHz that R31 asks. With injection off the model is not yet held to transistors: in one transistor run at tt_25c (`make off-step`, design run on commit 7ca2a70, 2239 CPU s), set against the model from cycle 12, the model pulls a 124 ps phase error back faster than the transistor loop and overshoots where the transistor loop does not, 40.7 % of the peak apart (`transistor_loop_bandwidth` in `signoff/pending`, `doc/failures.md`).
+The bandwidth rows are judged on the model, and the loop bench holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.31, 4.22 and 9.03 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c (error over cycles 3 to 5 of six), 1.31, 1.26 and 1.22 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. Run A's response is run A less run B, cycle by cycle: the two runs share their start and deck and part by 0 ps before the step at every corner (`run_a_prestep_ps`). Both settle at the same pump null, so run A's decay is the fit of A r^k to zero. On the held pair's gain the model's g is 0.0980, 0.0755 and 0.1139 against run A's decays of 0.1038, 0.0778 and 0.1219 a cycle (own row `model_gain_agreement`, within 10 %: -5.6, -2.9 and -6.6 %). Its response to run A's TRIM step differs by 3.1, 1.9 and 3.9 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20). Run A's decay as an injection-on crossover is 4.14, 3.10 and 4.86 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit 3cf4a8f, schematic). At ff_m40c that leaves 19 % under 6 MHz since the pump's code 0 moved down from 487 to 390 µA there; before, the crossover was 5.50 MHz (CI run of commit b876f40, decay fitted with its end free). `make step-signs` at tt_25c stepped TRIM by -6, -3, +3 and +6 codes beside one run B: the first cycle moved 0.830, 0.827, 0.842 and 0.845 ps per code, the responses scaled by their first cycle lie within 0.020 of each other, and the model's step differs by 2.95, 2.92, 5.04 and 3.12 % (design run on the working tree after commit 7386973, schematic, from the loop bench output of the CI run of commit b876f40). With injection off, `make off-step` at tt_25c (design run on commit 3cf4a8f, schematic, 1235 transistors, 83 178 steps, 1612 CPU s) starts the loop 0.3 mV above the 4 GHz point: the phase error peaks at 134.5 ps, and the model, started at cycle 12 from the run's VCTRL, phase error and filter state (VCTRL 1.33 mV under C1's voltage), follows the transistor loop over cycles 12 to 39 within 1.64 % of the peak (40.7 % with the filter taken at rest, `doc/failures.md`). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain (`gain_measurement` in `signoff/pending`).
 
 The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 
-Further figures of the CI run of commit b876f40 (the same as in that of a126d30), at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -13.5 to +13.1, -17.8 to +14.9 and -12.0 to +11.5 ps over the 32 OFS codes, with -0.10, 0.00 and -0.06 ps at code 16. The pump gives 516, 827 and 485 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
+Further figures of the CI run of commit 3cf4a8f (the same as in those of b876f40 and a126d30 but for the pump at ff_m40c), at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -13.5 to +13.1, -17.8 to +14.9 and -12.0 to +11.5 ps over the 32 OFS codes, with -0.10, 0.00 and -0.06 ps at code 16. The pump gives 516, 826 and 389 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
 
-The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit a126d30, schematic, transistors; the runs of commits 690cdd4, 37b57d7 and b876f40 gave the same figures; the ripples' edge patterns are estimates through the ring's gain):
+The reference spur is set by the timing error that repeats once a reference period. The sampler compares the buffered crossings of stage 1 and its replica (S1_BUF and S1R_BUF), so the TRIM calibration nulls the crossing that stage 2 and CLK follow rather than S1P alone. Run B of the loop bench prints, beside the spur, the sources of the plan's spur budget, read from its own waveforms over its last 20 reference cycles (CI run of commit 3cf4a8f, schematic, transistors; the runs of commits 690cdd4, 37b57d7, a126d30 and b876f40 gave the same figures at tt_25c and ss_125c, and at ff_m40c, before the pump's code 0 moved down, -60.3 dBc, -0.06 ps of injected period, -1.10 and -0.54 ps of offset and 2.5 mV of VDDR ripple; the ripples' edge patterns are estimates through the ring's gain):
 
 | Source | Budget | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| Reference spur at 4.0 GHz (dBc) | -39 | -50.9 | -68.5 | -60.3 |
-| CLK_OUT's injected period less its mean period (ps) | 1.0 | -0.51 | +0.42 | -0.06 |
-| S1P to S1R offset at the sampler, buffered (ps) | 1.3 | -1.31 | -0.25 | -1.10 |
-| S1P alone against S1R (ps) | | -0.37 | +0.97 | -0.54 |
+| Reference spur at 4.0 GHz (dBc) | -39 | -50.9 | -68.5 | -54.4 |
+| CLK_OUT's injected period less its mean period (ps) | 1.0 | -0.51 | +0.42 | -0.65 |
+| S1P to S1R offset at the sampler, buffered (ps) | 1.3 | -1.31 | -0.25 | -1.83 |
+| S1P alone against S1R (ps) | | -0.37 | +0.97 | -1.42 |
 | VCTRL ripple over the reference period (mV, edge pattern ps) | 0.3 ps | 0.67, 0.04 | 1.26, 0.06 | 0.44, 0.03 |
-| VDDR ripple over the reference period (mV, edge pattern ps) | 0.2 ps | 2.3, 0.40 | 1.5, 0.19 | 2.5, 0.36 |
+| VDDR ripple over the reference period (mV, edge pattern ps) | 0.2 ps | 2.3, 0.40 | 1.5, 0.19 | 3.1, 0.46 |
 | Edge offset drift over run B's window (ps, at most 0.3) | | 0.05 | 0.20 | 0.02 |
 
-With the single-stage REF shaper of the CI run of commit f203117 the injected period was 1.4 to 2.9 ps short, S1P alone landed 7 to 9 ps early against S1R and the spur was -43.6, -42.1 and -53.6 dBc, because that shaper dropped REFB_R about 20 ps ahead of REF_R so that S1N fell late after every injected edge. The two-stage shaper takes the injected period within 0.51 ps of the mean and S1P alone within 0.97 ps of S1R, and VDDR's ripple falls from 4.7 to 10.7 mV to 1.5 to 2.5 mV because the shaper's second stage draws its edges from VDDREF. VDDR's ripple is still the largest source after the injected period at tt_25c and ff_m40c, and over its 0.2 ps budget line there, while the spur keeps 15.9 dB of margin to -35 dBc. The c1r19 case meets R19 in eight of its nine cases, missing ff_m40c, N = 10 by 0.29 ps (`select_half_period` in `signoff/pending`, `doc/design_review.rst`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit a126d30, except the ISF and phase-noise plots, which come from `python3 -m lemclk.isf` and `python3 -m lemclk.jitter` on earlier circuits (`doc/isf.md`, `doc/jitter.md`).
+With the single-stage REF shaper of the CI run of commit f203117 the injected period was 1.4 to 2.9 ps short, S1P alone landed 7 to 9 ps early against S1R and the spur was -43.6, -42.1 and -53.6 dBc, because that shaper dropped REFB_R about 20 ps ahead of REF_R so that S1N fell late after every injected edge. The two-stage shaper takes the injected period within 0.65 ps of the mean and S1P alone within 1.42 ps of S1R, and VDDR's ripple falls from 4.7 to 10.7 mV to 1.5 to 3.1 mV because the shaper's second stage draws its edges from VDDREF. At ff_m40c, since the pump's code 0 moved down, the buffered offset (-1.83 ps) is over its 1.3 ps budget line and the spur rose from -60.3 to -54.4 dBc, its cause not traced (`doc/failures.md`). VDDR's ripple is still the largest source after the injected period at tt_25c and ff_m40c, and over its 0.2 ps budget line there, while the spur keeps 15.9 dB of margin to -35 dBc. The c1r19 case meets R19 in eight of its nine cases, missing ff_m40c, N = 10 by 0.29 ps (`select_half_period` in `signoff/pending`, `doc/design_review.rst`). The plots below are generated by `python3 -m lemclk.plots BUILD RUN` from the run folders of the CI run of commit 3cf4a8f, except the ISF and phase-noise plots, which come from `python3 -m lemclk.isf` and `python3 -m lemclk.jitter` on earlier circuits (`doc/isf.md`, `doc/jitter.md`).
 
 The ring's ISF comes from charge kicks of 1 % of a node's charge swing at 32 points a cycle on each of the eight nodes, against a kick-free run (`doc/isf.md`). The jitter estimate takes each device's thermal and flicker noise from `.noise` at 32 bias points of the cycle, with BSIM-CMG's default noise parameters because the kit's cards have none, and builds the 4.0 GHz edge sequence in which the ring's walk restarts at every injected edge (`doc/jitter.md`). In the CI run of commit ed780dd (model estimate) the ring's thermal noise and the reference lead, and the estimate is far under the 1.7 ps of the plan's budget. The 1/f³ corner in the table weighs each device's flicker noise by the ISF over the part of the cycle in which that device conducts. With one device corner for a whole stage, eq. 19.12 of "Trade-Offs in Oscillator Phase Noise" gives 10.6, 11.5 and 8.6 kHz at tt_25c, ss_125c and ff_m40c (model, from the ISF and a ring_stage `.noise` run of `python3 -m lemclk.isf ... --noise` on commit 52cb350's circuits, `doc/isf.md`), against 11.3, 12.6 and 8.5 kHz before. The ring now takes a 36-fin input NMOS, which slows the fall to the rise. c0/Γrms went from 0.209, 0.191 and 0.214 to 0.190, 0.172 and 0.197, and the noise model's 1/f³ corner in the table from 176, 113 and 291 kHz to 198, 128 and 278 kHz, because the narrower NMOS raises the devices' own flicker corner. We took it over wider pull-up stacks, which lowered c0/Γrms further in scratch runs but lower VDDR at the 4.0 GHz point and raise the ring's power by up to a fifth (`doc/isf.md`).
 
@@ -130,7 +130,7 @@ python3 -m pip install numpy scipy pytest matplotlib cocotb
 make all check
 ```
 
-`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review`, `make capture` and `make trim-sweep` run the other benches and the design-review cases outside CI, `make wire-loads` the wire-load study and `make crossings` the crossing runs. `make injection` runs the loop deck with its PFD held idle, VCTRL 1 mV either side of the lock with injection on and off, and the pump at five leads (R31, `doc/failures.md`), `make off-step` one transistor run with injection off, and `make step-signs` run B with four runs A beside it, TRIM stepped 6 and 3 codes either way; all three take the loop bench's printed output as BENCH_OUTPUT.
+`make` (the main job) runs the loop bench at tt_25c and prints its figures. `make check` runs the tests, then `signoff run signoff/lemclk.toml` over every corner. `.ci/run` installs what is missing and does both steps with an empty HOME. `make blocks`, `make logic`, `make review`, `make capture` and `make trim-sweep` run the other benches and the design-review cases outside CI, `make wire-loads` the wire-load study and `make crossings` the crossing runs. `make injection` runs the loop deck with its PFD held idle, VCTRL 1 mV either side of the lock with injection on and off, and the pump at five leads (R31, `doc/failures.md`), `make off-step` one transistor run with injection off (83 178 steps of the 1235-transistor deck, 1612 CPU s at tt_25c), and `make step-signs` run B with four runs A beside it, TRIM stepped 6 and 3 codes either way (7200 CPU s at tt_25c); all three take the loop bench's printed output as BENCH_OUTPUT.
 
 ## Tools
 
@@ -160,18 +160,18 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 65 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit b876f40 (8 cores, 87.1 minutes, 598.9 CPU minutes of user and system time for the whole of `.ci/run`, the machine otherwise idle): blocks 972, 906 and 1027 CPU s at tt_25c, ss_125c and ff_m40c; edges 403, 403 and 514; loop 7455, 6140 and 9739; mismatch 6332; logic 96; flow 1020 (4812 cells); and 455 s of wall time for the two faults that CI plants. The same runs took 25 to 45 % more CPU seconds for the same time steps than in the CI run of commit a126d30 (86.5 minutes, 387.0 CPU minutes, whose mismatch bench stopped early): the VDDREF probe at ff_m40c 510 against 404 CPU s for 19 088 steps, the mismatch bench 6332 against 4423 CPU s in that of 37b57d7. A `signoff sim ... loop --corner tt_25c` run alone on the machine before it was also about 20 % over a126d30's CPU for the same steps, so the machine ran slower that day, and the steps are the figure to compare. The loop's runs in the run of b876f40, each with its transistors and time steps:
+CPU in the CI run of commit 3cf4a8f (8 cores, 63.1 minutes, 423.9 CPU minutes of user and system time for the whole of `.ci/run`, the machine otherwise idle): blocks 681, 656 and 742 CPU s at tt_25c, ss_125c and ff_m40c; edges 235, 263 and 339; loop 5438, 4380 and 7200; mismatch 4039; logic 70; flow 830 (4819 cells); and 251 s of wall time for the two faults that CI plants. The same time steps took about 27 % fewer CPU seconds than in the CI run of commit b876f40 (87.1 minutes, 598.9 CPU minutes): run B at tt_25c 1405 against 1931 CPU s for the same 61 052 steps, the VDDREF probe at ff_m40c 445 against 510 CPU s for 19 088 steps (404 in the CI run of commit a126d30). The machine's speed moves from day to day, so the steps are the figure to compare. The loop's runs in the run of 3cf4a8f, each with its transistors and time steps:
 
 | Loop run | Devices | tt_25c steps, CPU s | ss_125c steps, CPU s | ff_m40c steps, CPU s |
 |---|---|---|---|---|
-| Ring band search and fit (6 or 7 runs) | 492 transistors | 9144, 83 | 10 668, 91 | 9144, 87 |
-| VDDREF probe, secant a0 and a1, refine (5 cycles each) | 1235 transistors | 12 764, 349 to 370 each | 8552, 239 to 258 each | 19 088, 509 to 612 each |
-| Held pair (6 cycles each, PFD held) | 1235 transistors | 14 776, 421 and 454 | 9898, 274 and 318 | 22 100, 651 and 639 |
-| Settling run (behavioural ring and divider) | 398 transistors | 190 699, 1305 | 236 599, 1735 | 147 859, 1071 |
-| Transistor run B (29 cycles) | 1235 transistors | 61 052, 1931 | 40 856, 1342 | 91 376, 2692 |
-| Transistor run A (23 cycles, beside B) | 1235 transistors | 48 980, 1580 | 32 780, 1144 | 73 304, 2189 |
+| Ring band search and fit (6 or 7 runs) | 492 transistors | 9144, 65 | 10 668, 71 | 9144, 70 |
+| VDDREF probe, secant a0 and a1, refine (5 cycles each) | 1235 transistors | 12 764, 284 to 315 each | 8552, 197 to 217 each | 19 088, 412 to 445 each |
+| Held pair (6 cycles each, PFD held) | 1235 transistors | 14 776, 309 and 338 | 9898, 222 and 217 | 22 100, 489 and 462 |
+| Settling run (behavioural ring and divider) | 398 transistors | 190 699, 843 | 236 599, 1032 | 169 279, 770 |
+| Transistor run B (29 cycles) | 1235 transistors | 61 052, 1405 | 40 856, 1011 | 91 376, 1943 |
+| Transistor run A (23 cycles, beside B) | 1235 transistors | 48 980, 1133 | 32 780, 810 | 73 304, 1610 |
 
-Runs B and A take 2105, 1409 and 3151 steps a reference cycle, at step limits of 2, 3 and 1.33 ps. The loop bench's serial chain at ff_m40c (ring search, probe, secant pair, refine, run B) is now 148 640 time steps of the 1235-transistor deck against 190 808 when runs B and A were one 43-cycle run (CI run of a126d30), 74 CPU minutes on this run's slower CPU seconds. The bench's transistor runs as a whole take about 10 % more steps than before (nine more run cycles a corner, four fewer held cycles). Every ngspice run takes one of as many slots as the machine has cores, shared by all benches. The runs wait in one queue: the loop bench's chain first, the other benches next, the loop's held pair and settling run last. The whole is over the 200 CPU minutes and the 45 minutes on 8 cores that CI may take, and the chain is over 30 CPU minutes (`cpu_budget` in `signoff/pending`). The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
+Runs B and A take 2105, 1409 and 3151 steps a reference cycle, at step limits of 2, 3 and 1.33 ps. The loop bench's serial chain at ff_m40c (probe, secant pair, refine, run B) is 148 640 time steps of the 1235-transistor deck, 54 CPU minutes on this run (74 on that of b876f40), against 190 808 steps when runs B and A were one 43-cycle run (CI run of a126d30). The settling run at ff_m40c took 169 279 steps where it took 147 859 before, because the pump's code 0 now gives less current there. Every ngspice run takes one of as many slots as the machine has cores, shared by all benches. The runs wait in one queue: the loop bench's chain first, the other benches next, the loop's held pair and settling run last. The whole is over the 200 CPU minutes and the 45 minutes on 8 cores that CI may take, and the chain is over 30 CPU minutes (`cpu_budget` in `signoff/pending`). The two faults that run only with `--release` would add about 21 CPU minutes (the patched flow) and 35 (blocks at three corners).
 
 `make review` runs the design-review cases R2, R5, R11, C3 and C1 with R19 at every corner outside CI; `doc/design_review.rst` holds their results. `make mismatch-shares` runs the mismatch bench with the ring's draws alone, the buffers' alone, and with the fingers merged (about 400 to 650 CPU s each), and `make outbuf-events` runs the output buffer's start, step and stop cases at every corner (about 54 CPU s a corner); both are outside CI.
 

@@ -63,6 +63,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Folded PMOS pair in triode.** With 4-fin rvt diodes under the PMOS pair, the diodes sat at 0.37 V and the inputs had about 25 mV across them at VCTRL 0.1 V. The pair then barely followed its gates, and VR fell 26 to 40 mV short at ss_125c. The diodes are now 16-fin slvt, at about 0.19 V.
 - **Replica loop ringing with 200 nm amplifier devices.** The two-pair amplifier met the DC split at 200 nm, but its input gates on VR and the mirror gates slowed the loop's second pole. VBP rang at about 400 MHz after the supply ramp, code 0 at ss_125c took 8.4 ns to settle, and the loop margin fell to 21° at VCTRL 0.4 V. Loop-gain runs broken at the replica source's gate gave only 3.5°, 17° and 38° for the old amplifier at ff_m40c, tt_25c and ss_125c (code 0, 0.4 V). Every amplifier device is now 60 nm long with a third of the fins, which keeps the DC figures and gives 46°, 56° and 72° there (scratch AC and transient runs on the working tree of commit 1c1fc70, schematic, not part of any bench).
 - **Code-3 bias slow after the supply ramp (mended).** VBN starts at half of VDD, and code 3's bias point is furthest from it, so with three diode units VBN took 9.5 ns to settle at ss_125c. A 3-unit copy switched in at code 3 (4.2 kΩ, at the main diode's current density at tt_25c, so VBN moves under 0.6 mV) brings it to 6.3 ns. It costs about 48 µW at code 3 at tt_25c (pump 144 against 96 µW).
+- **Lowest pump code too strong for ff_m40c's transistor loop (R31, mended).** Code 0 sat about sqrt(2) under code 1, 487 µA with injection on at ff_m40c, and the ICP table uses code 0 at the 4 GHz point there. In the CI run of commit b876f40 (schematic) run A's decay, A less B with its end free, was 0.1380 a cycle at ff_m40c, an injection-on crossover of 5.50 MHz: inside the row's 6 MHz, but not under the 5.2 MHz that leaves 15 % to spare, and the fit to zero (below, Run A at both signs) reads 0.1517 there, faster still. Code 0 is now 0.57 of code 1: its three bias resistors (rcode0, rlow0, rzero0) are 1.3 times larger, and rcode1 and rlow1 are smaller so that the parallel sums of codes 1 to 3 stay as they were. `python3 -m lemclk.icp measure` at every corner (design runs, schematic) gives code 0 with injection on at 295, 239 and 390 µA at tt_25c, ss_125c and ff_m40c, against 366, 294 and 487 µA before, and codes 1 to 3 within 0.3 % of before. The ICP table, regenerated from the new figures, changes only N = 10, band 10, from code 0 to 1. Code 0's bias settles more slowly after the supply ramp, VBN within 0.2 mV in 8.2 ns at ss_125c (7.2 before) and 2.8 ns at ff_m40c (2.5), inside the 12 ns that the benches and the loop deck allow. In the CI run of commit 3cf4a8f (SIGNOFF PASS, schematic) the loop at ff_m40c runs at 388.5 µA, run A decays 0.1219 a cycle (fit to zero), a crossover of 4.86 MHz, 19 % under 6 MHz, and the model's g, 0.1139, lies 6.6 % under it; the model's step differs from run A's by 3.9 %. The blocks bench at ff_m40c gives 2.58 to 3.79 MHz and 57.7 to 88.1° over both modes and every N (3.11 to 4.73 MHz and 59.7 to 87.7° before), and lock from reset takes 2.712 µs (2.52 before), because injection starts 136 ns later at the slower injection-off loop and the TRIM search ends 360 ns later; relock takes 2.676 µs. Run B's spur at ff_m40c moved from -60.3 to -54.4 dBc: CLK_OUT's injected period is now 0.65 ps short (0.06 before), S1P against S1R is -1.42 ps (-0.54) and VDDR's ripple 3.09 mV (2.53). Why a smaller pump current moves these was not traced; the spur keeps 19.4 dB to the -35 dBc row. tt_25c and ss_125c use codes 1 and 3, and their loop figures moved by hundredths (spur -50.87 and -68.50 dBc against -50.87 and -68.44, run A's decays the same to four digits).
 
 ## Sampler and output buffer
 
@@ -104,13 +105,13 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Cheaper behavioural settling run (R17), not found.** The settling deck (383 transistors, 62 cycles at tt_25c) runs at a 1.33 ps limit, 190759 steps and 917 CPU s. Trapezoidal at 3 and 2 ps stopped with "timestep too small" (timestep 3.75e-24) at 24.7 and 16.7 ns, and so did the deck at 3 ps with the transistor divider in place of the XSPICE one (28.7 ns), with 1 ps digital delays and 25 ps bridge edges, with itl4 = 100, with 10 fF on every control input, and with the control inputs driven without their 1 kOhm; the node named moved (m0, SEL, the bridge's branch) but the stop did not. Gear ran through at 3 and 2 ps (571 and 656 CPU s), but its PFD error wanders by 1 to 2 ps from cycle to cycle where the trapezoidal run settles smoothly, so the lock check and the settled error cannot be read from it. The deck stays trapezoidal at 1.33 ps.
 
 - **The model's injection-on gain under the transistor loop's (R31, cause found).** Run A's TRIM step decays 0.097, 0.079 and 0.138 of the error a cycle at tt_25c, ss_125c and ff_m40c (CI run of commit 37b57d7 at tt_25c and ss_125c, of 690cdd4 at ff_m40c, fitted as c + A r^k), while the model's g, built on the loop's free-running gain, was 0.075, 0.060 and 0.119. The plan's candidate was incomplete injection, an edge that leaves part of the ring's error in place. `make injection` (design runs on the working tree after commit 37b57d7, schematic; the loop bench's output of that CI run at tt_25c and ss_125c, of 690cdd4 at ff_m40c) runs the whole loop deck with the PFD's enable tied low, so that the pump gives no charge and VCTRL stays 1 mV either side of the lock, with injection on and off. With injection off the PFD error grows by 5.71, 3.43 and 7.35 ps a cycle per mV, within 3 % of N Kv / f_out^2 from the loop's tuning line (5.60, 3.36 and 7.58). With injection on it settles at 7.29, 4.32 and 8.60 ps per mV, 1.28, 1.26 and 1.17 times that, but it settles within one cycle: the fit of c + A r^k to each injection-on run puts r on its lower bound of 0.2, so an injected edge leaves no error that carries to the next cycle, and the (1 - beta)^k memory of the plan is not what happens. The ring's own edges show where the extra gain lies: with injection on the first period after the injected edge moves 1.29, 0.73 and 1.11 ps per mV, against 0.37, 0.22 and 0.47 ps per mV for each of the other fifteen periods and for every period with injection off. The injected stage leaves the ring's next edge with a delay that depends on VDDR more than a free stage's does; REF to S1P moves only 0.13, 0.02 and 0.12 ps per mV. The pump is not the cause: at 3 and 6 ps of lead or lag (pfd_pump bench, injection on) it gives 528 and 527, 832 and 830, and 493 and 482 uA, against 516, 829 and 485 uA from the loop bench's two-point transfer. With the held runs' injection-on gain in the model, g becomes 0.098, 0.077 and 0.135, within 2 % of run A's decays, and the model's response to run A's step differs by 3.1, 6.6 and 6.7 % (rms over rms) against 16.7, 4.7 and 14.5 % before (recomputed outside the bench from the same runs A). The loop bench now runs the injection-on pair itself (8 cycles, the error over cycles 4 to 7, within 1 % of cycles 6 to 9 of the ten-cycle design runs) and builds its injection-on model on it.
-- **Injection-off step on transistors (cause found: the comparison's start).** `make off-step` at tt_25c (design run on commit 7ca2a70, schematic, from the loop bench output of the CI run of commit a126d30; 40 cycles, 1235 transistors, 83 178 steps, 2239 CPU s with that CI run's last loop runs and then a mismatch bench beside it) starts the loop with injection off from 0.3 mV above the 4 GHz point. The PFD's DN pulse under START (1.95 ns) charges C2 through R1 at the injection-off current, so VCTRL stands 6.8 mV high at the first analysed cycle and falls back over about four cycles as C2 shares into C1; the phase error peaks at 134.5 ps at cycle 8. The model therefore starts at cycle 12 from the run's own VCTRL and phase error there (123.9 ps), with its filter at rest. It pulls the error back much faster than the transistor loop and overshoots: -9.6 ps at cycle 27 and -51.8 ps at cycle 39, where the transistor loop falls without overshoot to 47.5 and 17.0 ps, so the two differ by 40.7 % of the peak. Cause: the filter's state at cycle 12. Each cycle's UP pulse puts its charge on C2, which shares into C1 through R1 with tau = R1 C1 C2 / (C1 + C2) = 14 ns, 3.5 reference cycles, so with a pulse every cycle VCTRL before a REF edge stands well under C1's voltage, and the model, taking the filter at rest, started with the charge-weighted mean about 1.2 mV too low, a ring about 7 MHz too fast. `off_step.filter_difference` now reads VCTRL less C1's voltage from VCTRL's relaxation over the 2.3 ns before that REF edge (fit of vm + C1/(C1 + C2) d e^(-t/tau), with tests), and the model starts from it (`model.step_response(..., filter_d0=...)`). Re-analysed from the waves of that same run (no new ngspice run; circuits unchanged since 7ca2a70 but for the pump's code 0 resistors, which code 1 at tt_25c does not use beyond 0.1 % of its current): d = -1.33 mV at cycle 12, and the model then lies within 1.1 ps of the transistor loop up to cycle 24 and 3.9 ps at cycle 39 (20.8 against 17.0 ps), 1.6 % of the peak against 40.7 % with the filter at rest (`build/design/off_step_tt_reanalysed.log`). The injection-off model holds; the remaining 1.6 % was not traced further.
+- **Injection-off step on transistors (cause found: the comparison's start).** `make off-step` at tt_25c (design run on commit 7ca2a70, schematic, from the loop bench output of the CI run of commit a126d30; 40 cycles, 1235 transistors, 83 178 steps, 2239 CPU s with that CI run's last loop runs and then a mismatch bench beside it) starts the loop with injection off from 0.3 mV above the 4 GHz point. The PFD's DN pulse under START (1.95 ns) charges C2 through R1 at the injection-off current, so VCTRL stands 6.8 mV high at the first analysed cycle and falls back over about four cycles as C2 shares into C1; the phase error peaks at 134.5 ps at cycle 8. The model therefore starts at cycle 12 from the run's own VCTRL and phase error there (123.9 ps), with its filter at rest. It pulls the error back much faster than the transistor loop and overshoots: -9.6 ps at cycle 27 and -51.8 ps at cycle 39, where the transistor loop falls without overshoot to 47.5 and 17.0 ps, so the two differ by 40.7 % of the peak. Cause: the filter's state at cycle 12. Each cycle's UP pulse puts its charge on C2, which shares into C1 through R1 with tau = R1 C1 C2 / (C1 + C2) = 14 ns, 3.5 reference cycles, so with a pulse every cycle VCTRL before a REF edge stands well under C1's voltage, and the model, taking the filter at rest, started with the charge-weighted mean about 1.2 mV too low, a ring about 7 MHz too fast. `off_step.filter_difference` now reads VCTRL less C1's voltage from VCTRL's relaxation over the 2.3 ns before that REF edge (fit of vm + C1/(C1 + C2) d e^(-t/tau), with tests), and the model starts from it (`model.step_response(..., filter_d0=...)`). Re-analysed from the waves of that same run (no new ngspice run; circuits unchanged since 7ca2a70 but for the pump's code 0 resistors, which code 1 at tt_25c does not use beyond 0.1 % of its current): d = -1.33 mV at cycle 12, and the model then lies within 1.1 ps of the transistor loop up to cycle 24 and 3.9 ps at cycle 39 (20.8 against 17.0 ps), 1.6 % of the peak against 40.7 % with the filter at rest (`build/design/off_step_tt_reanalysed.log`). The injection-off model holds; the remaining 1.6 % was not traced further. `make off-step CORNER=tt_25c` rerun on commit 3cf4a8f (design run, schematic, from the loop bench output of the CI run of that commit, the machine otherwise idle; 1235 transistors, 83 178 steps, 1612 CPU s; `build/design/off_step_tt_3cf4a8f.log`) gave the same run: peak 134.5 ps at cycle 8, d = -1.33 mV at cycle 12, the model from the run's filter state 1.64 % of the peak from the transistor loop over cycles 12 to 39 (20.8 against 17.0 ps at cycle 39), and 40.7 % with the filter at rest.
 - **Fault check lost at ff_m40c in the CI run of commit 37b57d7.** On the copy with `sampler_inputs_swapped` the edges bench at ff_m40c stopped on its first sampler run ("timestep too small" at the initial time point), because the plain Newton start of the operating point left NaN on every node, so sampler_decision had no value there and signoff counted the fault as not caught. The sampler deck at ff_m40c reaches its operating point only through gmin stepping in the design as well, so `benches/sampler.sp` now starts with it (`noopiter`). On the patched copy at ff_m40c the capture runs then go through and Q answers every window the wrong way (sampler_decision 0, `signoff sim ... edges --corner ff_m40c` in a scratch clone); the unpatched capture deck (early WIN, 4.2 GHz) at ff_m40c gives the same waves with and without it from 0.32 ns, before the first window. The whole edges bench at ff_m40c on the unpatched design with it (`signoff sim ... edges --corner ff_m40c`, schematic) printed the same sampler figures as that CI run to the last digit (OFS nulls -11.95, -0.056 and +11.47 ps at codes 0, 16 and 31, EN lead 53.71 ps) and met its four rows.
 
 - **Mismatch bench lost in the CI run of commit a126d30.** That commit started every sampler deck's operating point with gmin stepping, as the fault above needs at ff_m40c. At tt_25c the mismatch bench's nominal split run (no mismatch, the sampler on the buffered crossings) then stopped at its first time point ("timestep too small" at the CK buffer's inner node), so strobe_spacing, s1p_s1r_offset and ofs_reach_spare had no figure and CI failed, while the edges bench at tt_25c went through. The gmin start is now taken at ff_m40c only (`sampbuf.sampler_gmin_start`), so that each corner's sampler decks are, line for line outside comments, those of a CI run that passed them (tt_25c and ss_125c of commit 37b57d7, ff_m40c of a126d30; compared by generating the capture deck at each corner). A start that serves every corner and every seed has not been found.
 
 - **Run A beside run B (R32).** Runs B and A as one 43-cycle run were 65 % of the loop bench's serial chain at ff_m40c (3192 of about 4900 CPU s in the CI run of commit a126d30), and the CI run of commit 1fd9757 took 110 minutes, about as long as that chain. Run A now starts beside run B from the same start, equilibrium and deck, with TRIM stepped before cycle 8 instead of cycle 28, and run B stops after its window (29 cycles; its TRIM "steps" to its own code before cycle 28, so that its window ends where it did). The two decks differ only in TRIM's step time, so A less B, cycle by cycle, is run A's response with the start-up's slow tail taken out, where the earlier split (above) took a mean before the step as its reference. The loop bench prints the largest |A - B| before the step (`run_a_prestep_ps`) and gives no model comparison if it exceeds 0.05 ps. In `signoff sim signoff/lemclk.toml loop --corner tt_25c` on the working tree of commit b876f40 (schematic), run B gave the figures of the CI run of a126d30 to the last digit (spur -50.8711 dBc, power 1.67054 mW, offset drift 0.052 ps), A and B agreed to 0 ps before the step, and the model's step error was 3.1 % (2.6 % against the single run), g against run A's decay +1.8 % (+2.4 %), decay 0.0963 a cycle (0.0966). The chain's last run is 29 cycles instead of 43 (61 052 time steps against 89 220 at tt_25c); the bench's CPU rises by nine transistor cycles a corner less four held cycles (held pair of 6 cycles, the error over cycles 3 to 5, within 1.5 % of cycles 4 to 7 of the pairs of the CI run of a126d30). In the CI run of commit b876f40 (SIGNOFF PASS) A and B agreed to 0 ps before the step at every corner; the model's g lies +1.8, -9.4 and +0.8 % from run A's decays, and its step 3.1, 1.9 and 5.5 % from run A's. At ss_125c the decay rose from 0.0788 to 0.0834 a cycle, because run B's start-up drift there (about 0.15 ps a cycle over cycles 2 to 14, then back) no longer adds to the response, so the model's g sits 0.6 points inside its own row's 10 %.
-- **Run A at both signs and two sizes; the decay's fit (R31).** `make step-signs CORNER=tt_25c` (design run on the working tree after commit 7386973, schematic, from the loop bench output of the CI run of commit b876f40; run B and four runs A side by side, 7200 CPU s; `build/design/step_signs_tt_25c.log`) stepped TRIM from the calibrated code 22 by -6, -3, +3 and +6 codes. The first cycle of A less B moved 0.830, 0.827, 0.842 and 0.845 ps per code, and every response, scaled by its first cycle, lies within 0.020 of their mean over all 15 cycles; the model's step differs by 2.95, 2.92, 5.04 and 3.12 %. The +6 run repeats the CI run's run A to the last printed digit. The fit c + A r^k, with its end c free, read decays of 0.0946, 0.0937, 0.0716 and 0.0963 a cycle: at +3 the response falls away from the others' shape over its last five cycles, to 0.07 ps under it at cycle 14 (its cause not traced), and the free end traded against r. A and B settle at the same pump null, so A less B runs to zero; fitted as A r^k to zero the same responses read 0.1035, 0.1034, 0.1059 and 0.1038, and the model's own response to a 5 ps step, on the held-pair gain, pump and bypass of the loop bench at tt_25c, reads 0.0972 against its g of 0.0984 (the free end: 0.1037). Run A's decay is now that fit to zero (`measure.decay_fit(..., final=0.0)`). Refitted on the A less B of the CI run of commit b876f40 it gives 0.1038, 0.0778 and 0.1517 at tt_25c, ss_125c and ff_m40c, and the model's g lies -5.6, -2.9 and -8.3 % from them, against +1.9, -9.5 and +0.9 % with the free end.
+- **Run A at both signs and two sizes; the decay's fit (R31).** `make step-signs CORNER=tt_25c` (design run on the working tree after commit 7386973, schematic, from the loop bench output of the CI run of commit b876f40; run B and four runs A side by side, 7200 CPU s; `build/design/step_signs_tt_25c.log`) stepped TRIM from the calibrated code 22 by -6, -3, +3 and +6 codes. The first cycle of A less B moved 0.830, 0.827, 0.842 and 0.845 ps per code, and every response, scaled by its first cycle, lies within 0.020 of their mean over all 15 cycles; the model's step differs by 2.95, 2.92, 5.04 and 3.12 %. The +6 run repeats the CI run's run A to the last printed digit. The fit c + A r^k, with its end c free, read decays of 0.0946, 0.0937, 0.0716 and 0.0963 a cycle: at +3 the response falls away from the others' shape over its last five cycles, to 0.07 ps under it at cycle 14 (its cause not traced), and the free end traded against r. A and B settle at the same pump null, so A less B runs to zero; fitted as A r^k to zero the same responses read 0.1035, 0.1034, 0.1059 and 0.1038, and the model's own response to a 5 ps step, on the held-pair gain, pump and bypass of the loop bench at tt_25c, reads 0.0972 against its g of 0.0984 (the free end: 0.1037). Run A's decay is now that fit to zero (`measure.decay_fit(..., final=0.0)`). Refitted on the A less B of the CI run of commit b876f40 it gives 0.1038, 0.0778 and 0.1517 at tt_25c, ss_125c and ff_m40c, and the model's g lies -5.6, -2.9 and -8.3 % from them, against +1.9, -9.5 and +0.9 % with the free end. In the CI run of commit 3cf4a8f (SIGNOFF PASS, schematic), with the fit to zero in the bench and code 0 moved down (above), run A decays 0.1038, 0.0778 and 0.1219 a cycle, the model's g lies -5.6, -2.9 and -6.6 % from them, its step 3.1, 1.9 and 3.9 % from run A's, and run A's crossover is 4.14, 3.10 and 4.86 MHz.
 - **Edges bench cut off in the CI run of commit 1fd9757.** That CI run took 6602 s and failed: the edges bench at tt_25c had not finished after its 30 minutes, so select_close_skew, sampler_decision and ofs_monotonic had no value there and the planted `sampler_inputs_swapped` could not be judged. The bench's own runs are about 300 CPU s a corner; it lost time waiting for ngspice slots, because every run polled the slot lock files on its own and a free slot went to whichever poll came first, so the edges bench's short runs, each queued anew, could wait behind the loop's and the mismatch bench's. Runs now take a ticket in one queue (`spice.ngspice_slot`) and only the first ticket takes a free slot: the loop bench's serial chain first, every other bench next, the loop's held pair and settling run last, each in the order queued. The edges bench's time-out is 60 minutes.
 
 ## Control logic (logic bench)
