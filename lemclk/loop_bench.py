@@ -1075,11 +1075,20 @@ def step_signs(setup, folder, figures, steps=SIGN_STEPS):
         shapes, spread = response_spread(responses)
     except ValueError as error:
         print(f"# shapes not compared: {error}")
-        return
-    for step, shape in sorted(shapes.items()):
-        print(f"# step {step:+d}, scaled by its first cycle: " + " ".join(f"{v:.3f}" for v in shape))
-    say("step_shape_spread", spread, "largest distance of a scaled response from the mean of all, "
-        "over every cycle (0 for a linear loop)")
+    else:
+        for step, shape in sorted(shapes.items()):
+            print(f"# step {step:+d}, scaled by its first cycle: " + " ".join(f"{v:.3f}" for v in shape))
+        say("step_shape_spread", spread, "largest distance of a scaled response from the mean of all, "
+            "over every cycle (0 for a linear loop)")
+    require_every_step(targets, responses)
+
+
+def require_every_step(targets, responses):
+    """A step whose run failed or parted from run B before the step leaves the comparison
+    short, so the design run fails rather than reporting the steps that remain."""
+    lost = sorted(set(targets) - set(responses))
+    if lost:
+        raise SimulationError("no response compared for step " + ", ".join(f"{step:+d}" for step in lost))
 
 
 def main(argv=None):

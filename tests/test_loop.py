@@ -779,3 +779,15 @@ def test_response_spread_fails_on_too_few_unequal_or_garbled_responses():
         loop_bench.response_spread({3: decay, 6: garbled})
     with pytest.raises(ValueError):
         loop_bench.response_spread({3: decay, 6: np.zeros(15)})
+
+
+def test_step_signs_fails_when_a_step_gave_no_response():
+    targets = loop_bench.step_codes(22)
+    every = {step: [1.0] * 6 for step in targets}
+    loop_bench.require_every_step(targets, every)
+    for lost in (-6, 3):
+        short = {step: values for step, values in every.items() if step != lost}
+        with pytest.raises(SimulationError, match=re.escape(f"{lost:+d}")):
+            loop_bench.require_every_step(targets, short)
+    with pytest.raises(SimulationError):
+        loop_bench.require_every_step(targets, {})
