@@ -486,7 +486,19 @@ def injected_gain(held, kv_free):
         f"{HELD_CYCLES - 1} per mV of VCTRL")
     say("free_gain_ps_per_mv", free * 1e9, "N Kv / f_out^2 from the loop's free-running tuning line")
     say("injected_over_free_gain", gain / free, "the first period after an injected edge moves more with VCTRL")
+    return kv_from_error_gain(gain)
+
+
+def kv_from_error_gain(gain):
+    """The ring's gain (Hz/V) that moves the PFD error by gain (s/V) a reference cycle: the
+    error of one cycle is N / f_out less T_ref, so d(error)/dV = N Kv / f_out^2."""
+    f_out = N * F_REF
     return gain * f_out ** 2 / N
+
+
+def gain_error_pct(params_on, decay):
+    """The model's injection-on g against a measured decay a cycle, in per cent of the decay."""
+    return 100 * (model.injection_gain(params_on) / (1 - decay.ratio) - 1)
 
 
 def outcome(job):
@@ -659,7 +671,7 @@ def report_a(run_a, run_b, code_b, step_to, params_on):
             f"{STEP_CYCLES} cycles (rms residual {decay.rms_residual * 1e12:.3f} ps)")
         say("run_a_bandwidth_mhz", bandwidth,
             "transistor run A, injection-on crossover of a loop whose g is run A's decay")
-        say("model_gain_error_pct", 100 * (model.injection_gain(params_on) / (1 - decay.ratio) - 1),
+        say("model_gain_error_pct", gain_error_pct(params_on, decay),
             "model's g against run A's decay")
     return locked
 
@@ -1011,11 +1023,10 @@ def step_signs(setup, folder, figures, steps=SIGN_STEPS):
     """Run B at the calibrated code and one run A a step, side by side from the loop bench's
     start, each response taken as A less B and set against the model's (make step-signs)."""
     folder = Path(folder)
-    f_out = N * F_REF
     code_b = int(figures["trim_code"])
     targets = step_codes(code_b, steps)
     kv = abs(figures["kv_ghz_per_v"]) * 1e9
-    kv_on = figures["injected_gain_ps_per_mv"] * 1e-9 * f_out ** 2 / N
+    kv_on = kv_from_error_gain(figures["injected_gain_ps_per_mv"] * 1e-9)
     common = dict(icp=int(figures["icp_code"]), n=N, vddref=figures["vddref_start_v"])
     band, vctrl_b = int(figures["band"]), figures["vctrl_start_b_v"]
     b_start = loop.Start(band, code_b, vctrl_b, cycles=A_CYCLES + 1, trim_after=code_b, step_cycle=A_CYCLES,
@@ -1069,8 +1080,7 @@ def step_signs(setup, folder, figures, steps=SIGN_STEPS):
         say(f"step_{label}_decay", 1 - decay.ratio, f"fraction of the error removed a reference cycle, fit A r^k to zero "
             f"(rms residual {decay.rms_residual * 1e12:.3f} ps)")
         say(f"step_{label}_bandwidth_mhz", bandwidth, "injection-on crossover of a loop whose g is that decay")
-        say(f"step_{label}_model_gain_error_pct", 100 * (model.injection_gain(params_on) / (1 - decay.ratio) - 1),
-            "model's g against that decay")
+        say(f"step_{label}_model_gain_error_pct", gain_error_pct(params_on, decay), "model's g against that decay")
     try:
         shapes, spread = response_spread(responses)
     except ValueError as error:

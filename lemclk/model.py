@@ -142,12 +142,13 @@ def _kernel_z(params, r1_in_circuit, z):
     t_ref, c_total = params.t_ref, params.c_total
     kernel = (t_ref / c_total) * z / (z - 1)
     if r1_in_circuit:
-        a = math.exp(-t_ref / _tau_p(params))
+        a = math.exp(-t_ref / filter_tau(params))
         kernel = kernel + params.r1 * (params.c1 / c_total) ** 2 * (1 - a) * z / (z - a)
     return kernel
 
 
-def _tau_p(params):
+def filter_tau(params):
+    """Time constant of C2 sharing its charge into C1 through R1: R1 C1 C2 / (C1 + C2)."""
     return params.r1 * params.c1 * params.c2 / params.c_total
 
 
@@ -268,7 +269,7 @@ class _Filter:
         # so that VCTRL = vm + C1/(C1 + C2) d; d0 starts the filter off its rest
         self.params = params
         self.r1_in_circuit = r1_in_circuit
-        self.tau = _tau_p(params) if r1_in_circuit else None
+        self.tau = filter_tau(params) if r1_in_circuit else None
         self.share = params.c1 / params.c_total
         if d0 and not r1_in_circuit:
             raise ValueError("a filter with R1 out of circuit has no second state to start off its rest")

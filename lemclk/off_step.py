@@ -59,8 +59,8 @@ def filter_difference(time_axis, vctrl, edge, params, span=RELAX_SPAN_S):
                          f"at {edge * 1e9:.3f} ns")
     if not (np.all(np.isfinite(time_axis[inside])) and np.all(np.isfinite(vctrl[inside]))):
         raise ValueError("time or VCTRL is not finite before the edge")
-    tau = params.r1 * params.c1 * params.c2 / (params.c1 + params.c2)
-    share = params.c1 / (params.c1 + params.c2)
+    tau = model.filter_tau(params)
+    share = params.c1 / params.c_total
     basis = np.column_stack([np.ones(np.count_nonzero(inside)), np.exp(-(time_axis[inside] - edge) / tau)])
     (_, weight), *_ = np.linalg.lstsq(basis, vctrl[inside], rcond=None)
     return float(weight / share)

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from lemclk import loop, loop_bench, model, spice
+from lemclk import loop, loop_bench, measure, model, spice
 from lemclk.spice import SimulationError
 
 
@@ -791,3 +791,25 @@ def test_step_signs_fails_when_a_step_gave_no_response():
             loop_bench.require_every_step(targets, short)
     with pytest.raises(SimulationError):
         loop_bench.require_every_step(targets, {})
+
+
+def test_kv_from_error_gain_inverts_the_period_error():
+    # a ring of 4 GHz at N = 16 whose period moves with Kv = 5.6 GHz/V: one cycle's error
+    # N / f_out - T_ref moves by N Kv / f_out^2 = 5.6 ps per mV
+    f_out = 16 * 250e6
+    error_gain = 16 * 5.6e9 / f_out ** 2
+    assert error_gain == pytest.approx(5.6e-9)
+    assert loop_bench.kv_from_error_gain(error_gain) == pytest.approx(5.6e9, rel=1e-12)
+    assert loop_bench.kv_from_error_gain(2 * error_gain) == pytest.approx(11.2e9, rel=1e-12)
+
+
+def test_gain_error_pct_has_the_sign_of_the_model_against_the_decay():
+    params = model.LoopParams(Kv_hz_per_v=5.6e9, n=16, f_ref=250e6, icp_off=10e-6, icp_on=500e-6,
+                              r1=6e3, c1=36e-12, c2=2.5e-12)
+    g = model.injection_gain(params)
+    # a transistor loop that removes 1.25 g a cycle leaves the model 20 % under it, and one that
+    # removes 0.8 g leaves the model 25 % over it
+    quicker = measure.Decay(ratio=1 - 1.25 * g, amplitude=1.0, final=0.0, rms_residual=0.0)
+    slower = measure.Decay(ratio=1 - 0.8 * g, amplitude=1.0, final=0.0, rms_residual=0.0)
+    assert loop_bench.gain_error_pct(params, quicker) == pytest.approx(-20.0)
+    assert loop_bench.gain_error_pct(params, slower) == pytest.approx(25.0)
