@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit 3cf4a8f. It ended SIGNOFF PASS after 63.1 minutes on 8 cores and 423.9 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. The pump's code 0 is now 0.57 of code 1, so that ff_m40c's transistor loop crosses at 4.86 MHz, with 19 % to spare under 6 MHz (`doc/failures.md`). The CI run of commit b876f40 took 87.1 minutes and 598.9 CPU minutes on a day that this machine took about 37 % more CPU seconds for the same time steps, and that of 1fd9757, on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit 3cf4a8f unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
+The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit 3cf4a8f. It ended SIGNOFF PASS after 63.1 minutes on 8 cores and 423.9 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. The pump's code 0 is now 0.57 of code 1, so that ff_m40c's transistor loop crosses at 4.86 MHz, with 19 % to spare under 6 MHz (that CI run, schematic, from run A's decay; `doc/failures.md`). The CI run of commit b876f40 took 87.1 minutes and 598.9 CPU minutes on a day that this machine took about 37 % more CPU seconds for the same time steps, and that of 1fd9757, on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit 3cf4a8f unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine)
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
 | Logic power, slow/fast library (mW) | | 0.75/1.19 | | | layout, flow's power report, default activity | recorded |
 
-The bandwidth rows are judged on the model, and the loop bench holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.31, 4.22 and 9.03 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c (error over cycles 3 to 5 of six), 1.31, 1.26 and 1.22 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. Run A's response is run A less run B, cycle by cycle: the two runs share their start and deck and part by 0 ps before the step at every corner (`run_a_prestep_ps`). Both settle at the same pump null, so run A's decay is the fit of A r^k to zero. On the held pair's gain the model's g is 0.0980, 0.0755 and 0.1139 against run A's decays of 0.1038, 0.0778 and 0.1219 a cycle (own row `model_gain_agreement`, within 10 %: -5.6, -2.9 and -6.6 %). Its response to run A's TRIM step differs by 3.1, 1.9 and 3.9 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20). Run A's decay as an injection-on crossover is 4.14, 3.10 and 4.86 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit 3cf4a8f, schematic). At ff_m40c that leaves 19 % under 6 MHz since the pump's code 0 moved down from 487 to 390 µA there; before, the crossover was 5.50 MHz (CI run of commit b876f40, decay fitted with its end free). `make step-signs` at tt_25c stepped TRIM by -6, -3, +3 and +6 codes beside one run B: the first cycle moved 0.830, 0.827, 0.842 and 0.845 ps per code, the responses scaled by their first cycle lie within 0.020 of each other, and the model's step differs by 2.95, 2.92, 5.04 and 3.12 % (design run on the working tree after commit 7386973, schematic, from the loop bench output of the CI run of commit b876f40). With injection off, `make off-step` at tt_25c (design run on commit 3cf4a8f, schematic, 1235 transistors, 83 178 steps, 1612 CPU s) starts the loop 0.3 mV above the 4 GHz point: the phase error peaks at 134.5 ps, and the model, started at cycle 12 from the run's VCTRL, phase error and filter state (VCTRL 1.33 mV under C1's voltage), follows the transistor loop over cycles 12 to 39 within 1.64 % of the peak (40.7 % with the filter taken at rest, `doc/failures.md`). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain (`gain_measurement` in `signoff/pending`).
+The bandwidth rows are judged on the model, and the loop bench holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.31, 4.22 and 9.03 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c (error over cycles 3 to 5 of six), 1.31, 1.26 and 1.22 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. Run A's response is run A less run B, cycle by cycle: the two runs share their start and deck and part by 0 ps before the step at every corner (`run_a_prestep_ps`). Both settle at the same pump null, so run A's decay is the fit of A r^k to zero. On the held pair's gain the model's g is 0.0980, 0.0755 and 0.1139 against run A's decays of 0.1038, 0.0778 and 0.1219 a cycle (own row `model_gain_agreement`, within 10 %: -5.6, -2.9 and -6.6 %). Its response to run A's TRIM step differs by 3.1, 1.9 and 3.9 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20). Run A's decay as an injection-on crossover is 4.14, 3.10 and 4.86 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit 3cf4a8f, schematic). At ff_m40c that leaves 19 % under 6 MHz since the pump's code 0 moved down from 487 to 390 µA there (design runs of `python3 -m lemclk.icp measure`, schematic); before, the crossover was 5.50 MHz (CI run of commit b876f40, decay fitted with its end free). `make step-signs` at tt_25c stepped TRIM by -6, -3, +3 and +6 codes beside one run B: the first cycle moved 0.830, 0.827, 0.842 and 0.845 ps per code, the responses scaled by their first cycle lie within 0.020 of each other, and the model's step differs by 2.95, 2.92, 5.04 and 3.12 % (design run on the working tree after commit 7386973, schematic, from the loop bench output of the CI run of commit b876f40). With injection off, `make off-step` at tt_25c (design run on commit 3cf4a8f, schematic, 1235 transistors, 83 178 steps, 1612 CPU s) starts the loop 0.3 mV above the 4 GHz point: the phase error peaks at 134.5 ps, and the model, started at cycle 12 from the run's VCTRL, phase error and filter state (VCTRL 1.33 mV under C1's voltage), follows the transistor loop over cycles 12 to 39 within 1.64 % of the peak (40.7 % with the filter taken at rest, `doc/failures.md`). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain (`gain_measurement` in `signoff/pending`).
 
 The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
 

@@ -63,7 +63,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Folded PMOS pair in triode.** With 4-fin rvt diodes under the PMOS pair, the diodes sat at 0.37 V and the inputs had about 25 mV across them at VCTRL 0.1 V. The pair then barely followed its gates, and VR fell 26 to 40 mV short at ss_125c. The diodes are now 16-fin slvt, at about 0.19 V.
 - **Replica loop ringing with 200 nm amplifier devices.** The two-pair amplifier met the DC split at 200 nm, but its input gates on VR and the mirror gates slowed the loop's second pole. VBP rang at about 400 MHz after the supply ramp, code 0 at ss_125c took 8.4 ns to settle, and the loop margin fell to 21° at VCTRL 0.4 V. Loop-gain runs broken at the replica source's gate gave only 3.5°, 17° and 38° for the old amplifier at ff_m40c, tt_25c and ss_125c (code 0, 0.4 V). Every amplifier device is now 60 nm long with a third of the fins, which keeps the DC figures and gives 46°, 56° and 72° there (scratch AC and transient runs on the working tree of commit 1c1fc70, schematic, not part of any bench).
 - **Code-3 bias slow after the supply ramp (mended).** VBN starts at half of VDD, and code 3's bias point is furthest from it, so with three diode units VBN took 9.5 ns to settle at ss_125c. A 3-unit copy switched in at code 3 (4.2 kΩ, at the main diode's current density at tt_25c, so VBN moves under 0.6 mV) brings it to 6.3 ns. It costs about 48 µW at code 3 at tt_25c (pump 144 against 96 µW).
-- **Lowest pump code too strong for ff_m40c's transistor loop (R31, mended).** Code 0 sat about sqrt(2) under code 1, 487 µA with injection on at ff_m40c, and the ICP table uses code 0 at the 4 GHz point there. In the CI run of commit b876f40 (schematic) run A's decay, A less B with its end free, was 0.1380 a cycle at ff_m40c, an injection-on crossover of 5.50 MHz: inside the row's 6 MHz, but not under the 5.2 MHz that leaves 15 % to spare, and the fit to zero (below, Run A at both signs) reads 0.1517 there, faster still. Code 0 is now 0.57 of code 1: its three bias resistors (rcode0, rlow0, rzero0) are 1.3 times larger, and rcode1 and rlow1 are smaller so that the parallel sums of codes 1 to 3 stay as they were. `python3 -m lemclk.icp measure` at every corner (design runs, schematic) gives code 0 with injection on at 295, 239 and 390 µA at tt_25c, ss_125c and ff_m40c, against 366, 294 and 487 µA before, and codes 1 to 3 within 0.3 % of before. The ICP table, regenerated from the new figures, changes only N = 10, band 10, from code 0 to 1. Code 0's bias settles more slowly after the supply ramp, VBN within 0.2 mV in 8.2 ns at ss_125c (7.2 before) and 2.8 ns at ff_m40c (2.5), inside the 12 ns that the benches and the loop deck allow. In the CI run of commit 3cf4a8f (SIGNOFF PASS, schematic) the loop at ff_m40c runs at 388.5 µA, run A decays 0.1219 a cycle (fit to zero), a crossover of 4.86 MHz, 19 % under 6 MHz, and the model's g, 0.1139, lies 6.6 % under it; the model's step differs from run A's by 3.9 %. The blocks bench at ff_m40c gives 2.58 to 3.79 MHz and 57.7 to 88.1° over both modes and every N (3.11 to 4.73 MHz and 59.7 to 87.7° before), and lock from reset takes 2.712 µs (2.52 before), because injection starts 136 ns later at the slower injection-off loop and the TRIM search ends 360 ns later; relock takes 2.676 µs. Run B's spur at ff_m40c moved from -60.3 to -54.4 dBc: CLK_OUT's injected period is now 0.65 ps short (0.06 before), S1P against S1R is -1.42 ps (-0.54) and VDDR's ripple 3.09 mV (2.53). Why a smaller pump current moves these was not traced; the spur keeps 19.4 dB to the -35 dBc row. tt_25c and ss_125c use codes 1 and 3, and their loop figures moved by hundredths (spur -50.87 and -68.50 dBc against -50.87 and -68.44, run A's decays the same to four digits).
+- **Lowest pump code too strong for ff_m40c's transistor loop (R31, mended).** Code 0 sat about sqrt(2) under code 1, 487 µA with injection on at ff_m40c, and the ICP table uses code 0 at the 4 GHz point there. In the CI run of commit b876f40 (schematic) run A's decay, A less B with its end free, was 0.1380 a cycle at ff_m40c, an injection-on crossover of 5.50 MHz: inside the row's 6 MHz, but not under the 5.2 MHz that leaves 15 % to spare, and the fit to zero (below, Run A at both signs) reads 0.1517 there, faster still. Code 0 is now 0.57 of code 1: its three bias resistors (rcode0, rlow0, rzero0) are 1.3 times larger, and rcode1 and rlow1 are smaller so that the parallel sums of codes 1 to 3 stay as they were. `python3 -m lemclk.icp measure` at every corner (design runs, schematic) gives code 0 with injection on at 295, 239 and 390 µA at tt_25c, ss_125c and ff_m40c, against 366, 294 and 487 µA before, and codes 1 to 3 within 0.3 % of before. The ICP table, regenerated from the new figures, changes only N = 10, band 10, from code 0 to 1. Code 0's bias settles more slowly after the supply ramp, VBN within 0.2 mV in 8.2 ns at ss_125c (7.2 before) and 2.8 ns at ff_m40c (2.5) (pump start bench, `python3 -m lemclk.pump_start`, design runs on the working tree before commit 3cf4a8f, schematic), inside the 12 ns that the benches and the loop deck allow. In the CI run of commit 3cf4a8f (SIGNOFF PASS, schematic) the loop at ff_m40c runs at 388.5 µA, run A decays 0.1219 a cycle (fit to zero), a crossover of 4.86 MHz, 19 % under 6 MHz, and the model's g, 0.1139, lies 6.6 % under it; the model's step differs from run A's by 3.9 %. The blocks bench at ff_m40c gives 2.58 to 3.79 MHz and 57.7 to 88.1° over both modes and every N (3.11 to 4.73 MHz and 59.7 to 87.7° before), and lock from reset takes 2.712 µs (2.52 before), because injection starts 136 ns later at the slower injection-off loop and the TRIM search ends 360 ns later; relock takes 2.676 µs. Run B's spur at ff_m40c moved from -60.3 to -54.4 dBc: CLK_OUT's injected period is now 0.65 ps short (0.06 before), S1P against S1R is -1.42 ps (-0.54) and VDDR's ripple 3.09 mV (2.53). Why a smaller pump current moves these was not traced; the spur keeps 19.4 dB to the -35 dBc row. tt_25c and ss_125c use codes 1 and 3, and their loop figures moved by hundredths (spur -50.87 and -68.50 dBc against -50.87 and -68.44, run A's decays the same to four digits).
 
 ## Sampler and output buffer
 
