@@ -168,6 +168,10 @@ MODE_SEQUENCE = (0, 1, 2, 1, 0, 2)
 R27_POSITIONS = (0.5, 0.6)   # of the way from band 8's VMID frequency to band 9's
 SEARCH_PROBES = ("win_count", "win_done")
 SEARCH_WINDOW = 32
+WRITE_PROBES = ("win_start", "win_done", "win_count", "seq_state")
+ST_BAND_SETTLE, ST_BAND_COUNT = 2, 3
+LOCK_WINDOW_CYCLES = 34   # 32 counted cycles and two to hand the end over and start again
+WRITE_PHASES = range(20, 20 + LOCK_WINDOW_CYCLES)
 R6_NOISE_STEP = 4e-12
 R6_NOISE_HOLD = 25000   # 100 us
 
@@ -275,6 +279,15 @@ def bench_cases(r8_points=None, c5_points=8):
     cases.append(case("mode_changes", "modes", spec,
                       reset_ops() + lock_ops(then=40) + mode_change_ops(MODE_SEQUENCE) + final_reads(),
                       sequence=list(MODE_SEQUENCE)))
+
+    # MODE written at every phase of the lock window, into a new mode and back into a stored one
+    spec = plant_spec(loops, **BENCH_OFFSETS)
+    for phase in WRITE_PHASES:
+        script = (reset_ops() + lock_ops(then=phase) + mode_change_ops([0], hold=phase, label="_new")
+                  + mode_change_ops([2], hold=40, label="_stored") + final_reads())
+        record = case(f"write_phase_{phase:02d}", "write_phase", spec, script, sequence=[0, 2], phase=phase)
+        record["probe"] = list(WRITE_PROBES)
+        cases.append(record)
 
     # R22: relock at ss_125c with the stored TRIM three codes off
     ss_loops, ss_codes = ss_like()
@@ -407,6 +420,66 @@ def search_windows(result, spec):
     return windows
 
 
+def taken_windows(result, spec, begin, end):
+    """Band windows that the sequencer acted on in cycles [begin, end), as dicts.
+
+    The sequencer stays in its band window state until it takes a window's end, so a window is
+    taken at the last cycle of that state. The window began at the REF edge after the last
+    win_start before it, and its settle at the first cycle of the band settle just before.
+    """
+    trace = result["trace"]
+    missing = [name for name in WRITE_PROBES + ("band",) if name not in trace]
+    if missing:
+        raise ValueError(f"trace holds no {', '.join(missing)}")
+    state = trace["seq_state"]
+    end = min(end, len(state) - 1)
+    if any(state[k] is None for k in range(begin, end + 1)):
+        raise ValueError(f"sequencer state unknown between cycles {begin} and {end}")
+    ring = build_plant(spec)
+    windows = []
+    for k in range(begin, end):
+        if state[k] != ST_BAND_COUNT or state[k + 1] == ST_BAND_COUNT or trace["win_done"][k] != 1:
+            continue
+        starts = [j for j in range(k) if trace["win_start"][j] == 1]
+        settle = k
+        while settle > 0 and state[settle] == ST_BAND_COUNT:
+            settle -= 1
+        while settle > 0 and state[settle - 1] == ST_BAND_SETTLE:
+            settle -= 1
+        band, count = trace["band"][k], trace["win_count"][k]
+        if not starts or state[settle] != ST_BAND_SETTLE or band is None or count is None:
+            raise ValueError(f"band window at cycle {k} has no start, settle, band or count")
+        windows.append({"cycle": k, "start": starts[-1] + 1, "settle": settle, "band": band, "count": count,
+                        "own": SEARCH_WINDOW * ring.speed * ring.table.centre(band) / ring.f_ref})
+    return windows
+
+
+def write_window_checks(checks, result, spec, label):
+    """A relock's band windows after the MODE write of label: each its own, and each counting the band."""
+    marks = result["marks"]
+    change, relock = marks.get(f"change{label}"), marks.get(f"relock{label}")
+    if change is None:
+        checks.check(f"band windows after write {label} read", False, "no write mark")
+        return
+    end = relock if relock is not None else len(result["trace"]["lock"]) - 1
+    try:
+        windows = taken_windows(result, spec, change, end)
+    except ValueError as error:
+        checks.check(f"band windows after write {label} read", False, str(error))
+        return
+    if not checks.check(f"band windows after write {label} read", bool(windows), "no band window taken"):
+        return
+    stale = [w for w in windows if w["start"] <= w["settle"]]
+    checks.check(f"no band window after write {label} began before its settle", not stale,
+                 ", ".join(f"cycle {w['cycle'] - change} began at {w['start'] - change}, settle at "
+                           f"{w['settle'] - change}" for w in stale))
+    worst = max(windows, key=lambda w: abs(w["count"] - w["own"]))
+    checks.figures[f"band_count_error{label}"] = worst["count"] - worst["own"]
+    checks.check(f"band counts after write {label} within 1 of the ring's own at VMID",
+                 abs(worst["count"] - worst["own"]) <= 1,
+                 f"band {worst['band']} counted {worst['count']} against {worst['own']:.2f}")
+
+
 def search_checks(checks, result, spec, expect, results_by_name):
     try:
         windows = search_windows(result, spec)
@@ -487,9 +560,9 @@ def evaluate(case_record, result, results_by_name=None):
         checks.check("LOCK never asserts", all(v == 0 for v in trace["lock"][release:]))
         status = status_bits(reads.get("status"))
         checks.check("cal_failed set", bool(status) and status["cal_failed"] == 1, f"STATUS {reads.get('status')}")
-    elif kind in ("modes", "r22"):
+    elif kind in ("modes", "r22", "write_phase"):
         lock = lock_checks(checks, result, spec, n=plant.MODE_N[expect.get("sequence", [2])[-1]],
-                           hold_cycles=40)
+                           hold_cycles=min(40, expect.get("phase", 40)))
         relocks = []
         labels = sorted(k[len("change"):] for k in marks if k.startswith("change"))
         for label in labels:
@@ -501,6 +574,9 @@ def evaluate(case_record, result, results_by_name=None):
                 checks.check(f"relock {label} within 3 us", cycles <= LOCK_LIMIT_CYCLES, f"{cycles * T_REF_US:.2f} us")
         if relocks:
             checks.figures["relock_us"] = max(relocks) * T_REF_US
+        if kind == "write_phase":
+            for label in labels:
+                write_window_checks(checks, result, spec, label)
         if kind == "r22":
             before, after = reads.get("trim_before"), reads.get("trim_after")
             if before is not None and after is not None:

@@ -10,7 +10,7 @@ CASES = {c["name"]: c for c in logic.bench_cases()}
 @pytest.fixture(scope="module")
 def short_run(tmp_path_factory):
     names = ["lock_n16", "cal_fail_late", "r8_point_02", "r7_5mhz_null_29", "r27_n16_pos_0.5_push",
-             "r27_n16_pos_0.5_held", "r27_n10_pos_0.6_held"]
+             "r27_n16_pos_0.5_held", "r27_n10_pos_0.6_held", "write_phase_26", "write_phase_34"]
     cases = [CASES[name] for name in names]
     results = logic.simulate(cases, tmp_path_factory.mktemp("logic"))
     return {c["name"]: logic.evaluate(c, results.get(c["name"]), results) for c in cases}, results
@@ -63,6 +63,14 @@ def test_r27_held_start_between_bands_at_n10(short_run):
     verdict = verdicts["r27_n10_pos_0.6_held"]
     assert not verdict.failures, verdict.failures
     assert verdict.figures["lock_us"] < 2.85
+
+
+def test_mode_write_as_a_lock_window_ends(short_run):
+    # the two phases whose first band window or band check once read the lock's last window
+    verdicts, _ = short_run
+    for name in ("write_phase_26", "write_phase_34"):
+        assert not verdicts[name].failures, (name, verdicts[name].failures)
+        assert verdicts[name].figures["relock_us"] < 3.0
 
 
 # the checks themselves
@@ -223,3 +231,90 @@ def test_push_case_needs_its_held_twin():
     labels = {label for label, _, _ in search_verdict(windows, "r27_n16_pos_0.5_push",
                                                       {"r27_n16_pos_0.5_held": held}).failures}
     assert labels == {"same band as with the PFD held reset"}
+
+
+# band windows after a MODE write
+
+def write_trace(windows, length=None):
+    """Lock, a MODE write at cycle 2, then each (settle, win_start, taken, band, count) in turn.
+
+    The lock window's win_start is at cycle 0. A band settle runs from settle to win_start - 1 and
+    the band window state from win_start to taken, where win_done is high with the count.
+    """
+    length = length or max(w[2] for w in windows) + 3
+    trace = {name: [0] * length for name in ("win_start", "win_done", "win_count", "band", "lock", "unknown")}
+    trace["seq_state"] = [7, 7] + [9] * (length - 2)
+    trace["win_start"][0] = 1
+    for settle, start, taken, band, count in windows:
+        for k in range(settle, start):
+            trace["seq_state"][k] = logic.ST_BAND_SETTLE
+        for k in range(start, taken + 1):
+            trace["seq_state"][k] = logic.ST_BAND_COUNT
+            trace["band"][k] = band
+        trace["seq_state"][taken + 1] = 4
+        trace["win_start"][start] = 1
+        trace["win_done"][taken] = 1
+        trace["win_count"][taken] = count
+    return {"trace": trace, "marks": {"change_new0": 2, "relock_new0": length - 1}, "reads": {}, "plant": {}}
+
+
+def write_verdict(result):
+    checks = logic.Checks("write_phase_26")
+    logic.write_window_checks(checks, result, CASES["write_phase_26"]["plant"], "_new0")
+    return checks
+
+
+def write_own(band):
+    spec = CASES["write_phase_26"]["plant"]
+    ring = logic.build_plant(spec)
+    return 32 * ring.speed * ring.table.centre(band) / ring.f_ref
+
+
+def test_write_windows_known_answer():
+    own = write_own(8)
+    assert own == pytest.approx(283.26, abs=0.01)
+    fresh = write_verdict(write_trace([(3, 7, 39, 8, 284)]))
+    assert not fresh.failures, fresh.failures
+    assert fresh.figures["band_count_error_new0"] == pytest.approx(284 - own)
+    stale = write_verdict(write_trace([(3, 7, 7, 8, 487)]))
+    assert {label for label, _, _ in stale.failures} == {
+        "no band window after write _new0 began before its settle",
+        "band counts after write _new0 within 1 of the ring's own at VMID"}
+    assert stale.figures["band_count_error_new0"] == pytest.approx(487 - own)
+    off_by_two = write_verdict(write_trace([(3, 7, 39, 8, 285)]))
+    assert {label for label, _, _ in off_by_two.failures} == {
+        "band counts after write _new0 within 1 of the ring's own at VMID"}
+
+
+def test_write_window_that_began_on_the_settle_edge_is_stale():
+    result = write_trace([(3, 7, 39, 8, 284)])
+    result["trace"]["win_start"][7] = 0
+    result["trace"]["win_start"][2] = 1
+    labels = {label for label, _, _ in write_verdict(result).failures}
+    assert labels == {"no band window after write _new0 began before its settle"}
+
+
+def test_write_windows_worst_in_either_order():
+    own_8, own_4 = write_own(8), write_own(4)
+    first = [(3, 7, 39, 8, round(own_8) + 1), (41, 45, 77, 4, round(own_4) - 3)]
+    second = [(3, 7, 39, 4, round(own_4) - 3), (41, 45, 77, 8, round(own_8) + 1)]
+    for windows in (first, second):
+        verdict = write_verdict(write_trace(windows))
+        assert verdict.figures["band_count_error_new0"] == pytest.approx(round(own_4) - 3 - own_4)
+
+
+def test_write_windows_fail_on_missing_or_unknown_input():
+    label = "band windows after write _new0 read"
+    for name in ("seq_state", "win_start", "win_done"):
+        result = write_trace([(3, 7, 39, 8, 284)])
+        del result["trace"][name]
+        assert label in {item[0] for item in write_verdict(result).failures}
+    result = write_trace([(3, 7, 39, 8, 284)])
+    result["trace"]["seq_state"][20] = None
+    assert label in {item[0] for item in write_verdict(result).failures}
+    result = write_trace([(3, 7, 39, 8, 284)])
+    result["trace"]["win_done"][39] = 0
+    assert label in {item[0] for item in write_verdict(result).failures}
+    result = write_trace([(3, 7, 39, 8, 284)])
+    del result["marks"]["change_new0"]
+    assert label in {item[0] for item in write_verdict(result).failures}
