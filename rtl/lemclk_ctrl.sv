@@ -66,7 +66,7 @@ module lemclk_ctrl #(
   logic [4:0]  stored_trim;
 
   // sequencer and calibrations
-  logic               win_start, win_done, win_steady, count_ok;
+  logic               win_start, win_done, win_end, win_steady, count_ok;
   logic signed [13:0] win_count;
   logic               ofs_start, ofs_load, ofs_busy;
   logic [4:0]         ofs_load_code, ofs_cal;
@@ -182,6 +182,7 @@ module lemclk_ctrl #(
     .win_done        (win_done),
     .win_count       (win_count),
     .win_steady      (win_steady),
+    .win_end         (win_end),
     .count_ok        (count_ok),
     .ofs_start       (ofs_start),
     .ofs_load        (ofs_load),
@@ -254,7 +255,7 @@ module lemclk_ctrl #(
     .rst_n      (rst_n),
     .armed      (lock_armed),
     .calibrated (calibrated),
-    .win_done   (win_done),
+    .win_done   (win_end),
     .count_ok   (count_ok),
     .drift      (trim_drift && trim_background),
     .lock       (lock),

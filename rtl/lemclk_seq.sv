@@ -43,6 +43,7 @@ module lemclk_seq #(
   input  logic              win_done,
   input  logic signed [13:0] win_count,
   input  logic              win_steady,
+  output logic              win_end,
   output logic              count_ok,
 
   // offset search
@@ -124,6 +125,20 @@ module lemclk_seq #(
   logic                  use_stored;
 
   assign state_code = state;
+
+  // window ownership
+  // The counter takes win_start one REF edge after we raise it, so a window that was running
+  // before (the lock's, at a MODE write or restart, or the one a new start replaces) can still
+  // end in the cycle where our own start is on its way. Only the window we started last counts.
+  logic win_owned;
+
+  assign win_end = win_done && win_owned && !win_start;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) win_owned <= 1'b0;
+    else if (restart || mode_write) win_owned <= 1'b0;
+    else if (win_start) win_owned <= 1'b1;
+  end
 
   // count error
   logic [13:0]        target;
@@ -248,7 +263,7 @@ module lemclk_seq #(
           end
 
           ST_BAND_COUNT: begin
-            if (win_done) begin
+            if (win_end) begin
               if (dead) begin
                 // ring stopped or never started
                 ring_restarted <= 1'b1;
@@ -325,7 +340,7 @@ module lemclk_seq #(
             rstb <= 1'b1;
             if (timer != '0) timer <= timer - 1'b1;
             if (timer == TIMER_BITS'(OFF_WINDOW_AT)) win_start <= 1'b1;
-            if (win_done) begin
+            if (win_end) begin
               if (inject_ok && !ofs_busy) begin
                 inj_en    <= 1'b1;
                 state     <= ST_SETTLE_ON;
@@ -348,10 +363,10 @@ module lemclk_seq #(
           // With injection on every REF period holds exactly N ring cycles, so a wrong window
           // means the injected edge is not being captured and we settle again without it.
           ST_SETTLE_ON: begin
-            if (win_done && !count_ok) begin
+            if (win_end && !count_ok) begin
               retry_injection();
             end else begin
-              if (win_done) win_start <= 1'b1;
+              if (win_end) win_start <= 1'b1;
               if (timer > 1) begin
                 timer <= timer - 1'b1;
               end else if (cal_en && !trim_ovr) begin
@@ -370,7 +385,7 @@ module lemclk_seq #(
 
           // calibration
           ST_CAL: begin
-            if (win_done && !count_ok) begin
+            if (win_end && !count_ok) begin
               retry_injection();
             end else if (trim_done) begin
               if (trim_failed) begin
@@ -382,14 +397,14 @@ module lemclk_seq #(
                 state     <= ST_LOCK;
                 win_start <= 1'b1;
               end
-            end else if (win_done) begin
+            end else if (win_end) begin
               win_start <= 1'b1;
             end
           end
 
           // count windows for the lock detector
           ST_LOCK: begin
-            if (win_done && !count_ok) begin
+            if (win_end && !count_ok) begin
               relock();
             end else if (trim_drift && trim_background) begin
               state           <= ST_CAL;
@@ -397,7 +412,7 @@ module lemclk_seq #(
               trim_verify     <= 1'b1;
               trim_load_code  <= trim_now;
               trim_side_known <= 1'b0;
-            end else if (win_done) begin
+            end else if (win_end) begin
               win_start <= 1'b1;
             end
           end
