@@ -367,6 +367,12 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        The relock back into N = 16 finds the stored TRIM off, walks to the new code (stored TRIM
        moves by three) and locks 2.35 µs after the mode write, 0.24 step from the null. Met. At
        tt_25c the six mode changes relock in at most 2.41 µs.
+   * - L1
+     - A MODE write as a lock window ends: the band search reads that window (487 against 283)
+       and relocks in 3.68 µs.
+     - high
+     - Only the window the sequencer started last counts.
+     - Logic bench write_phase cases, every phase: 2.35 µs (model). Met.
    * - R14
      - Transistor run A began 4.8 ns after a 100 ps VDD ramp, from a VCTRL offset computed with
        the unloaded ring's gain, so its first error was 37 ps where 10 were asked and the model

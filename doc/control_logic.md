@@ -40,6 +40,8 @@ The Johnson position p follows from the active bits: with JS0 high, p is the num
 
 Every REF cycle adds N times the change in DIV_OUT periods plus the change in position. A count window of 32 cycles sums these, so an error in one cycle is undone in the next and only the two end samples count. The result is good to ±1 ring cycle against a target of 32·N (320, 384 or 512). For example, at N = 16 a ring at 4.125 GHz counts 528 and one at 3.875 GHz counts 496, so the band search steps the opposite ways.
 
+The sequencer starts each window with win_start, and the counter takes it at the next REF edge. A window that was already running can therefore still end in the cycle in which a new start is on its way. This happens to the lock's window after a MODE write or a restart, and to any window that a new start replaces. The sequencer and the lock detector take a window's end only from the window that the sequencer started last, so a band window or band check never reads a count that began before its own settle. In lock the windows run back to back every 34 REF cycles, 32 counted and two to hand the end over and start the next.
+
 ## Start-up sequence
 
 | Step | Cycles | START | RSTB | TRACK_EN | INJ_EN | What happens |
@@ -148,14 +150,15 @@ A set of a sticky status bit wins over a clear in the same cycle. Unused address
 
 ## Verification
 
-`tests/logic/reset_tb.sv` runs in Icarus through `lemclk.logic_reset.unknown_outputs()`. It drives every input unknown at power-up, asserts reset between clock edges, and counts X or Z bits on every output pin and on every one of the 64 register addresses, at four moments: on the asynchronous reset alone, after reset held over clock edges, 6 cycles after release and 30 cycles after release. The count must be 0, and a copy of the RTL with LOCK's reset removed (`tests/faults/lock_without_reset.patch`) must give more. `tests/test_ring_count.py` runs lemclk_ring_count in Icarus against a ring at 0.6, 0.97, 1.0, 1.03 and 1.4 times N·REF in every mode, with DIV_OUT 200 ps behind JS and REF meeting every phase, and requires every window within ±1 of the ring's own count. Taking the rising counter alone (`tests/faults/count_rise_only.patch`) must give N off. `rtl/synth.ys` synthesises lemclk_ctrl in Yosys and stops on a latch, a conflicting driver or a missing module, and `tests/test_rtl_synth.py` runs it on the design and on planted faults. The closed-loop bench around the Python model is in `tests/logic/`.
+`tests/logic/reset_tb.sv` runs in Icarus through `lemclk.logic_reset.unknown_outputs()`. It drives every input unknown at power-up, asserts reset between clock edges, and counts X or Z bits on every output pin and on every one of the 64 register addresses, at four moments: on the asynchronous reset alone, after reset held over clock edges, 6 cycles after release and 30 cycles after release. The count must be 0, and a copy of the RTL with LOCK's reset removed (`tests/faults/lock_without_reset.patch`) must give more. `tests/test_ring_count.py` runs lemclk_ring_count in Icarus against a ring at 0.6, 0.97, 1.0, 1.03 and 1.4 times N·REF in every mode, with DIV_OUT 200 ps behind JS and REF meeting every phase, and requires every window within ±1 of the ring's own count. Taking the rising counter alone (`tests/faults/count_rise_only.patch`) must give N off. `rtl/synth.ys` synthesises lemclk_ctrl in Yosys and stops on a latch, a conflicting driver or a missing module, and `tests/test_rtl_synth.py` runs it on the design and on planted faults. The closed-loop bench around the Python model is in `tests/logic/`. Its write_phase cases lock at N = 16, write MODE = 00 (no stored codes) 20 to 53 REF cycles after LOCK rises, and after the relock write MODE = 10 (stored codes) at the same offset, so both kinds of relock meet every phase of the lock window.
 
 | Check | Run | Result |
 |---|---|---|
 | Unknown output bits after reset | `tests/test_logic_reset.py`, Icarus 13, RTL | 0 (fault copy: 4) |
 | Unknown output bits after reset | `tests/test_rtl_synth.py`, Icarus 13, generic Yosys netlist | 0 |
 | Worst window error against the ring | `tests/test_ring_count.py`, Icarus 13, 15 cases | 1 ring cycle (rising counter alone: 16) |
-| Generic synthesis | `rtl/synth.ys`, Yosys 0.69 | about 3650 cells, 466 flops, no latch |
+| Band windows after a MODE write at each of the 34 phases of the lock window | `python3 -m lemclk.logic`, write_phase cases, Icarus 13, RTL of commit 2fc06b3 | every window begun after its own settle and within 1 count of the ring's own, relock 2.35 µs after each write |
+| Generic synthesis | `rtl/synth.ys`, Yosys 0.69, commit 2fc06b3 | 3723 cells, 476 flops, no latch |
 
 ### Band search with the pump's push
 
