@@ -500,9 +500,9 @@ module lemclk_seq #(
     band_window(TIMER_BITS'(BAND_SETTLE));
   endtask
 
-  // The divider is held for the first cycle of tracking, so that the PFD starts on a REF edge and
-  // meets the first FB edge within a ring cycle of it. A free-running divider would leave up to a
-  // whole REF period of phase for the injection-off loop to pull in.
+  // The divider is held for the first cycle of tracking, so that the PFD starts on a REF edge.
+  // A free-running divider would leave up to a whole REF period of phase for the injection-off
+  // loop to pull in.
   task automatic settle_off();
     state    <= ST_SETTLE_OFF;
     track_en <= 1'b1;

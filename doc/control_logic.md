@@ -206,12 +206,26 @@ as well. The case with the push locks in 2.38 µs. There the push has moved VCTR
 
 ### Divider hold at tracking start
 
-TRACK_EN rises with RSTB low for one cycle, and RSTB rises again at the next REF edge. The
-PFD is released from reset while the divider is held, so the first edge it sees is REF, and
-the first FB edge follows within a ring cycle of it. Without the hold the PFD started on
-whatever phase the free-running divider had, up to a whole REF period, and the injection-off
-loop could still carry more than 1 ns of it after 75 cycles while its window counted within
-±1. The loop then pulls in only the band's frequency error. The cycle counts towards the 75
-of the injection-off settling, so the sequence is no longer. Every entry into the settling
-does this, from reset, after a relock's band check and after a new band search. A rerun
-after a wrong injection-on window keeps tracking on and does not hold the divider. This is shown on the model (`python3 -m lemclk.logic`, commit b8d6b95: worst lock from reset 2.85 µs, 2.98 µs before, and the worst phase error when INJ_EN rises 613 ps, 1223 ps before); the transistor divider and select_logic were not run with RSTB falling during tracking.
+TRACK_EN rises with RSTB low for one cycle, and RSTB rises again at the next REF edge. Without
+the hold the PFD started on whatever phase the free-running divider had, up to a whole REF
+period, and the injection-off loop could still carry more than 1 ns of it after 75 cycles while
+its window counted within ±1. The cycle counts towards the 75 of the injection-off settling, so
+the sequence is no longer. Every entry into the settling does this, from reset, after a relock's
+band check and after a new band search. A rerun after a wrong injection-on window keeps tracking
+on and does not hold the divider.
+
+The plant models the hold as one window at the first ring edge after the release, so there the
+PFD starts on REF and meets the first FB edge within a ring cycle of it (`python3 -m
+lemclk.logic`, commit b8d6b95: worst lock from reset 2.85 µs, 2.98 µs before, and the worst phase
+error when INJ_EN rises 613 ps, 1223 ps before).
+
+The transistors do otherwise. A schematic run of the whole lemclk_core at tt_25c, N = 16, band 2,
+with RSTB driven as `settle_off` drives it, fails that claim (a design run outside CI, with the
+control pins driven through 1 kΩ, REF_IN through a kit buffer and 20 fF on CLK_OUT and DQS_OUT).
+select_logic opens one window while the divider is held, because its reset state is all zeros and
+the flop of the previous state lets such a state open one window. The PFD therefore sees the REF
+edge at which the hold starts, and then an FB edge about two ring cycles behind it. After the
+release the divider counts a whole cycle, so the next window is N + 1 ring edges away. The REF
+edge at the release then starts one UP pulse that is longer than a reference period, which is one
+cycle slip, and tracking starts with FB still about two ring cycles behind REF. The first FB edge
+after the release does not follow REF within a ring cycle. No lock row was seen to fail from it.

@@ -123,7 +123,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **A MODE write read the lock's last count window.** In lock the count windows run back to back, and a MODE write takes the sequencer through the relock state into a band settle. On the settle's last cycle it raised win_start and entered the band window state, but the counter takes win_start one REF edge later. When the lock's window ended on that edge, its win_done was still high and the sequencer took its count as the new band's. In the logic bench (model, RTL of commit 2d33d1a) a write 26 cycles after LOCK rose read 487 against band 8's 283.3 and relocked in 3.68 µs, and a write back into the stored mode 34 cycles after LOCK read 505 against 508.3 in its band check, which passed by chance. The mode_changes case had taken such a window in its 10 to 12 relock as well and still found the right band. The bench had missed it because every mode change was written a fixed number of cycles after LOCK. The sequencer now takes a window's end only from the window it started last and the counter has taken, and the lock detector reads the same ends. The write_phase cases write at every phase of the lock window, and each relock takes 2.35 µs (logic bench on commit 2fc06b3). mode_changes now relocks from 10 to 12 in 2.68 µs where it took 2.54 µs with the stale count.
 - **Calibration at 1 MHz (open, outside the design range).** With the injection-on loop at 1 MHz, the 40-cycle settling and the 48-cycle waits are about 1.2 time constants, and LOCK drops 257 cycles after it asserted as the background vote walks on. The ICP table must hold the injection-on loop at 2.5 MHz or more.
 
-- **Injection turned on with a large phase error (closed).** At N = 10 with the target 0.6 of the way from band 8 to band 9 (logic bench case r27_n10_pos_0.6_held, model, typical-gain plant), INJ_EN rose on an injection-off window that counted 321 while the PFD error was still 1.13 ns, the injected edge was never captured, and LOCK came at 3.24 µs (commit 2923cef). The PFD had started on the free-running divider's phase, -3.0 ns in that case, and the loop's slow tail left a residue that one ±1 window cannot see at N = 10, where a ring cycle is 400 ps. The sequencer now holds the divider for the first cycle of tracking, so the PFD starts within a ring cycle of REF (commit b8d6b95). The case locks in 2.52 µs, and the worst phase error at INJ_EN over the bench and the sweep fell from 1223 ps to 613 ps. The case is no longer a listed miss. The capture limit in this plant lies between 711 ps (captured, N = 12) and 736 ps (missed, N = 16), so the margin is about 100 ps and depends on the injection-off loop's tail, which a slower corner would lengthen. The hold is shown on the model only; the transistor divider and select_logic were not run with RSTB falling during tracking.
+- **Injection turned on with a large phase error (closed).** At N = 10 with the target 0.6 of the way from band 8 to band 9 (logic bench case r27_n10_pos_0.6_held, model, typical-gain plant), INJ_EN rose on an injection-off window that counted 321 while the PFD error was still 1.13 ns, the injected edge was never captured, and LOCK came at 3.24 µs (commit 2923cef). The PFD had started on the free-running divider's phase, -3.0 ns in that case, and the loop's slow tail left a residue that one ±1 window cannot see at N = 10, where a ring cycle is 400 ps. The sequencer now holds the divider for the first cycle of tracking, so in the model the PFD starts within a ring cycle of REF (commit b8d6b95). The case locks in 2.52 µs, and the worst phase error at INJ_EN over the bench and the sweep fell from 1223 ps to 613 ps. The case is no longer a listed miss. The capture limit in this plant lies between 711 ps (captured, N = 12) and 736 ps (missed, N = 16), so the margin is about 100 ps and depends on the injection-off loop's tail, which a slower corner would lengthen. On transistors the hold does not behave so (`doc/control_logic.md`, Divider hold at tracking start).
 
 ## Ring sizing from its ISF
 
