@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit 3cf4a8f. It ended SIGNOFF PASS after 63.1 minutes on 8 cores and 423.9 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. The pump's code 0 is now 0.57 of code 1, so that ff_m40c's transistor loop crosses at 4.86 MHz, with 19 % to spare under 6 MHz (that CI run, schematic, from run A's decay; `doc/failures.md`). The CI run of commit b876f40 took 87.1 minutes and 598.9 CPU minutes on a day that this machine took about 37 % more CPU seconds for the same time steps, and that of 1fd9757, on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit 3cf4a8f unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
+The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit 9d609e8. It ended SIGNOFF PASS after 84.3 minutes on 8 cores and 575.8 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. Its transistor runs took the same time steps as those of the CI run of commit 3cf4a8f (63.1 minutes, 423.9 CPU minutes) and gave the same analog figures to the last printed digit, since no circuit changed, but this machine took about 34 % more CPU seconds for them that day (run B at tt_25c 1880 against 1405 CPU s for 61 052 steps). The pump's code 0 is now 0.57 of code 1, so that ff_m40c's transistor loop crosses at 4.86 MHz, with 19 % to spare under 6 MHz (that CI run, schematic, from run A's decay; `doc/failures.md`). The CI run of commit b876f40 took 87.1 minutes and 598.9 CPU minutes on a day that this machine took about 37 % more CPU seconds for the same time steps, and that of 1fd9757, on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit 9d609e8 unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine)
 | Reference spur at 4.0 GHz, after trim (dBc) | at most -35 | -50.9 | -68.5 | -54.4 | schematic, loop run B | met |
 | TRIM code from the calibration | 0 to 31 | 22 | 23 | 22 | model calibration, loop | |
 | Power at 4.0 GHz (mW) | at most 12 (stretch 8) | 1.67 | 1.34 | 2.45 | schematic, loop run B | met at tt_25c, where the row is held |
-| Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 65, 0, 0 | | | model, logic (Icarus) | met |
+| Logic bench: cases, failures, unknown outputs | at least 6, 0, 0 | 99, 0, 0 | | | model, logic (Icarus) | met |
 | Jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms) | at most 3.5 (stretch 2.5) | 0.347 | 0.453 | 0.293 | model estimate from schematic ISF and device noise, blocks | met, stretch met |
 | Ring ISF c0/Γrms, mean of the 8 nodes | as low as the design allows | 0.182 | 0.166 | 0.189 | schematic, blocks (kicked ring) | recorded |
 | Ring 1/f³ corner (kHz) | | 200 | 128 | 281 | model, blocks | recorded |
@@ -68,14 +68,14 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine)
 | SELB rise less SEL fall at the window's close (ps, own row) | -3 to 3 | -1.07 | -0.84 | -1.30 | schematic, edges | met |
 | Sampler decides each way and holds (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
 | Sampler null monotonic over OFS (own row) | 1 | 1 | 1 | 1 | schematic, edges | met |
-| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.302 | | | layout, flow (routed, OpenRCX) | met |
+| Logic setup slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 1.366 | | | layout, flow (routed, OpenRCX) | met |
 | Logic hold slack, worst of slow and fast with 5 % derate (ns) | at least 0 | 0.026 | | | layout, flow | met |
 | Logic routing violations | 0 | 0 | | | layout, flow | met |
 | Logic power, slow/fast library (mW) | | 0.75/1.19 | | | layout, flow's power report, default activity | recorded |
 
 The bandwidth rows are judged on the model, and the loop bench holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.31, 4.22 and 9.03 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c (error over cycles 3 to 5 of six), 1.31, 1.26 and 1.22 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. Run A's response is run A less run B, cycle by cycle: the two runs share their start and deck and part by 0 ps before the step at every corner (`run_a_prestep_ps`). Both settle at the same pump null, so run A's decay is the fit of A r^k to zero. On the held pair's gain the model's g is 0.0980, 0.0755 and 0.1139 against run A's decays of 0.1038, 0.0778 and 0.1219 a cycle (own row `model_gain_agreement`, within 10 %: -5.6, -2.9 and -6.6 %). Its response to run A's TRIM step differs by 3.1, 1.9 and 3.9 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20). Run A's decay as an injection-on crossover is 4.14, 3.10 and 4.86 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit 3cf4a8f, schematic). At ff_m40c that leaves 19 % under 6 MHz since the pump's code 0 moved down from 487 to 390 µA there (design runs of `python3 -m lemclk.icp measure`, schematic); before, the crossover was 5.50 MHz (CI run of commit b876f40, decay fitted with its end free). `make step-signs` at tt_25c stepped TRIM by -6, -3, +3 and +6 codes beside one run B: the first cycle moved 0.830, 0.827, 0.842 and 0.845 ps per code, the responses scaled by their first cycle lie within 0.020 of each other, and the model's step differs by 2.95, 2.92, 5.04 and 3.12 % (design run on the working tree after commit 7386973, schematic, from the loop bench output of the CI run of commit b876f40). With injection off, `make off-step` at tt_25c (design run on commit 3cf4a8f, schematic, 1235 transistors, 83 178 steps, 1612 CPU s) starts the loop 0.3 mV above the 4 GHz point: the phase error peaks at 134.5 ps, and the model, started at cycle 12 from the run's VCTRL, phase error and filter state (VCTRL 1.33 mV under C1's voltage), follows the transistor loop over cycles 12 to 39 within 1.64 % of the peak (40.7 % with the filter taken at rest, `doc/failures.md`). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain (`gain_measurement` in `signoff/pending`).
 
-The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed.
+The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed. The write_phase cases write MODE at each of the 34 phases of the lock window, into a new mode and back into a stored one. Every relock takes 2.35 µs, and no band window or band check reads a count that began before its own settle (`doc/control_logic.md`).
 
 Further figures of the CI run of commit 3cf4a8f (the same as in those of b876f40 and a126d30 but for the pump at ff_m40c), at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -13.5 to +13.1, -17.8 to +14.9 and -12.0 to +11.5 ps over the 32 OFS codes, with -0.10, 0.00 and -0.06 ps at code 16. The pump gives 516, 826 and 389 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
 
@@ -160,7 +160,7 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 65 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit 3cf4a8f (8 cores, 63.1 minutes, 423.9 CPU minutes of user and system time for the whole of `.ci/run`, the machine otherwise idle): blocks 681, 656 and 742 CPU s at tt_25c, ss_125c and ff_m40c; edges 235, 263 and 339; loop 5438, 4380 and 7200; mismatch 4039; logic 70; flow 830 (4819 cells); and 251 s of wall time for the two faults that CI plants. The same time steps took about 27 % fewer CPU seconds than in the CI run of commit b876f40 (87.1 minutes, 598.9 CPU minutes): run B at tt_25c 1405 against 1931 CPU s for the same 61 052 steps, the VDDREF probe at ff_m40c 445 against 510 CPU s for 19 088 steps (404 in the CI run of commit a126d30). The machine's speed moves from day to day, so the steps are the figure to compare. The loop's runs in the run of 3cf4a8f, each with its transistors and time steps:
+CPU in the CI run of commit 9d609e8 (8 cores, 84.3 minutes, 575.8 CPU minutes of user and system time for the whole of `.ci/run`, the machine otherwise idle): blocks 874, 815 and 932 CPU s at tt_25c, ss_125c and ff_m40c; edges 327, 371 and 470; loop 7164, 5826 and 9911; mismatch 5769; logic 181 (99 cases); flow 912 (4842 cells); and 434 s of wall time for the two faults that CI plants. Its transistor runs took exactly the time steps of the CI run of commit 3cf4a8f (63.1 minutes, 423.9 CPU minutes: blocks 681, 656 and 742; edges 235, 263 and 339; loop 5438, 4380 and 7200; mismatch 4039; logic 70 with 65 cases; flow 830), about 34 % more CPU seconds for the same steps. The same time steps took about 27 % fewer CPU seconds than in the CI run of commit b876f40 (87.1 minutes, 598.9 CPU minutes): run B at tt_25c 1405 against 1931 CPU s for the same 61 052 steps, the VDDREF probe at ff_m40c 445 against 510 CPU s for 19 088 steps (404 in the CI run of commit a126d30). The machine's speed moves from day to day, so the steps are the figure to compare. The loop's runs in the run of 3cf4a8f, each with its transistors and time steps (the same steps in the run of 9d609e8):
 
 | Loop run | Devices | tt_25c steps, CPU s | ss_125c steps, CPU s | ff_m40c steps, CPU s |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-<!-- generated from a signoff run by python3 -m lemclk.datasheet build/ci_3cf4a8f/lemclk "CI run of commit 3cf4a8f"; edit lemclk/datasheet.py, not this file -->
+<!-- generated from a signoff run by python3 -m lemclk.datasheet build/ci_9d609e8/lemclk "CI run of commit 9d609e8"; edit lemclk/datasheet.py, not this file -->
 # lemclk datasheet
 
 lemclk is a multiplying DLL on the ASAP7 predictive kit that makes the LPDDR write clock (CLK_OUT) and its 90° strobe (DQS_OUT) at 2.5, 3.0 and 4.0 GHz from a 250 MHz reference. A four-stage pseudo-differential ring, starved by a PMOS header and banded by a 4-bit capacitor bank, runs N = 10, 12 or 16 cycles, and the mux in its first stage then replaces the ring's Nth edge with the reference edge. A charge-pump loop keeps N ring periods equal to one reference period, and a bang-bang sampler with the control logic sets a 5-bit trim until the static offset between the injected and the free-running edge is gone. The analog blocks are hand-written transistors with ideal resistors and capacitors, and no analog layout is drawn, so every analog figure below comes from the schematic or from the loop model. The register map, pins and start-up procedure are in `doc/integration.md`.
@@ -25,7 +25,7 @@ The corners of every run are these.
 
 ## Results
 
-Every figure comes from CI run of commit 3cf4a8f (run folder `build/ci_3cf4a8f/lemclk`), whose verdict was SIGNOFF PASS.
+Every figure comes from CI run of commit 9d609e8 (run folder `build/ci_9d609e8/lemclk`), whose verdict was SIGNOFF PASS.
 A row held at fewer corners leaves the others blank, and where a bench gives several values at a corner (both loop modes and every N, for example) the cell spans them. Status is the verdict of `signoff` for the whole row, and a stretch row gates nothing.
 
 | Row | Name | Limit | tt_25c | ss_125c | ff_m40c | Unit | Source | Status |
@@ -49,10 +49,10 @@ A row held at fewer corners leaves the others blank, and where a bench gives sev
 | Loop reaches and holds lock, and transistors show the right count and correction sign | `lock` | at least 1 | 1 | 1 | 1 |  | schematic, loop bench, settling run with behavioural ring and divider, and transistor runs B and A side by side | met |
 | Model against the loop's response to a phase error, each run that gives one | `model_agreement` | at most 20 | 3.122 | 1.889 | 3.924 | % | model and schematic, loop bench, model against transistor run A less run B, TRIM step | met |
 | Failed checks of the self-checking logic bench | `logic_bench` | at most 0 | 0 |  |  |  | model, logic bench, lemclk_ctrl in Icarus around the loop model | met |
-| Cases run by the logic bench, a failing calibration among them | `logic_cases` | at least 6 | 65 |  |  |  | model, logic bench, lemclk_ctrl in Icarus around the loop model | met |
+| Cases run by the logic bench, a failing calibration among them | `logic_cases` | at least 6 | 99 |  |  |  | model, logic bench, lemclk_ctrl in Icarus around the loop model | met |
 | Unknown outputs after reset in Icarus | `logic_reset` | at most 0 | 0 |  |  |  | RTL, logic bench, reset test in Icarus | met |
-| Setup slack of the logic at the slow and fast corners | `logic_setup_slack` | at least 0 | 1.302 |  |  | ns | layout, flow bench, OpenROAD flow of lemclk_ctrl, routed, slow and fast with a 5 % derate | met |
-| Hold slack of the logic at the slow and fast corners | `logic_hold_slack` | at least 0 | 0.0264 |  |  | ns | layout, flow bench, OpenROAD flow of lemclk_ctrl, routed, slow and fast with a 5 % derate | met |
+| Setup slack of the logic at the slow and fast corners | `logic_setup_slack` | at least 0 | 1.366 |  |  | ns | layout, flow bench, OpenROAD flow of lemclk_ctrl, routed, slow and fast with a 5 % derate | met |
+| Hold slack of the logic at the slow and fast corners | `logic_hold_slack` | at least 0 | 0.0257 |  |  | ns | layout, flow bench, OpenROAD flow of lemclk_ctrl, routed, slow and fast with a 5 % derate | met |
 | Routing violations of the logic's layout | `logic_routing` | at most 0 | 0 |  |  |  | layout, flow bench, detailed router of the OpenROAD flow | met |
 | Worst seed's S1P to S1R offset at the sampler with injection off, after OFS, plus one trim step (project row) | `s1p_s1r_offset` | at most 1.5 | 1.287 |  |  | ps | schematic, mismatch bench, sampler null over the OFS codes with injection off, 30 fixed seeds | met |
 | Least distance of any seed's sampler offset inside the nulls of OFS codes 0 and 31 (project row) | `ofs_reach_spare` | at least 1 | 4.069 |  |  | ps | schematic, mismatch bench, each seed's null offset against the nulls of OFS codes 0 and 31, 30 fixed seeds | met |
@@ -82,7 +82,7 @@ The plan's power budget at 4.0 GHz and the typical corner, against which the fig
 
 ## Reference spur by source
 
-Run B of the loop bench (CI run of commit 3cf4a8f, schematic, transistors) gives the spur from CLK_OUT's edges over its last 20 reference cycles, and beside it the sources of the plan's spur budget, read from the same waveforms. The ripple's edge pattern is an estimate, the running integral of the ripple's mean profile through the ring's gain to VCTRL or VDDR. VDDR's ripple holds what VCTRL passes through the header as well. The spur is given only when the edge offset moved by at most 0.3 ps over the window.
+Run B of the loop bench (CI run of commit 9d609e8, schematic, transistors) gives the spur from CLK_OUT's edges over its last 20 reference cycles, and beside it the sources of the plan's spur budget, read from the same waveforms. The ripple's edge pattern is an estimate, the running integral of the ripple's mean profile through the ring's gain to VCTRL or VDDR. VDDR's ripple holds what VCTRL passes through the header as well. The spur is given only when the edge offset moved by at most 0.3 ps over the window.
 
 | Source | Unit | Budget | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|---|
@@ -104,10 +104,10 @@ The pending list (`signoff/pending`) also holds these items.
 | Item | Reason |
 |---|---|
 | `select_half_period` | R19 is met in eight of the nine mode and corner cases and missed at ff_m40c, N = 10, where S1P's half period after the injected edge is 2.29 ps long (2 asked). Design runs of make review cases r2 and c1r19 on the circuits of commit a7017ac (schematic): worst half-period errors -0.66/+0.22/+0.60 ps (N = 16/12/10) at tt_25c, -0.66/-0.15/+0.33 at ss_125c, -0.12/+0.98/+2.29 at ff_m40c; rail skew within 1.57 ps of free run and SEL/SELB within 2.5 ps at the close everywhere. Recorded attempts on that case (doc/failures.md): the close as committed before (-4.97 ps, S1P caught mid-edge at the close), a 40 nm 1-fin sa pull-up (+2.83 ps with 36 fins, +2.29 with 38), 39 fins (+2.05 ps, and the tt_25c N = 16 skew rises to 1.95 ps), 40 fins (+1.79 ps, skew 2.31 ps at tt_25c N = 16, over R23's 2 ps), a 60 nm pull-up (+1.97 ps, but the 4.2 GHz close margin at ss_125c falls from 34.2 to 29.3 ps against 25), a 250 ohm filter with 38 fins (+2.05 ps, skew 2.03 ps at tt_25c N = 16). The close is a fixed delay after CK, so a later close at 2.5 GHz costs margin at 4.2 GHz; a close that follows the ring period would mend it |
-| `cpu_budget` | R32 is not met. The CI run of commit 3cf4a8f (fresh clone, empty HOME, this machine otherwise idle) passed signoff in 63.1 minutes on 8 cores (45 asked) and 423.9 CPU minutes of user and system time (200 asked): loop 5438, 4380 and 7200 CPU s at tt_25c, ss_125c and ff_m40c, blocks 681, 656 and 742, edges 235, 263 and 339, mismatch 4039, flow 830, logic 70, and 251 s of wall time for the two faults that CI plants. The loop bench's serial chain at ff_m40c (VDDREF probe, secant pair, refine, run B) is 148 640 steps of the 1235-transistor deck, 54 CPU minutes on that run, over the 30 asked. Recorded attempts, each a CI run on a fresh clone: 690cdd4 (457.8 CPU minutes, 99.7 minutes, with design runs on the machine for its last 45 minutes), 37b57d7 (361.7 and 71.4 on an idle machine), a126d30 (387.0 and 86.5, with R31's held pair; its mismatch bench stopped early), b876f40 (598.9 and 87.1 on a day the machine took about 37 % more CPU seconds for the same steps; run A beside run B with its response taken as A less B, so the chain ends in a 29-cycle run instead of a 43-cycle one, 22 % fewer chain steps but about 10 % more transistor steps in the bench; a six-cycle held pair; one slot queue with the chain first) and 3cf4a8f (423.9 and 63.1, the same steps as b876f40 but for the settling run at ff_m40c, 169 279 against 147 859); the CI run of commit 1fd9757, on the machine that lands the project, took 110 minutes and failed on the edges bench, which waited for slots past its time-out. The step and solver trials of doc/failures.md (Cheaper steps tried, R17: larger step limits stop with timestep too small, KLU saves about 5 %) are attempts as well. Runs B and A take 2105 steps a reference cycle at tt_25c and 3151 at ff_m40c, so the budget needs cheaper cycles (fewer devices or longer steps), not only fewer or shorter runs |
+| `cpu_budget` | R32 is not met. The CI run of commit 3cf4a8f (fresh clone, empty HOME, this machine otherwise idle) passed signoff in 63.1 minutes on 8 cores (45 asked) and 423.9 CPU minutes of user and system time (200 asked): loop 5438, 4380 and 7200 CPU s at tt_25c, ss_125c and ff_m40c, blocks 681, 656 and 742, edges 235, 263 and 339, mismatch 4039, flow 830, logic 70, and 251 s of wall time for the two faults that CI plants. The loop bench's serial chain at ff_m40c (VDDREF probe, secant pair, refine, run B) is 148 640 steps of the 1235-transistor deck, 54 CPU minutes on that run, over the 30 asked. Recorded attempts, each a CI run on a fresh clone: 690cdd4 (457.8 CPU minutes, 99.7 minutes, with design runs on the machine for its last 45 minutes), 37b57d7 (361.7 and 71.4 on an idle machine), a126d30 (387.0 and 86.5, with R31's held pair; its mismatch bench stopped early), b876f40 (598.9 and 87.1 on a day the machine took about 37 % more CPU seconds for the same steps; run A beside run B with its response taken as A less B, so the chain ends in a 29-cycle run instead of a 43-cycle one, 22 % fewer chain steps but about 10 % more transistor steps in the bench; a six-cycle held pair; one slot queue with the chain first) and 3cf4a8f (423.9 and 63.1, the same steps as b876f40 but for the settling run at ff_m40c, 169 279 against 147 859); the CI run of commit 1fd9757, on the machine that lands the project, took 110 minutes and failed on the edges bench, which waited for slots past its time-out. The CI run of commit 9d609e8, with no circuit changed, took exactly the same time steps in 84.3 minutes and 575.8 CPU minutes, on a day this machine took about 34 % more CPU seconds for them (run B at tt_25c 1880 against 1405 CPU s for 61 052 steps); it was not an attempt at the budget. The step and solver trials of doc/failures.md (Cheaper steps tried, R17: larger step limits stop with timestep too small, KLU saves about 5 %) are attempts as well. Runs B and A take 2105 steps a reference cycle at tt_25c and 3151 at ff_m40c, so the budget needs cheaper cycles (fewer devices or longer steps), not only fewer or shorter runs |
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
-| `logic_divider_hold_transistors` | the sequencer holds RSTB low for the first cycle of tracking (rtl/lemclk_seq.sv), shown on the model only; the transistor divider and select_logic have not been run with RSTB falling while tracking, where a divider held in reset may open a window at once |
+| `logic_divider_hold_transistors` | run and failing: on transistors the hold opens one window during the hold and none at the release, so the release brings one UP pulse longer than a reference period |
 | `gain_measurement` | R28 is not built: the ICP code still comes from the committed table by mode and band, not from a gain that lemclk_ctrl measures with a 100 mV tap over a 32-cycle window, so the blocks bench's bandwidth rows and lock times are computed on the ring's free-running gain, while the injected loop sees 1.31, 1.26 and 1.22 times that gain at tt_25c, ss_125c and ff_m40c (the loop bench's held pair, CI run of commit 3cf4a8f); crossing_loop_gain shows what the table costs at the ss and -40 C crossing |
 | `relock_gain` | R29 is not built: ICP is chosen once and not measured again at a relock, and the datasheet gives no temperature drift allowed in lock and no relock request bit |
 | `logic_power_activity` | R33 is not built: the logic's power, 0.72 and 1.15 mW at the slow and fast libraries in the CI run of commit 690cdd4 (layout, flow bench), comes from the flow's default activity, not from the logic bench's own VCD, and no part of the logic is clock-gated in lock |
