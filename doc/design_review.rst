@@ -372,7 +372,7 @@ part is not built yet says so, and the part stands in ``signoff/pending``.
        and relocks in 3.68 µs.
      - high
      - Only the window the sequencer started last counts.
-     - Logic bench write_phase cases, every phase: 2.35 µs (model). Met.
+     - Logic bench on 2fc06b3, every phase: 2.35 µs (model). Met.
    * - R14
      - Transistor run A began 4.8 ns after a 100 ps VDD ramp, from a VCTRL offset computed with
        the unloaded ring's gain, so its first error was 37 ps where 10 were asked and the model

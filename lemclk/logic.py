@@ -170,7 +170,7 @@ SEARCH_PROBES = ("win_count", "win_done")
 SEARCH_WINDOW = 32
 WRITE_PROBES = ("win_start", "win_done", "win_count", "seq_state")
 ST_BAND_SETTLE, ST_BAND_COUNT = 2, 3
-LOCK_WINDOW_CYCLES = 34   # 32 counted cycles and two to hand the end over and start again
+LOCK_WINDOW_CYCLES = SEARCH_WINDOW + 2   # two cycles to hand the end over and start again
 WRITE_PHASES = range(20, 20 + LOCK_WINDOW_CYCLES)
 R6_NOISE_STEP = 4e-12
 R6_NOISE_HOLD = 25000   # 100 us
@@ -396,6 +396,11 @@ def lock_checks(checks, result, spec, n, start_mark=None, lock_limit=True, hold_
     return lock
 
 
+def own_count(ring, band):
+    """Ring cycles a count window gives band at VMID on an unbiased counter."""
+    return SEARCH_WINDOW * ring.speed * ring.table.centre(band) / ring.f_ref
+
+
 def search_windows(result, spec):
     """(band, count, the ring's own count at VMID) of every band window, from the probed counter.
 
@@ -415,8 +420,7 @@ def search_windows(result, spec):
         band, count = trace["band"][k], trace["win_count"][k]
         if band is None or count is None:
             raise ValueError(f"band or window count unknown at cycle {k}")
-        own = SEARCH_WINDOW * ring.speed * ring.table.centre(band) / ring.f_ref
-        windows.append((band, count, own))
+        windows.append((band, count, own_count(ring, band)))
     return windows
 
 
@@ -431,26 +435,28 @@ def taken_windows(result, spec, begin, end):
     missing = [name for name in WRITE_PROBES + ("band",) if name not in trace]
     if missing:
         raise ValueError(f"trace holds no {', '.join(missing)}")
-    state = trace["seq_state"]
+    state, done, start = trace["seq_state"], trace["win_done"], trace["win_start"]
     end = min(end, len(state) - 1)
-    if any(state[k] is None for k in range(begin, end + 1)):
-        raise ValueError(f"sequencer state unknown between cycles {begin} and {end}")
+    unknown = [k for k in range(end + 1) if start[k] is None]
+    unknown += [k for k in range(begin, end + 1) if state[k] is None or done[k] is None]
+    if unknown:
+        raise ValueError(f"sequencer state or window handshake unknown at cycle {min(unknown)}")
     ring = build_plant(spec)
     windows = []
     for k in range(begin, end):
-        if state[k] != ST_BAND_COUNT or state[k + 1] == ST_BAND_COUNT or trace["win_done"][k] != 1:
+        if state[k] != ST_BAND_COUNT or state[k + 1] == ST_BAND_COUNT or done[k] != 1:
             continue
-        starts = [j for j in range(k) if trace["win_start"][j] == 1]
+        last_start = next((j for j in range(k - 1, -1, -1) if start[j] == 1), None)
         settle = k
         while settle > 0 and state[settle] == ST_BAND_COUNT:
             settle -= 1
         while settle > 0 and state[settle - 1] == ST_BAND_SETTLE:
             settle -= 1
         band, count = trace["band"][k], trace["win_count"][k]
-        if not starts or state[settle] != ST_BAND_SETTLE or band is None or count is None:
+        if last_start is None or state[settle] != ST_BAND_SETTLE or band is None or count is None:
             raise ValueError(f"band window at cycle {k} has no start, settle, band or count")
-        windows.append({"cycle": k, "start": starts[-1] + 1, "settle": settle, "band": band, "count": count,
-                        "own": SEARCH_WINDOW * ring.speed * ring.table.centre(band) / ring.f_ref})
+        windows.append({"cycle": k, "start": last_start + 1, "settle": settle, "band": band, "count": count,
+                        "own": own_count(ring, band)})
     return windows
 
 

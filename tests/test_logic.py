@@ -312,6 +312,10 @@ def test_write_windows_fail_on_missing_or_unknown_input():
     result = write_trace([(3, 7, 39, 8, 284)])
     result["trace"]["seq_state"][20] = None
     assert label in {item[0] for item in write_verdict(result).failures}
+    for name, cycle in (("win_done", 20), ("win_start", 1)):
+        result = write_trace([(3, 7, 39, 8, 284)])
+        result["trace"][name][cycle] = None
+        assert label in {item[0] for item in write_verdict(result).failures}
     result = write_trace([(3, 7, 39, 8, 284)])
     result["trace"]["win_done"][39] = 0
     assert label in {item[0] for item in write_verdict(result).failures}

@@ -75,7 +75,7 @@ The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine)
 
 The bandwidth rows are judged on the model, and the loop bench holds the model to the transistor loop (R31). A held pair of its own (the PFD's enable tied low, VCTRL 1 mV either side of the lock, injection on) gives the ring's gain as the injected loop sees it: 7.31, 4.22 and 9.03 ps of PFD error per mV of VCTRL at tt_25c, ss_125c and ff_m40c (error over cycles 3 to 5 of six), 1.31, 1.26 and 1.22 times N Kv / f_out^2 from the free-running tuning line. The cause (`make injection`, design runs, `doc/failures.md`): the first ring period after an injected edge moves 1.29, 0.73 and 1.11 ps per mV against 0.37, 0.22 and 0.47 ps for every other period, and the held error settles within one cycle, so no part of the error is carried from one cycle to the next. Run A's response is run A less run B, cycle by cycle: the two runs share their start and deck and part by 0 ps before the step at every corner (`run_a_prestep_ps`). Both settle at the same pump null, so run A's decay is the fit of A r^k to zero. On the held pair's gain the model's g is 0.0980, 0.0755 and 0.1139 against run A's decays of 0.1038, 0.0778 and 0.1219 a cycle (own row `model_gain_agreement`, within 10 %: -5.6, -2.9 and -6.6 %). Its response to run A's TRIM step differs by 3.1, 1.9 and 3.9 % (own row `model_step_agreement`, at most 10 %, beside the specification's 20). Run A's decay as an injection-on crossover is 4.14, 3.10 and 4.86 MHz (own row `transistor_bandwidth`, 1 to 6 MHz) (CI run of commit 3cf4a8f, schematic). At ff_m40c that leaves 19 % under 6 MHz since the pump's code 0 moved down from 487 to 390 µA there (design runs of `python3 -m lemclk.icp measure`, schematic); before, the crossover was 5.50 MHz (CI run of commit b876f40, decay fitted with its end free). `make step-signs` at tt_25c stepped TRIM by -6, -3, +3 and +6 codes beside one run B: the first cycle moved 0.830, 0.827, 0.842 and 0.845 ps per code, the responses scaled by their first cycle lie within 0.020 of each other, and the model's step differs by 2.95, 2.92, 5.04 and 3.12 % (design run on the working tree after commit 7386973, schematic, from the loop bench output of the CI run of commit b876f40). With injection off, `make off-step` at tt_25c (design run on commit 3cf4a8f, schematic, 1235 transistors, 83 178 steps, 1612 CPU s) starts the loop 0.3 mV above the 4 GHz point: the phase error peaks at 134.5 ps, and the model, started at cycle 12 from the run's VCTRL, phase error and filter state (VCTRL 1.33 mV under C1's voltage), follows the transistor loop over cycles 12 to 39 within 1.64 % of the peak (40.7 % with the filter taken at rest, `doc/failures.md`). The blocks bench's bandwidth rows and lock times, and the ICP choice, are still on the free-running gain (`gain_measurement` in `signoff/pending`).
 
-The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed. The write_phase cases write MODE at each of the 34 phases of the lock window, into a new mode and back into a stored one. Every relock takes 2.35 µs, and no band window or band check reads a count that began before its own settle (`doc/control_logic.md`).
+The logic bench counts five failed checks of four cases as listed misses. They are the R27 cases that model a PFD without its enable, which the design no longer has, kept beside their held twins to show what the enable removes (`lemclk/logic.py`, `LISTED_MISSES`). The case with the injection-on loop at 1 MHz, outside the range that the ICP table holds, is still listed but passed in this run. It had dropped LOCK after lock in earlier runs, and we have not traced what changed. The write_phase cases write MODE at each of the 34 phases of the lock window, into a new mode and back into a stored one. Every relock takes 2.35 µs, and no band window or band check reads a count that began before its own settle (model, logic bench in the CI run of commit 9d609e8, `doc/control_logic.md`).
 
 Further figures of the CI run of commit 3cf4a8f (the same as in those of b876f40 and a126d30 but for the pump at ff_m40c), at tt_25c, ss_125c and ff_m40c (schematic, edges and loop benches): the SEL window opens 53.1, 68.0 and 42.5 ps after the previous opposite ring edge and 93, 78 and 102 ps ahead of the replaced edge, and closes 50.6, 34.2 and 63.7 ps before the next opposite edge (worst of 2.4 and 4.2 GHz). The sampler's null moves monotonically from -13.5 to +13.1, -17.8 to +14.9 and -12.0 to +11.5 ps over the 32 OFS codes, with -0.10, 0.00 and -0.06 ps at code 16. The pump gives 516, 826 and 389 µA with injection on at the codes in use, and its up and down currents match within 3.1 % over VCTRL 0.1 to 0.5 V at every code, mode and corner (design runs of `python3 -m lemclk.pump` at each corner on the pump of commit c577c85, schematic). In the transistor loop the sampler made no wrong decision at any corner. Outside CI, `make capture` on commit 2392e92 switched injection on at a 30 ps error in the transistor loop at ss_125c: the error peaked at 33.4 ps and settled at 0.12 ps within 56 cycles with the right count and correction sign (schematic, 1793 CPU s, on the single-stage shaper, not rerun since). `make trim-sweep` on the loop bench outputs of this run stepped TRIM 1 and 3 codes either side of the calibrated code in transistor loop runs at every corner. SAMP_Q's vote has the right sign on both sides of the transistor null, which lies at codes 22.96, 22.99 and 22.81 against calibrated codes 22, 23 and 22 (design runs, schematic, `doc/design_review.rst`, R26).
 

@@ -157,7 +157,7 @@ A set of a sticky status bit wins over a clear in the same cycle. Unused address
 | Unknown output bits after reset | `tests/test_logic_reset.py`, Icarus 13, RTL | 0 (fault copy: 4) |
 | Unknown output bits after reset | `tests/test_rtl_synth.py`, Icarus 13, generic Yosys netlist | 0 |
 | Worst window error against the ring | `tests/test_ring_count.py`, Icarus 13, 15 cases | 1 ring cycle (rising counter alone: 16) |
-| Band windows after a MODE write at each of the 34 phases of the lock window | `python3 -m lemclk.logic`, write_phase cases, Icarus 13, RTL of commit 2fc06b3 | every window begun after its own settle and within 1 count of the ring's own, relock 2.35 µs after each write |
+| Band windows after a MODE write at each of the 34 phases of the lock window | `python3 -m lemclk.logic`, write_phase cases, Icarus 13 around the Python plant (model), RTL of commit 2fc06b3 | every window begun after its own settle and within 1 count of the ring's own, relock 2.35 µs after each write |
 | Generic synthesis | `rtl/synth.ys`, Yosys 0.69, commit 2fc06b3 | 3723 cells, 476 flops, no latch |
 
 ### Band search with the pump's push
