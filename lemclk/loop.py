@@ -251,10 +251,16 @@ def deck_text(start, vdd, core="lemclk_core", tmax=3e-12, waves=None):
         if count != 1:
             raise SimulationError("benches/loop.sp has no .ic line")
     names = wave_names(core != "lemclk_core") if waves is None else waves
-    line = "wrdata waves.txt " + " ".join(vector(name) for name in names)
-    text, count = re.subn(r"^wrdata waves\.txt .*$", line, text, count=1, flags=re.MULTILINE)
+    vectors = " ".join(vector(name) for name in names)
+    text, count = re.subn(r"^wrdata waves\.txt .*$", "wrdata waves.txt " + vectors, text, count=1, flags=re.MULTILINE)
     if count != 1:
         raise SimulationError("benches/loop.sp has no 'wrdata waves.txt' line")
+    # Only the written vectors are kept: a run otherwise holds every node at every step in
+    # memory (about 1.7 GB for run B at tt_25c), and the waves are the same to the byte.
+    text, count = re.subn(r"^\.control\s*$", lambda match: f".save {vectors}\n.control", text, count=1,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("benches/loop.sp has no .control line")
     return text
 
 

@@ -265,6 +265,29 @@ def test_wave_names_round_trip_through_the_deck(tmp_path):
     assert "vddr" not in loop.names_in_deck(tmp_path)
 
 
+@pytest.mark.parametrize("core", ["lemclk_core", "lemclk_core_held", "lemclk_core_settle"])
+def test_the_deck_keeps_exactly_the_vectors_it_writes(core):
+    names = loop.wave_names(biases=["vbp"]) if core != "lemclk_core_settle" else None
+    text = loop.deck_text(loop.Start(band=5, trim=16, vctrl=0.31), 0.7, core=core, waves=names)
+    lines = text.splitlines()
+    saves = [line for line in lines if line.startswith(".save ")]
+    writes = [line for line in lines if line.startswith("wrdata waves.txt ")]
+    assert len(saves) == 1 and len(writes) == 1
+    assert saves[0].split()[1:] == writes[0].split()[2:]
+    assert lines.index(saves[0]) < lines.index(".control") < lines.index(writes[0])
+
+
+def test_a_deck_without_its_control_block_fails(monkeypatch):
+    plain = spice.deck
+
+    def without_control(name, **params):
+        return plain(name, **params).replace("\n.control\n", "\n")
+
+    monkeypatch.setattr(spice, "deck", without_control)
+    with pytest.raises(SimulationError, match="control"):
+        loop.deck_text(loop.Start(band=5, trim=16, vctrl=0.31), 0.7)
+
+
 def test_names_in_deck_fails_without_a_deck_or_its_line(tmp_path):
     with pytest.raises(SimulationError):
         loop.names_in_deck(tmp_path)

@@ -371,3 +371,13 @@ def test_held_corners_run_no_seeds(monkeypatch, capsys):
     assert mismatch.main([]) == 0
     assert calls == [()]
     assert "held at the typical corner" in capsys.readouterr().out
+
+
+def test_seeds_take_as_many_workers_as_the_machine_has_slots(monkeypatch):
+    monkeypatch.delenv("LEMCLK_JOBS", raising=False)
+    monkeypatch.setenv("LEMCLK_NGSPICE_SLOTS", "6")
+    assert mismatch.workers() == 6
+    monkeypatch.setenv("LEMCLK_JOBS", "3")
+    assert mismatch.workers() == 3
+    monkeypatch.setenv("LEMCLK_JOBS", "0")
+    assert mismatch.workers() == 1
