@@ -35,7 +35,7 @@ The select logic registers the window state on the ring clock one period early a
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit 9d609e8. It ended SIGNOFF PASS after 84.3 minutes on 8 cores and 575.8 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. Its transistor runs took the same time steps as those of the CI run of commit 3cf4a8f (63.1 minutes, 423.9 CPU minutes) and gave the same analog figures to the last printed digit, since no circuit changed, but this machine took about 34 % more CPU seconds for them that day (run B at tt_25c 1880 against 1405 CPU s for 61 052 steps). The pump's code 0 is now 0.57 of code 1, so that ff_m40c's transistor loop crosses at 4.86 MHz, with 19 % to spare under 6 MHz (that CI run, schematic, from run A's decay; `doc/failures.md`). The CI run of commit b876f40 took 87.1 minutes and 598.9 CPU minutes on a day that this machine took about 37 % more CPU seconds for the same time steps, and that of 1fd9757, on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit 9d609e8 unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
+The last CI run (`.ci/run` on a clean clone with an empty HOME, on this machine) was of commit d637204. It ended SIGNOFF PASS after 84.6 minutes on 8 cores and 565.0 CPU minutes of user and system time: every row was met at every corner it is held at, and both faults that CI plants were caught. Every bench printed the figures of the CI run of commit 9d609e8 to the last digit, and its transistor runs took the same time steps as those of 9d609e8 and 3cf4a8f (63.1 minutes, 423.9 CPU minutes); no circuit changed. The CI run of commit 9d609e8 on the machine that lands the project failed its spec check after 6700 s, where the run here had passed in 84.3 minutes (575.8 CPU minutes). The lines that CI kept do not name the failed item, and the likely cause is a bench's time-out that counted its wait for ngspice slots: the mismatch bench ran its seeds on two workers and had 90 minutes. Since commit d3effa0 the mismatch bench runs as many seeds at a time as there are slots, every slot-queued bench has 115 minutes with `patience = 2`, and the loop decks keep only the vectors they write (`doc/failures.md`). In the run of d637204 the mismatch bench ended between 43 and 53 minutes after the spec check began (its log, read twice while CI ran), and the spec check took 4640 s against 4586 s for 9d609e8. The pump's code 0 is now 0.57 of code 1, so that ff_m40c's transistor loop crosses at 4.86 MHz, with 19 % to spare under 6 MHz (that CI run, schematic, from run A's decay; `doc/failures.md`). The CI run of commit b876f40 took 87.1 minutes and 598.9 CPU minutes on a day that this machine took about 37 % more CPU seconds for the same time steps, and that of 1fd9757, on the machine that lands the project, took 110 minutes and failed, because the edges bench at tt_25c waited for ngspice slots past its 30-minute time-out. Runs now wait in one queue (`spice.ngspice_slot`). The loop bench's serial chain ends in a 29-cycle run B instead of a 43-cycle run of B and A, because run A now runs beside it (`doc/failures.md`). The CPU budget is still not met (`cpu_budget`). Only SIGNOFF PASS is signed off. Figures below are from the CI run of commit d637204 unless marked, on the schematics (kind models, no analog layout). The logic flow's figures are the exception: they come from its routed layout. Model figures use the gain, pump current and filter measured at each corner. Lock times come from lemclk_ctrl in Icarus around that model. `doc/datasheet.md` holds the same figures row by row with their sources, generated from that run, and `doc/timing.md` the time of each step of the start-up and of every mode change at each corner. The project's own open items, none of them a signoff row, are in `signoff/pending`, among them the CPU budget.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source | Status |
 |---|---|---|---|---|---|---|
@@ -157,10 +157,10 @@ The output buffer is AC-coupled, so `make outbuf-events` (benches/out_buf_events
 | edges | the SEL window bench (divider, select_logic and stage 1 with its ring load, REF_R T/8 early, 2.4 and 4.2 GHz) and the sampler's OFS sweep and hold run | sel_window_ok, sel_open_margin_ps, sel_close_margin_ps, sel_lead_ps, sel_close_skew_ps, ofs_null_code*_ps, ofs_monotonic, sampler_hold_ok |
 | mismatch | ring, four out_buf and bb_sampler at 4.0 GHz over seeds 1 to 30 with delvtrand at vt_sigma on every device, each seed retuned to 4.0 GHz, the sampler's null at the OFS codes around each seed's offset | strobe_error_ps, duty_min_pct, duty_max_pct, duty_sigma_pct, s1p_s1r_offset_before_ps, s1p_s1r_offset_after_ps |
 | loop | band search and fit on the transistor ring, a secant on VCTRL over two short transistor runs at code 16, the pump and trim curve, TRIM from lemclk_ctrl's calibration on the model, Newton steps at that code, the settling run (behavioural ring and divider, every other block transistors), transistor runs B and A side by side from the same start (B: 29 cycles at the calibrated code, the spur window its cycles 8 to 27; A: a six-code TRIM step before cycle 8 and 15 cycles after it, its response taken as A less B), and a held pair (the PFD's enable tied low, VCTRL 1 mV either side of the secant's equilibrium, injection on, 6 cycles) that gives the ring's gain with injection on, on which the model's injection-on loop is built | locked, model_error_pct, spur_dbc, power_mw, run_a_bandwidth_mhz (run A's decay as a crossover), model_gain_error_pct, injected_gain_ps_per_mv |
-| logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 65 cases, and the reset test | cases, failures, unknown_outputs |
+| logic | lemclk_ctrl in Icarus through cocotb around the plant model (`lemclk/plant.py`, built on `lemclk/model.py`), 99 cases, and the reset test | cases, failures, unknown_outputs |
 | flow | lemclk_ctrl through the kit's stock OpenROAD flow on asap7 to a routed layout, then OpenSTA at the slow and fast libraries with a 5 % derate (`lemclk/flow.py`, `flow/`, `doc/flow.md`) | setup_slack_ns, hold_slack_ns, route_violations, power_mw |
 
-CPU in the CI run of commit 9d609e8 (8 cores, 84.3 minutes, 575.8 CPU minutes of user and system time for the whole of `.ci/run`, the machine otherwise idle): blocks 874, 815 and 932 CPU s at tt_25c, ss_125c and ff_m40c; edges 327, 371 and 470; loop 7164, 5826 and 9911; mismatch 5769; logic 181 (99 cases); flow 912 (4842 cells); and 434 s of wall time for the two faults that CI plants. Its transistor runs took exactly the time steps of the CI run of commit 3cf4a8f (63.1 minutes, 423.9 CPU minutes: blocks 681, 656 and 742; edges 235, 263 and 339; loop 5438, 4380 and 7200; mismatch 4039; logic 70 with 65 cases; flow 830), about 34 % more CPU seconds for the same steps. The same time steps took about 27 % fewer CPU seconds than in the CI run of commit b876f40 (87.1 minutes, 598.9 CPU minutes): run B at tt_25c 1405 against 1931 CPU s for the same 61 052 steps, the VDDREF probe at ff_m40c 445 against 510 CPU s for 19 088 steps (404 in the CI run of commit a126d30). The machine's speed moves from day to day, so the steps are the figure to compare. The loop's runs in the run of 3cf4a8f, each with its transistors and time steps (the same steps in the run of 9d609e8):
+CPU in the CI run of commit d637204 (8 cores, 84.6 minutes, 565.0 CPU minutes of user and system time for the whole of `.ci/run`, the machine otherwise idle): blocks 1035, 948 and 1091 CPU s at tt_25c, ss_125c and ff_m40c; edges 327, 345 and 435; loop 6953, 5661 and 8753; mismatch 6009; logic 226 (99 cases); flow 1178 (4842 cells); and 374 s of wall time for the two faults that CI plants. That of 9d609e8 (84.3 minutes, 575.8 CPU minutes) took blocks 874, 815 and 932; edges 327, 371 and 470; loop 7164, 5826 and 9911; mismatch 5769; logic 181; flow 912; the same time steps. Its transistor runs took exactly the time steps of the CI run of commit 3cf4a8f (63.1 minutes, 423.9 CPU minutes: blocks 681, 656 and 742; edges 235, 263 and 339; loop 5438, 4380 and 7200; mismatch 4039; logic 70 with 65 cases; flow 830), about 34 % more CPU seconds for the same steps. The same time steps took about 27 % fewer CPU seconds than in the CI run of commit b876f40 (87.1 minutes, 598.9 CPU minutes): run B at tt_25c 1405 against 1931 CPU s for the same 61 052 steps, the VDDREF probe at ff_m40c 445 against 510 CPU s for 19 088 steps (404 in the CI run of commit a126d30). The machine's speed moves from day to day, so the steps are the figure to compare. The loop's runs in the run of 3cf4a8f, each with its transistors and time steps (the same steps in the runs of 9d609e8 and d637204):
 
 | Loop run | Devices | tt_25c steps, CPU s | ss_125c steps, CPU s | ff_m40c steps, CPU s |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-<!-- generated from a signoff run by python3 -m lemclk.datasheet build/ci_9d609e8/lemclk "CI run of commit 9d609e8"; edit lemclk/datasheet.py, not this file -->
+<!-- generated from a signoff run by python3 -m lemclk.datasheet build/ci_d637204/lemclk "CI run of commit d637204"; edit lemclk/datasheet.py, not this file -->
 # lemclk datasheet
 
 lemclk is a multiplying DLL on the ASAP7 predictive kit that makes the LPDDR write clock (CLK_OUT) and its 90° strobe (DQS_OUT) at 2.5, 3.0 and 4.0 GHz from a 250 MHz reference. A four-stage pseudo-differential ring, starved by a PMOS header and banded by a 4-bit capacitor bank, runs N = 10, 12 or 16 cycles, and the mux in its first stage then replaces the ring's Nth edge with the reference edge. A charge-pump loop keeps N ring periods equal to one reference period, and a bang-bang sampler with the control logic sets a 5-bit trim until the static offset between the injected and the free-running edge is gone. The analog blocks are hand-written transistors with ideal resistors and capacitors, and no analog layout is drawn, so every analog figure below comes from the schematic or from the loop model. The register map, pins and start-up procedure are in `doc/integration.md`.
@@ -25,7 +25,7 @@ The corners of every run are these.
 
 ## Results
 
-Every figure comes from CI run of commit 9d609e8 (run folder `build/ci_9d609e8/lemclk`), whose verdict was SIGNOFF PASS.
+Every figure comes from CI run of commit d637204 (run folder `build/ci_d637204/lemclk`), whose verdict was SIGNOFF PASS.
 A row held at fewer corners leaves the others blank, and where a bench gives several values at a corner (both loop modes and every N, for example) the cell spans them. Status is the verdict of `signoff` for the whole row, and a stretch row gates nothing.
 
 | Row | Name | Limit | tt_25c | ss_125c | ff_m40c | Unit | Source | Status |
@@ -82,7 +82,7 @@ The plan's power budget at 4.0 GHz and the typical corner, against which the fig
 
 ## Reference spur by source
 
-Run B of the loop bench (CI run of commit 9d609e8, schematic, transistors) gives the spur from CLK_OUT's edges over its last 20 reference cycles, and beside it the sources of the plan's spur budget, read from the same waveforms. The ripple's edge pattern is an estimate, the running integral of the ripple's mean profile through the ring's gain to VCTRL or VDDR. VDDR's ripple holds what VCTRL passes through the header as well. The spur is given only when the edge offset moved by at most 0.3 ps over the window.
+Run B of the loop bench (CI run of commit d637204, schematic, transistors) gives the spur from CLK_OUT's edges over its last 20 reference cycles, and beside it the sources of the plan's spur budget, read from the same waveforms. The ripple's edge pattern is an estimate, the running integral of the ripple's mean profile through the ring's gain to VCTRL or VDDR. VDDR's ripple holds what VCTRL passes through the header as well. The spur is given only when the edge offset moved by at most 0.3 ps over the window.
 
 | Source | Unit | Budget | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The pending list (`signoff/pending`) also holds these items.
 | Item | Reason |
 |---|---|
 | `select_half_period` | R19 is met in eight of the nine mode and corner cases and missed at ff_m40c, N = 10, where S1P's half period after the injected edge is 2.29 ps long (2 asked). Design runs of make review cases r2 and c1r19 on the circuits of commit a7017ac (schematic): worst half-period errors -0.66/+0.22/+0.60 ps (N = 16/12/10) at tt_25c, -0.66/-0.15/+0.33 at ss_125c, -0.12/+0.98/+2.29 at ff_m40c; rail skew within 1.57 ps of free run and SEL/SELB within 2.5 ps at the close everywhere. Recorded attempts on that case (doc/failures.md): the close as committed before (-4.97 ps, S1P caught mid-edge at the close), a 40 nm 1-fin sa pull-up (+2.83 ps with 36 fins, +2.29 with 38), 39 fins (+2.05 ps, and the tt_25c N = 16 skew rises to 1.95 ps), 40 fins (+1.79 ps, skew 2.31 ps at tt_25c N = 16, over R23's 2 ps), a 60 nm pull-up (+1.97 ps, but the 4.2 GHz close margin at ss_125c falls from 34.2 to 29.3 ps against 25), a 250 ohm filter with 38 fins (+2.05 ps, skew 2.03 ps at tt_25c N = 16). The close is a fixed delay after CK, so a later close at 2.5 GHz costs margin at 4.2 GHz; a close that follows the ring period would mend it |
-| `cpu_budget` | R32 is not met. The CI run of commit 3cf4a8f (fresh clone, empty HOME, this machine otherwise idle) passed signoff in 63.1 minutes on 8 cores (45 asked) and 423.9 CPU minutes of user and system time (200 asked): loop 5438, 4380 and 7200 CPU s at tt_25c, ss_125c and ff_m40c, blocks 681, 656 and 742, edges 235, 263 and 339, mismatch 4039, flow 830, logic 70, and 251 s of wall time for the two faults that CI plants. The loop bench's serial chain at ff_m40c (VDDREF probe, secant pair, refine, run B) is 148 640 steps of the 1235-transistor deck, 54 CPU minutes on that run, over the 30 asked. Recorded attempts, each a CI run on a fresh clone: 690cdd4 (457.8 CPU minutes, 99.7 minutes, with design runs on the machine for its last 45 minutes), 37b57d7 (361.7 and 71.4 on an idle machine), a126d30 (387.0 and 86.5, with R31's held pair; its mismatch bench stopped early), b876f40 (598.9 and 87.1 on a day the machine took about 37 % more CPU seconds for the same steps; run A beside run B with its response taken as A less B, so the chain ends in a 29-cycle run instead of a 43-cycle one, 22 % fewer chain steps but about 10 % more transistor steps in the bench; a six-cycle held pair; one slot queue with the chain first) and 3cf4a8f (423.9 and 63.1, the same steps as b876f40 but for the settling run at ff_m40c, 169 279 against 147 859); the CI run of commit 1fd9757, on the machine that lands the project, took 110 minutes and failed on the edges bench, which waited for slots past its time-out. The CI run of commit 9d609e8, with no circuit changed, took exactly the same time steps in 84.3 minutes and 575.8 CPU minutes, on a day this machine took about 34 % more CPU seconds for them (run B at tt_25c 1880 against 1405 CPU s for 61 052 steps); it was not an attempt at the budget. The step and solver trials of doc/failures.md (Cheaper steps tried, R17: larger step limits stop with timestep too small, KLU saves about 5 %) are attempts as well. Runs B and A take 2105 steps a reference cycle at tt_25c and 3151 at ff_m40c, so the budget needs cheaper cycles (fewer devices or longer steps), not only fewer or shorter runs |
+| `cpu_budget` | R32 is not met. The CI run of commit 3cf4a8f (fresh clone, empty HOME, this machine otherwise idle) passed signoff in 63.1 minutes on 8 cores (45 asked) and 423.9 CPU minutes of user and system time (200 asked): loop 5438, 4380 and 7200 CPU s at tt_25c, ss_125c and ff_m40c, blocks 681, 656 and 742, edges 235, 263 and 339, mismatch 4039, flow 830, logic 70, and 251 s of wall time for the two faults that CI plants. The loop bench's serial chain at ff_m40c (VDDREF probe, secant pair, refine, run B) is 148 640 steps of the 1235-transistor deck, 54 CPU minutes on that run, over the 30 asked. Recorded attempts, each a CI run on a fresh clone: 690cdd4 (457.8 CPU minutes, 99.7 minutes, with design runs on the machine for its last 45 minutes), 37b57d7 (361.7 and 71.4 on an idle machine), a126d30 (387.0 and 86.5, with R31's held pair; its mismatch bench stopped early), b876f40 (598.9 and 87.1 on a day the machine took about 37 % more CPU seconds for the same steps; run A beside run B with its response taken as A less B, so the chain ends in a 29-cycle run instead of a 43-cycle one, 22 % fewer chain steps but about 10 % more transistor steps in the bench; a six-cycle held pair; one slot queue with the chain first) and 3cf4a8f (423.9 and 63.1, the same steps as b876f40 but for the settling run at ff_m40c, 169 279 against 147 859); the CI run of commit 1fd9757, on the machine that lands the project, took 110 minutes and failed on the edges bench, which waited for slots past its time-out. The CI run of commit 9d609e8, with no circuit changed, took exactly the same time steps in 84.3 minutes and 575.8 CPU minutes, on a day this machine took about 34 % more CPU seconds for them (run B at tt_25c 1880 against 1405 CPU s for 61 052 steps); it was not an attempt at the budget. On the machine that lands the project the same commit failed its spec check after 6700 s; the lines CI kept do not name the failed item, and a bench time-out that counted the wait for slots is the likely cause. The CI run of commit d637204 (mismatch seeds on every free slot, 115 minutes a slot-queued bench with patience 2, loop decks that keep only the vectors they write) passed in 84.6 minutes and 565.0 CPU minutes on the same steps; it shortens the mismatch bench's wall time, not the CPU, and is not an attempt at the budget either. The step and solver trials of doc/failures.md (Cheaper steps tried, R17: larger step limits stop with timestep too small, KLU saves about 5 %) are attempts as well. Runs B and A take 2105 steps a reference cycle at tt_25c and 3151 at ff_m40c, so the budget needs cheaper cycles (fewer devices or longer steps), not only fewer or shorter runs |
 | `crossing_loop_gain` | at the ss_m40c crossing (ss, 0.665 V, -40 C, passives +20 %) the ring's gain is two to three times that of ss_125c while the band found still picks ICP code 3: bandwidth 8.10 and 6.93 MHz (6 at most) and injection-off phase margin 40.6 deg (55 at least); at ff_rc_high (ff_m40c, passives +20 %) the band moves to 4 and the injection-off margin is 54.3 deg. Choosing the ICP code from a measured gain would mend both (doc/crossings.md) |
 | `fault_filter_r1_release` | the release run of commit f92c1d4 did not count filter_r1_halved as caught: with R1 halved the lock-time run at ff_m40c drove the plant's VCTRL out of its tuning and the blocks bench stopped there, so no phase_margin item went from pass to fail. Since commit 2eac098 the bench prints no lock or relock time in that case and keeps its other figures; the release run has not been repeated |
 | `logic_divider_hold_transistors` | run and failing: on transistors the hold opens one window during the hold and none at the release, so the release brings one UP pulse longer than a reference period |
