@@ -256,7 +256,7 @@ def deck_text(start, vdd, core="lemclk_core", tmax=3e-12, waves=None):
     if count != 1:
         raise SimulationError("benches/loop.sp has no 'wrdata waves.txt' line")
     # Only the written vectors are kept: a run otherwise holds every node at every step in
-    # memory (about 1.7 GB for run B at tt_25c), and the waves are the same to the byte.
+    # memory (173 MB against 27 MB after run B's first 6072 steps), and the waves are the same.
     text, count = re.subn(r"^\.control\s*$", lambda match: f".save {vectors}\n.control", text, count=1,
                           flags=re.MULTILINE)
     if count != 1:

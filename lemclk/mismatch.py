@@ -402,10 +402,9 @@ def summary(rows):
 # Bench
 
 def workers():
-    """Seeds run side by side, one process each; each of their ngspice runs waits for a slot
-    (spice.ngspice_slot), so the slot queue, not this count, keeps the machine from being
-    oversubscribed. With two workers the bench was a 48-minute serial line of seeds in the
-    CI run of commit 9d609e8 (5769 CPU s), whatever slots stood free."""
+    """Seeds run side by side, one process each, as many as there are ngspice slots: each of
+    their runs waits for a slot (spice.ngspice_slot), so the slot queue, not this count, keeps
+    the machine from being oversubscribed, and the bench uses every slot that stands free."""
     return max(1, int(os.environ.get("LEMCLK_JOBS", spice.slot_count())))
 
 
