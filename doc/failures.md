@@ -170,7 +170,7 @@ Each entry is a failure met while closing the first loop, with its cause and the
 - **Third CI run (commit fa98f54) stopped too.** The mismatch bench stopped on seed 8, whose sampler run stopped at 1.33 ps (at an OFS source, 2.69 ns). The shaper's devices are drawn before every stage in the ring's copy, so every later draw of a seed moved, and the sampler decks are new decks. Seeds 8 and 25 both ran through at 1 ps, and the seeds' sampler runs now take 1 ps (`mismatch.SAMPLER_STEP`). The blocks bench at ss_125c stopped in the jitter estimate: the edge noise read every node over 2.49 to 2.61 ns, and with two shaper stages REF_R crosses at 2.64 ns at ss_125c, so its swing in the window was 9 mV. At tt_25c REF_R crossed at 2.62 ns, and its crossing was read on the part of the edge inside the window. The refbuf and shaper nodes are now read over 2.49 to 2.71 ns in .noise runs of their own, and the out_buf nodes over the old window (`noise.REFERENCE_WINDOW`); at ss_125c every node then crosses inside its window (design run, schematic).
 - **`make loop` stopped at VDDREF's filter.** The loop bench reads VDDREF's time constant from ref_supply's resistor and capacitors. The netlist that signoff writes has no inline comments, but `python3 -m lemclk.bench loop`, which `make loop`, `make all` and `make wire-loads` run, reads circuits/ref_supply.sp as written, and its `$` comments made the reader refuse the values, so the loop stopped after 63 s (the doubled run of `make wire-loads` on commit c2979fe). CI runs the loop only through signoff, so it never saw this. The reader now drops inline comments, and a test reads the committed cell.
 - **Plots from an empty run folder.** `python3 -m lemclk.plots` given a folder with no runs (its `--help`, taken as a path) wrote tuning and lock plots with nothing on them over the committed ones. It now stops with an error when a corner has no tuning run or no loop run plots, and a test covers it.
-- **CI run of commit 9d609e8 failed on the machine that lands the project.** Its spec check failed after 6700 s, where a fresh-clone run of the same commit here had passed in 5058 s. The lines that CI kept give the verdict but not the failed item, so the cause is inferred: a bench's time-out. A bench's minutes hold its wait for ngspice slots, and blocks and mismatch had 90 minutes, edges 60. The mismatch bench ran its 31 seed runs on two workers, a line of at least 48 minutes here (5769 CPU s) even with slots free, and longer while the loop's chains held most slots. The mismatch bench now runs as many seeds at a time as the machine has slots, and the slot queue still keeps the machine from being oversubscribed. Every bench that waits for slots has 115 minutes, and `patience = 2` doubles each, so that CI's own 120 minutes is the bound: a first CI run of commit d3effa0 here, stopped after 20 minutes, took 176 to 191 CPU s for the loop bench's ring search against 81 to 94 s in that of 9d609e8, a pace at which the loop bench at ff_m40c would have passed 115 minutes. The CI run of commit d637204 then passed here in 84.6 minutes, its spec check in 4640 s (4586 s for 9d609e8), with every bench's figures the same to the last digit. The loop decks keep only the vectors they write (`.save`): in a trial of run B's deck at tt_25c over its first 12 ns (6072 steps), ngspice held 27 MB instead of 173 MB, a share that grows with the steps, and took 278 instead of 289 CPU s. The waves were the same to the byte on 3 ns of the transistor deck and 4 ns of the behavioural settling deck. The CPU budget is still not met (`cpu_budget`).
+- **CI run of commit 9d609e8 failed on the machine that lands the project.** Its spec check failed after 6700 s, where a fresh-clone run of the same commit here had passed in 5058 s. The lines that CI kept give the verdict but not the failed item, so the cause is inferred: a bench's time-out. A bench's minutes hold its wait for ngspice slots, and blocks and mismatch had 90 minutes, edges 60. The mismatch bench ran its 31 seed runs on two workers, a line of at least 48 minutes here (5769 CPU s) even with slots free, and longer while the loop's chains held most slots. The mismatch bench now runs as many seeds at a time as the machine has slots, and the slot queue still keeps the machine from being oversubscribed. Every bench that waits for slots has 115 minutes, and `patience = 2` doubles each, so that CI's own 120 minutes is the bound: a first CI run of commit d3effa0 here, stopped after about 33 minutes, took 176 to 191 CPU s for the loop bench's ring search against 81 to 94 s in that of 9d609e8, a pace at which the loop bench at ff_m40c would have passed 115 minutes. The CI run of commit d637204 then passed here in 84.6 minutes, its spec check in 4640 s (4586 s for 9d609e8), with every bench's figures the same to the last digit. The loop decks keep only the vectors they write (`.save`): in a trial of run B's deck at tt_25c over its first 12 ns (6072 steps), ngspice held 27 MB instead of 173 MB, a share that grows with the steps, and took 278 instead of 289 CPU s. The waves were the same to the byte on 3 ns of the transistor deck and 4 ns of the behavioural settling deck. The CPU budget is still not met (`cpu_budget`).
 
 ## Logic flow
 
