@@ -52,7 +52,7 @@ The ring offset still drifts after 2 ns. In a 6 ns run without mismatch it went 
 
 ## CPU
 
-The design run above took 651 CPU s with two workers (`LEMCLK_JOBS`, default 2). It used 70 ring runs (438 transistors, 521 or 1021 time steps, 392 CPU s) and 66 sampler runs (85 transistors, 217 CPU s), and the operating point's eight runs. Each run's transistors, steps and CPU are printed in the bench log. The share runs skip the sampler and take about 400 CPU s each.
+The design run above took 651 CPU s with two workers (`LEMCLK_JOBS`; its default is now the number of ngspice slots, the core count unless `LEMCLK_NGSPICE_SLOTS` sets it). It used 70 ring runs (438 transistors, 521 or 1021 time steps, 392 CPU s) and 66 sampler runs (85 transistors, 217 CPU s), and the operating point's eight runs. Each run's transistors, steps and CPU are printed in the bench log. The share runs skip the sampler and take about 400 CPU s each.
 
 ## Limitations
 
